@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from armswing import measure
+
+CASES = Path(__file__).parent / "cases"
 
 
 def sine(frequency, stop=20e-9, points=20001, phase=0.0, offset=0.0):
@@ -61,12 +65,41 @@ def test_phase_error_sign_and_size():
     assert np.allclose(measure.phase_errors(reference, leading), -100e-12)
 
 
-def test_phase_error_pairs_nearest_edge_only():
-    reference = np.arange(6) * 6.4e-9
-    feedback = np.array([0.1e-9, 6.5e-9, 12.6e-9])
-    errors = measure.phase_errors(reference, feedback)
-    assert errors.size == 3
-    assert errors == pytest.approx([0.1e-9, 0.1e-9, -0.2e-9])
+def edges(name):
+    lines = [line for line in (CASES / name).read_text().splitlines() if not line.startswith("#")]
+    return [np.array(line.split(), float) for line in lines]
+
+
+def test_phase_error_pairs_nearest_edge():
+    reference = np.arange(3) * 6.4e-9
+    feedback = np.array([-3.0e-9, 0.1e-9, 6.5e-9, 12.6e-9, 15.5e-9])
+    assert measure.phase_errors(reference, feedback) == pytest.approx([0.1e-9, 0.1e-9, -0.2e-9])
+
+
+def test_phase_error_one_value_per_reference_edge():
+    reference, feedback = edges("measure_edges_missing.txt")
+    errors = measure.phase_errors(reference[:7], feedback)
+    assert errors.size == 7
+    assert errors[0] == pytest.approx(250e-12)
+    assert errors[6] == pytest.approx(160e-12)
+
+
+def test_phase_error_rejects_missing_feedback_edge():
+    reference, feedback = edges("measure_edges_missing.txt")
+    with pytest.raises(measure.MeasureError, match="no feedback edge"):
+        measure.phase_errors(reference, feedback)
+    # a reference edge past the last feedback edge has no partner either
+    with pytest.raises(measure.MeasureError, match="no feedback edge"):
+        measure.phase_errors(reference[:7], feedback[:5])
+
+
+def test_phase_error_rejects_values_that_are_not_finite():
+    reference, feedback = edges("measure_edges_nan.txt")
+    assert np.isnan(feedback).sum() == 1
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.phase_errors(reference, feedback)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.phase_errors(feedback, reference)
 
 
 def test_phase_error_rejects_garbled_edges():
@@ -74,6 +107,8 @@ def test_phase_error_rejects_garbled_edges():
         measure.phase_errors([1e-9], [1e-9])
     with pytest.raises(measure.MeasureError):
         measure.phase_errors([2e-9, 1e-9, 3e-9], [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.zeros((2, 2)), [1e-9])
 
 
 def test_cycle_counts():
@@ -89,6 +124,8 @@ def test_cycle_counts_reject_short_input():
         measure.cycle_counts(np.arange(10) * 1e-9, [1e-9])
     with pytest.raises(measure.MeasureError):
         measure.cycle_counts(np.arange(10) * 1e-9, [1e-9, 20e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(np.arange(10) * 1e-9, [1e-9, np.nan])
 
 
 def test_correction_takes_out_drift():
@@ -129,3 +166,6 @@ def test_settle_error_picks_largest_magnitude():
     assert measure.settle_error(errors[::-1][:20]) == pytest.approx(7e-12)
     with pytest.raises(measure.MeasureError):
         measure.settle_error(errors[:10])
+    errors[-3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error(errors)

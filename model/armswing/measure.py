@@ -55,28 +55,45 @@ def amplitude(t, v, start=0.0, stop=np.inf):
     return 0.5 * (chosen.max() - chosen.min())
 
 
-def phase_errors(reference, feedback):
-    """fb edge minus its reference edge, one value a reference edge that has a feedback edge within half a period.
+def _edges(times, name):
+    times = np.asarray(times, float)
+    if times.ndim != 1:
+        raise MeasureError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError(f"{name} edges hold a time that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{name} edge times must rise strictly")
+    return times
 
-    Positive means the feedback edge lags, so the pump must raise the VCO frequency.
+
+def phase_errors(reference, feedback):
+    """fb edge minus its reference edge, one value for every reference edge.
+
+    Positive means the feedback edge lags, so the pump must raise the VCO frequency. Every reference edge must have its own
+    feedback edge within half a reference period, so the caller picks the window of reference edges first.
     """
-    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
     if reference.size < 2 or feedback.size < 1:
         raise MeasureError("phase errors need two reference edges and one feedback edge at least")
-    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
-        raise MeasureError("edge times must rise strictly")
     period = np.median(np.diff(reference))
     index = np.searchsorted(feedback, reference)
     lower = feedback[np.clip(index - 1, 0, feedback.size - 1)]
     upper = feedback[np.clip(index, 0, feedback.size - 1)]
     chosen = np.where(np.abs(lower - reference) <= np.abs(upper - reference), lower, upper)
     error = chosen - reference
-    return error[np.abs(error) < period / 2]
+
+    unmatched = np.flatnonzero(np.abs(error) >= period / 2)
+    if unmatched.size:
+        raise MeasureError(f"{unmatched.size} reference edges have no feedback edge within half a period, "
+                           f"the first at {reference[unmatched[0]]:.6g} s")
+    if np.unique(chosen).size != chosen.size:
+        raise MeasureError("one feedback edge is paired with two reference edges")
+    return error
 
 
 def cycle_counts(oscillator, feedback):
     """Oscillator rising edges in each feedback period [fb_k, fb_k+1)."""
-    oscillator, feedback = np.asarray(oscillator, float), np.asarray(feedback, float)
+    oscillator, feedback = _edges(oscillator, "oscillator"), _edges(feedback, "feedback")
     if feedback.size < 2:
         raise MeasureError("a divide ratio needs two feedback edges at least")
     if oscillator.size == 0 or oscillator[0] > feedback[0] or oscillator[-1] < feedback[-1]:
@@ -115,6 +132,8 @@ def supply_power(t, current, volts, start, stop):
 def settle_error(errors, last=20):
     """Largest phase error magnitude over the last cycles."""
     errors = np.asarray(errors, float)
-    if errors.size < last:
+    if errors.ndim != 1 or errors.size < last:
         raise MeasureError(f"{errors.size} phase errors, fewer than the {last} judged")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not finite")
     return float(np.max(np.abs(errors[-last:])))
