@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                   r"no such vector|no such command|unable to open|undefined parameter|could not find a valid modelname|"
+                   r"is not a valid \w+ instance line|too (few|many) parameters for subcircuit", re.I)
+KEY = re.compile(r"\{\s*([A-Za-z_]\w*)\s*\}")
 
 
 class SimulationError(RuntimeError):
@@ -32,7 +34,16 @@ def netlist():
 
 
 def vdd():
-    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    given = os.environ.get("SIGNOFF_VDD")
+    if not given:
+        raise SimulationError("$SIGNOFF_VDD is not set: run the bench through 'signoff sim'")
+    try:
+        volts = float(given)
+    except ValueError:
+        raise SimulationError(f"$SIGNOFF_VDD is {given!r}, not a number") from None
+    if not 0 < volts < 5:
+        raise SimulationError(f"$SIGNOFF_VDD is {given}, not a supply voltage")
+    return volts
 
 
 def corner():
@@ -50,12 +61,55 @@ def level(name):
     return (ROOT / "spice" / f"{name}.spice").read_text()
 
 
+def _parameter_names(text):
+    """Names that .param lines define, each with its own value."""
+    text = re.sub(r"\n\+", " ", text)
+    names = {}
+    for line in text.splitlines():
+        if re.match(r"\s*\.param\b", line, re.I):
+            for name, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}+|\S+)", line[line.lower().index(".param") + 6:]):
+                names[name.lower()] = value
+    return names
+
+
 def deck(name, parameters=None):
-    """A bench deck from benches/ with {key} fields filled in. Its title line becomes a comment, since run() writes the title."""
+    """A bench deck from benches/ with {key} fields filled in. Its title line becomes a comment, since run() writes the title.
+
+    A {name} left after filling must be a .param of the deck or of the corner header; anything else raises.
+    """
+    parameters = parameters or {}
     text = "* " + (ROOT / "benches" / f"{name}.sp").read_text()
-    for key, value in (parameters or {}).items():
+    for key, value in parameters.items():
         text = text.replace("{%s}" % key, str(value))
+
+    # leftover plain keys; ngspice fills braces from .param outside .control only
+    known = _parameter_names(text)
+    given_by_corner = {"vdd"}
+    if os.environ.get("SIGNOFF_HEADER"):
+        given_by_corner |= set(_parameter_names(header()))
+    unfilled = []
+    control = False
+    for line in text.splitlines():
+        stripped = line.strip().lower()
+        if stripped.startswith(".control"):
+            control = True
+        elif stripped.startswith(".endc"):
+            control = False
+        if stripped.startswith("*"):
+            continue
+        for key in KEY.findall(line):
+            lower = key.lower()
+            defined = lower in known and KEY.sub(r"\1", known[lower]).lower() != lower
+            if (control or not (defined or lower in given_by_corner)) and key not in unfilled:
+                unfilled.append(key)
+    if unfilled:
+        raise SimulationError(f"benches/{name}.sp: no value given for {', '.join('{%s}' % key for key in unfilled)}")
     return text
+
+
+def error_lines(text):
+    """Lines of an ngspice log that show a failed or voided run."""
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
 def run(title, body, name, minutes=30):
@@ -71,8 +125,9 @@ def run(title, body, name, minutes=30):
         raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    if done.returncode != 0 or (found := ERROR.search(text)):
-        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+    found = error_lines(text)
+    if done.returncode != 0 or found:
+        reason = ", ".join(([f"exit code {done.returncode}"] if done.returncode else []) + [repr(line) for line in found[:1]])
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
     return text
 
