@@ -1,0 +1,247 @@
+"""Linear phase-domain model of the loop: gain, bandwidth, margin and noise."""
+
+import math
+from dataclasses import dataclass
+
+import control
+import numpy as np
+from scipy import optimize
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND = (10e3, 40e6)
+GRID_PER_DECADE = 200
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _finite_positive(name, value, zero=False):
+    value = float(value)
+    if not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        raise ModelError(f"{name} must be a finite positive number, not {value!r}")
+    return value
+
+
+def tuning_curve(vctrl, frequency):
+    """A measured tuning curve as two arrays, checked to tune upward over finite points."""
+    vctrl, frequency = np.asarray(vctrl, float), np.asarray(frequency, float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 3:
+        raise ModelError("a tuning curve needs equal 1-D arrays of three points or more")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise ModelError("a tuning point is not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ModelError("vctrl must rise strictly along a tuning curve")
+    if np.any(np.diff(frequency) <= 0):
+        raise ModelError("the tuning curve does not rise over every segment, so its gain changes sign")
+    return vctrl, frequency
+
+
+def local_kvco(vctrl, frequency, at):
+    """df/dvctrl (Hz/V) at one point, from the parabola through the three tuning points nearest to it."""
+    vctrl, frequency = tuning_curve(vctrl, frequency)
+    if not vctrl[0] <= at <= vctrl[-1]:
+        raise ModelError(f"{at:g} V lies outside the tuning points, {vctrl[0]:g} to {vctrl[-1]:g} V")
+    nearest = np.sort(np.argsort(np.abs(vctrl - at))[:3])
+    a, b, _ = np.polyfit(vctrl[nearest], frequency[nearest], 2)
+    gain = 2 * a * at + b
+    if not gain > 0:
+        raise ModelError(f"the local gain at {at:g} V is {gain:g} Hz/V, not positive")
+    return float(gain)
+
+
+def frequency_at(vctrl, frequency, at):
+    vctrl, frequency = tuning_curve(vctrl, frequency)
+    if not vctrl[0] <= at <= vctrl[-1]:
+        raise ModelError(f"{at:g} V lies outside the tuning points, {vctrl[0]:g} to {vctrl[-1]:g} V")
+    return float(np.interp(at, vctrl, frequency))
+
+
+def vctrl_at(vctrl, frequency, target):
+    vctrl, frequency = tuning_curve(vctrl, frequency)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ModelError(f"{target:g} Hz lies outside the band, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(target, frequency, vctrl))
+
+
+def chosen_bands(centres, target, spread):
+    """Bands the search can pick: every band whose vmid frequency is within spread of the nearest one's distance."""
+    centres = np.asarray(centres, float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
+        raise ModelError("the vmid frequencies must be a non-empty list of finite values")
+    distance = np.abs(centres - target)
+    return [int(band) for band in np.flatnonzero(distance <= distance.min() + spread)]
+
+
+def selection_range(centres, band):
+    """Targets that the search sends to a band: halfway to each neighbour's vmid frequency, mirrored at the ends."""
+    centres = np.asarray(centres, float)
+    if centres.ndim != 1 or centres.size < 2 or np.any(np.diff(centres) <= 0):
+        raise ModelError("the vmid frequencies must rise with the band code")
+    steps = np.diff(centres)
+    below = steps[band - 1] if band > 0 else steps[0]
+    above = steps[band] if band < centres.size - 1 else steps[-1]
+    return float(centres[band] - below / 2), float(centres[band] + above / 2)
+
+
+def lock_points(vctrl, frequency, low, high, working, count=9):
+    """vctrl values spread over the part of a band that holds targets from low to high, inside the working range."""
+    vctrl, frequency = tuning_curve(vctrl, frequency)
+    start = max(low, frequency_at(vctrl, frequency, max(working[0], vctrl[0])))
+    stop = min(high, frequency_at(vctrl, frequency, min(working[1], vctrl[-1])))
+    if stop < start:
+        raise ModelError(f"no target from {low:g} to {high:g} Hz lies in the band's working range")
+    return np.array([vctrl_at(vctrl, frequency, target) for target in np.linspace(start, stop, count)])
+
+
+@dataclass
+class LinearLoop:
+    """Icp in A, Kvco in Hz/V, filter values in ohm and F; tdiv is the divider's delay in s."""
+
+    icp: float
+    kvco: float
+    n: int
+    filter: dict
+    gate_load: float
+    fref: float = 156.25e6
+    tdiv: float = 0.0
+
+    def __post_init__(self):
+        self.icp = _finite_positive("icp", self.icp)
+        self.kvco = _finite_positive("kvco", self.kvco)
+        self.fref = _finite_positive("fref", self.fref)
+        self.gate_load = _finite_positive("gate_load", self.gate_load, zero=True)
+        self.tdiv = _finite_positive("tdiv", self.tdiv, zero=True)
+        if int(self.n) != self.n or self.n < 1:
+            raise ModelError(f"n must be a whole number, not {self.n!r}")
+        missing = {"r1", "c1", "c2", "r3", "c3"} - set(self.filter)
+        if missing:
+            raise ModelError(f"the filter lacks {', '.join(sorted(missing))}")
+        self.filter = {key: _finite_positive(key, self.filter[key]) for key in ("r1", "c1", "c2", "r3", "c3")}
+
+        # filter as drawn: R1 and C1 in series at vcp, C2 at vcp, R3 to vctrl, C3 and the gate load at vctrl
+        s = control.tf("s")
+        r1, c1, c2, r3 = (self.filter[key] for key in ("r1", "c1", "c2", "r3"))
+        c3 = self.filter["c3"] + self.gate_load
+        self._r1_branch = s * c1 / (1 + s * r1 * c1)
+        node = self._r1_branch + s * c2
+        determinant = (node + 1 / r3) * (s * c3 + 1 / r3) - 1 / r3 ** 2
+        self.impedance = control.minreal((1 / r3) / determinant, verbose=False)
+        self._r3_to_vctrl = control.minreal(node / (r3 * determinant), verbose=False)
+        self._r1_to_vctrl = control.minreal(self._r1_branch * (1 / r3) / determinant, verbose=False)
+
+        # the PFD samples once a reference period, which costs half a period of delay, and the divider adds its own
+        self.delay = 0.5 / self.fref + self.tdiv
+
+    def _at(self, system, f):
+        return np.asarray(system(2j * np.pi * np.asarray(f, float)), complex)
+
+    def open_loop(self, f):
+        f = np.asarray(f, float)
+        s = 2j * np.pi * f
+        return self.icp * self._at(self.impedance, f) * self.kvco / (s * self.n) * np.exp(-s * self.delay)
+
+    def closed_loop(self, f):
+        """Output phase over reference phase, divided by N, so that it is 1 at low offsets."""
+        gain = self.open_loop(f)
+        return gain / (1 + gain)
+
+    def _grid(self, low=1e3):
+        high = self.fref / 2
+        return np.logspace(np.log10(low), np.log10(high), int(GRID_PER_DECADE * np.log10(high / low)) + 1)
+
+    def _last_fall(self, function, level):
+        f = self._grid()
+        values = function(f)
+        above = np.flatnonzero(values >= level)
+        if above.size == 0 or above[-1] == f.size - 1:
+            raise ModelError(f"the response does not fall through {level:g} below half the reference frequency")
+        index = above[-1]
+        return float(optimize.brentq(lambda x: function(x) - level, f[index], f[index + 1], xtol=1.0))
+
+    def crossover(self):
+        return self._last_fall(lambda f: np.abs(self.open_loop(f)), 1.0)
+
+    def bandwidth(self):
+        """Highest offset at which the closed-loop response is 3 dB below its low-offset value."""
+        return self._last_fall(lambda f: np.abs(self.closed_loop(f)), 1 / math.sqrt(2))
+
+    def phase_margin(self):
+        crossing = self.crossover()
+        f = self._grid(low=1.0)
+        f = np.append(f[f < crossing], crossing)
+        phase = np.unwrap(np.angle(self.open_loop(f)))
+        # two integrators give -180 deg at the lowest offset, which np.angle may call +180
+        phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
+        return float(180 + np.degrees(phase[-1]))
+
+    def phase_noise(self, f, reference_dbc, divider_dbc, pump_psd, vco_dbc, temperature):
+        """Output phase noise (dBc/Hz) by source. pump_psd is the pump's cycle-averaged output current noise (A^2/Hz),
+        vco_dbc a function of offset giving the free-running oscillator's noise."""
+        f = np.asarray(f, float)
+        s = 2j * np.pi * f
+        gain = self.open_loop(f)
+        low_pass = np.abs(self.n * gain / (1 + gain)) ** 2
+        high_pass = np.abs(1 / (1 + gain)) ** 2
+        vco_gain = np.abs(2 * np.pi * self.kvco / s) ** 2
+        thermal = 4 * BOLTZMANN * (temperature + 273.15)
+
+        densities = {
+            "reference": 2 * 10 ** (reference_dbc / 10) * low_pass,
+            "divider": 2 * 10 ** (divider_dbc / 10) * low_pass,
+            "pump": pump_psd * (2 * np.pi / self.icp) ** 2 * low_pass,
+            "r1": thermal * self.filter["r1"] * np.abs(self._at(self._r1_to_vctrl, f)) ** 2 * vco_gain * high_pass,
+            "r3": thermal * self.filter["r3"] * np.abs(self._at(self._r3_to_vctrl, f)) ** 2 * vco_gain * high_pass,
+            "vco": 2 * 10 ** (np.asarray(vco_dbc(f), float) / 10) * high_pass,
+        }
+        for name, density in densities.items():
+            if density.shape != f.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+                raise ModelError(f"the {name} noise is not a finite density at every offset")
+        return {name: 10 * np.log10(density / 2) for name, density in densities.items()}
+
+
+def offsets(band=JITTER_BAND, per_decade=GRID_PER_DECADE):
+    low, high = band
+    return np.logspace(np.log10(low), np.log10(high), int(per_decade * np.log10(high / low)) + 1)
+
+
+def rms_jitter(f, dbc, carrier):
+    """rms jitter (s) of a phase noise L(f) in dBc/Hz integrated over the offsets f."""
+    f, dbc = np.asarray(f, float), np.asarray(dbc, float)
+    if f.ndim != 1 or f.shape != dbc.shape or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise ModelError("offsets and noise must be equal 1-D arrays over rising offsets")
+    if not (np.all(np.isfinite(dbc)) and math.isfinite(carrier) and carrier > 0):
+        raise ModelError("the phase noise or the carrier is not finite")
+    variance = np.trapezoid(2 * 10 ** (dbc / 10), f)
+    return float(math.sqrt(variance) / (2 * math.pi * carrier))
+
+
+def total_dbc(by_source):
+    values = list(by_source.values())
+    if not values:
+        raise ModelError("no noise source was given")
+    return 10 * np.log10(sum(10 ** (np.asarray(value) / 10) for value in values))
+
+
+def slope_noise(at_1mhz, corner=0.0):
+    """Free-running oscillator noise falling 20 dB a decade from its 1 MHz value, and 30 dB a decade below corner."""
+    if not math.isfinite(at_1mhz) or not (math.isfinite(corner) and corner >= 0):
+        raise ModelError("the oscillator noise at 1 MHz and its flicker corner must be finite")
+
+    def noise(f):
+        f = np.asarray(f, float)
+        return at_1mhz + 20 * np.log10(1e6 / f) + 10 * np.log10(1 + corner / f)
+    return noise
+
+
+def spur_dbc(ripple, fref, kvco):
+    """Largest FM sideband (dBc) from vctrl ripple amplitudes (V peak) at the reference harmonics 1, 2, ..."""
+    ripple = np.asarray(ripple, float)
+    if ripple.ndim != 1 or ripple.size == 0 or not np.all(np.isfinite(ripple)) or np.any(ripple < 0):
+        raise ModelError("the ripple must be a non-empty list of finite amplitudes")
+    kvco = _finite_positive("kvco", kvco)
+    harmonics = np.arange(1, ripple.size + 1) * fref
+    index = kvco * ripple / harmonics
+    if not np.any(index > 0):
+        raise ModelError("the ripple is zero at every harmonic, so no spur can be placed")
+    return float(np.max(20 * np.log10(index[index > 0] / 2)))

@@ -1,0 +1,160 @@
+import math
+
+import numpy as np
+import pytest
+
+from armswing import loop_model
+
+PLAN_FILTER = {"r1": 10e3, "c1": 80e-12, "c2": 0.8e-12, "r3": 4e3, "c3": 0.3e-12}
+TINY = {"c2": 1e-21, "r3": 1e-3, "c3": 1e-21}
+
+
+def second_order(zeta, wn=2 * math.pi * 1e6, r1=10e3, n=32, icp=100e-6):
+    """A type-2 loop of R1 and C1 alone with no delay, and its closed-form figures (Hz, deg)."""
+    tau = 2 * zeta / wn
+    c1 = tau / r1
+    kvco = wn ** 2 * n * c1 / icp
+    loop = loop_model.LinearLoop(icp, kvco, n, {"r1": r1, "c1": c1, **TINY}, 0.0, fref=1e15)
+    k = wn ** 2
+    crossover = math.sqrt((k ** 2 * tau ** 2 + math.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)) / 2)
+    bandwidth = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    margin = math.degrees(math.atan(crossover * tau))
+    return loop, crossover / (2 * math.pi), bandwidth / (2 * math.pi), margin
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707, 1.5])
+def test_second_order_type_2_closed_form(zeta):
+    loop, crossover, bandwidth, margin = second_order(zeta)
+    assert loop.crossover() == pytest.approx(crossover, rel=1e-3)
+    assert loop.bandwidth() == pytest.approx(bandwidth, rel=1e-3)
+    assert loop.phase_margin() == pytest.approx(margin, abs=0.05)
+
+
+def test_bandwidth_is_not_the_crossover():
+    # at zeta 0.707 the -3 dB bandwidth is 2.058 wn and the crossover 1.554 wn
+    loop, _, _, _ = second_order(0.707)
+    assert loop.bandwidth() / 1e6 == pytest.approx(2.058, rel=2e-3)
+    assert loop.crossover() / 1e6 == pytest.approx(1.554, rel=2e-3)
+    assert loop.bandwidth() / loop.crossover() == pytest.approx(1.324, rel=2e-3)
+
+
+def test_gain_scales_the_bandwidth_the_right_way():
+    slow, _, _, _ = second_order(0.707, wn=2 * math.pi * 0.5e6)
+    fast, _, _, _ = second_order(0.707, wn=2 * math.pi * 1e6)
+    assert fast.bandwidth() == pytest.approx(2 * slow.bandwidth(), rel=1e-3)
+
+
+def test_plan_filter_gives_the_plan_figures():
+    # the revised filter with Icp 140 uA, Kvco 200 MHz/V and the 0.4 pF gate load: 1.9 MHz and 72 deg
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    assert loop.bandwidth() / 1e6 == pytest.approx(1.89, abs=0.03)
+    assert loop.crossover() / 1e6 == pytest.approx(1.37, abs=0.03)
+    assert loop.phase_margin() == pytest.approx(71.6, abs=0.5)
+
+
+def test_first_plan_filter_gives_43_degrees():
+    # the first plan placed the C2 pole 3 times and the R3 C3 pole 7 times above its 1.4 MHz crossover,
+    # with R1 10 kohm, C1 80 pF and R3 4 kohm
+    crossover = 1.4e6
+    c2 = 1 / (2 * math.pi * 10e3 * 3 * crossover)
+    c3 = 1 / (2 * math.pi * 4e3 * 7 * crossover) - 0.4e-12
+    first = {"r1": 10e3, "c1": 80e-12, "c2": c2, "r3": 4e3, "c3": c3}
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, first, 0.4e-12)
+    assert loop.phase_margin() == pytest.approx(43, abs=4)
+    assert loop.phase_margin() < 55
+
+
+def test_half_period_delay_costs_margin():
+    early = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12, fref=1e15)
+    late = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    lost = early.phase_margin() - late.phase_margin()
+    assert lost == pytest.approx(360 * late.crossover() * 0.5 / 156.25e6, rel=0.05)
+
+
+@pytest.mark.parametrize("change", [{"icp": math.nan}, {"kvco": -1.0}, {"n": 31.5}, {"gate_load": math.inf}])
+def test_bad_loop_values_fail(change):
+    values = {"icp": 140e-6, "kvco": 200e6, "n": 32, "filter": PLAN_FILTER, "gate_load": 0.4e-12, **change}
+    with pytest.raises(loop_model.ModelError):
+        loop_model.LinearLoop(**values)
+
+
+def test_missing_filter_value_fails():
+    with pytest.raises(loop_model.ModelError):
+        loop_model.LinearLoop(140e-6, 200e6, 32, {key: PLAN_FILTER[key] for key in ("r1", "c1", "c2", "r3")}, 0.4e-12)
+
+
+def test_local_kvco_is_the_slope_at_the_point():
+    vctrl = np.linspace(0.35, 1.45, 7)
+    frequency = 4.8e9 + 200e6 * vctrl - 50e6 * vctrl ** 2
+    assert loop_model.local_kvco(vctrl, frequency, 0.5) == pytest.approx(150e6, rel=1e-6)
+    assert loop_model.local_kvco(vctrl, frequency, 1.4) == pytest.approx(60e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [
+    ([], []),
+    ([0.4, 0.9, 1.4], [4.8e9, math.nan, 4.9e9]),
+    ([0.4, 0.9, 1.4], [4.8e9, 4.9e9, 4.85e9]),
+    ([0.4, 0.9, 1.4], [4.8e9, 4.8e9, 4.9e9]),
+    ([0.9, 0.4, 1.4], [4.8e9, 4.85e9, 4.9e9]),
+])
+def test_bad_tuning_curves_fail(vctrl, frequency):
+    with pytest.raises(loop_model.ModelError):
+        loop_model.local_kvco(vctrl, frequency, 0.9)
+
+
+def test_kvco_outside_the_curve_fails():
+    with pytest.raises(loop_model.ModelError):
+        loop_model.local_kvco([0.4, 0.9, 1.4], [4.8e9, 4.85e9, 4.9e9], 1.6)
+
+
+def test_selection_range_and_chosen_bands():
+    centres = [4.6e9, 4.7e9, 4.9e9]
+    assert loop_model.selection_range(centres, 0) == pytest.approx((4.55e9, 4.65e9))
+    assert loop_model.selection_range(centres, 1) == pytest.approx((4.65e9, 4.8e9))
+    assert loop_model.selection_range(centres, 2) == pytest.approx((4.8e9, 5.0e9))
+    assert loop_model.chosen_bands(centres, 4.79e9, 5e6) == [1]
+    assert loop_model.chosen_bands(centres, 4.798e9, 5e6) == [1, 2]
+    assert loop_model.chosen_bands(centres, 4.81e9, 5e6) == [2]
+    with pytest.raises(loop_model.ModelError):
+        loop_model.selection_range([4.7e9, 4.6e9, 4.9e9], 1)
+
+
+def test_lock_points_stay_inside_the_working_range():
+    vctrl = np.linspace(0.2, 1.6, 8)
+    frequency = 4.8e9 + 200e6 * (vctrl - 0.9)
+    points = loop_model.lock_points(vctrl, frequency, 4.7e9, 5.0e9, (0.35, 1.45), 5)
+    assert points[0] == pytest.approx(0.4)
+    assert points[-1] == pytest.approx(1.45)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.lock_points(vctrl, frequency, 5.2e9, 5.3e9, (0.35, 1.45))
+
+
+def test_jitter_of_a_flat_floor():
+    f = loop_model.offsets()
+    jitter = loop_model.rms_jitter(f, np.full(f.size, -120.0), 5e9)
+    assert jitter == pytest.approx(math.sqrt(2e-12 * (40e6 - 10e3)) / (2 * math.pi * 5e9), rel=1e-6)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.rms_jitter(f, np.where(f > 1e6, np.nan, -120.0), 5e9)
+
+
+def test_noise_transfer_at_the_ends():
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    f = np.array([1e3, 100e6])
+    # a pump density whose input-referred phase noise equals a -150 dBc/Hz reference
+    pump = 2 * 1e-15 * (140e-6 / (2 * math.pi)) ** 2
+    noise = loop.phase_noise(f, -150.0, -200.0, pump, lambda x: -100 - 20 * np.log10(np.asarray(x) / 1e6), 27.0)
+    assert noise["reference"][0] == pytest.approx(-150 + 20 * math.log10(32), abs=0.01)
+    assert noise["pump"] == pytest.approx(noise["reference"])
+    assert noise["vco"][1] == pytest.approx(-140, abs=0.5)
+    assert noise["vco"][0] < -40 - 100
+    assert noise["r1"][1] < noise["vco"][1]
+
+
+def test_spur_is_the_worst_harmonic_in_either_order():
+    # 1 mV at the reference with 200 MHz/V: beta 1.28e-3, sidebands at -63.88 dBc
+    assert loop_model.spur_dbc([1e-3], 156.25e6, 200e6) == pytest.approx(-63.88, abs=0.01)
+    assert loop_model.spur_dbc([1e-3, 4e-3], 156.25e6, 200e6) == pytest.approx(-63.88 + 20 * math.log10(2), abs=0.01)
+    assert loop_model.spur_dbc([4e-3, 1e-3], 156.25e6, 200e6) == pytest.approx(-63.88 + 20 * math.log10(4), abs=0.01)
+    for bad in ([], [math.nan], [-1e-3], [0.0]):
+        with pytest.raises(loop_model.ModelError):
+            loop_model.spur_dbc(bad, 156.25e6, 200e6)
