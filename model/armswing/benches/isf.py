@@ -1,0 +1,328 @@
+"""Phase-noise estimate of the oscillator from charge kicks and .noise at the bias points of one cycle."""
+
+import re
+import sys
+
+import numpy as np
+
+from .. import isf as theory
+from .. import measure, spice
+
+TARGET = 5.0e9
+OFFSET = 1e6
+OFFSETS = np.logspace(4, 8, 41)
+PROBE_BANDS = range(2, 7)
+PROBE_STOP = 12e-9
+SETTLE = 25e-9
+SPACING = 10
+RECOVERY = 5
+PHASE_STEP = 0.026
+KICK_SHARE = 0.02
+KICK_RISE = 2e-12
+PUSH = 100e-6
+BIAS_POINTS = 12
+LOW_FREQUENCIES = (1e5, 1e6, 1e7)
+FEED = 1.0
+SHORT = 1e-12
+WAVES = ["v(tank_p)", "v(tank_n)", "v(xcore.gate_p)", "v(xcore.gate_n)", "v(xcore.psrc)", "i(vddcore)"]
+FORCED = {"tank_p": "vftp", "tank_n": "vftn", "xcore.gate_p": "vfgp", "xcore.gate_n": "vfgn", "xcore.psrc": "vfps"}
+
+# the tank nets are held by sources; gates and tail node are held through an inductor that is a short or,
+# at 1 H, open at every frequency of interest while keeping the bias point
+FIXTURES = """
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+vftp tank_p 0 dc 0
+vftn tank_n 0 dc 0
+vfgp fgp 0 dc 0
+lfgp fgp xcore.gate_p 1e-12
+vfgn fgn 0 dc 0
+lfgn fgn xcore.gate_n 1e-12
+vfps fps 0 dc 0
+lfps fps xcore.psrc 1e-12
+hsp sp 0 vftp 1
+hsn sn 0 vftn 1
+hst st 0 vfps 1
+"""
+
+# noise groups: nets whose holding inductors are open
+CONFIGURATIONS = {"held": (), "gates": ("lfgp", "lfgn"), "tail": ("lfgp", "lfgn", "lfps")}
+
+
+def coil_inductance():
+    text = spice.level("coil")
+    found = re.search(r"(?im)^\s*lseries\s+\S+\s+\S+\s+([\d.]+(?:e[-+]?\d+)?)\s*([a-z]*)", text)
+    if not found:
+        raise spice.SimulationError("the coil model holds no lseries line")
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    unit = found[2][:1].lower()
+    if unit not in scale:
+        raise spice.SimulationError(f"the coil inductance unit {found[2]!r} is not read here")
+    return float(found[1]) * scale[unit]
+
+
+def _body(band, vctrl, mode, runs, kicks="", fixtures=""):
+    vdd = spice.vdd()
+    bits = {f"band{bit}": ((band >> bit) & 1) * vdd for bit in range(3)}
+    fields = dict(bits, vdd=vdd, vctrl=f"{vctrl:.6g}", mode=mode * vdd, kicks=kicks, runs=runs, fixtures=fixtures)
+    return spice.level("coil") + "\n" + spice.deck("isf", fields)
+
+
+def _settled(data, start, stop):
+    time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
+    frequency = measure.differential_frequency(time, plus, minus, start=start, stop=stop)
+    amplitude = measure.amplitude(time, plus - minus, start=start, stop=stop)
+    return frequency, amplitude
+
+
+def probe(points, name):
+    """Frequency and differential amplitude at (band, vctrl, mode) points, short runs in one process."""
+    if not points:
+        raise spice.SimulationError("nothing to probe")
+    band, vctrl, mode = points[0]
+    lines = ["save v(tank_p) v(tank_n)"]
+    for index, (band, vctrl, mode) in enumerate(points):
+        lines += [f"alter vband{bit} dc = {((band >> bit) & 1) * spice.vdd()}" for bit in range(3)]
+        lines += [f"alter vmode dc = {mode * spice.vdd()}", f"alter vcp dc = {vctrl:.6g}"]
+        lines += ["tran 2p %g 0 2p" % PROBE_STOP, f"wrdata {name}_{index}.dat v(tank_p) v(tank_n)", "destroy all"]
+    spice.run(f"oscillator probe, {name}", _body(*points[0], "\n".join(lines)), name, minutes=10)
+    return [_settled(spice.table(spice.folder() / f"{name}_{index}.dat"), PROBE_STOP / 2, PROBE_STOP)
+            for index in range(len(points))]
+
+
+def lock_point(target=TARGET):
+    """Band whose vmid frequency is nearest the target, and the vctrl that gives the target in it."""
+    vmid = spice.vdd() / 2
+    low, high = 0.35, spice.vdd() - 0.35
+    centres = [f for f, _ in probe([(band, vmid, 1) for band in PROBE_BANDS], "isf_bands")]
+    if not min(centres) <= target <= max(centres):
+        raise spice.SimulationError(f"{target / 1e9:g} GHz lies outside bands {PROBE_BANDS[0]} to "
+                                    f"{PROBE_BANDS[-1]} at vmid ({min(centres) / 1e9:.4f} to {max(centres) / 1e9:.4f} GHz)")
+    index = int(np.argmin(np.abs(np.asarray(centres) - target)))
+    band = PROBE_BANDS[index]
+    toward = 1 if centres[index] < target else -1
+    tried = [vmid + toward * 0.15, vmid + toward * 0.3]
+    found = [f for f, _ in probe([(band, v, 1) for v in tried], "isf_vctrl")]
+    vctrl = np.array([vmid] + tried)
+    frequency = np.array([centres[index]] + found)
+    order = np.argsort(frequency)
+    if np.any(np.diff(frequency[order]) <= 0):
+        raise spice.SimulationError(f"band {band} does not tune monotonically near vmid")
+    if frequency[order][0] <= target <= frequency[order][-1]:
+        chosen = float(np.interp(target, frequency[order], vctrl[order]))
+    else:
+        slope = (frequency[2] - frequency[1]) / (vctrl[2] - vctrl[1])
+        chosen = float(vctrl[2] + (target - frequency[2]) / slope)
+    return band, float(np.clip(chosen, low, high))
+
+
+def _kick_times(start, period, count=theory.MINIMUM_KICKS):
+    return start + np.arange(count) * (SPACING + PHASE_STEP) * period
+
+
+def _pwl(times, current):
+    points = []
+    for centre in times:
+        points += [f"{centre - KICK_RISE:.6e} 0", f"{centre:.6e} {current:.6e}", f"{centre + KICK_RISE:.6e} 0"]
+    return " ".join(points)
+
+
+def kick_run(band, vctrl, mode, frequency, amplitude, name):
+    """The kicked transient and the pushing run; crossings, kicks, bias points, power and pushing.
+
+    The pushing run stops where the kicks begin, so it needs no kick-free copy of the deck.
+    """
+    q_max = theory.tank_charge(frequency, coil_inductance(), amplitude)
+    charge = KICK_SHARE * q_max
+    times = _kick_times(SETTLE, 1 / frequency)
+    stop = times[-1] + (SPACING + 2) / frequency
+    lines = [f"save {' '.join(WAVES)}", "tran 2p %g 0 2p" % stop, f"wrdata {name}.dat {' '.join(WAVES)}", "destroy all",
+             f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)", "tran 2p %g 0 2p" % SETTLE,
+             f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
+    spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charge / KICK_RISE)),
+              name, minutes=15)
+    data = spice.table(spice.folder() / f"{name}.dat")
+    pushed = spice.table(spice.folder() / f"{name}_push.dat")
+
+    window = (SETTLE - 10e-9, SETTLE - 1e-9)
+    f_settled, a_settled = _settled(data, *window)
+    f_pushed, _ = _settled(pushed, *window)
+    time = data["time"]
+    crossings = measure.crossings(time, data["v(tank_p)"] - data["v(tank_n)"], 0.0)
+    power = measure.supply_power(time, data["i(vddcore)"], spice.vdd(), *window)
+    return {"crossings": crossings, "kicks": times, "charge": charge, "data": data, "frequency": f_settled,
+            "amplitude": a_settled, "power": power, "pushing": (f_pushed - f_settled) / PUSH}
+
+
+def bias_points(data, crossings, before, count=BIAS_POINTS):
+    """Net voltages at evenly spaced phases of the settled cycle that ends two cycles before the first kick."""
+    first = np.searchsorted(crossings, before) - 3
+    if first < 1:
+        raise spice.SimulationError("no settled cycle before the first kick")
+    start, end = crossings[first], crossings[first + 1]
+    phases = 2 * np.pi * np.arange(count) / count
+    moments = start + phases / (2 * np.pi) * (end - start)
+    nets = {net: np.interp(moments, data["time"], data[f"v({net})"]) for net in FORCED}
+    return phases, nets
+
+
+def _noise_lines(phases, nets, frequency):
+    lines, tags = ["option sparse"], []
+    carrier = f"lin 2 {frequency:.6e} {2 * frequency:.6e}"
+    low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
+    outputs = {"p": "v(sp)", "n": "v(sn)", "d": "v(sp,sn)"}
+    for point in range(len(phases)):
+        lines += [f"alter {source} dc = {nets[net][point]:.6f}" for net, source in FORCED.items()]
+        for configuration, open_ in CONFIGURATIONS.items():
+            lines += [f"alter {inductor} = {FEED if inductor in open_ else SHORT}" for inductor in ("lfgp", "lfgn", "lfps")]
+            runs = [(key, output, sweep, kind) for key, output in outputs.items()
+                    for sweep, kind in ((low, "low"), (carrier, "carrier"))]
+            if configuration == "held":
+                runs.append(("t", "v(st)", low, "low"))
+            for key, output, sweep, kind in runs:
+                tag = f"{configuration} {point} {key} {kind}"
+                spectrum = 2 * len(tags) + 1
+                lines += [f"noise {output} vnin {sweep}", f"setplot noise{spectrum}"]
+                lines += [f"let s{index} = onoise_spectrum[{index}]" for index in range(3 if kind == "low" else 1)]
+                lines.append(f"echo \"density {tag} " + " ".join(f"$&s{index}" for index in range(3 if kind == "low" else 1)) + "\"")
+                tags.append(tag)
+    return lines, tags
+
+
+def _densities(text, tags):
+    found = {}
+    for line in re.findall(r"(?m)^density (.+)$", text):
+        words = line.split()
+        tag = " ".join(words[:4])
+        try:
+            values = [float(word) for word in words[4:]]
+        except ValueError:
+            raise spice.SimulationError(f"an unreadable noise density: {line!r}") from None
+        if not values or not all(np.isfinite(values)):
+            raise spice.SimulationError(f"a noise density is missing or not finite: {line!r}")
+        found[tag] = np.array(values) ** 2
+    missing = [tag for tag in tags if tag not in found]
+    if missing:
+        raise spice.SimulationError(f"{len(missing)} noise densities were not printed, the first {missing[0]!r}")
+    return found
+
+
+def _white_and_flicker(values):
+    """S = white + flicker / f fitted to the low-frequency points, weighted by their size."""
+    frequencies = np.asarray(LOW_FREQUENCIES)
+    values = np.asarray(values, float)
+    design = np.column_stack([np.ones_like(frequencies), 1 / frequencies]) / np.abs(values)[:, None].clip(1e-300)
+    (white, flicker), *_ = np.linalg.lstsq(design, values / np.abs(values).clip(1e-300), rcond=None)
+    return white, flicker
+
+
+def _matrix(pp, nn, difference):
+    shared = 0.5 * (pp + nn - difference)
+    return np.array([[pp, shared], [shared, nn]])
+
+
+def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
+    """Source groups (tank, gate bias, tail at the harmonics) and the tail's low-frequency density."""
+    lines, tags = _noise_lines(phases, nets, frequency)
+    text = spice.run(f"oscillator noise at the bias points, {name}", _body(band, vctrl, mode, "\n".join(lines),
+                                                                       fixtures=FIXTURES), name, minutes=15)
+    found = _densities(text, tags)
+    count = len(phases)
+    shape = {"white": np.zeros((count, 2, 2)), "flicker": np.zeros((count, 2, 2)), "carrier": np.zeros((count, 2, 2))}
+    measured = {configuration: {key: value.copy() for key, value in shape.items()} for configuration in CONFIGURATIONS}
+    tail_low = []
+    for configuration in CONFIGURATIONS:
+        for point in range(count):
+            low = {key: found[f"{configuration} {point} {key} low"] for key in "pnd"}
+            carrier = {key: found[f"{configuration} {point} {key} carrier"][0] for key in "pnd"}
+            fits = {key: _white_and_flicker(values) for key, values in low.items()}
+            group = measured[configuration]
+            group["white"][point] = _matrix(*(fits[key][0] for key in "pnd"))
+            group["flicker"][point] = _matrix(*(fits[key][1] for key in "pnd"))
+            group["carrier"][point] = _matrix(*(carrier[key] for key in "pnd"))
+            if configuration == "held":
+                tail_low.append(found[f"held {point} t low"])
+
+    def difference(upper, lower, label):
+        result = {}
+        for key in shape:
+            value = measured[upper][key] - measured[lower][key]
+            diagonal = np.diagonal(value, axis1=1, axis2=2)
+            scale = np.abs(np.diagonal(measured[upper][key], axis1=1, axis2=2)).max()
+            if key != "flicker" and np.any(diagonal < -1e-3 * scale):
+                raise spice.SimulationError(f"the {label} group has a negative {key} density")
+            if key != "flicker":
+                for side in range(2):
+                    value[:, side, side] = np.clip(value[:, side, side], 0, None)
+            result[key] = value
+        return result
+
+    gates = difference("gates", "held", "gate")
+    tail = difference("tail", "gates", "tail")
+    sources = [theory.Source("tank", phases, **measured["held"]), theory.Source("gate", phases, **gates),
+               theory.Source("tail", phases, np.zeros((count, 2, 2)), np.zeros((count, 2, 2)), tail["carrier"])]
+    white, flicker = _white_and_flicker(np.mean(tail_low, axis=0))
+    return sources, max(white, 0.0), max(flicker, 0.0)
+
+
+def phase_noise(band, vctrl, mode, offsets=OFFSETS, frequency=None, amplitude=None):
+    """Phase noise of the oscillator at one band, vctrl and mode (1 coupled, 0 direct), from transistor runs.
+
+    Returns {"offset_hz", "l_dbc_hz", "by_source"} with L in dBc/Hz, and the run's carrier, amplitude, power,
+    pushing and ISF.
+    """
+    label = f"b{band}_m{mode}"
+    if frequency is None or amplitude is None:
+        frequency, amplitude = probe([(band, vctrl, mode)], f"isf_probe_{label}")[0]
+    run = kick_run(band, vctrl, mode, frequency, amplitude, f"isf_kicks_{label}")
+    q_max = theory.tank_charge(run["frequency"], coil_inductance(), run["amplitude"])
+    kick_phases, advance, residual = theory.kick_shifts(run["crossings"], run["kicks"], recovery=RECOVERY)
+    phases, gamma = theory.isf(kick_phases, advance, run["frequency"], run["charge"], q_max)
+    points, nets = bias_points(run["data"], run["crossings"], run["kicks"][0])
+    sources, tail_white, tail_flicker = noise_sources(band, vctrl, mode, points, nets, run["frequency"],
+                                                      f"isf_noise_{label}")
+    tails = [theory.Tail("tail", run["pushing"], tail_white, tail_flicker)]
+    result = theory.estimate(offsets, phases, gamma, q_max, sources, tails)
+    coefficients, _ = theory.fourier(phases, gamma)
+    result.update(frequency_hz=run["frequency"], amplitude_v=run["amplitude"], power_w=run["power"],
+                  pushing_hz_a=run["pushing"], q_max_c=q_max, isf_phase=phases, isf=gamma,
+                  isf_rms=theory.rms(phases, gamma), isf_c0=float(coefficients[0]), fit_residual_s=residual)
+    return result
+
+
+def at_offset(result, offset=OFFSET, key=None):
+    values = result["l_dbc_hz"] if key is None else result["by_source"][key]
+    return float(np.interp(np.log10(offset), np.log10(result["offset_hz"]), values))
+
+
+def main():
+    offsets = np.union1d(OFFSETS, [OFFSET])
+    try:
+        band, vctrl = lock_point()
+        coupled = phase_noise(band, vctrl, 1, offsets)
+        direct = phase_noise(band, vctrl, 0, offsets)
+    except (spice.SimulationError, measure.MeasureError, theory.IsfError) as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    spice.say("lock_band", band)
+    spice.say("lock_vctrl_v", vctrl)
+    spice.say("frequency_ghz", coupled["frequency_hz"] / 1e9)
+    spice.say("amplitude_v", coupled["amplitude_v"])
+    spice.say("isf_rms", coupled["isf_rms"])
+    spice.say("isf_c0", coupled["isf_c0"])
+    spice.say("pushing_mhz_ma", coupled["pushing_hz_a"] / 1e9)
+    spice.say("pn_1mhz_dbc", at_offset(coupled))
+    for name in coupled["by_source"]:
+        spice.say(f"pn_{name}_dbc", at_offset(coupled, key=name))
+    spice.say("power_mw", coupled["power_w"] * 1e3)
+    spice.say("frequency_direct_ghz", direct["frequency_hz"] / 1e9)
+    spice.say("pn_direct_1mhz_dbc", at_offset(direct))
+    for name in direct["by_source"]:
+        spice.say(f"pn_direct_{name}_dbc", at_offset(direct, key=name))
+    spice.say("power_direct_mw", direct["power_w"] * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
