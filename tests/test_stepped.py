@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from armswing import stepped
+from armswing import blocks, stepped
 
 FREF = 156.25e6
 KVCO = 200e6
@@ -179,3 +179,14 @@ def test_bad_settings_fail():
     far = make_blocks(tuning={"coupled": {3: linear_band(1e9)}, "direct": {}})
     with pytest.raises(stepped.StepError):
         stepped.Loop(far, band=3).lock_vctrl()
+
+
+def test_runs_on_a_saved_block_set(tmp_path):
+    values = make_blocks().__dict__
+    values["mode_step"] = {"to_coupled": [[0.0, 20e-9], [0.0, -20e6]], "to_direct": [[0.0, 20e-9], [0.0, 20e6]]}
+    values["amplitude"] = {"coupled": [0.9] * 8, "direct": [0.7] * 8}
+    values["amp_threshold"] = [0.5, 0.72]
+    saved = blocks.Blocks(**values)
+    blocks.save(saved, tmp_path / "blocks.json")
+    expected = stepped.phase_step(make_blocks(), 3, 13, 32, 100e-12, 6)
+    assert np.allclose(stepped.phase_step(blocks.load(tmp_path / "blocks.json"), 3, 13, 32, 100e-12, 6), expected)
