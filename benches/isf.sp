@@ -44,7 +44,7 @@ vpkclr pkclrsource 0 0
 rpkclr pkclrsource pk_clr 1k
 
 * start-up charge, then the kicks of the measurement
-ikick 0 tank_p pwl(0 0 100p 0 120p 0.5m 300p 0.5m 320p 0 {kicks})
+ikick 0 tank_p pwl({kicks})
 * extra tail current for the pushing runs
 ipush 0 xcore.psrc dc 0
 {fixtures}

@@ -52,46 +52,45 @@ def cycle_mean(phases, values):
     return np.tensordot(_weights(phases), values, axes=(0, 0))
 
 
-def kick_shifts(crossings, kicks, pattern=4, recovery=4, order=5):
+def kick_shifts(kicked, reference, kicks, recovery=7, before=10):
     """Phase of each kick in its cycle (rad) and the time advance it leaves on the oscillation (s).
 
-    crossings are the rising zero crossings of the differential tank voltage and kicks the centres of the charge
-    pulses. The unkicked crossing times are fitted as a polynomial in the cycle count plus a pattern that repeats
-    every `pattern` cycles (the prescaler's load), and each kick adds a step. The first `recovery` crossings after
-    each kick are left out, while the amplitude settles.
+    kicked and reference are the rising zero crossings of the differential tank voltage in the kicked run and in the
+    same run without kicks, and kicks are the centres of the charge pulses. The advance of a kick is the mean lead of
+    the kicked crossings over the reference in the clean cycles after it, less the same before it. The first
+    `recovery` crossings after each kick are left out while the amplitude settles. Subtracting the reference
+    removes the slow drift of the oscillator, which a fitted trend cannot tell from a run of similar kicks.
     """
-    crossings, kicks = _finite("crossings", crossings), _finite("kick times", kicks)
-    if np.any(np.diff(crossings) <= 0) or np.any(np.diff(kicks) <= 0):
-        raise IsfError("crossing and kick times must rise strictly")
-    if pattern < 1 or recovery < 1:
-        raise IsfError("pattern and recovery are whole numbers of cycles, one or more")
-    after = np.searchsorted(crossings, kicks)
-    if after[0] < 2 * pattern + order or after[-1] + recovery + 2 > crossings.size:
-        raise IsfError("the run needs clean cycles before the first kick and after the last")
-    if np.any(np.diff(after) < recovery + 2):
-        raise IsfError(f"kicks must be more than {recovery + 1} cycles apart")
+    kicked, reference = _finite("kicked crossings", kicked), _finite("reference crossings", reference)
+    kicks = _finite("kick times", kicks)
+    for name, values in (("kicked crossings", kicked), ("reference crossings", reference), ("kick times", kicks)):
+        if np.any(np.diff(values) <= 0):
+            raise IsfError(f"{name} must rise strictly")
+    if recovery < 1:
+        raise IsfError("recovery is a whole number of cycles, one or more")
+    count = min(kicked.size, reference.size)
+    kicked, reference = kicked[:count], reference[:count]
+    after = np.searchsorted(reference, kicks)
+    if after[0] < before + 1 or after[-1] + recovery + 2 > count:
+        raise IsfError("the runs need clean cycles before the first kick and after the last")
+    if np.any(np.diff(after) < recovery + 3):
+        raise IsfError(f"kicks must be more than {recovery + 2} cycles apart")
+    first = after[0]
+    if np.max(np.abs(kicked[:first - 1] - reference[:first - 1])) > 1e-3 * np.median(np.diff(reference)):
+        raise IsfError("the kicked and reference runs differ before the first kick")
 
-    count = np.arange(crossings.size)
-    scaled = 2 * count / count[-1] - 1
-    columns = [scaled ** power for power in range(order + 1)]
-    columns += [(count % pattern == residue).astype(float) for residue in range(1, pattern)]
-    steps = [(count >= first).astype(float) for first in after]
-    design = np.column_stack(columns + steps)
-    clean = np.ones(crossings.size, bool)
-    for first in after:
-        clean[first:first + recovery] = False
-    solution, _, rank, _ = np.linalg.lstsq(design[clean], crossings[clean], rcond=None)
-    if rank < design.shape[1]:
-        raise IsfError("the crossing fit is singular")
+    lead = reference - kicked
+    # a crossing within a tenth of a period before a kick is moved by the pulse itself
+    guard = 0.1 * np.median(np.diff(reference))
+    ends = np.append(after[1:], count)
+    ends = ends - (np.append(kicks[1:] - reference[after[1:] - 1] <= guard, False)).astype(int)
+    windows = [(first - before, first - 1)] + [(start + recovery, end) for start, end in zip(after, ends)]
+    levels = np.array([lead[low:high].mean() for low, high in windows])
+    spread = max(float(np.ptp(lead[low:high])) for low, high in windows)
 
-    fitted = design @ solution
-    shift = solution[-len(kicks):]
-    # the crossing after a kick is taken as if the kick had not happened, to place the kick in its cycle
-    before = fitted[after - 1]
-    following = fitted[after] - shift
-    phases = 2 * np.pi * (kicks - before) / (following - before)
-    residual = float(np.sqrt(np.mean((crossings[clean] - fitted[clean]) ** 2)))
-    return phases, -shift, residual
+    period = reference[after] - reference[after - 1]
+    phases = 2 * np.pi * (kicks - kicked[after - 1]) / period
+    return phases, np.diff(levels), spread
 
 
 def isf(phases, advance, frequency, charge, q_max):

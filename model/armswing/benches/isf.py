@@ -14,8 +14,8 @@ OFFSETS = np.logspace(4, 8, 41)
 PROBE_BANDS = range(2, 7)
 PROBE_STOP = 12e-9
 SETTLE = 25e-9
-SPACING = 10
-RECOVERY = 5
+SPACING = 12
+RECOVERY = 7
 PHASE_STEP = 0.026
 KICK_SHARE = 0.02
 KICK_RISE = 2e-12
@@ -29,6 +29,8 @@ FORCED = {"tank_p": "vftp", "tank_n": "vftn", "xcore.gate_p": "vfgp", "xcore.gat
 
 # the tank nets are held by sources; gates and tail node are held through an inductor that is a short or,
 # at 1 H, open at every frequency of interest while keeping the bias point
+STARTUP = "0 0 100p 0 120p 0.5m 300p 0.5m 320p 0"
+
 FIXTURES = """
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
@@ -61,7 +63,7 @@ def coil_inductance():
     return float(found[1]) * scale[unit]
 
 
-def _body(band, vctrl, mode, runs, kicks="", fixtures=""):
+def _body(band, vctrl, mode, runs, kicks=STARTUP, fixtures=""):
     vdd = spice.vdd()
     bits = {f"band{bit}": ((band >> bit) & 1) * vdd for bit in range(3)}
     fields = dict(bits, vdd=vdd, vctrl=f"{vctrl:.6g}", mode=mode * vdd, kicks=kicks, runs=runs, fixtures=fixtures)
@@ -121,14 +123,14 @@ def _kick_times(start, period, count=theory.MINIMUM_KICKS):
 
 
 def _pwl(times, current):
-    points = []
+    points = [STARTUP]
     for centre in times:
         points += [f"{centre - KICK_RISE:.6e} 0", f"{centre:.6e} {current:.6e}", f"{centre + KICK_RISE:.6e} 0"]
     return " ".join(points)
 
 
 def kick_run(band, vctrl, mode, frequency, amplitude, name):
-    """The kicked transient and the pushing run; crossings, kicks, bias points, power and pushing.
+    """The kicked transient, the same run without kicks, and the pushing run.
 
     The pushing run stops where the kicks begin, so it needs no kick-free copy of the deck.
     """
@@ -136,22 +138,26 @@ def kick_run(band, vctrl, mode, frequency, amplitude, name):
     charge = KICK_SHARE * q_max
     times = _kick_times(SETTLE, 1 / frequency)
     stop = times[-1] + (SPACING + 2) / frequency
-    lines = [f"save {' '.join(WAVES)}", "tran 2p %g 0 2p" % stop, f"wrdata {name}.dat {' '.join(WAVES)}", "destroy all",
-             f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)", "tran 2p %g 0 2p" % SETTLE,
-             f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
+    tran = "tran 2p %g 0 2p" % stop
+    lines = [f"save {' '.join(WAVES)}", tran, f"wrdata {name}.dat {' '.join(WAVES)}", "destroy all",
+             f"alter @ikick[pwl] = [ {STARTUP} ]", "save v(tank_p) v(tank_n)", tran,
+             f"wrdata {name}_reference.dat v(tank_p) v(tank_n)", "destroy all",
+             f"alter ipush dc = {PUSH}", "tran 2p %g 0 2p" % SETTLE, f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
     spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charge / KICK_RISE)),
               name, minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")
+    reference = spice.table(spice.folder() / f"{name}_reference.dat")
     pushed = spice.table(spice.folder() / f"{name}_push.dat")
 
     window = (SETTLE - 10e-9, SETTLE - 1e-9)
-    f_settled, a_settled = _settled(data, *window)
+    f_settled, a_settled = _settled(reference, *window)
     f_pushed, _ = _settled(pushed, *window)
     time = data["time"]
     crossings = measure.crossings(time, data["v(tank_p)"] - data["v(tank_n)"], 0.0)
+    unkicked = measure.crossings(reference["time"], reference["v(tank_p)"] - reference["v(tank_n)"], 0.0)
     power = measure.supply_power(time, data["i(vddcore)"], spice.vdd(), *window)
-    return {"crossings": crossings, "kicks": times, "charge": charge, "data": data, "frequency": f_settled,
-            "amplitude": a_settled, "power": power, "pushing": (f_pushed - f_settled) / PUSH}
+    return {"crossings": crossings, "reference": unkicked, "kicks": times, "charge": charge, "data": data,
+            "frequency": f_settled, "amplitude": a_settled, "power": power, "pushing": (f_pushed - f_settled) / PUSH}
 
 
 def bias_points(data, crossings, before, count=BIAS_POINTS):
@@ -276,7 +282,8 @@ def phase_noise(band, vctrl, mode, offsets=OFFSETS, frequency=None, amplitude=No
         frequency, amplitude = probe([(band, vctrl, mode)], f"isf_probe_{label}")[0]
     run = kick_run(band, vctrl, mode, frequency, amplitude, f"isf_kicks_{label}")
     q_max = theory.tank_charge(run["frequency"], coil_inductance(), run["amplitude"])
-    kick_phases, advance, residual = theory.kick_shifts(run["crossings"], run["kicks"], recovery=RECOVERY)
+    kick_phases, advance, spread = theory.kick_shifts(run["crossings"], run["reference"], run["kicks"],
+                                                      recovery=RECOVERY)
     phases, gamma = theory.isf(kick_phases, advance, run["frequency"], run["charge"], q_max)
     points, nets = bias_points(run["data"], run["crossings"], run["kicks"][0])
     sources, tail_white, tail_flicker = noise_sources(band, vctrl, mode, points, nets, run["frequency"],
@@ -286,7 +293,7 @@ def phase_noise(band, vctrl, mode, offsets=OFFSETS, frequency=None, amplitude=No
     coefficients, _ = theory.fourier(phases, gamma)
     result.update(frequency_hz=run["frequency"], amplitude_v=run["amplitude"], power_w=run["power"],
                   pushing_hz_a=run["pushing"], q_max_c=q_max, isf_phase=phases, isf=gamma,
-                  isf_rms=theory.rms(phases, gamma), isf_c0=float(coefficients[0]), fit_residual_s=residual)
+                  isf_rms=theory.rms(phases, gamma), isf_c0=float(coefficients[0]), settle_spread_s=spread)
     return result
 
 

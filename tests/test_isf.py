@@ -1,0 +1,265 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from armswing import isf, measure, spice
+from armswing.benches import isf as bench
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 5e9
+INDUCTANCE = 1e-9
+AMPLITUDE = 1.0
+Q_MAX = isf.tank_charge(FREQUENCY, INDUCTANCE, AMPLITUDE)
+KT = isf.BOLTZMANN * 300.0
+
+
+def synthetic_run(gamma, share=0.02, drift=2e-4, ripple=0.1e-12):
+    """Crossing times of a tank kicked as the bench kicks it, and of the same tank unkicked.
+
+    Both carry a frequency drift and a prescaler pattern, and each kick moves the crossings after it over three
+    cycles, as a recovering amplitude would.
+    """
+    period = 1 / FREQUENCY
+    kicks = bench._kick_times(bench.SETTLE, period)
+    count = int((kicks[-1] + 20 * period) / period)
+    cycles = np.arange(count)
+    reference = cycles * period * (1 + drift * cycles / count) + ripple * (cycles % 4 == 1)
+    crossings = reference.copy()
+    phases, advance = np.zeros(kicks.size), np.zeros(kicks.size)
+    for index, kick in enumerate(kicks):
+        after = np.searchsorted(crossings, kick)
+        phases[index] = 2 * np.pi * (kick - crossings[after - 1]) / (reference[after] - reference[after - 1])
+        advance[index] = share * gamma(phases[index]) / (2 * np.pi * FREQUENCY)
+        crossings[after:] -= advance[index]
+        crossings[after:after + 3] += advance[index] * np.array([0.6, 0.3, 0.1])
+    return crossings, reference, kicks, share * Q_MAX, phases, advance
+
+
+def gamma_of(crossings, reference, kicks, charge):
+    phases, advance, _ = isf.kick_shifts(crossings, reference, kicks, recovery=bench.RECOVERY)
+    return isf.isf(phases, advance, FREQUENCY, charge, Q_MAX)
+
+
+def test_kick_shifts_recover_planted_steps():
+    crossings, reference, kicks, _, phases, advance = synthetic_run(np.cos)
+    found_phases, found, spread = isf.kick_shifts(crossings, reference, kicks, recovery=bench.RECOVERY)
+    assert np.allclose(found, advance, atol=1e-18)
+    assert np.allclose(np.angle(np.exp(1j * (found_phases - phases))), 0, atol=0.01)
+    assert spread < 1e-18
+
+
+def test_unsettled_cycles_show_in_the_spread():
+    crossings, reference, kicks, _, _, _ = synthetic_run(np.cos)
+    _, _, spread = isf.kick_shifts(crossings, reference, kicks, recovery=1)
+    assert spread > 1e-14
+
+
+def test_sinusoidal_tank_has_mean_square_one_half():
+    crossings, reference, kicks, charge, _, _ = synthetic_run(np.cos)
+    phases, gamma = gamma_of(crossings, reference, kicks, charge)
+    assert isf.rms(phases, gamma) ** 2 == pytest.approx(0.5, rel=0.01)
+    coefficients, angles = isf.fourier(phases, gamma)
+    assert coefficients[0] == pytest.approx(0.0, abs=0.01)
+    assert coefficients[1] == pytest.approx(1.0, rel=0.01)
+    assert angles[1] == pytest.approx(0.0, abs=0.02)
+
+
+def test_sign_and_scale_are_caught():
+    crossings, reference, kicks, charge, _, _ = synthetic_run(np.cos)
+    phases, gamma = gamma_of(crossings, reference, kicks, charge)
+    # a kick at the rising crossing of the differential voltage advances the phase
+    assert gamma[np.argmin(np.abs(phases))] == pytest.approx(1.0, rel=0.02)
+    _, doubled = gamma_of(crossings, reference, kicks, 2 * charge)
+    assert isf.rms(phases, doubled) ** 2 == pytest.approx(0.125, rel=0.01)
+    delayed, reference, kicks, charge, _, _ = synthetic_run(lambda x: -np.cos(x))
+    _, flipped = gamma_of(delayed, reference, kicks, charge)
+    assert flipped[np.argmin(np.abs(phases))] == pytest.approx(-1.0, rel=0.02)
+
+
+def test_fourier_terms_of_a_known_isf():
+    phases = np.linspace(0, 2 * np.pi, 50, endpoint=False)
+    gamma = 0.3 + np.cos(phases + 0.4) + 0.25 * np.cos(3 * phases - 1.0)
+    coefficients, angles = isf.fourier(phases, gamma, harmonics=4)
+    assert coefficients[0] == pytest.approx(0.6)
+    assert coefficients[1] == pytest.approx(1.0)
+    assert coefficients[2] == pytest.approx(0.0, abs=1e-12)
+    assert coefficients[3] == pytest.approx(0.25)
+    assert angles[1] == pytest.approx(0.4)
+    assert angles[3] == pytest.approx(-1.0)
+    assert isf.rms(phases, gamma) ** 2 == pytest.approx(0.09 + 0.5 + 0.25 ** 2 / 2)
+
+
+def test_ideal_tank_in_ngspice(tmp_path):
+    period = 1 / FREQUENCY
+    kicks = bench._kick_times(bench.SETTLE, period)
+    stop = kicks[-1] + 20 * period
+    charge = bench.KICK_SHARE * Q_MAX
+    points = " ".join(f"{t:.6e} {i:.6e}" for centre in kicks for t, i in
+                      ((centre - bench.KICK_RISE, 0), (centre, charge / bench.KICK_RISE), (centre + bench.KICK_RISE, 0)))
+    text = (CASES / "isf_ideal_tank.sp").read_text().replace("{kicks}", points).replace("{stop}", f"{stop:.6e}")
+    (tmp_path / "tank.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "tank.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    runs = [spice.table(tmp_path / name) for name in ("kicked.dat", "reference.dat")]
+    differential = [run["v(tank_p)"] - run["v(tank_n)"] for run in runs]
+    frequency = measure.frequency(runs[1]["time"], differential[1], 0.0, start=5e-9, stop=bench.SETTLE)
+    amplitude = measure.amplitude(runs[1]["time"], differential[1], start=10e-9, stop=bench.SETTLE)
+    assert frequency == pytest.approx(FREQUENCY, rel=0.01)
+    assert amplitude == pytest.approx(AMPLITUDE, rel=0.02)
+    crossings = [measure.crossings(run["time"], voltage, 0.0) for run, voltage in zip(runs, differential)]
+    phases, advance, _ = isf.kick_shifts(*crossings, kicks, recovery=bench.RECOVERY)
+    q_max = isf.tank_charge(frequency, INDUCTANCE, amplitude)
+    phases, gamma = isf.isf(phases, advance, frequency, charge, q_max)
+    assert isf.rms(phases, gamma) ** 2 == pytest.approx(0.5, rel=0.03)
+    assert gamma[np.argmin(np.abs(np.angle(np.exp(1j * phases))))] > 0.9
+
+
+def stationary(name, pp, nn, pn, flicker=(0, 0, 0), points=12):
+    phases = 2 * np.pi * np.arange(points) / points
+    matrix = np.array([[pp, pn], [pn, nn]], float)
+    flick = np.array([[flicker[0], flicker[2]], [flicker[2], flicker[1]]], float)
+    return isf.Source(name, phases, np.tile(matrix, (points, 1, 1)), np.tile(flick, (points, 1, 1)),
+                      np.tile(matrix, (points, 1, 1)))
+
+
+def cosine_isf(offset=0.0):
+    phases = np.linspace(0, 2 * np.pi, 50, endpoint=False)
+    return phases, np.cos(phases) + offset
+
+
+def test_resistor_to_ground_on_each_node_matches_leeson():
+    resistance = 500.0
+    offsets = np.array([1e5, 1e6, 1e7])
+    phases, gamma = cosine_isf()
+    source = stationary("loss", 4 * KT / resistance, 4 * KT / resistance, 0.0)
+    found = isf.source_noise(offsets, phases, gamma, Q_MAX, source)
+    capacitance = Q_MAX / AMPLITUDE
+    quality = 2 * np.pi * FREQUENCY * resistance * capacitance
+    power = AMPLITUDE ** 2 / (4 * resistance)
+    assert np.allclose(found, isf.leeson(offsets, FREQUENCY, quality, power), rtol=0.01)
+
+
+def test_resistor_across_the_tank_matches_leeson():
+    resistance = 1000.0
+    offsets = np.array([1e6])
+    phases, gamma = cosine_isf()
+    density = 4 * KT / resistance
+    source = stationary("across", density, density, -density)
+    found = isf.source_noise(offsets, phases, gamma, Q_MAX, source)
+    quality = 2 * np.pi * FREQUENCY * resistance * Q_MAX / AMPLITUDE / 2
+    power = AMPLITUDE ** 2 / (2 * resistance)
+    assert found[0] == pytest.approx(isf.leeson(offsets, FREQUENCY, quality, power)[0], rel=0.01)
+    # the same density taken as uncorrelated is half, and with the wrong sign of correlation nearly nothing
+    alone = isf.source_noise(offsets, phases, gamma, Q_MAX, stationary("alone", density, density, 0.0))
+    same = isf.source_noise(offsets, phases, gamma, Q_MAX, stationary("same", density, density, density))
+    assert alone[0] == pytest.approx(found[0] / 2, rel=0.01)
+    assert same[0] < 0.01 * found[0]
+
+
+def test_flicker_goes_up_through_the_isf_average():
+    corner_constant = 1e-16
+    offsets = np.array([1e5, 1e6])
+    phases, gamma = cosine_isf(offset=0.2)
+    source = stationary("flicker", 0.0, 0.0, 0.0, flicker=(corner_constant, 0.0, 0.0))
+    source.carrier[:] = 0.0
+    found = isf.source_noise(offsets, phases, gamma, Q_MAX, source)
+    c0 = 0.4
+    expected = c0 ** 2 * corner_constant / offsets / (8 * Q_MAX ** 2 * (2 * np.pi * offsets) ** 2)
+    assert np.allclose(found, expected, rtol=0.01)
+    assert found[0] / found[1] == pytest.approx(1000, rel=0.01)
+
+
+def test_noise_only_where_the_isf_is_small():
+    points = 12
+    bias = 2 * np.pi * np.arange(points) / points
+    density = np.zeros((points, 2, 2))
+    density[:, 0, 0] = 1e-22 * np.sin(bias) ** 2
+    density[:, 1, 1] = 1e-22 * np.sin(bias + np.pi) ** 2
+    source = isf.Source("switching", bias, density, np.zeros_like(density), density)
+    phases, gamma = cosine_isf()
+    found = isf.source_noise(np.array([1e6]), phases, gamma, Q_MAX, source)
+    steady = isf.source_noise(np.array([1e6]), phases, gamma, Q_MAX, stationary("steady", 1e-22, 1e-22, 0.0))
+    assert found[0] == pytest.approx(steady[0] / 4, rel=0.02)
+
+
+def test_tail_pushing_term():
+    tail = isf.Tail("tail", pushing=1.4e11, white=1e-22)
+    assert isf.decibels(isf.tail_noise(np.array([1e6]), tail))[0] == pytest.approx(-120.09, abs=0.01)
+    louder = isf.Tail("tail", pushing=2.8e11, white=1e-22)
+    assert isf.tail_noise(np.array([1e6]), louder)[0] == pytest.approx(4 * isf.tail_noise(np.array([1e6]), tail)[0])
+
+
+def test_estimate_adds_the_groups():
+    phases, gamma = cosine_isf()
+    first = stationary("first", 1e-22, 1e-22, 0.0)
+    second = stationary("second", 3e-22, 3e-22, 0.0)
+    result = isf.estimate(np.array([1e6]), phases, gamma, Q_MAX, [first, second], [isf.Tail("tail", 1e11, 1e-22)])
+    parts = sum(10 ** (value / 10) for value in result["by_source"].values())
+    assert 10 ** (result["l_dbc_hz"][0] / 10) == pytest.approx(parts[0])
+    assert result["by_source"]["second"][0] - result["by_source"]["first"][0] == pytest.approx(10 * np.log10(3))
+
+
+def test_fewer_than_fifty_kicks_fail():
+    phases = np.linspace(0, 2 * np.pi, 49, endpoint=False)
+    with pytest.raises(isf.IsfError):
+        isf.isf(phases, np.cos(phases) * 1e-13, FREQUENCY, 1e-14, Q_MAX)
+
+
+def test_not_finite_inputs_fail():
+    phases = np.linspace(0, 2 * np.pi, 50, endpoint=False)
+    advance = np.cos(phases) * 1e-13
+    advance[7] = np.nan
+    with pytest.raises(isf.IsfError):
+        isf.isf(phases, advance, FREQUENCY, 1e-14, Q_MAX)
+    with pytest.raises(isf.IsfError):
+        isf.isf(phases, np.cos(phases), FREQUENCY, 0.0, Q_MAX)
+    crossings, reference, kicks, _, _, _ = synthetic_run(np.cos)
+    crossings[300] = np.nan
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(crossings, reference, kicks)
+    with pytest.raises(isf.IsfError):
+        isf.estimate(np.array([np.nan]), *cosine_isf(), Q_MAX, [stationary("x", 1e-22, 1e-22, 0.0)])
+
+
+def test_kicks_that_leave_half_the_cycle_empty_fail():
+    phases = np.linspace(0, np.pi, 60, endpoint=False)
+    with pytest.raises(isf.IsfError):
+        isf.isf(phases, np.cos(phases) * 1e-13, FREQUENCY, 1e-14, Q_MAX)
+
+
+def test_kicks_too_close_or_runs_that_disagree_fail():
+    crossings, reference, kicks, _, _, _ = synthetic_run(np.cos)
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(crossings, reference, kicks, recovery=12)
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(crossings[crossings > kicks[0] - 1e-9], reference[reference > kicks[0] - 1e-9], kicks)
+    with pytest.raises(isf.IsfError):
+        isf.kick_shifts(crossings, reference + 1e-12, kicks)
+
+
+def test_bad_source_densities_fail():
+    with pytest.raises(isf.IsfError):
+        stationary("negative", -1e-22, 1e-22, 0.0)
+    with pytest.raises(isf.IsfError):
+        isf.Source("shape", np.zeros(3), np.zeros((3, 2)), np.zeros((3, 2)), np.zeros((3, 2)))
+    with pytest.raises(isf.IsfError):
+        stationary("nan", np.nan, 1e-22, 0.0)
+
+
+def test_noise_log_is_read_and_garbled_lines_fail():
+    tags = ["held 0 p low", "held 0 p carrier"]
+    good = (CASES / "isf_densities.log").read_text()
+    found = bench._densities(good, tags)
+    assert found["held 0 p low"] == pytest.approx(np.array([3e-12, 2e-12, 1e-12]) ** 2)
+    with pytest.raises(spice.SimulationError):
+        bench._densities((CASES / "isf_densities_garbled.log").read_text(), tags)
+    with pytest.raises(spice.SimulationError):
+        bench._densities(good, tags + ["held 0 n low"])
+
+
+def test_white_and_flicker_fit():
+    white, flicker = bench._white_and_flicker([1e-22 + 1e-16 / f for f in bench.LOW_FREQUENCIES])
+    assert white == pytest.approx(1e-22, rel=1e-6)
+    assert flicker == pytest.approx(1e-16, rel=1e-6)
