@@ -372,7 +372,7 @@ module pll_ctrl (
                 end
 
                 S_TRACK: begin
-                    preset <= 1'b0;
+                    preset           <= 1'b0;
                     cp_en  <= 1'b1;
 
                     // lock detect on the running sum
@@ -386,11 +386,15 @@ module pll_ctrl (
                             if (recal_same) begin
                                 cal_fail <= 1'b1;
                                 step     <= S_FAIL;
+                                cp_en    <= 1'b0;
+                                preset   <= 1'b1;
                             end else if (auto_recal) begin
                                 recal_armed <= 1'b1;
                                 recal_band  <= band;
                                 switching   <= 1'b0;
                                 step        <= S_PRESET;
+                                cp_en       <= 1'b0;
+                                preset      <= 1'b1;
                             end
                         end else if (lock) begin
                             sum <= total;
@@ -404,6 +408,8 @@ module pll_ctrl (
                                 if (unlocked_windows == LOCK_TIMEOUT - 1) begin
                                     cal_fail <= 1'b1;
                                     step     <= S_FAIL;
+                                    cp_en    <= 1'b0;
+                                    preset   <= 1'b1;
                                 end
                             end
                         end
@@ -427,6 +433,8 @@ module pll_ctrl (
                                 lock       <= 1'b0;
                                 vco_en     <= 1'b0;
                                 step       <= S_FAIL;
+                                cp_en      <= 1'b0;
+                                preset     <= 1'b1;
                             end
                         end
                     end else if (switch_pending && !window_end) begin
@@ -449,7 +457,12 @@ module pll_ctrl (
                 default: step <= S_IDLE;
             endcase
 
-            if (!enable || restart) step <= S_IDLE;
+            if (!enable || restart) begin
+                step   <= S_IDLE;
+                cp_en  <= 1'b0;
+                preset <= 1'b1;
+                lock   <= 1'b0;
+            end
         end
 
     always_comb
