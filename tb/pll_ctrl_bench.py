@@ -38,9 +38,10 @@ def load_blocks():
     return blockset.load(path)
 
 
-def trim_table():
+def trim_table(text=None):
     """Reset pump codes by band, from the generated header."""
-    text = (ROOT / "rtl" / "pll_ctrl_trim.svh").read_text()
+    if text is None:
+        text = (ROOT / "rtl" / "pll_ctrl_trim.svh").read_text()
     found = re.search(r"ICP_TABLE_RESET\s*=\s*32'h([0-9a-fA-F_]{8,9})\s*;", text)
     if not found:
         raise RuntimeError("pll_ctrl_trim.svh holds no ICP_TABLE_RESET")
