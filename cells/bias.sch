@@ -309,7 +309,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 2300 1040 0 0 {name=RREF9 L=41.3 model=res
 C {lab_pin.sym} 2300 1010 0 0 {name=l142 lab=rr8}
 C {lab_pin.sym} 2300 1070 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 2280 1040 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MW1 L=1 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MW1 L=1 W=16 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -317,8 +317,8 @@ C {lab_pin.sym} 220 1330 0 0 {name=l145 lab=vvar}
 C {lab_pin.sym} 180 1300 0 1 {name=l146 lab=vp}
 C {lab_pin.sym} 220 1270 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 220 1300 0 0 {name=l148 lab=vdd}
-T {10 uA, pull-up slew of vvar} 240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1300 0 0 {name=MW2 L=0.15 W=5 nf=1 mult=1
+T {70 uA pull-up, recharges the varactor wells in about 5 ns} 240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1300 0 0 {name=MW2 L=0.15 W=5 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -326,8 +326,8 @@ C {lab_pin.sym} 520 1330 0 0 {name=l149 lab=vwd}
 C {lab_pin.sym} 480 1300 0 1 {name=l150 lab=vmid}
 C {lab_pin.sym} 520 1270 0 0 {name=l151 lab=vvar}
 C {lab_pin.sym} 520 1300 0 0 {name=l152 lab=vvar}
-T {one vco varactor unit at 10 uA, 0.1 V above its C-V step} 540 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MW3 L=1 W=8 nf=1 mult=1
+T {7 varactor units at 10 uA each, 0.1 V above the c-v step, sinks vvar steps as a follower} 540 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MW3 L=1 W=8 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 820 1270 0 0 {name=l153 lab=vwd}
 C {lab_pin.sym} 780 1300 0 1 {name=l154 lab=vwd}
 C {lab_pin.sym} 820 1330 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 820 1300 0 0 {name=l156 lab=vss}
-T {keeps MW2 Vds near its Vgs, as in a diode} 840 1340 0 0 0.2 0.2 {}
+T {7x, keeps MW2 Vds near its Vgs, as in a diode} 840 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1300 0 0 {name=CW model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1270 0 0 {name=l157 lab=vvar}
 C {lab_pin.sym} 1100 1330 0 0 {name=l158 lab=vss}

@@ -276,11 +276,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 880 0 0 {name=CVP model=cap_mim_m3_1 W=37 
 C {lab_pin.sym} 520 850 0 0 {name=l_CVP_c0 lab=tank_p}
 C {lab_pin.sym} 520 910 0 0 {name=l_CVP_c1 lab=var_p}
 T {8x varactor max capacitance} 560 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 880 0 0 {name=RVP W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 880 0 0 {name=RVP W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 850 0 0 {name=l_RVP_p lab=var_p}
 C {lab_pin.sym} 780 910 0 0 {name=l_RVP_m lab=vvar}
 C {lab_pin.sym} 760 880 0 1 {name=l_RVP_b lab=vss}
-T {varactor bias 20k from vvar} 820 810 0 0 0.2 0.2 {}
+T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} 820 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MVN0 L=0.15 W=5 nf=1 mult=53
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,11 +293,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 880 0 0 {name=CVN model=cap_mim_m3_1 W=37
 C {lab_pin.sym} 1300 850 0 0 {name=l_CVN_c0 lab=tank_n}
 C {lab_pin.sym} 1300 910 0 0 {name=l_CVN_c1 lab=var_n}
 T {8x varactor max capacitance} 1340 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 880 0 0 {name=RVN W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 880 0 0 {name=RVN W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 850 0 0 {name=l_RVN_p lab=var_n}
 C {lab_pin.sym} 1560 910 0 0 {name=l_RVN_m lab=vvar}
 C {lab_pin.sym} 1540 880 0 1 {name=l_RVN_b lab=vss}
-T {varactor bias 20k from vvar} 1600 810 0 0 0.2 0.2 {}
+T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} 1600 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 880 0 0 {name=MIB0p L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
