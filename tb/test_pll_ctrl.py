@@ -1,12 +1,11 @@
-import copy
 import math
 
 import cocotb
 import numpy as np
 
-from pll_ctrl_bench import (AUTO_RECAL, BAND, CTRL, ENABLE, FAIL, MARGIN, MODE_COUPLED, MODE_DIRECT, N32,
-                            SEARCH, TARGET, TRACK, WINDOW, COUNT_HIGH, COUNT_LOW, Bench, load_blocks, scaled,
-                            trim_table, vmid_counts, window_count)
+from pll_ctrl_bench import (AUTO_RECAL, COUNT_HIGH, COUNT_LOW, CTRL, ENABLE, FAIL, MARGIN, MODE_COUPLED,
+                            MODE_DIRECT, N32, SEARCH, TARGET, TRACK, WINDOW, Bench, load_blocks, scaled, trim_table,
+                            vmid_counts, window_count)
 
 START_CYCLES = 6000
 SEARCH_CYCLES = 2600

@@ -96,8 +96,8 @@ def closed_loop(place, blocks_path):
     try:
         runner.build(sources=[RTL / "pll_ctrl.sv"], includes=[RTL], hdl_toplevel="pll_ctrl", build_dir=build,
                      build_args=["-g2012"], timescale=("1ns", "1ps"), always=True, log_file=place / "build.log")
-        runner.test(test_module="test_pll_ctrl", hdl_toplevel="pll_ctrl", testcase=list(CASES), build_dir=build,
-                    test_dir=build, results_xml=str(results), log_file=place / "cocotb.log")
+        runner.test(test_module="test_pll_ctrl", hdl_toplevel="pll_ctrl", testcase=list(CASES), seed=1,
+                    build_dir=build, test_dir=build, results_xml=str(results), log_file=place / "cocotb.log")
     except (Exception, SystemExit) as error:
         raise BenchError(f"cocotb did not run ({error}); see {place}") from None
     if not results.is_file():
