@@ -43,17 +43,18 @@ vmpre vdd vddpre 0
 vmcount vdd vddcount 0
 xpre tank_p tank_n mc pout ipre vddpre 0 prescaler
 xcount pout refb_out n_sel fb mc clk vddcount 0 counters
-* estimated pfd nand input and wire
-cfb fb 0 4f
+* pfd fb input, 8.5 um of gates, and its wire
+cfb fb 0 15f
 * estimated controller clock input
 cclk clk 0 5f
+{start}
 
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tank_p) v(tank_n) v(fb) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)
+save v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)
 
 * the source is set from the ac gain, then trimmed by a short run, so that every step sees the same tank amplitude
 foreach frequency {frequencies}
@@ -64,7 +65,7 @@ foreach frequency {frequencies}
   let source = {amplitude} / gain
   let switch = {settle} * 32 / $frequency
   let stop = 2 * {settle} * 32 / $frequency
-  let step = 1 / (40 * $frequency)
+  let step = 1 / ({points} * $frequency)
   set source = "$&source"
   set switch = "$&switch"
   set stop = "$&stop"
@@ -86,7 +87,7 @@ foreach frequency {frequencies}
   meas tran prescaler avg i(vmpre) from=1n to=$stop
   meas tran counters avg i(vmcount) from=1n to=$stop
   echo "run_$frequency source $source prescaler $&prescaler counters $&counters"
-  wrdata {prefix}_$frequency v(tank_p) v(tank_n) v(fb) v(xpre.q2p) v(xpre.q2n)
+  wrdata {prefix}_$frequency v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n)
   destroy all
 end
 .endc

@@ -36,8 +36,8 @@ vmpre vdd vddpre 0
 vmcount vdd vddcount 0
 xpre tank_p tank_n mc pout ipre vddpre 0 prescaler
 xcount pout refb_out n_sel fb mc clk vddcount 0 counters
-* estimated pfd nand input and wire
-cfb fb 0 4f
+* pfd fb input, 8.5 um of gates, and its wire
+cfb fb 0 15f
 * estimated controller clock input
 cclk clk 0 5f
 
@@ -46,7 +46,7 @@ cclk clk 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tank_p) v(tank_n) v(fb) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)
+save v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)
 alterparam tswitch = {switch}
 foreach mode {modes}
   alterparam modesel = $mode
@@ -55,7 +55,7 @@ foreach mode {modes}
   meas tran prescaler avg i(vmpre) from={start} to={stop}
   meas tran counters avg i(vmcount) from={start} to={stop}
   echo "mode_$mode prescaler $&prescaler counters $&counters"
-  wrdata {prefix}_$mode v(tank_p) v(tank_n) v(fb) v(xpre.q2p) v(xpre.q2n)
+  wrdata {prefix}_$mode v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n)
   destroy all
 end
 .endc

@@ -107,11 +107,89 @@ def test_judged_needs_enough_exact_counts():
     assert not divider.judged([31] * divider.JUDGED, 32)
 
 
-def test_highest_divided_stops_at_the_first_failure():
-    results = {5.0e9: True, 5.5e9: True, 6.0e9: False, 6.5e9: True}
-    assert divider.highest_divided(results) == 5.5e9
-    assert divider.highest_divided(dict(reversed(list(results.items())))) == 5.5e9
-    assert divider.highest_divided({5.0e9: False, 5.5e9: True}) is None
-    assert divider.highest_divided({5.5e9: True, 5.0e9: False}) is None
+def bisection(threshold, fed=True):
+    tried = []
+
+    def divides(ratio):
+        tried.append(ratio)
+        return ratio <= threshold
+
+    best, open_top = divider.search(divides, fed)
+    return best, open_top, tried
+
+
+def test_search_starts_at_the_limit_and_is_bounded():
+    best, open_top, tried = bisection(1.5)
+    assert tried[0] == divider.FIRST
+    assert len(tried) == 1 + divider.BISECTIONS
+    assert divider.FIRST <= best <= 1.5
+    assert 1.5 - best <= (divider.HIGHEST - divider.FIRST) / 2 ** divider.BISECTIONS
+    assert not open_top
+
+
+def test_search_below_the_limit_reports_the_best_lower_step():
+    best, open_top, tried = bisection(0.95)
+    assert tried[:2] == [divider.FIRST, divider.LOWEST]
+    assert divider.LOWEST <= best <= 0.95 < divider.FIRST
+    assert not open_top
+
+
+def test_search_without_the_oscillator_stays_below_the_top():
+    best, _, tried = bisection(5.0, fed=False)
+    assert divider.FIRST not in tried
+    assert best < 1.0
+
+
+def test_search_that_never_fails_is_a_lower_bound():
+    best, open_top, _ = bisection(10.0)
+    assert open_top
+    assert best < divider.HIGHEST
+
+
+def test_search_finds_nothing_when_the_lowest_step_fails():
+    assert bisection(0.5)[:2] == (None, False)
+
+
+def test_settle_time_is_read_at_90_and_10_percent():
+    time = np.linspace(0, 8e-9, 8001)
+    clock = np.array([1e-9, 3e-9, 5e-9])
+    # a 100 ps rise from 1.15 ns and a 100 ps fall from 3.1 ns
+    wave = np.interp(time, [0, 1.15e-9, 1.25e-9, 3.1e-9, 3.2e-9, 8e-9], [0, 0, 1.8, 1.8, 0, 0])
+    assert divider.settle_times(time, wave, clock, 1.8) == pytest.approx(240e-12, abs=2e-12)
+    assert divider.settle_times(time, 1.8 - wave, clock, 1.8) == pytest.approx(240e-12, abs=2e-12)
+
+
+def test_settle_time_picks_the_worst_in_either_order():
+    time = np.linspace(0, 8e-9, 8001)
+    clock = np.array([1e-9, 5e-9])
+    for first, second in ((100e-12, 400e-12), (400e-12, 100e-12)):
+        wave = np.where((time >= 1e-9 + first) & (time < 5e-9 + second), 1.8, 0.0)
+        assert divider.settle_times(time, wave, clock, 1.8) == pytest.approx(400e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("high", [0.0, -1.8, np.nan])
+def test_settle_time_needs_a_high_level(high):
+    time = np.linspace(0, 4e-9, 401)
     with pytest.raises(measure.MeasureError):
-        divider.highest_divided({})
+        divider.settle_times(time, np.where(time > 2e-9, 1.8, 0.0), np.array([1e-9]), high)
+
+
+def test_settle_time_without_a_change_fails():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(measure.MeasureError):
+        divider.settle_times(time, np.zeros_like(time), np.array([1e-9]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        divider.settle_times(time, np.where(time > 2e-9, 1.8, 0.0), np.array([]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        divider.settle_times(time, np.where(time > 2e-9, np.nan, 0.0), np.array([1e-9]), 1.8)
+
+
+def test_start_line_forces_every_flop(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    line = divider.start_line("10000001")
+    assert line.startswith(".ic v(pout)=0 ")
+    assert "v(xcount.qb_q0)=0 " in line and "v(xcount.qb_q1)=1.8 " in line and line.endswith("v(xcount.qb_mc)=0")
+    assert divider.start_line(None).startswith("*")
+    for state in ("1000000", "100000012", "1000000x"):
+        with pytest.raises(ValueError):
+            divider.start_line(state)

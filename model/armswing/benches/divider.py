@@ -1,4 +1,4 @@
-"""Divider bench: the transistor oscillator at its band 7 top, then a sine source stepped above it, both settings."""
+"""Divider bench: the transistor oscillator at its band 7 top, then a sine source above it, both settings."""
 
 import sys
 
@@ -6,15 +6,26 @@ import numpy as np
 
 from .. import measure, spice
 
-SETTLE = 10
+SETTLE = 8
+VCO_SETTLE = 9
 SKIP = 2
 JUDGED = 5
-STEPS = (1.0, 1.05, 1.1, 1.2, 1.3, 1.45, 1.6, 1.8, 2.0, 2.25)
-BELOW = (0.85, 0.92)
-VCO_START = 30e-9
+POINTS = 32
+DELAY_POINTS = 40
+VCO_START = 10e-9
 VCO_GUESS = 5.5e9
 DELAY_AMPLITUDE = 0.8
 DELAY_SPREAD = 5e-12
+
+# search steps, as ratios to the oscillator top
+LOWEST = 0.85
+FIRST = 1.05
+HIGHEST = 2.25
+BISECTIONS = 2
+
+# counter states forced at the start of the sine runs: q0 q1 q2 q3, tc, s2 s1 mc
+START_STATES = ("01011111", "10100010", "11011000", "00101101")
+STATE_NODES = ("q0", "q1", "q2", "q3", "tc", "s2", "s1", "mc")
 
 
 def _times(values, name):
@@ -54,6 +65,20 @@ def trigger_delays(clock, state, edges):
     return np.asarray(delays)
 
 
+def settle_times(time, signal, clock, high):
+    """Longest time from a rising clock crossing to the signal reaching 90% (rising) or 10% (falling) of high."""
+    clock = _times(clock, "clock crossings")
+    if not np.isfinite(high) or high <= 0:
+        raise measure.MeasureError(f"the signal's high level must be positive, not {high!r}")
+    changes = np.sort(np.concatenate([measure.crossings(time, signal, 0.9 * high, "rise"),
+                                      measure.crossings(time, signal, 0.1 * high, "fall")]))
+    changes = changes[changes > clock[0]]
+    if changes.size == 0:
+        raise measure.MeasureError("the signal does not change after the first clock crossing")
+    sources = clock[np.searchsorted(clock, changes, side="left") - 1]
+    return float(np.max(changes - sources))
+
+
 def leading_errors(counts, ratio):
     """How many counts at the start differ from ratio before every later one equals it."""
     counts = np.asarray(counts)
@@ -61,13 +86,13 @@ def leading_errors(counts, ratio):
     return 0 if wrong.size == 0 else int(wrong[-1]) + 1
 
 
-def split_counts(clock, edges, switch):
-    """Counts under n_sel 1 (before switch) and n_sel 0 (after), each without its first SKIP periods."""
+def split_counts(clock, edges, switch, skip=SKIP):
+    """Counts under n_sel 1 (before switch) and n_sel 0 (after), each without its first skip periods."""
     edges = edges[(edges > clock[0]) & (edges <= clock[-1])]
     counts = cycle_counts(clock, edges)
     starts, stops = edges[:-1], edges[1:]
-    before = counts[stops < switch][SKIP:]
-    after = counts[starts > switch][SKIP:]
+    before = counts[stops < switch][skip:]
+    after = counts[starts > switch][skip:]
     return before, after
 
 
@@ -76,19 +101,37 @@ def judged(counts, ratio):
     return counts.size >= JUDGED and bool(np.all(counts == ratio))
 
 
-def highest_divided(results):
-    """Highest frequency of the unbroken passing run that starts at the lowest step; None if the lowest fails.
+def search(divides, fed):
+    """Highest step ratio that divides, and whether a higher one was left untested, by bisection.
 
-    results maps each step frequency to True when both settings divided exactly.
+    divides(ratio) runs one step. The first step is the div_margin limit, so that its verdict never rests on a
+    bisection. A failing step below a passing one is not looked for.
     """
-    if not results:
-        raise measure.MeasureError("no frequency steps")
-    best = None
-    for frequency in sorted(results):
-        if not results[frequency]:
-            break
-        best = frequency
-    return best
+    if fed and divides(FIRST):
+        low, high, open_top = FIRST, HIGHEST, True
+    else:
+        high = FIRST if fed else 1.0
+        if not divides(LOWEST):
+            return None, False
+        low, open_top = LOWEST, False
+    for _ in range(BISECTIONS):
+        middle = round((low + high) / 2, 4)
+        if divides(middle):
+            low = middle
+        else:
+            high, open_top = middle, False
+    return low, open_top
+
+
+def start_line(state):
+    """A .ic line that forces the counters' flops into state, or a comment for the operating point's own state."""
+    if state is None:
+        return "* counters start from the operating point"
+    if len(state) != len(STATE_NODES) or set(state) - {"0", "1"}:
+        raise ValueError(f"a start state is {len(STATE_NODES)} bits, not {state!r}")
+    level = spice.vdd()
+    forced = " ".join(f"v(xcount.qb_{node})={0 if bit == '1' else level}" for node, bit in zip(STATE_NODES, state))
+    return f".ic v(pout)=0 {forced}"
 
 
 def _deck(name, parameters):
@@ -101,7 +144,7 @@ def _waves(path):
     time = data["time"]
     tank = data["v(tank_p)"] - data["v(tank_n)"]
     level = spice.vdd() / 2
-    return {"time": time, "tank": tank,
+    return {"time": time, "tank": tank, "pout": data["v(pout)"], "mc": data["v(mc)"],
             "clock": measure.crossings(time, tank, 0.0),
             "fb": measure.crossings(time, data["v(fb)"], level),
             "state": measure.crossings(time, data["v(xpre.q2p)"] - data["v(xpre.q2n)"], 0.0, "fall")}
@@ -117,10 +160,10 @@ def _log_values(text, key):
 
 
 def oscillator_runs(modes=(1, 0)):
-    """Oscillator-fed runs in band 7 at vctrl = vdd, for each mode: frequency, amplitude, counts and currents."""
+    """Oscillator-fed runs in band 7 at vctrl = vdd, for each mode: frequency, amplitude, counts, mc and currents."""
     period = 32 / VCO_GUESS
-    switch = VCO_START + SETTLE * period
-    stop = switch + SETTLE * period
+    switch = VCO_START + VCO_SETTLE * period
+    stop = switch + VCO_SETTLE * period
     parameters = {"modes": " ".join(str(mode) for mode in modes), "switch": f"{switch:.4e}", "stop": f"{stop:.4e}",
                   "start": f"{VCO_START:.4e}", "step": f"{1 / (40 * VCO_GUESS):.4e}", "prefix": "divider_vco"}
     text = spice.run("divider fed by the oscillator", _deck("divider_vco", parameters), "divider_vco", minutes=20)
@@ -128,21 +171,28 @@ def oscillator_runs(modes=(1, 0)):
     for mode in modes:
         waves = _waves(spice.folder() / f"divider_vco_{mode}")
         time, tank = waves["time"], waves["tank"]
-        frequency = measure.frequency(time, tank, 0.0, VCO_START, stop)
-        amplitude = measure.amplitude(time, tank, VCO_START, stop)
+        # read in the second window, where the tank has settled furthest
+        frequency = measure.frequency(time, tank, 0.0, switch, stop)
+        amplitude = measure.amplitude(time, tank, switch, stop)
         fb = waves["fb"][waves["fb"] > VCO_START]
         n32, n31 = split_counts(waves["clock"], fb, switch)
+        later = time > VCO_START
+        pout = measure.crossings(time[later], waves["pout"][later], spice.vdd() / 2)
+        settle = settle_times(time[later], waves["mc"][later], pout, spice.vdd())
         currents = _log_values(text, f"mode_{mode}")
-        found[mode] = {"frequency": frequency, "amplitude": amplitude, "n32": n32, "n31": n31,
+        found[mode] = {"frequency": frequency, "amplitude": amplitude, "n32": n32, "n31": n31, "mc_settle": settle,
                        "prescaler": currents["prescaler"], "counters": currents["counters"]}
     return found
 
 
-def sine_runs(frequencies, amplitude, before=1, after=0, prefix="divider_sine"):
-    """Sine-fed runs at each frequency, amplitude in V differential peak at the tank; waves and currents by frequency."""
+def sine_runs(frequencies, amplitude, before=1, after=0, prefix="divider_sine", state=None, points=POINTS):
+    """Sine-fed runs at each frequency, amplitude in V differential peak at the tank; waves and currents by frequency.
+
+    points is the number of time steps in an input cycle.
+    """
     labels = [f"{frequency:.5e}" for frequency in frequencies]
-    parameters = {"frequencies": " ".join(labels), "amplitude": f"{amplitude:.4f}", "settle": SETTLE,
-                  "before": before, "after": after, "prefix": prefix}
+    parameters = {"frequencies": " ".join(labels), "amplitude": f"{amplitude:.4f}", "settle": SETTLE, "points": points,
+                  "before": before, "after": after, "prefix": prefix, "start": start_line(state)}
     text = spice.run("divider fed by a sine source", _deck("divider", parameters), prefix, minutes=20)
     found = {}
     for frequency, label in zip(frequencies, labels):
@@ -158,7 +208,7 @@ def delay(frequency, n_sel=1, amplitude=DELAY_AMPLITUDE):
     """Delay (s) from a rising differential tank crossing to the fb rising edge that ends the count, sine-fed."""
     if n_sel not in (0, 1):
         raise ValueError(f"n_sel is 0 or 1, not {n_sel!r}")
-    waves = sine_runs([frequency], amplitude, n_sel, n_sel, prefix=f"divider_delay{n_sel}")[frequency]
+    waves = sine_runs([frequency], amplitude, n_sel, n_sel, prefix=f"divider_delay{n_sel}", points=DELAY_POINTS)[frequency]
     ratio = 32 if n_sel else 31
     fb = waves["fb"][(waves["fb"] > waves["clock"][0]) & (waves["fb"] <= waves["clock"][-1])]
     counts = cycle_counts(waves["clock"], fb)[SKIP:]
@@ -168,11 +218,6 @@ def delay(frequency, n_sel=1, amplitude=DELAY_AMPLITUDE):
     if np.ptp(delays) > DELAY_SPREAD:
         raise measure.MeasureError(f"fb delay spreads over {np.ptp(delays) * 1e12:.1f} ps")
     return float(np.mean(delays))
-
-
-def _both(waves):
-    n32, n31 = split_counts(waves["clock"], waves["fb"], waves["switch"])
-    return n32, n31, judged(n32, 32) and judged(n31, 31)
 
 
 def _span(counts):
@@ -187,32 +232,36 @@ def main():
         fed = all(judged(run["n32"], 32) and judged(run["n31"], 31) for run in oscillator.values())
         for mode, run in oscillator.items():
             print(f"oscillator mode {mode}: {run['frequency'] / 1e9:.4f} GHz, {run['amplitude']:.3f} V peak, "
-                  f"N 32 counts {_span(run['n32'])}, N 31 counts {_span(run['n31'])}", file=sys.stderr)
+                  f"N 32 counts {_span(run['n32'])}, N 31 counts {_span(run['n31'])}, "
+                  f"mc settles {run['mc_settle'] * 1e12:.0f} ps after pout", file=sys.stderr)
 
-        frequencies = [top * step for step in STEPS]
-        results = {}
-        for frequency, waves in sine_runs(frequencies, amplitude).items():
-            n32, n31, passed = _both(waves)
-            results[frequency] = passed
-            print(f"sine {frequency / 1e9:.4f} GHz: N 32 counts {_span(n32)}, N 31 counts {_span(n31)}", file=sys.stderr)
-        best = highest_divided(results) if fed else None
-        if best == max(frequencies):
-            print("every step was divided, so div_margin is a lower bound", file=sys.stderr)
-        if best is None:
-            lower = [top * step for step in BELOW]
-            for frequency, waves in sine_runs(lower, amplitude, prefix="divider_below").items():
-                results[frequency] = _both(waves)[2]
-            best = highest_divided({f: ok for f, ok in results.items() if f < top})
+        starts = []
+
+        def divides(ratio):
+            frequency = top * ratio
+            state = START_STATES[len(starts) % len(START_STATES)]
+            waves = sine_runs([frequency], amplitude, prefix=f"divider_sine{len(starts)}", state=state)[frequency]
+            n32, n31 = split_counts(waves["clock"], waves["fb"], waves["switch"])
+            passed = judged(n32, 32) and judged(n31, 31)
+            first = split_counts(waves["clock"], waves["fb"], waves["switch"], skip=0)[0]
+            starts.append(leading_errors(first, 32) if passed else None)
+            print(f"sine {frequency / 1e9:.4f} GHz ({ratio:.4g} of the top), start state {state}: "
+                  f"N 32 counts {_span(n32)}, N 31 counts {_span(n31)}", file=sys.stderr)
+            return passed
+
+        best, open_top = search(divides, fed)
         if best is None:
             raise measure.MeasureError("no step was divided correctly by both 31 and 32")
+        if open_top:
+            print("no bisection step failed, so div_margin is a lower bound", file=sys.stderr)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(error, file=sys.stderr)
         return 1
 
     coupled = oscillator[1]
-    spice.say("div_margin", best / top)
+    spice.say("div_margin", best)
     spice.say("f_vco_max_ghz", top / 1e9)
-    spice.say("f_divided_ghz", best / 1e9)
+    spice.say("f_divided_ghz", best * top / 1e9)
     spice.say("tank_amplitude_v", amplitude)
     for mode, run in oscillator.items():
         for ratio in (32, 31):
@@ -220,6 +269,10 @@ def main():
             if counts.size:
                 spice.say(f"count_n{ratio}_mode{mode}_min", counts.min())
                 spice.say(f"count_n{ratio}_mode{mode}_max", counts.max())
+    settle = max(run["mc_settle"] for run in oscillator.values())
+    spice.say("mc_settle_ps", settle * 1e12)
+    spice.say("mc_settle_cycles", settle * top / 4)
+    spice.say("start_cycles_max", max(count for count in starts if count is not None))
     spice.say("prescaler_ma", coupled["prescaler"] * 1e3)
     spice.say("counters_ma", coupled["counters"] * 1e3)
     return 0
