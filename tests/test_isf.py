@@ -116,12 +116,16 @@ def test_ideal_tank_in_ngspice(tmp_path):
     assert gamma[np.argmin(np.abs(np.angle(np.exp(1j * phases))))] > 0.9
 
 
+GRID = np.logspace(3, 8, 11)
+
+
 def stationary(name, pp, nn, pn, flicker=(0, 0, 0), points=12):
+    """A source of the same density at every bias point, white plus flicker / f at the offsets."""
     phases = 2 * np.pi * np.arange(points) / points
     matrix = np.array([[pp, pn], [pn, nn]], float)
     flick = np.array([[flicker[0], flicker[2]], [flicker[2], flicker[1]]], float)
-    return isf.Source(name, phases, np.tile(matrix, (points, 1, 1)), np.tile(flick, (points, 1, 1)),
-                      np.tile(matrix, (points, 1, 1)))
+    baseband = np.array([np.tile(matrix + flick / frequency, (points, 1, 1)) for frequency in GRID])
+    return isf.Source(name, phases, GRID, baseband, np.tile(matrix, (points, 1, 1)))
 
 
 def cosine_isf(offset=0.0):
@@ -163,7 +167,6 @@ def test_flicker_goes_up_through_the_isf_average():
     offsets = np.array([1e5, 1e6])
     phases, gamma = cosine_isf(offset=0.2)
     source = stationary("flicker", 0.0, 0.0, 0.0, flicker=(corner_constant, 0.0, 0.0))
-    source.carrier[:] = 0.0
     found = isf.source_noise(offsets, phases, gamma, Q_MAX, source)
     c0 = 0.4
     expected = c0 ** 2 * corner_constant / offsets / (8 * Q_MAX ** 2 * (2 * np.pi * offsets) ** 2)
@@ -177,7 +180,7 @@ def test_noise_only_where_the_isf_is_small():
     density = np.zeros((points, 2, 2))
     density[:, 0, 0] = 1e-22 * np.sin(bias) ** 2
     density[:, 1, 1] = 1e-22 * np.sin(bias + np.pi) ** 2
-    source = isf.Source("switching", bias, density, np.zeros_like(density), density)
+    source = isf.Source("switching", bias, GRID, np.array([density] * GRID.size), density)
     phases, gamma = cosine_isf()
     found = isf.source_noise(np.array([1e6]), phases, gamma, Q_MAX, source)
     steady = isf.source_noise(np.array([1e6]), phases, gamma, Q_MAX, stationary("steady", 1e-22, 1e-22, 0.0))
@@ -185,17 +188,20 @@ def test_noise_only_where_the_isf_is_small():
 
 
 def test_tail_pushing_term():
-    tail = isf.Tail("tail", pushing=1.4e11, white=1e-22)
+    tail = isf.Tail("tail", 1.4e11, GRID, np.full(GRID.size, 1e-22))
     assert isf.decibels(isf.tail_noise(np.array([1e6]), tail))[0] == pytest.approx(-120.09, abs=0.01)
-    louder = isf.Tail("tail", pushing=2.8e11, white=1e-22)
+    louder = isf.Tail("tail", 2.8e11, GRID, np.full(GRID.size, 1e-22))
     assert isf.tail_noise(np.array([1e6]), louder)[0] == pytest.approx(4 * isf.tail_noise(np.array([1e6]), tail)[0])
+    sloped = isf.Tail("tail", 1.4e11, GRID, 1e-16 / GRID)
+    found = isf.tail_noise(np.array([3e5, 1e6, 2e8]), sloped)
+    assert found == pytest.approx(1.4e11 ** 2 * 1e-16 / np.array([3e5, 1e6, 2e8]) ** 3 / 2, rel=1e-6)
 
 
 def test_estimate_adds_the_groups():
     phases, gamma = cosine_isf()
     first = stationary("first", 1e-22, 1e-22, 0.0)
     second = stationary("second", 3e-22, 3e-22, 0.0)
-    result = isf.estimate(np.array([1e6]), phases, gamma, Q_MAX, [first, second], [isf.Tail("tail", 1e11, 1e-22)])
+    result = isf.estimate(np.array([1e6]), phases, gamma, Q_MAX, [first, second], [isf.Tail("tail", 1e11, GRID, np.full(GRID.size, 1e-22))])
     parts = sum(10 ** (value / 10) for value in result["by_source"].values())
     assert 10 ** (result["l_dbc_hz"][0] / 10) == pytest.approx(parts[0])
     assert result["by_source"]["second"][0] - result["by_source"]["first"][0] == pytest.approx(10 * np.log10(3))
@@ -243,7 +249,11 @@ def test_bad_source_densities_fail():
     with pytest.raises(isf.IsfError):
         stationary("negative", -1e-22, 1e-22, 0.0)
     with pytest.raises(isf.IsfError):
-        isf.Source("shape", np.zeros(3), np.zeros((3, 2)), np.zeros((3, 2)), np.zeros((3, 2)))
+        isf.Source("shape", np.arange(3), GRID, np.zeros((3, 2)), np.zeros((3, 2, 2)))
+    with pytest.raises(isf.IsfError):
+        isf.Tail("tail", np.nan, GRID, np.full(GRID.size, 1e-22))
+    with pytest.raises(isf.IsfError):
+        isf.Tail("tail", 1e11, GRID, np.full(GRID.size - 1, 1e-22))
     with pytest.raises(isf.IsfError):
         stationary("nan", np.nan, 1e-22, 0.0)
 
@@ -257,9 +267,3 @@ def test_noise_log_is_read_and_garbled_lines_fail():
         bench._densities((CASES / "isf_densities_garbled.log").read_text(), tags)
     with pytest.raises(spice.SimulationError):
         bench._densities(good, tags + ["held 0 n low"])
-
-
-def test_white_and_flicker_fit():
-    white, flicker = bench._white_and_flicker([1e-22 + 1e-16 / f for f in bench.LOW_FREQUENCIES])
-    assert white == pytest.approx(1e-22, rel=1e-6)
-    assert flicker == pytest.approx(1e-16, rel=1e-6)

@@ -59,7 +59,8 @@ def kick_shifts(kicked, reference, kicks, recovery=7, before=10):
     same run without kicks, and kicks are the centres of the charge pulses. The advance of a kick is the mean lead of
     the kicked crossings over the reference in the clean cycles after it, less the same before it. The first
     `recovery` crossings after each kick are left out while the amplitude settles. Subtracting the reference
-    removes the slow drift of the oscillator, which a fitted trend cannot tell from a run of similar kicks.
+    removes the slow drift of the oscillator, which a fitted trend cannot tell from a run of similar kicks. The
+    spread is the largest peak-to-peak lead inside one clean window, and shows a recovery that was cut short.
     """
     kicked, reference = _finite("kicked crossings", kicked), _finite("reference crossings", reference)
     kicks = _finite("kick times", kicks)
@@ -85,6 +86,9 @@ def kick_shifts(kicked, reference, kicks, recovery=7, before=10):
     ends = np.append(after[1:], count)
     ends = ends - (np.append(kicks[1:] - reference[after[1:] - 1] <= guard, False)).astype(int)
     windows = [(first - before, first - 1)] + [(start + recovery, end) for start, end in zip(after, ends)]
+    if min(high - low for low, high in windows) < 3:
+        raise IsfError("a clean window holds fewer than three crossings")
+
     levels = np.array([lead[low:high].mean() for low, high in windows])
     spread = max(float(np.ptp(lead[low:high])) for low, high in windows)
 
@@ -94,15 +98,17 @@ def kick_shifts(kicked, reference, kicks, recovery=7, before=10):
 
 
 def isf(phases, advance, frequency, charge, q_max):
-    """ISF samples Gamma = 2 pi f0 dt q_max / dq, sorted by phase."""
+    """ISF samples Gamma = 2 pi f0 dt q_max / dq, sorted by phase. charge is one value or a signed value a kick."""
     phases, advance = _finite("phases", phases), _finite("advances", advance)
     if phases.shape != advance.shape or phases.ndim != 1:
         raise IsfError("phases and advances must be equal 1-D arrays")
     if phases.size < MINIMUM_KICKS:
         raise IsfError(f"{phases.size} kicks, fewer than the {MINIMUM_KICKS} needed")
-    frequency, charge, q_max = (_positive(name, value) for name, value in
-                                (("frequency", frequency), ("kick charge", charge), ("q_max", q_max)))
-    phases, advance = _cycle(phases, advance)
+    charge = np.broadcast_to(_finite("kick charges", charge), phases.shape)
+    if np.any(charge == 0):
+        raise IsfError("a kick carries no charge")
+    frequency, q_max = _positive("frequency", frequency), _positive("q_max", q_max)
+    phases, advance, charge = _cycle(phases, advance, charge)
     largest_gap = np.max(np.diff(np.append(phases, phases[0] + 2 * np.pi)))
     if largest_gap > 4 * np.pi / MINIMUM_KICKS:
         raise IsfError(f"the kicks leave a gap of {np.degrees(largest_gap):.1f} degrees in the cycle")
@@ -136,18 +142,31 @@ def tank_charge(frequency, inductance, amplitude):
     return 2 * amplitude / ((2 * np.pi * frequency) ** 2 * inductance)
 
 
+def _spectrum(frequencies, values, offsets):
+    """Values (F, ...) at the offsets, log-log between the measured frequencies and along the end slopes beyond."""
+    logs = np.log(frequencies)
+    wanted = np.log(np.asarray(offsets, float))
+    magnitude = np.log(np.clip(np.abs(values), 1e-300, None))
+    index = np.clip(np.searchsorted(logs, wanted) - 1, 0, logs.size - 2)
+    share = (wanted - logs[index]) / (logs[index + 1] - logs[index])
+    share = np.reshape(share, share.shape + (1,) * (values.ndim - 1))
+    level = np.exp(magnitude[index] + share * (magnitude[index + 1] - magnitude[index]))
+    sign = np.where(share < 0.5, np.sign(values[index]), np.sign(values[index + 1]))
+    return sign * level
+
+
 @dataclass
 class Source:
     """Noise currents into tank_p and tank_n at the bias points of one cycle.
 
-    Each density is an array (point, 2, 2) of the covariance of (i_p, i_n) in A^2/Hz. At an offset f the density is
-    white + flicker / f, and carrier is the density near the carrier and its harmonics.
+    baseband is (frequency, point, 2, 2) and carrier (point, 2, 2), each the covariance of (i_p, i_n) in A^2/Hz.
+    baseband holds the densities at the offsets, carrier the density near the carrier and its harmonics.
     """
 
     name: str
     phases: np.ndarray
-    white: np.ndarray
-    flicker: np.ndarray
+    frequencies: np.ndarray
+    baseband: np.ndarray
     carrier: np.ndarray
 
     def __post_init__(self):
@@ -156,33 +175,40 @@ class Source:
         self.phases = self.phases[order]
         if np.any(np.diff(self.phases) <= 0):
             raise IsfError(f"{self.name}: two bias points share one phase")
-        for key in ("white", "flicker", "carrier"):
+        self.frequencies = _finite(f"{self.name} frequencies", self.frequencies)
+        if self.frequencies.ndim != 1 or self.frequencies.size < 2 or np.any(np.diff(self.frequencies) <= 0) \
+                or self.frequencies[0] <= 0:
+            raise IsfError(f"{self.name}: two or more rising, positive frequencies are needed")
+        points = self.phases.size
+        for key, shape in (("baseband", (self.frequencies.size, points, 2, 2)), ("carrier", (points, 2, 2))):
             value = _finite(f"{self.name} {key}", getattr(self, key))
-            if value.shape != (self.phases.size, 2, 2):
-                raise IsfError(f"{self.name} {key} must be (bias points, 2, 2), not {value.shape}")
-            setattr(self, key, value[order])
-        for key in ("white", "carrier"):
-            diagonal = np.diagonal(getattr(self, key), axis1=1, axis2=2)
-            if np.any(diagonal < 0):
+            if value.shape != shape:
+                raise IsfError(f"{self.name} {key} must be {shape}, not {value.shape}")
+            if np.any(np.diagonal(value, axis1=-2, axis2=-1) < 0):
                 raise IsfError(f"{self.name}: a {key} density is negative")
+            setattr(self, key, value[:, order] if key == "baseband" else value[order])
 
     def at(self, offset):
-        return self.white + self.flicker / offset
+        return _spectrum(self.frequencies, self.baseband, offset)
 
 
 @dataclass
 class Tail:
-    """Low-frequency tail current noise that reaches the phase through the measured pushing (Hz/A)."""
+    """Low-frequency tail current noise (A^2/Hz at each frequency) that reaches the phase through the pushing (Hz/A)."""
 
     name: str
     pushing: float
-    white: float
-    flicker: float = 0.0
+    frequencies: np.ndarray
+    density: np.ndarray
 
     def __post_init__(self):
-        values = (self.pushing, self.white, self.flicker)
-        if not all(np.isfinite(value) for value in values) or self.white < 0 or self.flicker < 0:
-            raise IsfError(f"{self.name}: the pushing and densities must be finite, densities not negative")
+        self.frequencies = _finite(f"{self.name} frequencies", self.frequencies)
+        self.density = _finite(f"{self.name} density", self.density)
+        if not np.isfinite(self.pushing):
+            raise IsfError(f"{self.name}: the pushing is not finite")
+        if self.density.shape != self.frequencies.shape or self.frequencies.size < 2 \
+                or np.any(np.diff(self.frequencies) <= 0) or np.any(self.density < 0):
+            raise IsfError(f"{self.name}: the density must be non-negative at two or more rising frequencies")
 
 
 def _gamma_at(phases, gamma, points):
@@ -231,7 +257,7 @@ def tail_noise(offsets, tail):
     offsets = _finite("offsets", offsets)
     if np.any(offsets <= 0):
         raise IsfError("offsets must be positive")
-    density = tail.white + tail.flicker / offsets
+    density = _spectrum(tail.frequencies, tail.density, offsets)
     return tail.pushing ** 2 * density / (2 * offsets ** 2)
 
 

@@ -12,23 +12,23 @@ TARGET = 5.0e9
 OFFSET = 1e6
 OFFSETS = np.logspace(4, 8, 41)
 PROBE_BANDS = range(2, 7)
-PROBE_STOP = 12e-9
-SETTLE = 25e-9
+PROBE_STOP = 10e-9
+SETTLE = 15e-9
 SPACING = 12
-RECOVERY = 7
+RECOVERY = 8
 PHASE_STEP = 0.026
 KICK_SHARE = 0.02
 KICK_RISE = 2e-12
 PUSH = 100e-6
 BIAS_POINTS = 12
-LOW_FREQUENCIES = (1e5, 1e6, 1e7)
-FEED = 1.0
+LOW_FREQUENCIES = np.logspace(3, 8, 11)
+FEED = 1e4
 SHORT = 1e-12
 WAVES = ["v(tank_p)", "v(tank_n)", "v(xcore.gate_p)", "v(xcore.gate_n)", "v(xcore.psrc)", "i(vddcore)"]
 FORCED = {"tank_p": "vftp", "tank_n": "vftn", "xcore.gate_p": "vfgp", "xcore.gate_n": "vfgn", "xcore.psrc": "vfps"}
 
-# the tank nets are held by sources; gates and tail node are held through an inductor that is a short or,
-# at 1 H, open at every frequency of interest while keeping the bias point
+# The tank nets and the tail node are held by sources. The gates are held through an inductor that is a short
+# or, at 10 kH, open at every frequency of interest while it keeps the bias point.
 STARTUP = "0 0 100p 0 120p 0.5m 300p 0.5m 320p 0"
 
 FIXTURES = """
@@ -40,15 +40,14 @@ vfgp fgp 0 dc 0
 lfgp fgp xcore.gate_p 1e-12
 vfgn fgn 0 dc 0
 lfgn fgn xcore.gate_n 1e-12
-vfps fps 0 dc 0
-lfps fps xcore.psrc 1e-12
+vfps xcore.psrc 0 dc 0
 hsp sp 0 vftp 1
 hsn sn 0 vftn 1
 hst st 0 vfps 1
 """
 
 # noise groups: nets whose holding inductors are open
-CONFIGURATIONS = {"held": (), "gates": ("lfgp", "lfgn"), "tail": ("lfgp", "lfgn", "lfps")}
+CONFIGURATIONS = {"held": (), "gates": ("lfgp", "lfgn")}
 
 
 def coil_inductance():
@@ -122,10 +121,16 @@ def _kick_times(start, period, count=theory.MINIMUM_KICKS):
     return start + np.arange(count) * (SPACING + PHASE_STEP) * period
 
 
-def _pwl(times, current):
+def kick_charges(charge, count=theory.MINIMUM_KICKS):
+    """Kicks alternate in sign so that the tank common mode and the slow nodes behind it take no net charge."""
+    return charge * (1 - 2 * (np.arange(count) % 2))
+
+
+def _pwl(times, charges):
     points = [STARTUP]
-    for centre in times:
-        points += [f"{centre - KICK_RISE:.6e} 0", f"{centre:.6e} {current:.6e}", f"{centre + KICK_RISE:.6e} 0"]
+    for centre, charge in zip(times, charges):
+        peak = charge / KICK_RISE
+        points += [f"{centre - KICK_RISE:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + KICK_RISE:.6e} 0"]
     return " ".join(points)
 
 
@@ -135,7 +140,7 @@ def kick_run(band, vctrl, mode, frequency, amplitude, name):
     The pushing run stops where the kicks begin, so it needs no kick-free copy of the deck.
     """
     q_max = theory.tank_charge(frequency, coil_inductance(), amplitude)
-    charge = KICK_SHARE * q_max
+    charges = kick_charges(KICK_SHARE * q_max)
     times = _kick_times(SETTLE, 1 / frequency)
     stop = times[-1] + (SPACING + 2) / frequency
     tran = "tran 2p %g 0 2p" % stop
@@ -143,7 +148,7 @@ def kick_run(band, vctrl, mode, frequency, amplitude, name):
              f"alter @ikick[pwl] = [ {STARTUP} ]", "save v(tank_p) v(tank_n)", tran,
              f"wrdata {name}_reference.dat v(tank_p) v(tank_n)", "destroy all",
              f"alter ipush dc = {PUSH}", "tran 2p %g 0 2p" % SETTLE, f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
-    spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charge / KICK_RISE)),
+    spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charges)),
               name, minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")
     reference = spice.table(spice.folder() / f"{name}_reference.dat")
@@ -156,7 +161,7 @@ def kick_run(band, vctrl, mode, frequency, amplitude, name):
     crossings = measure.crossings(time, data["v(tank_p)"] - data["v(tank_n)"], 0.0)
     unkicked = measure.crossings(reference["time"], reference["v(tank_p)"] - reference["v(tank_n)"], 0.0)
     power = measure.supply_power(time, data["i(vddcore)"], spice.vdd(), *window)
-    return {"crossings": crossings, "reference": unkicked, "kicks": times, "charge": charge, "data": data,
+    return {"crossings": crossings, "reference": unkicked, "kicks": times, "charges": charges, "data": data,
             "frequency": f_settled, "amplitude": a_settled, "power": power, "pushing": (f_pushed - f_settled) / PUSH}
 
 
@@ -175,22 +180,22 @@ def bias_points(data, crossings, before, count=BIAS_POINTS):
 def _noise_lines(phases, nets, frequency):
     lines, tags = ["option sparse"], []
     carrier = f"lin 2 {frequency:.6e} {2 * frequency:.6e}"
-    low = f"dec 1 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
+    low = f"dec 2 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
     outputs = {"p": "v(sp)", "n": "v(sn)", "d": "v(sp,sn)"}
     for point in range(len(phases)):
         lines += [f"alter {source} dc = {nets[net][point]:.6f}" for net, source in FORCED.items()]
         for configuration, open_ in CONFIGURATIONS.items():
-            lines += [f"alter {inductor} = {FEED if inductor in open_ else SHORT}" for inductor in ("lfgp", "lfgn", "lfps")]
+            lines += [f"alter {inductor} = {FEED if inductor in open_ else SHORT}" for inductor in ("lfgp", "lfgn")]
             runs = [(key, output, sweep, kind) for key, output in outputs.items()
                     for sweep, kind in ((low, "low"), (carrier, "carrier"))]
             if configuration == "held":
                 runs.append(("t", "v(st)", low, "low"))
             for key, output, sweep, kind in runs:
                 tag = f"{configuration} {point} {key} {kind}"
-                spectrum = 2 * len(tags) + 1
-                lines += [f"noise {output} vnin {sweep}", f"setplot noise{spectrum}"]
-                lines += [f"let s{index} = onoise_spectrum[{index}]" for index in range(3 if kind == "low" else 1)]
-                lines.append(f"echo \"density {tag} " + " ".join(f"$&s{index}" for index in range(3 if kind == "low" else 1)) + "\"")
+                size = len(LOW_FREQUENCIES) if kind == "low" else 1
+                lines += [f"noise {output} vnin {sweep}", f"setplot noise{2 * len(tags) + 1}"]
+                lines += [f"let s{index} = onoise_spectrum[{index}]" for index in range(size)]
+                lines.append(f"echo \"density {tag} " + " ".join(f"$&s{index}" for index in range(size)) + "\"")
                 tags.append(tag)
     return lines, tags
 
@@ -213,62 +218,46 @@ def _densities(text, tags):
     return found
 
 
-def _white_and_flicker(values):
-    """S = white + flicker / f fitted to the low-frequency points, weighted by their size."""
-    frequencies = np.asarray(LOW_FREQUENCIES)
-    values = np.asarray(values, float)
-    design = np.column_stack([np.ones_like(frequencies), 1 / frequencies]) / np.abs(values)[:, None].clip(1e-300)
-    (white, flicker), *_ = np.linalg.lstsq(design, values / np.abs(values).clip(1e-300), rcond=None)
-    return white, flicker
-
-
 def _matrix(pp, nn, difference):
     shared = 0.5 * (pp + nn - difference)
-    return np.array([[pp, shared], [shared, nn]])
+    return np.moveaxis(np.array([[pp, shared], [shared, nn]]), (0, 1), (-2, -1))
 
 
 def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
-    """Source groups (tank, gate bias, tail at the harmonics) and the tail's low-frequency density."""
+    """Source groups by the net their noise enters (tank, gate bias) and the tail node's density.
+
+    The tank and tail nets are held at every bias point. The gate group is the rise of the tank noise when the
+    gate nets are let free. The tail noise is kept out of the ISF groups and reaches the phase through the pushing.
+    """
     lines, tags = _noise_lines(phases, nets, frequency)
     text = spice.run(f"oscillator noise at the bias points, {name}", _body(band, vctrl, mode, "\n".join(lines),
                                                                        fixtures=FIXTURES), name, minutes=15)
     found = _densities(text, tags)
     count = len(phases)
-    shape = {"white": np.zeros((count, 2, 2)), "flicker": np.zeros((count, 2, 2)), "carrier": np.zeros((count, 2, 2))}
-    measured = {configuration: {key: value.copy() for key, value in shape.items()} for configuration in CONFIGURATIONS}
-    tail_low = []
+    measured = {}
     for configuration in CONFIGURATIONS:
-        for point in range(count):
-            low = {key: found[f"{configuration} {point} {key} low"] for key in "pnd"}
-            carrier = {key: found[f"{configuration} {point} {key} carrier"][0] for key in "pnd"}
-            fits = {key: _white_and_flicker(values) for key, values in low.items()}
-            group = measured[configuration]
-            group["white"][point] = _matrix(*(fits[key][0] for key in "pnd"))
-            group["flicker"][point] = _matrix(*(fits[key][1] for key in "pnd"))
-            group["carrier"][point] = _matrix(*(carrier[key] for key in "pnd"))
-            if configuration == "held":
-                tail_low.append(found[f"held {point} t low"])
+        low = {key: np.array([found[f"{configuration} {point} {key} low"] for point in range(count)]).T for key in "pnd"}
+        high = {key: np.array([found[f"{configuration} {point} {key} carrier"][0] for point in range(count)])
+                for key in "pnd"}
+        if any(value.shape[0] != len(LOW_FREQUENCIES) for value in low.values()):
+            raise spice.SimulationError(f"{name}: a noise sweep gave the wrong number of frequencies")
+        measured[configuration] = {"baseband": _matrix(low["p"], low["n"], low["d"]),
+                                   "carrier": _matrix(high["p"], high["n"], high["d"])}
 
-    def difference(upper, lower, label):
-        result = {}
-        for key in shape:
-            value = measured[upper][key] - measured[lower][key]
-            diagonal = np.diagonal(value, axis1=1, axis2=2)
-            scale = np.abs(np.diagonal(measured[upper][key], axis1=1, axis2=2)).max()
-            if key != "flicker" and np.any(diagonal < -1e-3 * scale):
-                raise spice.SimulationError(f"the {label} group has a negative {key} density")
-            if key != "flicker":
-                for side in range(2):
-                    value[:, side, side] = np.clip(value[:, side, side], 0, None)
-            result[key] = value
-        return result
-
-    gates = difference("gates", "held", "gate")
-    tail = difference("tail", "gates", "tail")
-    sources = [theory.Source("tank", phases, **measured["held"]), theory.Source("gate", phases, **gates),
-               theory.Source("tail", phases, np.zeros((count, 2, 2)), np.zeros((count, 2, 2)), tail["carrier"])]
-    white, flicker = _white_and_flicker(np.mean(tail_low, axis=0))
-    return sources, max(white, 0.0), max(flicker, 0.0)
+    gates = {}
+    for key, value in measured["gates"].items():
+        rise = value - measured["held"][key]
+        diagonal = np.diagonal(rise, axis1=-2, axis2=-1)
+        # the gates' own loading can lower the tank noise by a per cent or so, which is clipped to zero
+        if np.any(diagonal < -0.05 * np.diagonal(value, axis1=-2, axis2=-1)):
+            raise spice.SimulationError(f"{name}: freeing the gates lowers the {key} noise of the tank")
+        for side in range(2):
+            rise[..., side, side] = np.clip(rise[..., side, side], 0, None)
+        gates[key] = rise
+    sources = [theory.Source("tank", phases, LOW_FREQUENCIES, **measured["held"]),
+               theory.Source("gate", phases, LOW_FREQUENCIES, **gates)]
+    tail = np.mean([found[f"held {point} t low"] for point in range(count)], axis=0)
+    return sources, tail
 
 
 def phase_noise(band, vctrl, mode, offsets=OFFSETS, frequency=None, amplitude=None):
@@ -284,11 +273,10 @@ def phase_noise(band, vctrl, mode, offsets=OFFSETS, frequency=None, amplitude=No
     q_max = theory.tank_charge(run["frequency"], coil_inductance(), run["amplitude"])
     kick_phases, advance, spread = theory.kick_shifts(run["crossings"], run["reference"], run["kicks"],
                                                       recovery=RECOVERY)
-    phases, gamma = theory.isf(kick_phases, advance, run["frequency"], run["charge"], q_max)
+    phases, gamma = theory.isf(kick_phases, advance, run["frequency"], run["charges"], q_max)
     points, nets = bias_points(run["data"], run["crossings"], run["kicks"][0])
-    sources, tail_white, tail_flicker = noise_sources(band, vctrl, mode, points, nets, run["frequency"],
-                                                      f"isf_noise_{label}")
-    tails = [theory.Tail("tail", run["pushing"], tail_white, tail_flicker)]
+    sources, tail = noise_sources(band, vctrl, mode, points, nets, run["frequency"], f"isf_noise_{label}")
+    tails = [theory.Tail("tail", run["pushing"], LOW_FREQUENCIES, tail)]
     result = theory.estimate(offsets, phases, gamma, q_max, sources, tails)
     coefficients, _ = theory.fourier(phases, gamma)
     result.update(frequency_hz=run["frequency"], amplitude_v=run["amplitude"], power_w=run["power"],
