@@ -3,9 +3,9 @@ import math
 import cocotb
 import numpy as np
 
-from pll_ctrl_bench import (AUTO_RECAL, COUNT_HIGH, COUNT_LOW, CTRL, ENABLE, FAIL, MARGIN, MODE_COUPLED,
-                            MODE_DIRECT, N32, SEARCH, TARGET, TRACK, WINDOW, Bench, load_blocks, scaled, trim_table,
-                            vmid_counts, window_count)
+from pll_ctrl_bench import (AUTO_RECAL, BAND, COUNT_HIGH, COUNT_LOW, CTRL, ENABLE, FAIL, ICP, MARGIN,
+                            MODE_COUPLED, MODE_DIRECT, N32, RESTART, SEARCH, STATUS, TABLE, TARGET, TRACK, WINDOW,
+                            Bench, load_blocks, scaled, trim_table, vmid_counts, window_count)
 
 START_CYCLES = 6000
 SEARCH_CYCLES = 2600
@@ -281,4 +281,49 @@ async def band_7_top_half_count_short(dut):
 async def band_7_top_two_counts_short(dut):
     bench = await band_7_short(dut, 2.0)
     bench.check(not bench.ever("lock"), "lock asserted while the loop slips")
+    bench.finish()
+
+
+# registers
+
+@cocotb.test()
+async def register_block(dut):
+    bench = Bench(dut, load_blocks())
+    await bench.start()
+    table = trim_table()
+    resets = {CTRL: N32, BAND: 3, ICP: table[3], MARGIN: 4, STATUS: 0}
+    resets.update({TABLE + index: table[2 * index] | table[2 * index + 1] << 4 for index in range(4)})
+    for addr, value in resets.items():
+        found = await bench.read(addr)
+        bench.check(found == value, f"address {addr:#x} resets to {found:#04x}, not {value:#04x}")
+
+    written = {MARGIN: 0xA5, TABLE: 0x5A, TABLE + 3: 0xC3, CTRL: N32 | AUTO_RECAL | MODE_COUPLED}
+    for addr, value in written.items():
+        bench.write(addr, value)
+    await bench.run(len(written) + 1)
+    for addr, value in written.items():
+        found = await bench.read(addr)
+        bench.check(found == value, f"address {addr:#x} reads {found:#04x} after writing {value:#04x}")
+    bench.check(bench.last()["icp"] == table[3], "icp moved with a table entry of another band")
+
+    bench.write(ICP, 0x10 | 9)
+    await bench.run(3)
+    bench.check(bench.last()["icp"] == 9, "icp override not applied")
+    bench.check(await bench.read(ICP) == 0x19, "icp override does not read back")
+    bench.write(CTRL, N32 | RESTART)
+    await bench.run(2)
+    bench.check(await bench.read(CTRL) == N32, "restart does not read back as 0")
+    bench.finish()
+
+
+@cocotb.test()
+async def band_and_icp_override(dut):
+    blocks = load_blocks()
+    nearest = int(np.argmin(abs(vmid_counts(blocks) - TARGET)))
+    bench = await started(dut, blocks, before=[(BAND, 0x08 | nearest), (ICP, 0x10 | 9)])
+    bench.check(await bench.run(START_CYCLES, lambda out: out["lock"]), "no lock")
+    out = bench.last()
+    bench.check(out["band"] == nearest and out["icp"] == 9, f"band {out['band']}, icp {out['icp']} in lock")
+    search = sum(entry["state"] == SEARCH for entry in bench.trace)
+    bench.check(search <= 1, f"{search} cycles in SEARCH with the band overridden")
     bench.finish()

@@ -81,9 +81,14 @@ def results():
     return (CASES / "logic_results.xml").read_text()
 
 
+# the recorded run predates the register cases
+RECORDED = tuple(name for name in logic.CASES if f'name="{name}"' in results())
+
+
 def test_cases_are_read_with_their_failures():
-    found = logic.case_results(results())
-    assert list(found) == list(logic.CASES)
+    found = logic.case_results(results(), RECORDED)
+    assert len(RECORDED) == 16
+    assert list(found) == list(RECORDED)
     failed = {name for name, failure in found.items() if failure is not None}
     assert failed == {"band_7_top_half_count_short", "band_7_top_two_counts_short"}
     assert found["band_7_top_two_counts_short"] == "pump enabled in state 7"
@@ -95,14 +100,14 @@ def test_an_error_or_a_skip_counts_as_a_failure():
                              'name="lock_at_5000_mhz" time="5.814"><error message="crashed" /><properties>')
     text = text.replace('name="lock_at_4843_mhz" time="5.322"><properties>',
                         'name="lock_at_4843_mhz" time="5.322"><skipped /><properties>')
-    found = logic.case_results(text)
+    found = logic.case_results(text, RECORDED)
     assert found["lock_at_5000_mhz"] == "crashed"
     assert found["lock_at_4843_mhz"] == "skipped"
 
 
 def test_a_missing_case_fails():
     with pytest.raises(logic.BenchError, match="slip_and_recover"):
-        logic.case_results(results().replace('name="slip_and_recover"', 'name="slip_and_recovery"'))
+        logic.case_results(results().replace('name="slip_and_recover"', 'name="slip_and_recovery"'), RECORDED)
 
 
 def test_a_case_run_twice_fails():
@@ -110,14 +115,19 @@ def test_a_case_run_twice_fails():
     start = text.index('<testcase classname="test_pll_ctrl" name="lock_at_5000_mhz"')
     end = text.index("</testcase>", start) + len("</testcase>")
     with pytest.raises(logic.BenchError, match="twice"):
-        logic.case_results(text[:end] + text[start:end] + text[end:])
+        logic.case_results(text[:end] + text[start:end] + text[end:], RECORDED)
 
 
 @pytest.mark.parametrize("text", ["", "<testsuites>", "failures = 0\ncases = 16\n",
                                   "<testsuites><testsuite name='test_pll_ctrl'/></testsuites>"])
 def test_garbled_or_empty_results_fail(text):
     with pytest.raises(logic.BenchError):
-        logic.case_results(text)
+        logic.case_results(text, RECORDED)
+
+
+def test_results_without_the_newer_cases_fail():
+    with pytest.raises(logic.BenchError, match="register_block"):
+        logic.case_results(results())
 
 
 def test_missing_block_set_fails(tmp_path, capsys, monkeypatch):

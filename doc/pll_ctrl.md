@@ -137,6 +137,8 @@ the pump and lock are asserted only in TRACK.
 | locked_mode_switch | mode_req to direct, then to coupled, in lock | lock held through both changes, no flag |
 | locked_switch_to_short_coupled | direct start, short coupled amplitude, mode_req to coupled in lock | back to direct mode with fallback, lock held |
 | mode_request_during_search | mode_req to direct in the second search window | search held in coupled mode, direct mode and lock after it |
+| register_block | idle after reset | reset values as in the table, writes read back, icp override applied, restart reads 0 |
+| band_and_icp_override | BAND override to the nearest band, ICP override to code 9 | no search, lock with that band and code |
 | band_7_top_half_count_short, band_7_top_two_counts_short | band 7's top (where the pump's up current runs out) 0.5 or 2 counts short of the target, MARGIN raised so that the search passes, auto_recal set | cal_fail with lol_sticky, or cal_fail with lock never asserted |
 
 The bench prints each case with its result, then `failures`, `cases` and `reset_unknowns`. A case that cannot run,
