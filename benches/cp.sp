@@ -1,4 +1,4 @@
-charge pump up and dn currents against vcp and its recovery from three-state, pump fed by the bias block
+charge pump currents and noise against vcp and its recovery from three-state, pump fed by the bias block and the pfd's output stages
 
 .param b3=1 b2=1 b1=0 b0=1 pumpup=0 pumpdn=0
 .param period={period} first={first} skew={skew} edge={edge} overlap={overlap}
@@ -16,15 +16,29 @@ xlpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1
 xlpk ipk ipk 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 rvvar vvar 0 1meg
 
-* pfd outputs, static in the sweeps and in the transient as the pfd gives them with ref leading fb by skew
-vup upsource 0 dc {pumpup*vdd} pulse(0 {vdd} {first} {edge} {edge} {skew+overlap} {period})
-vupb upbsource 0 dc {(1-pumpup)*vdd} pulse({vdd} 0 {first} {edge} {edge} {skew+overlap} {period})
-vdn dnsource 0 dc {pumpdn*vdd} pulse(0 {vdd} {first+skew} {edge} {edge} {overlap} {period})
-vdnb dnbsource 0 dc {(1-pumpdn)*vdd} pulse({vdd} 0 {first+skew} {edge} {edge} {overlap} {period})
-rup upsource up 300
-rupb upbsource upb 300
-rdn dnsource dn 300
-rdnb dnbsource dnb 300
+* pfd output stages, their inputs static in the sweeps and pulsed in the transient as the pfd gives them with ref
+* leading fb by skew
+vupin upsource 0 dc {(1-pumpup)*vdd} pulse({vdd} 0 {first} {edge} {edge} {skew+overlap} {period})
+vupbin upbsource 0 dc {pumpup*vdd} pulse(0 {vdd} {first} {edge} {edge} {skew+overlap} {period})
+vdnin dnsource 0 dc {(1-pumpdn)*vdd} pulse({vdd} 0 {first+skew} {edge} {edge} {overlap} {period})
+vdnbin dnbsource 0 dc {pumpdn*vdd} pulse(0 {vdd} {first+skew} {edge} {edge} {overlap} {period})
+rupin upsource upin 500
+rupbin upbsource upbin 500
+rdnin dnsource dnin 500
+rdnbin dnbsource dnbin 500
+xupp up upin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
+xupn up upin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
+xupbp upb upbin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
+xupbn upb upbin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
+xdnp dn dnin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1
+xdnn dn dnin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xdnbp dnb dnbin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1
+xdnbn dnb dnbin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+cwup up 0 5f
+cwupb upb 0 5f
+cwdn dn 0 5f
+cwdnb dnb 0 5f
+
 vicp3 icp3 0 {b3*vdd}
 vicp2 icp2 0 {b2*vdd}
 vicp1 icp1 0 {b1*vdd}
@@ -33,10 +47,14 @@ vcpen cp_en 0 dc {vdd} pulse(0 {vdd} {enable} {edge} {edge} 1 2)
 vpreset preset 0 0
 
 * vcp forced by the bench, which also reads the pump current
-vcp vcp 0 {middle}
+vcp vcp 0 dc {middle} ac 1
 xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vddcp 0 cp
 
-.options method=trap
+* output current as a voltage for .noise, one volt an ampere
+hnoise inoise 0 vcp 1
+
+* sparse, because KLU breaks .noise
+.options method=trap sparse
 .control
 set num_threads=1
 set wr_singlescale
@@ -72,14 +90,37 @@ foreach code {codes}
   destroy all
 end
 
+* both switches on at one code and vcp
+if {noise}
+  let bit = floor({noise_code} / 8)
+  alterparam b3 = $&bit
+  let bit = floor({noise_code} / 4) - 2 * floor({noise_code} / 8)
+  alterparam b2 = $&bit
+  let bit = floor({noise_code} / 2) - 2 * floor({noise_code} / 4)
+  alterparam b1 = $&bit
+  let bit = {noise_code} - 2 * floor({noise_code} / 2)
+  alterparam b0 = $&bit
+  alterparam pumpup = 1
+  alterparam pumpdn = 1
+  reset
+  alter vcp dc = {noise_vcp}
+  noise v(inoise) vcp dec {decade} {fstart} {fstop}
+  setplot noise1
+  wrdata noise.dat onoise_spectrum
+  destroy all
+end
+
 * three-stated through the first pulse, enabled half a period before the next ref edge
-alterparam b3 = 1
-alterparam b2 = 1
-alterparam b1 = 0
-alterparam b0 = 1
-alterparam pumpup = 0
-alterparam pumpdn = 0
-reset
-tran {tstep} {tstop} 0 {tmax}
-wrdata enable.dat i(vcp) v(cp_en)
+if {enable_run}
+  alterparam b3 = 1
+  alterparam b2 = 1
+  alterparam b1 = 0
+  alterparam b0 = 1
+  alterparam pumpup = 0
+  alterparam pumpdn = 0
+  reset
+  alter vcp dc = {middle}
+  tran {tstep} {tstop} 0 {tmax}
+  wrdata enable.dat i(vcp) v(cp_en)
+end
 .endc

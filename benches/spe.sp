@@ -1,6 +1,6 @@
-static phase error of the pfd, pump and filter at zero skew, vctrl held through the filter
+static phase error of the pfd, pump and filter, vctrl held through the filter, fb from the counters' output stage
 
-.param vhold={middle} skew=0 fref=156.25e6 edge=40p first={first}
+.param vhold={middle} skew=0 lead={lead} fref=156.25e6 first={first}
 
 vdd vdd 0 {vdd}
 vddbuf vddbuf 0 {vdd}
@@ -17,20 +17,25 @@ xlpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1
 xlpk ipk ipk 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 rvvar vvar 0 1meg
 
-* reference and feedback clocks with real edges through 50 ohm, each through its own buffer
-vref refsource 0 pulse(0 {vdd} {first} {edge} {edge} {0.5/fref-edge} {1/fref})
+* reference with real edges through 50 ohm
+vref refsource 0 pulse(0 {vdd} {first} 40p 40p {0.5/fref-40p} {1/fref})
 rref refsource ref 50
 xrefbuf ref refb_out vddbuf 0 refbuf
-vfb fbsource 0 pulse(0 {vdd} {first+skew} {edge} {edge} {0.5/fref-edge} {1/fref})
-rfb fbsource fbin 50
-xfbbuf fbin fb vdd 0 refbuf
 
-* counters clock input on refb_out, controller and synchroniser inputs on fb
-xcrp refcount refb_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-xcrn refcount refb_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
+* estimated counters clock input on refb_out
+xclkp clkload refb_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1
+xclkn clkload refb_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
+
+* fb from an inverter sized as the counters' output driver, its input driven as a TSPC stage drives it
+* (120 ps edges through 1 kohm); lead aligns the fb and refb_out edges at zero skew
+vfb fbsource 0 pulse({vdd} 0 {first+skew-lead} 120p 120p {0.5/fref-120p} {1/fref})
+rfb fbsource fbdrive 1k
+xfbp fb fbdrive vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
+xfbn fb fbdrive 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+
+* estimated controller input and wire on fb
 xcfp fbcount fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 xcfn fbcount fb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
-cwref refb_out 0 5f
 cwfb fb 0 10f
 
 * pump at code 13, enabled, no preset
@@ -56,7 +61,7 @@ vctrl vctrl 0 {vhold}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(vcp)
+save i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn)
 
 * zero skew at each point of the vctrl range
 foreach point {points}
@@ -64,7 +69,7 @@ foreach point {points}
   alterparam skew = 0
   reset
   tran {tstep} {tstop} 0 {tmax}
-  wrdata spe_{$point}.dat i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(vcp)
+  wrdata spe_{$point}.dat i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn)
   destroy all
 end
 
@@ -73,5 +78,5 @@ alterparam vhold = {middle}
 alterparam skew = {skew}
 reset
 tran {tstep} {tstop} 0 {tmax}
-wrdata spe_skew.dat i(vsense) v(vcp)
+wrdata spe_skew.dat i(vsense) v(refb_out) v(fb)
 .endc
