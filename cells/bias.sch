@@ -326,7 +326,7 @@ C {lab_pin.sym} 520 1330 0 0 {name=l149 lab=vwd}
 C {lab_pin.sym} 480 1300 0 1 {name=l150 lab=vmid}
 C {lab_pin.sym} 520 1270 0 0 {name=l151 lab=vvar}
 C {lab_pin.sym} 520 1300 0 0 {name=l152 lab=vvar}
-T {7 varactor units at 10 uA each, 0.1 V above the c-v step, sinks vvar steps as a follower} 540 1340 0 0 0.2 0.2 {}
+T {7 units at 10 uA each, the varactor sections step 0.50 and 0.84 V below vvar, sinks vvar steps as a follower} 540 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MW3 L=1 W=8 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -263,15 +263,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=CVB model=cap_mim_m3_1 W=16 L=
 C {lab_pin.sym} 0 850 0 0 {name=l_CVB_c0 lab=vb}
 C {lab_pin.sym} 0 910 0 0 {name=l_CVB_c1 lab=vss}
 T {vb bypass keeps level shift noise off the gates} 40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 880 0 0 {name=MVP0 L=0.15 W=5 nf=1 mult=53
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 880 0 0 {name=MVP0 L=0.35 W=5 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 850 0 0 {name=l_MVP0_s lab=var_p}
 C {lab_pin.sym} 240 880 0 1 {name=l_MVP0_g lab=vctrl}
 C {lab_pin.sym} 280 910 0 0 {name=l_MVP0_d lab=var_p}
 C {lab_pin.sym} 280 880 0 0 {name=l_MVP0_b lab=var_p}
-T {L 0.15 puts the c-v step at vvar - 0.65 V, count for 180 MHz/V at vmid in band 0} 300 810 0 0 0.2 0.2 {}
+T {upper section, lvt c-v step at vvar - 0.50 V keeps the gain up to vdd - 0.35 V} 300 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 880 0 0 {name=CVP model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 850 0 0 {name=l_CVP_c0 lab=tank_p}
 C {lab_pin.sym} 520 910 0 0 {name=l_CVP_c1 lab=var_p}
@@ -281,10 +281,10 @@ C {lab_pin.sym} 780 850 0 0 {name=l_RVP_p lab=var_p}
 C {lab_pin.sym} 780 910 0 0 {name=l_RVP_m lab=vvar}
 C {lab_pin.sym} 760 880 0 1 {name=l_RVP_b lab=vss}
 T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} 820 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MVN0 L=0.15 W=5 nf=1 mult=53
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 880 0 0 {name=MVN0 L=0.35 W=5 nf=1 mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 0 {name=l_MVN0_s lab=var_n}
 C {lab_pin.sym} 1020 880 0 1 {name=l_MVN0_g lab=vctrl}
 C {lab_pin.sym} 1060 910 0 0 {name=l_MVN0_d lab=var_n}
@@ -424,11 +424,11 @@ C {sky130_fd_pr/res_high_po.sym} 780 1540 0 0 {name=RB2N W=0.35 L=39 model=res_h
 C {lab_pin.sym} 780 1510 0 0 {name=l_RB2N_p lab=bank2_n}
 C {lab_pin.sym} 780 1570 0 0 {name=l_RB2N_m lab=band2}
 C {lab_pin.sym} 760 1540 0 1 {name=l_RB2N_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1540 0 0 {name=CFP model=cap_mim_m3_1 W=13.42 L=13.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1540 0 0 {name=CFP model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1510 0 0 {name=l_CFP_c0 lab=tank_p}
 C {lab_pin.sym} 1040 1570 0 0 {name=l_CFP_c1 lab=vss}
 T {padding puts band 7 top near 5.35 GHz} 1080 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1540 0 0 {name=CFN model=cap_mim_m3_1 W=13.42 L=13.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1540 0 0 {name=CFN model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1510 0 0 {name=l_CFN_c0 lab=tank_n}
 C {lab_pin.sym} 1300 1570 0 0 {name=l_CFN_c1 lab=vss}
 C {capa.sym} 1560 1540 0 0 {name=CWP m=1 value=15f footprint=1206 device="ceramic capacitor"}
@@ -439,3 +439,21 @@ C {capa.sym} 1820 1540 0 0 {name=CWN m=1 value=15f footprint=1206 device="cerami
 C {lab_pin.sym} 1820 1510 0 0 {name=l_CWN_p lab=tank_n}
 C {lab_pin.sym} 1820 1570 0 0 {name=l_CWN_m lab=vss}
 T {estimated wire load} 1860 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=MVP1 L=0.5 W=5 nf=1 mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1730 0 0 {name=l_MVP1_s lab=var_p}
+C {lab_pin.sym} 240 1760 0 1 {name=l_MVP1_g lab=vctrl}
+C {lab_pin.sym} 280 1790 0 0 {name=l_MVP1_d lab=var_p}
+C {lab_pin.sym} 280 1760 0 0 {name=l_MVP1_b lab=var_p}
+T {lower section, c-v step at vvar - 0.84 V, 0.35 V below the upper one at every corner} 300 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1760 0 0 {name=MVN1 L=0.5 W=5 nf=1 mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1730 0 0 {name=l_MVN1_s lab=var_n}
+C {lab_pin.sym} 1020 1760 0 1 {name=l_MVN1_g lab=vctrl}
+C {lab_pin.sym} 1060 1790 0 0 {name=l_MVN1_d lab=var_n}
+C {lab_pin.sym} 1060 1760 0 0 {name=l_MVN1_b lab=var_n}
+T {lower section, matches MVP1} 1080 1690 0 0 0.2 0.2 {}
