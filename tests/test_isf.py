@@ -22,10 +22,10 @@ def synthetic_run(gamma, share=0.02, drift=2e-4, ripple=0.1e-12):
     cycles, as a recovering amplitude would.
     """
     period = 1 / FREQUENCY
-    kicks = bench._kick_times(bench.SETTLE, period)
-    count = int((kicks[-1] + 20 * period) / period)
+    count = int(bench.SETTLE / period) + bench.SPACING * (isf.MINIMUM_KICKS + 3)
     cycles = np.arange(count)
     reference = cycles * period * (1 + drift * cycles / count) + ripple * (cycles % 4 == 1)
+    kicks = bench.kick_times(reference, bench.SETTLE)
     crossings = reference.copy()
     phases, advance = np.zeros(kicks.size), np.zeros(kicks.size)
     for index, kick in enumerate(kicks):
@@ -91,29 +91,34 @@ def test_fourier_terms_of_a_known_isf():
     assert isf.rms(phases, gamma) ** 2 == pytest.approx(0.09 + 0.5 + 0.25 ** 2 / 2)
 
 
-def test_ideal_tank_in_ngspice(tmp_path):
-    period = 1 / FREQUENCY
-    kicks = bench._kick_times(bench.SETTLE, period)
-    stop = kicks[-1] + 20 * period
-    charge = bench.KICK_SHARE * Q_MAX
-    points = " ".join(f"{t:.6e} {i:.6e}" for centre in kicks for t, i in
+def tank_run(folder, name, kicks=(), charges=()):
+    points = " ".join(f"{t:.6e} {i:.6e}" for centre, charge in zip(kicks, charges) for t, i in
                       ((centre - bench.KICK_RISE, 0), (centre, charge / bench.KICK_RISE), (centre + bench.KICK_RISE, 0)))
-    text = (CASES / "isf_ideal_tank.sp").read_text().replace("{kicks}", points).replace("{stop}", f"{stop:.6e}")
-    (tmp_path / "tank.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "tank.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    stop = bench.SETTLE + bench.SPACING * (isf.MINIMUM_KICKS + 3) / FREQUENCY
+    text = (CASES / "isf_ideal_tank.sp").read_text()
+    text = text.replace("{kicks}", points).replace("{stop}", f"{stop:.6e}").replace("{data}", f"{name}.dat")
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    runs = [spice.table(tmp_path / name) for name in ("kicked.dat", "reference.dat")]
-    differential = [run["v(tank_p)"] - run["v(tank_n)"] for run in runs]
-    frequency = measure.frequency(runs[1]["time"], differential[1], 0.0, start=5e-9, stop=bench.SETTLE)
-    amplitude = measure.amplitude(runs[1]["time"], differential[1], start=10e-9, stop=bench.SETTLE)
+    data = spice.table(folder / f"{name}.dat")
+    return data["time"], data["v(tank_p)"] - data["v(tank_n)"]
+
+
+def test_ideal_tank_in_ngspice(tmp_path):
+    time, differential = tank_run(tmp_path, "reference")
+    frequency = measure.frequency(time, differential, 0.0, start=5e-9, stop=bench.SETTLE)
+    amplitude = measure.amplitude(time, differential, start=10e-9, stop=bench.SETTLE)
     assert frequency == pytest.approx(FREQUENCY, rel=0.01)
     assert amplitude == pytest.approx(AMPLITUDE, rel=0.02)
-    crossings = [measure.crossings(run["time"], voltage, 0.0) for run, voltage in zip(runs, differential)]
-    phases, advance, _ = isf.kick_shifts(*crossings, kicks, recovery=bench.RECOVERY)
+    reference = measure.crossings(time, differential, 0.0)
     q_max = isf.tank_charge(frequency, INDUCTANCE, amplitude)
-    phases, gamma = isf.isf(phases, advance, frequency, charge, q_max)
-    assert isf.rms(phases, gamma) ** 2 == pytest.approx(0.5, rel=0.03)
-    assert gamma[np.argmin(np.abs(np.angle(np.exp(1j * phases))))] > 0.9
+    kicks = bench.kick_times(reference, bench.SETTLE)
+    charges = bench.kick_charges(bench.KICK_SHARE * q_max)
+    crossings = measure.crossings(*tank_run(tmp_path, "kicked", kicks, charges), 0.0)
+    phases, advance, _ = isf.kick_shifts(crossings, reference, kicks, recovery=bench.RECOVERY)
+    phases, gamma = isf.isf(phases, advance, frequency, charges, q_max)
+    assert isf.rms(phases, gamma) ** 2 == pytest.approx(0.5, rel=0.02)
+    assert gamma[np.argmin(np.abs(np.angle(np.exp(1j * phases))))] > 0.95
 
 
 GRID = np.logspace(3, 8, 11)

@@ -22,10 +22,7 @@ set num_threads=1
 option method=trap
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop} 0 1p uic
-wrdata kicked.dat v(tank_p) v(tank_n)
-alter @ikick[pwl] = [ 0 0 1n 0 ]
-tran 1p {stop} 0 1p uic
-wrdata reference.dat v(tank_p) v(tank_n)
+tran 2p {stop} 0 2p uic
+wrdata {data} v(tank_p) v(tank_n)
 .endc
 .end

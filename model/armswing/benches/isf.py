@@ -16,7 +16,7 @@ PROBE_STOP = 10e-9
 SETTLE = 15e-9
 SPACING = 12
 RECOVERY = 8
-PHASE_STEP = 0.026
+SLOWEST = 4.4e9
 KICK_SHARE = 0.02
 KICK_RISE = 2e-12
 PUSH = 100e-6
@@ -117,8 +117,18 @@ def lock_point(target=TARGET):
     return band, float(np.clip(chosen, low, high))
 
 
-def _kick_times(start, period, count=theory.MINIMUM_KICKS):
-    return start + np.arange(count) * (SPACING + PHASE_STEP) * period
+def kick_times(crossings, start, count=theory.MINIMUM_KICKS):
+    """Kicks at phases k / count of the cycles that begin every SPACING cycles after start, placed on the unkicked run.
+
+    Each kick lands at its intended phase to within the advance of the kicks before it, because the signs alternate.
+    """
+    crossings = np.asarray(crossings, float)
+    first = int(np.searchsorted(crossings, start))
+    cycles = first + SPACING * np.arange(count)
+    if cycles[-1] + SPACING + 2 >= crossings.size:
+        raise theory.IsfError("the unkicked run is too short for the kicks")
+    share = np.arange(count) / count
+    return crossings[cycles] + share * (crossings[cycles + 1] - crossings[cycles])
 
 
 def kick_charges(charge, count=theory.MINIMUM_KICKS):
@@ -134,35 +144,36 @@ def _pwl(times, charges):
     return " ".join(points)
 
 
-def kick_run(band, vctrl, mode, frequency, amplitude, name):
-    """The kicked transient, the same run without kicks, and the pushing run.
-
-    The pushing run stops where the kicks begin, so it needs no kick-free copy of the deck.
-    """
-    q_max = theory.tank_charge(frequency, coil_inductance(), amplitude)
-    charges = kick_charges(KICK_SHARE * q_max)
-    times = _kick_times(SETTLE, 1 / frequency)
-    stop = times[-1] + (SPACING + 2) / frequency
-    tran = "tran 2p %g 0 2p" % stop
-    lines = [f"save {' '.join(WAVES)}", tran, f"wrdata {name}.dat {' '.join(WAVES)}", "destroy all",
-             f"alter @ikick[pwl] = [ {STARTUP} ]", "save v(tank_p) v(tank_n)", tran,
-             f"wrdata {name}_reference.dat v(tank_p) v(tank_n)", "destroy all",
-             f"alter ipush dc = {PUSH}", "tran 2p %g 0 2p" % SETTLE, f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
-    spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charges)),
-              name, minutes=15)
-    data = spice.table(spice.folder() / f"{name}.dat")
+def kick_run(band, vctrl, mode, name):
+    """The unkicked run and the pushing run, then the kicked run with its kicks placed on the unkicked crossings."""
+    stop = SETTLE + (SPACING * theory.MINIMUM_KICKS + 3 * SPACING) / SLOWEST
+    waves = " ".join(WAVES)
+    lines = [f"save {waves}", "tran 2p %g 0 2p" % stop, f"wrdata {name}_reference.dat {waves}", "destroy all",
+             f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)", "tran 2p %g 0 2p" % SETTLE,
+             f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
+    spice.run(f"oscillator without kicks, {name}", _body(band, vctrl, mode, "\n".join(lines)), f"{name}_reference",
+              minutes=15)
     reference = spice.table(spice.folder() / f"{name}_reference.dat")
     pushed = spice.table(spice.folder() / f"{name}_push.dat")
-
     window = (SETTLE - 10e-9, SETTLE - 1e-9)
-    f_settled, a_settled = _settled(reference, *window)
+    frequency, amplitude = _settled(reference, *window)
     f_pushed, _ = _settled(pushed, *window)
-    time = data["time"]
-    crossings = measure.crossings(time, data["v(tank_p)"] - data["v(tank_n)"], 0.0)
-    unkicked = measure.crossings(reference["time"], reference["v(tank_p)"] - reference["v(tank_n)"], 0.0)
-    power = measure.supply_power(time, data["i(vddcore)"], spice.vdd(), *window)
-    return {"crossings": crossings, "reference": unkicked, "kicks": times, "charges": charges, "data": data,
-            "frequency": f_settled, "amplitude": a_settled, "power": power, "pushing": (f_pushed - f_settled) / PUSH}
+    time = reference["time"]
+    unkicked = measure.crossings(time, reference["v(tank_p)"] - reference["v(tank_n)"], 0.0)
+    power = measure.supply_power(time, reference["i(vddcore)"], spice.vdd(), *window)
+
+    q_max = theory.tank_charge(frequency, coil_inductance(), amplitude)
+    charges = kick_charges(KICK_SHARE * q_max)
+    times = kick_times(unkicked, SETTLE)
+    end = unkicked[np.searchsorted(unkicked, times[-1]) + SPACING + 1]
+    lines = ["save v(tank_p) v(tank_n)", "tran 2p %g 0 2p" % end, f"wrdata {name}.dat v(tank_p) v(tank_n)"]
+    spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charges)), name,
+              minutes=15)
+    data = spice.table(spice.folder() / f"{name}.dat")
+    crossings = measure.crossings(data["time"], data["v(tank_p)"] - data["v(tank_n)"], 0.0)
+    return {"crossings": crossings, "reference": unkicked, "kicks": times, "charges": charges, "data": reference,
+            "frequency": frequency, "amplitude": amplitude, "q_max": q_max, "power": power,
+            "pushing": (f_pushed - frequency) / PUSH}
 
 
 def bias_points(data, crossings, before, count=BIAS_POINTS):
@@ -260,27 +271,24 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
     return sources, tail
 
 
-def phase_noise(band, vctrl, mode, offsets=OFFSETS, frequency=None, amplitude=None):
+def phase_noise(band, vctrl, mode, offsets=OFFSETS):
     """Phase noise of the oscillator at one band, vctrl and mode (1 coupled, 0 direct), from transistor runs.
 
     Returns {"offset_hz", "l_dbc_hz", "by_source"} with L in dBc/Hz, and the run's carrier, amplitude, power,
     pushing and ISF.
     """
     label = f"b{band}_m{mode}"
-    if frequency is None or amplitude is None:
-        frequency, amplitude = probe([(band, vctrl, mode)], f"isf_probe_{label}")[0]
-    run = kick_run(band, vctrl, mode, frequency, amplitude, f"isf_kicks_{label}")
-    q_max = theory.tank_charge(run["frequency"], coil_inductance(), run["amplitude"])
+    run = kick_run(band, vctrl, mode, f"isf_kicks_{label}")
     kick_phases, advance, spread = theory.kick_shifts(run["crossings"], run["reference"], run["kicks"],
                                                       recovery=RECOVERY)
-    phases, gamma = theory.isf(kick_phases, advance, run["frequency"], run["charges"], q_max)
-    points, nets = bias_points(run["data"], run["crossings"], run["kicks"][0])
+    phases, gamma = theory.isf(kick_phases, advance, run["frequency"], run["charges"], run["q_max"])
+    points, nets = bias_points(run["data"], run["reference"], run["kicks"][0])
     sources, tail = noise_sources(band, vctrl, mode, points, nets, run["frequency"], f"isf_noise_{label}")
     tails = [theory.Tail("tail", run["pushing"], LOW_FREQUENCIES, tail)]
-    result = theory.estimate(offsets, phases, gamma, q_max, sources, tails)
+    result = theory.estimate(offsets, phases, gamma, run["q_max"], sources, tails)
     coefficients, _ = theory.fourier(phases, gamma)
     result.update(frequency_hz=run["frequency"], amplitude_v=run["amplitude"], power_w=run["power"],
-                  pushing_hz_a=run["pushing"], q_max_c=q_max, isf_phase=phases, isf=gamma,
+                  pushing_hz_a=run["pushing"], q_max_c=run["q_max"], isf_phase=phases, isf=gamma,
                   isf_rms=theory.rms(phases, gamma), isf_c0=float(coefficients[0]), settle_spread_s=spread)
     return result
 
