@@ -68,7 +68,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 2580 30 0 0 {name=l26 lab=ux2}
-C {lab_pin.sym} 2540 0 0 1 {name=l27 lab=ref}
+C {lab_pin.sym} 2540 0 0 1 {name=l27 lab=refi}
 C {lab_pin.sym} 2580 0 0 0 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 0 0 0 {name=Mu2n0 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 230 0 0 {name=l37 lab=u2_s1}
 C {lab_pin.sym} 780 290 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 740 260 0 1 {name=l39 lab=ref}
+C {lab_pin.sym} 740 260 0 1 {name=l39 lab=refi}
 C {lab_pin.sym} 780 260 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 260 0 0 {name=Mu3p0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,7 +108,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1500 290 0 0 {name=l46 lab=ux3}
-C {lab_pin.sym} 1460 260 0 1 {name=l47 lab=ref}
+C {lab_pin.sym} 1460 260 0 1 {name=l47 lab=refi}
 C {lab_pin.sym} 1500 260 0 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 260 0 0 {name=Mu3p2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,7 +132,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 230 0 0 {name=l57 lab=u3_s0}
 C {lab_pin.sym} 2580 290 0 0 {name=l58 lab=u3_s1}
-C {lab_pin.sym} 2540 260 0 1 {name=l59 lab=ref}
+C {lab_pin.sym} 2540 260 0 1 {name=l59 lab=refi}
 C {lab_pin.sym} 2580 260 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 260 0 0 {name=Mu3n2 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -310,7 +310,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1010 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 1860 1070 0 0 {name=l146 lab=dx2}
-C {lab_pin.sym} 1820 1040 0 1 {name=l147 lab=fb}
+C {lab_pin.sym} 1820 1040 0 1 {name=l147 lab=fbi}
 C {lab_pin.sym} 1860 1040 0 0 {name=l148 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1040 0 0 {name=Md2n0 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -334,7 +334,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2940 1010 0 0 {name=l157 lab=d2_s1}
 C {lab_pin.sym} 2940 1070 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 2900 1040 0 1 {name=l159 lab=fb}
+C {lab_pin.sym} 2900 1040 0 1 {name=l159 lab=fbi}
 C {lab_pin.sym} 2940 1040 0 0 {name=l160 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=Md3p0 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -350,7 +350,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1270 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 780 1330 0 0 {name=l166 lab=dx3}
-C {lab_pin.sym} 740 1300 0 1 {name=l167 lab=fb}
+C {lab_pin.sym} 740 1300 0 1 {name=l167 lab=fbi}
 C {lab_pin.sym} 780 1300 0 0 {name=l168 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 1300 0 0 {name=Md3p2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -374,7 +374,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1270 0 0 {name=l177 lab=d3_s0}
 C {lab_pin.sym} 1860 1330 0 0 {name=l178 lab=d3_s1}
-C {lab_pin.sym} 1820 1300 0 1 {name=l179 lab=fb}
+C {lab_pin.sym} 1820 1300 0 1 {name=l179 lab=fbi}
 C {lab_pin.sym} 1860 1300 0 0 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1300 0 0 {name=Md3n2 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -691,3 +691,75 @@ C {capa.sym} 2560 2600 0 0 {name=Cw7 value=5f m=1}
 C {lab_pin.sym} 2560 2570 0 0 {name=l333 lab=dnb}
 C {lab_pin.sym} 2560 2630 0 0 {name=l334 lab=vss}
 T {estimated wire load} 2600 2520 0 0 0.2 0.2 {}
+T {ref input stage, equal on ref and fb} 440 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2860 0 0 {name=Mri1p L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2830 0 0 {name=l335 lab=vdd}
+C {lab_pin.sym} 420 2890 0 0 {name=l336 lab=refn}
+C {lab_pin.sym} 380 2860 0 1 {name=l337 lab=ref}
+C {lab_pin.sym} 420 2860 0 0 {name=l338 lab=vdd}
+T {low threshold and light load, so a slow fb edge} 800 2780 0 0 0.2 0.2 {}
+T {is not delayed past its mid-rail crossing} 800 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2860 0 0 {name=Mri1n L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2830 0 0 {name=l339 lab=refn}
+C {lab_pin.sym} 780 2890 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 740 2860 0 1 {name=l341 lab=ref}
+C {lab_pin.sym} 780 2860 0 0 {name=l342 lab=vss}
+T {drives the two nand inputs of the flop} 1160 2780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 2860 0 0 {name=Mri2p L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 2830 0 0 {name=l343 lab=vdd}
+C {lab_pin.sym} 1140 2890 0 0 {name=l344 lab=refi}
+C {lab_pin.sym} 1100 2860 0 1 {name=l345 lab=refn}
+C {lab_pin.sym} 1140 2860 0 0 {name=l346 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2860 0 0 {name=Mri2n L=0.15 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 2830 0 0 {name=l347 lab=refi}
+C {lab_pin.sym} 1500 2890 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 1460 2860 0 1 {name=l349 lab=refn}
+C {lab_pin.sym} 1500 2860 0 0 {name=l350 lab=vss}
+T {fb input stage, equal on ref and fb} 440 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=Mfi1p L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3090 0 0 {name=l351 lab=vdd}
+C {lab_pin.sym} 420 3150 0 0 {name=l352 lab=fbn}
+C {lab_pin.sym} 380 3120 0 1 {name=l353 lab=fb}
+C {lab_pin.sym} 420 3120 0 0 {name=l354 lab=vdd}
+T {low threshold and light load, so a slow fb edge} 800 3040 0 0 0.2 0.2 {}
+T {is not delayed past its mid-rail crossing} 800 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3120 0 0 {name=Mfi1n L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 3090 0 0 {name=l355 lab=fbn}
+C {lab_pin.sym} 780 3150 0 0 {name=l356 lab=vss}
+C {lab_pin.sym} 740 3120 0 1 {name=l357 lab=fb}
+C {lab_pin.sym} 780 3120 0 0 {name=l358 lab=vss}
+T {drives the two nand inputs of the flop} 1160 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 3120 0 0 {name=Mfi2p L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 3090 0 0 {name=l359 lab=vdd}
+C {lab_pin.sym} 1140 3150 0 0 {name=l360 lab=fbi}
+C {lab_pin.sym} 1100 3120 0 1 {name=l361 lab=fbn}
+C {lab_pin.sym} 1140 3120 0 0 {name=l362 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 3120 0 0 {name=Mfi2n L=0.15 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 3090 0 0 {name=l363 lab=fbi}
+C {lab_pin.sym} 1500 3150 0 0 {name=l364 lab=vss}
+C {lab_pin.sym} 1460 3120 0 1 {name=l365 lab=fbn}
+C {lab_pin.sym} 1500 3120 0 0 {name=l366 lab=vss}
