@@ -82,7 +82,7 @@ def deck(name, parameters=None):
     for key, value in parameters.items():
         text = text.replace("{%s}" % key, str(value))
 
-    # leftover plain keys; ngspice fills braces from .param outside .control only
+    # ngspice fills braces from .param outside .control only, so a plain key left inside it is unfilled
     known = _parameter_names(text)
     given_by_corner = {"vdd"}
     if os.environ.get("SIGNOFF_HEADER"):
