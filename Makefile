@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/armswing.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists test lock null-run plots ci clean
+.PHONY: all netlists test lock null-run plots results clean
 
 all: netlists
 
@@ -30,6 +30,9 @@ null-run: netlists
 
 plots: netlists
 	$(PYTHON) -m armswing.plots
+
+results:
+	$(PYTHON) -m armswing.results build/signoff/armswing/report.json
 
 clean:
 	rm -rf build
