@@ -137,7 +137,7 @@ C {lab_pin.sym} 1680 260 0 1 {name=l53 lab=bias_en}
 C {lab_pin.sym} 1720 230 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1720 260 0 0 {name=l55 lab=vdd}
 T {off switch, min L} 1740 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MO1 L=2 W=4 nf=1 mult=10
+C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MO1 L=2 W=4 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 2020 230 0 0 {name=l56 lab=itail}
 C {lab_pin.sym} 1980 260 0 1 {name=l57 lab=vn}
 C {lab_pin.sym} 2020 290 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 2020 260 0 0 {name=l59 lab=vss}
-T {10x MN1} 2040 300 0 0 0.2 0.2 {}
+T {40x MN1, 400 uA into the tail diode} 2040 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 260 0 0 {name=MO2 L=1 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -42,8 +42,8 @@ C {lab_pin.sym} 540 -30 0 0 {name=l_MT_s lab=vdd}
 C {lab_pin.sym} 500 0 0 1 {name=l_MT_g lab=pbias}
 C {lab_pin.sym} 540 30 0 0 {name=l_MT_d lab=psrc}
 C {lab_pin.sym} 540 0 0 0 {name=l_MT_b lab=vdd}
-T {tail 24x itail, wide units for 0.2 V saturation at ss_hot} 560 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MD L=0.5 W=32 nf=1 mult=1
+T {24 units, wide for 0.2 V saturation at ss_hot} 560 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MD L=0.5 W=32 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -51,16 +51,16 @@ C {lab_pin.sym} 800 -30 0 0 {name=l_MD_s lab=vdd}
 C {lab_pin.sym} 760 0 0 1 {name=l_MD_g lab=itail}
 C {lab_pin.sym} 800 30 0 0 {name=l_MD_d lab=itail}
 C {lab_pin.sym} 800 0 0 0 {name=l_MD_b lab=vdd}
-T {tail mirror input, L 0.5 for flicker} 820 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MEP L=0.15 W=2 nf=1 mult=1
+T {tail mirror input, 4 units at 400 uA, ratio 6 to the main tail cuts its noise gain} 820 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MEP L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l_MEP_s lab=itail}
 C {lab_pin.sym} 1020 0 0 1 {name=l_MEP_g lab=enb}
-C {lab_pin.sym} 1060 30 0 0 {name=l_MEP_d lab=pbias}
+C {lab_pin.sym} 1060 30 0 0 {name=l_MEP_d lab=pfilt}
 C {lab_pin.sym} 1060 0 0 0 {name=l_MEP_b lab=vdd}
-T {tail enable pass} 1080 -70 0 0 0.2 0.2 {}
+T {tail enable pass, wide for the settle path} 1080 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MEU L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,7 +73,7 @@ T {tail off when disabled} 1340 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CPB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l_CPB_c0 lab=pbias}
 C {lab_pin.sym} 1560 30 0 0 {name=l_CPB_c1 lab=vdd}
-T {tail gate filter against mirror noise} 1600 -70 0 0 0.2 0.2 {}
+T {tail gate filter, with CPM} 1600 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MTA L=0.5 W=32 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,12 +82,12 @@ C {lab_pin.sym} 1840 -30 0 0 {name=l_MTA_s lab=vdd}
 C {lab_pin.sym} 1800 0 0 1 {name=l_MTA_g lab=pslice2}
 C {lab_pin.sym} 1840 30 0 0 {name=l_MTA_d lab=psrc}
 C {lab_pin.sym} 1840 0 0 0 {name=l_MTA_b lab=vdd}
-T {4 more units while band2 is 0, levels the amplitude} 1860 -70 0 0 0.2 0.2 {}
+T {4 more units while band2 is 0, levels the amplitude, gate on the diode so a band change leaves pbias alone} 1860 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSAP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=pbias}
+C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=itail}
 C {lab_pin.sym} -20 220 0 1 {name=l_MSAP_g lab=band2}
 C {lab_pin.sym} 20 250 0 0 {name=l_MSAP_d lab=pslice2}
 C {lab_pin.sym} 20 220 0 0 {name=l_MSAP_b lab=vdd}
@@ -114,7 +114,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MSBP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l_MSBP_s lab=pbias}
+C {lab_pin.sym} 800 190 0 0 {name=l_MSBP_s lab=itail}
 C {lab_pin.sym} 760 220 0 1 {name=l_MSBP_g lab=band1}
 C {lab_pin.sym} 800 250 0 0 {name=l_MSBP_d lab=pslice1}
 C {lab_pin.sym} 800 220 0 0 {name=l_MSBP_b lab=vdd}
@@ -179,11 +179,11 @@ C {lab_pin.sym} 540 410 0 0 {name=l_MN2_d lab=tank_n}
 C {lab_pin.sym} 500 440 0 1 {name=l_MN2_g lab=gate_n}
 C {lab_pin.sym} 540 470 0 0 {name=l_MN2_s lab=vss}
 C {lab_pin.sym} 540 440 0 0 {name=l_MN2_b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 410 0 0 {name=l_CC1_c0 lab=tank_n}
 C {lab_pin.sym} 780 470 0 0 {name=l_CC1_c1 lab=gate_p}
-T {coupling 0.33 pF, 12x nmos gate cap} 820 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CC2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {coupling 0.52 pF, 11x the nmos gate and switch load} 820 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 410 0 0 {name=l_CC2_c0 lab=tank_p}
 C {lab_pin.sym} 1040 470 0 0 {name=l_CC2_c1 lab=gate_n}
 C {sky130_fd_pr/res_high_po.sym} 1300 440 0 0 {name=RG1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
@@ -457,3 +457,87 @@ C {lab_pin.sym} 1020 1760 0 1 {name=l_MVN1_g lab=vctrl}
 C {lab_pin.sym} 1060 1790 0 0 {name=l_MVN1_d lab=var_n}
 C {lab_pin.sym} 1060 1760 0 0 {name=l_MVN1_b lab=var_n}
 T {lower section, matches MVP1} 1080 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1980 0 0 {name=RF W=0.35 L=40.7 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1950 0 0 {name=l_RF_p lab=pfilt}
+C {lab_pin.sym} 0 2010 0 0 {name=l_RF_m lab=pbias}
+C {lab_pin.sym} -20 1980 0 1 {name=l_RF_b lab=vss}
+T {300k with 28 pF, pole near 19 kHz, far below 1 MHz} 40 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MFS L=0.15 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1950 0 0 {name=l_MFS_s lab=pfilt}
+C {lab_pin.sym} 240 1980 0 1 {name=l_MFS_g lab=dlyd}
+C {lab_pin.sym} 280 2010 0 0 {name=l_MFS_d lab=pbias}
+C {lab_pin.sym} 280 1980 0 0 {name=l_MFS_b lab=vdd}
+T {shorts RF while disabled and for 350 ns after enable} 300 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1980 0 0 {name=MFD L=0.15 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1950 0 0 {name=l_MFD_s lab=pbias}
+C {lab_pin.sym} 500 1980 0 1 {name=l_MFD_g lab=dlyb}
+C {lab_pin.sym} 540 2010 0 0 {name=l_MFD_d lab=pbias}
+C {lab_pin.sym} 540 1980 0 0 {name=l_MFD_b lab=vdd}
+T {half-size dummy takes back the charge MFS injects as it opens} 560 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1980 0 0 {name=CPM L=8 W=20 nf=1 mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 1950 0 0 {name=l_CPM_s lab=vdd}
+C {lab_pin.sym} 760 1980 0 1 {name=l_CPM_g lab=pbias}
+C {lab_pin.sym} 800 2010 0 0 {name=l_CPM_d lab=vdd}
+C {lab_pin.sym} 800 1980 0 0 {name=l_CPM_b lab=vdd}
+T {24 pF gate cap to vdd, inverted at every corner} 820 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 2200 0 0 {name=RD W=0.35 L=68 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l_RD_p lab=vco_en}
+C {lab_pin.sym} 0 2230 0 0 {name=l_RD_m lab=dly}
+C {lab_pin.sym} -20 2200 0 1 {name=l_RD_b lab=vss}
+T {500k into CD, sets the settle window} 40 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2200 0 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 2170 0 0 {name=l_CD_c0 lab=dly}
+C {lab_pin.sym} 260 2230 0 0 {name=l_CD_c1 lab=vss}
+T {1 pF} 300 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2200 0 0 {name=MDR L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2170 0 0 {name=l_MDR_d lab=dly}
+C {lab_pin.sym} 500 2200 0 1 {name=l_MDR_g lab=enb}
+C {lab_pin.sym} 540 2230 0 0 {name=l_MDR_s lab=vss}
+C {lab_pin.sym} 540 2200 0 0 {name=l_MDR_b lab=vss}
+T {clears dly at once when disabled} 560 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2200 0 0 {name=MI3p L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 0 {name=l_MI3p_s lab=vdd}
+C {lab_pin.sym} 760 2200 0 1 {name=l_MI3p_g lab=dly}
+C {lab_pin.sym} 800 2230 0 0 {name=l_MI3p_d lab=dlyb}
+C {lab_pin.sym} 800 2200 0 0 {name=l_MI3p_b lab=vdd}
+T {logic inverter} 820 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2200 0 0 {name=MI3n L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2170 0 0 {name=l_MI3n_d lab=dlyb}
+C {lab_pin.sym} 1020 2200 0 1 {name=l_MI3n_g lab=dly}
+C {lab_pin.sym} 1060 2230 0 0 {name=l_MI3n_s lab=vss}
+C {lab_pin.sym} 1060 2200 0 0 {name=l_MI3n_b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2200 0 0 {name=MI4p L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2170 0 0 {name=l_MI4p_s lab=vdd}
+C {lab_pin.sym} 1280 2200 0 1 {name=l_MI4p_g lab=dlyb}
+C {lab_pin.sym} 1320 2230 0 0 {name=l_MI4p_d lab=dlyd}
+C {lab_pin.sym} 1320 2200 0 0 {name=l_MI4p_b lab=vdd}
+T {logic inverter} 1340 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2200 0 0 {name=MI4n L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2170 0 0 {name=l_MI4n_d lab=dlyd}
+C {lab_pin.sym} 1540 2200 0 1 {name=l_MI4n_g lab=dlyb}
+C {lab_pin.sym} 1580 2230 0 0 {name=l_MI4n_s lab=vss}
+C {lab_pin.sym} 1580 2200 0 0 {name=l_MI4n_b lab=vss}
