@@ -188,18 +188,23 @@ def bias_points(data, crossings, before, count=BIAS_POINTS):
     return phases, nets
 
 
-def _noise_lines(phases, nets, frequency):
+def _configurations(mode):
+    """Noise runs by the nets left free. In direct mode the switches tie the gates to the tank, so they stay free."""
+    return CONFIGURATIONS if mode else {"gates": CONFIGURATIONS["gates"]}
+
+
+def _noise_lines(phases, nets, frequency, mode=1):
     lines, tags = ["option sparse"], []
     carrier = f"lin 2 {frequency:.6e} {2 * frequency:.6e}"
     low = f"dec 2 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
     outputs = {"p": "v(sp)", "n": "v(sn)", "d": "v(sp,sn)"}
     for point in range(len(phases)):
         lines += [f"alter {source} dc = {nets[net][point]:.6f}" for net, source in FORCED.items()]
-        for configuration, open_ in CONFIGURATIONS.items():
+        for number, (configuration, open_) in enumerate(_configurations(mode).items()):
             lines += [f"alter {inductor} = {FEED if inductor in open_ else SHORT}" for inductor in ("lfgp", "lfgn")]
             runs = [(key, output, sweep, kind) for key, output in outputs.items()
                     for sweep, kind in ((low, "low"), (carrier, "carrier"))]
-            if configuration == "held":
+            if number == 0:
                 runs.append(("t", "v(st)", low, "low"))
             for key, output, sweep, kind in runs:
                 tag = f"{configuration} {point} {key} {kind}"
@@ -238,15 +243,17 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
     """Source groups by the net their noise enters (tank, gate bias) and the tail node's density.
 
     The tank and tail nets are held at every bias point. The gate group is the rise of the tank noise when the
-    gate nets are let free. The tail noise is kept out of the ISF groups and reaches the phase through the pushing.
+    gate nets are let free, in coupled mode only. The tail noise is kept out of the ISF groups and reaches the phase
+    through the pushing.
     """
-    lines, tags = _noise_lines(phases, nets, frequency)
+    configurations = _configurations(mode)
+    lines, tags = _noise_lines(phases, nets, frequency, mode)
     text = spice.run(f"oscillator noise at the bias points, {name}", _body(band, vctrl, mode, "\n".join(lines),
                                                                        fixtures=FIXTURES), name, minutes=15)
     found = _densities(text, tags)
     count = len(phases)
     measured = {}
-    for configuration in CONFIGURATIONS:
+    for configuration in configurations:
         low = {key: np.array([found[f"{configuration} {point} {key} low"] for point in range(count)]).T for key in "pnd"}
         high = {key: np.array([found[f"{configuration} {point} {key} carrier"][0] for point in range(count)])
                 for key in "pnd"}
@@ -254,6 +261,11 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
             raise spice.SimulationError(f"{name}: a noise sweep gave the wrong number of frequencies")
         measured[configuration] = {"baseband": _matrix(low["p"], low["n"], low["d"]),
                                    "carrier": _matrix(high["p"], high["n"], high["d"])}
+
+    first = next(iter(configurations))
+    tail = np.mean([found[f"{first} {point} t low"] for point in range(count)], axis=0)
+    if not mode:
+        return [theory.Source("tank", phases, LOW_FREQUENCIES, **measured["gates"])], tail
 
     gates = {}
     for key, value in measured["gates"].items():
@@ -267,7 +279,6 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
         gates[key] = rise
     sources = [theory.Source("tank", phases, LOW_FREQUENCIES, **measured["held"]),
                theory.Source("gate", phases, LOW_FREQUENCIES, **gates)]
-    tail = np.mean([found[f"held {point} t low"] for point in range(count)], axis=0)
     return sources, tail
 
 

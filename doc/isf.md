@@ -1,0 +1,115 @@
+# ISF phase-noise estimate
+
+The oscillator's phase noise is estimated from its impulse sensitivity function (ISF) and the noise of its devices at
+the bias points of one cycle. The method is the linear time-variant theory of "A General Theory of Phase Noise in
+Electrical Oscillators" (Hajimiri and Lee), applied as in "Fully-Integrated LC VCOs at RF on Silicon" (section III.B).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate
+from simulated phase sensitivities and .noise densities. The mathematics is in `model/armswing/isf.py` and the bench in
+`model/armswing/benches/isf.py` with its deck `benches/isf.sp`.
+
+## Circuit
+
+The bench runs the transistor core on its own supply with the coil model, the output buffer into 100 fF, the prescaler
+(mc low, so it divides by 4), the peak detector, the bias block and the loop filter driven at the pump node. The
+operating point is the 5.000 GHz lock in coupled mode at the corner. Bands 2 to 6 are run at vmid, the band whose
+frequency is nearest 5.000 GHz is taken, and vctrl is interpolated from three points in that band.
+
+## Impulse sensitivity function
+
+One transient without kicks gives the settled oscillation, its frequency f0, its differential peak A and the core's
+supply power. A second transient repeats it with 50 charge kicks into tank_p. Kick k is placed on the unkicked run at
+phase k/50 of the cycle that begins 12k cycles after 15 ns, where the phase is measured from the rising zero crossing of
+v(tank_p) - v(tank_n). Each kick is a triangular current pulse of 4 ps base that carries 2% of q_max, and the signs
+alternate so that the tank common mode takes no net charge.
+
+The advance of each kick is the change in the mean lead of the kicked crossings over the unkicked ones, from the clean
+cycles before the kick to the clean cycles after it. The first 8 crossings after each kick are left out while the
+amplitude recovers. The ISF sample is
+
+```
+Gamma(x_k) = 2 pi f0 dt_k q_max / dq_k,    q_max = 2 A / ((2 pi f0)^2 L)
+```
+
+where L is the coil's 1.0 nH. q_max is the charge swing of one tank node, whose capacitance is twice the differential
+tank capacitance, so a sinusoidal tank kicked on one side has an ISF of unit peak and a mean square of 1/2. The Fourier
+terms follow Gamma = c0/2 + sum cn cos(n x + theta_n), integrated over the uneven phases by the periodic trapezoid rule.
+The estimate is independent of the choice of q_max, because q_max cancels between Gamma and the phase-noise sums.
+
+| Setting | Value |
+|---|---|
+| kicks | 50, alternating in sign |
+| kick charge | 2% of q_max, 4 ps triangle |
+| spacing | 12 cycles, first 8 left out |
+| time step | 2 ps, trap |
+| unkicked settling | 15 ns |
+| bias points | 12, evenly spaced over the last settled cycle before the first kick |
+
+## Noise sources
+
+At each bias point the tank nets and the tail node (xcore.psrc) are held by sources at the voltages of that moment of
+the cycle, and the gate nets (xcore.gate_p, xcore.gate_n) are held through inductors. .noise then gives the
+short-circuit noise currents into tank_p and tank_n, and into the difference of the two, which yields their
+correlation. The sweep runs from 1 kHz to 100 MHz at two points a decade for the offsets, and at f0 for the carrier and
+its harmonics. The noise runs use the sparse solver.
+
+| Group | Density | Path to the phase |
+|---|---|---|
+| tank | currents into tank_p and tank_n with the gates and the tail node held | ISF |
+| gate | the rise of those currents when the gate inductors are opened (10 kH) | ISF |
+| tail | current into the held tail node, averaged over the cycle | pushing |
+
+Devices are grouped by the nets their noise enters, never by device name, so the groups survive extraction.
+
+## Phase noise
+
+For a group with the covariance S(x, f) of the currents into tank_p and tank_n, the ISF vector at phase x is
+(Gamma(x), Gamma(x + pi)). The ISF of tank_n is that of tank_p half a cycle later, by the symmetry of the core, so only
+tank_p is kicked. Noise near the carrier harmonics reaches the phase through the whole effective ISF, and noise at the
+offset itself through its cycle average, which carries the flicker:
+
+```
+H    = mean_x[ G^T S(x, f0) G ] - C(f0)
+C(f) = Gp^2 + Gn^2 + 2 rho Gp Gn,   Gp = mean_x[ Gamma(x) sqrt(Spp(x, f)) ],   Gn likewise
+L(f) = (H + C(f)) / (2 q_max^2 (2 pi f)^2)
+```
+
+rho is the cycle-averaged correlation of the two currents. For a stationary white source this reduces to the closed
+form Gamma_rms^2 i^2 / (2 q_max^2 (2 pi f)^2), and for a flicker source to c0^2 i^2(f) / (8 q_max^2 (2 pi f)^2). The
+tail current noise is frequency noise through the pushing K (df/dI into the tail node, from two runs 100 uA apart):
+
+```
+L_tail(f) = K^2 S_tail(f) / (2 f^2)
+```
+
+The groups are added as powers. The tests check these sums against Leeson's formula for a resistor on each node and for
+a resistor across the tank, and check the ISF of an ideal energy-regulated LC tank in ngspice against the mean square of
+1/2.
+
+## Figures
+
+The bench prints, under isf:
+
+| Figure | Meaning |
+|---|---|
+| pn_1mhz_dbc | coupled-mode phase noise at 1 MHz (the specification's vco_phase_noise row) |
+| pn_tank_dbc, pn_gate_dbc, pn_tail_dbc | the groups at 1 MHz |
+| pn_direct_1mhz_dbc, pn_direct_*_dbc | direct mode at the same band and vctrl |
+| power_mw, power_direct_mw | core supply power over the settled window |
+| isf_rms, isf_c0 | rms value and c0 of the coupled-mode ISF |
+| pushing_mhz_ma | df/dI into the tail node |
+| lock_band, lock_vctrl_v, frequency_ghz, amplitude_v | operating point |
+
+`phase_noise(band, vctrl, mode)` in the bench module returns the same estimate as arrays over offsets
+(`offset_hz`, `l_dbc_hz`, `by_source`) for the loop model.
+
+## Assumptions and limits
+
+- Device noise follows the instantaneous large-signal bias of the held nets. Capacitive currents at the bias points are
+  not included.
+- Nets that are not held (varactor wells, bank nodes, the AC-coupled inputs of the loads) sit at their operating point.
+- The carrier density at f0 stands for every harmonic.
+- The advance is the mean over the clean cycles after a kick. A slow drift that a kick starts through the common mode
+  and the varactor wells is counted only over those cycles.
+- The tail node is held in every noise run, so tail noise near twice the carrier is not in the estimate, and the tail's
+  low-frequency noise reaches the phase only through the pushing.
+- The figures are from the schematic until the core's layout is extracted.
