@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 xb vdd 0 vdd itail ishift ibuf ipre iref ipk vmid vvar bias
 vmtail ltail itail 0
-xltail ltail ltail vload vload sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1
+xltail ltail ltail vload vload sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1 mult=4
 vmshift ishift lshift 0
 xlshift lshift lshift 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 vmbuf ibuf lbuf 0
@@ -33,7 +33,7 @@ vrpk rpk slow 0
 * bias_en low
 vdo vdo 0 {vdd}
 xo vdo 0 0 otail oshift obuf opre oref opk omid ovar bias
-xotail otail otail vdo vdo sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1
+xotail otail otail vdo vdo sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1 mult=4
 xoshift oshift oshift 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 xobuf obuf obuf 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
 xopre opre opre 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
@@ -45,7 +45,7 @@ vds sup 0 pwl(0 0 {ramp} {vdd})
 rds sup vds 10
 xs vds 0 vds stail sshift sbuf spre sref spk smid svar bias
 vstail mtail stail 0
-xstail mtail mtail vds vds sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1
+xstail mtail mtail vds vds sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1 mult=4
 vsshift sshift mshift 0
 xsshift mshift mshift 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 vsbuf sbuf mbuf 0
@@ -63,7 +63,7 @@ vden enable 0 pulse(0 {vdd} 100n 100p 100p 10u 20u)
 rden enable en 100
 xe vde 0 en etail eshift ebuf epre eref epk emid evar bias
 vetail ntail etail 0
-xetail ntail ntail vde vde sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1
+xetail ntail ntail vde vde sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=1 mult=4
 veshift eshift nshift 0
 xeshift nshift nshift 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 vebuf ebuf nbuf 0
@@ -79,6 +79,8 @@ xepk npk npk 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1
 .options method=trap xmu=0.45
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * currents into the consumers
 op
@@ -95,15 +97,7 @@ let idd_ua = -i(vdd) * 1e6
 let idd_off_ua = -i(vdo) * 1e6
 print itail_ua ishift_ua ibuf_ua ipre_ua iref_ua ipk_ua vmid_v vvar_v vmid_ratio idd_ua idd_off_ua
 print v(ltail) v(lshift) v(lbuf) v(lpre) v(lref) v(lpk) v(omid) v(ovar)
-let nominal = vector(6)
-let nominal[0] = itail_ua
-let nominal[1] = ishift_ua
-let nominal[2] = ibuf_ua
-let nominal[3] = ipre_ua
-let nominal[4] = iref_ua
-let nominal[5] = ipk_ua
 setplot const
-let nominal = op1.nominal
 let supply = op1.v(vdd)
 
 * current change over each consumer's voltage range, 0.5 to 0.95 V sourced and vdd - 0.9 to vdd - 0.5 sunk
@@ -122,38 +116,23 @@ dc vhigh $&bottom $&top 0.4
 let itail_reg_pct = 100 * abs(i(vhigh)[1] - i(vhigh)[0]) / abs(i(vhigh)[0])
 print itail_reg_pct
 
-* start-up on a fast and a slow supply ramp
-set started = 1
+* start-up on a fast and a slow supply ramp, outputs to files for the start-up error
 foreach rise 20n 10u
   alterparam ramp = $rise
   reset
   if $rise = 20n
     tran 1n 3u 0 1n
+    wrdata bias_ramp_fast.txt i(vstail) i(vsshift) i(vsbuf) i(vspre) i(vsref) i(vspk) v(smid) v(svar)
   else
     tran 10n 13u 0 10n
-  end
-  let last = length(time) - 1
-  let reached = vector(6)
-  let reached[0] = i(vstail)[last] * 1e6
-  let reached[1] = i(vsshift)[last] * 1e6
-  let reached[2] = i(vsbuf)[last] * 1e6
-  let reached[3] = i(vspre)[last] * 1e6
-  let reached[4] = i(vsref)[last] * 1e6
-  let reached[5] = i(vspk)[last] * 1e6
-  let worst = vecmax(abs(reached - const.nominal) / const.nominal)
-  print worst
-  if worst > 0.03
-    set started = 0
+    wrdata bias_ramp_slow.txt i(vstail) i(vsshift) i(vsbuf) i(vspre) i(vsref) i(vspk) v(smid) v(svar)
   end
   destroy all
 end
-echo "startup_ok = $started"
 
 * settling after bias_en rises at 100 ns
 alterparam ramp = 20n
 reset
 tran 1n 2.1u 0 1n
-set wr_singlescale
-set wr_vecnames
 wrdata bias_enable.txt i(vetail) i(veshift) i(vebuf) i(vepre) i(veref) i(vepk) v(emid) v(evar)
 .endc

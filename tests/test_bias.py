@@ -16,25 +16,56 @@ def log():
 def test_figures_are_read_by_name():
     found = bias.collect(log())
     assert list(found) == list(bias.FIGURES)
-    assert found["itail_ua"] == pytest.approx(102.5426)
-    assert found["ishift_ua"] == pytest.approx(10.12521)
-    assert found["vmid_v"] == pytest.approx(0.8970145)
-    assert found["vvar_v"] == pytest.approx(1.476391)
-    assert found["startup_ok"] == 1
+    assert found["itail_ua"] == pytest.approx(408.31837896)
+    assert found["ishift_ua"] == pytest.approx(10.085405931)
+    assert found["vmid_v"] == pytest.approx(0.89701445616)
+    assert found["vvar_v"] == pytest.approx(1.6409578207)
 
 
 def test_missing_figure_fails():
     with pytest.raises(spice.SimulationError, match="iref_ua"):
-        bias.collect(log().replace("iref_ua = 1.022904e+01\n", ""))
+        bias.collect(log().replace("iref_ua = 1.0206475107e+01\n", ""))
 
 
-def test_failed_start_is_reported_not_hidden():
-    assert bias.collect(log().replace("startup_ok = 1", "startup_ok = 0"))["startup_ok"] == 0
+def test_startup_error_of_recorded_ramps():
+    nominal = bias.collect(log())
+    ramps = [CASES / "bias_ramp_fast.txt", CASES / "bias_ramp_slow.txt"]
+    assert bias.startup_error(ramps, nominal) == pytest.approx(0.4254, abs=0.001)
 
 
-def test_startup_flag_other_than_0_or_1_fails():
+def test_failed_start_is_worst_in_either_order():
+    nominal = bias.collect(log())
+    good, failed = CASES / "bias_ramp_slow.txt", CASES / "bias_ramp_nostart.txt"
+    assert bias.startup_error([good, failed], nominal) == pytest.approx(100, abs=0.01)
+    assert bias.startup_error([failed, good], nominal) == pytest.approx(100, abs=0.01)
+
+
+def test_startup_error_of_a_known_offset(tmp_path):
+    nominal = bias.collect(log())
+    time = np.linspace(0, 1e-6, 101)
+    columns = {"time": time}
+    for column, name, scale in bias.OUTPUTS:
+        columns[column] = np.full_like(time, nominal[name] * scale)
+    columns["v(svar)"] = columns["v(svar)"] * 0.975
+    path = tmp_path / "ramp.txt"
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{columns[key][row]:.10e}" for key in columns)
+                                                         for row in range(time.size)) + "\n")
+    assert bias.startup_error([path], nominal) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_garbled_or_missing_ramp_fails(tmp_path):
+    nominal = bias.collect(log())
     with pytest.raises(spice.SimulationError):
-        bias.collect(log().replace("startup_ok = 1", "startup_ok = 0.5"))
+        bias.startup_error([CASES / "bias_ramp_garbled.txt"], nominal)
+    with pytest.raises(spice.SimulationError):
+        bias.startup_error([tmp_path / "absent.txt"], nominal)
+    with pytest.raises(spice.SimulationError):
+        bias.startup_error([], nominal)
+    lines = (CASES / "bias_ramp_fast.txt").read_text().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(" ".join(line.split()[:8]) for line in lines) + "\n")
+    with pytest.raises(spice.SimulationError):
+        bias.startup_error([cut], nominal)
 
 
 def test_garbled_log_fails():

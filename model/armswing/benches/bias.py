@@ -1,4 +1,4 @@
-"""Bias output currents into their consumers' diodes, vmid, vvar and start-up."""
+"""Bias output currents into their consumers' diodes, vmid, vvar, start-up and enable settling."""
 
 import math
 import sys
@@ -11,7 +11,13 @@ ENABLE_AT = 100e-9
 TOLERANCE = 0.02
 
 FIGURES = ("itail_ua", "ishift_ua", "ibuf_ua", "ipre_ua", "iref_ua", "ipk_ua", "vmid_v", "vvar_v",
-           "vmid_ratio", "idd_ua", "idd_off_ua", "source_reg_pct", "itail_reg_pct", "startup_ok")
+           "vmid_ratio", "idd_ua", "idd_off_ua", "source_reg_pct", "itail_reg_pct")
+# ramp record column, operating-point figure and its scale to the column's unit
+OUTPUTS = (("i(vstail)", "itail_ua", 1e-6), ("i(vsshift)", "ishift_ua", 1e-6), ("i(vsbuf)", "ibuf_ua", 1e-6),
+           ("i(vspre)", "ipre_ua", 1e-6), ("i(vsref)", "iref_ua", 1e-6), ("i(vspk)", "ipk_ua", 1e-6),
+           ("v(smid)", "vmid_v", 1.0), ("v(svar)", "vvar_v", 1.0))
+RAMPS = ("bias_ramp_fast.txt", "bias_ramp_slow.txt")
+SETTLED = 200e-9
 
 
 def collect(text):
@@ -20,9 +26,38 @@ def collect(text):
     missing = [name for name in FIGURES if name not in found or not math.isfinite(found[name])]
     if missing:
         raise spice.SimulationError(f"bias log lacks {', '.join(missing)}")
-    if found["startup_ok"] not in (0.0, 1.0):
-        raise spice.SimulationError(f"startup_ok is {found['startup_ok']:g}, not 0 or 1")
     return {name: found[name] for name in FIGURES}
+
+
+def startup_error(paths, nominal):
+    """Largest deviation (%) of any output at the end of any ramp record from its operating-point value.
+
+    The end value is the mean over the last SETTLED seconds, which must hold 10 points or more.
+    """
+    worst = None
+    for path in paths:
+        try:
+            data = spice.table(path)
+        except ValueError as error:
+            raise spice.SimulationError(f"{path} is not a numeric table: {error}") from None
+        if "time" not in data or any(column not in data for column, _, _ in OUTPUTS):
+            raise spice.SimulationError(f"{path} does not hold time and the eight bias outputs")
+        time = data["time"]
+        if time.size < 20 or np.any(np.diff(time) <= 0):
+            raise spice.SimulationError(f"{path} holds no rising time record")
+        last = time >= time[-1] - SETTLED
+        if np.count_nonzero(last) < 10:
+            raise spice.SimulationError(f"{path} has too few points in its last {SETTLED * 1e9:g} ns")
+        for column, name, scale in OUTPUTS:
+            expected = nominal[name] * scale
+            ended = data[column][last]
+            if not (np.all(np.isfinite(ended)) and np.isfinite(expected)) or expected == 0:
+                raise spice.SimulationError(f"{path}: {column} or its operating point is not a finite value")
+            error = 100 * abs(ended.mean() - expected) / abs(expected)
+            worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise spice.SimulationError("no ramp record was given")
+    return float(worst)
 
 
 def settling_time(t, v, start, tolerance=TOLERANCE):
@@ -59,6 +94,7 @@ def main():
     try:
         text = spice.run("bias output currents", spice.deck("bias"), "bias", minutes=10)
         found = collect(text)
+        found["startup_error_pct"] = startup_error([spice.folder() / name for name in RAMPS], found)
         found["enable_settle_ns"] = enable_settling(spice.folder() / "bias_enable.txt")
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
