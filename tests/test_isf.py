@@ -272,3 +272,21 @@ def test_noise_log_is_read_and_garbled_lines_fail():
         bench._densities((CASES / "isf_densities_garbled.log").read_text(), tags)
     with pytest.raises(spice.SimulationError):
         bench._densities(good, tags + ["held 0 n low"])
+
+
+def test_kicks_land_on_their_phases():
+    period = 1 / FREQUENCY
+    reference = np.arange(2000) * period * (1 + 1e-3 * np.arange(2000) / 2000)
+    kicks = bench.kick_times(reference, bench.SETTLE)
+    after = np.searchsorted(reference, kicks, side="right")
+    phases = (kicks - reference[after - 1]) / (reference[after] - reference[after - 1])
+    assert phases == pytest.approx(np.arange(isf.MINIMUM_KICKS) / isf.MINIMUM_KICKS, abs=1e-9)
+    assert np.all(np.diff(after) == bench.SPACING)
+    with pytest.raises(isf.IsfError):
+        bench.kick_times(reference[:400], bench.SETTLE)
+
+
+def test_kick_signs_alternate():
+    charges = bench.kick_charges(2e-14)
+    assert charges[:3] == pytest.approx([2e-14, -2e-14, 2e-14])
+    assert charges.sum() == pytest.approx(0)
