@@ -108,3 +108,14 @@ def test_garbled_files_fail(tmp_path):
     short.write_text(json.dumps(data))
     with pytest.raises(blocks.BlocksError):
         blocks.load(short)
+
+
+def test_committed_typical_set_loads():
+    typical = blocks.load(blocks.TYPICAL)
+    assert typical.corner == "tt"
+    assert typical.generator.startswith("make blocks")
+    assert typical.fref == 156.25e6
+    for mode in blocks.MODES:
+        for band in blocks.BANDS:
+            vctrl, frequency = typical.tuning[mode][band]
+            assert 4e9 < min(frequency) < max(frequency) < 6e9

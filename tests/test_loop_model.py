@@ -112,6 +112,8 @@ def test_selection_range_and_chosen_bands():
     assert loop_model.selection_range(centres, 0) == pytest.approx((4.55e9, 4.65e9))
     assert loop_model.selection_range(centres, 1) == pytest.approx((4.65e9, 4.8e9))
     assert loop_model.selection_range(centres, 2) == pytest.approx((4.8e9, 5.0e9))
+    assert loop_model.selection_range(centres, 0, 80e6) == pytest.approx((4.52e9, 4.68e9))
+    assert loop_model.selection_range(centres, 2, 80e6) == pytest.approx((4.8e9, 5.0e9))
     assert loop_model.chosen_bands(centres, 4.79e9, 5e6) == [1]
     assert loop_model.chosen_bands(centres, 4.798e9, 5e6) == [1, 2]
     assert loop_model.chosen_bands(centres, 4.81e9, 5e6) == [2]
@@ -158,3 +160,18 @@ def test_spur_is_the_worst_harmonic_in_either_order():
     for bad in ([], [math.nan], [-1e-3], [0.0]):
         with pytest.raises(loop_model.ModelError):
             loop_model.spur_dbc(bad, 156.25e6, 200e6)
+
+
+def test_noise_table_round_trip_and_plot(tmp_path):
+    f = loop_model.offsets(per_decade=5)
+    by_source = {"reference": np.full(f.size, -130.0), "vco": np.full(f.size, -130.0)}
+    loop_model.write_noise(tmp_path / "noise.csv", f, by_source)
+    table = loop_model.read_noise(tmp_path / "noise.csv")
+    assert table["total"] == pytest.approx(np.full(f.size, -130 + 10 * math.log10(2)), abs=1e-3)
+    loop_model.plot_noise(tmp_path / "noise.csv", tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").stat().st_size > 1000
+    (tmp_path / "bad.csv").write_text("offset_hz,vco,total\n1e4,-100\n")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.read_noise(tmp_path / "bad.csv")
+    with pytest.raises(loop_model.ModelError):
+        loop_model.write_noise(tmp_path / "nan.csv", f, {"vco": np.full(f.size, np.nan)})

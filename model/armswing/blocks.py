@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+TYPICAL = Path(__file__).resolve().parents[2] / "data" / "blocks_tt.json"
 BANDS = range(8)
 CODES = range(16)
 MODES = ("coupled", "direct")

@@ -16,6 +16,10 @@ class ModelError(ValueError):
     pass
 
 
+class NoGainError(ModelError):
+    """The tuning curve is flat or falling at the lock point, so the loop has no gain there."""
+
+
 def _finite_positive(name, value, zero=False):
     value = float(value)
     if not math.isfinite(value) or value < 0 or (value == 0 and not zero):
@@ -46,7 +50,7 @@ def local_kvco(vctrl, frequency, at):
     a, b, _ = np.polyfit(vctrl[nearest], frequency[nearest], 2)
     gain = 2 * a * at + b
     if not gain > 0:
-        raise ModelError(f"the local gain at {at:g} V is {gain:g} Hz/V, not positive")
+        raise NoGainError(f"the local gain at {at:g} V is {gain:g} Hz/V, not positive")
     return float(gain)
 
 
@@ -73,15 +77,16 @@ def chosen_bands(centres, target, spread):
     return [int(band) for band in np.flatnonzero(distance <= distance.min() + spread)]
 
 
-def selection_range(centres, band):
-    """Targets that the search sends to a band: halfway to each neighbour's vmid frequency, mirrored at the ends."""
+def selection_range(centres, band, reach=0.0):
+    """Targets that the search can leave in a band: halfway to each neighbour's vmid frequency (the step mirrored at
+    the end bands), and at least reach either side of the band's own."""
     centres = np.asarray(centres, float)
     if centres.ndim != 1 or centres.size < 2 or np.any(np.diff(centres) <= 0):
         raise ModelError("the vmid frequencies must rise with the band code")
     steps = np.diff(centres)
     below = steps[band - 1] if band > 0 else steps[0]
     above = steps[band] if band < centres.size - 1 else steps[-1]
-    return float(centres[band] - below / 2), float(centres[band] + above / 2)
+    return float(centres[band] - max(below / 2, reach)), float(centres[band] + max(above / 2, reach))
 
 
 def lock_points(vctrl, frequency, low, high, working, count=9):
@@ -245,3 +250,49 @@ def spur_dbc(ripple, fref, kvco):
     if not np.any(index > 0):
         raise ModelError("the ripple is zero at every harmonic, so no spur can be placed")
     return float(np.max(20 * np.log10(index[index > 0] / 2)))
+
+
+def write_noise(path, f, by_source):
+    """Output phase noise by source as CSV: offset (Hz), then one column of dBc/Hz a source, then the total."""
+    f = np.asarray(f, float)
+    names = list(by_source)
+    columns = [f] + [np.asarray(by_source[name], float) for name in names] + [total_dbc(by_source)]
+    if any(column.shape != f.shape or not np.all(np.isfinite(column)) for column in columns):
+        raise ModelError("every noise column must be finite and span the offsets")
+    np.savetxt(path, np.column_stack(columns), delimiter=",", fmt="%.6g",
+               header=",".join(["offset_hz"] + names + ["total"]), comments="")
+
+
+def read_noise(path):
+    lines = open(path).read().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("offset_hz,"):
+        raise ModelError(f"{path} is not a noise table")
+    names = lines[0].split(",")
+    try:
+        data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path} holds a row that is short or not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def plot_noise(table, png, title="Output phase noise by source (model with the ISF estimate)"):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    columns = read_noise(table)
+    offset = columns.pop("offset_hz")
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    for name, values in columns.items():
+        axes.semilogx(offset, values, label=name, linewidth=2.0 if name == "total" else 1.0,
+                      color="black" if name == "total" else None)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png)
+    pyplot.close(figure)

@@ -1,0 +1,469 @@
+"""Model bench: block parameters measured at this corner, then the linear and time-stepped loop models."""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import blocks as blockset
+from .. import loop_model, measure, spice, stepped, trim
+from ..isf import IsfError
+from . import cp, divider, isf, peakdet, vco
+
+REFERENCE = 156.25e6
+SETTINGS = (31, 32)
+BANDS = 8
+COUPLED_POINTS = 7
+DIRECT_POINTS = 3
+COUNT_SHARE = 0.002
+RESIDUAL = 55e6
+LOCK_POINTS = 9
+
+FIRST_SWITCH = 200e-9
+SECOND_SWITCH = 500e-9
+SWITCH_STOP = 800e-9
+SWITCH_EDGE = 100e-12
+SWITCH_WINDOW = 2e-9
+SWITCH_BEFORE = 20e-9
+
+RELOCK_ERROR = 30e-12
+RELOCK_CYCLES = 20
+RELOCK_SPAN = 20e-6
+SETTLE_CYCLES = 64
+
+REFERENCE_DBC = -150.0
+DIVIDER_DBC = -155.0
+
+ROLES = {("r", "inner", "vcp"): "r1", ("c", "inner", "vss"): "c1", ("c", "vcp", "vss"): "c2",
+         ("r", "vcp", "vctrl"): "r3", ("c", "vctrl", "vss"): "c3"}
+KIT = "sky130_fd_pr__"
+
+
+def working_range():
+    return 0.35, spice.vdd() - 0.35
+
+
+# loop filter as drawn
+
+def filter_devices(netlist):
+    """Device lines of the lf subcircuit by role (r1, c1, c2, r3, c3), parallel devices of one role kept together."""
+    found = re.search(r"(?ims)^\.subckt\s+lf\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", netlist)
+    if not found:
+        raise spice.SimulationError("the netlist holds no lf subcircuit")
+    ports = dict(zip(found.group(1, 2, 3), ("vcp", "vctrl", "vss")))
+    devices = {role: [] for role in ROLES.values()}
+    inner = set()
+    parsed = []
+    for line in re.sub(r"\n\+", " ", found.group(4)).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        model = next((index for index, word in enumerate(words) if word.startswith(KIT)), None)
+        if model is None or "res" not in words[model] and "cap" not in words[model]:
+            raise spice.SimulationError(f"lf holds a device that is not a kit resistor or capacitor: {line.strip()}")
+        kind = "r" if "res" in words[model] else "c"
+        ends = [ports.get(node, node) for node in words[1:3]]
+        inner.update(node for node in ends if node not in ("vcp", "vctrl", "vss"))
+        parsed.append((kind, ends, words, model))
+    if len(inner) != 1:
+        raise spice.SimulationError(f"lf must have one inner node (R1 to C1), not {sorted(inner)}")
+    for kind, ends, words, model in parsed:
+        ends = ["inner" if node in inner else node for node in ends]
+        role = ROLES.get((kind, *ends)) or ROLES.get((kind, *reversed(ends)))
+        if role is None:
+            raise spice.SimulationError(f"lf device {words[0]} joins {ends[0]} and {ends[1]}, which fits no role")
+        devices[role].append((words[0], words[3:model] if kind == "r" else [], " ".join(words[model:])))
+    empty = [role for role, found in devices.items() if not found]
+    if empty:
+        raise spice.SimulationError(f"lf has no {', '.join(empty)}")
+    return devices
+
+
+def filter_values(netlist=None):
+    """R1, C1, C2, R3 and C3 (ohm, F) of the drawn filter, each device simulated alone at this corner."""
+    devices = filter_devices(netlist or spice.netlist())
+    middle = spice.vdd() / 2
+    lines, prints = [], []
+    for role, group in devices.items():
+        for index, (name, body, rest) in enumerate(group):
+            label = f"{role}_{index}"
+            extra = " 0" if body else ""
+            lines += [f"x{label} a_{label} b_{label}{extra} {rest}",
+                      f"va_{label} a_{label} 0 dc {middle:.4f} ac 1", f"vb_{label} b_{label} 0 dc {middle:.4f}"]
+            if role.startswith("r"):
+                prints.append(f"let {label} = 1 / abs(real(i(vb_{label})))")
+            else:
+                prints.append(f"let {label} = abs(imag(i(vb_{label}))) / (2 * pi * 1e6)")
+            prints.append(f"print {label}")
+    body = spice.deck("lf_values", {"devices": "\n".join(lines), "prints": "\n".join(prints)})
+    found = spice.figures(spice.run("loop filter device values", body, "lf_values", minutes=5))
+    values = {}
+    for role, group in devices.items():
+        parts = [found.get(f"{role}_{index}") for index in range(len(group))]
+        if any(part is None or not part > 0 for part in parts):
+            raise spice.SimulationError(f"lf {role} was not measured")
+        values[role] = 1 / sum(1 / part for part in parts) if role.startswith("r") else sum(parts)
+    return values
+
+
+# pump
+
+def pump_table(codes=tuple(range(16))):
+    """Pump currents of the given codes against vctrl, and vmid."""
+    found = cp.sweep(codes=tuple(sorted(codes)))
+    grid = None
+    table = {"up": {}, "dn": {}}
+    for code, (vcp, up, dn) in found["codes"].items():
+        if grid is None:
+            grid = vcp
+        elif not np.allclose(grid, vcp):
+            raise measure.MeasureError("the pump sweeps of two codes cover different grids")
+        table["up"][code] = [float(value) for value in up]
+        table["dn"][code] = [float(value) for value in dn]
+    table["vctrl"] = [float(value) for value in grid]
+    return table, found["vmid"]
+
+
+# mode switch
+
+def switch_trajectory(time, plus, minus, switch, end):
+    """Frequency change (Hz) after switch, over windows of SWITCH_WINDOW, against the mean of the span before it."""
+    edges = measure.crossings(time, np.asarray(plus) - np.asarray(minus), 0.0)
+    before = edges[(edges >= switch - SWITCH_BEFORE) & (edges <= switch)]
+    if before.size < 3:
+        raise measure.MeasureError("the oscillator has too few cycles before the switch")
+    start = (before.size - 1) / (before[-1] - before[0])
+    times, changes = [0.0], [0.0]
+    for left in np.arange(switch, end - SWITCH_WINDOW / 2, SWITCH_WINDOW):
+        inside = edges[(edges >= left) & (edges <= left + SWITCH_WINDOW)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"the oscillator stops {left - switch:.3g} s after the switch")
+        times.append(float(0.5 * (inside[0] + inside[-1]) - switch))
+        changes.append(float((inside.size - 1) / (inside[-1] - inside[0]) - start))
+    return [times, changes]
+
+
+def mode_step(band, vctrl):
+    """Coupled to direct at FIRST_SWITCH and back at SECOND_SWITCH, from a transistor run at a held vctrl."""
+    vdd = spice.vdd()
+    levels = {f"band{bit}": f"{((band >> bit) & 1) * vdd:.3f}" for bit in range(3)}
+    parameters = {"vctrl": f"{vctrl:.4f}", "first": f"{FIRST_SWITCH:.4e}", "firstend": f"{FIRST_SWITCH + SWITCH_EDGE:.4e}",
+                  "second": f"{SECOND_SWITCH:.4e}", "secondend": f"{SECOND_SWITCH + SWITCH_EDGE:.4e}",
+                  "stop": f"{SWITCH_STOP:.4e}", **levels}
+    body = spice.level("coil") + spice.level("vco") + spice.deck("mode_switch", parameters)
+    spice.run("oscillator through a mode switch", body, "mode_switch", minutes=15)
+    data = spice.table(spice.folder() / "mode_switch.dat")
+    plus, minus, time = data["v(tank_p)"], data["v(tank_n)"], data["time"]
+    return {"to_direct": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
+            "to_coupled": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+
+
+# measured blocks
+
+def vmid_frequencies(mode=1):
+    middle = spice.vdd() / 2
+    return vco.frequencies([(band, middle, mode) for band in range(BANDS)], f"model_vmid_m{mode}")
+
+
+def curves(bands, modes, name):
+    """Tuning curves of the given bands, coupled over COUPLED_POINTS and direct over DIRECT_POINTS, in one run."""
+    low, high = working_range()
+    grids = {1: np.linspace(low, high, COUPLED_POINTS), 0: np.linspace(low, high, DIRECT_POINTS)}
+    points = [(band, float(v), mode) for mode in modes for band in bands for v in grids[mode]]
+    frequencies = vco.frequencies(points, name)
+    found = {"coupled": {}, "direct": {}}
+    for mode in modes:
+        key = "coupled" if mode else "direct"
+        for band in bands:
+            rows = [(point[1], frequency) for point, frequency in zip(points, frequencies)
+                    if point[0] == band and point[2] == mode]
+            found[key][band] = [[row[0] for row in rows], [row[1] for row in rows]]
+    return found
+
+
+def start_time(threshold):
+    """Time (ns) after the kick at which the direct-mode tank amplitude in band 0 first reaches threshold."""
+    body = spice.level("coil") + spice.level("vco") + spice.deck("vco", {"sweep": "\n".join(
+        [f"alter vband{bit} dc = 0" for bit in range(3)] + ["alter vmode dc = 0", f"alter vctrl dc = {spice.vdd() / 2:.4f}",
+         "save v(tank_p) v(tank_n)", "tran 2p 60n 0 4p", "wrdata model_start.dat v(tank_p) v(tank_n)"])})
+    spice.run("direct-mode start", body, "model_start", minutes=10)
+    data = spice.table(spice.folder() / "model_start.dat")
+    swing = np.abs(data["v(tank_p)"] - data["v(tank_n)"])
+    reached = np.flatnonzero(swing >= threshold)
+    if reached.size == 0:
+        raise measure.MeasureError(f"the direct-mode swing never reaches {threshold:.3f} V in 60 ns")
+    return float(data["time"][reached[0]] * 1e9)
+
+
+def band_curves(mode, count):
+    """Tuning curve and vmid amplitude of every band in one mode, one run a band."""
+    low, high = working_range()
+    key = "coupled" if mode else "direct"
+    curves, amplitudes = {}, []
+    for band in range(BANDS):
+        rows = vco.tuning_curve(band, list(np.linspace(low, high, count)), mode, name=f"model_{key}_b{band}")
+        curves[band] = [[row["point"][1] for row in rows], [row["frequency"] for row in rows]]
+        amplitudes.append(float(np.interp(spice.vdd() / 2, curves[band][0], [row["amplitude"] for row in rows])))
+    return {"tuning": curves, "amplitude": amplitudes}
+
+
+def direct_part():
+    """Direct curves of every band, pump table and amp_ok thresholds."""
+    pump, vmid = pump_table()
+    return {**band_curves(0, DIRECT_POINTS), "pump": pump, "vmid": vmid,
+            "amp_threshold": [peakdet.assert_amplitude(0), peakdet.assert_amplitude(1)]}
+
+
+def full_blocks(coupled, direct):
+    """Every block parameter at this corner as a Blocks set, from the two earlier parts and the runs left."""
+    tuning = {"coupled": {int(band): curve for band, curve in coupled["tuning"].items()},
+              "direct": {int(band): curve for band, curve in direct["tuning"].items()}}
+    pump = {"vctrl": direct["pump"]["vctrl"],
+            **{side: {int(code): value for code, value in direct["pump"][side].items()} for side in ("up", "dn")}}
+    target = SETTINGS[-1] * REFERENCE
+    vmid_frequencies = [loop_model.frequency_at(*tuning["coupled"][band], spice.vdd() / 2) for band in range(BANDS)]
+    lock_band = int(np.argmin(np.abs(np.asarray(vmid_frequencies) - target)))
+    lock = loop_model.vctrl_at(*tuning["coupled"][lock_band], target)
+    return blockset.Blocks(
+        corner=spice.corner(), vdd=spice.vdd(), vmid=direct["vmid"], fref=REFERENCE, tuning=tuning,
+        gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=divider.delay(target, 1),
+        amplitude={"coupled": coupled["amplitude"], "direct": direct["amplitude"]},
+        amp_threshold=direct["amp_threshold"], start_ns=start_time(direct["amp_threshold"][0]),
+        mode_step=mode_step(lock_band, lock),
+        generator="make blocks: the model bench at tt under signoff sim with ARMSWING_BLOCKS set, in three parts")
+
+
+def generate(path, part):
+    """The block set in three runs, since one would pass the bench's time-out: coupled curves, direct curves with the
+    pump and thresholds, then the rest."""
+    parts = {name: spice.ROOT / "build" / f"blocks_{name}_{spice.corner()}.json" for name in ("coupled", "direct")}
+    if part in parts:
+        found = band_curves(1, COUPLED_POINTS) if part == "coupled" else direct_part()
+        parts[part].parent.mkdir(parents=True, exist_ok=True)
+        parts[part].write_text(json.dumps(found))
+        return
+    if part:
+        raise spice.SimulationError(f"ARMSWING_BLOCKS_PART is coupled, direct or unset, not {part!r}")
+    for name, partial in parts.items():
+        if not partial.is_file():
+            raise spice.SimulationError(f"{partial} is missing: run the {name} part first")
+    coupled, direct = (json.loads(partial.read_text()) for partial in parts.values())
+    blockset.save(full_blocks(coupled, direct), path)
+
+
+# figures
+
+def chosen(centres):
+    """Bands the search can pick for each setting: the nearest vmid frequency, and any within one count of it."""
+    return {n: loop_model.chosen_bands(centres, n * REFERENCE, COUNT_SHARE * n * REFERENCE) for n in SETTINGS}
+
+
+def loop_figures(centres, coupled, pump, filter_values, gate_load, tdiv, table):
+    """Lowest and highest bandwidth and least margin over settings, chosen bands and lock vctrl, with where each falls.
+
+    A lock point where the tuning curve has no gain is kept as a case of zero bandwidth and no margin.
+    """
+    cases = []
+    for n, bands in chosen(centres).items():
+        for band in bands:
+            vctrl, frequency = coupled[band]
+            low, high = loop_model.selection_range(centres, band, RESIDUAL)
+            for point in loop_model.lock_points(vctrl, frequency, low, high, working_range(), LOCK_POINTS):
+                case = {"n": n, "band": band, "vctrl": float(point), "icp": trim.pump_current(pump, table[band], point)}
+                try:
+                    case["kvco"] = loop_model.local_kvco(vctrl, frequency, point)
+                except loop_model.NoGainError:
+                    cases.append({**case, "kvco": 0.0, "bandwidth": 0.0, "margin": math.nan})
+                    continue
+                model = loop_model.LinearLoop(case["icp"], case["kvco"], n, filter_values, gate_load(band, point),
+                                              REFERENCE, tdiv)
+                cases.append({**case, "bandwidth": model.bandwidth(), "margin": model.phase_margin()})
+    gained = [case for case in cases if case["kvco"] > 0]
+    if not gained:
+        raise loop_model.ModelError("the loop has no gain at any lock point")
+    return {"low": min(cases, key=lambda case: case["bandwidth"]), "high": max(cases, key=lambda case: case["bandwidth"]),
+            "margin": min(gained, key=lambda case: case["margin"]), "cases": gained}
+
+
+@dataclass
+class Measured:
+    """The part of a block set that the time-stepped model reads, for the bands measured at this corner."""
+
+    vdd: float
+    vmid: float
+    tuning: dict
+    gate_load: float
+    filter: dict
+    pump: dict
+    tdiv: float
+    mode_step: dict
+    fref: float = REFERENCE
+
+
+def shifted(measured, band, shift):
+    """The set with both tuning curves of one band moved by shift (Hz)."""
+    tuning = {mode: {key: ([list(curve[0]), [f + shift for f in curve[1]]] if key == band else curve)
+                     for key, curve in bands.items()} for mode, bands in measured.tuning.items()}
+    return dataclasses.replace(measured, tuning=tuning)
+
+
+def relock_time(blocks, n, band, icp, start_mode):
+    """Time (s) from a locked mode switch to the first of RELOCK_CYCLES cycles in a row with the phase error within
+    RELOCK_ERROR; infinite if that does not happen within RELOCK_SPAN."""
+    other = "direct" if start_mode == "coupled" else "coupled"
+    loop = stepped.Loop(blocks, n=n, band=band, mode=start_mode, icp=icp)
+    loop.lock(0.0)
+    loop.set(pump=True)
+    loop.advance(SETTLE_CYCLES / blocks.fref)
+    switch = loop.time
+    loop.set(mode=other)
+    chunk = 1e-6
+    for _ in range(round(RELOCK_SPAN / chunk)):
+        loop.advance(chunk)
+        errors = np.array([(edge, error) for edge, error in loop.errors if edge > switch])
+        if errors.size == 0 or not np.all(np.isfinite(errors)):
+            raise loop_model.ModelError("the time-stepped loop gave no phase errors after the switch")
+        run = 0
+        for index, good in enumerate(np.abs(errors[:, 1]) <= RELOCK_ERROR):
+            run = run + 1 if good else 0
+            if run == RELOCK_CYCLES:
+                return float(errors[index - RELOCK_CYCLES + 1, 0] - switch)
+    return math.inf
+
+
+def relock_cases(blocks, centres, table):
+    """Locked switches both ways with the target RESIDUAL above and below each chosen band's vmid frequency."""
+    cases = []
+    for n, bands in chosen(centres).items():
+        target = n * REFERENCE
+        for band in bands:
+            for residual in (RESIDUAL, -RESIDUAL):
+                moved = shifted(blocks, band, target - residual - centres[band])
+                for start_mode in ("coupled", "direct"):
+                    vctrl, frequency = moved.tuning[start_mode][band]
+                    if not frequency[0] <= target <= frequency[-1]:
+                        # the loop cannot lock in this mode, so the switch out of it never happens; the switch
+                        # into it is the case that fails
+                        print(f"model: band {band} cannot lock at {target / 1e9:.5f} GHz in {start_mode} mode "
+                              f"with a {residual / 1e6:+.0f} MHz residual", file=sys.stderr)
+                        continue
+                    cases.append({"n": n, "band": band, "residual": residual, "from": start_mode,
+                                  "time": relock_time(moved, n, band, table[band], start_mode)})
+    if not cases:
+        raise loop_model.ModelError("no relock case could start in lock")
+    return cases
+
+
+def jitter(cases, filter_values, gate_load, tdiv, vco_dbc, pump_psd):
+    """Worst rms jitter (s) over the lock cases, and the noise by source of that case."""
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    offsets = loop_model.offsets()
+    worst = None
+    for case in cases:
+        model = loop_model.LinearLoop(case["icp"], case["kvco"], case["n"], filter_values,
+                                      gate_load(case["band"], case["vctrl"]), REFERENCE, tdiv)
+        by_source = model.phase_noise(offsets, REFERENCE_DBC, DIVIDER_DBC, pump_psd, vco_dbc, temperature)
+        value = loop_model.rms_jitter(offsets, loop_model.total_dbc(by_source), case["n"] * REFERENCE)
+        if worst is None or value > worst[0]:
+            worst = (value, case, by_source)
+    return worst
+
+
+def oscillator_noise(band, vctrl):
+    """Free-running coupled-mode phase noise (dBc/Hz against offset) from the ISF estimate."""
+    result = isf.phase_noise(band, vctrl, 1, offsets=np.logspace(3.5, 8, 46))
+    offsets, values = np.log10(result["offset_hz"]), np.asarray(result["l_dbc_hz"], float)
+    if not np.all(np.isfinite(values)):
+        raise loop_model.ModelError("the ISF estimate holds a value that is not finite")
+    return lambda f: np.interp(np.log10(f), offsets, values)
+
+
+def trim_codes():
+    rows = trim.read_csv(trim.CSV)
+    return {band: rows[band]["code"] for band in range(BANDS)}
+
+
+def figures():
+    codes = trim_codes()
+    centres = vmid_frequencies()
+    picks = chosen(centres)
+    bands = sorted({band for found in picks.values() for band in found})
+    pump, vmid = pump_table({codes[band] for band in bands})
+    measured = curves(bands, (1, 0), "model_curves")
+    values = filter_values()
+    target = SETTINGS[-1] * REFERENCE
+    tdiv = divider.delay(target, 1)
+
+    loads = {}
+
+    def gate_load(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in loads:
+            loads[key] = vco.gate_load(band, key[1])
+        return loads[key]
+
+    loop = loop_figures(centres, measured["coupled"], pump, values, gate_load, tdiv, codes)
+    for name, case in (("bw_low_mhz", loop["low"]), ("bw_high_mhz", loop["high"])):
+        spice.say(name, case["bandwidth"] / 1e6)
+    spice.say("pm_deg", loop["margin"]["margin"])
+    for name in ("low", "high", "margin"):
+        case = loop[name]
+        print(f"model: {name} at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, "
+              f"Kvco {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA: "
+              f"{case['bandwidth'] / 1e6:.3f} MHz, {case['margin']:.1f} deg", file=sys.stderr)
+
+    lock_band = picks[SETTINGS[-1]][0]
+    lock = loop_model.vctrl_at(*measured["coupled"][lock_band], target)
+    missing = []
+    if hasattr(cp, "noise"):
+        pump_psd = cp.noise()
+        value, case, by_source = jitter(loop["cases"], values, gate_load, tdiv, oscillator_noise(lock_band, lock),
+                                        pump_psd)
+        loop_model.write_noise(spice.folder() / "model_noise.csv", loop_model.offsets(), by_source)
+        spice.say("jitter_ps", value * 1e12)
+        print(f"model: jitter at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V", file=sys.stderr)
+    else:
+        missing.append("jitter (the pump noise measurement is not there)")
+    stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning=measured, gate_load=gate_load(lock_band, lock),
+                              filter=values, pump=pump, tdiv=tdiv, mode_step=mode_step(lock_band, lock))
+    cases = relock_cases(stepped_blocks, centres, codes)
+    worst = max(cases, key=lambda case: case["time"])
+    for case in cases:
+        print(f"model: relock at N {case['n']}, band {case['band']}, residual {case['residual'] / 1e6:+.0f} MHz, "
+              f"from {case['from']}: {case['time'] * 1e6:.3f} us", file=sys.stderr)
+    spice.say("relock_us", min(worst["time"], RELOCK_SPAN) * 1e6)
+    if not math.isfinite(worst["time"]):
+        print(f"model: the loop did not regain lock within {RELOCK_SPAN * 1e6:.0f} us", file=sys.stderr)
+    missing.append("ref_spur_dbc (the ripple measurement is not there)")
+    return missing
+
+
+def main():
+    place = os.environ.get("ARMSWING_BLOCKS")
+    if place:
+        try:
+            generate(Path(place), os.environ.get("ARMSWING_BLOCKS_PART", ""))
+        except (spice.SimulationError, measure.MeasureError, loop_model.ModelError, blockset.BlocksError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        print(f"model: block set part written for {place}", file=sys.stderr)
+        return 0
+    try:
+        missing = figures()
+    except (spice.SimulationError, measure.MeasureError, loop_model.ModelError, stepped.StepError,
+            trim.TrimError, IsfError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for part in missing:
+        print(f"model: not measured: {part}", file=sys.stderr)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
