@@ -1,5 +1,5 @@
 armswing-synth whole transistor loop, ten reference cycles from a preset phase error
-.param fref=156.25e6 tref={tref} ten={ten} pump={pump} vlock={vlock} tstop={tstop}
+.param fref=156.25e6 tref={tref} ten={ten} pump={pump} vlock={vlock} tstop={tstop} tedge=100p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -17,34 +17,51 @@ cclk clk 0 5f
 * estimated synchroniser input
 camp amp_ok 0 3f
 
-* control inputs held as the controller holds them in lock
-vband2 band2 0 {{band2}*vdd}
-vband1 band1 0 {{band1}*vdd}
-vband0 band0 0 {{band0}*vdd}
-vmode mode 0 {vdd}
-vvcoen vco_en 0 {vdd}
-vnsel n_sel 0 {vdd}
-vicp3 icp3 0 {{icp3}*vdd}
-vicp2 icp2 0 {{icp2}*vdd}
-vicp1 icp1 0 {{icp1}*vdd}
-vicp0 icp0 0 {{icp0}*vdd}
-vpreset preset 0 0
-vbiasen bias_en 0 {vdd}
-vampsel amp_sel 0 {vdd}
-vpkclr pk_clr 0 0
-* the pump is enabled just before the first judged reference edge
-vcpen cp_en 0 pwl(0 0 {ten} 0 {ten+50p} {pump*vdd})
+* control inputs as the controller holds them in lock, each through the output resistance of a controller cell
+vband2 band2source 0 {{band2}*vdd}
+rband2 band2source band2 1k
+vband1 band1source 0 {{band1}*vdd}
+rband1 band1source band1 1k
+vband0 band0source 0 {{band0}*vdd}
+rband0 band0source band0 1k
+vmode modesource 0 {vdd}
+rmode modesource mode 1k
+vvcoen vcoensource 0 {vdd}
+rvcoen vcoensource vco_en 1k
+vnsel nselsource 0 {vdd}
+rnsel nselsource n_sel 1k
+vicp3 icp3source 0 {{icp3}*vdd}
+ricp3 icp3source icp3 1k
+vicp2 icp2source 0 {{icp2}*vdd}
+ricp2 icp2source icp2 1k
+vicp1 icp1source 0 {{icp1}*vdd}
+ricp1 icp1source icp1 1k
+vicp0 icp0source 0 {{icp0}*vdd}
+ricp0 icp0source icp0 1k
+vpreset presetsource 0 0
+rpreset presetsource preset 1k
+vbiasen biasensource 0 {vdd}
+rbiasen biasensource bias_en 1k
+vampsel ampselsource 0 {vdd}
+rampsel ampselsource amp_sel 1k
+vpkclr pkclrsource 0 0
+rpkclr pkclrsource pk_clr 1k
+
+* the pump is enabled half a period before the first judged reference edge; the pump-off run puts this edge past
+* its end so that both runs take the same steps until then
+vcpen cpensource 0 pwl(0 0 {ten} 0 {ten+tedge} {pump*vdd})
+rcpen cpensource cp_en 1k
 
 * the noiseless tank is started by a short charge into one side
 ikick 0 xpll.tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
 
 .ic v(xpll.vcp)={vlock}
-{preset}
 
 .control
+set num_threads=1
 option method=trap
 save v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd)
-tran 2p {tstop} 0 4p
+tran {step} {tstop} {tsave} {longest}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd)

@@ -14,13 +14,21 @@ xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vdd vss cp
 xlf vcp vctrl vss lf
 xbias vdd vss bias_en itail ishift ibuf ipre iref ipk vmid vvar bias
 
-vicp3 icp3 0 {{icp3}*vdd}
-vicp2 icp2 0 {{icp2}*vdd}
-vicp1 icp1 0 {{icp1}*vdd}
-vicp0 icp0 0 {{icp0}*vdd}
-vcpen cp_en 0 {vdd}
-vpreset preset 0 0
-vbiasen bias_en 0 {vdd}
+* control inputs through the output resistance of a controller cell
+vicp3 icp3source 0 {{icp3}*vdd}
+ricp3 icp3source icp3 1k
+vicp2 icp2source 0 {{icp2}*vdd}
+ricp2 icp2source icp2 1k
+vicp1 icp1source 0 {{icp1}*vdd}
+ricp1 icp1source icp1 1k
+vicp0 icp0source 0 {{icp0}*vdd}
+ricp0 icp0source icp0 1k
+vcpen cpensource 0 {vdd}
+rcpen cpensource cp_en 1k
+vpreset presetsource 0 0
+rpreset presetsource preset 1k
+vbiasen biasensource 0 {vdd}
+rbiasen biasensource bias_en 1k
 
 * behavioural oscillator and divider fitted at this corner: gate load of the varactors, tuning table in GHz,
 * divider phase excess y in ns, and fb with real edges through the counters' output resistance
@@ -34,6 +42,7 @@ rdivider fbsource fb 300
 .ic v(vcp)={vlock} v(excess)={-lag*1e9}
 
 .control
+set num_threads=1
 option method=trap reltol=1e-4
 save v(fb) v(refb_out) v(vctrl) v(excess)
 tran 5p {tstop} 0 20p

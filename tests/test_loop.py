@@ -1,8 +1,13 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from armswing import measure
 from armswing.benches import loop
+
+CASES = Path(__file__).parent / "cases"
 
 
 def edges(start, count, period=loop.PERIOD):
@@ -15,7 +20,8 @@ def test_placement_leads_feedback_by_preset():
     first, shift = loop.placement(reference, feedback, 121e-9, 250e-12)
     assert first == pytest.approx(feedback[0] - 250e-12)
     shifted = reference + shift
-    errors = measure.phase_errors(shifted[(shifted > 125e-9) & (shifted < feedback[-1])], feedback)
+    errors = measure.phase_errors(loop.window(shifted, feedback), feedback)
+    assert errors.size == feedback.size
     assert np.allclose(errors, 250e-12)
 
 
@@ -24,7 +30,8 @@ def test_placement_with_negative_preset_makes_feedback_lead():
     reference = edges(0.3e-9, 40)
     first, shift = loop.placement(reference, feedback, 121e-9, -100e-12)
     shifted = reference + shift
-    errors = measure.phase_errors(shifted[(shifted > 125e-9) & (shifted < feedback[-1])], feedback)
+    errors = measure.phase_errors(loop.window(shifted, feedback), feedback)
+    assert errors.size == feedback.size
     assert np.allclose(errors, -100e-12)
 
 
@@ -62,3 +69,69 @@ def test_lock_point_refuses_a_target_out_of_the_band():
         loop.lock_point(vctrl, [4.8e9, 4.9e9, 4.99e9], 5.0e9)
     with pytest.raises(measure.MeasureError):
         loop.lock_point(vctrl, [5.01e9, 5.05e9, 5.1e9], 5.0e9)
+
+
+def test_window_drops_reference_edges_outside_the_feedback_span():
+    reference = edges(0.0, 30)
+    feedback = edges(40e-9 + 0.3e-9, 10)
+    chosen = loop.window(reference, feedback)
+    assert chosen.size == 10
+    assert np.allclose(measure.phase_errors(chosen, feedback), 0.3e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.window(reference, feedback[:1])
+
+
+@pytest.mark.parametrize("slope, sign", [(10e-12, -1), (-10e-12, 1)])
+def test_frequency_offset_from_drifting_errors(slope, sign):
+    errors = 250e-12 + slope * np.arange(11)
+    offset = loop.frequency_offset(errors)
+    assert offset == pytest.approx(32 / (loop.PERIOD + slope) - 32 / loop.PERIOD, rel=1e-9)
+    assert np.sign(offset) == sign
+    assert abs(offset) == pytest.approx(7.8e6, rel=0.01)
+
+
+def test_frequency_offset_refuses_bad_errors():
+    with pytest.raises(measure.MeasureError):
+        loop.frequency_offset([1e-12, 2e-12])
+    with pytest.raises(measure.MeasureError):
+        loop.frequency_offset([1e-12, np.nan, 2e-12, 3e-12])
+
+
+def test_recalibrated_moves_against_the_offset():
+    assert loop.recalibrated(0.9, 10e6, 200e6, (0.35, 1.45)) == pytest.approx(0.85)
+    assert loop.recalibrated(0.9, -10e6, 200e6, (0.35, 1.45)) == pytest.approx(0.95)
+    for offset, kvco in ((200e6, 200e6), (10e6, 0.0), (np.nan, 200e6), (10e6, -150e6)):
+        with pytest.raises(measure.MeasureError):
+            loop.recalibrated(0.9, offset, kvco, (0.35, 1.45))
+
+
+def test_step_error_known_answer_in_both_orders():
+    model = np.array([250, 200, 150, 110]) * 1e-12
+    transistor = np.array([250, 210, 120, 100]) * 1e-12
+    assert loop.step_error(model, transistor, 250e-12) == pytest.approx(0.12)
+    assert loop.step_error(transistor, model, 250e-12) == pytest.approx(0.12)
+    assert loop.step_error(-model, -transistor, -250e-12) == pytest.approx(0.12)
+    assert loop.step_error(model, transistor, 125e-12) == pytest.approx(0.24)
+
+
+def test_step_error_refuses_bad_input():
+    good = np.array([250, 200, 150]) * 1e-12
+    for model, transistor, step in ((good, good[:-1], 250e-12), (good, np.array([250e-12, np.nan, 1e-12]), 250e-12),
+                                    (good, good, 0.0), (good[:1], good[:1], 250e-12)):
+        with pytest.raises(measure.MeasureError):
+            loop.step_error(model, transistor, step)
+
+
+def test_plot_names_the_run(tmp_path):
+    (tmp_path / loop.SUMMARY).write_text((CASES / "loop_run.json").read_text())
+    target = tmp_path / "lock.png"
+    loop.plot(tmp_path, target)
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_fails_without_its_summary(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        loop.plot(tmp_path, tmp_path / "lock.png")
+    (tmp_path / loop.SUMMARY).write_text((CASES / "loop_run_garbled.json").read_text())
+    with pytest.raises((json.JSONDecodeError, KeyError)):
+        loop.plot(tmp_path, tmp_path / "lock.png")

@@ -1,14 +1,20 @@
-"""Loop bench: the fit, the settling run with a behavioural oscillator and divider, and the whole transistor loop."""
+"""Loop bench: the fit, the settling run with a behavioural oscillator and divider, the whole transistor loop and the
+time-stepped model of the same phase step."""
 
 import argparse
+import datetime
+import json
 import os
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 
 import numpy as np
 
-from .. import measure, spice
-from . import divider, vco
+from .. import measure, spice, stepped
+from .. import tuning as bandplan
+from . import cp, divider, vco
+from . import model as modelbench
 
 REFERENCE = 156.25e6
 PERIOD = 1 / REFERENCE
@@ -17,9 +23,14 @@ BANDS = 8
 ICP_CODE = 13
 PRESET = 250e-12
 SETTLE_STOP = 3e-6
-START = 120e-9
 QUIET = 20e-9
+START = 150e-9
 JUDGED = 10
+DRIFT_TARGET = 5e-12
+CALIBRATIONS = 2
+STEP = "2p"
+LONGEST = "4p"
+SUMMARY = "loop_run.json"
 
 
 def bits(value, width, name):
@@ -27,25 +38,25 @@ def bits(value, width, name):
 
 
 def fit():
-    """Band and tuning table of the oscillator, its gate load and the divider delay, all from this corner's benches."""
+    """Band, tuning points, gate load, divider delay, pump currents and filter values, all from this corner's benches."""
     middle = spice.vdd() / 2
     centres = vco.frequencies([(band, middle, 1) for band in range(BANDS)], "vco_centres")
     target = N * REFERENCE
     band = int(np.argmin([abs(frequency - target) for frequency in centres]))
     vctrl = np.linspace(0.35, spice.vdd() - 0.35, 7)
     frequencies = np.asarray(vco.tuning(band, list(vctrl)))
-    guess = lock_point(vctrl, frequencies, target)
 
-    # the tuning points settle for 40 ns, while the varactor wells take about 60 ns, so a long run at the first guess
-    # moves the curve to the settled frequency and gives the slow nodes for the loop's preset
-    with ThreadPoolExecutor(2) as pool:
-        long_run = pool.submit(vco.settled, band, guess)
-        delay = pool.submit(divider.delay, target, 1)
-        settled, nodes = long_run.result()
-        frequencies = frequencies + settled - target
-        lock = lock_point(vctrl, frequencies, target)
-        return {"band": band, "vctrl": vctrl, "frequencies": frequencies, "vlock": lock, "nodes": nodes,
-                "cgate": vco.gate_load(band, lock), "tdiv": delay.result()}
+    # the tuning points are read early in short runs, so the curve is moved to the frequency of one long run
+    settled, _ = vco.settled(band, lock_point(vctrl, frequencies, target), stop=START + JUDGED * PERIOD)
+    frequencies = frequencies + settled - target
+    lock = lock_point(vctrl, frequencies, target)
+
+    pump = cp.sweep(codes=(ICP_CODE,), enable=False)
+    grid, up, dn = pump["codes"][ICP_CODE]
+    return {"band": band, "vctrl": vctrl, "frequencies": frequencies, "vlock": lock,
+            "kvco": bandplan.slope(vctrl, frequencies, lock), "cgate": vco.gate_load(band, lock),
+            "tdiv": divider.delay(target, 1), "pump": (grid, up, dn), "vmid": pump["vmid"],
+            "filter": modelbench.filter_values()}
 
 
 def lock_point(vctrl, frequencies, target):
@@ -62,6 +73,14 @@ def lock_point(vctrl, frequencies, target):
     return float(vctrl[low] + share * (vctrl[high] - vctrl[low]))
 
 
+def window(reference, feedback):
+    """Reference edges that lie inside the span of the feedback edges, so that each can have its own."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if feedback.size < 2:
+        raise measure.MeasureError(f"{feedback.size} feedback edges, too few to pair with the reference")
+    return reference[(reference > feedback[0] - PERIOD / 2) & (reference < feedback[-1] + PERIOD / 2)]
+
+
 def settle(fitted):
     table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(fitted["vctrl"], fitted["frequencies"]))
     # fb edges fall at k / fref + tdiv + lag, so the reference is put there with no lag
@@ -72,17 +91,18 @@ def settle(fitted):
     spice.run("loop settling run", spice.deck("loop_settle", parameters), "settle", minutes=25)
     data = spice.table(spice.folder() / "settle.dat")
     level = spice.vdd() / 2
-    errors = measure.phase_errors(measure.crossings(data["time"], data["v(refb_out)"], level),
-                                  measure.crossings(data["time"], data["v(fb)"], level))
-    return errors
+    reference = measure.crossings(data["time"], data["v(refb_out)"], level)
+    feedback = measure.crossings(data["time"], data["v(fb)"], level)
+    return measure.phase_errors(window(reference, feedback), feedback)
 
 
-def transistor_run(fitted, tref, enable, pump, name):
+def transistor_run(fitted, vlock, tref, enable, pump, name):
+    """The whole loop from its operating point with the filter at vlock; enable None keeps the pump three-stated."""
     stop = START + (JUDGED + 3) * PERIOD
-    preset = ".ic " + " ".join(f"v(xpll.{node})={volts:.5f}" for node, volts in fitted["nodes"].items())
-    parameters = {"tref": f"{tref:.6e}", "ten": f"{enable:.6e}", "pump": pump, "vlock": f"{fitted['vlock']:.5f}",
-                  "preset": preset,
-                  "tstop": f"{stop:.6e}", "data": f"{name}.dat", **bits(fitted["band"], 3, "band"), **bits(ICP_CODE, 4, "icp")}
+    parameters = {"tref": f"{tref:.6e}", "ten": f"{stop + 1e-9 if enable is None else enable:.6e}", "pump": pump,
+                  "vlock": f"{vlock:.5f}", "tstop": f"{stop:.6e}", "tsave": f"{START - 3 * PERIOD:.6e}",
+                  "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
+                  **bits(fitted["band"], 3, "band"), **bits(ICP_CODE, 4, "icp")}
     body = "\n".join([spice.level("coil"), spice.level("vco"), spice.level("pll"), spice.deck("loop", parameters)])
     spice.run(f"whole transistor loop, {name}", body, name, minutes=40)
     data = spice.table(spice.folder() / f"{name}.dat")
@@ -102,10 +122,7 @@ def judged_edges(run, first):
     reference = run["reference"][run["reference"] >= first - PERIOD / 2][:JUDGED + 1]
     if reference.size < JUDGED + 1:
         raise measure.MeasureError(f"only {reference.size} reference edges after {first:.4g} s")
-    errors = measure.phase_errors(reference, run["feedback"])
-    if errors.size != JUDGED + 1:
-        raise measure.MeasureError(f"{errors.size} of {JUDGED + 1} reference edges have a feedback edge within half a period")
-    return reference, errors
+    return reference, measure.phase_errors(reference, run["feedback"])
 
 
 def placement(reference, feedback, after, preset):
@@ -122,6 +139,88 @@ def placement(reference, feedback, after, preset):
     return first, first - nearest
 
 
+def frequency_offset(errors, period=PERIOD, ratio=N):
+    """Oscillator frequency less ratio / period, from the slope of the pump-off phase errors over the judged cycles."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a frequency offset needs three finite phase errors or more")
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return float(ratio / (period + slope) - ratio / period)
+
+
+def recalibrated(vlock, offset, kvco, vctrl_range):
+    """vctrl that removes a measured frequency offset at the local tuning gain, kept inside the tuning points."""
+    if not (np.isfinite(vlock) and np.isfinite(offset) and np.isfinite(kvco)) or kvco <= 0:
+        raise measure.MeasureError(f"cannot move vctrl {vlock!r} by {offset!r} Hz at {kvco!r} Hz/V")
+    moved = vlock - offset / kvco
+    if not vctrl_range[0] <= moved <= vctrl_range[1]:
+        raise measure.MeasureError(f"the offset of {offset / 1e6:.1f} MHz moves vctrl to {moved:.3f} V, off the tuning points")
+    return float(moved)
+
+
+def step_error(model, transistor, step):
+    """Largest difference between model and transistor phase errors, cycle by cycle, as a share of the step."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if model.ndim != 1 or model.shape != transistor.shape or model.size < 2:
+        raise measure.MeasureError("model and transistor errors must be equal 1-D arrays of two cycles or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.isfinite(step)) or step == 0:
+        raise measure.MeasureError("the step comparison needs finite errors and a non-zero step")
+    return float(np.max(np.abs(model - transistor)) / abs(step))
+
+
+def model_blocks(fitted, vlock):
+    """The time-stepped model's view of this corner, its tuning curve moved to lock at the calibrated vctrl."""
+    vctrl, frequencies = fitted["vctrl"], np.asarray(fitted["frequencies"], float)
+    frequencies = frequencies + N * REFERENCE - float(np.interp(vlock, vctrl, frequencies))
+    grid, up, dn = fitted["pump"]
+    curve = [list(map(float, vctrl)), list(map(float, frequencies))]
+    return SimpleNamespace(corner=spice.corner(), vdd=spice.vdd(), fref=REFERENCE, vmid=fitted["vmid"],
+                           tdiv=fitted["tdiv"], gate_load=fitted["cgate"], filter=fitted["filter"],
+                           tuning={"coupled": {fitted["band"]: curve}, "direct": {}},
+                           pump={"vctrl": list(map(float, grid)), "up": {ICP_CODE: list(map(float, up))},
+                                 "dn": {ICP_CODE: list(map(float, dn))}},
+                           mode_step={})
+
+
+def revision():
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT, capture_output=True, text=True,
+                              timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    return done.stdout.strip() or "unknown"
+
+
+def plot(folder, target):
+    """Lock transient PNG from the summary that the loop bench left in folder."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    summary = json.loads((folder / SUMMARY).read_text())
+    run = f"{summary['corner']}, schematic, {summary['revision']}, {summary['date']}"
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6), dpi=90)
+    settling = np.asarray(summary["settle_ps"], float)
+    upper.plot(np.arange(settling.size) / REFERENCE * 1e6, settling)
+    upper.set_xlabel("time (us)")
+    upper.set_ylabel("phase error (ps)")
+    upper.set_title(f"Settling run, behavioural oscillator ({run})", fontsize=9)
+    for key, style, label in (("pump_on_ps", "-o", "transistors, pump on"), ("pump_off_ps", "--s", "transistors, pump off"),
+                              ("model_ps", ":^", "time-stepped model")):
+        if summary.get(key):
+            lower.plot(summary[key], style, label=label)
+    lower.set_xlabel("reference cycle")
+    lower.set_ylabel("phase error (ps)")
+    lower.set_title(f"Whole transistor loop from a {summary['preset_ps']:.0f} ps step ({run})", fontsize=9)
+    lower.legend(fontsize=8)
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--null", action="store_true", help="zero preset error, for the drift check")
@@ -131,29 +230,42 @@ def main():
 
     fitted = fit()
     spice.say("lock_band", fitted["band"])
-    spice.say("lock_vctrl_v", fitted["vlock"])
     spice.say("divider_delay_ps", fitted["tdiv"] * 1e12)
 
-    # the settling run and the pump-off transistor run do not depend on each other
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle, fitted)
-        free = pool.submit(transistor_run, fitted, QUIET, 1.0, 0, "pump_off")
-        errors, off = settling.result(), free.result()
+    errors = settle(fitted)
     spice.say("settle_error_ps", measure.settle_error(errors) * 1e12)
     spice.say("settle_final_ps", errors[-1] * 1e12)
 
-    first, shift = placement(off["reference"], off["feedback"], START + 1e-9, preset)
-    tref = QUIET + shift % PERIOD
-    _, drift_errors = judged_edges({"reference": off["reference"] + shift, "feedback": off["feedback"]}, first)
-    drift = drift_errors[-1] - drift_errors[0]
+    # the fitted vctrl is moved until the pump-off loop holds its phase, so that the judged cycles start in lock
+    vlock = fitted["vlock"]
+    low, high = fitted["vctrl"][0], fitted["vctrl"][-1]
+    for attempt in range(CALIBRATIONS + 1):
+        off = transistor_run(fitted, vlock, QUIET, None, 0, f"pump_off_{attempt}")
+        first, shift = placement(off["reference"], off["feedback"], START, preset)
+        _, drift_errors = judged_edges({"reference": off["reference"] + shift, "feedback": off["feedback"]}, first)
+        drift = drift_errors[-1] - drift_errors[0]
+        offset = frequency_offset(drift_errors)
+        if attempt == 0:
+            spice.say("fit_offset_mhz", offset / 1e6)
+        if abs(drift) <= DRIFT_TARGET or attempt == CALIBRATIONS:
+            break
+        vlock = recalibrated(vlock, offset, fitted["kvco"], (low, high))
+    spice.say("calibrations", attempt)
+    spice.say("lock_vctrl_v", vlock)
     spice.say("drift_ps", drift * 1e12)
 
-    on = transistor_run(fitted, tref, first - PERIOD / 2, 1, "pump_on")
+    tref = QUIET + shift % PERIOD
+    on = transistor_run(fitted, vlock, tref, first - PERIOD / 2, 1, "pump_on")
     reference, on_errors = judged_edges(on, first)
     spice.say("preset_error_ps", on_errors[0] * 1e12)
     spice.say("final_error_ps", on_errors[-1] * 1e12)
+
+    predicted = []
     if not null:
         spice.say("correction", measure.correction(on_errors, drift))
+        predicted = stepped.phase_step(model_blocks(fitted, vlock), fitted["band"], ICP_CODE, N, float(on_errors[0]),
+                                       JUDGED + 1)
+        spice.say("step_error_pct", step_error(predicted, on_errors, on_errors[0]) * 100)
 
     feedback_edges = on["feedback"][(on["feedback"] > reference[0] - PERIOD / 2) & (on["feedback"] < reference[-1] + PERIOD / 2)]
     for count in measure.cycle_counts(on["oscillator"], feedback_edges):
@@ -161,10 +273,15 @@ def main():
     power = measure.supply_power(on["time"], on["supply"], spice.vdd(), reference[0], reference[-1])
     spice.say("power_mw", power * 1e3)
 
+    summary = {"corner": spice.corner(), "revision": revision(), "date": datetime.date.today().isoformat(),
+               "preset_ps": preset * 1e12, "settle_ps": list(errors * 1e12), "pump_on_ps": list(on_errors * 1e12),
+               "pump_off_ps": list(drift_errors * 1e12), "model_ps": list(np.asarray(predicted) * 1e12)}
+    (spice.folder() / SUMMARY).write_text(json.dumps(summary) + "\n")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, stepped.StepError, bandplan.TuningError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
