@@ -20,6 +20,7 @@ SLOWEST = 4.4e9
 KICK_SHARE = 0.02
 KICK_RISE = 2e-12
 PUSH = 100e-6
+STEP = 4e-12
 BIAS_POINTS = 12
 LOW_FREQUENCIES = np.logspace(3, 8, 11)
 FEED = 1e4
@@ -85,7 +86,7 @@ def probe(points, name):
     for index, (band, vctrl, mode) in enumerate(points):
         lines += [f"alter vband{bit} dc = {((band >> bit) & 1) * spice.vdd()}" for bit in range(3)]
         lines += [f"alter vmode dc = {mode * spice.vdd()}", f"alter vcp dc = {vctrl:.6g}"]
-        lines += ["tran 2p %g 0 2p" % PROBE_STOP, f"wrdata {name}_{index}.dat v(tank_p) v(tank_n)", "destroy all"]
+        lines += [f"tran {STEP:g} {PROBE_STOP:g} 0 {STEP:g}", f"wrdata {name}_{index}.dat v(tank_p) v(tank_n)", "destroy all"]
     spice.run(f"oscillator probe, {name}", _body(*points[0], "\n".join(lines)), name, minutes=10)
     return [_settled(spice.table(spice.folder() / f"{name}_{index}.dat"), PROBE_STOP / 2, PROBE_STOP)
             for index in range(len(points))]
@@ -148,8 +149,8 @@ def kick_run(band, vctrl, mode, name):
     """The unkicked run and the pushing run, then the kicked run with its kicks placed on the unkicked crossings."""
     stop = SETTLE + (SPACING * theory.MINIMUM_KICKS + 3 * SPACING) / SLOWEST
     waves = " ".join(WAVES)
-    lines = [f"save {waves}", "tran 2p %g 0 2p" % stop, f"wrdata {name}_reference.dat {waves}", "destroy all",
-             f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)", "tran 2p %g 0 2p" % SETTLE,
+    lines = [f"save {waves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata {name}_reference.dat {waves}", "destroy all",
+             f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)", f"tran {STEP:g} {SETTLE:g} 0 {STEP:g}",
              f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
     spice.run(f"oscillator without kicks, {name}", _body(band, vctrl, mode, "\n".join(lines)), f"{name}_reference",
               minutes=15)
@@ -166,7 +167,7 @@ def kick_run(band, vctrl, mode, name):
     charges = kick_charges(KICK_SHARE * q_max)
     times = kick_times(unkicked, SETTLE)
     end = unkicked[np.searchsorted(unkicked, times[-1]) + SPACING + 1]
-    lines = ["save v(tank_p) v(tank_n)", "tran 2p %g 0 2p" % end, f"wrdata {name}.dat v(tank_p) v(tank_n)"]
+    lines = ["save v(tank_p) v(tank_n)", f"tran {STEP:g} {end:g} 0 {STEP:g}", f"wrdata {name}.dat v(tank_p) v(tank_n)"]
     spice.run(f"oscillator kicks, {name}", _body(band, vctrl, mode, "\n".join(lines), _pwl(times, charges)), name,
               minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")

@@ -40,7 +40,7 @@ The estimate is independent of the choice of q_max, because q_max cancels betwee
 | kicks | 50, alternating in sign |
 | kick charge | 2% of q_max, 4 ps triangle |
 | spacing | 12 cycles, first 8 left out |
-| time step | 2 ps, trap |
+| time step | 4 ps (50 a cycle), trap |
 | unkicked settling | 15 ns |
 | bias points | 12, evenly spaced over the last settled cycle before the first kick |
 
