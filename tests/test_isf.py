@@ -290,3 +290,21 @@ def test_kick_signs_alternate():
     charges = bench.kick_charges(2e-14)
     assert charges[:3] == pytest.approx([2e-14, -2e-14, 2e-14])
     assert charges.sum() == pytest.approx(0)
+
+
+def test_correlation_from_the_difference_output():
+    density = 2e-22
+    across = bench._matrix(np.array([density]), np.array([density]), np.array([4 * density]))
+    assert across[0] == pytest.approx(np.array([[density, -density], [-density, density]]))
+    apart = bench._matrix(np.array([density]), np.array([3 * density]), np.array([4 * density]))
+    assert apart[0, 0, 1] == pytest.approx(0.0)
+
+
+def test_coil_inductance_is_read_or_fails(monkeypatch):
+    assert bench.coil_inductance() == pytest.approx(1.0e-9)
+    monkeypatch.setattr(spice, "level", lambda name: "lseries tank_p mid 1.0x\n")
+    with pytest.raises(spice.SimulationError):
+        bench.coil_inductance()
+    monkeypatch.setattr(spice, "level", lambda name: "* no coil here\n")
+    with pytest.raises(spice.SimulationError):
+        bench.coil_inductance()
