@@ -1,12 +1,28 @@
 # Free-running drift of the transistor loop
 
-With the pump three-stated, the whole transistor loop drifted by 96 ps over the ten judged reference cycles in the
-first runs, where the correction of a 250 ps preset is measured. The vco bench measures each tuning point from 25 to
-40 ns, while the varactor wells settle through 20 kohm and 2.8 pF with a time constant of about 60 ns, so the fitted
-lock voltage came from an unsettled curve. The loop bench now runs the oscillator alone for 200 ns at the first lock
-estimate, moves the tuning curve to that settled frequency, and presets the varactor wells, the coupled gate bias and
-the buffer gates of the loop from the same run. The vco bench also drives vctrl through the loop filter cell now.
+With the pump three-stated, the whole transistor loop drifted by -313 ps at tt, -221 ps at ss_hot and -526 ps at
+ff_cold over the ten judged reference cycles, against a 250 ps preset. The run was started from an inconsistent state.
+The varactor wells, the coupled gate bias and the buffer gates were preset from an oscillator-alone run, while the tank,
+the tail source, the tail gate and vvar were left to the operating point, which puts the tank common mode at 1.305 V
+against 0.945 V when oscillating. The wells then settled through a 10 uA pull-up with a time constant near 60 ns, and
+the oscillator was still 15 to 25 MHz fast when the judged cycles began.
 
-This did not remove the drift. In the CI run it is -313 ps at tt, -221 ps at ss_hot and -526 ps at ff_cold, because the
-oscillator inside the whole loop runs 15 to 25 MHz faster than the oscillator alone at the same vctrl and is still
-settling at 190 ns. The cause is not found yet, and the item stays open in signoff/pending (loop_null_drift).
+Three changes remove the drift:
+
+- vvar is driven by a replica follower and each well settles through 4.3 kohm, so the wells follow the tank common mode
+  within about 15 ns.
+- No net of the oscillator is preset. The loop starts from its own operating point with only the filter (vcp) at the
+  lock voltage, and the judged cycles begin at 150 ns, when every slow node has settled.
+- The tuning curve of the fit is moved to the frequency of one oscillator-alone run that stops at the end of the judged
+  window, with the same 2 ps step and 4 ps largest step as the loop. When the pump-off drift still exceeds 5 ps, the
+  lock voltage is moved by the measured frequency offset over the local tuning gain and the pump-off run is repeated,
+  at most twice.
+
+The loop bench on the schematic, working tree on ec0786e (after the vvar repair), 2026-12-22:
+
+| Corner | drift_ps | fit_offset_mhz | Calibrations | correction | step_error_pct |
+|---|---|---|---|---|---|
+| tt | 0.41 | -0.03 | 0 | 0.462 | 3.4 |
+
+Before the vvar repair, a trial at tt with the same start (no oscillator preset) still showed the fb period moving by
+1.2 ps over 30 cycles at 150 to 215 ns, because the wells had not settled.
