@@ -73,7 +73,7 @@ def test_free_running_divider_period():
     loop.set(preset=False)
     edges = loop.advance(200e-9)
     assert np.allclose(np.diff(edges), 32 / (32 * FREF), rtol=1e-9)
-    loop = stepped.Loop(blocks, n=31, band=3)
+    loop = stepped.Loop(blocks, n=np.int64(31), band=np.int64(3))
     loop.set(preset=True)
     assert np.allclose(np.diff(loop.advance(200e-9)), 31 / (32 * FREF), rtol=1e-9)
 

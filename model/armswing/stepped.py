@@ -92,7 +92,7 @@ class Loop:
         self.tdiv = _positive(blocks.tdiv, "tdiv", zero=True)
         if self.tdiv >= self.period / 2:
             raise StepError(f"a divider delay of {self.tdiv:g} s is half a reference period or more")
-        if not isinstance(steps, int) or steps < 1:
+        if not isinstance(steps, (int, np.integer)) or steps < 1:
             raise StepError(f"steps must be a positive whole number, not {steps!r}")
         self.longest = self.period / steps
         filter_values = blocks.filter
@@ -212,9 +212,9 @@ class Loop:
             self.currents(icp)
             self.icp = icp
         if n is not None:
-            if not isinstance(n, int) or n < 1:
+            if not isinstance(n, (int, np.integer)) or n < 1:
                 raise StepError(f"n must be a positive whole number, not {n!r}")
-            self.n = n
+            self.n = int(n)
         for name, value in (("pump", pump), ("preset", preset), ("running", running)):
             if value is not None:
                 setattr(self, name, bool(value))
@@ -223,7 +223,10 @@ class Loop:
             self.state = np.full(3, self.vmid)
 
     def lock(self, error=0.0):
-        """Put the loop in lock: the filter at the lock vctrl and the next fb edge error after the next reference edge."""
+        """Put the loop in lock: the filter at the lock vctrl and the next fb edge error after the next reference edge.
+
+        The divider restarts its count, so this fails when that fb edge would fall before the present time.
+        """
         if not math.isfinite(error) or abs(error) >= self.period / 2:
             raise StepError(f"a lock error must be finite and under half a period, not {error!r}")
         self.state = np.full(3, self.lock_vctrl())
@@ -338,7 +341,7 @@ def phase_step(blocks, band, icp, n, step_s, cycles, mode="coupled", steps=32):
 
     The pump is enabled half a period before the first of these edges, as in the transistor run.
     """
-    if not isinstance(cycles, int) or cycles < 1:
+    if not isinstance(cycles, (int, np.integer)) or cycles < 1:
         raise StepError(f"cycles must be a positive whole number, not {cycles!r}")
     loop = Loop(blocks, n=n, band=band, mode=mode, icp=icp, steps=steps)
     loop.lock(step_s)
