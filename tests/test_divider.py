@@ -184,6 +184,30 @@ def test_settle_time_without_a_change_fails():
         divider.settle_times(time, np.where(time > 2e-9, np.nan, 0.0), np.array([1e-9]), 1.8)
 
 
+def test_hold_glitch_is_the_largest_excursion_in_a_held_cycle():
+    time = np.linspace(0, 10e-9, 10001)
+    clock = np.array([1e-9, 3e-9, 5e-9, 7e-9, 9e-9])
+    # low through the first cycle with a 0.3 V bump, high from 3.1 ns with a dip to 1.4 V, low again from 7.1 ns
+    wave = np.interp(time, [0, 1.1e-9, 1.15e-9, 1.2e-9, 3.1e-9, 3.15e-9, 5.1e-9, 5.15e-9, 5.2e-9, 7.1e-9, 7.15e-9, 10e-9],
+                     [0, 0, 0.3, 0, 0, 1.8, 1.8, 1.4, 1.8, 1.8, 0, 0])
+    assert divider.hold_glitch(time, wave, clock, 1.8) == pytest.approx(0.4, abs=0.01)
+    bumped = np.where((time > 2.0e-9) & (time < 2.1e-9), 0.7, wave)
+    assert divider.hold_glitch(time, bumped, clock, 1.8) == pytest.approx(0.7, abs=0.01)
+
+
+def test_hold_glitch_needs_a_held_cycle():
+    time = np.linspace(0, 4e-9, 4001)
+    toggling = np.where((time > 1.5e-9) & (time < 2.5e-9), 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        divider.hold_glitch(time, toggling, np.array([1e-9, 2e-9, 3e-9]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        divider.hold_glitch(time, toggling, np.array([1e-9]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        divider.hold_glitch(time, np.where(time > 2e-9, np.nan, 0.0), np.array([1e-9, 3e-9]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        divider.hold_glitch(time, toggling, np.array([1e-9, 3e-9]), 0.0)
+
+
 def test_start_line_forces_every_flop(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     line = divider.start_line("10000001")

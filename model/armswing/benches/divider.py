@@ -79,6 +79,29 @@ def settle_times(time, signal, clock, high):
     return float(np.max(changes - sources))
 
 
+def hold_glitch(time, signal, clock, high):
+    """Largest excursion toward the other rail in a clock cycle that starts and ends at the same logic level."""
+    clock = _times(clock, "clock crossings")
+    if not np.isfinite(high) or high <= 0:
+        raise measure.MeasureError(f"the signal's high level must be positive, not {high!r}")
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    measure.crossings(time, signal, high / 2)
+    if clock.size < 2:
+        raise measure.MeasureError("fewer than two clock crossings")
+    worst = None
+    for start, stop in zip(clock[:-1], clock[1:]):
+        inside = signal[(time >= start) & (time <= stop)]
+        if inside.size == 0:
+            continue
+        first, last = np.interp([start, stop], time, signal) > high / 2
+        if first == last:
+            excursion = high - inside.min() if first else inside.max()
+            worst = excursion if worst is None else max(worst, excursion)
+    if worst is None:
+        raise measure.MeasureError("no clock cycle holds the signal at one level")
+    return float(worst)
+
+
 def leading_errors(counts, ratio):
     """How many counts at the start differ from ratio before every later one equals it."""
     counts = np.asarray(counts)
@@ -179,8 +202,10 @@ def oscillator_runs(modes=(1, 0)):
         later = time > VCO_START
         pout = measure.crossings(time[later], waves["pout"][later], spice.vdd() / 2)
         settle = settle_times(time[later], waves["mc"][later], pout, spice.vdd())
+        glitch = hold_glitch(time[later], waves["mc"][later], pout, spice.vdd())
         currents = _log_values(text, f"mode_{mode}")
         found[mode] = {"frequency": frequency, "amplitude": amplitude, "n32": n32, "n31": n31, "mc_settle": settle,
+                       "mc_glitch": glitch,
                        "prescaler": currents["prescaler"], "counters": currents["counters"]}
     return found
 
@@ -233,7 +258,8 @@ def main():
         for mode, run in oscillator.items():
             print(f"oscillator mode {mode}: {run['frequency'] / 1e9:.4f} GHz, {run['amplitude']:.3f} V peak, "
                   f"N 32 counts {_span(run['n32'])}, N 31 counts {_span(run['n31'])}, "
-                  f"mc settles {run['mc_settle'] * 1e12:.0f} ps after pout", file=sys.stderr)
+                  f"mc settles {run['mc_settle'] * 1e12:.0f} ps after pout, glitches {run['mc_glitch']:.3f} V",
+                  file=sys.stderr)
 
         starts = []
 
@@ -272,6 +298,7 @@ def main():
     settle = max(run["mc_settle"] for run in oscillator.values())
     spice.say("mc_settle_ps", settle * 1e12)
     spice.say("mc_settle_cycles", settle * top / 4)
+    spice.say("mc_glitch_v", max(run["mc_glitch"] for run in oscillator.values()))
     spice.say("start_cycles_max", max(count for count in starts if count is not None))
     spice.say("prescaler_ma", coupled["prescaler"] * 1e3)
     spice.say("counters_ma", coupled["counters"] * 1e3)
