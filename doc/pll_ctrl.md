@@ -145,5 +145,20 @@ The bench prints each case with its result, then `failures`, `cases` and `reset_
 a missing case result or an unfinished reset test makes the bench exit with an error. `tests/test_logic.py` synthesises
 pll_ctrl on sky130hd in Yosys, which must finish with no latch and no error.
 
+## Results
+
+The figures below are from one run of the logic bench at commit ec0786e on 2026-12-22, with the RTL in Icarus around
+the time-stepped loop model and the typical block set of that commit (block parameters from schematic simulations at
+tt) and the trim table generated from it. They are model figures, not transistor figures.
+
+| Figure | Limit | Value |
+|---|---|---|
+| failures | 0 | 0 of 18 cases |
+| cases | at least 8 | 18 |
+| reset_unknowns | 0 | 0 over 57 checks |
+| relock after a locked mode change, printed by locked_mode_switch | | 2.62 us to direct, 2.71 us back to coupled |
+| bench time, wall-clock | | 83 s |
+
 A deliberate fault for the sign-off (`tests/faults/logic-range-compare.patch`) inverts the upper out-of-range compare of
-the search, which the lock cases and target_above_band_7 catch.
+the search, which the lock cases and target_above_band_7 catch. Applied to a copy at commit 7dbbfd6 it gave 11
+failures in 18 cases.
