@@ -123,6 +123,7 @@ module pll_ctrl (
             icp_forced    <= 4'd0;
             icp_table     <= ICP_TABLE_RESET;
             margin        <= 8'd4;
+
             restart          <= 1'b0;
             switch_requested <= 1'b0;
             lol_clear        <= 1'b0;

@@ -94,7 +94,7 @@ direct swing raises start_fail and stops the oscillator.
 
 | Address | Register | Bits | Reset | Function |
 |---|---|---|---|---|
-| 0x0 | CTRL | 0 enable, 1 n_sel, 2 auto_recal, 3 restart, 5:4 mode_req | 0x02 | mode_req 0 auto, 1 direct, 2 coupled (3 reads as auto). restart reads 0. |
+| 0x0 | CTRL | 0 enable, 1 n_sel, 2 auto_recal, 3 restart, 5:4 mode_req | 0x02 | mode_req 0 auto, 1 direct, 2 coupled (3 acts as auto). restart reads 0. |
 | 0x1 | BAND | 3 override, 2:0 band | override 0, band 3 | reads return the band in use |
 | 0x2 | ICP | 4 override, 3:0 icp | override 0, code 0 | reads return the code in use |
 | 0x3 | ICP_TABLE | 3:0 band 0, 7:4 band 1 | ICP_TABLE_RESET | |
