@@ -61,7 +61,7 @@ vctrl vctrl 0 {vhold}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn)
+save i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn) v(upb) v(dnb)
 
 * zero skew at each point of the vctrl range
 foreach point {points}
@@ -69,7 +69,7 @@ foreach point {points}
   alterparam skew = 0
   reset
   tran {tstep} {tstop} 0 {tmax}
-  wrdata spe_{$point}.dat i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn)
+  wrdata spe_{$point}.dat i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn) v(upb) v(dnb)
   destroy all
 end
 

@@ -53,7 +53,7 @@ C {lab_pin.sym} 1860 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1860 30 0 0 {name=l18 lab=ux2}
 C {lab_pin.sym} 1820 0 0 1 {name=l19 lab=ux1}
 C {lab_pin.sym} 1860 0 0 0 {name=l20 lab=vdd}
-T {clear path sized for a short reset} 1880 -80 0 0 0.2 0.2 {}
+T {clear path widened, the reset delay sits after the reset nand} 1880 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Mu2p1 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1500 490 0 0 {name=l77 lab=u4_s0}
 C {lab_pin.sym} 1500 550 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 1460 520 0 1 {name=l79 lab=rstb}
 C {lab_pin.sym} 1500 520 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 520 0 0 {name=Mu5p0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1840 520 0 0 {name=Mu5p0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1860 490 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1860 550 0 0 {name=l82 lab=qu}
 C {lab_pin.sym} 1820 520 0 1 {name=l83 lab=ux2}
 C {lab_pin.sym} 1860 520 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 520 0 0 {name=Mu5p1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2200 520 0 0 {name=Mu5p1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 2220 490 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2220 550 0 0 {name=l86 lab=qu}
 C {lab_pin.sym} 2180 520 0 1 {name=l87 lab=uqb}
 C {lab_pin.sym} 2220 520 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 520 0 0 {name=Mu5n0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2560 520 0 0 {name=Mu5n0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2580 490 0 0 {name=l89 lab=qu}
 C {lab_pin.sym} 2580 550 0 0 {name=l90 lab=u5_s0}
 C {lab_pin.sym} 2540 520 0 1 {name=l91 lab=ux2}
 C {lab_pin.sym} 2580 520 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2920 520 0 0 {name=Mu5n1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2920 520 0 0 {name=Mu5n1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 2940 490 0 0 {name=l93 lab=u5_s0}
 C {lab_pin.sym} 2940 550 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2900 520 0 1 {name=l95 lab=uqb}
 C {lab_pin.sym} 2940 520 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 780 0 0 {name=Mu6p0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 780 0 0 {name=Mu6p0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 420 750 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 420 810 0 0 {name=l98 lab=uqb}
 C {lab_pin.sym} 380 780 0 1 {name=l99 lab=qu}
 C {lab_pin.sym} 420 780 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 760 780 0 0 {name=Mu6p1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 760 780 0 0 {name=Mu6p1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 780 750 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 780 810 0 0 {name=l102 lab=uqb}
 C {lab_pin.sym} 740 780 0 1 {name=l103 lab=ux3}
 C {lab_pin.sym} 780 780 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 780 0 0 {name=Mu6p2 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1120 780 0 0 {name=Mu6p2 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1140 750 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1140 810 0 0 {name=l106 lab=uqb}
 C {lab_pin.sym} 1100 780 0 1 {name=l107 lab=rstb}
 C {lab_pin.sym} 1140 780 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 780 0 0 {name=Mu6n0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 780 0 0 {name=Mu6n0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1500 750 0 0 {name=l109 lab=uqb}
 C {lab_pin.sym} 1500 810 0 0 {name=l110 lab=u6_s0}
 C {lab_pin.sym} 1460 780 0 1 {name=l111 lab=qu}
 C {lab_pin.sym} 1500 780 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 780 0 0 {name=Mu6n1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1840 780 0 0 {name=Mu6n1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1860 750 0 0 {name=l113 lab=u6_s0}
 C {lab_pin.sym} 1860 810 0 0 {name=l114 lab=u6_s1}
 C {lab_pin.sym} 1820 780 0 1 {name=l115 lab=ux3}
 C {lab_pin.sym} 1860 780 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 780 0 0 {name=Mu6n2 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2200 780 0 0 {name=Mu6n2 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -263,6 +263,7 @@ C {lab_pin.sym} 2580 810 0 0 {name=l122 lab=dx1}
 C {lab_pin.sym} 2540 780 0 1 {name=l123 lab=dx4}
 C {lab_pin.sym} 2580 780 0 0 {name=l124 lab=vdd}
 T {nand flop, d tied high} 2600 700 0 0 0.2 0.2 {}
+T {Q and QB gates W 6, wide so up and dn edges match with mismatch} 1880 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 780 0 0 {name=Md1p1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -295,7 +296,7 @@ C {lab_pin.sym} 1140 1010 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1140 1070 0 0 {name=l138 lab=dx2}
 C {lab_pin.sym} 1100 1040 0 1 {name=l139 lab=dx1}
 C {lab_pin.sym} 1140 1040 0 0 {name=l140 lab=vdd}
-T {clear path sized for a short reset} 1160 960 0 0 0.2 0.2 {}
+T {clear path widened, the reset delay sits after the reset nand} 1160 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1040 0 0 {name=Md2p1 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -416,7 +417,7 @@ C {lab_pin.sym} 780 1530 0 0 {name=l197 lab=d4_s0}
 C {lab_pin.sym} 780 1590 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 740 1560 0 1 {name=l199 lab=rstb}
 C {lab_pin.sym} 780 1560 0 0 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 1560 0 0 {name=Md5p0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1560 0 0 {name=Md5p0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -424,7 +425,7 @@ C {lab_pin.sym} 1140 1530 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1140 1590 0 0 {name=l202 lab=qd}
 C {lab_pin.sym} 1100 1560 0 1 {name=l203 lab=dx2}
 C {lab_pin.sym} 1140 1560 0 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 1560 0 0 {name=Md5p1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1560 0 0 {name=Md5p1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -432,7 +433,7 @@ C {lab_pin.sym} 1500 1530 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 1500 1590 0 0 {name=l206 lab=qd}
 C {lab_pin.sym} 1460 1560 0 1 {name=l207 lab=dqb}
 C {lab_pin.sym} 1500 1560 0 0 {name=l208 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1560 0 0 {name=Md5n0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1560 0 0 {name=Md5n0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -440,7 +441,7 @@ C {lab_pin.sym} 1860 1530 0 0 {name=l209 lab=qd}
 C {lab_pin.sym} 1860 1590 0 0 {name=l210 lab=d5_s0}
 C {lab_pin.sym} 1820 1560 0 1 {name=l211 lab=dx2}
 C {lab_pin.sym} 1860 1560 0 0 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1560 0 0 {name=Md5n1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1560 0 0 {name=Md5n1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -448,7 +449,7 @@ C {lab_pin.sym} 2220 1530 0 0 {name=l213 lab=d5_s0}
 C {lab_pin.sym} 2220 1590 0 0 {name=l214 lab=vss}
 C {lab_pin.sym} 2180 1560 0 1 {name=l215 lab=dqb}
 C {lab_pin.sym} 2220 1560 0 0 {name=l216 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 1560 0 0 {name=Md6p0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2560 1560 0 0 {name=Md6p0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -456,7 +457,7 @@ C {lab_pin.sym} 2580 1530 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 2580 1590 0 0 {name=l218 lab=dqb}
 C {lab_pin.sym} 2540 1560 0 1 {name=l219 lab=qd}
 C {lab_pin.sym} 2580 1560 0 0 {name=l220 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 1560 0 0 {name=Md6p1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2920 1560 0 0 {name=Md6p1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -464,7 +465,7 @@ C {lab_pin.sym} 2940 1530 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2940 1590 0 0 {name=l222 lab=dqb}
 C {lab_pin.sym} 2900 1560 0 1 {name=l223 lab=dx3}
 C {lab_pin.sym} 2940 1560 0 0 {name=l224 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1820 0 0 {name=Md6p2 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 1820 0 0 {name=Md6p2 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -472,7 +473,7 @@ C {lab_pin.sym} 420 1790 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 420 1850 0 0 {name=l226 lab=dqb}
 C {lab_pin.sym} 380 1820 0 1 {name=l227 lab=rstb}
 C {lab_pin.sym} 420 1820 0 0 {name=l228 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1820 0 0 {name=Md6n0 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 760 1820 0 0 {name=Md6n0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -480,7 +481,7 @@ C {lab_pin.sym} 780 1790 0 0 {name=l229 lab=dqb}
 C {lab_pin.sym} 780 1850 0 0 {name=l230 lab=d6_s0}
 C {lab_pin.sym} 740 1820 0 1 {name=l231 lab=qd}
 C {lab_pin.sym} 780 1820 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1820 0 0 {name=Md6n1 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1820 0 0 {name=Md6n1 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -488,7 +489,7 @@ C {lab_pin.sym} 1140 1790 0 0 {name=l233 lab=d6_s0}
 C {lab_pin.sym} 1140 1850 0 0 {name=l234 lab=d6_s1}
 C {lab_pin.sym} 1100 1820 0 1 {name=l235 lab=dx3}
 C {lab_pin.sym} 1140 1820 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1820 0 0 {name=Md6n2 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1820 0 0 {name=Md6n2 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -501,7 +502,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1790 0 0 {name=l241 lab=vdd}
-C {lab_pin.sym} 1860 1850 0 0 {name=l242 lab=rstb}
+C {lab_pin.sym} 1860 1850 0 0 {name=l242 lab=rstn}
 C {lab_pin.sym} 1820 1820 0 1 {name=l243 lab=qu}
 C {lab_pin.sym} 1860 1820 0 0 {name=l244 lab=vdd}
 T {reset when up and dn are both high} 1880 1740 0 0 0.2 0.2 {}
@@ -510,14 +511,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 1790 0 0 {name=l245 lab=vdd}
-C {lab_pin.sym} 2220 1850 0 0 {name=l246 lab=rstb}
+C {lab_pin.sym} 2220 1850 0 0 {name=l246 lab=rstn}
 C {lab_pin.sym} 2180 1820 0 1 {name=l247 lab=qd}
 C {lab_pin.sym} 2220 1820 0 0 {name=l248 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 1820 0 0 {name=Mrn0 L=0.15 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 1790 0 0 {name=l249 lab=rstb}
+C {lab_pin.sym} 2580 1790 0 0 {name=l249 lab=rstn}
 C {lab_pin.sym} 2580 1850 0 0 {name=l250 lab=r_s0}
 C {lab_pin.sym} 2540 1820 0 1 {name=l251 lab=qu}
 C {lab_pin.sym} 2580 1820 0 0 {name=l252 lab=vss}
@@ -555,6 +556,7 @@ C {lab_pin.sym} 1140 2110 0 0 {name=l266 lab=up}
 C {lab_pin.sym} 1100 2080 0 1 {name=l267 lab=uqn}
 C {lab_pin.sym} 1140 2080 0 0 {name=l268 lab=vdd}
 T {strong pull-down, the pmos switches cross low} 1160 2000 0 0 0.2 0.2 {}
+T {Mucp W 3.5 centres the balance point over corners} 2600 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 2080 0 0 {name=Mubn L=0.15 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -580,7 +582,7 @@ C {lab_pin.sym} 2220 2050 0 0 {name=l277 lab=uqt}
 C {lab_pin.sym} 2220 2110 0 0 {name=l278 lab=qu}
 C {lab_pin.sym} 2180 2080 0 1 {name=l279 lab=vdd}
 C {lab_pin.sym} 2220 2080 0 0 {name=l280 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 2080 0 0 {name=Mucp L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2560 2080 0 0 {name=Mucp L=0.15 W=3.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -763,3 +765,38 @@ C {lab_pin.sym} 1500 3090 0 0 {name=l363 lab=fbi}
 C {lab_pin.sym} 1500 3150 0 0 {name=l364 lab=vss}
 C {lab_pin.sym} 1460 3120 0 1 {name=l365 lab=fbn}
 C {lab_pin.sym} 1500 3120 0 0 {name=l366 lab=vss}
+T {reset delay, two inverters after the reset nand} 440 3300 0 0 0.2 0.2 {}
+T {keep the shortest up pulse near 180 ps at ff_cold} 440 3320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3380 0 0 {name=Mdl1p L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3350 0 0 {name=l367 lab=vdd}
+C {lab_pin.sym} 420 3410 0 0 {name=l368 lab=rstd}
+C {lab_pin.sym} 380 3380 0 1 {name=l369 lab=rstn}
+C {lab_pin.sym} 420 3380 0 0 {name=l370 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3380 0 0 {name=Mdl1n L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 3350 0 0 {name=l371 lab=rstd}
+C {lab_pin.sym} 780 3410 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 740 3380 0 1 {name=l373 lab=rstn}
+C {lab_pin.sym} 780 3380 0 0 {name=l374 lab=vss}
+T {drives the clear inputs of both flops} 1160 3300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 3380 0 0 {name=Mdl2p L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 3350 0 0 {name=l375 lab=vdd}
+C {lab_pin.sym} 1140 3410 0 0 {name=l376 lab=rstb}
+C {lab_pin.sym} 1100 3380 0 1 {name=l377 lab=rstd}
+C {lab_pin.sym} 1140 3380 0 0 {name=l378 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 3380 0 0 {name=Mdl2n L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 3350 0 0 {name=l379 lab=rstb}
+C {lab_pin.sym} 1500 3410 0 0 {name=l380 lab=vss}
+C {lab_pin.sym} 1460 3380 0 1 {name=l381 lab=rstd}
+C {lab_pin.sym} 1500 3380 0 0 {name=l382 lab=vss}

@@ -160,6 +160,8 @@ def run():
                       "skew": input_skew(t, data["v(refb_out)"], data["v(fb)"], level, start, end),
                       "up": pulse_widths(t, data["v(up)"], level, start, end).min(),
                       "dn": pulse_widths(t, data["v(dn)"], level, start, end).min(),
+                      "upb": pulse_widths(t, vdd - data["v(upb)"], level, start, end).min(),
+                      "dnb": pulse_widths(t, vdd - data["v(dnb)"], level, start, end).min(),
                       "supply": supply}
     data = spice.table(place / "spe_skew.dat")
     skewed = cycle_charges(data["time"], data["i(vsense)"], start, PERIOD, CYCLES).mean()
@@ -180,6 +182,8 @@ def main():
         spice.say("input_skew_ps", found["mid"]["skew"] * 1e12)
         spice.say("up_pulse_ps", min(point["up"] for point in found.values()) * 1e12)
         spice.say("dn_pulse_ps", min(point["dn"] for point in found.values()) * 1e12)
+        spice.say("upb_pulse_ps", min(point["upb"] for point in found.values()) * 1e12)
+        spice.say("dnb_pulse_ps", min(point["dnb"] for point in found.values()) * 1e12)
         spice.say("min_pulse_ps", min(min(point["up"], point["dn"]) for point in found.values()) * 1e12)
         for block, current in found["mid"]["supply"].items():
             spice.say(f"idd_{block}_ua", current * 1e6)
