@@ -11,7 +11,7 @@ from .. import measure, spice
 TARGET = 5.0e9
 OFFSET = 1e6
 OFFSETS = np.logspace(4, 8, 41)
-PROBE_BANDS = range(2, 7)
+PROBE_BANDS = range(8)
 PROBE_STOP = 10e-9
 SETTLE = 15e-9
 SPACING = 12
@@ -97,9 +97,6 @@ def lock_point(target=TARGET):
     vmid = spice.vdd() / 2
     low, high = 0.35, spice.vdd() - 0.35
     centres = [f for f, _ in probe([(band, vmid, 1) for band in PROBE_BANDS], "isf_bands")]
-    if not min(centres) <= target <= max(centres):
-        raise spice.SimulationError(f"{target / 1e9:g} GHz lies outside bands {PROBE_BANDS[0]} to "
-                                    f"{PROBE_BANDS[-1]} at vmid ({min(centres) / 1e9:.4f} to {max(centres) / 1e9:.4f} GHz)")
     index = int(np.argmin(np.abs(np.asarray(centres) - target)))
     band = PROBE_BANDS[index]
     toward = 1 if centres[index] < target else -1
@@ -115,7 +112,10 @@ def lock_point(target=TARGET):
     else:
         slope = (frequency[2] - frequency[1]) / (vctrl[2] - vctrl[1])
         chosen = float(vctrl[2] + (target - frequency[2]) / slope)
-    return band, float(np.clip(chosen, low, high))
+    if not low <= chosen <= high:
+        raise spice.SimulationError(f"band {band} reaches {target / 1e9:g} GHz only at vctrl {chosen:.3f} V, "
+                                    f"outside {low:.2f} to {high:.2f} V")
+    return band, chosen
 
 
 def kick_times(crossings, start, count=theory.MINIMUM_KICKS):

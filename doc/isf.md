@@ -11,8 +11,9 @@ from simulated phase sensitivities and .noise densities. The mathematics is in `
 
 The bench runs the transistor core on its own supply with the coil model, the output buffer into 100 fF, the prescaler
 (mc low, so it divides by 4), the peak detector, the bias block and the loop filter driven at the pump node. The
-operating point is the 5.000 GHz lock in coupled mode at the corner. Bands 2 to 6 are run at vmid, the band whose
-frequency is nearest 5.000 GHz is taken, and vctrl is interpolated from three points in that band.
+operating point is the 5.000 GHz lock in coupled mode at the corner. Every band is run at vmid, the band whose
+frequency is nearest 5.000 GHz is taken, and vctrl is interpolated from three points in that band. The bench fails if
+that vctrl lies outside 0.35 V to vdd - 0.35 V.
 
 ## Impulse sensitivity function
 
