@@ -147,7 +147,7 @@ pll_ctrl on sky130hd in Yosys, which must finish with no latch and no error.
 
 ## Results
 
-The figures below are from one run of the logic bench at commit ec0786e on 2026-12-22, with the RTL in Icarus around
+The figures below are from one run of the logic bench at commit 61a5eb6 on 2026-12-22, with the RTL in Icarus around
 the time-stepped loop model and the typical block set of that commit (block parameters from schematic simulations at
 tt) and the trim table generated from it. They are model figures, not transistor figures.
 
@@ -157,8 +157,8 @@ tt) and the trim table generated from it. They are model figures, not transistor
 | cases | at least 8 | 18 |
 | reset_unknowns | 0 | 0 over 57 checks |
 | relock after a locked mode change, printed by locked_mode_switch | | 2.62 us to direct, 2.71 us back to coupled |
-| bench time, wall-clock | | 83 s |
+| bench time, wall-clock | | 85 s |
 
 A deliberate fault for the sign-off (`tests/faults/logic-range-compare.patch`) inverts the upper out-of-range compare of
-the search, which the lock cases and target_above_band_7 catch. Applied to a copy at commit 7dbbfd6 it gave 11
+the search, which the lock cases and target_above_band_7 catch. Applied to a copy at commit 61a5eb6 it gave 11
 failures in 18 cases.
