@@ -43,7 +43,7 @@ vmpre vdd vddpre 0
 vmcount vdd vddcount 0
 xpre tank_p tank_n mc pout ipre vddpre 0 prescaler
 xcount pout refb_out n_sel fb mc clk vddcount 0 counters
-* pfd fb input, 8.5 um of gates, and its wire
+* pfd fb input and its wire, taken at 15 fF
 cfb fb 0 15f
 * estimated controller clock input
 cclk clk 0 5f
