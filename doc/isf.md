@@ -103,6 +103,31 @@ The bench prints, under isf:
 `phase_noise(band, vctrl, mode)` in the bench module returns the same estimate as arrays over offsets
 (`offset_hz`, `l_dbc_hz`, `by_source`) for the loop model.
 
+## Results
+
+The figures below are from the schematic netlists of the core of commit 46dfb24 (tail gate filtered at 19 kHz), run
+with `signoff sim signoff/armswing.toml isf` on 2026-12-22, tt with the bench of commit f6eab79 and the other corners
+with that of commit acf6c3d. Phase noise is at 1 MHz in dBc/Hz, and power is the core's own supply.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl (V) | 4, 0.991 | 7, 0.712 | 3, 0.872 |
+| carrier (GHz) | 5.000 | 4.998 | 4.999 |
+| differential peak (V) | 0.817 | 0.700 | 0.936 |
+| rms ISF, c0 | 1.38, 1.52 | 1.20, 0.92 | 1.53, 1.80 |
+| pushing (MHz/mA) | -181.9 | -159.9 | -171.8 |
+| coupled mode, total | -93.1 | -90.0 | -87.8 |
+| tank group | -106.3 | -109.1 | -106.9 |
+| gate group | -100.4 | -90.1 | -100.3 |
+| tail through the pushing | -94.2 | -107.0 | -88.1 |
+| coupled-mode power (mW) | 5.13 | 4.38 | 6.25 |
+| direct mode, total | -94.1 | -103.4 | -88.4 |
+| direct-mode power (mW) | 5.39 | 4.86 | 6.45 |
+
+The specification's limit of -100 dBc/Hz is missed at every corner, by 12.2 dB at ff_cold. The tail's own flicker
+noise through the pushing sets the total at tt and ff_cold, and the gate bias noise sets it at ss_hot. One corner takes
+about 4.7 minutes.
+
 ## Assumptions and limits
 
 - Device noise follows the instantaneous large-signal bias of the held nets. Capacitive currents at the bias points are
