@@ -1,4 +1,4 @@
-"""Divider bench: the transistor oscillator at its band 7 top, then a sine source above it, both settings."""
+"""Division limit of the prescaler and counters, fed by the transistor oscillator and by a sine source."""
 
 import sys
 
