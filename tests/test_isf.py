@@ -92,8 +92,9 @@ def test_fourier_terms_of_a_known_isf():
 
 
 def tank_run(folder, name, kicks=(), charges=()):
+    rise = bench.KICK_RISE
     points = " ".join(f"{t:.6e} {i:.6e}" for centre, charge in zip(kicks, charges) for t, i in
-                      ((centre - bench.KICK_RISE, 0), (centre, charge / bench.KICK_RISE), (centre + bench.KICK_RISE, 0)))
+                      ((centre - rise, 0), (centre, charge / rise), (centre + rise, 0)))
     stop = bench.SETTLE + bench.SPACING * (isf.MINIMUM_KICKS + 3) / FREQUENCY
     text = (CASES / "isf_ideal_tank.sp").read_text()
     text = text.replace("{kicks}", points).replace("{stop}", f"{stop:.6e}").replace("{data}", f"{name}.dat")
@@ -206,7 +207,8 @@ def test_estimate_adds_the_groups():
     phases, gamma = cosine_isf()
     first = stationary("first", 1e-22, 1e-22, 0.0)
     second = stationary("second", 3e-22, 3e-22, 0.0)
-    result = isf.estimate(np.array([1e6]), phases, gamma, Q_MAX, [first, second], [isf.Tail("tail", 1e11, GRID, np.full(GRID.size, 1e-22))])
+    tail = isf.Tail("tail", 1e11, GRID, np.full(GRID.size, 1e-22))
+    result = isf.estimate(np.array([1e6]), phases, gamma, Q_MAX, [first, second], [tail])
     parts = sum(10 ** (value / 10) for value in result["by_source"].values())
     assert 10 ** (result["l_dbc_hz"][0] / 10) == pytest.approx(parts[0])
     assert result["by_source"]["second"][0] - result["by_source"]["first"][0] == pytest.approx(10 * np.log10(3))

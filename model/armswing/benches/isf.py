@@ -28,10 +28,10 @@ SHORT = 1e-12
 WAVES = ["v(tank_p)", "v(tank_n)", "v(xcore.gate_p)", "v(xcore.gate_n)", "v(xcore.psrc)", "i(vddcore)"]
 FORCED = {"tank_p": "vftp", "tank_n": "vftn", "xcore.gate_p": "vfgp", "xcore.gate_n": "vfgn", "xcore.psrc": "vfps"}
 
-# The tank nets and the tail node are held by sources. The gates are held through an inductor that is a short
-# or, at 10 kH, open at every frequency of interest while it keeps the bias point.
 STARTUP = "0 0 100p 0 120p 0.5m 300p 0.5m 320p 0"
 
+# The tank nets and the tail node are held by sources. The gates are held through an inductor that is a short
+# or, at 10 kH, open at every frequency of interest while it keeps the bias point.
 FIXTURES = """
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
@@ -81,12 +81,12 @@ def probe(points, name):
     """Frequency and differential amplitude at (band, vctrl, mode) points, short runs in one process."""
     if not points:
         raise spice.SimulationError("nothing to probe")
-    band, vctrl, mode = points[0]
     lines = ["save v(tank_p) v(tank_n)"]
     for index, (band, vctrl, mode) in enumerate(points):
         lines += [f"alter vband{bit} dc = {((band >> bit) & 1) * spice.vdd()}" for bit in range(3)]
         lines += [f"alter vmode dc = {mode * spice.vdd()}", f"alter vcp dc = {vctrl:.6g}"]
-        lines += [f"tran {STEP:g} {PROBE_STOP:g} 0 {STEP:g}", f"wrdata {name}_{index}.dat v(tank_p) v(tank_n)", "destroy all"]
+        lines += [f"tran {STEP:g} {PROBE_STOP:g} 0 {STEP:g}", f"wrdata {name}_{index}.dat v(tank_p) v(tank_n)",
+                  "destroy all"]
     spice.run(f"oscillator probe, {name}", _body(*points[0], "\n".join(lines)), name, minutes=10)
     return [_settled(spice.table(spice.folder() / f"{name}_{index}.dat"), PROBE_STOP / 2, PROBE_STOP)
             for index in range(len(points))]
@@ -149,9 +149,9 @@ def kick_run(band, vctrl, mode, name):
     """The unkicked run and the pushing run, then the kicked run with its kicks placed on the unkicked crossings."""
     stop = SETTLE + (SPACING * theory.MINIMUM_KICKS + 3 * SPACING) / SLOWEST
     waves = " ".join(WAVES)
-    lines = [f"save {waves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata {name}_reference.dat {waves}", "destroy all",
-             f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)", f"tran {STEP:g} {SETTLE:g} 0 {STEP:g}",
-             f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
+    lines = [f"save {waves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata {name}_reference.dat {waves}",
+             "destroy all", f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)",
+             f"tran {STEP:g} {SETTLE:g} 0 {STEP:g}", f"wrdata {name}_push.dat v(tank_p) v(tank_n)"]
     spice.run(f"oscillator without kicks, {name}", _body(band, vctrl, mode, "\n".join(lines)), f"{name}_reference",
               minutes=15)
     reference = spice.table(spice.folder() / f"{name}_reference.dat")
@@ -255,7 +255,8 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
     count = len(phases)
     measured = {}
     for configuration in configurations:
-        low = {key: np.array([found[f"{configuration} {point} {key} low"] for point in range(count)]).T for key in "pnd"}
+        low = {key: np.array([found[f"{configuration} {point} {key} low"] for point in range(count)]).T
+               for key in "pnd"}
         high = {key: np.array([found[f"{configuration} {point} {key} carrier"][0] for point in range(count)])
                 for key in "pnd"}
         if any(value.shape[0] != len(LOW_FREQUENCIES) for value in low.values()):

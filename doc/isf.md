@@ -134,6 +134,7 @@ about 4.7 minutes.
   not included.
 - Nets that are not held (varactor wells, bank nodes, the AC-coupled inputs of the loads) sit at their operating point.
 - The carrier density at f0 stands for every harmonic.
+- A kick of 1% of q_max reads the rms ISF 2% higher and c0 4% higher than the 2% kick at tt.
 - The advance is the mean over the clean cycles after a kick. A slow drift that a kick starts through the common mode
   and the varactor wells is counted only over those cycles.
 - The tail node is held in every noise run, so tail noise near twice the carrier is not in the estimate, and the tail's
