@@ -135,3 +135,12 @@ def test_plot_fails_without_its_summary(tmp_path):
     (tmp_path / loop.SUMMARY).write_text((CASES / "loop_run_garbled.json").read_text())
     with pytest.raises((json.JSONDecodeError, KeyError)):
         loop.plot(tmp_path, tmp_path / "lock.png")
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_pump_grid_spans_the_working_range_on_exact_steps(vdd):
+    grid = loop.pump_grid(vdd)
+    assert grid[0] == pytest.approx(0.35)
+    assert vdd - 0.35 - loop.PUMP_STEP < grid[-1] <= vdd - 0.35 + 1e-9
+    assert np.allclose(np.diff(grid), 0.025)
+    assert np.allclose(np.round(grid, 6), grid, rtol=0, atol=1e-12)

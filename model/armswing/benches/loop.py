@@ -30,6 +30,7 @@ DRIFT_TARGET = 5e-12
 CALIBRATIONS = 2
 STEP = "2p"
 LONGEST = "4p"
+PUMP_STEP = 0.025
 SUMMARY = "loop_run.json"
 
 
@@ -51,12 +52,18 @@ def fit():
     frequencies = frequencies + settled - target
     lock = lock_point(vctrl, frequencies, target)
 
-    pump = cp.sweep(codes=(ICP_CODE,), enable=False)
+    pump = cp.sweep(codes=(ICP_CODE,), vctrl=pump_grid(spice.vdd()), enable=False)
     grid, up, dn = pump["codes"][ICP_CODE]
     return {"band": band, "vctrl": vctrl, "frequencies": frequencies, "vlock": lock,
             "kvco": bandplan.slope(vctrl, frequencies, lock), "cgate": vco.gate_load(band, lock),
             "tdiv": divider.delay(target, 1), "pump": (grid, up, dn), "vmid": pump["vmid"],
             "filter": modelbench.filter_values()}
+
+
+def pump_grid(vdd, step=PUMP_STEP):
+    """Pump sweep points over the working range on a step that ngspice's six-digit sweep holds exactly."""
+    count = int(np.floor((vdd - 0.7) / step + 1e-9)) + 1
+    return 0.35 + step * np.arange(count)
 
 
 def lock_point(vctrl, frequencies, target):
