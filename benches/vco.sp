@@ -1,4 +1,4 @@
-armswing-synth oscillator with its real loads, tuning and start-up amplitude
+armswing-synth oscillator with its real loads, tuning, start-up and amplitude
 
 vdd vdd 0 {vdd}
 
@@ -10,18 +10,27 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 xvco tank_p tank_n lo_p lo_n vctrl vvar band2 band1 band0 mode vco_en itail ishift ibuf vdd 0 vco
 cload lo_p lo_n 100f
 xpre tank_p tank_n mc pout ipre vdd 0 prescaler
-* estimated counter input
-cpout pout 0 5f
+xcnt pout refb_out n_sel fb mc clk vdd 0 counters
+* pfd input and controller clock input
+cfb fb 0 15f
+cclk clk 0 5f
 xpk tank_p tank_n ipk vmid amp_sel pk_clr amp_ok vdd 0 peakdet
-* estimated synchroniser input
+* synchroniser input
 camp amp_ok 0 3f
+
+* kit device of the nmos pair's size, biased at the pair's measured terminal voltages
+xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+vprobed probe_d 0 0
+vprobeg probe_g 0 0
 
 * vctrl through the loop filter, driven at the pump node, with an ammeter into the varactor gates
 vctrl vcp 0 dc 0.9 ac 1
 xlf vcp vctrlfilter 0 lf
 vgate vctrlfilter vctrl 0
 
-* control inputs from the controller through a real source impedance
+* controller outputs through a real source impedance
 vband2 band2source 0 0
 rband2 band2source band2 1k
 vband1 band1source 0 0
@@ -34,17 +43,22 @@ ven ensource 0 {vdd}
 ren ensource vco_en 1k
 vbiasen biasensource 0 {vdd}
 rbiasen biasensource bias_en 1k
-vmc mcsource 0 0
-rmc mcsource mc 1k
 vampsel ampselsource 0 0
 rampsel ampselsource amp_sel 1k
 vpkclr pkclrsource 0 0
 rpkclr pkclrsource pk_clr 1k
+vnsel nselsource 0 {vdd}
+rnsel nselsource n_sel 1k
+* reference buffer output with real edges
+vref refsource 0 pulse(0 {vdd} 1n 60p 60p 3.14n 6.4n)
+rref refsource refb_out 100
 
-* the noiseless tank is started by a short charge into one side
+* the noiseless tank is started by a short charge into one side, or by a small offset current
 ikick 0 tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
+ioffset 0 tank_p dc 0
 
 .control
+set num_threads=1
 option method=trap
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from armswing import tuning
+from armswing import measure, tuning
+from armswing.benches import vco
 
 
 def test_overlap_known_answer():
@@ -117,3 +118,83 @@ def test_least_segment_slope():
     assert tuning.least_segment_slope(vctrl, [4.90e9, 4.92e9, 5.04e9, 5.08e9]) == pytest.approx(20e6 / 0.55)
     with pytest.raises(tuning.TuningError):
         tuning.least_segment_slope([0.35], [4.9e9])
+
+
+VCTRL = [0.35, 0.625, 0.9, 1.175, 1.45]
+
+
+def test_least_segment_slope_in_either_order():
+    rising = [4.80e9, 4.81e9, 4.86e9, 4.92e9, 4.98e9]
+    falling_gain = [4.80e9, 4.86e9, 4.92e9, 4.97e9, 4.98e9]
+    assert tuning.least_segment_slope(VCTRL, rising) == pytest.approx(0.01e9 / 0.275)
+    assert tuning.least_segment_slope(VCTRL, falling_gain) == pytest.approx(0.01e9 / 0.275)
+
+
+def test_schedule_gives_each_kind_of_step_its_hold():
+    points = [(0, 0.35, 1), (0, 0.6, 1), (1, 0.6, 1), (1, 0.6, 0), (1, 0.35, 0), (0, 0.35, 0), (4, 0.35, 0)]
+    spans = vco.schedule(points, first=50, change=25, hold=20, bank_on=40)
+    assert spans == [(0, 50), (50, 70), (70, 95), (95, 120), (120, 140), (140, 180), (180, 205)]
+
+
+def test_pwl_steps_at_the_span_starts():
+    text = vco._pwl([0.0, 1.8, 1.8, 0.0], [(0, 5e-8), (5e-8, 7e-8), (7e-8, 9e-8), (9e-8, 1e-7)], 1e-10)
+    values = [float(x) for x in text.strip("[] ").split()]
+    assert values == pytest.approx([0, 0, 5e-8, 0, 5.01e-8, 1.8, 7e-8, 1.8, 7.01e-8, 1.8, 9e-8, 1.8, 9.01e-8, 0])
+
+
+def test_sweep_keeps_vctrl_across_band_changes_and_reads_direct_at_the_bottom():
+    points = vco.sweep_points(VCTRL)
+    coupled = [p for p in points if p[2] == 1]
+    direct = [p for p in points if p[2] == 0]
+    assert len(coupled) == vco.BANDS * len(VCTRL)
+    assert [p[1] for p in coupled[:5]] == VCTRL and [p[1] for p in coupled[5:10]] == VCTRL[::-1]
+    assert sorted({p[0] for p in coupled}) == list(range(vco.BANDS))
+    for before, after in zip(points, points[1:]):
+        if before[0] != after[0]:
+            assert before[1] == after[1]
+            assert bin(before[0] ^ after[0]).count("1") == 1
+    assert sorted(p[0] for p in direct) == list(range(vco.BANDS))
+    assert all(p[1] == VCTRL[0] for p in direct)
+    assert coupled[-1][1] == VCTRL[0]
+
+
+def edges(enable_at, assert_at, stop=2e-7):
+    time = np.linspace(0, stop, 2001)
+    enable = np.clip((time - enable_at) / 1e-10, 0, 1) * 1.8
+    asserted = np.clip((time - assert_at) / 2e-10, 0, 1) * 1.8
+    return time, enable, asserted
+
+
+def test_start_time_of_known_edges():
+    time, enable, asserted = edges(5e-9, 6e-8)
+    assert vco.enable_to_assert(time, enable, asserted, 0.9) == pytest.approx(55e-9, abs=0.3e-9)
+
+
+def test_start_time_ignores_an_assert_before_enable():
+    time, enable, asserted = edges(5e-8, 1.2e-7)
+    asserted = asserted + 1.8 * ((time > 1e-8) & (time < 2e-8))
+    assert vco.enable_to_assert(time, enable, asserted, 0.9) == pytest.approx(70e-9, abs=0.3e-9)
+
+
+def test_start_time_fails_without_an_assert_or_on_bad_input():
+    time, enable, _ = edges(5e-9, 1.0)
+    with pytest.raises(measure.MeasureError):
+        vco.enable_to_assert(time, enable, np.zeros_like(time), 0.9)
+    with pytest.raises(measure.MeasureError):
+        vco.enable_to_assert(time, np.zeros_like(time), enable, 0.9)
+    time, enable, asserted = edges(5e-9, 6e-8)
+    asserted[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        vco.enable_to_assert(time, enable, asserted, 0.9)
+
+
+def test_read_of_a_known_tone():
+    time = np.arange(0, 60e-9, 2e-12)
+    plus = 0.9 + 0.2 * np.sin(2 * np.pi * 5e9 * time)
+    minus = 0.9 - 0.2 * np.sin(2 * np.pi * 5e9 * time)
+    data = {"time": time, "v(tank_p)": plus, "v(tank_n)": minus, "v(lo_p)": plus, "v(lo_n)": minus,
+            "v(xvco.xcore.gate_p)": minus - 0.2, "v(xvco.xcore.gate_n)": plus - 0.2}
+    read = vco._read(data, (0, 50e-9), (0, 0.9, 1))
+    assert read["frequency"] == pytest.approx(5e9, rel=1e-5)
+    assert read["amplitude"] == pytest.approx(0.4, rel=1e-3)
+    assert abs(read["drift"]) < 1e5

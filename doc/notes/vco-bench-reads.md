@@ -1,0 +1,11 @@
+# Oscillator bench reads, loads and run time
+
+The first bench started every tuning point from the operating point with a kick and read it from 25 to 40 ns, while the varactor wells, the gate bias and the tank common mode were still settling, so the curves carried 15 to 25 MHz of start-up error. It loaded pout with 5 fF, drove the control pins with ideal steps, judged the direct start in two bands only and read the pair's threshold from a device inside vco_core.
+
+The bench now steps one running oscillator through every point in a single transient. Coupled mode goes through the bands in Gray order, up and down the vctrl range in turn, so that a band change never moves vctrl and never switches two band bits at once. Direct mode follows at the bottom of the range, where its amplitude is least, through all eight bands. Each point is held 17 ns after a vctrl step and 20 ns after a band or mode change, and read over its last 7 ns. The first attempt with 20 and 25 ns holds stopped at 990 ns on a too small time step where band 2 changed to band 1 in direct mode, with two band bits switching together.
+
+A vctrl step couples into the varactor wells through the varactor capacitance and recovers with the 15 ns well time constant, so each read still carries about 1 MHz of that recovery. The bench prints the largest change of frequency between the two halves of a read window as settle_drift_mhz. The reads of neighbouring points carry nearly the same error, so the slopes by quarter move by a few MHz/V at most.
+
+pout drives the real counters cell, which in turn drives the prescaler's modulus input, and fb and clk carry 15 fF and 5 fF. The counters make each nanosecond of the transient about 2.5 times slower (1 s against 0.39 s in a trial at tt), so the bench takes about 15 minutes a corner, not the 10 minutes it was given.
+
+The threshold of the NMOS pair comes from a kit nfet_01v8 of the pair's size placed in the deck, biased at the pair's mean gate and drain voltages over the first read.
