@@ -6,4 +6,4 @@ The diode is now four units at 400 uA, so the main tail mirrors it 6 times, and 
 
 A pole this low would leave the tail far from its current for tens of microseconds after enable. A PMOS switch (MFS) shorts the filter resistor while vco_en is low and for about 350 ns after it rises, timed by 500 kohm into 1 pF, and a half-size dummy (MFD) takes back most of the charge it injects as it opens. In the first trial, with 8 um switches, pbias was still 1.3 mV away from the diode when the switch opened, which would have drifted the oscillator by about 5 MHz over the next 8 us. With 20 um switches it is within 0.1 mV, and the step at opening moves the frequency by 0.3 MHz.
 
-In a trial run of the oscillator with bias, buffer, prescaler and peak detector (schematic, tt, band 0, direct mode, vctrl at vmid, 2026-12-22), amp_ok with amp_sel 0 asserted 48.6 ns after vco_en rose.
+In a trial run of the oscillator with bias, buffer, prescaler and peak detector (schematic of commit 46dfb24, tt, band 0, direct mode, vctrl at vmid, pk_clr low, 2026-12-22), amp_ok with amp_sel 0 asserted 48.6 ns after vco_en rose. That assert came partly from the tank common mode (see vco-start-common-mode.md).
