@@ -64,6 +64,7 @@ def main(argv=None):
         for bench in arguments.bench or BENCHES:
             result = run(bench, corner)
             results.append(result)
+            (RESULTS / f"{bench}_{corner}.json").write_text(json.dumps({"commit": commit(), **result}, indent=1))
             print(f"{bench} {corner}: {result['failure'] or 'ran'} in {result['minutes']} min", flush=True)
     RESULTS.mkdir(parents=True, exist_ok=True)
     path = RESULTS / "results.json"
