@@ -36,8 +36,9 @@ def figures(text, bench, corner):
 
 def run(bench, corner):
     started = datetime.datetime.now(datetime.timezone.utc)
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, capture_output=True,
-                          text=True)
+    out = RESULTS / f"out_{bench}_{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out.relative_to(ROOT))],
+                          cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{bench}_{corner}.log").write_text(text)
