@@ -1,6 +1,6 @@
 # Jitter set by the oscillator's close-in noise
 
-The integrated jitter from 10 kHz to 40 MHz at tt is 2.80 ps against the 1.5 ps limit. The oscillator gives 2.77 ps of it, the pump 0.41 ps, and the reference, divider and filter resistors 0.03 to 0.05 ps each. The ISF estimate puts the free-running oscillator at −92.7 dBc/Hz at 1 MHz and −58.6 dBc/Hz at 100 kHz (coupled mode, band 4 at the 5.0 GHz lock point), falling about 35 dB a decade below 1 MHz, so most of the jitter comes from 10 to 300 kHz, where the loop gain is high but not high enough.
+The integrated jitter from 10 kHz to 40 MHz at tt is 2.80 ps against the 1.5 ps limit. The oscillator gives 2.77 ps of it, the pump 0.41 ps, and the reference, divider and filter resistors 0.03 to 0.05 ps each. The ISF estimate puts the free-running oscillator at −92.7 dBc/Hz at 1 MHz and −58.6 dBc/Hz at 100 kHz (coupled mode, band 4 at the 5.0 GHz lock point), falling about 35 dB a decade below 1 MHz. Offsets from 10 kHz to 1 MHz hold 92% of the phase variance, so the noise that the loop fails to suppress is close in, inside its bandwidth.
 
 These are model figures from the model bench at tt (2026-12-22, schematic netlists of the working tree at commit 799ccb0), with the oscillator noise from the ISF estimate and the pump noise from the pump bench .noise scaled by the PFD's shortest pulse (247 ps a cycle).
 
