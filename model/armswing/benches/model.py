@@ -14,7 +14,7 @@ import numpy as np
 from .. import blocks as blockset
 from .. import loop_model, measure, spice, stepped, trim
 from ..isf import IsfError
-from . import cp, divider, isf, peakdet, vco
+from . import cp, divider, isf, peakdet, spe, vco
 
 REFERENCE = 156.25e6
 SETTINGS = (31, 32)
@@ -25,9 +25,9 @@ COUNT_SHARE = 0.002
 RESIDUAL = 55e6
 LOCK_POINTS = 9
 
-FIRST_SWITCH = 200e-9
-SECOND_SWITCH = 500e-9
-SWITCH_STOP = 800e-9
+FIRST_SWITCH = 150e-9
+SECOND_SWITCH = 350e-9
+SWITCH_STOP = 550e-9
 SWITCH_EDGE = 100e-12
 SWITCH_WINDOW = 2e-9
 SWITCH_BEFORE = 20e-9
@@ -115,15 +115,14 @@ def filter_values(netlist=None):
 # pump
 
 def pump_table(codes=tuple(range(16))):
-    """Pump currents of the given codes against vctrl, and vmid."""
-    found = cp.sweep(codes=tuple(sorted(codes)))
-    grid = None
+    """Pump currents of the given codes against vctrl over the working range, and vmid."""
+    found = cp.sweep(tuple(sorted(codes)), enable=False)
     table = {"up": {}, "dn": {}}
+    grid = None
     for code, (vcp, up, dn) in found["codes"].items():
-        if grid is None:
-            grid = vcp
-        elif not np.allclose(grid, vcp):
+        if grid is not None and not np.allclose(grid, vcp):
             raise measure.MeasureError("the pump sweeps of two codes cover different grids")
+        grid = vcp
         table["up"][code] = [float(value) for value in up]
         table["dn"][code] = [float(value) for value in dn]
     table["vctrl"] = [float(value) for value in grid]
@@ -187,20 +186,6 @@ def curves(bands, modes, name):
     return found
 
 
-def start_time(threshold):
-    """Time (ns) after the kick at which the direct-mode tank amplitude in band 0 first reaches threshold."""
-    body = spice.level("coil") + spice.level("vco") + spice.deck("vco", {"sweep": "\n".join(
-        [f"alter vband{bit} dc = 0" for bit in range(3)] + ["alter vmode dc = 0", f"alter vctrl dc = {spice.vdd() / 2:.4f}",
-         "save v(tank_p) v(tank_n)", "tran 2p 60n 0 4p", "wrdata model_start.dat v(tank_p) v(tank_n)"])})
-    spice.run("direct-mode start", body, "model_start", minutes=10)
-    data = spice.table(spice.folder() / "model_start.dat")
-    swing = np.abs(data["v(tank_p)"] - data["v(tank_n)"])
-    reached = np.flatnonzero(swing >= threshold)
-    if reached.size == 0:
-        raise measure.MeasureError(f"the direct-mode swing never reaches {threshold:.3f} V in 60 ns")
-    return float(data["time"][reached[0]] * 1e9)
-
-
 def band_curves(mode, count):
     """Tuning curve and vmid amplitude of every band in one mode, one run a band."""
     low, high = working_range()
@@ -220,8 +205,17 @@ def direct_part():
             "amp_threshold": [peakdet.assert_amplitude(0), peakdet.assert_amplitude(1)]}
 
 
-def full_blocks(coupled, direct):
-    """Every block parameter at this corner as a Blocks set, from the two earlier parts and the runs left."""
+def start_part():
+    """Start time in band 0 at vmid and the divider delay at 5.0 GHz."""
+    return {"start_ns": vco.start_time(0, spice.vdd() / 2) * 1e9, "tdiv": divider.delay(SETTINGS[-1] * REFERENCE, 1)}
+
+
+PARTS = {"coupled": lambda: band_curves(1, COUPLED_POINTS), "direct": direct_part, "start": start_part}
+
+
+def full_blocks(parts):
+    """Every block parameter at this corner as a Blocks set, from the earlier parts and the runs left."""
+    coupled, direct, start = parts["coupled"], parts["direct"], parts["start"]
     tuning = {"coupled": {int(band): curve for band, curve in coupled["tuning"].items()},
               "direct": {int(band): curve for band, curve in direct["tuning"].items()}}
     pump = {"vctrl": direct["pump"]["vctrl"],
@@ -232,29 +226,26 @@ def full_blocks(coupled, direct):
     lock = loop_model.vctrl_at(*tuning["coupled"][lock_band], target)
     return blockset.Blocks(
         corner=spice.corner(), vdd=spice.vdd(), vmid=direct["vmid"], fref=REFERENCE, tuning=tuning,
-        gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=divider.delay(target, 1),
+        gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=start["tdiv"],
         amplitude={"coupled": coupled["amplitude"], "direct": direct["amplitude"]},
-        amp_threshold=direct["amp_threshold"], start_ns=start_time(direct["amp_threshold"][0]),
-        mode_step=mode_step(lock_band, lock),
-        generator="make blocks: the model bench at tt under signoff sim with ARMSWING_BLOCKS set, in three parts")
+        amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=mode_step(lock_band, lock),
+        generator="make blocks: the model bench at tt under signoff sim with ARMSWING_BLOCKS set, in four parts")
 
 
 def generate(path, part):
-    """The block set in three runs, since one would pass the bench's time-out: coupled curves, direct curves with the
-    pump and thresholds, then the rest."""
-    parts = {name: spice.ROOT / "build" / f"blocks_{name}_{spice.corner()}.json" for name in ("coupled", "direct")}
-    if part in parts:
-        found = band_curves(1, COUPLED_POINTS) if part == "coupled" else direct_part()
-        parts[part].parent.mkdir(parents=True, exist_ok=True)
-        parts[part].write_text(json.dumps(found))
+    """The block set in four runs, since one would pass the bench's time-out."""
+    partials = {name: spice.ROOT / "build" / f"blocks_{name}_{spice.corner()}.json" for name in PARTS}
+    if part in PARTS:
+        found = PARTS[part]()
+        partials[part].parent.mkdir(parents=True, exist_ok=True)
+        partials[part].write_text(json.dumps(found))
         return
     if part:
-        raise spice.SimulationError(f"ARMSWING_BLOCKS_PART is coupled, direct or unset, not {part!r}")
-    for name, partial in parts.items():
+        raise spice.SimulationError(f"ARMSWING_BLOCKS_PART is one of {', '.join(PARTS)} or unset, not {part!r}")
+    for name, partial in partials.items():
         if not partial.is_file():
             raise spice.SimulationError(f"{partial} is missing: run the {name} part first")
-    coupled, direct = (json.loads(partial.read_text()) for partial in parts.values())
-    blockset.save(full_blocks(coupled, direct), path)
+    blockset.save(full_blocks({name: json.loads(partial.read_text()) for name, partial in partials.items()}), path)
 
 
 # figures
@@ -389,7 +380,12 @@ def trim_codes():
     return {band: rows[band]["code"] for band in range(BANDS)}
 
 
+ERRORS = (spice.SimulationError, measure.MeasureError, loop_model.ModelError, stepped.StepError, trim.TrimError,
+          IsfError)
+
+
 def figures():
+    """Print every figure; the sections after the loop figures run even if one of them fails. Returns the failures."""
     codes = trim_codes()
     centres = vmid_frequencies()
     picks = chosen(centres)
@@ -420,28 +416,46 @@ def figures():
 
     lock_band = picks[SETTINGS[-1]][0]
     lock = loop_model.vctrl_at(*measured["coupled"][lock_band], target)
-    missing = []
-    if hasattr(cp, "noise"):
-        pump_psd = cp.noise()
+    code = codes[lock_band]
+
+    def relock():
+        stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning=measured, gate_load=gate_load(lock_band, lock),
+                                  filter=values, pump=pump, tdiv=tdiv, mode_step=mode_step(lock_band, lock))
+        cases = relock_cases(stepped_blocks, centres, codes)
+        for case in cases:
+            print(f"model: relock at N {case['n']}, band {case['band']}, residual {case['residual'] / 1e6:+.0f} MHz, "
+                  f"from {case['from']}: {case['time'] * 1e6:.3f} us", file=sys.stderr)
+        worst = max(case["time"] for case in cases)
+        spice.say("relock_us", min(worst, RELOCK_SPAN) * 1e6)
+        if not math.isfinite(worst):
+            print(f"model: the loop did not regain lock within {RELOCK_SPAN * 1e6:.0f} us", file=sys.stderr)
+
+    def spur():
+        ripple = spe.ripple(code, lock)
+        steepest = max(case["kvco"] for case in loop["cases"])
+        spice.say("ref_spur_dbc", loop_model.spur_dbc(ripple["amplitude_v"], REFERENCE, steepest))
+
+    def noise():
+        # the pump's noise reaches the loop only while both switches conduct, for the pfd's shortest pulse
+        pulses, _ = spe.run()
+        on_time = min(min(point["up"], point["dn"]) for point in pulses.values())
+        frequency, density = cp.noise(code, lock)
+        offsets = loop_model.offsets()
+        pump_psd = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(density))) * on_time * REFERENCE
         value, case, by_source = jitter(loop["cases"], values, gate_load, tdiv, oscillator_noise(lock_band, lock),
                                         pump_psd)
-        loop_model.write_noise(spice.folder() / "model_noise.csv", loop_model.offsets(), by_source)
+        loop_model.write_noise(spice.folder() / "model_noise.csv", offsets, by_source)
         spice.say("jitter_ps", value * 1e12)
-        print(f"model: jitter at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V", file=sys.stderr)
-    else:
-        missing.append("jitter (the pump noise measurement is not there)")
-    stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning=measured, gate_load=gate_load(lock_band, lock),
-                              filter=values, pump=pump, tdiv=tdiv, mode_step=mode_step(lock_band, lock))
-    cases = relock_cases(stepped_blocks, centres, codes)
-    worst = max(cases, key=lambda case: case["time"])
-    for case in cases:
-        print(f"model: relock at N {case['n']}, band {case['band']}, residual {case['residual'] / 1e6:+.0f} MHz, "
-              f"from {case['from']}: {case['time'] * 1e6:.3f} us", file=sys.stderr)
-    spice.say("relock_us", min(worst["time"], RELOCK_SPAN) * 1e6)
-    if not math.isfinite(worst["time"]):
-        print(f"model: the loop did not regain lock within {RELOCK_SPAN * 1e6:.0f} us", file=sys.stderr)
-    missing.append("ref_spur_dbc (the ripple measurement is not there)")
-    return missing
+        print(f"model: jitter at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, pump on "
+              f"{on_time * 1e12:.0f} ps a cycle", file=sys.stderr)
+
+    failures = []
+    for section in (relock, spur, noise):
+        try:
+            section()
+        except ERRORS as error:
+            failures.append(f"{section.__name__}: {error}")
+    return failures
 
 
 def main():
@@ -449,20 +463,18 @@ def main():
     if place:
         try:
             generate(Path(place), os.environ.get("ARMSWING_BLOCKS_PART", ""))
-        except (spice.SimulationError, measure.MeasureError, loop_model.ModelError, blockset.BlocksError) as error:
+        except ERRORS + (blockset.BlocksError,) as error:
             print(f"model: {error}", file=sys.stderr)
             return 1
         print(f"model: block set part written for {place}", file=sys.stderr)
         return 0
     try:
-        missing = figures()
-    except (spice.SimulationError, measure.MeasureError, loop_model.ModelError, stepped.StepError,
-            trim.TrimError, IsfError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for part in missing:
-        print(f"model: not measured: {part}", file=sys.stderr)
-    return 1 if missing else 0
+        failures = figures()
+    except ERRORS as error:
+        failures = [str(error)]
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -65,9 +65,9 @@ Each source is shaped by its own transfer to the output and integrated from 10 k
 |---|---|---|
 | reference | −150 dBc/Hz flat, an assumed 156.25 MHz crystal oscillator floor | N·G/(1+G) |
 | divider | −155 dBc/Hz flat at fb, an assumed figure (transistor devices are silent in transient) | N·G/(1+G) |
-| PFD and pump | pump output current noise from the pump bench .noise, averaged over the cycle | (2π/Icp)·N·G/(1+G) |
+| PFD and pump | pump output noise with both switches on (pump bench .noise), times the PFD's shortest pulse and fref | (2π/Icp)·N·G/(1+G) |
 | R1, R3 | 4kTR at the corner's temperature | their transimpedance to vctrl, then 2π·Kvco/s and 1/(1+G) |
-| oscillator | free-running phase noise from the ISF estimate at the lock point, coupled mode | 1/(1+G) |
+| oscillator | free-running phase noise from the ISF estimate at the 5.0 GHz lock point, coupled mode | 1/(1+G) |
 
 The rms jitter is the square root of the integrated phase variance (twice the single-sideband L(f)) divided by 2π times
 the carrier. The jitter is an estimate from simulated sensitivities and device noise, never from a noiseless transient.
@@ -75,7 +75,8 @@ The bench writes the noise by source to model_noise.csv in its run folder, and `
 
 ## Reference spur
 
-The vctrl ripple amplitude Vk at each reference harmonic k comes from the PFD, pump and filter bench in lock. Each
+The vctrl ripple amplitude Vk at each reference harmonic k comes from the ripple run of the static phase error bench
+(refbuf, PFD, pump and filter in lock with the varactor load) at the 5.0 GHz lock point and its trim code. Each
 harmonic gives narrowband FM sidebands at 20·log10(β/2) dBc with β = Kvco·Vk / (k·fref), using the largest local Kvco
 over the lock points. ref_spur_dbc is the largest of them.
 
@@ -84,8 +85,8 @@ over the lock points. ref_spur_dbc is the largest of them.
 The relock figure comes from the time-stepped model (stepped.Loop), which takes the pump current against vctrl, so the
 pump's compliance is in it. The oscillator's frequency after the switch is the new mode's tuning curve plus the
 transient of a transistor run of the oscillator through the switch (benches/mode_switch.sp). That run holds vctrl
-through the filter, switches coupled to direct at 200 ns and back at 500 ns, and records the frequency change in 2 ns
-windows for 300 ns after each switch.
+through the filter, switches coupled to direct at 150 ns and back at 350 ns, and records the frequency change in 2 ns
+windows for 200 ns after each switch.
 
 For each LO setting and each band the search can pick, the band's tuning curves are moved so that the target lies
 55 MHz above and then 55 MHz below its vmid frequency. The loop is locked in one mode, runs 64 cycles with the pump
@@ -108,8 +109,9 @@ mode is the case that fails. A loop that does not relock within 20 µs is printe
 ## Block parameter set
 
 data/blocks_tt.json holds the typical block parameters that the time-stepped model and the controller bench use. It is
-written by `make blocks`, which runs the model bench at tt twice under signoff sim with ARMSWING_BLOCKS set (the
-coupled curves of all eight bands, then the rest), and names its generator in the file. model/armswing/blocks.py
+written by `make blocks`, which runs the model bench at tt four times under signoff sim with ARMSWING_BLOCKS set (the
+coupled curves of all eight bands, the direct curves with the pump and thresholds, the start time with the divider
+delay, then the rest), because one run would pass the bench's time-out. The file names its generator. model/armswing/blocks.py
 reads and checks it.
 
 | Field | Content |
@@ -121,5 +123,5 @@ reads and checks it.
 | tdiv | divider delay (s) |
 | amplitude | differential peak tank amplitude at vmid (V), each band and mode |
 | amp_threshold | amplitude at which amp_ok asserts, amp_sel 0 and 1 (V) |
-| start_ns | time from the start kick until the direct-mode swing in band 0 reaches the amp_sel 0 threshold |
+| start_ns | time from vco_en rising to amp_ok (amp_sel 0) in direct mode, band 0 at vmid |
 | mode_step | frequency change (Hz) against time after a locked switch, both ways |
