@@ -115,3 +115,16 @@ def test_shifted_moves_one_band_only():
     assert found.tuning["coupled"][4][1][3] == pytest.approx(5.0e9 - 55e6)
     assert found.tuning["direct"][4][1][3] == pytest.approx(5.0e9 - 55e6)
     assert measured(0.0).tuning["coupled"][4][1][3] == pytest.approx(5.0e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jitter_picks_the_worst_case_in_either_order(order):
+    # the narrower loop suppresses less of the oscillator's close-in noise
+    cases = [{"n": 32, "band": 4, "vctrl": 0.9, "icp": 140e-6, "kvco": 200e6},
+             {"n": 32, "band": 4, "vctrl": 0.6, "icp": 140e-6, "kvco": 80e6}][::order]
+    vco = loop_model.slope_noise(-100.0, corner=300e3)
+    value, case, by_source = model.jitter(cases, PLAN_FILTER, lambda band, vctrl: 0.4e-12, 0.0, vco, 1e-30)
+    assert case["kvco"] == 80e6
+    wide = [case for case in cases if case["kvco"] == 200e6]
+    assert value > model.jitter(wide, PLAN_FILTER, lambda band, vctrl: 0.4e-12, 0.0, vco, 1e-30)[0] > 0
+    assert set(by_source) == {"reference", "divider", "pump", "r1", "r3", "vco"}

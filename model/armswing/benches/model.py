@@ -190,12 +190,12 @@ def band_curves(mode, count):
     """Tuning curve and vmid amplitude of every band in one mode, one run a band."""
     low, high = working_range()
     key = "coupled" if mode else "direct"
-    curves, amplitudes = {}, []
+    tuning, amplitudes = {}, []
     for band in range(BANDS):
         rows = vco.tuning_curve(band, list(np.linspace(low, high, count)), mode, name=f"model_{key}_b{band}")
-        curves[band] = [[row["point"][1] for row in rows], [row["frequency"] for row in rows]]
-        amplitudes.append(float(np.interp(spice.vdd() / 2, curves[band][0], [row["amplitude"] for row in rows])))
-    return {"tuning": curves, "amplitude": amplitudes}
+        tuning[band] = [[row["point"][1] for row in rows], [row["frequency"] for row in rows]]
+        amplitudes.append(float(np.interp(spice.vdd() / 2, tuning[band][0], [row["amplitude"] for row in rows])))
+    return {"tuning": tuning, "amplitude": amplitudes}
 
 
 def direct_part():
