@@ -59,6 +59,9 @@ its harmonics. The noise runs use the sparse solver.
 | gate | the rise of those currents when the gate inductors are opened (10 kH) | ISF |
 | tail | current into the held tail node, averaged over the cycle | pushing |
 
+In direct mode the switches tie each gate to the opposite tank node, so the gates stay free and the tank group holds
+the gate noise as well.
+
 Devices are grouped by the nets their noise enters, never by device name, so the groups survive extraction.
 
 ## Phase noise
@@ -106,8 +109,8 @@ The bench prints, under isf:
 ## Results
 
 The figures below are from the schematic netlists of the core of commit 46dfb24 (tail gate filtered at 19 kHz), run
-with `signoff sim signoff/armswing.toml isf` on 2026-12-22, tt with the bench of commit f6eab79 and the other corners
-with that of commit acf6c3d. Phase noise is at 1 MHz in dBc/Hz, and power is the core's own supply.
+with `signoff sim signoff/armswing.toml isf` on 2026-12-22, tt with the bench of commit 8b2ebcc and the other corners
+with that of commit acf6c3d, which differs only in tidying. Phase noise is at 1 MHz in dBc/Hz, and power is the core's own supply.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -126,7 +129,7 @@ with that of commit acf6c3d. Phase noise is at 1 MHz in dBc/Hz, and power is the
 
 The specification's limit of -100 dBc/Hz is missed at every corner, by 12.2 dB at ff_cold. The tail's own flicker
 noise through the pushing sets the total at tt and ff_cold, and the gate bias noise sets it at ss_hot. One corner takes
-about 4.7 minutes.
+4.6 to 5.4 minutes.
 
 ## Assumptions and limits
 
