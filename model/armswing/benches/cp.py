@@ -87,8 +87,8 @@ def sweep(codes=CODES, vctrl=None, enable=True, noise_at=None):
         raise measure.MeasureError(f"no pump noise run at code {code} and vcp {point}")
     enable_time = FIRST + PERIOD / 2
     parameters = {"middle": f"{vdd / 2:.4f}", "codes": " ".join(str(int(code)) for code in codes),
-                  "start": f"{start:.6f}", "stop": f"{start + step * (count - 1) + step / 10:.6f}",
-                  "step": f"{step:.6f}", "period": f"{PERIOD:.6e}", "first": f"{FIRST:.4e}", "skew": f"{SKEW:.4e}",
+                  "start": f"{start:.9g}", "stop": f"{start + step * (count - 1) + step / 10:.9g}",
+                  "step": f"{step:.9g}", "period": f"{PERIOD:.6e}", "first": f"{FIRST:.4e}", "skew": f"{SKEW:.4e}",
                   "edge": "50p", "overlap": f"{OVERLAP:.4e}", "enable": f"{enable_time:.6e}", "tstep": "2p",
                   "tstop": f"{enable_time + CYCLES * PERIOD + 20e-12:.6e}", "tmax": "4p",
                   "enable_run": int(bool(enable)), "noise": int(noise_at is not None), "noise_code": int(code),
