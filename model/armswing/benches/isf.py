@@ -25,13 +25,14 @@ BIAS_POINTS = 12
 LOW_FREQUENCIES = np.logspace(3, 8, 11)
 FEED = 1e4
 SHORT = 1e-12
-WAVES = ["v(tank_p)", "v(tank_n)", "v(xcore.gate_p)", "v(xcore.gate_n)", "v(xcore.psrc)", "i(vddcore)"]
-FORCED = {"tank_p": "vftp", "tank_n": "vftn", "xcore.gate_p": "vfgp", "xcore.gate_n": "vfgn", "xcore.psrc": "vfps"}
+WAVES = ["v(tank_p)", "v(tank_n)", "v(xcore.gate_p)", "v(xcore.gate_n)", "v(xcore.vb)", "v(xcore.psrc)", "i(vddcore)"]
+FORCED = {"tank_p": "vftp", "tank_n": "vftn", "xcore.gate_p": "vfgp", "xcore.gate_n": "vfgn", "xcore.vb": "vfvb",
+          "xcore.psrc": "vfps"}
 
 STARTUP = "0 0 100p 0 120p 0.5m 300p 0.5m 320p 0"
 
-# The tank nets and the tail node are held by sources. The gates are held through an inductor that is a short
-# or, at 10 kH, open at every frequency of interest while it keeps the bias point.
+# The tank nets and the tail node are held by sources. The gates and vb are held through an inductor that is a
+# short or, at 10 kH, open at every frequency of interest while it keeps the bias point.
 FIXTURES = """
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
@@ -41,14 +42,17 @@ vfgp fgp 0 dc 0
 lfgp fgp xcore.gate_p 1e-12
 vfgn fgn 0 dc 0
 lfgn fgn xcore.gate_n 1e-12
+vfvb fvb 0 dc 0
+lfvb fvb xcore.vb 1e-12
 vfps xcore.psrc 0 dc 0
 hsp sp 0 vftp 1
 hsn sn 0 vftn 1
 hst st 0 vfps 1
 """
 
-# noise groups: nets whose holding inductors are open
-CONFIGURATIONS = {"held": (), "gates": ("lfgp", "lfgn")}
+# noise runs by the holding inductors left open
+INDUCTORS = ("lfgp", "lfgn", "lfvb")
+CONFIGURATIONS = {"held": (), "gates": ("lfgp", "lfgn"), "vb": INDUCTORS}
 
 
 def coil_inductance():
@@ -190,8 +194,8 @@ def bias_points(data, crossings, before, count=BIAS_POINTS):
 
 
 def _configurations(mode):
-    """Noise runs by the nets left free. In direct mode the switches tie the gates to the tank, so they stay free."""
-    return CONFIGURATIONS if mode else {"gates": CONFIGURATIONS["gates"]}
+    """In direct mode the switches tie the gates to the tank, so the gates are never held."""
+    return CONFIGURATIONS if mode else {key: value for key, value in CONFIGURATIONS.items() if key != "held"}
 
 
 def _noise_lines(phases, nets, frequency, mode=1):
@@ -202,7 +206,7 @@ def _noise_lines(phases, nets, frequency, mode=1):
     for point in range(len(phases)):
         lines += [f"alter {source} dc = {nets[net][point]:.6f}" for net, source in FORCED.items()]
         for number, (configuration, open_) in enumerate(_configurations(mode).items()):
-            lines += [f"alter {inductor} = {FEED if inductor in open_ else SHORT}" for inductor in ("lfgp", "lfgn")]
+            lines += [f"alter {inductor} = {FEED if inductor in open_ else SHORT}" for inductor in INDUCTORS]
             runs = [(key, output, sweep, kind) for key, output in outputs.items()
                     for sweep, kind in ((low, "low"), (carrier, "carrier"))]
             if number == 0:
@@ -241,11 +245,11 @@ def _matrix(pp, nn, difference):
 
 
 def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
-    """Source groups by the net their noise enters (tank, gate bias) and the tail node's density.
+    """Source groups by the net their noise enters (tank, gate, vb) and the tail node's density.
 
     The tank and tail nets are held at every bias point. The gate group is the rise of the tank noise when the
-    gate nets are let free, in coupled mode only. The tail noise is kept out of the ISF groups and reaches the phase
-    through the pushing.
+    gate nets are let free (coupled mode only), and the vb group the further rise when vb is let free as well. The
+    tail noise is kept out of the ISF groups and reaches the phase through the pushing.
     """
     configurations = _configurations(mode)
     lines, tags = _noise_lines(phases, nets, frequency, mode)
@@ -266,21 +270,24 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
 
     first = next(iter(configurations))
     tail = np.mean([found[f"{first} {point} t low"] for point in range(count)], axis=0)
-    if not mode:
-        return [theory.Source("tank", phases, LOW_FREQUENCIES, **measured["gates"])], tail
 
-    gates = {}
-    for key, value in measured["gates"].items():
-        rise = value - measured["held"][key]
-        diagonal = np.diagonal(rise, axis1=-2, axis2=-1)
-        # the gates' own loading can lower the tank noise by a per cent or so, which is clipped to zero
-        if np.any(diagonal < -0.05 * np.diagonal(value, axis1=-2, axis2=-1)):
-            raise spice.SimulationError(f"{name}: freeing the gates lowers the {key} noise of the tank")
-        for side in range(2):
-            rise[..., side, side] = np.clip(rise[..., side, side], 0, None)
-        gates[key] = rise
-    sources = [theory.Source("tank", phases, LOW_FREQUENCIES, **measured["held"]),
-               theory.Source("gate", phases, LOW_FREQUENCIES, **gates)]
+    def rise(upper, lower):
+        result = {}
+        for key, value in measured[upper].items():
+            step = value - measured[lower][key]
+            diagonal = np.diagonal(step, axis1=-2, axis2=-1)
+            # freeing a net can lower the tank noise by a per cent or so through its loading, which is clipped
+            if np.any(diagonal < -0.05 * np.diagonal(value, axis1=-2, axis2=-1)):
+                raise spice.SimulationError(f"{name}: freeing the {upper} nets lowers the {key} noise of the tank")
+            for side in range(2):
+                step[..., side, side] = np.clip(step[..., side, side], 0, None)
+            result[key] = step
+        return result
+
+    sources = [theory.Source("tank", phases, LOW_FREQUENCIES, **measured[first])]
+    if mode:
+        sources.append(theory.Source("gate", phases, LOW_FREQUENCIES, **rise("gates", "held")))
+    sources.append(theory.Source("vb", phases, LOW_FREQUENCIES, **rise("vb", "gates")))
     return sources, tail
 
 
