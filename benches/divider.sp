@@ -43,8 +43,8 @@ vmpre vdd vddpre 0
 vmcount vdd vddcount 0
 xpre tank_p tank_n mc pout ipre vddpre 0 prescaler
 xcount pout refb_out n_sel fb mc clk vddcount 0 counters
-* pfd fb input and its wire, taken at 15 fF
-cfb fb 0 15f
+* the pfd as the fb load
+xpfdload refb_out fb up upb dn dnb vdd 0 pfd
 * estimated controller clock input
 cclk clk 0 5f
 {start}
