@@ -153,8 +153,9 @@ def noise(code=13, vctrl=None):
     """Frequency (Hz) and output current noise density (A^2/Hz) with up and dn both held on, white and flicker.
 
     This is the density while both switches conduct. Between pulses the output sees neither source, so the loop sees this
-    density times the share of the reference period for which both conduct (the pfd's minimum pulse times fref, printed
-    by the spe bench as min_pulse_ps). vctrl defaults to vdd / 2.
+    density times the share of the reference period for which both conduct. The main switches follow upb (low) and dn
+    (high), so that time is about the shorter of the upb and dn pulses of the spe bench (upb_pulse_ps, dn_pulse_ps), not
+    min_pulse_ps, which the narrow up output sets. vctrl defaults to vdd / 2.
     """
     vdd = spice.vdd()
     point = vdd / 2 if vctrl is None else float(vctrl)
