@@ -310,3 +310,9 @@ def test_coil_inductance_is_read_or_fails(monkeypatch):
     monkeypatch.setattr(spice, "level", lambda name: "* no coil here\n")
     with pytest.raises(spice.SimulationError):
         bench.coil_inductance()
+
+
+def test_cross_term_is_limited_by_the_own_terms():
+    rounded = bench._matrix(np.array([1e-26]), np.array([4e-26]), np.array([-1e-25]))
+    assert rounded[0, 0, 1] == pytest.approx(2e-26)
+    assert rounded[0, 1, 0] == pytest.approx(2e-26)

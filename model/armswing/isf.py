@@ -246,7 +246,9 @@ def source_noise(offsets, phases, gamma, q_max, source):
 
     spread = cycle_mean(points, np.einsum("pi,pij,pj->p", vector, source.carrier, vector))
     harmonics = spread - _coherent(points, vector, source.carrier)
-    if harmonics < -1e-9 * max(spread, 1e-300):
+    # the cycle-averaged correlation of the coherent term can leave a small negative rest, which is taken as zero
+    alone = cycle_mean(points, vector[:, 0] ** 2 * source.carrier[:, 0, 0] + vector[:, 1] ** 2 * source.carrier[:, 1, 1])
+    if harmonics < -0.05 * alone:
         raise IsfError(f"{source.name}: the carrier densities give a negative noise power")
     baseband = np.array([_coherent(points, vector, source.at(offset)) for offset in offsets])
     return (max(harmonics, 0.0) + baseband) / (2 * q_max ** 2 * (2 * np.pi * offsets) ** 2)

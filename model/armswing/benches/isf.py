@@ -241,7 +241,22 @@ def _densities(text, tags):
 
 def _matrix(pp, nn, difference):
     shared = 0.5 * (pp + nn - difference)
-    return np.moveaxis(np.array([[pp, shared], [shared, nn]]), (0, 1), (-2, -1))
+    return _physical(np.moveaxis(np.array([[pp, shared], [shared, nn]]), (0, 1), (-2, -1)))
+
+
+def _physical(matrix):
+    """A covariance with its cross term limited to the geometric mean of its own terms.
+
+    The cross term comes from a difference of densities, and where the two currents hardly differ its rounding
+    can exceed that limit.
+    """
+    matrix = matrix.copy()
+    for side in range(2):
+        matrix[..., side, side] = np.clip(matrix[..., side, side], 0, None)
+    limit = np.sqrt(matrix[..., 0, 0] * matrix[..., 1, 1])
+    shared = np.clip(matrix[..., 0, 1], -limit, limit)
+    matrix[..., 0, 1] = matrix[..., 1, 0] = shared
+    return matrix
 
 
 def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
@@ -279,9 +294,7 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
             # freeing a net can lower the tank noise by a per cent or so through its loading, which is clipped
             if np.any(diagonal < -0.05 * np.diagonal(value, axis1=-2, axis2=-1)):
                 raise spice.SimulationError(f"{name}: freeing the {upper} nets lowers the {key} noise of the tank")
-            for side in range(2):
-                step[..., side, side] = np.clip(step[..., side, side], 0, None)
-            result[key] = step
+            result[key] = _physical(step)
         return result
 
     sources = [theory.Source("tank", phases, LOW_FREQUENCIES, **measured[first])]
