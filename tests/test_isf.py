@@ -316,3 +316,10 @@ def test_cross_term_is_limited_by_the_own_terms():
     rounded = bench._matrix(np.array([1e-26]), np.array([4e-26]), np.array([-1e-25]))
     assert rounded[0, 0, 1] == pytest.approx(2e-26)
     assert rounded[0, 1, 0] == pytest.approx(2e-26)
+
+
+def test_carrier_cross_term_beyond_its_own_terms_fails():
+    phases, gamma = cosine_isf()
+    inconsistent = stationary("inconsistent", 1e-22, 1e-22, 3e-22)
+    with pytest.raises(isf.IsfError):
+        isf.source_noise(np.array([1e6]), phases, gamma, Q_MAX, inconsistent)
