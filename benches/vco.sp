@@ -17,6 +17,8 @@ cclk clk 0 5f
 xpk tank_p tank_n ipk vmid amp_sel pk_clr amp_ok vdd 0 peakdet
 * synchroniser input
 camp amp_ok 0 3f
+* probe only: amp_ok as the controller reads it, zero while pk_clr clears the detector
+bstart startflag 0 v = v(amp_ok) * (1 - v(pk_clr) / {vdd})
 
 * kit device of the nmos pair's size, biased at the pair's measured terminal voltages
 xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'

@@ -170,6 +170,15 @@ def test_start_time_of_known_edges():
     assert vco.enable_to_assert(time, enable, asserted, 0.9) == pytest.approx(55e-9, abs=0.3e-9)
 
 
+def test_start_time_counts_from_the_clear_release():
+    time, enable, asserted = edges(5e-9, 2e-8, stop=4e-7)
+    assert vco.enable_to_assert(time, enable, asserted, 0.9, after=2.05e-7) == pytest.approx(200e-9, abs=0.2e-9)
+    time, enable, asserted = edges(5e-9, 2.5e-7, stop=4e-7)
+    assert vco.enable_to_assert(time, enable, asserted, 0.9, after=2.05e-7) == pytest.approx(245e-9, abs=0.3e-9)
+    with pytest.raises(measure.MeasureError):
+        vco.enable_to_assert(time, enable, asserted, 0.9, after=5e-7)
+
+
 def test_start_time_ignores_an_assert_before_enable():
     time, enable, asserted = edges(5e-8, 1.2e-7)
     asserted = asserted + 1.8 * ((time > 1e-8) & (time < 2e-8))

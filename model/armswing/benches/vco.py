@@ -212,25 +212,35 @@ def start_time(band, vctrl, threshold, name="vco_start"):
         "alter @ikick[pulse] = [ 0 0 0 20p 20p 200p 1 ]",
         # a 1 uA offset stands in for mismatch and noise, so the symmetric tank can leave its balance
         "alter ioffset dc = 1u",
-        "save v(vco_en) v(amp_ok) v(tank_p) v(tank_n)", f"stop when v(amp_ok) > {vdd / 2:g}",
+        "save v(vco_en) v(amp_ok) v(tank_p) v(tank_n)", f"stop when v(startflag) > {vdd / 2:g}",
         "tran 2p %g 0 4p" % START_LIMIT, f"wrdata {name}.dat v(vco_en) v(amp_ok) v(tank_p) v(tank_n)"]
     spice.run("oscillator start", _body(lines), name, minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")
     swing = np.abs(data["v(tank_p)"] - data["v(tank_n)"])
-    return (enable_to_assert(data["time"], data["v(vco_en)"], data["v(amp_ok)"], vdd / 2),
+    return (enable_to_assert(data["time"], data["v(vco_en)"], data["v(amp_ok)"], vdd / 2, after=release),
             enable_to_assert(data["time"], data["v(vco_en)"], swing, threshold))
 
 
-def enable_to_assert(time, enable, asserted, level):
-    """Time from the first rise of enable through level to the first later rise of asserted through level."""
+def enable_to_assert(time, enable, asserted, level, after=0.0):
+    """Time from the first rise of enable through level to the first moment, no sooner than after, at which asserted
+    is at or above level."""
     rises = measure.crossings(time, enable, level)
     if rises.size == 0:
         raise measure.MeasureError("vco_en never rises")
-    later = measure.crossings(time, asserted, level)
-    later = later[later > rises[0]]
-    if later.size == 0:
+    time, asserted = np.asarray(time, float), np.asarray(asserted, float)
+    if asserted.shape != time.shape or not np.all(np.isfinite(asserted)):
+        raise measure.MeasureError("the asserted record is missing points or not finite")
+    begin = max(rises[0], after)
+    if begin > time[-1]:
+        raise measure.MeasureError(f"the record ends at {time[-1]:.3g} s, before {begin:.3g} s")
+    high = np.flatnonzero((time >= begin) & (asserted >= level))
+    if high.size == 0:
         raise measure.MeasureError(f"amp_ok does not assert within {time[-1] - rises[0]:.3g} s of vco_en rising")
-    return float(later[0] - rises[0])
+    index = high[0]
+    if index == 0 or time[index - 1] < begin:
+        return float(max(time[index], begin) - rises[0])
+    share = (level - asserted[index - 1]) / (asserted[index] - asserted[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]) - rises[0])
 
 
 def main():
