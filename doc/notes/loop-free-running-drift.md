@@ -24,5 +24,22 @@ The loop bench on the schematic, working tree on ec0786e (after the vvar repair)
 |---|---|---|---|---|---|
 | tt | 0.41 | -0.03 | 0 | 0.462 | 3.4 |
 
+## Null run
+
+`make null-run` was run once on the schematic, working tree on 651e854 with the PFD of 799ccb0, 2026-12-22. The
+reference was placed on the fb edges (preset error -0.16 ps) and the pump enabled as in the judged run.
+
+| Figure | Value |
+|---|---|
+| drift_ps (pump off) | 2.98 |
+| fit_offset_mhz | -0.23 |
+| calibrations | 0 |
+| final_error_ps (pump on, tenth cycle) | 7.34 |
+| settle_error_ps | 14.6 |
+
+The drift is 1.2% of the 250 ps preset, inside the 5% (12.5 ps) that the null run allows. The pump-on error grows to
+7.3 ps because the loop pulls toward its static phase error, which the settling run also reaches (14.5 ps at its end).
+`make null-run` exits non-zero by design, because the null run prints neither correction nor step_error_pct.
+
 Before the vvar repair, a trial at tt with the same start (no oscillator preset) still showed the fb period moving by
 1.2 ps over 30 cycles at 150 to 215 ns, because the wells had not settled.
