@@ -48,15 +48,17 @@ The estimate is independent of the choice of q_max, because q_max cancels betwee
 ## Noise sources
 
 At each bias point the tank nets and the tail node (xcore.psrc) are held by sources at the voltages of that moment of
-the cycle, and the gate nets (xcore.gate_p, xcore.gate_n) are held through inductors. .noise then gives the
+the cycle, and the gate nets (xcore.gate_p, xcore.gate_n) and the level-shift node (xcore.vb) are held through
+inductors. .noise then gives the
 short-circuit noise currents into tank_p and tank_n, and into the difference of the two, which yields their
 correlation. The sweep runs from 1 kHz to 100 MHz at two points a decade for the offsets, and at f0 for the carrier and
 its harmonics. The noise runs use the sparse solver.
 
 | Group | Density | Path to the phase |
 |---|---|---|
-| tank | currents into tank_p and tank_n with the gates and the tail node held | ISF |
+| tank | currents into tank_p and tank_n with every other net held | ISF |
 | gate | the rise of those currents when the gate inductors are opened (10 kH) | ISF |
+| vb | the further rise when the vb inductor is opened as well | ISF |
 | tail | current into the held tail node, averaged over the cycle | pushing |
 
 In direct mode the switches tie each gate to the opposite tank node, so the gates stay free and the tank group holds
@@ -96,7 +98,7 @@ The bench prints, under isf:
 | Figure | Meaning |
 |---|---|
 | pn_1mhz_dbc | coupled-mode phase noise at 1 MHz (the specification's vco_phase_noise row) |
-| pn_tank_dbc, pn_gate_dbc, pn_tail_dbc | the groups at 1 MHz |
+| pn_tank_dbc, pn_gate_dbc, pn_vb_dbc, pn_tail_dbc | the groups at 1 MHz |
 | pn_direct_1mhz_dbc, pn_direct_*_dbc | direct mode at the same band and vctrl |
 | power_mw, power_direct_mw | core supply power over the settled window |
 | isf_rms, isf_c0 | rms value and c0 of the coupled-mode ISF |
@@ -109,8 +111,8 @@ The bench prints, under isf:
 ## Results
 
 The figures below are from the schematic netlists of the core of commit 46dfb24 (tail gate filtered at 19 kHz), run
-with `signoff sim signoff/armswing.toml isf` on 2026-12-22, tt with the bench of commit 8b2ebcc and the other corners
-with that of commit acf6c3d, which differs only in tidying. Phase noise is at 1 MHz in dBc/Hz, and power is the core's own supply.
+with `signoff sim signoff/armswing.toml isf` and the bench of commit abd6a59 on 2026-12-22. Phase noise is at 1 MHz in
+dBc/Hz, and power is the core's own supply.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -121,15 +123,16 @@ with that of commit acf6c3d, which differs only in tidying. Phase noise is at 1 
 | pushing (MHz/mA) | -181.9 | -159.9 | -171.8 |
 | coupled mode, total | -93.1 | -90.0 | -87.8 |
 | tank group | -106.3 | -109.1 | -106.9 |
-| gate group | -100.4 | -90.1 | -100.3 |
+| gate group | -118.4 | -107.5 | -118.9 |
+| vb group | -100.5 | -90.2 | -100.3 |
 | tail through the pushing | -94.2 | -107.0 | -88.1 |
 | coupled-mode power (mW) | 5.13 | 4.38 | 6.25 |
 | direct mode, total | -94.1 | -103.4 | -88.4 |
 | direct-mode power (mW) | 5.39 | 4.86 | 6.45 |
 
 The specification's limit of -100 dBc/Hz is missed at every corner, by 12.2 dB at ff_cold. The tail's own flicker
-noise through the pushing sets the total at tt and ff_cold, and the gate bias noise sets it at ss_hot. One corner takes
-4.6 to 5.4 minutes.
+noise through the pushing sets the total at tt and ff_cold, and the noise of the level-shift node vb sets it at ss_hot.
+One corner takes 5.4 to 5.8 minutes with the machine shared.
 
 ## Assumptions and limits
 

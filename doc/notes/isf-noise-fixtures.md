@@ -9,3 +9,4 @@ Several properties of ngspice and the PDK shaped the noise runs of the isf bench
 - Letting the tail node free moves the pair's own noise between the tank and the tail node, and the rise at the carrier came out negative at half the bias points. The tail node is therefore held in every noise run, and the tail noise reaches the phase through the measured pushing only. Tail noise near twice the carrier is not in the estimate.
 - The gate inductors are 10 kH, because 1 H loaded the 54 kOhm gate bias resistors at the 1 kHz end of the sweep.
 - In direct mode the switches tie each gate to the opposite tank node, so holding the gates sends the switch noise between two sources and freeing them lowers the tank noise. Direct mode therefore has no gate group, and its tank group is taken with the gates free.
+- Freeing vb changes nothing at the carrier, so the vb group's carrier covariance is rounding. Its cross term, taken from a difference of densities, exceeded the geometric mean of the two own terms and made the carrier noise power negative, which stopped the first runs at tt and ss_hot. Every covariance now has its cross term limited to that mean.
