@@ -212,7 +212,7 @@ def start_time(band, vctrl, threshold, name="vco_start"):
         "alter @ikick[pulse] = [ 0 0 0 20p 20p 200p 1 ]",
         # a 1 uA offset stands in for mismatch and noise, so the symmetric tank can leave its balance
         "alter ioffset dc = 1u",
-        "save v(vco_en) v(amp_ok) v(tank_p) v(tank_n)", f"stop when v(startflag) > {vdd / 2:g}",
+        "save v(vco_en) v(amp_ok) v(tank_p) v(tank_n) v(startflag)", f"stop when v(startflag) > {vdd / 2:g}",
         "tran 2p %g 0 4p" % START_LIMIT, f"wrdata {name}.dat v(vco_en) v(amp_ok) v(tank_p) v(tank_n)"]
     spice.run("oscillator start", _body(lines), name, minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")
