@@ -206,8 +206,17 @@ def direct_part():
 
 
 def start_part():
-    """Start time in band 0 at vmid and the divider delay at 5.0 GHz."""
-    return {"start_ns": vco.start_time(0, spice.vdd() / 2) * 1e9, "tdiv": divider.delay(SETTINGS[-1] * REFERENCE, 1)}
+    """Time from vco_en to amp_ok in band 0 at vmid, direct mode, and the divider delay at 5.0 GHz."""
+    direct = json.loads(partial("direct").read_text())
+    to_amp_ok, _ = vco.start_time(0, spice.vdd() / 2, direct["amp_threshold"][0])
+    return {"start_ns": to_amp_ok * 1e9, "tdiv": divider.delay(SETTINGS[-1] * REFERENCE, 1)}
+
+
+def partial(name):
+    found = spice.ROOT / "build" / f"blocks_{name}_{spice.corner()}.json"
+    if not found.is_file():
+        raise spice.SimulationError(f"{found} is missing: run the {name} part first")
+    return found
 
 
 PARTS = {"coupled": lambda: band_curves(1, COUPLED_POINTS), "direct": direct_part, "start": start_part}
@@ -234,18 +243,15 @@ def full_blocks(parts):
 
 def generate(path, part):
     """The block set in four runs, since one would pass the bench's time-out."""
-    partials = {name: spice.ROOT / "build" / f"blocks_{name}_{spice.corner()}.json" for name in PARTS}
     if part in PARTS:
         found = PARTS[part]()
-        partials[part].parent.mkdir(parents=True, exist_ok=True)
-        partials[part].write_text(json.dumps(found))
+        place = spice.ROOT / "build" / f"blocks_{part}_{spice.corner()}.json"
+        place.parent.mkdir(parents=True, exist_ok=True)
+        place.write_text(json.dumps(found))
         return
     if part:
         raise spice.SimulationError(f"ARMSWING_BLOCKS_PART is one of {', '.join(PARTS)} or unset, not {part!r}")
-    for name, partial in partials.items():
-        if not partial.is_file():
-            raise spice.SimulationError(f"{partial} is missing: run the {name} part first")
-    blockset.save(full_blocks({name: json.loads(partial.read_text()) for name, partial in partials.items()}), path)
+    blockset.save(full_blocks({name: json.loads(partial(name).read_text()) for name in PARTS}), path)
 
 
 # figures
