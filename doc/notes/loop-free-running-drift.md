@@ -18,11 +18,13 @@ Three changes remove the drift:
   lock voltage is moved by the measured frequency offset over the local tuning gain and the pump-off run is repeated,
   at most twice.
 
-The loop bench on the schematic, working tree on ec0786e (after the vvar repair), 2026-12-22:
+The loop bench on the schematic after the vvar repair, 2026-12-22 (tt on a working tree at ec0786e, ss_hot at
+abd6a59):
 
-| Corner | drift_ps | fit_offset_mhz | Calibrations | correction | step_error_pct |
-|---|---|---|---|---|---|
-| tt | 0.41 | -0.03 | 0 | 0.462 | 3.4 |
+| Corner | Band | drift_ps | fit_offset_mhz | Calibrations | correction | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 4 | 0.41 | -0.03 | 0 | 0.462 | 3.4 |
+| ss_hot | 7 | 1.44 | -0.11 | 0 | 0.307 | 2.1 |
 
 ## Null run
 
