@@ -6,6 +6,8 @@ The bench now steps one running oscillator through every point in a single trans
 
 A vctrl step couples into the varactor wells through the varactor capacitance and recovers with the 15 ns well time constant, so each read still carries about 1 MHz of that recovery. The bench prints the largest change of frequency between the two halves of a read window as settle_drift_mhz. The reads of neighbouring points carry nearly the same error, so the slopes by quarter move by a few MHz/V at most.
 
-pout drives the real counters cell, which in turn drives the prescaler's modulus input, and fb and clk carry 15 fF and 5 fF. The counters make each nanosecond of the transient about 2.5 times slower (1 s against 0.39 s in a trial at tt), so the bench takes about 15 minutes a corner, not the 10 minutes it was given.
+pout drives the real counters cell, which in turn drives the prescaler's modulus input, and fb and clk carry 15 fF and 5 fF. The counters make each nanosecond of the transient about 2.5 times slower (1 s against 0.39 s in a trial at tt), so the bench takes 13.5 minutes at tt without the start run and 15.7 minutes at ss_hot with it (commit 0add6c0, 2026-12-22), not the 10 minutes it was given.
 
 The threshold of the NMOS pair comes from a kit nfet_01v8 of the pair's size placed in the deck, biased at the pair's mean gate and drain voltages over the first read.
+
+The start run ends on ngspice's stop condition. When it watched amp_ok itself, the false assert at enable (vco-start-common-mode.md) stopped the run at 29 ns at tt, and the condition now watches a bench probe that is amp_ok while pk_clr is low. A stop condition on a vector that is not saved never fires, so that run went on to 1 us and over the 30-minute limit at ff_cold.
