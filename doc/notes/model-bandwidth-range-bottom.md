@@ -2,6 +2,6 @@
 
 The band search can leave the loop 55 MHz below a band's vmid frequency, which puts vctrl near 0.50 V. There the coupled tuning curve of band 2 rises by only 83 MHz/V at tt, less than half of its gain at vmid, because the lower varactor section is still short of its C-V step. With the highest pump code (158 µA at that vctrl) the closed-loop bandwidth is 0.92 MHz against the 1.2 MHz limit. At the same point the margin is 67.6 deg, so the margin is not the problem.
 
-These are model figures from the model bench at tt (2026-12-22, schematic netlists of the working tree at commit 799ccb0) with the trim table of commit 5c1a10e, whose codes are already at 15 in bands 0 to 6. No pump code can lift this point, so a new trim table cannot mend it.
+These are model figures from the model bench at tt (2026-12-22, schematic netlists of the working tree at commit 799ccb0) with the trim table of commit 5c1a10e, whose codes are already at 15 in bands 0 to 6. No pump code can lift this point, so a new trim table cannot mend it. The trim computation on the block set regenerated with the two-section varactor (data/blocks_tt.json of 2026-12-22) gives the same table, and with code 15 the lowest bandwidth over the residual runs from 0.65 MHz in band 0 to 1.23 MHz in band 7 at tt. Only bands 6 and 7 reach 1.2 MHz.
 
 The bandwidth grows about in proportion to Icp times Kvco here, so the point needs either about 110 MHz/V from the varactor at 0.50 V or about 210 µA from the pump. The fix is open. The candidates are a lower step for the lower varactor section, a wider pump DAC range, or a smaller search residual.
