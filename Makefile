@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/armswing.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists test lock null-run plots results clean
+.PHONY: all netlists test lock null-run plots results blocks trim logic crossings clean
 
 all: netlists
 
@@ -30,6 +30,24 @@ null-run: netlists
 
 plots: netlists
 	$(PYTHON) -m armswing.plots
+
+# the typical block set for the controller's bench and the trim table; the part runs print no figures, so
+# signoff sim exits 1 on them and make goes on
+blocks: netlists
+	rm -f build/blocks_coupled_tt.json build/blocks_direct_tt.json build/blocks_start_tt.json build/blocks_tt.json
+	-for part in coupled direct start; do ARMSWING_BLOCKS=build/blocks_tt.json ARMSWING_BLOCKS_PART=$$part signoff sim $(CONFIG) model --corner tt; done
+	-ARMSWING_BLOCKS=build/blocks_tt.json signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -c "from armswing import blocks; blocks.load('build/blocks_tt.json')"
+	cp build/blocks_tt.json data/blocks_tt.json
+
+trim:
+	$(PYTHON) -m armswing.trim
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+crossings: netlists
+	$(PYTHON) -m armswing.crossings
 
 results:
 	$(PYTHON) -m armswing.results build/signoff/armswing/report.json
