@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, one reviewer for each kind of failure,
-and a second reading later added the cases R1 to R5. No simulation was part of either reading. The table keeps each failing
+and a second reading later added the cases R1 to R5. No simulation was part of either reading. The first loop on
+transistors was then read from its netlists, benches, measurement code and a clean-clone sign-off run, which gave the
+cases L1 to L11, and the work plan after it gave P1 to P5. The table keeps each failing
 case, its severity, the fix taken into the design and the test or run that covers it. A part that is not built yet is named
 as such, and its case stays on the list of open items (signoff/pending).
 
@@ -21,21 +23,20 @@ as such, and its case stays on the list of open items (signoff/pending).
      - Each varactor is coupled to the tank through a MIM, with source, drain and n-well biased from vvar, which is vmid
        plus the abs(Vgs) of a pfet_01v8 replica in the bias block.
      - vco bench, kvco_b0_mhz_v to kvco_b7_mhz_v at vmid (162 to 220 MHz/V at tt on the schematic, rows
-       kvco_vmid_lowest_band and kvco_vmid_highest_band); a logic case for a target just above a band's vmid count is
-       part of the logic bench, not built yet.
+       kvco_vmid_lowest_band and kvco_vmid_highest_band); the logic bench case target_just_above_band_vmid.
    * - D2
      - The first filter gave 43 degrees of phase margin at tt and 29 to 35 degrees at ss_hot.
      - serious
      - R1 10 kohm, C1 80 pF, C2 0.8 pF, R3 4 kohm, C3 0.3 pF, computed from the full network.
-     - model.pm_deg at every corner and a unit test of the first filter's 43 degrees, both part of the model bench,
-       not built yet.
+     - model.pm_deg at every corner (67.6 degrees at tt, model) and tests/test_loop_model.py, which gives about 43
+       degrees for the first filter.
    * - D3
      - The asymptotic bandwidth was budgeted, and a beta-multiplier pump current spread the closed-loop bandwidth beyond
        the 1.2 to 3.0 MHz window.
      - serious
      - The closed-loop -3 dB bandwidth is budgeted, and the pump reference is vmid/Rref with Rref a string of the filter's
        R1 unit.
-     - bias bench (iref_ua at each corner); model.bw_low_mhz and model.bw_high_mhz, not built yet.
+     - bias bench (iref_ua at each corner); model.bw_low_mhz and model.bw_high_mhz (model bench).
    * - D4
      - One amp_ok threshold left no direct-start margin in the weakest band.
      - serious
@@ -49,22 +50,22 @@ as such, and its case stays on the list of open items (signoff/pending).
      - serious
      - The whole transistor loop is started near lock, the pump-off drift is measured over the same ten cycles, and the
        ten cycles run from a 250 ps preset.
-     - loop bench (drift_ps, correction); tests/test_measure.py, the correction with a known drift added. The case still
-       bites: the pump-off drift over the ten cycles is -313 ps at tt and -526 ps at ff_cold on the schematic, far above
-       the 12.5 ps that the null run allows, and the correction at ff_cold is 0.011. make null-run was not run. The item
-       is open (loop_null_drift).
+     - loop bench (drift_ps, correction); tests/test_measure.py, the correction with a known drift added. The first loop
+       drifted by up to -526 ps; after the repairs of L1 the drift is under 1.5 ps at tt and ss_hot, and make null-run
+       gave 2.98 ps at tt.
    * - D6
      - A locked mode switch needed more vctrl range than the search leaves at ss_hot.
      - serious
      - D1 removes the varactor shift on a mode switch, and the budget keeps residual plus mode step within half the
        working range.
-     - model relock cases at ss_hot and ff_cold, not built yet.
+     - model.relock_us with the target 55 MHz above and below the band's vmid frequency, both ways; missed at tt in the
+       model, because the measured mode step is 41.7 MHz rather than the planned 16 MHz.
    * - D7
      - The count lock detector missed a loop pinned at a range end.
      - serious
      - Lock on the running sum of (count - 512) over abutting windows, MARGIN reset 4, cal_fail after 16 windows or a
        repeated band.
-     - logic bench cases, not built yet.
+     - logic bench cases band_7_top_half_count_short, band_7_top_two_counts_short and frequency_drift_in_lock.
    * - D8
      - An NMOS- or PMOS-only replica amplifier could not follow vctrl over the working range.
      - serious
@@ -85,17 +86,18 @@ as such, and its case stays on the list of open items (signoff/pending).
      - A locked switch into coupled mode checked no amplitude, and a mode_req write during SEARCH mixed modes.
      - minor
      - Requalify amp_ok after a locked switch and latch the mode at the start of SEARCH.
-     - logic bench cases, not built yet.
+     - logic bench cases locked_switch_to_short_coupled and mode_request_during_search.
    * - D12
      - Relock cannot be seen through the lock flag, since two windows take 6.55 us.
      - minor
      - Relock is judged as a phase error within 30 ps for 20 cycles in the model.
-     - model.relock_us and a logic case, not built yet.
+     - model.relock_us (missed at tt, model) and the logic bench case locked_mode_switch, in which lock stays asserted
+       through both changes.
    * - D13
      - fb-domain flops with synchronous reset stay unknown while fb is silent.
      - minor
      - Asynchronous reset in the fb domain.
-     - Icarus reset test, not built yet.
+     - the Icarus reset test of the logic bench, 0 unknown output bits with fb held low.
    * - D14
      - The CML buffer needs about 4.5 mA for 0.5 V into 100 fF at 5.03 GHz.
      - minor
@@ -105,13 +107,14 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The level-shift resistor reaches the NMOS gates one to one.
      - minor
      - vb is bypassed to vss.
-     - vco_core schematic; the isf bench's noise by source, not built yet.
+     - vco_core schematic; the isf bench's vb group (-100.5 dBc/Hz at tt and -90.2 dBc/Hz at ss_hot, ISF estimate, so the
+       bypass is not yet enough).
    * - R1
      - Bandwidth budgeted with Kvco at vmid, while the search may leave the loop locked up to 55 MHz from vmid where the
        local gain is lower.
      - serious
      - The model must compute bandwidth and phase margin with the local Kvco at every vctrl the search can leave.
-     - model bench, not built yet.
+     - model.bw_low_mhz, model.bw_high_mhz and model.pm_deg over every lock vctrl the search can leave (model bench).
    * - R2
      - A 4 mA tail would drive the coupled NMOS pair into triode, so the technique would not do what it claims.
      - serious
@@ -131,10 +134,110 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The detector is an envelope follower, not a long hold. pk_clr pulls amp_ok low within 8 ns, and after release the
        held peak settles within 10 ns and amp_ok within 21 ns. The controller must hold pk_clr through the 200 ns of gate
        bias settling after a mode change and read amp_ok no sooner than 100 ns after releasing it.
-     - peakdet figures recorded in doc/notes/peakdet-read-window.md; the controller sequence, not built yet.
+     - peakdet figures recorded in doc/notes/peakdet-read-window.md; pll_ctrl holds pk_clr 204.8 ns after each mode
+       change and samples amp_ok at least 179 ns after release, checked in every logic bench case.
    * - R5
      - After a recovered loss of lock the running sum keeps lock low for good.
      - serious
      - Clear the running sum and window counter on entry to TRACK and at each loss of lock, and restart the sum while
        unlocked whenever it leaves plus or minus 1.
-     - logic bench slip-and-recover case, not built yet.
+     - the logic bench case slip_and_recover.
+   * - L1
+     - With the pump three-stated, the whole transistor loop drifted by -313 ps at tt, -221 ps at ss_hot and -526 ps at
+       ff_cold over the ten judged cycles, against a 250 ps preset, because the run started from an inconsistent state
+       and vvar was pulled up by 10 uA into the varactor wells.
+     - serious
+     - vvar is driven by a 70 uA replica follower and each varactor well settles through 4.3 kohm (about 15 ns). The
+       transistor run starts from its own operating point with only the filter preset, the judged cycles begin at 150
+       ns, and the fit uses the same time step as the loop.
+     - loop.drift_ps, 0.41 ps at tt and 1.44 ps at ss_hot on the schematic (doc/notes/loop-free-running-drift.md); make
+       null-run at tt gave 2.98 ps; row loop_started_in_lock.
+   * - L2
+     - The tuning gain fell to 14 and 13 MHz/V in the top quarter of vctrl at ff_cold, where the band search can leave
+       the loop.
+     - serious
+     - Two varactor sections on vvar, an lvt upper section and a standard lower section whose C-V steps lie about 0.35
+       V apart.
+     - vco.kvco_least_mhz_v (72, 70 and 77 MHz/V at tt, ss_hot and ff_cold on the schematic, now in the bottom
+       quarter); the model's bandwidth with the local Kvco at every lock vctrl (model.bw_low_mhz, missed at tt).
+   * - L3
+     - The counters were one Johnson counter, not TSPC program and swallow counters.
+     - serious
+     - A TSPC program counter with a registered terminal count, and a swallow counter that drives a registered mc.
+     - divider.div_margin for N = 31 and 32 (1.65 at ss_hot on the schematic); rows mc_settle and counters_start.
+   * - L4
+     - The tail gate filter's pole near 20 MHz and a mirror gain of 24 put tail thermal noise near -98 dBc/Hz at 1 MHz.
+     - serious
+     - The tail gate is filtered at about 19 kHz with a settle switch at enable, and the mirror ratio is 6.
+     - isf bench tail term (-94.2 dBc/Hz at tt, -88.1 dBc/Hz at ff_cold, now set by the tail devices' own flicker
+       noise, so the phase-noise row stays missed); vco.start_ns (207 to 214 ns), row direct_start_time.
+   * - L5
+     - The coupling capacitors were about 5 times the NMOS gate and switch load rather than 12 times.
+     - minor
+     - Coupling capacitors of 16 um square (0.52 pF), about 11 times the load.
+     - vco.coupled_amp_margin (1.14 at ss_hot) and vco.vgd_margin_v (0.035 V at ff_cold) on the schematic.
+   * - L6
+     - The PFD's minimum pulse was unmeasured at ff_cold and estimated under 150 ps.
+     - minor
+     - A two-inverter delay in the reset path.
+     - spe.min_pulse_ps, 188.6 ps at ff_cold on the schematic; row pfd_min_pulse.
+   * - L7
+     - The benches were kinder than the chip: tuning read while settling, 5 fF on pout, fb through a refbuf copy, ideal
+       control sources, direct start judged in two bands.
+     - serious
+     - Settled reads in one stepped transient, the real counters on pout and the pfd on fb, a counters-sized fb driver
+       in the spe bench, control pins through 1 kohm with real edges, direct start in all eight bands.
+     - vco, divider, spe and loop benches.
+   * - L8
+     - Measurements passed on bad data: unmatched or non-finite edges, missed ngspice error lines, unfilled deck keys,
+       a 0/1 start-up flag.
+     - serious
+     - phase_errors raises on a reference edge without a feedback edge and on non-finite values; spice.run catches the
+       missed error lines; spice.deck raises on an unfilled key; bias start-up is measured in percent.
+     - tests/test_measure.py, tests/test_spice.py and tests/test_bias.py with recorded inputs in tests/cases; row
+       bias_startup.
+   * - L9
+     - Figures named no run, and the settling run was called transistor-level.
+     - minor
+     - The README's results table is printed from signoff's report by armswing.results, naming the commit and the time
+       of the report; plots carry their run in the title.
+     - make results, make plots, tests/test_results.py.
+   * - L10
+     - numpy floor too low, tools not checked, two ngspice processes a bench, a silent vdd default.
+     - minor
+     - numpy 2.0 floor, .ci/run checks its tools, one ngspice process a bench, spice.vdd raises when unset.
+     - .ci/run, tests/test_spice.py.
+   * - L11
+     - Benches read the pair's threshold by device name inside vco_core, which extraction renumbers.
+     - serious once drawn
+     - The threshold comes from a kit nfet_01v8 of the pair's size in the bench, biased at the measured net voltages;
+       the isf bench groups sources by net.
+     - vco bench (vt_pair_v), core bench (core.vgd_margin_v 0.038 V at ff_cold on the schematic), isf bench.
+   * - P1
+     - CI time grows past its budget with settled reads, the model, isf and longer loop benches.
+     - serious
+     - Per-bench budgets with minutes at about twice them.
+     - the bench times recorded in the README; the vco and model benches exceed their budgets and are listed in
+       signoff/pending.
+   * - P2
+     - Benches that name devices would fail once the core is drawn.
+     - serious
+     - As L11, and the internal nets the benches probe are to be labelled in the layout.
+     - the layout of vco_core, not drawn yet.
+   * - P3
+     - A trim table computed at each corner would hide the bandwidth spread of one chip table.
+     - serious
+     - One committed table from tt (data/trim_table.csv), the controller's reset values generated from it, and the
+       model bench applying it at every corner.
+     - tests/test_trim.py (the header against the table); model.bw_low_mhz and model.bw_high_mhz.
+   * - P4
+     - A slow tail filter would leave the tail short in the 1.64 us direct-mode wait.
+     - serious
+     - A settle switch across the filter resistor while disabled and for about 350 ns after enable.
+     - vco.start_ns at every corner, row direct_start_time, used by the logic bench's direct-start cases.
+   * - P5
+     - Crossings after the layout would reopen the drawn core.
+     - serious
+     - The vco and bias crossings run with the repairs, before the layout.
+     - doc/crossings.md holds the bias bench at four crossings; the oscillator crossings are not run yet and are listed
+       in signoff/pending.
