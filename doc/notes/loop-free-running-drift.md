@@ -25,6 +25,9 @@ abd6a59):
 |---|---|---|---|---|---|---|
 | tt | 4 | 0.41 | -0.03 | 0 | 0.462 | 3.4 |
 | ss_hot | 7 | 1.44 | -0.11 | 0 | 0.307 | 2.1 |
+| ff_cold, pump-off runs only (working tree at fa879a5) | 3 | -0.59 | -0.43 | 1 | not run | not run |
+
+At ff_cold the first pump-off run drifted by more than 5 ps, so the lock voltage was moved once.
 
 ## Null run
 
