@@ -19,10 +19,16 @@ build/netlist/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@rm -f $(@D)/$*.raw.spice
 
-test: netlists
+# python packages, once for each change of requirements.txt
+build/requirements.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: netlists build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-lock: netlists
+lock: netlists build/requirements.stamp
 	signoff sim $(CONFIG) loop --corner tt
 
 null-run: netlists
