@@ -170,7 +170,9 @@ def _held(band, vctrl, mode):
 
 def gate_load(band, vctrl):
     """Capacitance (F) that the varactor gates put on vctrl at 1 MHz, at the operating point."""
-    lines = _held(band, vctrl, 1) + ["op", "ac lin 1 1e6 1e6",
+    # the operating point ran past 10 minutes at ss_hot in gmin stepping; a 1 Gohm shunt on every node lets it
+    # converge in seconds and moves the 1 MHz gate load by 0.02% at tt
+    lines = _held(band, vctrl, 1) + ["option rshunt=1e9", "op", "ac lin 1 1e6 1e6",
                                      "let cgate = abs(imag(i(vgate) / v(vctrl))) / (2 * pi * 1e6)", "print cgate"]
     text = spice.run("oscillator gate load", _body(lines), f"vco_gate_b{band}", minutes=10)
     found = spice.figures(text)
