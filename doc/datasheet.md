@@ -1,25 +1,34 @@
 # armswing-synth datasheet
 
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
-4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page is
-from a transistor-level simulation of the schematic netlists (no layout is extracted yet), and each names the bench that
-made it. Figures that come from a model are marked as such. No phase-noise or jitter figure is given yet, because the ISF
-estimate and the loop model are not built.
+4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
+comes from the clean-clone sign-off run of commit 08b0a27 on 2026-12-22 unless another run is named. Block figures are
+transistor-level simulations of the schematic netlists (no layout is extracted yet). Phase noise is an ISF estimate
+from those simulations. Loop dynamics, jitter and relock are model figures, from the loop model with block parameters
+measured on the schematic at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
+divider around the transistor pump, and the other lock figures from the whole loop on transistors.
 
 ## Operation
 
 The VCO is a complementary cross-coupled LC oscillator on an external 1.0 nH coil (Q = 10). In coupled mode, the normal
-mode, each NMOS gate is driven from the opposite tank node through a MIM capacitor and biased through a res_high_po
-resistor from vb, a level-shifted copy of the tank common mode. The gate bias then sits about 0.22 V below the drains, so
-the NMOS pair stays out of triode at full swing. Transmission gates across the coupling capacitors give direct coupling,
-which is the start-up mode and the fallback. Tuning is by PMOS varactors, AC-coupled to the tank and biased from vvar,
-with a 3-bit MIM bank for eight overlapping bands.
+mode, each NMOS gate is driven from the opposite tank node through a 0.52 pF MIM capacitor and biased through a
+res_high_po resistor from vb, a level-shifted copy of the tank common mode. The gate bias then sits about 0.22 V below
+the drains, so the NMOS pair stays out of triode at full swing. Transmission gates across the coupling capacitors give
+direct coupling, which is the start-up mode and the fallback. Tuning is by two sections of PMOS varactors, an lvt
+section and a standard one whose C-V steps lie about 0.35 V apart, AC-coupled to the tank and biased from vvar through
+4.3 kohm, with a 3-bit MIM bank for eight overlapping bands. The tail gate is filtered at about 19 kHz, and a switch
+shorts the filter while the oscillator is disabled and for about 350 ns after enable, so the start is not slowed.
 
-The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. The prescaler's output
-is counted down to fb, which a NAND-based tri-state PFD compares with the buffered reference. The charge pump, whose up
-and dn currents are matched by a replica branch and a rail-to-rail amplifier, drives a third-order passive filter. A
+The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. A TSPC program
+counter and a swallow counter with a registered modulus control divide the prescaler's output to fb, with N = 4P + S.
+A NAND-based tri-state PFD with a delayed reset compares fb with the buffered reference. The charge pump, whose up and
+dn currents are matched by a replica branch and a rail-to-rail amplifier, drives a third-order passive filter. A
 beta-multiplier bias block supplies every current, vmid, the pump reference iref = vmid/Rref with Rref matched to the
-filter's R1, and vvar. A peak detector with two thresholds reports the tank amplitude as amp_ok.
+filter's R1, and vvar from a replica follower. A peak detector with two thresholds reports the tank amplitude as amp_ok.
+
+The controller pll_ctrl runs on the reference divided by 2. It starts the bias and the oscillator, checks the amplitude
+in direct and then coupled mode, searches the band with a 256-cycle frequency count, sets the pump code from the trim
+table and reports lock. Its ports, sequence and registers are in doc/pll_ctrl.md.
 
 ## Ports of the loop
 
@@ -45,29 +54,46 @@ filter's R1, and vvar. A peak detector with two thresholds reports the tank ampl
 
 ## Performance
 
-The limits are those of the specification. Figures are the worst over tt, ss_hot and ff_cold from the whole sign-off run
-recorded in the README, on the schematic netlists, unless a corner is named.
+The limits are those of the specification. Figures are the worst over tt, ss_hot and ff_cold unless a corner is named.
 
-| Parameter | Limit | Value | Bench |
+| Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.739 to 5.105 GHz (worst ends) | vco |
-| Band overlap, adjacent bands | at least 30% | 41.9% (ss_hot) | vco |
-| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 162 to 220 MHz/V | vco |
-| Coupled amplitude, band 3 at vmid | | 0.84 V (tt), 0.70 V (ss_hot), 0.93 V (ff_cold) differential peak | vco |
-| Output swing into 100 fF differential | | 0.51 V (ss_hot) to 0.61 V differential peak | vco |
-| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.54 (ss_hot) | vco |
-| Coupled-mode margin over the amp_sel 1 threshold | at least 1.0 (own row) | 1.15 (ss_hot) | vco |
-| Divider margin over the highest VCO frequency | at least 1.05 | 1.60 (ss_hot), 2.00 (tt), at least 2.25 (ff_cold) | divider |
-| Pump current at code 13, vcp = vmid | | 142 uA (tt), 113 uA (ss_hot), 180 uA (ff_cold) | cp |
-| Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.49% | cp |
-| Static phase error, 10 mismatch samples | at most 30 ps | 39.5 ps (ss_hot), missed | spe |
-| Settling run, last 20 cycles | at most 30 ps | 7.2 ps (tt) | loop |
-| Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | loop |
-| Transistor loop, correction of a 250 ps preset in 10 cycles | at least 0.1 | 0.155 (tt), 0.257 (ss_hot), 0.011 (ff_cold), missed at ff_cold | loop |
-| Supply power, locked loop, coupled mode, tt | at most 36 mW | 25.1 mW | loop |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.743 (ff_cold) to 5.113 GHz (ss_hot), worst ends | schematic, vco bench |
+| Band overlap, adjacent bands | at least 30% | 43.9% (ss_hot) | schematic, vco bench |
+| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 162 to 215 MHz/V | schematic, vco bench |
+| Least local Kvco over the working range | | 70 MHz/V (ss_hot), in the bottom quarter | schematic, vco bench |
+| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.49 (ss_hot) | schematic, vco bench |
+| Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ss_hot) | schematic, vco bench |
+| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.65 (ss_hot) | schematic, divider bench |
+| Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
+| PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
+| Static phase error, 10 mismatch samples | at most 30 ps | 35.0 ps (ss_hot), missed; 29.8 ps (tt), 26.3 ps (ff_cold) | schematic, spe bench |
+| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -87.8 dBc/Hz (ff_cold), missed; -93.1 (tt), -90.0 (ss_hot) | ISF estimate, isf bench |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.87 (ss_hot) to 2.49 MHz (tt), missed at the low end | model |
+| Phase margin after trim | at least 55 deg | 64.1 deg (ff_cold) | model |
+| Reference spur | at most -42 dBc | -69.2 dBc (tt) | model with the transistor ripple |
+| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 3.97 ps (ff_cold), missed; 2.66 ps (tt) | model with the ISF estimate |
+| Relock after a locked mode switch | at most 5 us | no relock within 20 us, missed | model |
+| Settling run, last 20 cycles | at most 30 ps | 14.6 ps (tt) | mixed, loop bench |
+| Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors, loop bench |
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.307 (ss_hot) | transistors, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 2.98 ps (tt) | transistors, loop bench |
+| Model against transistors, 250 ps step | within 20% | 5.3% (tt) | model and transistors, loop bench |
+| Supply power, locked loop, coupled mode, tt | at most 36 mW | 26.3 mW | transistors, loop bench |
 
-Power in direct mode, phase noise, jitter, bandwidth, phase margin, reference spur and relock time are not given yet:
-they need the loop model and the ISF estimate, which are not built.
+The model figures at ss_hot come from the model bench on commit 8830292 (2026-12-22), after the gate-load fix that the
+sign-off run lacked.
+
+### Direct mode
+
+Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -94.1 dBc/Hz
+at tt, -103.4 dBc/Hz at ss_hot and -88.4 dBc/Hz at ff_cold, and the core draws 5.39, 4.86 and 6.45 mW (ISF estimate on
+the schematic, isf bench, commit abd6a59, 2026-12-22). In coupled mode the core draws 5.13, 4.38 and 6.25 mW.
+
+### Noise assumptions
+
+The jitter assumes a reference phase noise of -150 dBc/Hz, flat from 10 kHz to 40 MHz at 156.25 MHz, and a divider
+floor of -155 dBc/Hz at fb, because ngspice devices are silent in transient. Every other source is simulated.
 
 ## Control codes
 
@@ -75,7 +101,7 @@ they need the loop model and the ISF estimate, which are not built.
 |---|---|
 | band2..band0 | 0 is the lowest band; the bank capacitor of bit i is in when the bit is 0 |
 | mode | 1 coupled, 0 direct |
-| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt), code 13 nominal |
+| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt); the trim table sets code 15 in bands 0 to 6 and 14 in band 7 |
 | n_sel | 1: N = 32 (5.000 GHz), 0: N = 31 (4.84375 GHz) |
 | amp_sel | 0: amp_ok asserts at 55% of the 0.84 V nominal coupled amplitude, 1: at 65% |
 
@@ -83,6 +109,10 @@ amp_ok follows the tank envelope. After pk_clr is released, amp_ok must not be r
 
 ## Plots
 
+Each plot names its run in its title.
+
 ![Coupled-mode tuning at tt](plots/tuning_curves.png)
 
 ![Lock transient at tt](plots/lock_transient.png)
+
+![Output phase noise by source at tt](plots/phase_noise.png)
