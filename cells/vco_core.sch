@@ -79,55 +79,55 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l_MTA_s lab=vdd}
-C {lab_pin.sym} 1800 0 0 1 {name=l_MTA_g lab=pslice2}
-C {lab_pin.sym} 1840 30 0 0 {name=l_MTA_d lab=psrc}
+C {lab_pin.sym} 1800 0 0 1 {name=l_MTA_g lab=pbias}
+C {lab_pin.sym} 1840 30 0 0 {name=l_MTA_d lab=slice2}
 C {lab_pin.sym} 1840 0 0 0 {name=l_MTA_b lab=vdd}
-T {4 more units while band2 is 0, levels the amplitude, gate on the diode so a band change leaves pbias alone} 1860 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSAP L=0.15 W=2 nf=1 mult=1
+T {4 more units steered into the tail while band2 is 0, levels the amplitude, gate on the filtered pbias} 1860 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSAP L=0.15 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=itail}
+C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=slice2}
 C {lab_pin.sym} -20 220 0 1 {name=l_MSAP_g lab=band2}
-C {lab_pin.sym} 20 250 0 0 {name=l_MSAP_d lab=pslice2}
+C {lab_pin.sym} 20 250 0 0 {name=l_MSAP_d lab=psrc}
 C {lab_pin.sym} 20 220 0 0 {name=l_MSAP_b lab=vdd}
-T {slice on} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MSAU L=0.15 W=1 nf=1 mult=1
+T {steers slice to the tail, 30 mV drop} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MSAU L=0.15 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 190 0 0 {name=l_MSAU_s lab=vdd}
+C {lab_pin.sym} 280 190 0 0 {name=l_MSAU_s lab=slice2}
 C {lab_pin.sym} 240 220 0 1 {name=l_MSAU_g lab=band2b}
-C {lab_pin.sym} 280 250 0 0 {name=l_MSAU_d lab=pslice2}
+C {lab_pin.sym} 280 250 0 0 {name=l_MSAU_d lab=dump2}
 C {lab_pin.sym} 280 220 0 0 {name=l_MSAU_b lab=vdd}
-T {slice off} 300 150 0 0 0.2 0.2 {}
+T {dumps slice, its gate charge stays the same} 300 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MTB L=0.5 W=32 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l_MTB_s lab=vdd}
-C {lab_pin.sym} 500 220 0 1 {name=l_MTB_g lab=pslice1}
-C {lab_pin.sym} 540 250 0 0 {name=l_MTB_d lab=psrc}
+C {lab_pin.sym} 500 220 0 1 {name=l_MTB_g lab=pbias}
+C {lab_pin.sym} 540 250 0 0 {name=l_MTB_d lab=slice1}
 C {lab_pin.sym} 540 220 0 0 {name=l_MTB_b lab=vdd}
-T {2 more units while band1 is 0, levels the amplitude} 560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MSBP L=0.15 W=2 nf=1 mult=1
+T {2 more units steered into the tail while band1 is 0, levels the amplitude} 560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MSBP L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l_MSBP_s lab=itail}
+C {lab_pin.sym} 800 190 0 0 {name=l_MSBP_s lab=slice1}
 C {lab_pin.sym} 760 220 0 1 {name=l_MSBP_g lab=band1}
-C {lab_pin.sym} 800 250 0 0 {name=l_MSBP_d lab=pslice1}
+C {lab_pin.sym} 800 250 0 0 {name=l_MSBP_d lab=psrc}
 C {lab_pin.sym} 800 220 0 0 {name=l_MSBP_b lab=vdd}
-T {slice on} 820 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MSBU L=0.15 W=1 nf=1 mult=1
+T {steers slice to the tail} 820 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MSBU L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l_MSBU_s lab=vdd}
+C {lab_pin.sym} 1060 190 0 0 {name=l_MSBU_s lab=slice1}
 C {lab_pin.sym} 1020 220 0 1 {name=l_MSBU_g lab=band1b}
-C {lab_pin.sym} 1060 250 0 0 {name=l_MSBU_d lab=pslice1}
+C {lab_pin.sym} 1060 250 0 0 {name=l_MSBU_d lab=dump1}
 C {lab_pin.sym} 1060 220 0 0 {name=l_MSBU_b lab=vdd}
-T {slice off} 1080 150 0 0 0.2 0.2 {}
+T {dumps slice} 1080 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 220 0 0 {name=MIEp L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -541,3 +541,13 @@ C {lab_pin.sym} 1580 2170 0 0 {name=l_MI4n_d lab=dlyd}
 C {lab_pin.sym} 1540 2200 0 1 {name=l_MI4n_g lab=dlyb}
 C {lab_pin.sym} 1580 2230 0 0 {name=l_MI4n_s lab=vss}
 C {lab_pin.sym} 1580 2200 0 0 {name=l_MI4n_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2080 220 0 0 {name=RDA W=2 L=19 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 190 0 0 {name=l_RDA_p lab=dump2}
+C {lab_pin.sym} 2080 250 0 0 {name=l_RDA_m lab=vss}
+C {lab_pin.sym} 2060 220 0 1 {name=l_RDA_b lab=vss}
+T {holds the dumped slice drain near psrc, so its gate charge is unchanged} 2120 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 440 0 0 {name=RDB W=1 L=19 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 410 0 0 {name=l_RDB_p lab=dump1}
+C {lab_pin.sym} 2080 470 0 0 {name=l_RDB_m lab=vss}
+C {lab_pin.sym} 2060 440 0 1 {name=l_RDB_b lab=vss}
+T {as RDA at half the current} 2120 370 0 0 0.2 0.2 {}
