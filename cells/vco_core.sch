@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=slice2}
 C {lab_pin.sym} -20 220 0 1 {name=l_MSAP_g lab=band2}
 C {lab_pin.sym} 20 250 0 0 {name=l_MSAP_d lab=psrc}
 C {lab_pin.sym} 20 220 0 0 {name=l_MSAP_b lab=vdd}
-T {steers slice to the tail, 30 mV drop} 40 150 0 0 0.2 0.2 {}
+T {steers slice to the tail, 50 mV drop} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MSAU L=0.15 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1300 630 0 0 {name=l_RSH_p lab=vcm}
 C {lab_pin.sym} 1300 690 0 0 {name=l_RSH_m lab=vb}
 C {lab_pin.sym} 1280 660 0 1 {name=l_RSH_b lab=vss}
 T {dV = ishift x 21k, about 0.22 V} 1340 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 660 0 0 {name=MSH1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 660 0 0 {name=MSH1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -250,13 +250,13 @@ C {lab_pin.sym} 1580 630 0 0 {name=l_MSH1_d lab=ishift}
 C {lab_pin.sym} 1540 660 0 1 {name=l_MSH1_g lab=ishift}
 C {lab_pin.sym} 1580 690 0 0 {name=l_MSH1_s lab=vss}
 C {lab_pin.sym} 1580 660 0 0 {name=l_MSH1_b lab=vss}
-T {ishift mirror, L 2 for matching} 1600 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 660 0 0 {name=MSH2 L=2 W=2 nf=1 mult=1
+T {ishift mirror, W 4 L 4 for low flicker at the same W/L} 1600 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 660 0 0 {name=MSH2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 630 0 0 {name=l_MSH2_d lab=vb}
-C {lab_pin.sym} 1800 660 0 1 {name=l_MSH2_g lab=ishift}
+C {lab_pin.sym} 1800 660 0 1 {name=l_MSH2_g lab=shgate}
 C {lab_pin.sym} 1840 690 0 0 {name=l_MSH2_s lab=vss}
 C {lab_pin.sym} 1840 660 0 0 {name=l_MSH2_b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=CVB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
@@ -551,3 +551,12 @@ C {lab_pin.sym} 2080 410 0 0 {name=l_RDB_p lab=dump1}
 C {lab_pin.sym} 2080 470 0 0 {name=l_RDB_m lab=vss}
 C {lab_pin.sym} 2060 440 0 1 {name=l_RDB_b lab=vss}
 T {as RDA at half the current} 2120 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2080 660 0 0 {name=RSF W=0.35 L=136 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 630 0 0 {name=l_RSF_p lab=ishift}
+C {lab_pin.sym} 2080 690 0 0 {name=l_RSF_m lab=shgate}
+C {lab_pin.sym} 2060 660 0 1 {name=l_RSF_b lab=vss}
+T {1 Mohm with CSF, pole near 50 kHz keeps ishift and mirror flicker off vb} 2120 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 880 0 0 {name=CSF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 850 0 0 {name=l_CSF_c0 lab=shgate}
+C {lab_pin.sym} 2080 910 0 0 {name=l_CSF_c1 lab=vss}
+T {3.2 pF} 2120 810 0 0 0.2 0.2 {}
