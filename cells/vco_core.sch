@@ -457,11 +457,11 @@ C {lab_pin.sym} 1020 1760 0 1 {name=l_MVN1_g lab=vctrl}
 C {lab_pin.sym} 1060 1790 0 0 {name=l_MVN1_d lab=var_n}
 C {lab_pin.sym} 1060 1760 0 0 {name=l_MVN1_b lab=var_n}
 T {lower section, matches MVP1} 1080 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1980 0 0 {name=RF W=0.35 L=40.7 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1980 0 0 {name=RF W=0.35 L=163 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1950 0 0 {name=l_RF_p lab=pfilt}
 C {lab_pin.sym} 0 2010 0 0 {name=l_RF_m lab=pbias}
 C {lab_pin.sym} -20 1980 0 1 {name=l_RF_b lab=vss}
-T {300k with 28 pF, pole near 19 kHz, far below 1 MHz} 40 1910 0 0 0.2 0.2 {}
+T {1.2 Mohm with 29 pF, pole near 5 kHz, bias noise at 1 MHz below the tail thermal noise} 40 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MFS L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
