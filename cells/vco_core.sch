@@ -560,3 +560,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 880 0 0 {name=CSF model=cap_mim_m3_1 W=40
 C {lab_pin.sym} 2080 850 0 0 {name=l_CSF_c0 lab=shgate}
 C {lab_pin.sym} 2080 910 0 0 {name=l_CSF_c1 lab=vss}
 T {3.2 pF} 2120 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1100 0 0 {name=CMP model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1070 0 0 {name=l_CMP_c0 lab=tank_p}
+C {lab_pin.sym} 2080 1130 0 0 {name=l_CMP_c1 lab=mcap_p}
+T {mode cap, 0.55 of bit 0, offsets the extra gate load of direct mode} 2120 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1320 0 0 {name=CMN model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1290 0 0 {name=l_CMN_c0 lab=tank_n}
+C {lab_pin.sym} 2080 1350 0 0 {name=l_CMN_c1 lab=mcap_n}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1540 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1510 0 0 {name=l_MMC_d lab=mcap_p}
+C {lab_pin.sym} 2060 1540 0 1 {name=l_MMC_g lab=mode}
+C {lab_pin.sym} 2100 1570 0 0 {name=l_MMC_s lab=mcap_n}
+C {lab_pin.sym} 2100 1540 0 0 {name=l_MMC_b lab=vss}
+T {on in coupled mode, scaled from MB0} 2120 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1760 0 0 {name=RMP W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 1730 0 0 {name=l_RMP_p lab=mcap_p}
+C {lab_pin.sym} 2080 1790 0 0 {name=l_RMP_m lab=modeb}
+C {lab_pin.sym} 2060 1760 0 1 {name=l_RMP_b lab=vss}
+T {off switch nodes to vdd cut junction cap} 2120 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1980 0 0 {name=RMN W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 1950 0 0 {name=l_RMN_p lab=mcap_n}
+C {lab_pin.sym} 2080 2010 0 0 {name=l_RMN_m lab=modeb}
+C {lab_pin.sym} 2060 1980 0 1 {name=l_RMN_b lab=vss}
