@@ -107,8 +107,8 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The level-shift resistor reaches the NMOS gates one to one.
      - minor
      - vb is bypassed to vss.
-     - vco_core schematic, with the level-shift mirror's gate filtered at about 50 kHz; the isf bench's vb group
-       (-110.2 dBc/Hz at tt and -101.7 dBc/Hz at ss_hot, ISF estimate), which still sets the total at ss_hot.
+     - vco_core schematic; the isf bench's vb group (-100.5 dBc/Hz at tt and -90.2 dBc/Hz at ss_hot, ISF estimate, so the
+       bypass is not yet enough).
    * - R1
      - Bandwidth budgeted with Kvco at vmid, while the search may leave the loop locked up to 55 MHz from vmid where the
        local gain is lower.
@@ -168,11 +168,9 @@ as such, and its case stays on the list of open items (signoff/pending).
    * - L4
      - The tail gate filter's pole near 20 MHz and a mirror gain of 24 put tail thermal noise near -98 dBc/Hz at 1 MHz.
      - serious
-     - The tail gate is filtered at about 5 kHz with a settle switch at enable, and the mirror ratio is 6. The band slices
-       take their gates from the filtered node and are switched in their drains, because bias noise reached the tail
-       through them.
-     - isf bench tail term (-108.1 dBc/Hz at tt, -107.0 dBc/Hz at ff_cold, ISF estimate on the schematic);
-       vco.start_ns, row direct_start_time; doc/notes/vco-phase-noise-attempts.md.
+     - The tail gate is filtered at about 19 kHz with a settle switch at enable, and the mirror ratio is 6.
+     - isf bench tail term (-94.2 dBc/Hz at tt, -88.1 dBc/Hz at ff_cold, now set by the tail devices' own flicker
+       noise, so the phase-noise row stays missed); vco.start_ns (207 to 214 ns), row direct_start_time.
    * - L5
      - The coupling capacitors were about 5 times the NMOS gate and switch load rather than 12 times.
      - minor

@@ -16,10 +16,8 @@ res_high_po resistor from vb, a level-shifted copy of the tank common mode. The 
 the drains, so the NMOS pair stays out of triode at full swing. Transmission gates across the coupling capacitors give
 direct coupling, which is the start-up mode and the fallback. Tuning is by two sections of PMOS varactors, an lvt
 section and a standard one whose C-V steps lie about 0.35 V apart, AC-coupled to the tank and biased from vvar through
-4.3 kohm, with a 3-bit MIM bank for eight overlapping bands. A switched capacitor across the tank, on in coupled mode,
-makes up for the gate capacitance that direct mode adds, so a mode change hardly moves the frequency. The tail gate is
-filtered at about 5 kHz, and a switch shorts the filter while the oscillator is disabled and for about 350 ns after
-enable, so the start is not slowed. The band slices of the tail share that filter and are switched in their drains.
+4.3 kohm, with a 3-bit MIM bank for eight overlapping bands. The tail gate is filtered at about 19 kHz, and a switch
+shorts the filter while the oscillator is disabled and for about 350 ns after enable, so the start is not slowed.
 
 The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. A TSPC program
 counter and a swallow counter with a registered modulus control divide the prescaler's output to fb, with N = 4P + S.
