@@ -110,27 +110,29 @@ The bench prints, under isf:
 
 ## Results
 
-The figures below are from the schematic netlists of the core after the phase-noise trials (commit 03dcab5: band
-slices steered from the filtered tail gate, a filtered level-shift mirror, the tail gate filter at about 5 kHz and the
-mode capacitor), run with `signoff sim signoff/armswing.toml isf` on 2026-12-22. Phase noise is at 1 MHz in dBc/Hz, and
-power is the core's own supply.
+The figures below are from the schematic netlists of the core of commit 46dfb24 (tail gate filtered at 19 kHz), run
+with `signoff sim signoff/armswing.toml isf` and the bench of commit abd6a59 on 2026-12-22. Phase noise is at 1 MHz in
+dBc/Hz, and power is the core's own supply.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctrl (V) | 5, 0.882 | 7, 0.965 | 3, 1.108 |
-| coupled mode, total | -103.1 | -99.7 | -103.1 |
-| tank group | -106.6 | -108.5 | -106.6 |
-| gate group | -117.5 | -108.9 | -120.0 |
-| vb group | -110.2 | -101.7 | -112.3 |
-| tail through the pushing | -108.1 | -109.6 | -107.0 |
-| direct mode, total | -103.7 | -104.0 | -103.5 |
-| pushing (MHz/mA) | -179.0 | -165.5 | -178.1 |
-| coupled-mode power (mW) | 5.82 | 5.24 | 6.63 |
+| band, vctrl (V) | 4, 0.991 | 7, 0.712 | 3, 0.872 |
+| carrier (GHz) | 5.000 | 4.998 | 4.999 |
+| differential peak (V) | 0.817 | 0.700 | 0.936 |
+| rms ISF, c0 | 1.38, 1.52 | 1.20, 0.92 | 1.53, 1.80 |
+| pushing (MHz/mA) | -181.9 | -159.9 | -171.8 |
+| coupled mode, total | -93.1 | -90.0 | -87.8 |
+| tank group | -106.3 | -109.1 | -106.9 |
+| gate group | -118.4 | -107.5 | -118.9 |
+| vb group | -100.5 | -90.2 | -100.3 |
+| tail through the pushing | -94.2 | -107.0 | -88.1 |
+| coupled-mode power (mW) | 5.13 | 4.38 | 6.25 |
+| direct mode, total | -94.1 | -103.4 | -88.4 |
+| direct-mode power (mW) | 5.39 | 4.86 | 6.45 |
 
-The specification's limit of -100 dBc/Hz is met at tt and ff_cold and missed at ss_hot by 0.3 dB, where the vb group
-sets the total. Before the trials (core of commit 46dfb24) the totals were -93.1, -90.0 and -87.8 dBc/Hz, set by bias
-noise reaching the tail through the unfiltered band slices and by vb. The trials are recorded in
-doc/notes/vco-phase-noise-attempts.md. One corner takes 5.4 to 8 minutes with the machine shared.
+The specification's limit of -100 dBc/Hz is missed at every corner, by 12.2 dB at ff_cold. The tail's own flicker
+noise through the pushing sets the total at tt and ff_cold, and the noise of the level-shift node vb sets it at ss_hot.
+One corner takes 5.4 to 5.8 minutes with the machine shared.
 
 ## Assumptions and limits
 
