@@ -71,3 +71,9 @@ The row is met at tt and ff_cold and missed at ss_hot by 0.3 dB.
 ## Next change
 
 The vb group sets ss_hot, 9 dB above its tt value. Its split between the bias block's remaining flicker, MSH2's own flicker and the thermal noise of the level-shift resistance (RSH with the vcm sense resistors, about 21 kohm at 125 C, which the 0.5 pF CVB leaves unfiltered at 1 MHz) was not measured, and a per-device .noise run at the ss_hot bias points should come first. If the resistors dominate, vb needs a bypass near 20 pF, which slows its tracking of vcm to about 0.4 us and must be checked on a locked mode switch. The mode step must then be measured with the mode-switch bench at every corner and the typical block set regenerated, so that the loop model's jitter and relock rows are rerun with this core.
+
+## Status
+
+The four trials were merged into main as commit 29a5044 and taken back out in the commit after it, because the loop
+bench and the oscillator bench at ff_cold had not yet run on them. Reverting that revert brings them back. Before they
+are kept, the whole sign-off run must pass on them, with the typical block set regenerated for the new mode step.
