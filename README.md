@@ -138,9 +138,9 @@ prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`
 ## Run times
 
 The clean-clone run of `.ci/run` above, with an empty HOME, took 69 minutes on 8 cores on 2026-12-22 (05:38 to 06:47
-UTC), and so missed both the 30-minute aim and the 60-minute bound. One run of model trials in a separate work tree
-shared the machine for all of it, and the loop bench, the longest, started 25 minutes in because it was listed fifth.
-The benches are now listed longest first. The bench times of that run are wall-clock times from
+UTC), and so missed both the 30-minute aim and the 60-minute bound. Oscillator trials in a separate work tree shared
+the machine for all of it. signoff starts the benches in the order of the rows of the limits file, so the loop bench,
+the longest, started 25 minutes in. The bench times of that run are wall-clock times from
 `build/signoff/armswing/spec/`, with the benches sharing the cores, against the budget of each bench a corner:
 
 | Bench | tt | ss_hot | ff_cold | Budget |
