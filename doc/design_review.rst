@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the specification, one reviewer for each kind of failure,
 and a second reading later added the cases R1 to R5. No simulation was part of either reading. The first loop on
 transistors was then read from its netlists, benches, measurement code and a clean-clone sign-off run, which gave the
-cases L1 to L11, and the work plan after it gave P1 to P5. The table keeps each failing
+cases L1 to L11, and the work plan after it gave P1 to P5. Figures in the rows of L1 to P5 are from the clean-clone
+sign-off run of commit 08b0a27 (2026-12-22), on the schematic, unless the row names another source. The table keeps each failing
 case, its severity, the fix taken into the design and the test or run that covers it. A part that is not built yet is named
 as such, and its case stays on the list of open items (signoff/pending).
 
@@ -51,7 +52,7 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The whole transistor loop is started near lock, the pump-off drift is measured over the same ten cycles, and the
        ten cycles run from a 250 ps preset.
      - loop bench (drift_ps, correction); tests/test_measure.py, the correction with a known drift added. The first loop
-       drifted by up to -526 ps; after the repairs of L1 the drift is under 1.5 ps at tt and ss_hot, and make null-run
+       drifted by up to -526 ps; after the repairs of L1 the drift is under 3 ps at every corner, and make null-run
        gave 2.98 ps at tt.
    * - D6
      - A locked mode switch needed more vctrl range than the search leaves at ss_hot.
@@ -150,7 +151,7 @@ as such, and its case stays on the list of open items (signoff/pending).
      - vvar is driven by a 70 uA replica follower and each varactor well settles through 4.3 kohm (about 15 ns). The
        transistor run starts from its own operating point with only the filter preset, the judged cycles begin at 150
        ns, and the fit uses the same time step as the loop.
-     - loop.drift_ps, 0.41 ps at tt and 1.44 ps at ss_hot on the schematic (doc/notes/loop-free-running-drift.md); make
+     - loop.drift_ps, 2.98, 1.44 and -0.59 ps at tt, ss_hot and ff_cold on the schematic; make
        null-run at tt gave 2.98 ps; row loop_started_in_lock.
    * - L2
      - The tuning gain fell to 14 and 13 MHz/V in the top quarter of vctrl at ff_cold, where the band search can leave
@@ -180,7 +181,7 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The PFD's minimum pulse was unmeasured at ff_cold and estimated under 150 ps.
      - minor
      - A two-inverter delay in the reset path.
-     - spe.min_pulse_ps, 188.6 ps at ff_cold on the schematic; row pfd_min_pulse.
+     - spe.min_pulse_ps, 196.6 ps at ff_cold on the schematic; row pfd_min_pulse.
    * - L7
      - The benches were kinder than the chip: tuning read while settling, 5 fF on pout, fb through a refbuf copy, ideal
        control sources, direct start judged in two bands.
