@@ -79,6 +79,8 @@ xepk npk npk 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1
 .options method=trap xmu=0.45
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 set wr_singlescale
 set wr_vecnames
 

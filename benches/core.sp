@@ -42,6 +42,8 @@ ikick 0 tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
 
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 option method=trap
 set wr_singlescale
 set wr_vecnames

@@ -57,6 +57,8 @@ hnoise inoise 0 vcp 1
 .options method=trap sparse
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 set wr_singlescale
 set wr_vecnames
 

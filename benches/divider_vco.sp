@@ -44,6 +44,8 @@ cclk clk 0 5f
 .options method=trap
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 set wr_singlescale
 set wr_vecnames
 save v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)

@@ -43,6 +43,8 @@ rdivider fbsource fb 300
 
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 option method=trap reltol=1e-4
 save v(fb) v(refb_out) v(vctrl) v(excess)
 tran 5p {tstop} 0 20p

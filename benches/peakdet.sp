@@ -36,6 +36,8 @@ xsn amp_okb amp_ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 .options method=trap
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 save v(amp_ok) v(vdd)
 
 * bisection state lives in shell variables because each tran opens a new plot

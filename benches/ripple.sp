@@ -65,6 +65,8 @@ xcvarn varn 0 sky130_fd_pr__cap_mim_m3_1 W=37 L=37 MF=1
 .options method=trap
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 set wr_singlescale
 set wr_vecnames
 save v(vctrl) v(refb_out) v(fb)

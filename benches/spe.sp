@@ -59,6 +59,8 @@ vctrl vctrl 0 {vhold}
 .options method=trap
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 set wr_singlescale
 set wr_vecnames
 save i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn) v(upb) v(dnb)

@@ -61,6 +61,8 @@ ioffset 0 tank_p dc 0
 
 .control
 set num_threads=1
+* the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
+optran 1 1 1 1p 10p 0
 option method=trap
 set wr_singlescale
 set wr_vecnames

@@ -25,6 +25,7 @@ def benches(tmp_path, monkeypatch):
     ("spice_subcircuit_parameters.log", 'Too few parameters for subcircuit type "two" (instance: xx1)'),
     ("spice_subcircuit_parameters.log", 'Too many parameters for subcircuit type "two" (instance: xx2)'),
     ("spice_subcircuit_parameters.log", "Simulation interrupted due to error!"),
+    ("spice_transient_op.log", "Note: Transient op started"),
 ])
 def test_recorded_error_lines_are_found(name, line):
     assert line in spice.error_lines((CASES / name).read_text())

@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"no such vector|no such command|unable to open|undefined parameter|could not find a valid modelname|"
-                   r"is not a valid \w+ instance line|too (few|many) parameters for subcircuit", re.I)
+                   r"is not a valid \w+ instance line|too (few|many) parameters for subcircuit|"
+                   r"transient op started", re.I)
 KEY = re.compile(r"\{\s*([A-Za-z_]\w*)\s*\}")
 
 

@@ -9,3 +9,16 @@ held only through high-value bias resistors behind MIM capacitors.
 The gate-load run now sets `option rshunt=1e9`, which puts 1 Gohm from every node to ground. The same ss_hot point then
 converges in 4 s. At tt, band 4, the gate load moves from 0.33954 pF to 0.33946 pF (0.02%), since 1 Gohm is far above
 the 320 kohm reactance of 0.5 pF at 1 MHz.
+
+The shunt was not the cure. In the project's CI run of commit 844d4b3 the same run at tt, band 4, again ran past 10
+minutes, in both the model and the loop bench, though the deck converges here in 2 s at every vctrl tried (0 to 1.8 V,
+and 1.2k points of all bands). Forcing ngspice's fixed gmin and source ladders at ss_hot showed what happens when both
+steppings fail: ngspice 45 then starts its transient operating point ("Note: Transient op started"), by default 10 us
+of transient, which on a 5 GHz oscillator does not end. With that fallback cut to 50 steps it does end, with a wrong
+answer: 0.179 pF against 0.553 pF.
+
+Fix: every bench deck now sets `optran 1 1 1 1p 10p 0`, which keeps the default stepping and cuts the transient
+fallback to 50 steps, and spice.py refuses any run whose log shows the transient fallback. The gate-load run tries, in
+turn, the adaptive stepping, the fixed 100-step ladders, and the adaptive stepping at vctrl ±1 mV, and fails with each
+reason if none converges. The ss_hot point of band 0 at 0.30 V gives 0.5531 pF as before. Not yet run through a whole
+sign-off.
