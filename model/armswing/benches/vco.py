@@ -168,21 +168,23 @@ def _held(band, vctrl, mode):
         f"alter vmode dc = {mode * vdd}", f"alter vctrl dc = {vctrl:.6g}"]
 
 
-# ways to reach the operating point, tried in turn: ngspice's adaptive gmin and source stepping, then its fixed
-# ladders of 100 steps, then the adaptive stepping 1 mV to either side
-GATE_LOAD_TRIES = (("1 1 1", 0.0), ("1 100 100", 0.0), ("1 1 1", 1e-3), ("1 1 1", -1e-3))
+# ways to reach the operating point, tried in turn: ngspice's adaptive gmin and source stepping, its fixed ladders
+# of 100 steps, the adaptive stepping with a 1 Gohm shunt on every node (it moves the load by 0.02% at tt), then
+# the adaptive stepping 1 mV to either side
+GATE_LOAD_TRIES = (("1 1 1", "", 0.0), ("1 100 100", "", 0.0), ("1 1 1", "option rshunt=1e9", 0.0),
+                   ("1 1 1", "", 1e-3), ("1 1 1", "", -1e-3))
 
 
 def gate_load(band, vctrl):
     """Capacitance (F) that the varactor gates put on vctrl at 1 MHz, at the operating point."""
-    # a 1 Gohm shunt on every node moves the 1 MHz gate load by 0.02% at tt and eases the stepping
     failed = []
-    for attempt, (stepping, nudge) in enumerate(GATE_LOAD_TRIES):
+    for attempt, (stepping, option, nudge) in enumerate(GATE_LOAD_TRIES):
         lines = _held(band, vctrl + nudge, 1) + [
-            "option rshunt=1e9", f"optran {stepping} 1p 10p 0", "ac lin 1 1e6 1e6",
+            option, f"optran {stepping} 1p 10p 0", "ac lin 1 1e6 1e6",
             "let cgate = abs(imag(i(vgate) / v(vctrl))) / (2 * pi * 1e6)", "print cgate"]
+        body = "\n".join([spice.level("coil"), spice.level("vco"), spice.deck("vco_gate", {"sweep": "\n".join(lines)})])
         try:
-            text = spice.run("oscillator gate load", _body(lines), f"vco_gate_b{band}_{attempt}", minutes=10)
+            text = spice.run("oscillator gate load", body, f"vco_gate_b{band}_{attempt}", minutes=10)
         except spice.SimulationError as error:
             failed.append(str(error))
             continue

@@ -20,5 +20,18 @@ answer: 0.179 pF against 0.553 pF.
 Fix: every bench deck now sets `optran 1 1 1 1p 10p 0`, which keeps the default stepping and cuts the transient
 fallback to 50 steps, and spice.py refuses any run whose log shows the transient fallback. The gate-load run tries, in
 turn, the adaptive stepping, the fixed 100-step ladders, and the adaptive stepping at vctrl ±1 mV, and fails with each
-reason if none converges. The ss_hot point of band 0 at 0.30 V gives 0.5531 pF as before. Not yet run through a whole
-sign-off.
+reason if none converges. The ss_hot point of band 0 at 0.30 V gives 0.5531 pF as before.
+
+That was not enough either. In the project's CI run of commit 4620e95, every one of those tries at tt, band 4 (vctrl
+0.530 V in the model bench, 1.043 V in the loop bench) ended in the transient fallback, on a host where the same decks
+converge here through gmin stepping. Taking the deck apart here showed where newton has trouble: the oscillator alone
+converges at once; the bias block's reference amplifier needs gmin stepping from a zero start, and so do the
+prescaler and counter latches, which have no single operating point. A host whose rounding differs can lose that
+stepping.
+
+Fix: the gate load now has its own deck, benches/vco_gate.sp, with the oscillator, its bias, buffer load and loop
+filter but without the prescaler, counters and peak detector, which load only the tank. A nodeset puts the reference
+amplifier's output at 0.65 V to start newton. The tries gain one with the 1 Gohm shunt. Over 8 bands and four vctrl
+values (0.35, 0.530, 1.043 and 1.45 V) at each corner, the loads agree with the whole-oscillator deck within 0.03%;
+at tt all 32 points converge without stepping, at ss_hot and ff_cold all 64 through the adaptive gmin stepping.
+
