@@ -79,55 +79,55 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l_MTA_s lab=vdd}
-C {lab_pin.sym} 1800 0 0 1 {name=l_MTA_g lab=pslice2}
-C {lab_pin.sym} 1840 30 0 0 {name=l_MTA_d lab=psrc}
+C {lab_pin.sym} 1800 0 0 1 {name=l_MTA_g lab=pbias}
+C {lab_pin.sym} 1840 30 0 0 {name=l_MTA_d lab=slice2}
 C {lab_pin.sym} 1840 0 0 0 {name=l_MTA_b lab=vdd}
-T {4 more units while band2 is 0, levels the amplitude, gate on the diode so a band change leaves pbias alone} 1860 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSAP L=0.15 W=2 nf=1 mult=1
+T {4 more units steered into the tail while band2 is 0, levels the amplitude, gate on the filtered pbias} 1860 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MSAP L=0.15 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=itail}
+C {lab_pin.sym} 20 190 0 0 {name=l_MSAP_s lab=slice2}
 C {lab_pin.sym} -20 220 0 1 {name=l_MSAP_g lab=band2}
-C {lab_pin.sym} 20 250 0 0 {name=l_MSAP_d lab=pslice2}
+C {lab_pin.sym} 20 250 0 0 {name=l_MSAP_d lab=psrc}
 C {lab_pin.sym} 20 220 0 0 {name=l_MSAP_b lab=vdd}
-T {slice on} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MSAU L=0.15 W=1 nf=1 mult=1
+T {steers slice to the tail, 50 mV drop} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MSAU L=0.15 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 190 0 0 {name=l_MSAU_s lab=vdd}
+C {lab_pin.sym} 280 190 0 0 {name=l_MSAU_s lab=slice2}
 C {lab_pin.sym} 240 220 0 1 {name=l_MSAU_g lab=band2b}
-C {lab_pin.sym} 280 250 0 0 {name=l_MSAU_d lab=pslice2}
+C {lab_pin.sym} 280 250 0 0 {name=l_MSAU_d lab=dump2}
 C {lab_pin.sym} 280 220 0 0 {name=l_MSAU_b lab=vdd}
-T {slice off} 300 150 0 0 0.2 0.2 {}
+T {dumps slice, its gate charge stays the same} 300 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 220 0 0 {name=MTB L=0.5 W=32 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l_MTB_s lab=vdd}
-C {lab_pin.sym} 500 220 0 1 {name=l_MTB_g lab=pslice1}
-C {lab_pin.sym} 540 250 0 0 {name=l_MTB_d lab=psrc}
+C {lab_pin.sym} 500 220 0 1 {name=l_MTB_g lab=pbias}
+C {lab_pin.sym} 540 250 0 0 {name=l_MTB_d lab=slice1}
 C {lab_pin.sym} 540 220 0 0 {name=l_MTB_b lab=vdd}
-T {2 more units while band1 is 0, levels the amplitude} 560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MSBP L=0.15 W=2 nf=1 mult=1
+T {2 more units steered into the tail while band1 is 0, levels the amplitude} 560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 220 0 0 {name=MSBP L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l_MSBP_s lab=itail}
+C {lab_pin.sym} 800 190 0 0 {name=l_MSBP_s lab=slice1}
 C {lab_pin.sym} 760 220 0 1 {name=l_MSBP_g lab=band1}
-C {lab_pin.sym} 800 250 0 0 {name=l_MSBP_d lab=pslice1}
+C {lab_pin.sym} 800 250 0 0 {name=l_MSBP_d lab=psrc}
 C {lab_pin.sym} 800 220 0 0 {name=l_MSBP_b lab=vdd}
-T {slice on} 820 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MSBU L=0.15 W=1 nf=1 mult=1
+T {steers slice to the tail} 820 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 220 0 0 {name=MSBU L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l_MSBU_s lab=vdd}
+C {lab_pin.sym} 1060 190 0 0 {name=l_MSBU_s lab=slice1}
 C {lab_pin.sym} 1020 220 0 1 {name=l_MSBU_g lab=band1b}
-C {lab_pin.sym} 1060 250 0 0 {name=l_MSBU_d lab=pslice1}
+C {lab_pin.sym} 1060 250 0 0 {name=l_MSBU_d lab=dump1}
 C {lab_pin.sym} 1060 220 0 0 {name=l_MSBU_b lab=vdd}
-T {slice off} 1080 150 0 0 0.2 0.2 {}
+T {dumps slice} 1080 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 220 0 0 {name=MIEp L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1300 630 0 0 {name=l_RSH_p lab=vcm}
 C {lab_pin.sym} 1300 690 0 0 {name=l_RSH_m lab=vb}
 C {lab_pin.sym} 1280 660 0 1 {name=l_RSH_b lab=vss}
 T {dV = ishift x 21k, about 0.22 V} 1340 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 660 0 0 {name=MSH1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1560 660 0 0 {name=MSH1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -250,13 +250,13 @@ C {lab_pin.sym} 1580 630 0 0 {name=l_MSH1_d lab=ishift}
 C {lab_pin.sym} 1540 660 0 1 {name=l_MSH1_g lab=ishift}
 C {lab_pin.sym} 1580 690 0 0 {name=l_MSH1_s lab=vss}
 C {lab_pin.sym} 1580 660 0 0 {name=l_MSH1_b lab=vss}
-T {ishift mirror, L 2 for matching} 1600 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 660 0 0 {name=MSH2 L=2 W=2 nf=1 mult=1
+T {ishift mirror, W 4 L 4 for low flicker at the same W/L} 1600 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 660 0 0 {name=MSH2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 630 0 0 {name=l_MSH2_d lab=vb}
-C {lab_pin.sym} 1800 660 0 1 {name=l_MSH2_g lab=ishift}
+C {lab_pin.sym} 1800 660 0 1 {name=l_MSH2_g lab=shgate}
 C {lab_pin.sym} 1840 690 0 0 {name=l_MSH2_s lab=vss}
 C {lab_pin.sym} 1840 660 0 0 {name=l_MSH2_b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 880 0 0 {name=CVB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
@@ -457,11 +457,11 @@ C {lab_pin.sym} 1020 1760 0 1 {name=l_MVN1_g lab=vctrl}
 C {lab_pin.sym} 1060 1790 0 0 {name=l_MVN1_d lab=var_n}
 C {lab_pin.sym} 1060 1760 0 0 {name=l_MVN1_b lab=var_n}
 T {lower section, matches MVP1} 1080 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1980 0 0 {name=RF W=0.35 L=40.7 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1980 0 0 {name=RF W=0.35 L=163 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1950 0 0 {name=l_RF_p lab=pfilt}
 C {lab_pin.sym} 0 2010 0 0 {name=l_RF_m lab=pbias}
 C {lab_pin.sym} -20 1980 0 1 {name=l_RF_b lab=vss}
-T {300k with 28 pF, pole near 19 kHz, far below 1 MHz} 40 1910 0 0 0.2 0.2 {}
+T {1.2 Mohm with 29 pF, pole near 5 kHz, bias noise at 1 MHz below the tail thermal noise} 40 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MFS L=0.15 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -541,3 +541,47 @@ C {lab_pin.sym} 1580 2170 0 0 {name=l_MI4n_d lab=dlyd}
 C {lab_pin.sym} 1540 2200 0 1 {name=l_MI4n_g lab=dlyb}
 C {lab_pin.sym} 1580 2230 0 0 {name=l_MI4n_s lab=vss}
 C {lab_pin.sym} 1580 2200 0 0 {name=l_MI4n_b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2080 220 0 0 {name=RDA W=2 L=19 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 190 0 0 {name=l_RDA_p lab=dump2}
+C {lab_pin.sym} 2080 250 0 0 {name=l_RDA_m lab=vss}
+C {lab_pin.sym} 2060 220 0 1 {name=l_RDA_b lab=vss}
+T {holds the dumped slice drain near psrc, so its gate charge is unchanged} 2120 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 440 0 0 {name=RDB W=1 L=19 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 410 0 0 {name=l_RDB_p lab=dump1}
+C {lab_pin.sym} 2080 470 0 0 {name=l_RDB_m lab=vss}
+C {lab_pin.sym} 2060 440 0 1 {name=l_RDB_b lab=vss}
+T {as RDA at half the current} 2120 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2080 660 0 0 {name=RSF W=0.35 L=136 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 630 0 0 {name=l_RSF_p lab=ishift}
+C {lab_pin.sym} 2080 690 0 0 {name=l_RSF_m lab=shgate}
+C {lab_pin.sym} 2060 660 0 1 {name=l_RSF_b lab=vss}
+T {1 Mohm with CSF, pole near 50 kHz keeps ishift and mirror flicker off vb} 2120 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 880 0 0 {name=CSF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 850 0 0 {name=l_CSF_c0 lab=shgate}
+C {lab_pin.sym} 2080 910 0 0 {name=l_CSF_c1 lab=vss}
+T {3.2 pF} 2120 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1100 0 0 {name=CMP model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1070 0 0 {name=l_CMP_c0 lab=tank_p}
+C {lab_pin.sym} 2080 1130 0 0 {name=l_CMP_c1 lab=mcap_p}
+T {mode cap, 0.55 of bit 0, offsets the extra gate load of direct mode} 2120 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1320 0 0 {name=CMN model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1290 0 0 {name=l_CMN_c0 lab=tank_n}
+C {lab_pin.sym} 2080 1350 0 0 {name=l_CMN_c1 lab=mcap_n}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1540 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1510 0 0 {name=l_MMC_d lab=mcap_p}
+C {lab_pin.sym} 2060 1540 0 1 {name=l_MMC_g lab=mode}
+C {lab_pin.sym} 2100 1570 0 0 {name=l_MMC_s lab=mcap_n}
+C {lab_pin.sym} 2100 1540 0 0 {name=l_MMC_b lab=vss}
+T {on in coupled mode, scaled from MB0} 2120 1470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1760 0 0 {name=RMP W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 1730 0 0 {name=l_RMP_p lab=mcap_p}
+C {lab_pin.sym} 2080 1790 0 0 {name=l_RMP_m lab=modeb}
+C {lab_pin.sym} 2060 1760 0 1 {name=l_RMP_b lab=vss}
+T {off switch nodes to vdd cut junction cap} 2120 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1980 0 0 {name=RMN W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 1950 0 0 {name=l_RMN_p lab=mcap_n}
+C {lab_pin.sym} 2080 2010 0 0 {name=l_RMN_m lab=modeb}
+C {lab_pin.sym} 2060 1980 0 1 {name=l_RMN_b lab=vss}
