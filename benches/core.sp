@@ -14,13 +14,6 @@ ivar vdd vvar 70u
 xrep repd vmidnode vvar vvar sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 mult=7
 xrepd repd repd 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 mult=7
 
-* kit device of the nmos pair's size, biased at the pair's measured terminal voltages
-xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-vprobed probe_d 0 0
-vprobeg probe_g 0 0
-
 * vctrl through the loop filter's last section (R3, C3)
 vctrl vctrlsource 0 {vdd/2}
 xr3 vctrl vctrlsource 0 sky130_fd_pr__res_high_po_1p41 L=16.15 mult=1

@@ -36,6 +36,9 @@ vmpre vdd vddpre 0
 vmcount vdd vddcount 0
 xpre tank_p tank_n mc pout ipre vddpre 0 prescaler
 xcount pout refb_out n_sel fb mc clk vddcount 0 counters
+* the operating point holds the counters' clock low: the prescaler and counter latches in one loop leave newton no
+* single solution, and at ff_cold its gmin and source stepping both failed; the transient releases it at once
+.ic v(pout)=0
 * the pfd as the fb load
 xpfdload refb_out fb up upb dn dnb vdd 0 pfd
 * estimated controller clock input

@@ -13,19 +13,15 @@ xpre tank_p tank_n mc pout ipre vdd 0 prescaler
 xcnt pout refb_out n_sel fb mc clk vdd 0 counters
 * pfd input and controller clock input
 cfb fb 0 15f
+* the operating point holds the counters' clock low: the prescaler and counter latches in one loop leave newton no
+* single solution, and at ff_cold its gmin and source stepping both failed; the transient releases it at once
+.ic v(pout)=0
 cclk clk 0 5f
 xpk tank_p tank_n ipk vmid amp_sel pk_clr amp_ok vdd 0 peakdet
 * synchroniser input
 camp amp_ok 0 3f
 * probe only: amp_ok as the controller reads it, zero while pk_clr clears the detector
 bstart startflag 0 v = v(amp_ok) * (1 - v(pk_clr) / {vdd})
-
-* kit device of the nmos pair's size, biased at the pair's measured terminal voltages
-xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=36 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-vprobed probe_d 0 0
-vprobeg probe_g 0 0
 
 * vctrl through the loop filter, driven at the pump node, with an ammeter into the varactor gates
 vctrl vcp 0 dc 0.9 ac 1

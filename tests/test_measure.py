@@ -160,6 +160,26 @@ def test_supply_power():
         measure.supply_power(t, current, 1.8, 5e-9, 5e-9)
 
 
+def test_mean_weights_by_time():
+    # dense samples of 0 V in the first nanosecond, then 1 V for nine: the sample mean would be near 0.1
+    t = np.concatenate([np.linspace(0, 1e-9, 901)[:-1], np.linspace(1e-9, 10e-9, 100)])
+    v = np.where(t < 1e-9, 0.0, 1.0)
+    assert measure.mean(t, v, 0, 10e-9) == pytest.approx(0.9, abs=0.01)
+    assert measure.mean(t, -v, 2e-9, 10e-9) == pytest.approx(-1.0)
+
+
+def test_mean_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(t, np.ones(10), 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(t, np.full(11, np.nan), 0, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(t, np.ones(11), 0.5e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(t, np.ones(11), 2e-9, 3e-9)
+
+
 def test_settle_error_picks_largest_magnitude():
     errors = np.concatenate([np.full(30, 100e-12), np.full(19, 2e-12), [-7e-12]])
     assert measure.settle_error(errors) == pytest.approx(7e-12)

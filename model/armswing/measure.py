@@ -116,17 +116,22 @@ def correction(errors, drift):
     return (errors[0] + drift - errors[-1]) / errors[0]
 
 
-def supply_power(t, current, volts, start, stop):
-    """Mean power delivered by a supply source over [start, stop]; ngspice's source current is negative when it delivers."""
-    t, current = _checked(t, current)
+def mean(t, v, start, stop):
+    """Time average of v over the samples inside [start, stop], as ngspice's meas avg takes it."""
+    t, v = _checked(t, v)
     inside = (t >= start) & (t <= stop)
     if stop <= start or np.count_nonzero(inside) < 2:
-        raise MeasureError("the power window holds fewer than two points")
-    window_t, window_i = t[inside], current[inside]
-    mean = np.trapezoid(window_i, window_t) / (window_t[-1] - window_t[0])
-    if mean > 0:
+        raise MeasureError("the averaging window holds fewer than two points")
+    window_t, window_v = t[inside], v[inside]
+    return float(np.trapezoid(window_v, window_t) / (window_t[-1] - window_t[0]))
+
+
+def supply_power(t, current, volts, start, stop):
+    """Mean power delivered by a supply source over [start, stop]; ngspice's source current is negative when it delivers."""
+    mean_current = mean(t, current, start, stop)
+    if mean_current > 0:
         raise MeasureError("the supply takes in current on average, so it does not feed the circuit")
-    return -mean * volts
+    return -mean_current * volts
 
 
 def settle_error(errors, last=20):

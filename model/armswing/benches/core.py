@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import measure, spice
 from .. import tuning as bandplan
-from .vco import PROBE, READ, _pwl, schedule
+from .vco import READ, _pwl, pair_threshold, schedule
 
 BANDS = (0, 7)
 WAVES = ["v(tank_p)", "v(tank_n)", "v(xcore.gate_p)", "v(xcore.gate_n)"]
@@ -48,18 +48,13 @@ def main():
         lines.append(f"alter @vband{bit}[pwl] = {_pwl([((band >> bit) & 1) * vdd for band, _, _ in steps], spans, EDGE)}")
     lines.append(f"alter @vctrl[pwl] = {_pwl([v for _, v, _ in steps], spans, 1e-9)}")
     start, stop = spans[0][1] - READ, spans[0][1]
-    lines += [f"save {' '.join(WAVES)}", "tran 2p %g 0 4p" % spans[-1][1], f"wrdata core.dat {' '.join(WAVES)}",
-              f"meas tran gate_mean avg v(xcore.gate_p) from={start:g} to={stop:g}",
-              f"meas tran drain_mean avg v(tank_p) from={start:g} to={stop:g}",
-              "alter vprobeg dc = $&gate_mean", "alter vprobed dc = $&drain_mean", "op",
-              f"let vt_pair = {PROBE}", "print vt_pair"]
+    lines += [f"save {' '.join(WAVES)}", "tran 2p %g 0 4p" % spans[-1][1], f"wrdata core.dat {' '.join(WAVES)}"]
     try:
-        text = spice.run("oscillator core triode check", _body(lines), "core", minutes=10)
-        found = spice.figures(text)
-        vt = found.get("vt_pair", float("nan"))
-        if not 0.1 < vt < 1.0:
-            raise spice.SimulationError(f"the probe threshold is {vt:g} V, not a threshold")
+        spice.run("oscillator core triode check", _body(lines), "core", minutes=10)
         data = spice.table(spice.folder() / "core.dat")
+        # the probe sits at the pair's mean gate and drain voltages over the first read
+        vt = pair_threshold(measure.mean(data["time"], data["v(xcore.gate_p)"], start, stop),
+                            measure.mean(data["time"], data["v(tank_p)"], start, stop), "core_probe")
         found = margins(data, spans, vt)
         amplitude = min(measure.amplitude(data["time"], data["v(tank_p)"] - data["v(tank_n)"], start=stop - READ, stop=stop)
                         for _, stop in spans)

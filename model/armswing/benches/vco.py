@@ -27,7 +27,6 @@ START_LIMIT = 1e-6
 ENABLE_AT = 5e-9
 PK_CLR_HOLD = 200e-9
 
-PROBE = "@m.xprobe.msky130_fd_pr__nfet_01v8[vth]"
 WAVES = ["v(tank_p)", "v(tank_n)", "v(lo_p)", "v(lo_n)", "v(xvco.xcore.gate_p)", "v(xvco.xcore.gate_n)"]
 CURVES = "vco_curves.json"
 
@@ -112,22 +111,26 @@ def _staircase(points, name, probe=False):
     spans = schedule(points)
     lines = _stepped(points, spans) + [f"save {' '.join(WAVES)}", "tran 2p %g 0 4p" % spans[-1][1],
                                        f"wrdata {name}.dat {' '.join(WAVES)}"]
-    if probe:
-        # the probe sits at the pair's mean gate and drain voltages over the first read
-        start, stop = spans[0][1] - READ, spans[0][1]
-        lines += [f"meas tran gate_mean avg v(xvco.xcore.gate_p) from={start:g} to={stop:g}",
-                  f"meas tran drain_mean avg v(tank_p) from={start:g} to={stop:g}",
-                  "alter vprobeg dc = $&gate_mean", "alter vprobed dc = $&drain_mean", "op",
-                  f"let vt_pair = {PROBE}", "print vt_pair"]
-    text = spice.run(f"oscillator bench, {name}", _body(lines), name, minutes=20)
+    spice.run(f"oscillator bench, {name}", _body(lines), name, minutes=20)
     data = spice.table(spice.folder() / f"{name}.dat")
     reads = [_read(data, span, point) for span, point in zip(spans, points)]
     if not probe:
         return reads, None
+    # the probe sits at the pair's mean gate and drain voltages over the first read
+    start, stop = spans[0][1] - READ, spans[0][1]
+    gate = measure.mean(data["time"], data["v(xvco.xcore.gate_p)"], start, stop)
+    drain = measure.mean(data["time"], data["v(tank_p)"], start, stop)
+    return reads, pair_threshold(gate, drain, f"{name}_probe")
+
+
+def pair_threshold(gate, drain, name):
+    """Threshold (V) of a kit device of the NMOS pair's size at the given gate and drain voltages."""
+    text = spice.run("nmos pair threshold probe", spice.deck("pair_probe", {"gate": f"{gate:.6g}", "drain": f"{drain:.6g}"}),
+                     name, minutes=2)
     found = spice.figures(text)
     if "vt_pair" not in found or not np.isfinite(found["vt_pair"]) or not 0.1 < found["vt_pair"] < 1.0:
         raise spice.SimulationError(f"{name}: the probe threshold was not printed or is out of range")
-    return reads, found["vt_pair"]
+    return found["vt_pair"]
 
 
 def tuning_curve(band, vctrl_values, mode=1, name=None):
