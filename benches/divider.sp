@@ -58,30 +58,29 @@ set wr_singlescale
 set wr_vecnames
 save v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)
 
-* the source is set from the ac gain, then trimmed by a short run, so that every step sees the same tank amplitude
+* the source starts at the wanted swing and is trimmed by two short runs, so that every step sees the same tank
+* amplitude; an ac run for its gain would need an operating point without the held counters' clock
 foreach frequency {frequencies}
   alterparam fin = $frequency
-  reset
-  ac lin 1 $frequency $frequency
-  let gain = abs(v(tank_p) - v(tank_n))
-  let source = {amplitude} / gain
   let switch = {settle} * 32 / $frequency
   let stop = 2 * {settle} * 32 / $frequency
   let step = 1 / ({points} * $frequency)
-  set source = "$&source"
   set switch = "$&switch"
   set stop = "$&stop"
   set step = "$&step"
+  set source = {amplitude}
   destroy all
-  alterparam ain = $source
-  reset
-  tran $step 3n 0 $step
-  let tank = v(tank_p) - v(tank_n)
-  meas tran high max tank from=2n to=3n
-  meas tran low min tank from=2n to=3n
-  let source = $source * 2 * {amplitude} / (high - low)
-  set source = "$&source"
-  destroy all
+  repeat 2
+    alterparam ain = $source
+    reset
+    tran $step 3n 0 $step
+    let tank = v(tank_p) - v(tank_n)
+    meas tran high max tank from=2n to=3n
+    meas tran low min tank from=2n to=3n
+    let source = $source * 2 * {amplitude} / (high - low)
+    set source = "$&source"
+    destroy all
+  end
   alterparam ain = $source
   alterparam tswitch = $switch
   reset

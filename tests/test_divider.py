@@ -213,7 +213,7 @@ def test_start_line_forces_every_flop(monkeypatch):
     line = divider.start_line("10000001")
     assert line.startswith(".ic v(pout)=0 ")
     assert "v(xcount.qb_q0)=0 " in line and "v(xcount.qb_q1)=1.8 " in line and line.endswith("v(xcount.qb_mc)=0")
-    assert divider.start_line(None).startswith("*")
+    assert divider.start_line(None) == ".ic v(pout)=0"
     for state in ("1000000", "100000012", "1000000x"):
         with pytest.raises(ValueError):
             divider.start_line(state)

@@ -147,9 +147,10 @@ def search(divides, fed):
 
 
 def start_line(state):
-    """A .ic line that forces the counters' flops into state, or a comment for the operating point's own state."""
+    """A .ic line that holds the counters' clock low and forces their flops into state, if one is given."""
     if state is None:
-        return "* counters start from the operating point"
+        # the clock held low opens the loop of prescaler and counter latches, which leaves newton no single solution
+        return ".ic v(pout)=0"
     if len(state) != len(STATE_NODES) or set(state) - {"0", "1"}:
         raise ValueError(f"a start state is {len(STATE_NODES)} bits, not {state!r}")
     level = spice.vdd()
