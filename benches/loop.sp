@@ -56,6 +56,9 @@ rcpen cpensource cp_en 1k
 ikick 0 xpll.tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
 
 .ic v(xpll.vcp)={vlock}
+* the operating point holds the counters' clock low: the prescaler and counter latches in one loop leave newton no
+* single solution; the transient releases it at once
+.ic v(xpll.pout)=0
 
 .control
 set num_threads=1

@@ -68,6 +68,32 @@ The isf bench at every corner on commit 03dcab5, phase noise at 1 MHz in dBc/Hz:
 
 The row is met at tt and ff_cold and missed at ss_hot by 0.3 dB.
 
+## Trial 5, vb bypass (not kept)
+
+A per-device .noise run at the twelve coupled-mode bias points of the isf noise deck at ss_hot (band 7, vctrl
+0.965 V, commit bb8f308) split the vb group's noise at 1 MHz: MSH2's channel thermal noise 61%, its flicker noise 18%,
+RSH 10%, the vcm sense resistors RS1 and RS2 10%, the bias block 1%. The node sees about 24 kohm against 2.2 pF, a pole
+near 3 MHz, so nothing filtered that noise at 1 MHz. MSH2 runs at 10.4 uA with 0.39 V of overdrive; the kit gives its
+channel thermal noise as about 3.5 times the long-channel 4kT(2/3)gm, which was not looked into further.
+
+On the branch noise-vb (commit 6effd0f), CVB grew from 16 x 16 um (0.5 pF) to six 40 x 40 um MIM units, about 21 pF,
+a pole near 0.3 MHz. The isf bench then met the row at every corner (ISF estimate on the schematic, 2026-12-22):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl (V) | 5, 0.897 | 7, 0.972 | 4, 0.786 |
+| coupled mode, total (dBc/Hz) | -104.0 | -104.3 | -103.9 |
+| vb group (dBc/Hz) | -126.2 | -123.1 | -120.6 |
+| tail through the pushing (dBc/Hz) | -107.8 | -109.3 | -107.0 |
+
+The rest broke. vb follows the tank common mode with a time constant of about 0.57 us instead of 8 ns, and the common
+mode moves with vctrl, so the bypass puts a lag into the tuning path near the loop bandwidth. On the same commit the
+vco bench at tt missed band_overlap (27.6%), kvco_vmid_lowest_band (143.6 MHz/V) and coupled_pair_out_of_triode
+(-0.176 V), because its reads fall before vb settles; the model bench at ss_hot gave a least bandwidth of 0.19 MHz, a
+phase margin of 37.9 degrees and no relock within 20 us; the loop bench at ss_hot found no band that reaches 5.0 GHz.
+The bypass was not kept. A filter on vb needs a path that keeps vb's tracking of vcm fast, for example filtering only
+MSH2's gate, as trial 2 did, with a larger or quieter MSH2.
+
 ## Next change
 
 The vb group sets ss_hot, 9 dB above its tt value. Its split between the bias block's remaining flicker, MSH2's own flicker and the thermal noise of the level-shift resistance (RSH with the vcm sense resistors, about 21 kohm at 125 C, which the 0.5 pF CVB leaves unfiltered at 1 MHz) was not measured, and a per-device .noise run at the ss_hot bias points should come first. If the resistors dominate, vb needs a bypass near 20 pF, which slows its tracking of vcm to about 0.4 us and must be checked on a locked mode switch. The mode step must then be measured with the mode-switch bench at every corner and the typical block set regenerated, so that the loop model's jitter and relock rows are rerun with this core.
