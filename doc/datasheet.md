@@ -2,7 +2,7 @@
 
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
 4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
-comes from the clean-clone sign-off run of commit 08b0a27 on 2026-12-22 unless another run is named. Block figures are
+comes from the clean-clone sign-off run of commit 73e3433 on 2026-12-22 unless another run is named. Block figures are
 transistor-level simulations of the schematic netlists (no layout is extracted yet). Phase noise is an ISF estimate
 from those simulations. Loop dynamics, jitter and relock are model figures, from the loop model with block parameters
 measured on the schematic at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
@@ -16,8 +16,12 @@ res_high_po resistor from vb, a level-shifted copy of the tank common mode. The 
 the drains, so the NMOS pair stays out of triode at full swing. Transmission gates across the coupling capacitors give
 direct coupling, which is the start-up mode and the fallback. Tuning is by two sections of PMOS varactors, an lvt
 section and a standard one whose C-V steps lie about 0.35 V apart, AC-coupled to the tank and biased from vvar through
-4.3 kohm, with a 3-bit MIM bank for eight overlapping bands. The tail gate is filtered at about 19 kHz, and a switch
-shorts the filter while the oscillator is disabled and for about 350 ns after enable, so the start is not slowed.
+4.3 kohm, with a 3-bit MIM bank for eight overlapping bands. The tail slices that the band bits add share the main
+tail's gate, filtered at about 5 kHz, and switch in their drains, steering their current into the tail or into a dump
+resistor. A switch shorts the tail filter while the oscillator is disabled and for about 350 ns after enable, so the
+start is not slowed. The mirror that sets vb takes its gate through a filter near 50 kHz. A switched mode capacitor
+across the tank adds in coupled mode about the capacitance that the gate nets add in direct mode, so at tt a mode switch
+moves the frequency by about 0.1 MHz.
 
 The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. A TSPC program
 counter and a swallow counter with a registered modulus control divide the prescaler's output to fb, with N = 4P + S.
@@ -58,37 +62,35 @@ The limits are those of the specification. Figures are the worst over tt, ss_hot
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.743 (ff_cold) to 5.113 GHz (ss_hot), worst ends | schematic, vco bench |
-| Band overlap, adjacent bands | at least 30% | 43.9% (ss_hot) | schematic, vco bench |
-| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 162 to 215 MHz/V | schematic, vco bench |
-| Least local Kvco over the working range | | 70 MHz/V (ss_hot), in the bottom quarter | schematic, vco bench |
-| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.49 (ss_hot) | schematic, vco bench |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.705 (ff_cold) to 5.055 GHz (ss_hot), worst ends | schematic, vco bench |
+| Band overlap, adjacent bands | at least 30% | 44.2% (ss_hot) | schematic, vco bench |
+| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 159 to 210 MHz/V | schematic, vco bench |
+| Least local Kvco over the working range | | 68 MHz/V (ss_hot), in the bottom quarter | schematic, vco bench |
+| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.47 (ss_hot) | schematic, vco bench |
 | Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ss_hot) | schematic, vco bench |
 | Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.65 (ss_hot) | schematic, divider bench |
 | Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
 | PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
 | Static phase error, 10 mismatch samples | at most 30 ps | 35.0 ps (ss_hot), missed; 29.8 ps (tt), 26.3 ps (ff_cold) | schematic, spe bench |
-| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -87.8 dBc/Hz (ff_cold), missed; -93.1 (tt), -90.0 (ss_hot) | ISF estimate, isf bench |
-| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.87 (ss_hot) to 2.49 MHz (tt), missed at the low end | model |
-| Phase margin after trim | at least 55 deg | 64.1 deg (ff_cold) | model |
-| Reference spur | at most -42 dBc | -69.2 dBc (tt) | model with the transistor ripple |
-| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 3.97 ps (ff_cold), missed; 2.66 ps (tt) | model with the ISF estimate |
-| Relock after a locked mode switch | at most 5 us | no relock within 20 us, missed | model |
-| Settling run, last 20 cycles | at most 30 ps | 14.6 ps (tt) | mixed, loop bench |
+| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -99.7 dBc/Hz (ss_hot), missed; -103.1 (tt), -103.1 (ff_cold) | ISF estimate, isf bench |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.79 (ss_hot) to 2.45 MHz (tt), missed at the low end | model |
+| Phase margin after trim | at least 55 deg | 64.8 deg (ff_cold) | model |
+| Reference spur | at most -42 dBc | -70.3 dBc (ss_hot) | model with the transistor ripple |
+| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.17 ps (ss_hot), over the stretch goal there; 0.84 ps (tt), 0.87 ps (ff_cold) | model with the ISF estimate |
+| Relock after a locked mode switch | at most 5 us | 3.54 us (ss_hot) | model |
+| Settling run, last 20 cycles | at most 30 ps | 13.9 ps (ss_hot) | mixed, loop bench |
 | Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors, loop bench |
-| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.307 (ss_hot) | transistors, loop bench |
-| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 2.98 ps (tt) | transistors, loop bench |
-| Model against transistors, 250 ps step | within 20% | 5.3% (tt) | model and transistors, loop bench |
-| Supply power, locked loop, coupled mode, tt | at most 36 mW | 26.3 mW | transistors, loop bench |
-
-The model figures at ss_hot come from the model bench on commit 8830292 (2026-12-22), after the gate-load fix that the
-sign-off run lacked.
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.328 (ff_cold) | transistors, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.32 ps (ss_hot) | transistors, loop bench |
+| Model against transistors, 250 ps step | within 20% | 4.9% (ff_cold) | model and transistors, loop bench |
+| Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.0 mW | transistors, loop bench |
 
 ### Direct mode
 
-Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -94.1 dBc/Hz
-at tt, -103.4 dBc/Hz at ss_hot and -88.4 dBc/Hz at ff_cold, and the core draws 5.39, 4.86 and 6.45 mW (ISF estimate on
-the schematic, isf bench, commit abd6a59, 2026-12-22). In coupled mode the core draws 5.13, 4.38 and 6.25 mW.
+Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -103.7 dBc/Hz
+at tt, -104.0 dBc/Hz at ss_hot and -103.5 dBc/Hz at ff_cold, and the core draws 6.07, 5.72 and 6.83 mW (ISF estimate on
+the schematic, isf bench of the clean-clone run of commit 73e3433, 2026-12-22). In coupled mode the core draws 5.82,
+5.24 and 6.63 mW.
 
 ### Noise assumptions
 
@@ -101,7 +103,7 @@ floor of -155 dBc/Hz at fb, because ngspice devices are silent in transient. Eve
 |---|---|
 | band2..band0 | 0 is the lowest band; the bank capacitor of bit i is in when the bit is 0 |
 | mode | 1 coupled, 0 direct |
-| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt); the trim table sets code 15 in bands 0 to 6 and 14 in band 7 |
+| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt); the trim table sets code 15 in every band |
 | n_sel | 1: N = 32 (5.000 GHz), 0: N = 31 (4.84375 GHz) |
 | amp_sel | 0: amp_ok asserts at 55% of the 0.84 V nominal coupled amplitude, 1: at 65% |
 

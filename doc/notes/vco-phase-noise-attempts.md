@@ -102,22 +102,21 @@ The vb group sets ss_hot, 9 dB above its tt value. Its split between the bias bl
 
 Trials 1 to 4 are in the core again (commit 9247f71, which reverts their removal). Before any bench ran on them at
 ff_cold, three benches there stopped in the operating point, which led to the fixes in the note "Operating point of the
-oscillator decks with the divider". With those fixes every bench ran on them at every corner (schematic; model figures
-from the model with these blocks; commits 1593364 to 04cb3ae, 2026-12-22):
+oscillator decks with the divider". The typical block set and the trim table were then regenerated (band 7 now takes
+pump code 15 like the others), and the clean-clone run of commit 73e3433 (2026-12-22, SIGNOFF OPEN) ran every bench on
+them at every corner. Its figures, on the schematic, with the model rows from the model with these blocks:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vco: f_low_ghz, f_high_ghz | 4.594, 5.256 | 4.433, 5.055 | 4.705, 5.357 |
 | vco: coupled_pair_out_of_triode (V) | 0.128 | 0.240 | 0.045 |
-| isf: pn_1mhz_dbc (ISF estimate, commit 03dcab5) | -103.1 | -99.7 | -103.1 |
-| model: bw_low_mhz, bw_high_mhz | 1.00, 2.45 | 0.75, 2.36 | 1.04, 2.38 |
-| model: pm_deg | 68.5 | 69.1 | 64.8 |
-| model: jitter_ps | 0.84 | 1.19 | 0.87 |
+| isf: pn_1mhz_dbc (ISF estimate) | -103.1 | -99.7 | -103.1 |
+| model: bw_low_mhz, bw_high_mhz | 1.00, 2.45 | 0.79, 2.36 | 1.04, 2.38 |
+| model: pm_deg | 68.5 | 69.6 | 64.8 |
+| model: jitter_ps | 0.84 | 1.17 | 0.87 |
 | model: relock_us | 1.96 | 3.54 | 1.41 |
-| loop: settle_error_ps, drift_ps | 11.0, 1.12 | 14.0, 4.24 | 2.54, -1.58 |
+| loop: settle_error_ps, drift_ps | 11.0, 1.12 | 13.9, 4.32 | 2.54, -1.58 |
 | loop: power_mw | 27.0 | 23.8 | 30.5 |
-| divider: div_margin | 1.95 | 1.65 | met (figure not kept) |
+| divider: div_margin | 1.95 | 1.65 | 1.95 |
 
-The jitter and relock rows are met at every corner; the phase-noise row is missed at ss_hot by 0.3 dB. The typical
-block set and the trim table were regenerated on commit 04cb3ae (band 7 now takes pump code 15 like the others). The
-vco, model, loop and divider rows at tt, ss_hot and ff_cold were run as single benches, not yet as one sign-off run.
+The jitter and relock rows are met at every corner; the phase-noise row is missed at ss_hot by 0.3 dB.
