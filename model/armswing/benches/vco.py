@@ -125,8 +125,8 @@ def _staircase(points, name, probe=False):
 
 def pair_threshold(gate, drain, name):
     """Threshold (V) of a kit device of the NMOS pair's size at the given gate and drain voltages."""
-    text = spice.run("nmos pair threshold probe", spice.deck("pair_probe", {"gate": f"{gate:.6g}", "drain": f"{drain:.6g}"}),
-                     name, minutes=2)
+    deck = spice.deck("pair_probe", {"gate": f"{gate:.6g}", "drain": f"{drain:.6g}"})
+    text = spice.run("nmos pair threshold probe", deck, name, minutes=2)
     found = spice.figures(text)
     if "vt_pair" not in found or not np.isfinite(found["vt_pair"]) or not 0.1 < found["vt_pair"] < 1.0:
         raise spice.SimulationError(f"{name}: the probe threshold was not printed or is out of range")

@@ -24,4 +24,35 @@ At ss_cold vvar stops 10 mV below the 1.71 V supply, because the replica would n
 
 ## Oscillator bench
 
-The oscillator bench was not run at any crossing. With the counters as the load of pout it takes about 16 to 20 minutes a corner, and the runs at tt, ss_hot and ff_cold used the time that was left. The crossings of the oscillator remain open, and the ss_cold run is the one that matters most, because of the vvar headroom above and because the tail current at ss_passives_low (about 4.1 mA) and at ff_passives_high (about 1.6 mA) lies outside the range the three sign-off corners cover.
+Run on 2026-12-22 with the cells and benches of commit 8181ca9 (schematic; the same circuit and benches as the
+clean-clone run of commit 73e3433), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once
+on 8 cores, 14.5 to 22.3 minutes each.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| f_low_ghz | at most 4.81 | not printed | 4.325 | 4.634 | 4.604 |
+| f_high_ghz | at least 5.03 | not printed | 4.818, missed | 5.128 | 5.412 |
+| band_overlap_pct | at least 30 | not printed | 45.0 | 57.1 | 47.3 |
+| kvco_b0_mhz_v, kvco_b7_mhz_v (at vmid) | 150 to 250 at tt | not printed | 108.6, 136.2 | 151.9, 179.8 | 164.6, 232.2 |
+| least local Kvco (MHz/V) | | not printed | 66.9 | 67.6 | 79.9 |
+| direct_start_margin | at least 1.2 | not printed | 1.28 | 2.03 | 1.45 |
+| coupled_mode_accepted | at least 1 | not printed | not reached | 1.33 | 1.18 |
+| coupled_pair_out_of_triode (V) | at least 0 | not printed | not reached | 0.189 | 0.232 |
+| start time (ns) | at most 820 | no start, missed | not reached | 208.4 | 210.7 |
+
+At ff_hot_low (fast transistors, 1.71 V, 125 C, typical passives) the top band reaches only 4.818 GHz, so the 5.000 GHz
+setting cannot lock there, and the bench stopped when it looked for the lock point in band 7; the figures after the
+tuning sweep were not reached. The whole tuning range sits about 240 MHz below that of ss_hot at the same supply and
+temperature, and the gain at vmid is about 110 to 136 MHz/V. The cause was not looked for yet. The bias bench at this
+crossing gave vvar 1.326 V, against about 1.48 V in an operating point of the oscillator deck at ss_hot here, which
+moves the varactors' C-V steps; the low gain at vmid says that vmid is off the steps, which fits, but this was not
+checked. The crossing is listed in `signoff/pending`.
+
+At ss_cold (slow transistors, 1.71 V, -40 C, typical passives) the oscillator does not start in direct mode. In the
+start run (the weakest band at vmid, from a settled bias, with the bench's 1 uA offset current into one tank side) the
+differential swing stays below 0.3 mV for the whole microsecond after vco_en rises, and amp_ok never asserts, so the
+bench stopped there and printed none of its other figures, though its tuning sweep had run. A part that does not start
+at the cold, low-supply corner fails in the field, so this is the more serious of the two findings. Its cause was not
+looked for yet; the stack of the PMOS and NMOS pair thresholds and the tail at 1.71 V and -40 C is the first thing to
+check, with the tail current there (324 uA from the bias bench, against 408 uA at tt). It is listed in
+`signoff/pending`.
