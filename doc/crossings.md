@@ -53,6 +53,9 @@ start run (the weakest band at vmid, from a settled bias, with the bench's 1 uA 
 differential swing stays below 0.3 mV for the whole microsecond after vco_en rises, and amp_ok never asserts, so the
 bench stopped there and printed none of its other figures, though its tuning sweep had run. A part that does not start
 at the cold, low-supply corner fails in the field, so this is the more serious of the two findings. Its cause was not
-looked for yet; the stack of the PMOS and NMOS pair thresholds and the tail at 1.71 V and -40 C is the first thing to
-check, with the tail current there (324 uA from the bias bench, against 408 uA at tt). It is listed in
+looked for yet. An operating point of the same start deck at ss_cold, in direct mode with vco_en high (ngspice, after
+the crossing run, not a bench), gives two leads. The tail has 125 mV across it (psrc 1.585 V), so it sits in triode and
+the pair's stack sets the current. And the NMOS gate sits at 0.862 V against 0.925 V on the tank, where direct mode
+should tie them together, so the mode switches, passing a mid-rail level with slow devices at -40 C, may barely
+conduct. In coupled mode the tail has 77 mV (psrc 1.633 V). Neither lead was checked further. The case is listed in
 `signoff/pending`.
