@@ -34,4 +34,7 @@ filter but without the prescaler, counters and peak detector, which load only th
 amplifier's output at 0.65 V to start newton. The tries gain one with the 1 Gohm shunt. Over 8 bands and four vctrl
 values (0.35, 0.530, 1.043 and 1.45 V) at each corner, the loads agree with the whole-oscillator deck within 0.03%;
 at tt all 32 points converge without stepping, at ss_hot and ff_cold all 64 through the adaptive gmin stepping.
+Those grid runs were plain ngspice runs without the .spiceinit that signoff writes (ngbehavior=hsa among others), so
+they are not the sign-off setting. Under `signoff sim` the tt gate loads of the model bench converged without stepping,
+and the model and loop benches passed at every corner in the clean-clone run of commit 73e3433 (2026-12-22).
 
