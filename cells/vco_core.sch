@@ -52,15 +52,15 @@ C {lab_pin.sym} 760 0 0 1 {name=l_MD_g lab=itail}
 C {lab_pin.sym} 800 30 0 0 {name=l_MD_d lab=itail}
 C {lab_pin.sym} 800 0 0 0 {name=l_MD_b lab=vdd}
 T {tail mirror input, 4 units at 400 uA, ratio 6 to the main tail cuts its noise gain} 820 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MEP L=0.15 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MEP L=0.35 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l_MEP_s lab=itail}
 C {lab_pin.sym} 1020 0 0 1 {name=l_MEP_g lab=enb}
 C {lab_pin.sym} 1060 30 0 0 {name=l_MEP_d lab=pfilt}
 C {lab_pin.sym} 1060 0 0 0 {name=l_MEP_b lab=vdd}
-T {tail enable pass, wide for the settle path} 1080 -70 0 0 0.2 0.2 {}
+T {tail enable pass, wide for the settle path, lvt to pass pbias near 1 V at ss_cold} 1080 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MEU L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -195,35 +195,35 @@ C {sky130_fd_pr/res_high_po.sym} 1560 440 0 0 {name=RG2 W=0.35 L=19 model=res_hi
 C {lab_pin.sym} 1560 410 0 0 {name=l_RG2_p lab=gate_n}
 C {lab_pin.sym} 1560 470 0 0 {name=l_RG2_m lab=vb}
 C {lab_pin.sym} 1540 440 0 1 {name=l_RG2_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 440 0 0 {name=MSN1 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 440 0 0 {name=MSN1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 410 0 0 {name=l_MSN1_d lab=tank_n}
 C {lab_pin.sym} 1800 440 0 1 {name=l_MSN1_g lab=modeb}
 C {lab_pin.sym} 1840 470 0 0 {name=l_MSN1_s lab=gate_p}
 C {lab_pin.sym} 1840 440 0 0 {name=l_MSN1_b lab=vss}
-T {direct mode switch, small for low gate node cap} 1860 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MSP1 L=0.15 W=8 nf=1 mult=1
+T {direct mode switch, small for low gate node cap, lvt pair passes the 0.9 V tank level at ss_cold} 1860 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 660 0 0 {name=MSP1 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l_MSP1_s lab=gate_p}
 C {lab_pin.sym} -20 660 0 1 {name=l_MSP1_g lab=mode}
 C {lab_pin.sym} 20 690 0 0 {name=l_MSP1_d lab=tank_n}
 C {lab_pin.sym} 20 660 0 0 {name=l_MSP1_b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=MSN2 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 660 0 0 {name=MSN2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 630 0 0 {name=l_MSN2_d lab=tank_p}
 C {lab_pin.sym} 240 660 0 1 {name=l_MSN2_g lab=modeb}
 C {lab_pin.sym} 280 690 0 0 {name=l_MSN2_s lab=gate_n}
 C {lab_pin.sym} 280 660 0 0 {name=l_MSN2_b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 660 0 0 {name=MSP2 L=0.15 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 660 0 0 {name=MSP2 L=0.35 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 630 0 0 {name=l_MSP2_s lab=gate_n}
 C {lab_pin.sym} 500 660 0 1 {name=l_MSP2_g lab=mode}
 C {lab_pin.sym} 540 690 0 0 {name=l_MSP2_d lab=tank_p}
@@ -462,19 +462,19 @@ C {lab_pin.sym} 0 1950 0 0 {name=l_RF_p lab=pfilt}
 C {lab_pin.sym} 0 2010 0 0 {name=l_RF_m lab=pbias}
 C {lab_pin.sym} -20 1980 0 1 {name=l_RF_b lab=vss}
 T {1.2 Mohm with 29 pF, pole near 5 kHz, bias noise at 1 MHz below the tail thermal noise} 40 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1980 0 0 {name=MFS L=0.15 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1980 0 0 {name=MFS L=0.35 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 1950 0 0 {name=l_MFS_s lab=pfilt}
 C {lab_pin.sym} 240 1980 0 1 {name=l_MFS_g lab=dlyd}
 C {lab_pin.sym} 280 2010 0 0 {name=l_MFS_d lab=pbias}
 C {lab_pin.sym} 280 1980 0 0 {name=l_MFS_b lab=vdd}
-T {shorts RF while disabled and for 350 ns after enable} 300 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1980 0 0 {name=MFD L=0.15 W=10 nf=1 mult=1
+T {shorts RF while disabled and for 350 ns after enable, lvt as MEP} 300 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1980 0 0 {name=MFD L=0.35 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1950 0 0 {name=l_MFD_s lab=pbias}
 C {lab_pin.sym} 500 1980 0 1 {name=l_MFD_g lab=dlyb}
 C {lab_pin.sym} 540 2010 0 0 {name=l_MFD_d lab=pbias}
