@@ -171,4 +171,4 @@ joined by labels, and are listed in `signoff/pending`.
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints before the sign-off. It holds
 the rows missed on the schematic and in the model with their best figures (static phase error, VCO phase noise at
 ss_hot and the lowest bandwidth), the controller's flow, the vco_core layout and its row, three of the four faults,
-the oscillator crossings, the two schematics still to be drawn, and the benches over their time budgets.
+the tuning range at two oscillator crossings, the two schematics still to be drawn, and the benches over their time budgets.

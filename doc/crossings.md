@@ -24,38 +24,20 @@ At ss_cold vvar stops 10 mV below the 1.71 V supply, because the replica would n
 
 ## Oscillator bench
 
-Run on 2026-12-22 with the cells and benches of commit 8181ca9 (schematic; the same circuit and benches as the
-clean-clone run of commit 73e3433), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once
-on 8 cores, 14.5 to 22.3 minutes each.
+Run on 2026-12-22 with the cells and benches of commit 58d4b38 (schematic), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once on 8 cores, 13.0 to 14.2 minutes each.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| f_low_ghz | at most 4.81 | not printed | 4.325 | 4.634 | 4.604 |
-| f_high_ghz | at least 5.03 | not printed | 4.818, missed | 5.128 | 5.412 |
-| band_overlap_pct | at least 30 | not printed | 45.0 | 57.1 | 47.3 |
-| kvco_b0_mhz_v, kvco_b7_mhz_v (at vmid) | 150 to 250 at tt | not printed | 108.6, 136.2 | 151.9, 179.8 | 164.6, 232.2 |
-| least local Kvco (MHz/V) | | not printed | 66.9 | 67.6 | 79.9 |
-| direct_start_margin | at least 1.2 | not printed | 1.28 | 2.03 | 1.45 |
-| coupled_mode_accepted | at least 1 | not printed | not reached | 1.33 | 1.18 |
-| coupled_pair_out_of_triode (V) | at least 0 | not printed | not reached | 0.189 | 0.232 |
-| start time (ns) | at most 820 | no start, missed | not reached | 208.4 | 210.7 |
+| f_low_ghz | at most 4.81 | 4.930, missed | 4.325 | 4.634 | 4.605 |
+| f_high_ghz | at least 5.03 | 5.796 | 4.819, missed | 5.129 | 5.413 |
+| band_overlap_pct | at least 30 | 57.5 | 45.0 | 57.0 | 47.3 |
+| kvco_b0_mhz_v, kvco_b7_mhz_v (at vmid) | 150 to 250 at tt | 290.3, 405.1 | 108.7, 136.3 | 151.9, 179.6 | 164.6, 232.3 |
+| least local Kvco (MHz/V) | | 107.3 | 66.9 | 67.5 | 80.1 |
+| direct_start_margin | at least 1.2 | 1.69 | 1.26 | 2.02 | 1.45 |
+| coupled_mode_accepted | at least 1 | 1.30 | 1.00 | 1.33 | 1.18 |
+| coupled_pair_out_of_triode (V) | at least 0 | 0.226 | 0.313 | 0.188 | 0.231 |
+| start time (ns) | at most 820 | 207.9 | 214.4 | 208.4 | 210.7 |
 
-At ff_hot_low (fast transistors, 1.71 V, 125 C, typical passives) the top band reaches only 4.818 GHz, so the 5.000 GHz
-setting cannot lock there, and the bench stopped when it looked for the lock point in band 7; the figures after the
-tuning sweep were not reached. The whole tuning range sits about 240 MHz below that of ss_hot at the same supply and
-temperature, and the gain at vmid is about 110 to 136 MHz/V. The cause was not looked for yet. The bias bench at this
-crossing gave vvar 1.326 V, against about 1.48 V in an operating point of the oscillator deck at ss_hot here, which
-moves the varactors' C-V steps; the low gain at vmid says that vmid is off the steps, which fits, but this was not
-checked. The crossing is listed in `signoff/pending`.
+The oscillator starts at every crossing. In the first run (commit 8181ca9) it did not start in direct mode at ss_cold, because the tail's enable pass, its fast-settle switch and the mode switches were standard-threshold devices passing levels near 0.9 V. They are lvt devices now (doc/notes/vco-cold-start-switches.md).
 
-At ss_cold (slow transistors, 1.71 V, -40 C, typical passives) the oscillator does not start in direct mode. In the
-start run (the weakest band at vmid, from a settled bias, with the bench's 1 uA offset current into one tank side) the
-differential swing stays below 0.3 mV for the whole microsecond after vco_en rises, and amp_ok never asserts, so the
-bench stopped there and printed none of its other figures, though its tuning sweep had run. A part that does not start
-at the cold, low-supply corner fails in the field, so this is the more serious of the two findings. Its cause was not
-looked for yet. An operating point of the same start deck at ss_cold, in direct mode with vco_en high (ngspice, after
-the crossing run, not a bench), gives two leads. The tail has 125 mV across it (psrc 1.585 V), so it sits in triode and
-the pair's stack sets the current. And the NMOS gate sits at 0.862 V against 0.925 V on the tank, where direct mode
-should tie them together, so the mode switches, passing a mid-rail level with slow devices at -40 C, may barely
-conduct. In coupled mode the tail has 77 mV (psrc 1.633 V). Neither lead was checked further. The case is listed in
-`signoff/pending`.
+Two crossings miss the tuning range. At ss_cold the lowest band starts at 4.930 GHz, so the 4.84375 GHz setting cannot lock there, and at ff_hot_low the top band ends at 4.819 GHz, so 5.000 GHz cannot lock there (the bench stopped when it looked for the lock point in band 7, after printing the figures above). Scratch runs at 125 C tie the gap between ss and ff to the threshold of the lvt PMOS pair, whose capacitance is a large share of the tank (doc/notes/vco-tuning-corner-spread.md); at ss_cold the same mechanism is likely but was not separated. The gain at ss_cold is 290 to 405 MHz/V at vmid, about twice that at tt. vvar stops at the supply there (see the bias bench above), which moves the varactor steps, but that was not checked as the cause. Both tuning misses are listed in `signoff/pending`.

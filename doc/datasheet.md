@@ -85,6 +85,13 @@ The limits are those of the specification. Figures are the worst over tt, ss_hot
 | Model against transistors, 250 ps step | within 20% | 4.9% (ff_cold) | model and transistors, loop bench |
 | Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.0 mW | transistors, loop bench |
 
+### Crossings of the supply and temperature range
+
+The oscillator bench was also run once at four crossings outside the sign-off corners (schematic of commit 58d4b38,
+2026-12-22, doc/crossings.md). The oscillator starts and every oscillator row is met at each of them except the tuning
+range at two. At ss (1.71 V, -40 C) the bands cover 4.930 to 5.796 GHz, so the 4.84375 GHz setting cannot lock, and
+at ff (1.71 V, 125 C) they cover 4.325 to 4.819 GHz, so the 5.000 GHz setting cannot lock. This is open.
+
 ### Direct mode
 
 Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -103.7 dBc/Hz
