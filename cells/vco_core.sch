@@ -560,11 +560,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 880 0 0 {name=CSF model=cap_mim_m3_1 W=40
 C {lab_pin.sym} 2080 850 0 0 {name=l_CSF_c0 lab=shgate}
 C {lab_pin.sym} 2080 910 0 0 {name=l_CSF_c1 lab=vss}
 T {3.2 pF} 2120 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1100 0 0 {name=CMP model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1100 0 0 {name=CMP model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1070 0 0 {name=l_CMP_c0 lab=tank_p}
 C {lab_pin.sym} 2080 1130 0 0 {name=l_CMP_c1 lab=mcap_p}
-T {mode cap, 0.55 of bit 0, offsets the extra gate load of direct mode} 2120 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1320 0 0 {name=CMN model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+T {mode cap, 0.67 of bit 0, offsets the extra gate load of direct mode with lvt switches} 2120 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1320 0 0 {name=CMN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1290 0 0 {name=l_CMN_c0 lab=tank_n}
 C {lab_pin.sym} 2080 1350 0 0 {name=l_CMN_c1 lab=mcap_n}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1540 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
