@@ -31,57 +31,56 @@ Where the figures come from:
   loop_started_in_lock and model_agreement come from the whole loop on transistors.
 - The logic rows come from pll_ctrl in Icarus around the time-stepped model with the typical block set.
 
-Run: commit 73e3433437, report written 2026-12-22 20:40 UTC, signoff 1.6c, verdict SIGNOFF OPEN.
+Run: commit eab35eb15e, report written 2026-12-23 01:09 UTC, signoff 1.6c, verdict SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ff_cold | Netlist | Verdict |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 4.81 GHz | 4.594 GHz | 4.433 GHz | 4.705 GHz | schematic | met on the schematic |
-| coverage_high | at least 5.03 GHz | 5.256 GHz | 5.055 GHz | 5.357 GHz | schematic | met on the schematic |
-| band_overlap | at least 30 % | 53.03 % | 44.24 % | 56.1 % | schematic | met on the schematic |
-| bandwidth_low | at least 1.2 MHz | 0.999 MHz | 0.7911 MHz | 1.038 MHz | schematic | missed on the schematic, open: missed in the model: 0.75 MHz at ss_hot, 1.00 MHz at tt and 1.04 MHz at ff_cold, where the search can leave vctrl near the bottom of the range and the local Kvco falls to 60 to 80 MHz/V with the pump already at code 15; doc/notes/model-bandwidth-range-bottom.md |
-| bandwidth_high | at most 3 MHz | 2.448 MHz | 2.356 MHz | 2.385 MHz | schematic | met on the schematic |
-| phase_margin | at least 55 deg | 68.53 deg | 69.59 deg | 64.83 deg | schematic | met on the schematic |
-| reference_spur | at most -42 dBc | -71.07 dBc | -70.28 dBc | -77.96 dBc | schematic | met on the schematic |
+| coverage_low | at most 4.81 GHz | 4.584 GHz | 4.423 GHz | 4.696 GHz | schematic | met on the schematic |
+| coverage_high | at least 5.03 GHz | 5.243 GHz | 5.041 GHz | 5.344 GHz | schematic | met on the schematic |
+| band_overlap | at least 30 % | 53.07 % | 44.29 % | 56.13 % | schematic | met on the schematic |
+| bandwidth_low | at least 1.2 MHz | 0.9847 MHz | 0.7846 MHz | 1.024 MHz | schematic | missed on the schematic, open: missed in the model: 0.79 MHz at ss_hot, 1.00 MHz at tt and 1.04 MHz at ff_cold, where the search can leave vctrl near the bottom of the range and the local Kvco falls to 60 to 80 MHz/V with the pump already at code 15; doc/notes/model-bandwidth-range-bottom.md |
+| bandwidth_high | at most 3 MHz | 2.434 MHz | 2.407 MHz | 2.368 MHz | schematic | met on the schematic |
+| phase_margin | at least 55 deg | 68.4 deg | 69.54 deg | 64.63 deg | schematic | met on the schematic |
+| reference_spur | at most -42 dBc | -69.96 dBc | -70.51 dBc | -77.83 dBc | schematic | met on the schematic |
 | static_phase_error | at most 30 ps | 8.575 to 29.8 ps (10 samples) | 8.487 to 34.96 ps (10 samples) | 8.073 to 26.28 ps (10 samples) | schematic | missed on the schematic, open: missed with mismatch on the schematic: worst sample 35.0 ps at ss_hot (sample 2), 29.8 ps at tt and 26.3 ps at ff_cold (met); three attempts recorded in doc/notes/pump-spe-mismatch.md |
-| vco_phase_noise | at most -100 dBc/Hz | -103.1 dBc/Hz | -99.72 dBc/Hz | -103.1 dBc/Hz | schematic | missed on the schematic, open: missed at ss_hot on the schematic (ISF estimate): -99.7 dBc/Hz against -100, met at tt (-103.1) and ff_cold (-103.1); the noise of the level-shift mirror MSH2 on vb sets it; five trials, the last (a 21 pF vb bypass) met the row but lagged the tuning path and was not kept; doc/notes/vco-phase-noise-attempts.md |
-| jitter | at most 1.5 ps | 0.8427 ps | 1.173 ps | 0.8676 ps | schematic | met on the schematic |
-| jitter_stretch | at most 1.1 ps | 0.8427 ps | 1.173 ps | 0.8676 ps | schematic | missed on the schematic (stretch) |
-| mode_switch_relock | at most 5 us | 1.965 us | 3.539 us | 1.408 us | schematic | met on the schematic |
-| divider_margin | at least 1.05 | 1.95 | 1.65 | 1.95 | schematic | met on the schematic |
-| direct_start_margin | at least 1.2 | 1.713 | 1.465 | 1.885 | schematic | met on the schematic |
+| vco_phase_noise | at most -100 dBc/Hz | -103.2 dBc/Hz | -99.56 dBc/Hz | -102.9 dBc/Hz | schematic | missed on the schematic, open: missed at ss_hot on the schematic (ISF estimate): -99.7 dBc/Hz against -100, met at tt (-103.1) and ff_cold (-103.1); the noise of the level-shift mirror MSH2 on vb sets it; five trials, the last (a 21 pF vb bypass) met the row but lagged the tuning path and was not kept; doc/notes/vco-phase-noise-attempts.md |
+| jitter | at most 1.5 ps | 0.8618 ps | 1.158 ps | 0.8757 ps | schematic | met on the schematic |
+| jitter_stretch | at most 1.1 ps | 0.8618 ps | 1.158 ps | 0.8757 ps | schematic | missed on the schematic (stretch) |
+| mode_switch_relock | at most 5 us | 2.035 us | 3.315 us | 1.402 us | schematic | met on the schematic |
+| divider_margin | at least 1.05 | 1.95 | 1.35 | 1.95 | schematic | met on the schematic |
+| direct_start_margin | at least 1.2 | 1.705 | 1.457 | 1.877 | schematic | met on the schematic |
 | power | at most 36 mW | 27.02 mW |  |  | schematic | met on the schematic |
-| lock_typical_settle | at most 30 ps | 11.02 ps |  |  | schematic | met on the schematic |
+| lock_typical_settle | at most 30 ps | 13.24 ps |  |  | schematic | met on the schematic |
 | lock_typical_ratio | exactly 32 | 32 |  |  | schematic | met on the schematic |
-| lock_typical_correction | at least 0.1 | 0.3991 |  |  | schematic | met on the schematic |
-| lock_settle | at most 30 ps | 11.02 ps | 13.86 ps | 2.536 ps | schematic | met on the schematic |
+| lock_typical_correction | at least 0.1 | 0.402 |  |  | schematic | met on the schematic |
+| lock_settle | at most 30 ps | 13.24 ps | 13.04 ps | 4.042 ps | schematic | met on the schematic |
 | lock_ratio | exactly 32 | 32 | 32 | 32 | schematic | met on the schematic |
-| lock_correction | at least 0.1 | 0.3991 | 0.3666 | 0.3277 | schematic | met on the schematic |
-| model_agreement | at most 20 % | 4.279 % | 2.892 % | 4.874 % | schematic | met on the schematic |
+| lock_correction | at least 0.1 | 0.402 | 0.3504 | 0.3703 | schematic | met on the schematic |
+| model_agreement | at most 20 % | 4.377 % | 3.471 % | 1.676 % | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | configured | met |
 | logic_cases | at least 8 | 18 |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | none |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
 | flow_hold_slack | at least 0 ns | none |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
 | flow_violations | at most 0 | none |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
-| loop_started_in_lock | at least -12.5 ps, at most 12.5 ps | 1.119 ps | 4.317 ps | -1.575 ps | schematic | met on the schematic |
-| kvco_vmid_lowest_band | at least 150 MHz/V | 158.8 MHz/V |  |  | schematic | met on the schematic |
-| kvco_vmid_highest_band | at most 250 MHz/V | 210.3 MHz/V |  |  | schematic | met on the schematic |
-| coupled_mode_accepted | at least 1 | 1.378 | 1.096 | 1.532 | schematic | met on the schematic |
-| coupled_pair_out_of_triode | at least 0 V | 0.128 V | 0.2402 V | 0.04465 V | schematic | met on the schematic |
-| mc_settle | at most 1 | 0.1913 | 0.2386 | 0.1387 | schematic | met on the schematic |
-| counters_start | at most 2 | 2 | 2 | 2 | schematic | met on the schematic |
+| loop_started_in_lock | at least -12.5 ps, at most 12.5 ps | 1.998 ps | 3.753 ps | 0.3255 ps | schematic | met on the schematic |
+| kvco_vmid_lowest_band | at least 150 MHz/V | 158.2 MHz/V |  |  | schematic | met on the schematic |
+| kvco_vmid_highest_band | at most 250 MHz/V | 209.2 MHz/V |  |  | schematic | met on the schematic |
+| coupled_mode_accepted | at least 1 | 1.372 | 1.089 | 1.529 | schematic | met on the schematic |
+| coupled_pair_out_of_triode | at least 0 V | 0.1307 V | 0.2442 V | 0.04608 V | schematic | met on the schematic |
+| mc_settle | at most 1 | 0.1908 | 0.238 | 0.1384 | schematic | met on the schematic |
+| counters_start | at most 2 | 2 | 1 | 2 | schematic | met on the schematic |
 | pfd_min_pulse | at least 150 ps | 257.9 ps | 317.7 ps | 196.6 ps | schematic | met on the schematic |
 | pump_match | at most 2 % | 0.2321 % | 0.2768 % | 0.239 % | schematic | met on the schematic |
 | pump_enable | at most 5 % | 1.431 % | 2.757 % | 0.5296 % | schematic | met on the schematic |
 | bias_startup | at most 3 % | 0.4254 % | 0.456 % | 0.4247 % | schematic | met on the schematic |
-| direct_start_time | at most 820 ns | 209.3 ns | 214.2 ns | 206.6 ns | schematic | met on the schematic |
+| direct_start_time | at most 820 ns | 209.3 ns | 214.3 ns | 206.6 ns | schematic | met on the schematic |
 
-The model rows at ss_hot come from the trim table regenerated on this commit (band 7 takes pump code 15), so
-bandwidth_low there is 0.79 MHz where the single model run before the regeneration gave 0.75 MHz. jitter_stretch, a
-stretch row that gates nothing, is missed at ss_hot (1.17 ps against 1.1 ps).
+The model rows come from the trim table regenerated on this commit (every band takes pump code 15). jitter_stretch, a
+stretch row that gates nothing, is missed at ss_hot (1.16 ps against 1.1 ps).
 
 The vco_core configuration (`signoff/vco_core.toml`) ended SIGNOFF OPEN in the same run. Its one row, core_out_of_triode,
-waits for the layout, and on the schematic it is 0.119 V at tt, 0.193 V at ss_hot and 0.048 V at ff_cold.
+waits for the signed-off layout, and on the schematic it is 0.122 V at tt, 0.197 V at ss_hot and 0.049 V at ff_cold.
 
 ## Tools
 
@@ -126,23 +125,23 @@ prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`
 
 ## Run times
 
-The clean-clone run of `.ci/run` above, with an empty HOME, took 42 minutes on 8 cores on 2026-12-22 (19:59 to 20:41
+The clean-clone run of `.ci/run` above, with an empty HOME, took 42 minutes on 8 cores on 2026-12-23 (00:28 to 01:10
 UTC): within the 60-minute bound, and short of the 30-minute aim. Nothing else ran on the machine. The bench times are
 wall-clock times from `build/signoff/armswing/spec/`, with the benches sharing the cores, against the budget of each
 bench a corner:
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| loop | 23.9 min | 22.5 min | 25.0 min | 20 min |
-| model | 14.5 min | 15.3 min | 14.8 min | 10 min |
-| vco | 14.9 min | 14.2 min | 15.1 min | 10 min |
-| isf | 5.1 min | 4.5 min | 4.5 min | 5 min |
-| divider | 5.3 min | 5.5 min | 6.1 min | 6 min |
-| spe, each of 10 mismatch samples | 25 to 35 s | 25 to 35 s | 25 to 35 s | 1 min |
-| cp | 45 s | 40 s | 59 s | 1 min |
-| bias | 8 s | 8 s | 7 s | 1 min |
+| loop | 24.0 min | 22.5 min | 24.9 min | 20 min |
+| model | 14.1 min | 13.1 min | 14.6 min | 10 min |
+| vco | 14.7 min | 13.9 min | 14.9 min | 10 min |
+| isf | 5.3 min | 4.6 min | 4.8 min | 5 min |
+| divider | 5.6 min | 5.6 min | 6.1 min | 6 min |
+| spe, each of 10 mismatch samples | 25 to 30 s | 25 to 30 s | 25 to 30 s | 1 min |
+| cp | 40 s | 35 s | 50 s | 1 min |
+| bias | 7 s | 7 s | 7 s | 1 min |
 | logic | 1.1 min, no corner | | | 5 min |
-| the logic fault | 1.5 min | | | |
+| the logic fault | 1.7 min | | | |
 
 The benches that exceed their budgets are listed in `signoff/pending`.
 

@@ -2,7 +2,7 @@
 
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
 4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
-comes from the clean-clone sign-off run of commit 73e3433 on 2026-12-22 unless another run is named. Block figures are
+comes from the clean-clone sign-off run of commit eab35eb on 2026-12-23 unless another run is named. Block figures are
 transistor-level simulations of the schematic netlists (no layout is extracted yet). Phase noise is an ISF estimate
 from those simulations. Loop dynamics, jitter and relock are model figures, from the loop model with block parameters
 measured on the schematic at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
@@ -62,27 +62,27 @@ The limits are those of the specification. Figures are the worst over tt, ss_hot
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.705 (ff_cold) to 5.055 GHz (ss_hot), worst ends | schematic, vco bench |
-| Band overlap, adjacent bands | at least 30% | 44.2% (ss_hot) | schematic, vco bench |
-| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 159 to 210 MHz/V | schematic, vco bench |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.696 (ff_cold) to 5.041 GHz (ss_hot), worst ends | schematic, vco bench |
+| Band overlap, adjacent bands | at least 30% | 44.3% (ss_hot) | schematic, vco bench |
+| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 158 to 209 MHz/V | schematic, vco bench |
 | Least local Kvco over the working range | | 68 MHz/V (ss_hot), in the bottom quarter | schematic, vco bench |
-| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.47 (ss_hot) | schematic, vco bench |
+| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.46 (ss_hot) | schematic, vco bench |
 | Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ss_hot) | schematic, vco bench |
-| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.65 (ss_hot) | schematic, divider bench |
+| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.35 (ss_hot) | schematic, divider bench |
 | Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
 | PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
 | Static phase error, 10 mismatch samples | at most 30 ps | 35.0 ps (ss_hot), missed; 29.8 ps (tt), 26.3 ps (ff_cold) | schematic, spe bench |
-| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -99.7 dBc/Hz (ss_hot), missed; -103.1 (tt), -103.1 (ff_cold) | ISF estimate, isf bench |
-| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.79 (ss_hot) to 2.45 MHz (tt), missed at the low end | model |
-| Phase margin after trim | at least 55 deg | 64.8 deg (ff_cold) | model |
-| Reference spur | at most -42 dBc | -70.3 dBc (ss_hot) | model with the transistor ripple |
-| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.17 ps (ss_hot), over the stretch goal there; 0.84 ps (tt), 0.87 ps (ff_cold) | model with the ISF estimate |
-| Relock after a locked mode switch | at most 5 us | 3.54 us (ss_hot) | model |
-| Settling run, last 20 cycles | at most 30 ps | 13.9 ps (ss_hot) | mixed, loop bench |
+| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -99.6 dBc/Hz (ss_hot), missed; -103.2 (tt), -102.9 (ff_cold) | ISF estimate, isf bench |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.78 (ss_hot) to 2.43 MHz (tt), missed at the low end | model |
+| Phase margin after trim | at least 55 deg | 64.6 deg (ff_cold) | model |
+| Reference spur | at most -42 dBc | -70.0 dBc (tt) | model with the transistor ripple |
+| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.16 ps (ss_hot), over the stretch goal there; 0.86 ps (tt), 0.88 ps (ff_cold) | model with the ISF estimate |
+| Relock after a locked mode switch | at most 5 us | 3.32 us (ss_hot) | model |
+| Settling run, last 20 cycles | at most 30 ps | 13.2 ps (tt) | mixed, loop bench |
 | Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors, loop bench |
-| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.328 (ff_cold) | transistors, loop bench |
-| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.32 ps (ss_hot) | transistors, loop bench |
-| Model against transistors, 250 ps step | within 20% | 4.9% (ff_cold) | model and transistors, loop bench |
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.350 (ss_hot) | transistors, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 3.75 ps (ss_hot) | transistors, loop bench |
+| Model against transistors, 250 ps step | within 20% | 4.4% (tt) | model and transistors, loop bench |
 | Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.0 mW | transistors, loop bench |
 
 ### Crossings of the supply and temperature range
@@ -95,9 +95,9 @@ at ff (1.71 V, 125 C) they cover 4.325 to 4.819 GHz, so the 5.000 GHz setting ca
 ### Direct mode
 
 Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -103.7 dBc/Hz
-at tt, -104.0 dBc/Hz at ss_hot and -103.5 dBc/Hz at ff_cold, and the core draws 6.07, 5.72 and 6.83 mW (ISF estimate on
-the schematic, isf bench of the clean-clone run of commit 73e3433, 2026-12-22). In coupled mode the core draws 5.82,
-5.24 and 6.63 mW.
+at tt, -103.9 dBc/Hz at ss_hot and -103.6 dBc/Hz at ff_cold, and the core draws 6.08, 5.73 and 6.89 mW (ISF estimate on
+the schematic, isf bench of the clean-clone run of commit eab35eb, 2026-12-23). In coupled mode the core draws 5.82,
+5.25 and 6.68 mW.
 
 ### Noise assumptions
 
