@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/armswing.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists test lock null-run plots results blocks trim logic crossings clean
+.PHONY: all netlists test lock null-run plots results blocks trim logic crossings layout layout-plot clean
 
 all: netlists
 
@@ -54,6 +54,14 @@ logic:
 
 crossings: netlists
 	$(PYTHON) -m armswing.crossings
+
+# the drawn vco_core: build/layout/vco_core.mag and .gds, with its device cells beside them
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl
+
+# klayout's python module comes with $(PYTHON_EXE)
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds doc/plots/layout.png
 
 results:
 	$(PYTHON) -m armswing.results build/signoff/armswing/report.json

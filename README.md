@@ -122,6 +122,8 @@ prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`
 | `make crossings` | the bias and vco benches at the crossings of `crossings/oscillator.toml`, outside CI |
 | `make results` | the results table from the last `signoff run signoff/armswing.toml` |
 | `make plots` | the PNG plots in `doc/plots/` from the last `signoff run signoff/armswing.toml` |
+| `make layout` | the vco_core layout, `build/layout/vco_core.gds`, from `layout/vco_core.tcl` (Magic, about 2 s) |
+| `make layout-plot` | `doc/plots/layout.png` from that GDS |
 
 ## Run times
 
@@ -153,6 +155,7 @@ The benches that exceed their budgets are listed in `signoff/pending`.
 | `spice/` | hand-written levels above the leaves (`vco`, `pll`) and the coil model |
 | `benches/` | ngspice decks, one for each measurement |
 | `model/armswing/` | the measurements, the loop models, the ISF estimate and the bench commands |
+| `layout/` | the Magic script that draws vco_core and the script that plots it |
 | `rtl/` | the controller pll_ctrl in SystemVerilog and its generated trim table |
 | `tb/` | the controller's cocotb bench and Icarus reset test |
 | `data/` | the typical block set and the trim table, both generated |
@@ -162,8 +165,14 @@ The benches that exceed their budgets are listed in `signoff/pending`.
 | `tests/` | pytest tests, with `cases/` and `fixtures/` |
 
 The leaf-cell schematics are the design source and are edited in xschem. refbuf, lf, cml_buf, peakdet, prescaler,
-counters, pfd and cp are drawn by function with wires for local nets. vco_core and bias are still sheets of devices
-joined by labels, and are listed in `signoff/pending`.
+counters, pfd, cp and vco_core are drawn by function with wires for local nets. bias is still a sheet of devices
+joined by labels, and is listed in `signoff/pending`.
+
+vco_core is drawn in Magic by `layout/vco_core.tcl` from the kit's device generators (`make layout`). It is clean
+in Magic's full rules and in the kit's KLayout deck, and matches the schematic less its two estimated wire-load
+capacitors, but it is not signed off yet: on the extracted core the tank holds about 21% more capacitance than on
+the schematic, so the padding must be retuned first (doc/notes/layout-extracted-tank.md). Every bench still
+simulates the schematic.
 
 ## Open items
 

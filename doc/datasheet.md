@@ -125,3 +125,9 @@ Each plot names its run in its title.
 ![Lock transient at tt](plots/lock_transient.png)
 
 ![Output phase noise by source at tt](plots/phase_noise.png)
+
+The vco_core layout below (389.9 x 302.3 um, drawn by `layout/vco_core.tcl`) is clean in both DRC decks and matches
+the schematic apart from its two estimated wire-load capacitors. It is not signed off, and no figure on this page
+comes from its extraction.
+
+![vco_core layout](plots/layout.png)
