@@ -20,6 +20,15 @@ removing them alone would leave no margin. The oscillator bench on the same netl
 the tuning sweep, because Magic extracts every finger as its own device: 412 devices against 86 in the schematic,
 233 of them lvt PMOS fingers of the pair, the tail and the filter capacitor.
 
+A scratch trial of band 7 at tt on the extracted core (2026-12-23, oscillator staircase of five vctrl points) shows
+how far the padding reaches. With the 14.4 um padding the band spans 4616 to 4752 MHz, and with 7.0 um padding (the
+schematic and the layout script changed together, LVS clean) 4938 to 5098 MHz, so each square micrometre of padding
+taken out raises the band by about 2.1 MHz. Taking out the rest (49 um^2) would give roughly 5.20 GHz at the top of
+band 7, still about 55 MHz under the schematic's 5257 MHz, and at ss_hot the schematic has only 11 MHz of margin at
+the top of the range. The padding alone cannot absorb the layout, so the wiring must come down as well.
+
 Open before the layout key is set: a tighter floorplan that keeps the tank capacitors beside the pairs, the padding
 retuned on the extracted core, and either fewer drawn fingers or a netlist with the fingers merged, given to
-signoff as the project's own extraction.
+signoff as the project's own extraction. Magic's own `ext2spice merge aggressive` on the flattened cell gives 109
+devices with M multipliers (the pair as two devices of M 72) and the same total parasitic capacitance (4.21 pF)
+within 0.1%. It is a candidate once it is shown to match the schematic.
