@@ -41,3 +41,5 @@ Run on 2026-12-22 with the cells and benches of commit 58d4b38 (schematic), one 
 The oscillator starts at every crossing. In the first run (commit 8181ca9) it did not start in direct mode at ss_cold, because the tail's enable pass, its fast-settle switch and the mode switches were standard-threshold devices passing levels near 0.9 V. They are lvt devices now (doc/notes/vco-cold-start-switches.md).
 
 Two crossings miss the tuning range. At ss_cold the lowest band starts at 4.930 GHz, so the 4.84375 GHz setting cannot lock there, and at ff_hot_low the top band ends at 4.819 GHz, so 5.000 GHz cannot lock there (the bench stopped when it looked for the lock point in band 7, after printing the figures above). Scratch runs at 125 C tie the gap between ss and ff to the threshold of the lvt PMOS pair, whose capacitance is a large share of the tank (doc/notes/vco-tuning-corner-spread.md); at ss_cold the same mechanism is likely but was not separated. The gain at ss_cold is 290 to 405 MHz/V at vmid, about twice that at tt. vvar stops at the supply there (see the bias bench above), which moves the varactor steps, but that was not checked as the cause. Both tuning misses are listed in `signoff/pending`.
+
+These runs predate the 5.4 um mode capacitor of commit eab35eb (doc/notes/vco-mode-step-lvt-switches.md), which lowers the coupled-mode bands by about 13 MHz at the sign-off corners. The crossings were not rerun on it, so coupled_mode_accepted at ff_hot_low (1.00 here, at its limit) and the two tuning misses are not known for the present core.

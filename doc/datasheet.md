@@ -90,7 +90,9 @@ The limits are those of the specification. Figures are the worst over tt, ss_hot
 The oscillator bench was also run once at four crossings outside the sign-off corners (schematic of commit 58d4b38,
 2026-12-22, doc/crossings.md). The oscillator starts and every oscillator row is met at each of them except the tuning
 range at two. At ss (1.71 V, -40 C) the bands cover 4.930 to 5.796 GHz, so the 4.84375 GHz setting cannot lock, and
-at ff (1.71 V, 125 C) they cover 4.325 to 4.819 GHz, so the 5.000 GHz setting cannot lock. This is open.
+at ff (1.71 V, 125 C) they cover 4.325 to 4.819 GHz, so the 5.000 GHz setting cannot lock. This is open. Those runs
+predate the larger mode capacitor of commit eab35eb, which lowers the coupled-mode bands by about 13 MHz, and were not
+repeated on it.
 
 ### Direct mode
 

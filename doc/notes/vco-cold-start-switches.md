@@ -5,7 +5,8 @@ differential swing stayed under 0.3 mV for the whole microsecond after vco_en ro
 threshold carried levels near 0.9 V, where slow devices at -40 C have no overdrive left.
 
 - The tail's enable pass MEP and the fast-settle switch MFS (pfet_01v8, gate at vss) join pbias to the diode node at
-  about 0.91 V. Their threshold with the well at vdd was about 1.0 V. In a start run (band 0, vctrl at vmid, the bench's
+  about 0.91 V. A standard PMOS with its well at vdd has about 1.1 V of threshold there (1.10 V on the mode switch MSP1 in the
+  operating point below; MEP's own was not printed). In a start run (band 0, vctrl at vmid, the bench's
   1 uA offset), pbias was still 1.02 V at 590 ns against 0.909 V settled, and once MFS opened at about 350 ns only
   the 5 kHz filter was left to close the gap. The tail was short, the tank common mode sat at 0.79 V and the pair never
   reached its start gain.
