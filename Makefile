@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/armswing.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists test lock null-run plots results blocks trim logic crossings layout layout-plot clean
+.PHONY: all netlists test lock null-run plots results blocks trim logic crossings layout pex layout-plot clean
 
-all: netlists
+all: netlists pex
 
 netlists: $(NETLISTS)
 
@@ -28,10 +28,10 @@ build/requirements.stamp: requirements.txt
 test: netlists build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-lock: netlists build/requirements.stamp
+lock: netlists pex build/requirements.stamp
 	signoff sim $(CONFIG) loop --corner tt
 
-null-run: netlists
+null-run: netlists pex
 	ARMSWING_NULL=1 signoff sim $(CONFIG) loop --corner tt
 
 plots: netlists
@@ -39,7 +39,7 @@ plots: netlists
 
 # the typical block set for the controller's bench and the trim table; the part runs print no figures, so
 # signoff sim exits 1 on them and make goes on
-blocks: netlists
+blocks: netlists pex
 	rm -f build/blocks_coupled_tt.json build/blocks_direct_tt.json build/blocks_start_tt.json build/blocks_tt.json
 	-for part in coupled direct start; do ARMSWING_BLOCKS=build/blocks_tt.json ARMSWING_BLOCKS_PART=$$part signoff sim $(CONFIG) model --corner tt; done
 	-ARMSWING_BLOCKS=build/blocks_tt.json signoff sim $(CONFIG) model --corner tt
@@ -52,12 +52,23 @@ trim:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-crossings: netlists
+crossings: netlists pex
 	$(PYTHON) -m armswing.crossings
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 # the drawn vco_core: build/layout/vco_core.mag and .gds, with its device cells beside them
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	$(MAGIC) layout/vco_core.tcl
+
+# the project's own extraction of the core, with parallel fingers merged, which the benches simulate
+pex: build/pex/vco_core.spice
+
+build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/merge.py
+	$(MAGIC) layout/extract.tcl
+	$(PYTHON) layout/merge.py build/pex/vco_flat.spice $@ --name vco_core
 
 # klayout's python module comes with $(PYTHON_EXE)
 layout-plot: layout

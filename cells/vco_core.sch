@@ -132,8 +132,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix
 C {sky130_fd_pr/res_high_po.sym} -200 360 0 0 {name=RS1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {vcm sense 20k each, under 1% of tank loss} -310 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 360 0 1 {name=RS2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-T {dV = ishift x 21k, about 0.22 V} 30 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+T {dV = ishift x 29k, about 0.30 V, nmos pair clear of triode at ff_cold on the extracted core} 30 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 410 0 0 {name=MSH1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -222,13 +222,6 @@ T {on for bit 0, wide for bank Q at ss_hot} -320 1022 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -1400 770 0 0 {name=RB2P W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
 T {off switch nodes to vdd cut junction cap} -1558 832 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 770 0 1 {name=RB2N W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 980 0 0 {name=CFP model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
-T {padding puts band 7 top near 5.35 GHz} -1537 926 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 980 0 1 {name=CFN model=cap_mim_m3_1 W=14.4 L=14.4 MF=1 spiceprefix=X}
-C {capa.sym} -1800 980 0 0 {name=CWP m=1 value=15f footprint=1206 device="ceramic capacitor"}
-T {estimated wire load} -1822 926 0 0 0.2 0.2 {}
-C {capa.sym} 1800 980 0 1 {name=CWN m=1 value=15f footprint=1206 device="ceramic capacitor"}
-T {estimated wire load} 1700 926 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1960 110 0 0 {name=MVP1 L=0.5 W=5 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -474,11 +467,6 @@ N -1800 700 -1800 740 {}
 N -1800 720 -1840 720 {}
 N -1800 800 -1800 820 {}
 N -1820 770 -1840 770 {}
-N -1250 640 -1250 950 {}
-N -1250 950 -1400 950 {}
-N -1400 1010 -1400 1030 {}
-N -1250 950 -1800 950 {}
-N -1800 1010 -1800 1030 {}
 N 1000 0 1250 0 {}
 N 1250 0 1400 0 {}
 N 1660 80 1660 140 {}
@@ -513,11 +501,6 @@ N 1800 700 1800 740 {}
 N 1800 720 1840 720 {}
 N 1800 800 1800 820 {}
 N 1820 770 1840 770 {}
-N 1250 640 1250 950 {}
-N 1250 950 1400 950 {}
-N 1400 1010 1400 1030 {}
-N 1250 950 1800 950 {}
-N 1800 1010 1800 1030 {}
 N -1460 -760 850 -760 {}
 N -1460 -680 -1460 -710 {}
 N -1460 -710 -1460 -760 {}
@@ -697,8 +680,6 @@ C {lab_pin.sym} -1440 770 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1840 720 0 0 {name=l74 sig_type=std_logic lab=mcap_p}
 C {lab_pin.sym} -1800 820 0 0 {name=l75 sig_type=std_logic lab=modeb}
 C {lab_pin.sym} -1840 770 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1400 1030 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1800 1030 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1120 0 0 0 {name=l79 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 1720 110 0 1 {name=l80 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2000 110 0 1 {name=l81 sig_type=std_logic lab=vctrl}
@@ -717,8 +698,6 @@ C {lab_pin.sym} 1440 770 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 720 0 1 {name=l94 sig_type=std_logic lab=mcap_n}
 C {lab_pin.sym} 1800 820 0 1 {name=l95 sig_type=std_logic lab=modeb}
 C {lab_pin.sym} 1840 770 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 1030 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 1030 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -1300 -760 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1540 -630 0 0 {name=l100 sig_type=std_logic lab=itail}
 C {lab_pin.sym} -1520 -570 0 0 {name=l101 sig_type=std_logic lab=enb}

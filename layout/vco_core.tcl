@@ -3,9 +3,6 @@ cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
 
-# side of the padding capacitors CFP and CFN, in um
-set pad_side 14.4
-
 # paint helpers, all coordinates in um
 
 proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
@@ -332,12 +329,17 @@ proc row {edge orient x0 gap items} {
     global geo
     set x $x0
     foreach item $items {
-        lassign $item name cell dx
+        lassign $item name cell dx flip
         if {$dx eq ""} { set dx 0 }
         lassign [dict get $geo $cell bbox] bx1 by1 bx2 by2
+        set o $orient
+        if {$flip eq "h"} {
+            set o [dict get {N h h N v 180 180 v} $orient]
+            lassign [list [expr {-$bx2}] [expr {-$bx1}]] bx1 bx2
+        }
         set x [expr {$x + $dx - $bx1}]
         if {$orient in {N h}} { set y [expr {$edge - $by2}] } else { set y [expr {$edge + $by2}] }
-        put $name $cell $x $y $orient
+        put $name $cell $x $y $o
         set x [expr {$x + $bx2 + $gap}]
     }
     return $x
@@ -453,7 +455,6 @@ device var_lvt $lvt {w 5 l 0.35 nf 12 botc 0}
 device var_std $pfet {w 5 l 0.5 nf 6 botc 0}
 device moscap $lvt {w 20 l 8 nf 6 botc 0}
 device r19 $hpo {w 0.35 l 19}
-device r10 $hpo {w 0.35 l 10}
 device r4 $hpo {w 0.35 l 4}
 device r39 $hpo {w 0.35 l 39}
 device r19w2 $hpo {w 2.0 l 19}
@@ -465,7 +466,6 @@ device c16 $mim {w 16 l 16}
 device c37 $mim {w 37 l 37}
 device c6p6 $mim {w 6.6 l 6.6}
 device c5p9 $mim {w 5.9 l 5.9}
-device cpad $mim [list w $pad_side l $pad_side]
 device cmode $mim {w 5.4 l 5.4}
 device c20 $mim {w 20 l 20}
 device c22 $mim {w 22 l 22}
@@ -532,9 +532,9 @@ proc tallest {items} {
 proc halves {edge orient inner gap left right} {
     set x0 [expr {-$inner - [span $left $gap]}]
     row $edge $orient $x0 $gap $left
-    set mirror [expr {$orient eq "N" ? "h" : "180"}]
     foreach l $left r $right {
         set i [dict get $::inst [lindex $l 0]]
+        set mirror [dict get {N h h N v 180 180 v} [dict get $i orient]]
         put [lindex $r 0] [lindex $r 1] [expr {-[dict get $i x]}] [dict get $i y] $mirror
     }
 }
@@ -585,7 +585,7 @@ set n_bottom [expr {$n_edge - [tallest [concat $left {{N0 pair_n}}]]}]
 
 set items {
     {RMP r39} {RB2P r39} {RB1P r39} {RB0P r39} {RS1 r19}
-    {MB1 bank_1} {MB2 bank_2} {RSH r10} {MB0 bank_0} {MMC mode_sw}
+    {MB1 bank_1} {MB2 bank_2} {RSH r19} {MB0 bank_0} {MMC mode_sw}
     {RS2 r19} {RB0N r39} {RB1N r39} {RB2N r39} {RMN r39}
 }
 set b_edge [expr {$n_bottom - 2.0 - [tallest $items]}]
@@ -608,7 +608,8 @@ wire RS2 {A tank_n B vcm} CB
 wire RSH {A vb B vcm} CB
 
 set v_edge [expr {$cb_end - 1.5}]
-set left {{CVP c37 2.0} {VP0 var_lvt} {VP1 var_std} {RVP r4} {CFP cpad 2.0} {CB2P0 c5p9 2.0} {CB2P1 c5p9 2.0} {CB2P2 c5p9 2.0} {CB2P3 c5p9 2.0} {CB1P0 c5p9 2.0} {CB1P1 c5p9 2.0} {CB0P c6p6 2.0} {CMP cmode 2.0}}
+# the varactors outside their coupling capacitor, so that the tank track ends at it
+set left {{VP0 var_lvt} {VP1 var_std} {RVP r4} {CVP c37 2.0 h} {CB2P0 c5p9 3.5} {CB2P1 c5p9 2.0} {CB2P2 c5p9 2.0} {CB2P3 c5p9 2.0} {CB1P0 c5p9 2.0} {CB1P1 c5p9 2.0} {CB0P c6p6 2.0} {CMP cmode 2.0}}
 set right [lmap item $left { lreplace $item 0 0 [string map {P N} [lindex $item 0]] }]
 halves $v_edge N 2.0 2.0 $left $right
 foreach side {P N} tank {tank_p tank_n} var {var_p var_n} {
@@ -618,7 +619,6 @@ foreach side {P N} tank {tank_p tank_n} var {var_p var_n} {
     wire V${side}0 "D $var S $var G vctrl" CB
     wire V${side}1 "D $var S $var G vctrl" CB
     wire RV$side "A $var B vvar" CB
-    wire CF$side "top $tank bottom vss" CB
     foreach k {0 1 2 3} { wire CB2$side$k "top $tank bottom bank2_[string tolower $side]" CB }
     foreach k {0 1} { wire CB1$side$k "top $tank bottom bank1_[string tolower $side]" CB }
     wire CB0$side "top $tank bottom bank0_[string tolower $side]" CB
