@@ -27,11 +27,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -170 0 0 {name=MP2 L=0.35 W=360 nf=72 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -330 0 0 {name=MT L=0.5 W=32 nf=1 mult=24
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -330 0 0 {name=MT L=0.5 W=32 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {24 units, wide for 0.2 V saturation at ss_hot} -330 -296 0 0 0.2 0.2 {}
+T {20 units, swing set for the extracted tail node, keeps the nmos pair out of triode at ff_cold} -330 -296 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -680 0 0 {name=MD L=0.5 W=32 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,8 +132,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix
 C {sky130_fd_pr/res_high_po.sym} -200 360 0 0 {name=RS1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {vcm sense 20k each, under 1% of tank loss} -310 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 360 0 1 {name=RS2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
-T {dV = ishift x 29k, about 0.30 V, nmos pair clear of triode at ff_cold on the extracted core} 30 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {dV = ishift x 21k, about 0.22 V} 30 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 410 0 0 {name=MSH1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

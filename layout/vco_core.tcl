@@ -433,7 +433,7 @@ set pair_bar 1.0
 set cover [expr {round(100.0 * ($pair_bar - 0.1) / 4.88)}]
 device pair_p $lvt [list w 5 l 0.35 nf 18 botc 0 viadrn -$cover viasrc +$cover]
 device pair_n $nfet [concat {w 6 l 0.15 nf 3 botc 0} $short]
-device tail_12 $lvt {w 32 l 0.5 nf 12 botc 0}
+device tail_10 $lvt {w 32 l 0.5 nf 10 botc 0}
 device tail_4 $lvt {w 32 l 0.5 nf 4 botc 0}
 device tail_2 $lvt {w 32 l 0.5 nf 2 botc 0}
 device tail_1 $lvt {w 32 l 0.5 nf 1 botc 0}
@@ -455,6 +455,7 @@ device var_lvt $lvt {w 5 l 0.35 nf 12 botc 0}
 device var_std $pfet {w 5 l 0.5 nf 6 botc 0}
 device moscap $lvt {w 20 l 8 nf 6 botc 0}
 device r19 $hpo {w 0.35 l 19}
+device r10 $hpo {w 0.35 l 10}
 device r4 $hpo {w 0.35 l 4}
 device r39 $hpo {w 0.35 l 39}
 device r19w2 $hpo {w 2.0 l 19}
@@ -585,7 +586,7 @@ set n_bottom [expr {$n_edge - [tallest [concat $left {{N0 pair_n}}]]}]
 
 set items {
     {RMP r39} {RB2P r39} {RB1P r39} {RB0P r39} {RS1 r19}
-    {MB1 bank_1} {MB2 bank_2} {RSH r19} {MB0 bank_0} {MMC mode_sw}
+    {MB1 bank_1} {MB2 bank_2} {RSH r10} {MB0 bank_0} {MMC mode_sw}
     {RS2 r19} {RB0N r39} {RB1N r39} {RB2N r39} {RMN r39}
 }
 set b_edge [expr {$n_bottom - 2.0 - [tallest $items]}]
@@ -636,14 +637,14 @@ foreach side {-1 1} {
     dict lappend reach C2/psrc $x
 }
 foreach k {0 1 2 3} { foreach lx {-3.84 3.84} { term PU$k S psrc C2 $lx } }
-set items {{MTB0 tail_1} {MTA0 tail_2} {MT0 tail_12} {MD tail_4} {MT1 tail_12} {MTA1 tail_2} {MTB1 tail_1}}
+set items {{MTB0 tail_1} {MTA0 tail_2} {MT0 tail_10} {MD tail_4} {MT1 tail_10} {MTA1 tail_2} {MTB1 tail_1}}
 set r2_edge [expr {$c2_end + 0.3}]
 row $r2_edge v [expr {-[span $items 1.5] / 2.0}] 1.5 $items
 foreach item $items { straps [lindex $item 0] {0.8 0 0 0.8} 1 }
 # drain stubs placed clear of the pair's source stubs, mirrored between the two halves
-foreach m {MT0 MT1} columns {{2 8 10} {2 4 10}} {
+foreach m {MT0 MT1} columns {{2 8} {2 8}} {
     wire $m {G pbias} C2
-    foreach k $columns { term $m D psrc C2 [lindex [get $m cols] $k] 0.8 }
+    foreach k $columns { term $m D psrc C2 [lindex [get $m cols] $k] 0.4 }
     term $m S vdd C2 [expr {[lindex [get $m cols] end] + 0.16}] 1.2
 }
 wire MD {D itail G itail S vdd} C2

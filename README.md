@@ -91,6 +91,7 @@ The project needs, on the machine that runs it:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 | every simulation |
 | xschem | netlists of the leaf cells |
+| Magic | the vco_core layout and its extraction |
 | sky130A under `$PDK_ROOT` | device models and xschem symbols |
 | iverilog | the controller's reset test and its cocotb bench |
 | yosys | synthesis of the controller in the tests |
@@ -106,9 +107,10 @@ make lock
 make test
 ```
 
-`make lock` installs the Python packages, netlists the cells and runs `signoff sim signoff/armswing.toml loop --corner
-tt`. CI (`.ci/run`) checks that its tools are installed, installs what it uses, builds every netlist, runs `make test`,
-prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` and prints the results table.
+`make lock` installs the Python packages, netlists the cells, draws and extracts the vco_core layout and runs
+`signoff sim signoff/armswing.toml loop --corner tt`. CI (`.ci/run`) checks that its tools are installed, installs
+what it uses, builds every netlist and the extracted core, runs `make test`, prints `signoff/pending`, runs `signoff
+run` on each configuration in `signoff/` and prints the results table.
 
 | Target | What it does |
 |---|---|
@@ -123,6 +125,7 @@ prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`
 | `make results` | the results table from the last `signoff run signoff/armswing.toml` |
 | `make plots` | the PNG plots in `doc/plots/` from the last `signoff run signoff/armswing.toml` |
 | `make layout` | the vco_core layout, `build/layout/vco_core.gds`, from `layout/vco_core.tcl` (Magic, about 2 s) |
+| `make pex` | the extracted core `build/pex/vco_core.spice` that the benches simulate (Magic and `layout/merge.py`, about 5 s) |
 | `make layout-plot` | `doc/plots/layout.png` from that GDS |
 
 ## Run times
@@ -155,7 +158,7 @@ The benches that exceed their budgets are listed in `signoff/pending`.
 | `spice/` | hand-written levels above the leaves (`vco`, `pll`) and the coil model |
 | `benches/` | ngspice decks, one for each measurement |
 | `model/armswing/` | the measurements, the loop models, the ISF estimate and the bench commands |
-| `layout/` | the Magic script that draws vco_core and the script that plots it |
+| `layout/` | the Magic scripts that draw and extract vco_core, the finger merge and the plot script |
 | `rtl/` | the controller pll_ctrl in SystemVerilog and its generated trim table |
 | `tb/` | the controller's cocotb bench and Icarus reset test |
 | `data/` | the typical block set and the trim table, both generated |

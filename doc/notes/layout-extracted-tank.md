@@ -27,8 +27,32 @@ taken out raises the band by about 2.1 MHz. Taking out the rest (49 um^2) would 
 band 7, still about 55 MHz under the schematic's 5257 MHz, and at ss_hot the schematic has only 11 MHz of margin at
 the top of the range. The padding alone cannot absorb the layout, so the wiring must come down as well.
 
-Open before the layout key is set: a tighter floorplan that keeps the tank capacitors beside the pairs, the padding
-retuned on the extracted core, and either fewer drawn fingers or a netlist with the fingers merged, given to
-signoff as the project's own extraction. Magic's own `ext2spice merge aggressive` on the flattened cell gives 109
-devices with M multipliers (the pair as two devices of M 72) and the same total parasitic capacitance (4.21 pF)
-within 0.1%. It is a candidate once it is shown to match the schematic.
+## Fix
+
+The padding capacitors CFP and CFN and the two wire-load capacitors are gone from the schematic and the layout, and
+the bottom row was reordered so that the tank track ends at the varactor coupling capacitor: the varactors and their
+well resistors now sit outside it, and the capacitor is mirrored so that its top plate faces the bank. The wiring
+on each tank node fell from about 180 to 169 fF (53 fF to vss, 50 fF to psrc, 41 fF to the other tank node). A
+trial that moved the whole capacitor row up beside the NMOS pair, to shorten the met5 trunks, gave 170 and 173 fF on
+the two nodes, because the tank tracks of the pair's channel then ran the full width of the row, so it was not kept.
+Most of what is left lies inside the PMOS pair (drain columns beside source columns and gates) and in the fringe of
+the tank tracks, so a tighter floorplan would gain perhaps 15 fF, about 20 MHz.
+
+The corners favour the layout over the padding. The kit's MIM capacitance moves with the corner and wire capacitance
+does not, and at ss_hot the padding had held the top of band 7 to 5.041 GHz on the schematic. Oscillator staircases
+on the reordered layout without padding (scratch runs of 2026-12-23, on the layout just before commit 94eb395):
+
+| Point | Schematic with padding | Extracted, no padding |
+|---|---|---|
+| band 7 at tt, vctrl 0.35 to 1.45 V | 5058 to 5242 MHz | 5063 to 5231 MHz |
+| band 7 at ss_hot, vctrl 1.36 V | 5041 MHz (coverage_high, CI run of eab35eb) | 5107 MHz |
+| band 0 at ff_cold, vctrl 0.35 V | 4696 MHz (coverage_low, CI run of eab35eb) | 4722 MHz |
+
+The oscillator bench at tt on the same layout gave f_low 4.661 GHz, f_high 5.233 GHz, band overlap 57.0%, Kvco at
+vmid 155.2 MHz/V in band 0 and 190.6 MHz/V in band 7, with every oscillator row met.
+
+The benches simulate the project's own extraction (`make pex`): `layout/extract.tcl` runs Magic's capacitance-only
+extraction of the flattened core with the sign-off's settings, and `layout/merge.py` joins parallel fingers into one
+instance with m set to their count, which takes the core from 410 devices to 107. On band 7 at tt it gives the same
+frequencies as Magic's finger-by-finger netlist within 0.05 MHz, and the staircase ran in 73 s alone against more
+than 3 minutes for the finger-by-finger netlist with four runs sharing the machine.
