@@ -171,11 +171,10 @@ The leaf-cell schematics are the design source and are edited in xschem. refbuf,
 counters, pfd, cp and vco_core are drawn by function with wires for local nets. bias is still a sheet of devices
 joined by labels, and is listed in `signoff/pending`.
 
-vco_core is drawn in Magic by `layout/vco_core.tcl` from the kit's device generators (`make layout`). It is clean
-in Magic's full rules and in the kit's KLayout deck, and matches the schematic less its two estimated wire-load
-capacitors, but it is not signed off yet: on the extracted core the tank holds about 21% more capacitance than on
-the schematic, so the padding must be retuned first (doc/notes/layout-extracted-tank.md). Every bench still
-simulates the schematic.
+vco_core is drawn in Magic by `layout/vco_core.tcl` from the kit's device generators (`make layout`) and signed off
+as a drawn block by `signoff/vco_core.toml`: clean in Magic's full rules and in the kit's KLayout deck, matching the
+schematic, with its layout fault caught by LVS. Every bench that uses the core simulates the project's own extraction
+of it (`make pex`), Magic's capacitance-only netlist with parallel fingers merged (doc/notes/layout-extracted-tank.md).
 
 ## Open items
 
