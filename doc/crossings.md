@@ -24,7 +24,47 @@ At ss_cold vvar stops 10 mV below the 1.71 V supply, because the replica would n
 
 ## Oscillator bench
 
-Run on 2026-12-22 with the cells and benches of commit 58d4b38 (schematic), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once on 8 cores, 13.0 to 14.2 minutes each.
+Run on 2026-12-23 on the extracted core of commit a889e22 (the project's own extraction of the drawn vco_core, every
+other cell a schematic), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once on 8
+cores, 14.0 to 20.2 minutes each.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| f_low_ghz | at most 4.81 | 5.061, missed | 4.418 | 4.681 | 4.760 |
+| f_high_ghz | at least 5.03 | 5.839 | 4.884, missed | 5.122 | 5.515 |
+| band_overlap_pct | at least 30 | not printed | 51.6 | 65.5 | 52.8 |
+| kvco_b0_mhz_v, kvco_b7_mhz_v (at vmid) | 150 to 250 at tt | not printed | 112.3, 136.3 | 151.8, 169.9 | 169.2, 223.1 |
+| least local Kvco (MHz/V) | | not printed | 69.3 | 63.9 | 83.5 |
+| direct_start_margin | at least 1.2 | not printed | 1.18, missed | 2.00 | 1.52 |
+| coupled_mode_accepted | at least 1 | not printed | 0.95, missed | 1.38 | 1.24 |
+| coupled_pair_out_of_triode (V) | at least 0 | not printed | 0.330 | 0.174 | 0.205 |
+| start time (ns) | at most 820 | not printed | 216.1 | 208.5 | 210.1 |
+
+At ss_cold the bench stopped before its figures, because no tuning point falls in the LO range. The band ranges
+below were read afterwards from the same run's sweep with the bench's own measurement (coupled mode, vctrl 0.35 to
+1.36 V): the lowest band starts at 5.061 GHz, so neither LO setting can lock there.
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold, GHz | 5.061 to 5.265 | 5.135 to 5.337 | 5.194 to 5.413 | 5.265 to 5.490 | 5.335 to 5.574 | 5.416 to 5.657 | 5.474 to 5.748 | 5.579 to 5.839 |
+
+At ff_hot_low the bench stopped when it looked for the lock point in band 7, after printing the figures above. Four
+rows miss there: the top band ends at 4.884 GHz, so 5.000 GHz cannot lock, and the direct-start margin (1.18) and the
+coupled-mode amplitude margin (0.95) fall short, because the main tail was cut from 24 to 20 units for the extracted
+core (doc/notes/vco-triode-extracted-tail.md). ss_passives_low and ff_passives_high meet every row.
+
+The oscillator starts at every crossing. In the first run (commit 8181ca9) it did not start in direct mode at ss_cold, because the tail's enable pass, its fast-settle switch and the mode switches were standard-threshold devices passing levels near 0.9 V. They are lvt devices now (doc/notes/vco-cold-start-switches.md).
+
+The tuning misses come from the spread of the tank capacitance between ss and ff. Scratch runs at 125 C tie it to the
+threshold of the lvt PMOS pair, whose capacitance is a large share of the tank (doc/notes/vco-tuning-corner-spread.md);
+at ss_cold the same mechanism is likely but was not separated. vvar stops at the supply at ss_cold (see the bias bench
+above), which moves the varactor steps, but that was not checked as a cause. Against the schematic run below, the band
+edges of the extracted core lie from 7 MHz lower to 155 MHz higher, which eases ff_hot_low and worsens ss_cold. Every miss is listed in `signoff/pending`.
+
+### Schematic run
+
+Run on 2026-12-22 with the cells and benches of commit 58d4b38 (schematic, before the extracted core and the 5.4 and
+5.8 um mode capacitors), 13.0 to 14.2 minutes each.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
@@ -37,9 +77,3 @@ Run on 2026-12-22 with the cells and benches of commit 58d4b38 (schematic), one 
 | coupled_mode_accepted | at least 1 | 1.30 | 1.00 | 1.33 | 1.18 |
 | coupled_pair_out_of_triode (V) | at least 0 | 0.226 | 0.313 | 0.188 | 0.231 |
 | start time (ns) | at most 820 | 207.9 | 214.4 | 208.4 | 210.7 |
-
-The oscillator starts at every crossing. In the first run (commit 8181ca9) it did not start in direct mode at ss_cold, because the tail's enable pass, its fast-settle switch and the mode switches were standard-threshold devices passing levels near 0.9 V. They are lvt devices now (doc/notes/vco-cold-start-switches.md).
-
-Two crossings miss the tuning range. At ss_cold the lowest band starts at 4.930 GHz, so the 4.84375 GHz setting cannot lock there, and at ff_hot_low the top band ends at 4.819 GHz, so 5.000 GHz cannot lock there (the bench stopped when it looked for the lock point in band 7, after printing the figures above). Scratch runs at 125 C tie the gap between ss and ff to the threshold of the lvt PMOS pair, whose capacitance is a large share of the tank (doc/notes/vco-tuning-corner-spread.md); at ss_cold the same mechanism is likely but was not separated. The gain at ss_cold is 290 to 405 MHz/V at vmid, about twice that at tt. vvar stops at the supply there (see the bias bench above), which moves the varactor steps, but that was not checked as the cause. Both tuning misses are listed in `signoff/pending`.
-
-These runs predate the 5.4 um mode capacitor of commit eab35eb (doc/notes/vco-mode-step-lvt-switches.md), which lowers the coupled-mode bands by about 13 MHz at the sign-off corners. The crossings were not rerun on it, so coupled_mode_accepted at ff_hot_low (1.00 here, at its limit) and the two tuning misses are not known for the present core.

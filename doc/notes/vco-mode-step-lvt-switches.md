@@ -18,3 +18,16 @@ switch, one scratch run a corner through `signoff sim`, 2026-12-22):
 Fix: CMP and CMN are 5.4 x 5.4 um, which restores the steps of the run in which every corner relocked within 5 us.
 Each square micrometre of mode capacitor moves the step by about 2.2 MHz at every corner, and the steps at tt and
 ss_hot differ by about 22 MHz whatever the size, so a larger capacitor would trade ss_hot against tt.
+
+## On the extracted core
+
+On the extracted core the gate nets carry about 30 fF of wiring each, which the tank sees through the coupling
+capacitors in coupled mode and directly in direct mode, so direct mode ran lower again. Steps from the same
+mode-switch run on the extracted core (band 7, vctrl at vmid, 2026-12-23):
+
+| Core | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| commit dde70c9, 5.4 x 5.4 um | -7.6 MHz | -23.3 MHz | -6.5 MHz |
+| commit a889e22, 5.8 x 5.8 um | +1.0 MHz | -14.7 MHz | +1.5 MHz |
+
+Fix: CMP and CMN are 5.8 x 5.8 um, which centres the steps between tt and ss_hot better than on the schematic.
