@@ -284,9 +284,9 @@ C {sky130_fd_pr/res_xhigh_po.sym} 600 380 0 0 {name=RSF W=0.35 L=136 model=res_x
 T {1 Mohm with CSF, pole near 50 kHz keeps ishift and mirror flicker off vb} 500 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 690 440 0 0 {name=CSF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 T {3.2 pF} 620 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 670 0 0 {name=CMP model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
-T {mode cap, 0.77 of bit 0, offsets the extra gate load of direct mode with lvt switches and its wiring} -2129 616 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 670 0 1 {name=CMN model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 670 0 0 {name=CMP model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+T {mode cap, 0.67 of bit 0, leaves direct mode a little below coupled mode so that a switch relocks either way} -2129 616 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 670 0 1 {name=CMN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -467,7 +467,7 @@ device c16 $mim {w 16 l 16}
 device c37 $mim {w 37 l 37}
 device c6p6 $mim {w 6.6 l 6.6}
 device c5p9 $mim {w 5.9 l 5.9}
-device cmode $mim {w 5.8 l 5.8}
+device cmode $mim {w 5.4 l 5.4}
 device c20 $mim {w 20 l 20}
 device c22 $mim {w 22 l 22}
 device c40 $mim {w 40 l 40}

@@ -68,3 +68,25 @@ def test_garbled_input_fails():
 def test_command_fails_on_missing_file(tmp_path):
     assert merge.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_resistor_segments_become_one_resistor():
+    text = merge.merge((CASES / "pex_segments.spice").read_text())
+    lines = text.splitlines()
+    chained = [line for line in lines if "res_xhigh_po" in line]
+    assert len(chained) == 1
+    words = chained[0].split()
+    assert sorted(words[1:3]) == ["pbias", "pfilt"] and words[3] == "vss"
+    assert words[5] == "l=70"
+    # inner nets' capacitors move to the nearer end of the chain
+    assert "C0 pbias vss 2f" in lines
+    assert "C1 pfilt vss 3f" in lines
+    assert "C2 pbias pfilt 1f" in lines
+    assert "C3 pbias vss 5f" in lines
+    assert not any("a_1#" in line or "a_2#" in line for line in lines)
+
+
+def test_segments_at_a_port_or_a_device_stay_apart():
+    lines = merge.merge((CASES / "pex_segments.spice").read_text()).splitlines()
+    assert any(line.startswith("X3 vb vcm vss") for line in lines)
+    assert any(line.startswith("X4 vcm a_3# vss") for line in lines)

@@ -22,10 +22,12 @@ every failing row is in `signoff/pending`, and only a last line of SIGNOFF PASS 
 
 Where the figures come from:
 
-- The vco, divider, spe, cp, bias and isf rows and the project's own rows are transistor-level simulations of the
-  schematic netlists, with no layout extracted. vco_phase_noise is an ISF estimate from those simulations.
+- The vco, divider, spe, cp, bias and isf rows and the project's own rows are transistor-level simulations. The
+  oscillator core is the project's own extraction of the drawn vco_core (capacitance only) in every bench that uses it
+  (vco, divider, isf, model and loop), and every other cell is its schematic netlist. vco_phase_noise is an ISF
+  estimate from those simulations.
 - The model rows (bandwidth, phase margin, reference spur, jitter, relock) are model figures, from the loop model with
-  block parameters measured on the schematic at the same corner.
+  block parameters measured at the same corner on the same netlists.
 - lock_settle and lock_typical_settle come from the settling run, a mixed run with a behavioural oscillator and divider
   fitted at the corner around the transistor refbuf, PFD, pump, filter and bias. lock_ratio, lock_correction, power,
   loop_started_in_lock and model_agreement come from the whole loop on transistors.
@@ -179,6 +181,6 @@ of it (`make pex`), Magic's capacitance-only netlist with parallel fingers merge
 ## Open items
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints before the sign-off. It holds
-the rows missed on the schematic and in the model with their best figures (static phase error, VCO phase noise at
-ss_hot and the lowest bandwidth), the controller's flow, the vco_core layout and its row, three of the four faults,
-the tuning range at two oscillator crossings, the two schematics still to be drawn, and the benches over their time budgets.
+the rows missed with their best figures (static phase error and the lowest bandwidth), the controller's flow, the two
+circuit faults, the oscillator misses at two crossings, the schematic still to be drawn, and the benches over their
+time budgets.

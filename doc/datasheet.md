@@ -3,9 +3,9 @@
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
 4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
 comes from the clean-clone sign-off run of commit eab35eb on 2026-12-23 unless another run is named. Block figures are
-transistor-level simulations of the schematic netlists (no layout is extracted yet). Phase noise is an ISF estimate
-from those simulations. Loop dynamics, jitter and relock are model figures, from the loop model with block parameters
-measured on the schematic at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
+transistor-level simulations in which the oscillator core is the extraction of its layout (capacitance only) and every
+other cell is its schematic netlist. Phase noise is an ISF estimate from those simulations. Loop dynamics, jitter and
+relock are model figures, from the loop model with block parameters measured on the same netlists at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
 divider around the transistor pump, and the other lock figures from the whole loop on transistors.
 
 ## Operation
@@ -20,8 +20,9 @@ section and a standard one whose C-V steps lie about 0.35 V apart, AC-coupled to
 tail's gate, filtered at about 5 kHz, and switch in their drains, steering their current into the tail or into a dump
 resistor. A switch shorts the tail filter while the oscillator is disabled and for about 350 ns after enable, so the
 start is not slowed. The mirror that sets vb takes its gate through a filter near 50 kHz. A switched mode capacitor
-across the tank adds in coupled mode about the capacitance that the gate nets add in direct mode, so at tt a mode switch
-moves the frequency by about 0.1 MHz.
+across the tank adds in coupled mode about the capacitance that the gate nets add in direct mode, so a mode switch in
+band 7 at vmid moves the frequency by +1.0 MHz at tt, -14.7 MHz at ss_hot and +1.5 MHz at ff_cold (extracted core of
+commit a889e22, mode-switch run of the model bench, 2026-12-23).
 
 The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. A TSPC program
 counter and a swallow counter with a registered modulus control divide the prescaler's output to fb, with N = 4P + S.
