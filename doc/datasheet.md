@@ -21,8 +21,8 @@ tail's gate, filtered at about 5 kHz, and switch in their drains, steering their
 resistor. A switch shorts the tail filter while the oscillator is disabled and for about 350 ns after enable, so the
 start is not slowed. The mirror that sets vb takes its gate through a filter near 50 kHz. A switched mode capacitor
 across the tank adds in coupled mode about the capacitance that the gate nets add in direct mode, so a mode switch in
-band 7 at vmid moves the frequency by +1.0 MHz at tt, -14.7 MHz at ss_hot and +1.5 MHz at ff_cold (extracted core of
-commit a889e22, mode-switch run of the model bench, 2026-12-23).
+band 7 at vmid moves the frequency by -7.6 MHz at tt, -23.3 MHz at ss_hot and -6.5 MHz at ff_cold (extracted core of
+commit dde70c9, the same core as the run below, mode-switch run of the model bench, 2026-12-23).
 
 The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. A TSPC program
 counter and a swallow counter with a registered modulus control divide the prescaler's output to fb, with N = 4P + S.

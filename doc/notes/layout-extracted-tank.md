@@ -52,7 +52,15 @@ The oscillator bench at tt on the same layout gave f_low 4.661 GHz, f_high 5.233
 vmid 155.2 MHz/V in band 0 and 190.6 MHz/V in band 7, with every oscillator row met.
 
 The benches simulate the project's own extraction (`make pex`): `layout/extract.tcl` runs Magic's capacitance-only
-extraction of the flattened core with the sign-off's settings, and `layout/merge.py` joins parallel fingers into one
-instance with m set to their count, which takes the core from 410 devices to 107. On band 7 at tt it gives the same
+extraction of the flattened core with the same Magic settings as `signoff extract`, and `layout/merge.py` joins
+parallel fingers into one instance with m set to their count, which takes the core from 410 devices to 107. On band 7 at tt it gives the same
 frequencies as Magic's finger-by-finger netlist within 0.05 MHz, and the staircase ran in 73 s alone against more
 than 3 minutes for the finger-by-finger netlist with four runs sharing the machine.
+
+The first clean-clone run on this extraction (commit fb2b230, 2026-12-23) failed the vco and model benches at
+ff_cold: ngspice printed `Error: 6.27711e+164, 2 out of range for ^` in the body of one segment of the tail-filter
+resistor RF while it searched the operating point. Magic extracts the eight segments that the layout folds RF into
+as eight resistors, and their inner nets hold only a few fF of wiring, so the search could run them far off. The
+schematic draws RF as one resistor, and no run of it had failed. `layout/merge.py` now also joins resistor segments
+whose inner nets touch nothing else into one resistor of their summed length (RF, the delay resistor RD and the
+mirror filter RSF), and moves each capacitor on an inner net to the nearer end, which leaves 90 devices.

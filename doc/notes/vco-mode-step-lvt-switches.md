@@ -30,4 +30,24 @@ mode-switch run on the extracted core (band 7, vctrl at vmid, 2026-12-23):
 | commit dde70c9, 5.4 x 5.4 um | -7.6 MHz | -23.3 MHz | -6.5 MHz |
 | commit a889e22, 5.8 x 5.8 um | +1.0 MHz | -14.7 MHz | +1.5 MHz |
 
-Fix: CMP and CMN are 5.8 x 5.8 um, which centres the steps between tt and ss_hot better than on the schematic.
+The 5.8 um capacitor did not stand. With direct mode now slightly above coupled mode, a switch with the target
+55 MHz below the band's vmid frequency left direct mode unable to reach the target at vctrl 0.35 V, so in the
+clean-clone run of commit fb2b230 (2026-12-23) the model did not relock at tt (band 1) and ss_hot (band 3), with
+relock_us 20 against at most 5. The bands of the extracted core span 59 to 74 MHz from vmid down to 0.35 V at tt,
+against 85 to 109 MHz from vmid up to the top of the range (typical block set of commit fb2b230), so a switch to direct mode must not raise the
+frequency, while a fall of 20 to 25 MHz is still within reach above vmid.
+
+CMP and CMN are 5.4 x 5.4 um again, which leaves direct mode 6.5 to 23.3 MHz below coupled mode at the three
+corners. That clears tt and ff_cold, but not ss_hot, where the fall is largest. Model bench on the extracted core of
+commit e0dde02 (scratch runs through `signoff sim`, 2026-12-23):
+
+| Corner | mode_switch_relock | Case that sets it |
+|---|---|---|
+| tt | 2.13 us | |
+| ss_hot | 12.97 us, missed | band 3, target 55 MHz above vmid, coupled to direct |
+| ff_cold | 1.61 us | |
+
+So the step must lie in a window about 16 MHz wide at ss_hot and tt together: at most about -15 MHz at ss_hot for the
+case above vmid, and below about -3 MHz at tt for the case below it, while the steps at the two corners differ by
+about 16 MHz whatever the capacitor. A capacitor near 5.6 um would sit in that window by interpolation, but it has not
+been run. The row stays open in signoff/pending after these two attempts on the extracted core.
