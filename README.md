@@ -17,8 +17,8 @@ operation (coupled mode), with its gates biased below the drains, and directly c
 
 The table below is printed by `make results` (`python3 -m armswing.results`) from the report of one whole run of
 `.ci/run` on a clean clone with an empty HOME, and CI prints it at the end of every run. Its first line names the commit
-and the time of the report. Figures and verdicts are copied as signoff gave them. The verdict is SIGNOFF OPEN, because
-every failing row is in `signoff/pending`, and only a last line of SIGNOFF PASS is signed off.
+and the time of the report. Figures and verdicts are copied as signoff gave them. Only a last line of SIGNOFF PASS is
+signed off.
 
 Where the figures come from:
 
@@ -33,56 +33,62 @@ Where the figures come from:
   loop_started_in_lock and model_agreement come from the whole loop on transistors.
 - The logic rows come from pll_ctrl in Icarus around the time-stepped model with the typical block set.
 
-Run: commit eab35eb15e, report written 2026-12-23 01:09 UTC, signoff 1.6c, verdict SIGNOFF OPEN.
+Run: commit 138c78c006, report written 2026-12-23 07:34 UTC, signoff 1.6c, verdict SIGNOFF FAIL.
 
 | Row | Limit | tt | ss_hot | ff_cold | Netlist | Verdict |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 4.81 GHz | 4.584 GHz | 4.423 GHz | 4.696 GHz | schematic | met on the schematic |
-| coverage_high | at least 5.03 GHz | 5.243 GHz | 5.041 GHz | 5.344 GHz | schematic | met on the schematic |
-| band_overlap | at least 30 % | 53.07 % | 44.29 % | 56.13 % | schematic | met on the schematic |
-| bandwidth_low | at least 1.2 MHz | 0.9847 MHz | 0.7846 MHz | 1.024 MHz | schematic | missed on the schematic, open: missed in the model: 0.79 MHz at ss_hot, 1.00 MHz at tt and 1.04 MHz at ff_cold, where the search can leave vctrl near the bottom of the range and the local Kvco falls to 60 to 80 MHz/V with the pump already at code 15; doc/notes/model-bandwidth-range-bottom.md |
-| bandwidth_high | at most 3 MHz | 2.434 MHz | 2.407 MHz | 2.368 MHz | schematic | met on the schematic |
-| phase_margin | at least 55 deg | 68.4 deg | 69.54 deg | 64.63 deg | schematic | met on the schematic |
-| reference_spur | at most -42 dBc | -69.96 dBc | -70.51 dBc | -77.83 dBc | schematic | met on the schematic |
+| coverage_low | at most 4.81 GHz | 4.713 GHz | 4.586 GHz | 4.78 GHz | schematic | met on the schematic |
+| coverage_high | at least 5.03 GHz | 5.329 GHz | 5.184 GHz | 5.366 GHz | schematic | met on the schematic |
+| band_overlap | at least 30 % | 54.59 % | 53.36 % | 56.15 % | schematic | met on the schematic |
+| bandwidth_low | at least 1.2 MHz | 0.8744 MHz | 0.8292 MHz | 0.991 MHz | schematic | missed on the schematic, open: missed in the model: 0.78 MHz at ss_hot, 0.98 MHz at tt and 1.02 MHz at ff_cold, where the search can leave vctrl near the bottom of the range and the local Kvco falls to 60 to 80 MHz/V with the pump already at code 15; doc/notes/model-bandwidth-range-bottom.md |
+| bandwidth_high | at most 3 MHz | 2.399 MHz | 2.429 MHz | 2.232 MHz | schematic | met on the schematic |
+| phase_margin | at least 55 deg | 66.86 deg | 69.25 deg | 63.88 deg | schematic | met on the schematic |
+| reference_spur | at most -42 dBc | -75.6 dBc | -73.46 dBc | -77.34 dBc | schematic | met on the schematic |
 | static_phase_error | at most 30 ps | 8.575 to 29.8 ps (10 samples) | 8.487 to 34.96 ps (10 samples) | 8.073 to 26.28 ps (10 samples) | schematic | missed on the schematic, open: missed with mismatch on the schematic: worst sample 35.0 ps at ss_hot (sample 2), 29.8 ps at tt and 26.3 ps at ff_cold (met); three attempts recorded in doc/notes/pump-spe-mismatch.md |
-| vco_phase_noise | at most -100 dBc/Hz | -103.2 dBc/Hz | -99.56 dBc/Hz | -102.9 dBc/Hz | schematic | missed on the schematic, open: missed at ss_hot on the schematic (ISF estimate): -99.7 dBc/Hz against -100, met at tt (-103.1) and ff_cold (-103.1); the noise of the level-shift mirror MSH2 on vb sets it; five trials, the last (a 21 pF vb bypass) met the row but lagged the tuning path and was not kept; doc/notes/vco-phase-noise-attempts.md |
-| jitter | at most 1.5 ps | 0.8618 ps | 1.158 ps | 0.8757 ps | schematic | met on the schematic |
-| jitter_stretch | at most 1.1 ps | 0.8618 ps | 1.158 ps | 0.8757 ps | schematic | missed on the schematic (stretch) |
-| mode_switch_relock | at most 5 us | 2.035 us | 3.315 us | 1.402 us | schematic | met on the schematic |
+| vco_phase_noise | at most -100 dBc/Hz | -102.2 dBc/Hz | -99.91 dBc/Hz | -103.1 dBc/Hz | schematic | missed on the schematic |
+| jitter | at most 1.5 ps | 0.927 ps | 1.064 ps | 0.8476 ps | schematic | met on the schematic |
+| jitter_stretch | at most 1.1 ps | 0.927 ps | 1.064 ps | 0.8476 ps | schematic | met on the schematic (stretch) |
+| mode_switch_relock | at most 5 us | 2.131 us | 12.97 us | 1.613 us | schematic | missed on the schematic, open: missed at ss_hot on the extracted core: 12.97 us (at most 5) in a model run of commit e0dde02, met at tt (2.13 us) and ff_cold (1.61 us); with the 5.4 um mode capacitor direct mode falls 23 MHz below coupled mode at ss_hot and band 3 cannot reach a target 55 MHz above its vmid, and with 5.8 um tt and ss_hot could not reach a target 55 MHz below it; two attempts recorded in doc/notes/vco-mode-step-lvt-switches.md |
 | divider_margin | at least 1.05 | 1.95 | 1.35 | 1.95 | schematic | met on the schematic |
-| direct_start_margin | at least 1.2 | 1.705 | 1.457 | 1.877 | schematic | met on the schematic |
-| power | at most 36 mW | 27.02 mW |  |  | schematic | met on the schematic |
-| lock_typical_settle | at most 30 ps | 13.24 ps |  |  | schematic | met on the schematic |
+| direct_start_margin | at least 1.2 | 1.732 | 1.444 | 1.898 | schematic | met on the schematic |
+| power | at most 36 mW | 26.41 mW |  |  | schematic | met on the schematic |
+| lock_typical_settle | at most 30 ps | 4.343 ps |  |  | schematic | met on the schematic |
 | lock_typical_ratio | exactly 32 | 32 |  |  | schematic | met on the schematic |
-| lock_typical_correction | at least 0.1 | 0.402 |  |  | schematic | met on the schematic |
-| lock_settle | at most 30 ps | 13.24 ps | 13.04 ps | 4.042 ps | schematic | met on the schematic |
+| lock_typical_correction | at least 0.1 | 0.3195 |  |  | schematic | met on the schematic |
+| lock_settle | at most 30 ps | 4.343 ps | 4.567 ps | 5.168 ps | schematic | met on the schematic |
 | lock_ratio | exactly 32 | 32 | 32 | 32 | schematic | met on the schematic |
-| lock_correction | at least 0.1 | 0.402 | 0.3504 | 0.3703 | schematic | met on the schematic |
-| model_agreement | at most 20 % | 4.377 % | 3.471 % | 1.676 % | schematic | met on the schematic |
+| lock_correction | at least 0.1 | 0.3195 | 0.2893 | 0.3749 | schematic | met on the schematic |
+| model_agreement | at most 20 % | 1.665 % | 1.682 % | 1.57 % | schematic | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | configured | met |
 | logic_cases | at least 8 | 18 |  |  | configured | met |
 | logic_reset | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | none |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
 | flow_hold_slack | at least 0 ns | none |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
 | flow_violations | at most 0 | none |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
-| loop_started_in_lock | at least -12.5 ps, at most 12.5 ps | 1.998 ps | 3.753 ps | 0.3255 ps | schematic | met on the schematic |
-| kvco_vmid_lowest_band | at least 150 MHz/V | 158.2 MHz/V |  |  | schematic | met on the schematic |
-| kvco_vmid_highest_band | at most 250 MHz/V | 209.2 MHz/V |  |  | schematic | met on the schematic |
-| coupled_mode_accepted | at least 1 | 1.372 | 1.089 | 1.529 | schematic | met on the schematic |
-| coupled_pair_out_of_triode | at least 0 V | 0.1307 V | 0.2442 V | 0.04608 V | schematic | met on the schematic |
-| mc_settle | at most 1 | 0.1908 | 0.238 | 0.1384 | schematic | met on the schematic |
+| loop_started_in_lock | at least -12.5 ps, at most 12.5 ps | -1.707 ps | -0.5969 ps | 4.8 ps | schematic | met on the schematic |
+| kvco_vmid_lowest_band | at least 150 MHz/V | 163.5 MHz/V |  |  | schematic | met on the schematic |
+| kvco_vmid_highest_band | at most 250 MHz/V | 204.9 MHz/V |  |  | schematic | met on the schematic |
+| coupled_mode_accepted | at least 1 | 1.406 | 1.144 | 1.558 | schematic | met on the schematic |
+| coupled_pair_out_of_triode | at least 0 V | 0.1172 V | 0.2273 V | 0.04105 V | schematic | met on the schematic |
+| mc_settle | at most 1 | 0.1939 | 0.2433 | 0.1391 | schematic | met on the schematic |
 | counters_start | at most 2 | 2 | 1 | 2 | schematic | met on the schematic |
 | pfd_min_pulse | at least 150 ps | 257.9 ps | 317.7 ps | 196.6 ps | schematic | met on the schematic |
 | pump_match | at most 2 % | 0.2321 % | 0.2768 % | 0.239 % | schematic | met on the schematic |
 | pump_enable | at most 5 % | 1.431 % | 2.757 % | 0.5296 % | schematic | met on the schematic |
 | bias_startup | at most 3 % | 0.4254 % | 0.456 % | 0.4247 % | schematic | met on the schematic |
-| direct_start_time | at most 820 ns | 209.3 ns | 214.3 ns | 206.6 ns | schematic | met on the schematic |
+| direct_start_time | at most 820 ns | 209.2 ns | 214.2 ns | 206.5 ns | schematic | met on the schematic |
 
-The model rows come from the trim table regenerated on this commit (every band takes pump code 15). jitter_stretch, a
-stretch row that gates nothing, is missed at ss_hot (1.16 ps against 1.1 ps).
+The run ended SIGNOFF FAIL for one reason: vco_phase_noise missed at ss_hot (-99.91 dBc/Hz against -100) on the
+extracted core while signoff/pending did not list it, because a scratch run of the core of commit a889e22, whose mode
+capacitor was larger, had given -100.10 dBc/Hz. The row is listed again in the next commit, which changes only
+documents and signoff/pending; that commit's own clean-clone run was not made here. Every other failing row was in
+signoff/pending. signoff calls the rows of the vco, divider, isf, model and loop benches "schematic" because every cell
+but vco_core is its schematic netlist; in those benches the core is its extraction. The model rows come from the trim
+table regenerated on this core (every band takes pump code 15).
 
-The vco_core configuration (`signoff/vco_core.toml`) ended SIGNOFF OPEN in the same run. Its one row, core_out_of_triode,
-waits for the signed-off layout, and on the schematic it is 0.122 V at tt, 0.197 V at ss_hot and 0.049 V at ff_cold.
+The vco_core configuration (`signoff/vco_core.toml`) ended SIGNOFF PASS in the same run: DRC in both decks, LVS, the
+extraction, the layout fault and core_out_of_triode (0.100 V at tt, 0.161 V at ss_hot, 0.037 V at ff_cold on the
+extracted core).
 
 ## Tools
 
@@ -132,23 +138,22 @@ run` on each configuration in `signoff/` and prints the results table.
 
 ## Run times
 
-The clean-clone run of `.ci/run` above, with an empty HOME, took 42 minutes on 8 cores on 2026-12-23 (00:28 to 01:10
+The clean-clone run of `.ci/run` above, with an empty HOME, took 50 minutes on 8 cores on 2026-12-23 (06:47 to 07:37
 UTC): within the 60-minute bound, and short of the 30-minute aim. Nothing else ran on the machine. The bench times are
 wall-clock times from `build/signoff/armswing/spec/`, with the benches sharing the cores, against the budget of each
 bench a corner:
 
 | Bench | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| loop | 24.0 min | 22.5 min | 24.9 min | 20 min |
-| model | 14.1 min | 13.1 min | 14.6 min | 10 min |
-| vco | 14.7 min | 13.9 min | 14.9 min | 10 min |
-| isf | 5.3 min | 4.6 min | 4.8 min | 5 min |
-| divider | 5.6 min | 5.6 min | 6.1 min | 6 min |
-| spe, each of 10 mismatch samples | 25 to 30 s | 25 to 30 s | 25 to 30 s | 1 min |
-| cp | 40 s | 35 s | 50 s | 1 min |
-| bias | 7 s | 7 s | 7 s | 1 min |
-| logic | 1.1 min, no corner | | | 5 min |
-| the logic fault | 1.7 min | | | |
+| loop | 26.0 min | 24.9 min | 27.5 min | 20 min |
+| model | 17.2 min | 17.0 min | 18.0 min | 10 min |
+| vco | 18.1 min | 17.9 min | 18.8 min | 10 min |
+| isf | 6.8 min | 6.1 min | 6.6 min | 5 min |
+| divider | 6.7 min | 7.0 min | 7.8 min | 6 min |
+| spe, each of 10 mismatch samples | about 30 s | about 30 s | about 30 s | 1 min |
+| cp | 0.9 min | 0.8 min | 1.1 min | 1 min |
+| bias | 6 s | 6 s | 6 s | 1 min |
+| logic | 1.2 min, no corner | | | 5 min |
 
 The benches that exceed their budgets are listed in `signoff/pending`.
 

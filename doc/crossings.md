@@ -26,7 +26,9 @@ At ss_cold vvar stops 10 mV below the 1.71 V supply, because the replica would n
 
 Run on 2026-12-23 on the extracted core of commit a889e22 (the project's own extraction of the drawn vco_core, every
 other cell a schematic), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once on 8
-cores, 14.0 to 20.2 minutes each.
+cores, 14.0 to 20.2 minutes each. The mode capacitor of that core was 5.8 um square; the present core (commit
+e0dde02) has 5.4 um, its only difference, which raises the coupled-mode bands by about 10 MHz, and the crossings were
+not rerun on it.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|

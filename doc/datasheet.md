@@ -2,7 +2,7 @@
 
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
 4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
-comes from the clean-clone sign-off run of commit eab35eb on 2026-12-23 unless another run is named. Block figures are
+comes from the clean-clone sign-off run of commit 138c78c on 2026-12-23 unless another run is named. Block figures are
 transistor-level simulations in which the oscillator core is the extraction of its layout (capacitance only) and every
 other cell is its schematic netlist. Phase noise is an ISF estimate from those simulations. Loop dynamics, jitter and
 relock are model figures, from the loop model with block parameters measured on the same netlists at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
@@ -63,44 +63,44 @@ The limits are those of the specification. Figures are the worst over tt, ss_hot
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.696 (ff_cold) to 5.041 GHz (ss_hot), worst ends | schematic, vco bench |
-| Band overlap, adjacent bands | at least 30% | 44.3% (ss_hot) | schematic, vco bench |
-| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 158 to 209 MHz/V | schematic, vco bench |
-| Least local Kvco over the working range | | 68 MHz/V (ss_hot), in the bottom quarter | schematic, vco bench |
-| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.46 (ss_hot) | schematic, vco bench |
-| Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ss_hot) | schematic, vco bench |
-| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.35 (ss_hot) | schematic, divider bench |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.780 (ff_cold) to 5.184 GHz (ss_hot), worst ends | extracted core, vco bench |
+| Band overlap, adjacent bands | at least 30% | 53.4% (ss_hot) | extracted core, vco bench |
+| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 163 to 207 MHz/V | extracted core, vco bench |
+| Least local Kvco over the working range | | 67 MHz/V (ss_hot), in the bottom quarter | extracted core, vco bench |
+| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.44 (ss_hot) | extracted core, vco bench |
+| Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ss_hot) | extracted core, vco bench |
+| NMOS pair margin from triode, coupled mode | at least 0 V | 0.041 V (ff_cold) | extracted core, vco bench |
+| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.35 (ss_hot) | extracted core, divider bench |
 | Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
 | PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
-| Static phase error, 10 mismatch samples | at most 30 ps | 35.0 ps (ss_hot), missed; 29.8 ps (tt), 26.3 ps (ff_cold) | schematic, spe bench |
-| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -99.6 dBc/Hz (ss_hot), missed; -103.2 (tt), -102.9 (ff_cold) | ISF estimate, isf bench |
-| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.78 (ss_hot) to 2.43 MHz (tt), missed at the low end | model |
-| Phase margin after trim | at least 55 deg | 64.6 deg (ff_cold) | model |
-| Reference spur | at most -42 dBc | -70.0 dBc (tt) | model with the transistor ripple |
-| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.16 ps (ss_hot), over the stretch goal there; 0.86 ps (tt), 0.88 ps (ff_cold) | model with the ISF estimate |
-| Relock after a locked mode switch | at most 5 us | 3.32 us (ss_hot) | model |
-| Settling run, last 20 cycles | at most 30 ps | 13.2 ps (tt) | mixed, loop bench |
-| Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors, loop bench |
-| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.350 (ss_hot) | transistors, loop bench |
-| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 3.75 ps (ss_hot) | transistors, loop bench |
-| Model against transistors, 250 ps step | within 20% | 4.4% (tt) | model and transistors, loop bench |
-| Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.0 mW | transistors, loop bench |
+| Static phase error, 10 mismatch samples | at most 30 ps | 35.0 ps (ss_hot), missed; met at tt and ff_cold | schematic, spe bench |
+| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -99.9 dBc/Hz (ss_hot), missed; -102.2 (tt), -103.1 (ff_cold) | ISF estimate, extracted core, isf bench |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.83 (ss_hot) to 2.43 MHz (ss_hot), missed at the low end | model |
+| Phase margin after trim | at least 55 deg | 63.9 deg (ff_cold) | model |
+| Reference spur | at most -42 dBc | -73.5 dBc (ss_hot) | model with the transistor ripple |
+| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.06 ps (ss_hot), 0.93 ps (tt), 0.85 ps (ff_cold) | model with the ISF estimate |
+| Relock after a locked mode switch | at most 5 us | 12.97 us (ss_hot), missed; 2.13 us (tt), 1.61 us (ff_cold) | model |
+| Settling run, last 20 cycles | at most 30 ps | 5.17 ps (ff_cold) | mixed, loop bench |
+| Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors with the extracted core, loop bench |
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.289 (ss_hot) | transistors with the extracted core, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.80 ps (ff_cold) | transistors with the extracted core, loop bench |
+| Model against transistors, 250 ps step | within 20% | 1.7% (ss_hot) | model and transistors, loop bench |
+| Supply power, locked loop, coupled mode, tt | at most 36 mW | 26.4 mW | transistors with the extracted core, loop bench |
 
 ### Crossings of the supply and temperature range
 
-The oscillator bench was also run once at four crossings outside the sign-off corners (schematic of commit 58d4b38,
-2026-12-22, doc/crossings.md). The oscillator starts and every oscillator row is met at each of them except the tuning
-range at two. At ss (1.71 V, -40 C) the bands cover 4.930 to 5.796 GHz, so the 4.84375 GHz setting cannot lock, and
-at ff (1.71 V, 125 C) they cover 4.325 to 4.819 GHz, so the 5.000 GHz setting cannot lock. This is open. Those runs
-predate the larger mode capacitor of commit eab35eb, which lowers the coupled-mode bands by about 13 MHz, and were not
-repeated on it.
+The oscillator bench was also run once at four crossings outside the sign-off corners, on the extracted core of
+commit a889e22, whose mode capacitor was 5.8 um against 5.4 um now (2026-12-23, doc/crossings.md). At ss (1.71 V,
+-40 C) the bands cover 5.061 to 5.839 GHz, so neither LO setting can lock. At ff (1.71 V, 125 C) they end at 4.884 GHz,
+so the 5.000 GHz setting cannot lock, and the direct-start margin (1.18) and the coupled-mode margin (0.95) fall
+short. The two crossings with the passives at the other extreme meet every oscillator row. This is open.
 
 ### Direct mode
 
-Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -103.7 dBc/Hz
-at tt, -103.9 dBc/Hz at ss_hot and -103.6 dBc/Hz at ff_cold, and the core draws 6.08, 5.73 and 6.89 mW (ISF estimate on
-the schematic, isf bench of the clean-clone run of commit eab35eb, 2026-12-23). In coupled mode the core draws 5.82,
-5.25 and 6.68 mW.
+Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -103.4 dBc/Hz
+at tt, -103.6 dBc/Hz at ss_hot and -103.7 dBc/Hz at ff_cold, and the core draws 5.43, 5.11 and 6.12 mW (ISF estimate on
+the extracted core, isf bench of the clean-clone run of commit 138c78c, 2026-12-23). In coupled mode the core draws
+5.24, 4.77 and 5.96 mW.
 
 ### Noise assumptions
 
@@ -129,8 +129,7 @@ Each plot names its run in its title.
 
 ![Output phase noise by source at tt](plots/phase_noise.png)
 
-The vco_core layout below (389.9 x 302.3 um, drawn by `layout/vco_core.tcl`) is clean in both DRC decks and matches
-the schematic apart from its two estimated wire-load capacitors. It is not signed off, and no figure on this page
-comes from its extraction.
+The vco_core layout below (352.7 x 302.3 um, drawn by `layout/vco_core.tcl`) is clean in both DRC decks and matches
+the schematic, and every oscillator figure on this page comes from its extraction (capacitance only).
 
 ![vco_core layout](plots/layout.png)

@@ -47,7 +47,7 @@ commit e0dde02 (scratch runs through `signoff sim`, 2026-12-23):
 | ss_hot | 12.97 us, missed | band 3, target 55 MHz above vmid, coupled to direct |
 | ff_cold | 1.61 us | |
 
-So the step must lie in a window about 16 MHz wide at ss_hot and tt together: at most about -15 MHz at ss_hot for the
-case above vmid, and below about -3 MHz at tt for the case below it, while the steps at the two corners differ by
-about 16 MHz whatever the capacitor. A capacitor near 5.6 um would sit in that window by interpolation, but it has not
-been run. The row stays open in signoff/pending after these two attempts on the extracted core.
+Taking the band 7 steps above as the measure, the case above vmid passed at ss_hot with a step of -14.7 MHz and failed with -23.3 MHz, and the case below vmid
+passed at tt with -7.6 MHz and failed with +1.0 MHz, while the steps at the two corners differ by about 16 MHz
+whatever the capacitor. A capacitor near 5.6 um (steps of about -2.8 MHz at tt and -18.5 MHz at ss_hot by
+interpolation) lies between the passing values at both corners, but it has not been run. The row stays open in signoff/pending after these two attempts on the extracted core.
