@@ -50,19 +50,25 @@ def test_suffixed_numbers_are_read():
     assert merge.number("12") == 12.0
 
 
-def test_garbled_input_fails():
+GARBLED = [
+    "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 pd=2 as=1\n",
+    "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 pd=2 as=1 ps 2\n",
+    "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 pd=2 as=1 ps=2 m=2\n",
+    "X0 a b vss sky130_fd_pr__res_high_po_0p35 w=0.35\n",
+    "+ w=1\n",
+    "* no devices\n.subckt a b\n.ends\n",
+]
+
+
+@pytest.mark.parametrize("text", GARBLED)
+def test_garbled_input_fails(text):
+    with pytest.raises(merge.MergeError):
+        merge.merge(text)
+
+
+def test_garbled_number_fails():
     with pytest.raises(merge.MergeError):
         merge.number("2.3x")
-    with pytest.raises(merge.MergeError):
-        merge.merge("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 pd=2 as=1\n")
-    with pytest.raises(merge.MergeError):
-        merge.merge("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 pd=2 as=1 ps 2\n")
-    with pytest.raises(merge.MergeError):
-        merge.merge("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1 pd=2 as=1 ps=2 m=2\n")
-    with pytest.raises(merge.MergeError):
-        merge.merge("+ w=1\n")
-    with pytest.raises(merge.MergeError):
-        merge.merge("* no devices\n.subckt a b\n.ends\n")
 
 
 def test_command_fails_on_missing_file(tmp_path):
