@@ -63,7 +63,7 @@ layout: build/layout/vco_core.gds
 build/layout/vco_core.gds: layout/vco_core.tcl
 	$(MAGIC) layout/vco_core.tcl
 
-# the project's own extraction of the core, with parallel fingers merged, which the benches simulate
+# the project's own extraction of the core, with parallel fingers and series resistor segments merged, which the benches simulate
 pex: build/pex/vco_core.spice
 
 build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/merge.py
