@@ -49,5 +49,10 @@ commit e0dde02 (scratch runs through `signoff sim`, 2026-12-23):
 
 Taking the band 7 steps above as the measure, the case above vmid passed at ss_hot with a step of -14.7 MHz and failed with -23.3 MHz, and the case below vmid
 passed at tt with -7.6 MHz and failed with +1.0 MHz, while the steps at the two corners differ by about 16 MHz
-whatever the capacitor. A capacitor near 5.6 um (steps of about -2.8 MHz at tt and -18.5 MHz at ss_hot by
-interpolation) lies between the passing values at both corners, but it has not been run. The row stays open in signoff/pending after these two attempts on the extracted core.
+whatever the capacitor. A 5.6 um capacitor, between the two, was then run through the model bench on the extracted core (commit b7ec072 with
+CMP and CMN at 5.6 um in schematic and layout, scratch runs through `signoff sim`, 2026-12-23). It relocks at tt in
+2.00 us, but at ss_hot band 3 cannot lock in direct mode with the target 55 MHz below vmid, so relock_us is 20 there.
+At ss_hot band 3 therefore fails one residual case with 5.4 um and the other with 5.6 um: its span about vmid is too
+small for a 55 MHz search residual in both directions plus any step, and no mode capacitor clears both. The fix lies
+outside the mode capacitor, in a smaller search residual or more reach at the bottom of the bands. The row stays open
+in signoff/pending after these three attempts on the extracted core.
