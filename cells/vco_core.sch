@@ -285,7 +285,7 @@ T {1 Mohm with CSF, pole near 50 kHz keeps ishift and mirror flicker off vb} 500
 C {sky130_fd_pr/cap_mim_m3_1.sym} 690 440 0 0 {name=CSF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 T {3.2 pF} 620 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 670 0 0 {name=CMP model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
-T {mode cap, 0.67 of bit 0, leaves direct mode a little below coupled mode so that a switch relocks either way} -2129 616 0 0 0.2 0.2 {}
+T {mode cap, 0.67 of bit 0, leaves direct mode a little below coupled mode, relocks either way at tt and ff_cold, not at ss_hot} -2129 616 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 670 0 1 {name=CMN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
