@@ -107,28 +107,106 @@ def test_kvco_outside_the_curve_fails():
         loop_model.local_kvco([0.4, 0.9, 1.4], [4.8e9, 4.85e9, 4.9e9], 1.6)
 
 
-def test_selection_range_and_chosen_bands():
-    centres = [4.6e9, 4.7e9, 4.9e9]
-    assert loop_model.selection_range(centres, 0) == pytest.approx((4.55e9, 4.65e9))
-    assert loop_model.selection_range(centres, 1) == pytest.approx((4.65e9, 4.8e9))
-    assert loop_model.selection_range(centres, 2) == pytest.approx((4.8e9, 5.0e9))
-    assert loop_model.selection_range(centres, 0, 80e6) == pytest.approx((4.52e9, 4.68e9))
-    assert loop_model.selection_range(centres, 2, 80e6) == pytest.approx((4.8e9, 5.0e9))
-    assert loop_model.chosen_bands(centres, 4.79e9, 5e6) == [1]
-    assert loop_model.chosen_bands(centres, 4.798e9, 5e6) == [1, 2]
-    assert loop_model.chosen_bands(centres, 4.81e9, 5e6) == [2]
+def test_selection_range_of_an_interior_band():
+    # steps of 60 MHz below band 1 and 100 MHz above it; one count of 4.76 GHz is 9.297 MHz
+    centres = [4.7e9, 4.76e9, 4.86e9, 4.95e9]
+    low, high = loop_model.selection_range(centres, 1)
+    assert low == pytest.approx(4.73e9 - 4.76e9 / 512, abs=1e3)
+    assert high == pytest.approx(4.81e9 + 4.76e9 / 512, abs=1e3)
+    assert (4.76e9 - low) / 1e6 == pytest.approx(39.30, abs=0.01)
+    assert (high - 4.76e9) / 1e6 == pytest.approx(59.30, abs=0.01)
+
+
+def test_unequal_steps_either_side_in_both_orders():
+    # the wider step sits above band 1 in one list and below it in the other
+    for centres, below, above in (([4.70e9, 4.76e9, 4.86e9], 30e6, 50e6), ([4.66e9, 4.76e9, 4.82e9], 50e6, 30e6)):
+        low, high = loop_model.selection_range(centres, 1)
+        count = 4.76e9 / 512
+        assert 4.76e9 - low == pytest.approx(below + count, abs=1e3)
+        assert high - 4.76e9 == pytest.approx(above + count, abs=1e3)
+
+
+def test_selection_range_of_the_end_bands():
+    centres = [4.7e9, 4.76e9, 4.86e9, 4.95e9]
+    low, high = loop_model.selection_range(centres, 0)
+    assert low == pytest.approx(4.7e9 * (1 - 5 / 512), abs=1e3)
+    assert high == pytest.approx(4.73e9 + 4.7e9 / 512, abs=1e3)
+    low, high = loop_model.selection_range(centres, 3)
+    assert low == pytest.approx(4.905e9 - 4.95e9 / 512, abs=1e3)
+    assert high == pytest.approx(4.95e9 * (1 + 5 / 512), abs=1e3)
+    # a wider margin widens the outer edge only, by one count a step
+    low_8, high_8 = loop_model.selection_range(centres, 3, margin=8)
+    assert low_8 == pytest.approx(low)
+    assert high_8 - high == pytest.approx(4 * 4.95e9 / 512, rel=1e-9)
+
+
+@pytest.mark.parametrize("centres", [[4.76e9, 4.7e9, 4.86e9], [4.7e9, 4.86e9, 4.76e9, 4.95e9],
+                                     [4.7e9, 4.7e9, 4.86e9], [4.7e9, math.nan, 4.86e9], [4.7e9]])
+def test_selection_range_refuses_swapped_or_unordered_bands(centres):
     with pytest.raises(loop_model.ModelError):
-        loop_model.selection_range([4.7e9, 4.6e9, 4.9e9], 1)
+        loop_model.selection_range(centres, 0)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.chosen_bands(centres, 4.75e9)
 
 
-def test_lock_points_stay_inside_the_working_range():
+def test_chosen_bands_follow_the_windows():
+    centres = [4.7e9, 4.76e9, 4.86e9, 4.95e9]
+    assert loop_model.chosen_bands(centres, 4.70e9) == [0]
+    assert loop_model.chosen_bands(centres, 4.73e9) == [0, 1]
+    assert loop_model.chosen_bands(centres, 4.745e9) == [1]
+    assert loop_model.chosen_bands(centres, 4.81e9) == [1, 2]
+    # just inside and just outside the outer edges; past them the controller raises cal_fail
+    assert loop_model.chosen_bands(centres, 4.7e9 * (1 - 5 / 512) + 1e5) == [0]
+    assert loop_model.chosen_bands(centres, 4.7e9 * (1 - 5 / 512) - 1e5) == []
+    assert loop_model.chosen_bands(centres, 4.95e9 * (1 + 5 / 512) + 1e5) == []
+
+
+def test_lock_points_place_each_target():
+    vctrl = np.linspace(0.35, 1.45, 12)
+    frequency = 4.8e9 + 200e6 * (vctrl - 0.9)
+    points = loop_model.lock_points(vctrl, frequency, 4.75e9, 4.85e9, (0.35, 1.45), 5)
+    assert [point["held"] for point in points] == [True] * 5
+    assert [point["vctrl"] for point in points] == pytest.approx([0.65, 0.775, 0.9, 1.025, 1.15])
+    assert [point["target"] for point in points] == pytest.approx([4.75e9, 4.775e9, 4.8e9, 4.825e9, 4.85e9])
+
+
+def test_lock_points_past_the_range_are_kept_at_its_ends():
     vctrl = np.linspace(0.2, 1.6, 8)
     frequency = 4.8e9 + 200e6 * (vctrl - 0.9)
-    points = loop_model.lock_points(vctrl, frequency, 4.7e9, 5.0e9, (0.35, 1.45), 5)
-    assert points[0] == pytest.approx(0.4)
-    assert points[-1] == pytest.approx(1.45)
+    # the range runs from 4.69 to 4.91 GHz; 4.6 and 4.65 GHz lie below it and 4.95 GHz above it
+    points = loop_model.lock_points(vctrl, frequency, 4.6e9, 4.95e9, (0.35, 1.45), 8)
+    assert points[0] == {"target": pytest.approx(4.6e9), "vctrl": 0.35, "held": False}
+    assert points[-1] == {"target": pytest.approx(4.95e9), "vctrl": 1.45, "held": False}
+    assert all(point["held"] for point in points[1:-1])
+    assert [point["target"] for point in points[1:-1]] == pytest.approx([4.7e9, 4.75e9, 4.8e9, 4.85e9, 4.9e9])
+    # a window wholly outside the range still gives its failing point
+    points = loop_model.lock_points(vctrl, frequency, 5.2e9, 5.3e9, (0.35, 1.45), 3)
+    assert points == [{"target": pytest.approx(5.3e9), "vctrl": 1.45, "held": False}]
+
+
+def test_lock_points_need_the_whole_working_range():
+    vctrl = np.linspace(0.5, 1.45, 6)
     with pytest.raises(loop_model.ModelError):
-        loop_model.lock_points(vctrl, frequency, 5.2e9, 5.3e9, (0.35, 1.45))
+        loop_model.lock_points(vctrl, 4.8e9 + 200e6 * (vctrl - 0.9), 4.75e9, 4.85e9, (0.35, 1.45))
+    with pytest.raises(loop_model.ModelError):
+        loop_model.lock_points(vctrl, 4.8e9 + 200e6 * (vctrl - 0.9), 4.85e9, 4.75e9, (0.5, 1.45))
+
+
+def test_band_windows_read_the_centres_at_vmid():
+    # straight curves 100 MHz apart at 0.9 V with 200 MHz/V; read at a vmid of 0.85 V every centre is 10 MHz lower
+    vctrl = list(np.linspace(0.35, 1.45, 7))
+    tuning = {band: [vctrl, [4.7e9 + 100e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(3)}
+    found = loop_model.band_windows(tuning, 0.85, (0.35, 1.45), count=5)
+    assert [found[band]["centre"] for band in range(3)] == pytest.approx([4.69e9, 4.79e9, 4.89e9])
+    low, high = found[1]["window"]
+    assert low == pytest.approx(4.74e9 - 4.79e9 / 512)
+    assert high == pytest.approx(4.84e9 + 4.79e9 / 512)
+    points = found[1]["points"]
+    assert points[0]["vctrl"] == pytest.approx(0.85 - (50e6 + 4.79e9 / 512) / 200e6)
+    assert points[2]["vctrl"] == pytest.approx(0.85)
+    assert all(point["held"] for band in range(3) for point in found[band]["points"])
+    with pytest.raises(loop_model.ModelError):
+        loop_model.band_windows({0: tuning[0], 2: tuning[2]}, 0.85, (0.35, 1.45))
 
 
 def test_jitter_of_a_flat_floor():

@@ -11,6 +11,11 @@ BOLTZMANN = 1.380649e-23
 JITTER_BAND = (10e3, 40e6)
 GRID_PER_DECADE = 200
 
+# band search: a window holds 512 fb edges at the target for both settings, and MARGIN resets to 4
+WINDOW_COUNT = 512
+MARGIN = 4
+LOCK_POINTS = 9
+
 
 class ModelError(ValueError):
     pass
@@ -68,35 +73,90 @@ def vctrl_at(vctrl, frequency, target):
     return float(np.interp(target, frequency, vctrl))
 
 
-def chosen_bands(centres, target, spread):
-    """Bands the search can pick: every band whose vmid frequency is within spread of the nearest one's distance."""
+def _centres(centres):
     centres = np.asarray(centres, float)
-    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
-        raise ModelError("the vmid frequencies must be a non-empty list of finite values")
-    distance = np.abs(centres - target)
-    return [int(band) for band in np.flatnonzero(distance <= distance.min() + spread)]
+    if centres.ndim != 1 or centres.size < 2 or not np.all(np.isfinite(centres)):
+        raise ModelError("the vmid frequencies must be a list of two finite values or more")
+    if np.any(np.diff(centres) <= 0):
+        raise ModelError("the vmid frequencies must rise strictly with the band code")
+    return centres
 
 
-def selection_range(centres, band, reach=0.0):
-    """Targets that the search can leave in a band: halfway to each neighbour's vmid frequency (the step mirrored at
-    the end bands), and at least reach either side of the band's own."""
-    centres = np.asarray(centres, float)
-    if centres.ndim != 1 or centres.size < 2 or np.any(np.diff(centres) <= 0):
-        raise ModelError("the vmid frequencies must rise with the band code")
-    steps = np.diff(centres)
-    below = steps[band - 1] if band > 0 else steps[0]
-    above = steps[band] if band < centres.size - 1 else steps[-1]
-    return float(centres[band] - max(below / 2, reach)), float(centres[band] + max(above / 2, reach))
+def selection_range(centres, band, margin=MARGIN):
+    """Lowest and highest target (Hz) for which the search can choose band.
+
+    A band serves targets up to halfway to each neighbour's vmid frequency, and an end band up to margin counts past its
+    own. Each count reads to one either way, so every edge lies one count of the band's vmid frequency further out.
+    """
+    centres = _centres(centres)
+    if band not in range(centres.size):
+        raise ModelError(f"band {band!r} is not one of the {centres.size} bands")
+    if int(margin) != margin or margin < 0:
+        raise ModelError(f"the margin is a whole number of counts, not {margin!r}")
+    count = centres[band] / WINDOW_COUNT
+    if band == 0:
+        low = centres[band] - (margin + 1) * count
+    else:
+        low = (centres[band - 1] + centres[band]) / 2 - count
+    if band == centres.size - 1:
+        high = centres[band] + (margin + 1) * count
+    else:
+        high = (centres[band] + centres[band + 1]) / 2 + count
+    return float(low), float(high)
 
 
-def lock_points(vctrl, frequency, low, high, working, count=9):
-    """vctrl values spread over the part of a band that holds targets from low to high, inside the working range."""
+def chosen_bands(centres, target, margin=MARGIN):
+    """Bands the search can choose for a target; an empty list is a target the controller rejects with cal_fail."""
+    centres = _centres(centres)
+    found = []
+    for band in range(centres.size):
+        low, high = selection_range(centres, band, margin)
+        if low <= target <= high:
+            found.append(band)
+    return found
+
+
+def lock_points(vctrl, frequency, low, high, working, count=LOCK_POINTS):
+    """Where the loop locks for count targets spread from low to high (Hz): dicts of target, vctrl and held.
+
+    A target that the curve does not reach inside the working range is placed at that end of the range with held
+    False, once for each end, with the target furthest out.
+    """
     vctrl, frequency = tuning_curve(vctrl, frequency)
-    start = max(low, frequency_at(vctrl, frequency, max(working[0], vctrl[0])))
-    stop = min(high, frequency_at(vctrl, frequency, min(working[1], vctrl[-1])))
-    if stop < start:
-        raise ModelError(f"no target from {low:g} to {high:g} Hz lies in the band's working range")
-    return np.array([vctrl_at(vctrl, frequency, target) for target in np.linspace(start, stop, count)])
+    if not (math.isfinite(low) and math.isfinite(high) and low <= high):
+        raise ModelError(f"the targets must run from low to high, not {low!r} to {high!r}")
+    if vctrl[0] > working[0] + 1e-9 or vctrl[-1] < working[1] - 1e-9:
+        raise ModelError(f"the tuning curve spans {vctrl[0]:g} to {vctrl[-1]:g} V, not the working range")
+    start, stop = max(working[0], vctrl[0]), min(working[1], vctrl[-1])
+    bottom, top = frequency_at(vctrl, frequency, start), frequency_at(vctrl, frequency, stop)
+    held, below, above = [], None, None
+    for target in np.linspace(low, high, count):
+        if target < bottom:
+            below = below or {"target": float(target), "vctrl": float(start), "held": False}
+        elif target > top:
+            above = {"target": float(target), "vctrl": float(stop), "held": False}
+        else:
+            held.append({"target": float(target), "vctrl": vctrl_at(vctrl, frequency, target), "held": True})
+    return ([below] if below else []) + held + ([above] if above else [])
+
+
+def vmid_frequencies(tuning, vmid):
+    """Coupled frequency (Hz) of each band at the bias block's vmid, where the search presets vctrl."""
+    if sorted(tuning) != list(range(len(tuning))):
+        raise ModelError(f"the tuning curves must be bands 0 to {len(tuning) - 1}, not {sorted(tuning)}")
+    return [frequency_at(*tuning[band], vmid) for band in range(len(tuning))]
+
+
+def band_windows(tuning, vmid, working, margin=MARGIN, count=LOCK_POINTS):
+    """Every lock point that the search can leave in each band at one corner, from the coupled tuning curves:
+    {band: {"centre": Hz, "window": (low, high), "points": [...]}}."""
+    centres = vmid_frequencies(tuning, vmid)
+    found = {}
+    for band in range(len(centres)):
+        low, high = selection_range(centres, band, margin)
+        found[band] = {"centre": centres[band], "window": (low, high),
+                       "points": lock_points(*tuning[band], low, high, working, count)}
+    return found
 
 
 @dataclass
