@@ -37,17 +37,23 @@ null-run: netlists pex
 plots: netlists
 	$(PYTHON) -m armswing.plots
 
-# the typical block set for the controller's bench and the trim table; the part runs print no figures, so
-# signoff sim exits 1 on them and make goes on
-blocks: netlists pex
-	rm -f build/blocks_coupled_tt.json build/blocks_direct_tt.json build/blocks_start_tt.json build/blocks_tt.json
-	-for part in coupled direct start; do ARMSWING_BLOCKS=build/blocks_tt.json ARMSWING_BLOCKS_PART=$$part signoff sim $(CONFIG) model --corner tt; done
-	-ARMSWING_BLOCKS=build/blocks_tt.json signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) -c "from armswing import blocks; blocks.load('build/blocks_tt.json')"
-	cp build/blocks_tt.json data/blocks_tt.json
+# the block set of each corner, outside CI; make -j5 blocks runs the corners side by side, one ngspice thread each.
+# The part runs print no figures, so signoff sim exits 1 on them and make goes on
+BLOCK_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+TRIM_SETS ?= $(BLOCK_CORNERS:%=data/blocks_%.json)
 
+blocks: $(BLOCK_CORNERS:%=blocks-%)
+
+blocks-%: netlists pex
+	rm -f build/blocks_coupled_$*.json build/blocks_direct_$*.json build/blocks_start_$*.json build/blocks_$*.json
+	-for part in coupled direct start; do ARMSWING_BLOCKS=build/blocks_$*.json ARMSWING_BLOCKS_PART=$$part signoff sim $(CONFIG) model --corner $* --out build/blocks/$*_$$part; done
+	-ARMSWING_BLOCKS=build/blocks_$*.json signoff sim $(CONFIG) model --corner $* --out build/blocks/$*
+	$(PYTHON) -c "from armswing import blocks; blocks.load('build/blocks_$*.json')"
+	cp build/blocks_$*.json data/blocks_$*.json
+
+# one table for every corner, from the block sets in TRIM_SETS
 trim:
-	$(PYTHON) -m armswing.trim
+	$(PYTHON) -m armswing.trim $(TRIM_SETS)
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt

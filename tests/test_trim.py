@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,36 +10,135 @@ from armswing import trim
 PLAN_FILTER = {"r1": 10e3, "c1": 80e-12, "c2": 0.8e-12, "r3": 4e3, "c3": 0.3e-12}
 
 
-def synthetic(gains):
-    """A block set with straight tuning curves of the given gains (Hz/V) and a pump of 10 uA a code step."""
+def synthetic(gains, corner="tt", top=None):
+    """A block set with straight tuning curves of the given gains (Hz/V), centres 90 MHz apart at vmid 0.9 V, and a pump
+    of 10 uA a code step. top, when given, ends band 7's curve at that frequency."""
     vctrl = list(np.linspace(0.35, 1.45, 7))
     tuning = {mode: {band: [vctrl, [4.6e9 + 90e6 * band + gains[band] * (v - 0.9) for v in vctrl]]
                      for band in range(8)} for mode in ("coupled", "direct")}
+    if top is not None:
+        tuning["coupled"][7] = [vctrl, list(np.linspace(top - 0.06e9, top, 7))]
     grid = [0.3, 0.9, 1.5]
     pump = {"vctrl": grid, "up": {code: [10e-6 * (code + 1)] * 3 for code in range(16)},
             "dn": {code: [10e-6 * (code + 1)] * 3 for code in range(16)}}
-    return blockset.Blocks(corner="tt", vdd=1.8, vmid=0.9, tuning=tuning, gate_load=0.4e-12, filter=PLAN_FILTER,
+    return blockset.Blocks(corner=corner, vdd=1.8, vmid=0.9, tuning=tuning, gate_load=0.4e-12, filter=PLAN_FILTER,
                            pump=pump, tdiv=0.0, amplitude={"coupled": [1.0] * 8, "direct": [0.8] * 8},
                            amp_threshold=[0.3, 0.5], start_ns=100.0,
                            mode_step={"to_coupled": [[0.0, 1e-9], [0.0, 1e6]], "to_direct": [[0.0, 1e-9], [0.0, -1e6]]})
 
 
-def test_reset_value_puts_band_0_lowest():
-    assert trim.reset_value([1, 2, 3, 4, 5, 6, 7, 8]) == 0x87654321
-    assert trim.reset_value([15, 0, 0, 0, 0, 0, 0, 0]) == 0x0000000F
-    for bad in ([1] * 7, [16] + [0] * 7, [-1] + [0] * 7, [1.5] + [0] * 7):
-        with pytest.raises(trim.TrimError):
-            trim.reset_value(bad)
+def corners(scales, base=200e6):
+    """Five block sets whose gains are base times each scale, in every band."""
+    return [synthetic([base * scale] * 8, corner) for corner, scale in zip(trim.CORNERS, scales)]
+
+
+def prepared(block_sets, points=3):
+    return [(blocks, trim.windows(blocks, points)) for blocks in block_sets]
+
+
+def test_plan_loop_takes_code_13():
+    # 140 uA with 200 MHz/V gives the plan's 1.89 MHz, which is the middle of the limits
+    row = trim.best_code(prepared(corners([1.0] * 5)), 3)
+    assert row["code"] == 13 and row["need"] == 13
+    assert row["icp_ua"] == pytest.approx(140.0)
+    assert row["bw_low_mhz"] == pytest.approx(1.89, abs=0.03)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_spread_centres_on_its_geometric_middle(order):
+    # a spread of 0.8 to 1.25 times 200 MHz/V over the corners keeps code 13, whichever corner holds which end
+    scales = [0.8, 0.9, 1.0, 1.12, 1.25][::order]
+    row = trim.best_code(prepared(corners(scales)), 3)
+    assert row["code"] == 13
+    assert math.sqrt(row["bw_low_mhz"] * row["bw_high_mhz"]) == pytest.approx(math.sqrt(1.2 * 3.0), rel=0.05)
+    assert row["bw_high_mhz"] / row["bw_low_mhz"] == pytest.approx(1.25 / 0.8, rel=0.1)
+
+
+def test_one_slow_corner_raises_the_code():
+    # one corner at 0.6 times the gain pulls the spread's bottom down, so the code rises above 13
+    row = trim.best_code(prepared(corners([1.0, 1.0, 0.6, 1.0, 1.0])), 3)
+    assert 14 <= row["code"] <= 15
+    assert row["bw_high_mhz"] > 1.89 > row["bw_low_mhz"]
+
+
+def test_half_the_gain_is_clamped_at_the_top_code():
+    # 100 MHz/V needs twice the current, about 280 uA: code 27 past the DAC's top
+    row = trim.best_code(prepared(corners([0.5] * 5)), 3)
+    assert row["code"] == 15
+    assert row["icp_ua"] == pytest.approx(160.0)
+    assert 26 <= row["need"] <= 28
+    assert row["need_ua"] == pytest.approx(10.0 * (row["need"] + 1))
+    assert row["bw_low_mhz"] < 1.2
 
 
 def test_twice_the_gain_takes_about_half_the_current():
-    blocks = synthetic([200e6, 400e6, 250e6, 250e6, 250e6, 250e6, 250e6, 250e6])
-    low, high = trim.best_code(blocks, 0), trim.best_code(blocks, 1)
+    block_sets = [synthetic([200e6, 400e6, 250e6, 250e6, 250e6, 250e6, 250e6, 250e6], corner)
+                  for corner in ("tt", "ss_hot")]
+    sets = prepared(block_sets, 5)
+    low, high = trim.best_code(sets, 0), trim.best_code(sets, 1)
     assert (low["code"] + 1) / (high["code"] + 1) == pytest.approx(2, rel=0.15)
     for row in (low, high):
         middle = math.sqrt(row["bw_low_mhz"] * row["bw_high_mhz"])
         assert middle == pytest.approx(math.sqrt(1.2 * 3.0), rel=0.07)
         assert row["pm_deg"] > 55
+
+
+def test_bisection_agrees_with_every_code():
+    sets = prepared(corners([0.7, 1.0, 1.3], base=250e6), 3)
+    row = trim.best_code(sets, 5)
+    distances = [abs(trim.offset(trim.band_cases(sets, 5, code))) for code in range(16)]
+    assert row["code"] == int(np.argmin(distances))
+
+
+def test_extrapolated_current_past_the_top_code():
+    pump = synthetic([200e6] * 8).pump
+    assert trim.pump_current(pump, 15, 0.9) == pytest.approx(160e-6)
+    assert trim.pump_current(pump, 20, 0.9) == pytest.approx(210e-6)
+    with pytest.raises(trim.TrimError):
+        trim.pump_current(pump, 3, 1.6)
+
+
+def write_sets(place, block_sets):
+    paths = []
+    for blocks in block_sets:
+        path = place / f"blocks_{blocks.corner}.json"
+        blockset.save(blocks, path)
+        paths.append(str(path))
+    return paths
+
+
+def test_trim_prints_a_clamped_band_with_its_need(tmp_path, capsys):
+    block_sets = [synthetic([100e6] + [200e6] * 7, "tt"), synthetic([110e6] + [220e6] * 7, "ss_hot", top=5.22e9)]
+    paths = write_sets(tmp_path, block_sets)
+    csv_path, svh_path = tmp_path / "trim.csv", tmp_path / "trim.svh"
+    assert trim.main(paths + ["--csv", str(csv_path), "--svh", str(svh_path), "--points", "3"]) == 0
+    printed = capsys.readouterr().out
+    clamped = [line for line in printed.splitlines() if "top of the DAC" in line]
+    assert [line.split(":")[0] for line in clamped] == ["band 0", "band 7"]
+    need = int(clamped[0].split("takes code ")[1].split(",")[0])
+    assert 24 <= need <= 28
+    # band 7 at ss_hot tops out at 5.22 GHz, 20 MHz short of its window
+    assert "band 7: at ss_hot the band cannot reach" in printed
+    rows = trim.read_csv(csv_path)
+    assert rows[0]["code"] == 15 and rows[3]["code"] in (12, 13)
+    assert trim.read_svh(svh_path) == [rows[band]["code"] for band in range(8)]
+    first = csv_path.read_text().splitlines()[0]
+    assert "blocks_tt.json" in first and "blocks_ss_hot.json" in first
+    assert svh_path.read_text().splitlines()[0] == "// " + first[2:]
+
+
+def test_missing_garbled_or_repeated_block_sets_fail(tmp_path, monkeypatch, capsys):
+    good = write_sets(tmp_path, [synthetic([200e6] * 8, "tt")])[0]
+    garbled = tmp_path / "blocks_ss_hot.json"
+    garbled.write_text('{"corner": "ss_hot", "vdd": 1.71, "tuning": ')
+    cases = [[good, str(tmp_path / "blocks_ff_cold.json")], [good, str(garbled)], [good, good]]
+    for paths in cases:
+        assert trim.main(paths + ["--csv", str(tmp_path / "t.csv"), "--svh", str(tmp_path / "t.svh")]) == 1
+        assert capsys.readouterr().err.startswith("trim: ")
+    assert not (tmp_path / "t.csv").exists()
+    # by default the trim reads all five corners, and only one is there
+    monkeypatch.setattr(trim, "BLOCKS", (Path(good),) + tuple(tmp_path / f"blocks_{c}.json" for c in trim.CORNERS[1:]))
+    assert trim.main(["--csv", str(tmp_path / "t.csv"), "--svh", str(tmp_path / "t.svh")]) == 1
 
 
 def test_tables_round_trip(tmp_path):

@@ -1,4 +1,5 @@
-"""Pump code for each band from the typical block set, written as a CSV table and as pll_ctrl's reset value."""
+"""Pump code for each band from the block sets of the five corners, written as a CSV table and as pll_ctrl's reset
+value."""
 
 import argparse
 import csv
@@ -13,16 +14,16 @@ from . import blocks as blockset
 from . import loop_model
 
 ROOT = Path(__file__).resolve().parents[2]
-BLOCKS = ROOT / "data" / "blocks_tt.json"
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+BLOCKS = tuple(ROOT / "data" / f"blocks_{corner}.json" for corner in CORNERS)
 CSV = ROOT / "data" / "trim_table.csv"
 SVH = ROOT / "rtl" / "pll_ctrl_trim.svh"
-GENERATOR = "python3 -m armswing.trim (make trim) from data/blocks_tt.json"
 SETTINGS = (31, 32)
 BANDS = 8
 CODES = 16
+STEP = 10e-6
+REACH = 63
 LIMITS = (1.2e6, 3.0e6)
-LOCK_POINTS = 9
-RESIDUAL = 55e6
 COLUMNS = ("band", "code", "icp_ua", "bw_low_mhz", "bw_high_mhz", "pm_deg")
 
 
@@ -35,58 +36,97 @@ def working_range(vdd):
 
 
 def pump_current(pump, code, vctrl):
-    """Mean of the up and dn currents (A) of one code at vctrl."""
+    """Mean of the up and dn currents (A) of one code at vctrl. A code past the DAC's top is extrapolated from code 15
+    at STEP a code, to show what a band would need."""
     grid = np.asarray(pump["vctrl"], float)
     if not grid[0] <= vctrl <= grid[-1]:
         raise TrimError(f"{vctrl:g} V lies outside the pump sweep, {grid[0]:g} to {grid[-1]:g} V")
-    current = 0.5 * (np.interp(vctrl, grid, pump["up"][code]) + np.interp(vctrl, grid, pump["dn"][code]))
+    top = min(code, CODES - 1)
+    current = 0.5 * (np.interp(vctrl, grid, pump["up"][top]) + np.interp(vctrl, grid, pump["dn"][top]))
+    current += STEP * (code - top)
     if not current > 0:
         raise TrimError(f"code {code} gives no pump current at {vctrl:g} V")
     return float(current)
 
 
-def centres(blocks, mode="coupled"):
-    return [loop_model.frequency_at(*blocks.tuning[mode][band], blocks.vmid) for band in range(BANDS)]
+def windows(blocks, points=loop_model.LOCK_POINTS):
+    return loop_model.band_windows(blocks.tuning["coupled"], blocks.vmid, working_range(blocks.vdd), count=points)
 
 
-def band_cases(blocks, band, code):
-    """Bandwidth and margin at every lock vctrl of a band that the search can leave, both settings, leaving out points
-    where the tuning curve has no gain, since no pump code can help there."""
-    vctrl, frequency = blocks.tuning["coupled"][band]
-    low, high = loop_model.selection_range(centres(blocks), band, RESIDUAL)
+def band_cases(sets, band, code):
+    """Bandwidth and margin at every lock point of a band at every corner, both settings; sets holds (blocks, windows)
+    pairs. Points where the tuning curve has no gain are left out, since no pump code can help there."""
     cases = []
-    for point in loop_model.lock_points(vctrl, frequency, low, high, working_range(blocks.vdd), LOCK_POINTS):
-        try:
-            kvco = loop_model.local_kvco(vctrl, frequency, point)
-        except loop_model.NoGainError:
-            continue
-        for n in SETTINGS:
-            model = loop_model.LinearLoop(pump_current(blocks.pump, code, point), kvco, n, blocks.filter,
-                                          blocks.gate_load, blocks.fref, blocks.tdiv)
-            cases.append((model.bandwidth(), model.phase_margin()))
+    for blocks, found in sets:
+        vctrl, frequency = blocks.tuning["coupled"][band]
+        for point in found[band]["points"]:
+            try:
+                kvco = loop_model.local_kvco(vctrl, frequency, point["vctrl"])
+            except loop_model.NoGainError:
+                continue
+            for n in SETTINGS:
+                model = loop_model.LinearLoop(pump_current(blocks.pump, code, point["vctrl"]), kvco, n, blocks.filter,
+                                              blocks.gate_load, blocks.fref, blocks.tdiv)
+                cases.append((model.bandwidth(), model.phase_margin()))
     if not cases:
         raise TrimError(f"band {band} has no gain at any lock point")
     return np.array(cases)
 
 
-def best_code(blocks, band):
-    """The code whose bandwidth spread over the band sits nearest, on a log scale, to the middle of the limits."""
-    middle = 0.5 * sum(math.log(limit) for limit in LIMITS)
-    best = None
-    for code in range(CODES):
-        cases = band_cases(blocks, band, code)
-        bandwidths = cases[:, 0]
-        distance = abs(0.5 * (math.log(bandwidths.min()) + math.log(bandwidths.max())) - middle)
-        if best is None or distance < best[0]:
-            best = (distance, code, cases)
-    _, code, cases = best
+def offset(cases):
+    """Middle of the bandwidth spread against the middle of the limits, both on a log scale."""
+    bandwidths = cases[:, 0]
+    return 0.5 * (math.log(bandwidths.min()) + math.log(bandwidths.max())) - 0.5 * sum(map(math.log, LIMITS))
+
+
+def best_code(sets, band):
+    """The code whose bandwidth spread over every corner's lock points sits nearest the middle of the limits.
+
+    The search runs past the DAC's top to REACH on extrapolated currents, and the table takes the nearest code it has.
+    The spread's middle rises with the code, so a bisection finds the nearest code.
+    """
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = band_cases(sets, band, code)
+        return offset(found[code])
+
+    low, high = 0, REACH
+    if at(low) >= 0:
+        need = low
+    elif at(high) <= 0:
+        need = high
+    else:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if at(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        need = low if abs(at(low)) <= abs(at(high)) else high
+    code = min(need, CODES - 1)
+    at(code)
+    cases = found[code]
+    blocks = sets[0][0]
     return {"band": band, "code": code, "icp_ua": pump_current(blocks.pump, code, blocks.vmid) * 1e6,
             "bw_low_mhz": cases[:, 0].min() / 1e6, "bw_high_mhz": cases[:, 0].max() / 1e6,
-            "pm_deg": cases[:, 1].min()}
+            "pm_deg": cases[:, 1].min(), "need": need, "need_ua": pump_current(blocks.pump, need, blocks.vmid) * 1e6}
 
 
-def table(blocks):
-    return [best_code(blocks, band) for band in range(BANDS)]
+def unheld(sets, band):
+    """(corner, target) of every lock point past the band's working range."""
+    return [(blocks.corner, point["target"]) for blocks, found in sets for point in found[band]["points"]
+            if not point["held"]]
+
+
+def table(block_sets, points=loop_model.LOCK_POINTS):
+    """Rows of the trim table over the given block sets; the first one's vmid gives icp_ua."""
+    corners = [blocks.corner for blocks in block_sets]
+    if not corners or len(set(corners)) != len(corners):
+        raise TrimError(f"the block sets must be of distinct corners, not {corners}")
+    sets = [(blocks, windows(blocks, points)) for blocks in block_sets]
+    return [{**best_code(sets, band), "unheld": unheld(sets, band)} for band in range(BANDS)]
 
 
 # files
@@ -99,11 +139,21 @@ def reset_value(codes):
     return sum(code << (4 * band) for band, code in enumerate(codes))
 
 
-def write_csv(rows, path=CSV):
+def generator(paths):
+    names = ", ".join(_relative(path) for path in paths)
+    return f"python3 -m armswing.trim (make trim) from {names}"
+
+
+def _relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def write_csv(rows, path=CSV, made_by="python3 -m armswing.trim"):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as file:
-        file.write(f"# generated by {GENERATOR}; do not edit\n")
+        file.write(f"# generated by {made_by}; do not edit\n")
         writer = csv.writer(file)
         writer.writerow(COLUMNS)
         for row in rows:
@@ -138,11 +188,11 @@ def read_csv(path=CSV):
     return found
 
 
-def write_svh(rows, path=SVH):
+def write_svh(rows, path=SVH, made_by="python3 -m armswing.trim"):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     codes = [row["code"] for row in sorted(rows, key=lambda row: row["band"])]
-    path.write_text(f"// generated by {GENERATOR}; do not edit\n"
+    path.write_text(f"// generated by {made_by}; do not edit\n"
                     f"// pump code by band, band 0 in bits 3:0: {' '.join(str(code) for code in codes)}\n"
                     f"localparam logic [31:0] ICP_TABLE_RESET = 32'h{reset_value(codes):08x};\n")
 
@@ -164,20 +214,28 @@ def read_svh(path=SVH):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m armswing.trim")
-    parser.add_argument("blocks", nargs="?", default=str(BLOCKS))
+    parser.add_argument("blocks", nargs="*", default=[str(path) for path in BLOCKS])
     parser.add_argument("--csv", default=str(CSV))
     parser.add_argument("--svh", default=str(SVH))
+    parser.add_argument("--points", type=int, default=loop_model.LOCK_POINTS, help="lock points in each band's window")
     arguments = parser.parse_args(argv)
     try:
-        rows = table(blockset.load(arguments.blocks))
-        write_csv(rows, arguments.csv)
-        write_svh(rows, arguments.svh)
+        rows = table([blockset.load(path) for path in arguments.blocks], arguments.points)
+        made_by = generator(arguments.blocks)
+        write_csv(rows, arguments.csv, made_by)
+        write_svh(rows, arguments.svh, made_by)
     except (blockset.BlocksError, loop_model.ModelError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for row in rows:
         print(f"band {row['band']}: code {row['code']}, {row['icp_ua']:.1f} uA at vmid, "
               f"{row['bw_low_mhz']:.2f} to {row['bw_high_mhz']:.2f} MHz, margin {row['pm_deg']:.1f} deg")
+        if row["code"] == CODES - 1:
+            print(f"band {row['band']}: code {CODES - 1} is the top of the DAC; unclamped the band takes code "
+                  f"{row['need']}{' or more' if row['need'] == REACH else ''}, {row['need_ua']:.0f} uA at vmid")
+        for corner, target in row["unheld"]:
+            print(f"band {row['band']}: at {corner} the band cannot reach {target / 1e9:.4f} GHz inside the working "
+                  f"range")
     return 0
 
 
