@@ -74,20 +74,75 @@ def pump():
             "dn": {code: [10e-6 * (code + 1)] * 3 for code in range(16)}}
 
 
+def windows_of(coupled, count=5):
+    return loop_model.band_windows(coupled, 0.9, (0.35, 1.45), count=count)
+
+
 @pytest.mark.parametrize("gains", [(150e6, 250e6), (250e6, 150e6)])
 def test_loop_figures_pick_the_worst_band_in_either_order(gains, monkeypatch):
-    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
-    centres = [4.7e9, 4.84e9, 5.0e9, 5.2e9]
-    coupled = {1: straight(gains[0], centres[1]), 2: straight(gains[1], centres[2])}
-    found = model.loop_figures(centres, coupled, pump(), PLAN_FILTER, lambda band, vctrl: 0.4e-12, 0.0,
+    coupled = {0: straight(200e6, 4.7e9), 1: straight(gains[0], 4.8e9), 2: straight(gains[1], 4.9e9),
+               3: straight(200e6, 5.0e9)}
+    found = model.loop_figures(windows_of(coupled), coupled, pump(), PLAN_FILTER, lambda band, vctrl: 0.4e-12, 0.0,
                                {band: 13 for band in range(8)})
     slow = 1 if gains[0] < gains[1] else 2
     assert found["low"]["band"] == slow
     assert found["high"]["band"] == 3 - slow
-    assert {case["band"] for case in found["cases"]} == {1, 2}
+    assert {case["band"] for case in found["cases"]} == {0, 1, 2, 3}
+    assert {case["n"] for case in found["cases"]} == {31, 32}
+    assert len(found["cases"]) == 4 * 5 * 2 and not found["failed"]
     assert found["low"]["bandwidth"] < found["high"]["bandwidth"]
-    expected = loop_model.LinearLoop(140e-6, min(gains), found["low"]["n"], PLAN_FILTER, 0.4e-12).bandwidth()
+    # straight curves give the same Kvco at every point, so the lowest is the wider setting's
+    expected = loop_model.LinearLoop(140e-6, min(gains), 32, PLAN_FILTER, 0.4e-12).bandwidth()
+    assert found["low"]["n"] == 32
     assert found["low"]["bandwidth"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_loop_figures_fail_a_window_past_the_band():
+    # band 0 spans 4.59 to 4.81 GHz, and its window reaches 5 counts, 45.9 MHz, below its 4.7 GHz; squeezed to 20 MHz/V
+    # it cannot reach that
+    coupled = {0: straight(20e6, 4.7e9), 1: straight(200e6, 4.8e9), 2: straight(200e6, 4.9e9)}
+    found = model.loop_figures(windows_of(coupled), coupled, pump(), PLAN_FILTER, lambda band, vctrl: 0.4e-12, 0.0,
+                               {band: 13 for band in range(8)})
+    assert found["low"]["bandwidth"] == 0 and found["low"]["band"] == 0 and not found["low"]["held"]
+    assert found["low"]["vctrl"] == pytest.approx(0.35)
+    assert {case["band"] for case in found["failed"]} == {0}
+    assert all(case["bandwidth"] > 0 for case in found["cases"])
+    assert math.isfinite(found["margin"]["margin"])
+
+
+def test_curve_reads_keep_clear_of_the_range_ends(monkeypatch):
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    assert model.curve_vctrl(0.9) == pytest.approx([0.35, 0.6, 0.9, 1.1, 1.45])
+    assert model.curve_vctrl(0.62) == pytest.approx([0.35, 0.62, 0.82, 1.45])
+    with pytest.raises(spice.SimulationError):
+        model.curve_vctrl(1.5)
+
+
+def test_relock_cases_put_the_target_at_both_window_edges(monkeypatch):
+    seen = []
+
+    def relock_time(blocks, n, band, icp, start_mode):
+        seen.append((n, band, start_mode, blocks.tuning["coupled"][band][1][3]))
+        return 1e-6
+
+    monkeypatch.setattr(model, "relock_time", relock_time)
+    vctrl = list(np.linspace(0.35, 1.45, 7))
+    # bands 70 MHz apart: 4.84375 GHz lies 2.25 MHz below halfway between bands 1 and 2, and 5.0 GHz 21 MHz below band
+    # 4's vmid frequency
+    coupled = {band: [vctrl, [4.741e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    direct = {band: [vctrl, [f - 5e6 for f in coupled[band][1]]] for band in range(8)}
+    blocks = model.Measured(vdd=1.8, vmid=0.9, tuning={"coupled": coupled, "direct": direct}, gate_load=0.4e-12,
+                            filter=PLAN_FILTER, pump=pump(), tdiv=0.0, mode_step={})
+    found = windows_of(coupled)
+    cases = model.relock_cases(blocks, found, {band: 13 for band in range(8)})
+    assert sorted({(case["n"], case["band"]) for case in cases}) == [(31, 1), (31, 2), (32, 4)]
+    for case in cases:
+        low, high = found[case["band"]]["window"]
+        assert case["residual"] + found[case["band"]]["centre"] in (pytest.approx(low), pytest.approx(high))
+    assert len(cases) == 3 * 2 * 2
+    # the moved band's vmid frequency sits the edge's distance from the target
+    for n, band, _, centre in seen:
+        assert n * 156.25e6 - centre in [pytest.approx(edge - found[band]["centre"]) for edge in found[band]["window"]]
 
 
 def measured(step):

@@ -21,9 +21,11 @@ SETTINGS = (31, 32)
 BANDS = 8
 COUPLED_POINTS = 7
 DIRECT_POINTS = 3
-COUNT_SHARE = 0.002
-RESIDUAL = 55e6
-LOCK_POINTS = 9
+# coupled reads of a band besides the range ends, as offsets from vmid (V): the selection windows lie between the
+# outer two at tt
+AROUND_VMID = (-0.3, 0.0, 0.2)
+CLEARANCE = 0.05
+GATE_STEP = 0.1
 
 FIRST_SWITCH = 150e-9
 SECOND_SWITCH = 350e-9
@@ -165,25 +167,42 @@ def mode_step(band, vctrl):
 
 # measured blocks
 
-def vmid_frequencies(mode=1):
-    middle = spice.vdd() / 2
-    return vco.frequencies([(band, middle, mode) for band in range(BANDS)], f"model_vmid_m{mode}")
-
-
-def curves(bands, modes, name):
-    """Tuning curves of the given bands, coupled over COUPLED_POINTS and direct over DIRECT_POINTS, in one run."""
+def curve_vctrl(vmid):
+    """vctrl of each band's reads: both ends of the working range and the points around vmid."""
     low, high = working_range()
-    grids = {1: np.linspace(low, high, COUPLED_POINTS), 0: np.linspace(low, high, DIRECT_POINTS)}
-    points = [(band, float(v), mode) for mode in modes for band in bands for v in grids[mode]]
+    if not low < vmid < high:
+        raise spice.SimulationError(f"vmid {vmid:.4g} V lies outside the working range")
+    inner = [vmid + offset for offset in AROUND_VMID]
+    return [low] + [value for value in inner if low + CLEARANCE <= value <= high - CLEARANCE] + [high]
+
+
+def staircase(bands, values, mode, name):
+    """Tuning curves of the given bands at the given vctrl values in one run, keyed by band.
+
+    The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl, as in the vco bench.
+    """
+    order = [code ^ (code >> 1) for code in range(BANDS)]
+    points = []
+    for band in [band for band in order if band in bands]:
+        sweep = values if len(points) // len(values) % 2 == 0 else values[::-1]
+        points += [(band, float(value), mode) for value in sweep]
     frequencies = vco.frequencies(points, name)
-    found = {"coupled": {}, "direct": {}}
-    for mode in modes:
-        key = "coupled" if mode else "direct"
-        for band in bands:
-            rows = [(point[1], frequency) for point, frequency in zip(points, frequencies)
-                    if point[0] == band and point[2] == mode]
-            found[key][band] = [[row[0] for row in rows], [row[1] for row in rows]]
+    found = {}
+    for band in bands:
+        rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
+        found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return found
+
+
+def gate_loads(band):
+    """Varactor gate load against vctrl, on a GATE_STEP grid over the working range and interpolated.
+
+    The bank does not bias the varactors, so one band serves for all: bands 0, 4 and 7 gave the same load to 0.1 fF.
+    """
+    low, high = working_range()
+    grid = np.linspace(low, high, int(np.ceil((high - low) / GATE_STEP - 1e-9)) + 1)
+    loads = [vco.gate_load(band, float(value)) for value in grid]
+    return lambda _, vctrl: float(np.interp(vctrl, grid, loads))
 
 
 def band_curves(mode, count):
@@ -230,15 +249,16 @@ def full_blocks(parts):
     pump = {"vctrl": direct["pump"]["vctrl"],
             **{side: {int(code): value for code, value in direct["pump"][side].items()} for side in ("up", "dn")}}
     target = SETTINGS[-1] * REFERENCE
-    vmid_frequencies = [loop_model.frequency_at(*tuning["coupled"][band], spice.vdd() / 2) for band in range(BANDS)]
-    lock_band = int(np.argmin(np.abs(np.asarray(vmid_frequencies) - target)))
+    centres = loop_model.vmid_frequencies(tuning["coupled"], direct["vmid"])
+    lock_band = int(np.argmin(np.abs(np.asarray(centres) - target)))
     lock = loop_model.vctrl_at(*tuning["coupled"][lock_band], target)
     return blockset.Blocks(
         corner=spice.corner(), vdd=spice.vdd(), vmid=direct["vmid"], fref=REFERENCE, tuning=tuning,
         gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=start["tdiv"],
         amplitude={"coupled": coupled["amplitude"], "direct": direct["amplitude"]},
         amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=mode_step(lock_band, lock),
-        generator="make blocks: the model bench at tt under signoff sim with ARMSWING_BLOCKS set, in four parts")
+        generator=f"make blocks: the model bench at {spice.corner()} under signoff sim with ARMSWING_BLOCKS set, "
+                  "in four parts")
 
 
 def generate(path, part):
@@ -256,36 +276,36 @@ def generate(path, part):
 
 # figures
 
-def chosen(centres):
-    """Bands the search can pick for each setting: the nearest vmid frequency, and any within one count of it."""
-    return {n: loop_model.chosen_bands(centres, n * REFERENCE, COUNT_SHARE * n * REFERENCE) for n in SETTINGS}
+def loop_figures(windows, coupled, pump, filter_values, gate_load, tdiv, table):
+    """Lowest and highest bandwidth and least margin over both settings and every lock point of every band's selection
+    window, with where each falls.
 
-
-def loop_figures(centres, coupled, pump, filter_values, gate_load, tdiv, table):
-    """Lowest and highest bandwidth and least margin over settings, chosen bands and lock vctrl, with where each falls.
-
-    A lock point where the tuning curve has no gain is kept as a case of zero bandwidth and no margin.
+    A lock point past the band's working range, or where the tuning curve has no gain, is kept as a case of zero
+    bandwidth and no margin, because the loop cannot hold lock there.
     """
     cases = []
-    for n, bands in chosen(centres).items():
-        for band in bands:
-            vctrl, frequency = coupled[band]
-            low, high = loop_model.selection_range(centres, band, RESIDUAL)
-            for point in loop_model.lock_points(vctrl, frequency, low, high, working_range(), LOCK_POINTS):
-                case = {"n": n, "band": band, "vctrl": float(point), "icp": trim.pump_current(pump, table[band], point)}
+    for band, found in sorted(windows.items()):
+        vctrl, frequency = coupled[band]
+        for point in found["points"]:
+            for n in SETTINGS:
+                case = {"n": n, "band": band, "vctrl": point["vctrl"], "target": point["target"],
+                        "held": point["held"], "icp": trim.pump_current(pump, table[band], point["vctrl"])}
                 try:
-                    case["kvco"] = loop_model.local_kvco(vctrl, frequency, point)
+                    case["kvco"] = loop_model.local_kvco(vctrl, frequency, point["vctrl"])
                 except loop_model.NoGainError:
-                    cases.append({**case, "kvco": 0.0, "bandwidth": 0.0, "margin": math.nan})
+                    case["kvco"] = 0.0
+                if not (case["held"] and case["kvco"] > 0):
+                    cases.append({**case, "bandwidth": 0.0, "margin": math.nan})
                     continue
-                model = loop_model.LinearLoop(case["icp"], case["kvco"], n, filter_values, gate_load(band, point),
+                model = loop_model.LinearLoop(case["icp"], case["kvco"], n, filter_values, gate_load(band, point["vctrl"]),
                                               REFERENCE, tdiv)
                 cases.append({**case, "bandwidth": model.bandwidth(), "margin": model.phase_margin()})
-    gained = [case for case in cases if case["kvco"] > 0]
-    if not gained:
+    locked = [case for case in cases if case["bandwidth"] > 0]
+    if not locked:
         raise loop_model.ModelError("the loop has no gain at any lock point")
     return {"low": min(cases, key=lambda case: case["bandwidth"]), "high": max(cases, key=lambda case: case["bandwidth"]),
-            "margin": min(gained, key=lambda case: case["margin"]), "cases": gained}
+            "margin": min(locked, key=lambda case: case["margin"]), "cases": locked,
+            "failed": [case for case in cases if case["bandwidth"] == 0]}
 
 
 @dataclass
@@ -334,21 +354,27 @@ def relock_time(blocks, n, band, icp, start_mode):
     return math.inf
 
 
-def relock_cases(blocks, centres, table):
-    """Locked switches both ways with the target RESIDUAL above and below each chosen band's vmid frequency."""
+def relock_cases(blocks, windows, table):
+    """Locked switches both ways with the target at either edge of the selection window of each band that the two
+    settings' targets can choose."""
+    centres = [windows[band]["centre"] for band in range(BANDS)]
     cases = []
-    for n, bands in chosen(centres).items():
+    for n in SETTINGS:
         target = n * REFERENCE
+        bands = loop_model.chosen_bands(centres, target)
+        if not bands:
+            raise loop_model.ModelError(f"the search rejects {target / 1e9:.5f} GHz with cal_fail")
         for band in bands:
-            for residual in (RESIDUAL, -RESIDUAL):
-                moved = shifted(blocks, band, target - residual - centres[band])
+            for edge in windows[band]["window"]:
+                residual = edge - centres[band]
+                moved = shifted(blocks, band, target - edge)
                 for start_mode in ("coupled", "direct"):
                     vctrl, frequency = moved.tuning[start_mode][band]
                     if not frequency[0] <= target <= frequency[-1]:
                         # the loop cannot lock in this mode, so the switch out of it never happens; the switch
                         # into it is the case that fails
                         print(f"model: band {band} cannot lock at {target / 1e9:.5f} GHz in {start_mode} mode "
-                              f"with a {residual / 1e6:+.0f} MHz residual", file=sys.stderr)
+                              f"with the target {residual / 1e6:+.1f} MHz from its vmid frequency", file=sys.stderr)
                         continue
                     cases.append({"n": n, "band": band, "residual": residual, "from": start_mode,
                                   "time": relock_time(moved, n, band, table[band], start_mode)})
@@ -393,53 +419,60 @@ ERRORS = (spice.SimulationError, measure.MeasureError, loop_model.ModelError, st
 def figures():
     """Print every figure; the sections after the loop figures run even if one of them fails. Returns the failures."""
     codes = trim_codes()
-    centres = vmid_frequencies()
-    picks = chosen(centres)
-    bands = sorted({band for found in picks.values() for band in found})
-    pump, vmid = pump_table({codes[band] for band in bands})
-    measured = curves(bands, (1, 0), "model_curves")
-    values = filter_values()
+    pump, vmid = pump_table(set(codes.values()))
+    coupled = staircase(range(BANDS), curve_vctrl(vmid), 1, "model_coupled")
+    windows = loop_model.band_windows(coupled, vmid, working_range())
+    centres = [windows[band]["centre"] for band in range(BANDS)]
+    picks = {n: loop_model.chosen_bands(centres, n * REFERENCE) for n in SETTINGS}
     target = SETTINGS[-1] * REFERENCE
+    lock_band = int(np.argmin(np.abs(np.subtract(centres, target))))
+    lock = loop_model.vctrl_at(*coupled[lock_band], target)
+    code = codes[lock_band]
+    values = filter_values()
     tdiv = divider.delay(target, 1)
+    gate_load = gate_loads(lock_band)
 
-    loads = {}
-
-    def gate_load(band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in loads:
-            loads[key] = vco.gate_load(band, key[1])
-        return loads[key]
-
-    loop = loop_figures(centres, measured["coupled"], pump, values, gate_load, tdiv, codes)
+    loop = loop_figures(windows, coupled, pump, values, gate_load, tdiv, codes)
     for name, case in (("bw_low_mhz", loop["low"]), ("bw_high_mhz", loop["high"])):
         spice.say(name, case["bandwidth"] / 1e6)
     spice.say("pm_deg", loop["margin"]["margin"])
     for name in ("low", "high", "margin"):
         case = loop[name]
-        print(f"model: {name} at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, "
-              f"Kvco {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA: "
+        print(f"model: {name} at N {case['n']}, band {case['band']}, target {case['target'] / 1e9:.4f} GHz, vctrl "
+              f"{case['vctrl']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, Icp {case['icp'] * 1e6:.1f} uA: "
               f"{case['bandwidth'] / 1e6:.3f} MHz, {case['margin']:.1f} deg", file=sys.stderr)
-
-    lock_band = picks[SETTINGS[-1]][0]
-    lock = loop_model.vctrl_at(*measured["coupled"][lock_band], target)
-    code = codes[lock_band]
+    for case in loop["failed"]:
+        if case["n"] == SETTINGS[0]:
+            reason = "has no gain there" if case["held"] else "does not reach it inside the working range"
+            print(f"model: band {case['band']} cannot hold {case['target'] / 1e9:.4f} GHz, because its tuning curve "
+                  f"{reason} (vctrl {case['vctrl']:.3f} V)", file=sys.stderr)
 
     def relock():
-        stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning=measured, gate_load=gate_load(lock_band, lock),
-                                  filter=values, pump=pump, tdiv=tdiv, mode_step=mode_step(lock_band, lock))
-        cases = relock_cases(stepped_blocks, centres, codes)
+        for n, found in picks.items():
+            if not found:
+                raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
+        bands = sorted({band for found in picks.values() for band in found})
+        direct = staircase(bands, [working_range()[0], vmid, working_range()[1]], 0, "model_direct")
+        stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
+                                  gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
+                                  mode_step=mode_step(lock_band, lock))
+        cases = relock_cases(stepped_blocks, windows, codes)
         for case in cases:
-            print(f"model: relock at N {case['n']}, band {case['band']}, residual {case['residual'] / 1e6:+.0f} MHz, "
-                  f"from {case['from']}: {case['time'] * 1e6:.3f} us", file=sys.stderr)
-        worst = max(case["time"] for case in cases)
-        spice.say("relock_us", min(worst, RELOCK_SPAN) * 1e6)
-        if not math.isfinite(worst):
+            print(f"model: relock at N {case['n']}, band {case['band']}, target {case['residual'] / 1e6:+.1f} MHz "
+                  f"from its vmid frequency, from {case['from']}: {case['time'] * 1e6:.3f} us", file=sys.stderr)
+        worst = max(cases, key=lambda case: case["time"])
+        spice.say("relock_us", min(worst["time"], RELOCK_SPAN) * 1e6)
+        print(f"model: relock_us at N {worst['n']}, band {worst['band']}, target {worst['residual'] / 1e6:+.1f} MHz "
+              f"from its vmid frequency, from {worst['from']}", file=sys.stderr)
+        if not math.isfinite(worst["time"]):
             print(f"model: the loop did not regain lock within {RELOCK_SPAN * 1e6:.0f} us", file=sys.stderr)
 
     def spur():
         ripple = spe.ripple(code, lock)
-        steepest = max(case["kvco"] for case in loop["cases"])
-        spice.say("ref_spur_dbc", loop_model.spur_dbc(ripple["amplitude_v"], REFERENCE, steepest))
+        steepest = max(loop["cases"], key=lambda case: case["kvco"])
+        spice.say("ref_spur_dbc", loop_model.spur_dbc(ripple["amplitude_v"], REFERENCE, steepest["kvco"]))
+        print(f"model: ref_spur_dbc with the ripple at band {lock_band}, vctrl {lock:.3f} V, code {code}, and the "
+              f"steepest Kvco, {steepest['kvco'] / 1e6:.1f} MHz/V in band {steepest['band']}", file=sys.stderr)
 
     def noise():
         # the pump's noise reaches the loop only while both switches conduct, for the pfd's shortest pulse
