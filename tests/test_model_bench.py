@@ -183,3 +183,25 @@ def test_jitter_picks_the_worst_case_in_either_order(order):
     wide = [case for case in cases if case["kvco"] == 200e6]
     assert value > model.jitter(wide, PLAN_FILTER, lambda band, vctrl: 0.4e-12, 0.0, vco, 1e-30)[0] > 0
     assert set(by_source) == {"reference", "divider", "pump", "r1", "r3", "vco"}
+
+
+def test_staircase_groups_bands_in_gray_order(monkeypatch):
+    runs = []
+
+    def frequencies(points, name):
+        runs.append((name, points))
+        return [5e9 + 100e6 * band + 200e6 * vctrl for band, vctrl, _ in points]
+
+    monkeypatch.setattr(model.vco, "frequencies", frequencies)
+    found = model.staircase(range(8), [0.35, 0.9, 1.45], 1, "curves")
+    assert [name for name, _ in runs] == ["curves_0", "curves_1"]
+    assert [band for band, _, _ in runs[0][1][::3]] == [0, 1, 3, 2]
+    assert [band for band, _, _ in runs[1][1][::3]] == [6, 7, 5, 4]
+    # each band change keeps vctrl
+    for _, points in runs:
+        assert all(a[1] == b[1] for a, b in zip(points, points[1:]) if a[0] != b[0])
+    assert sorted(found) == list(range(8))
+    assert found[5] == [[0.35, 0.9, 1.45], [pytest.approx(5.5e9 + 200e6 * v) for v in (0.35, 0.9, 1.45)]]
+    runs.clear()
+    assert sorted(model.staircase([4, 1], [0.35, 1.45], 0, "direct")) == [1, 4]
+    assert [name for name, _ in runs] == ["direct_0"] and all(mode == 0 for _, _, mode in runs[0][1])

@@ -25,6 +25,7 @@ DIRECT_POINTS = 3
 # outer two at tt
 AROUND_VMID = (-0.3, 0.0, 0.2)
 CLEARANCE = 0.05
+STAIRCASE_BANDS = 4
 GATE_STEP = 0.1
 
 FIRST_SWITCH = 150e-9
@@ -177,20 +178,23 @@ def curve_vctrl(vmid):
 
 
 def staircase(bands, values, mode, name):
-    """Tuning curves of the given bands at the given vctrl values in one run, keyed by band.
+    """Tuning curves of the given bands at the given vctrl values, keyed by band.
 
     The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl, as in the vco bench.
+    They run STAIRCASE_BANDS to a transient, because eight bands of five reads ran past the 20 minutes that the vco
+    bench allows one run at tt.
     """
-    order = [code ^ (code >> 1) for code in range(BANDS)]
-    points = []
-    for band in [band for band in order if band in bands]:
-        sweep = values if len(points) // len(values) % 2 == 0 else values[::-1]
-        points += [(band, float(value), mode) for value in sweep]
-    frequencies = vco.frequencies(points, name)
+    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
     found = {}
-    for band in bands:
-        rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
-        found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
+    for first in range(0, len(order), STAIRCASE_BANDS):
+        group = order[first:first + STAIRCASE_BANDS]
+        points = []
+        for index, band in enumerate(group):
+            points += [(band, float(value), mode) for value in (values if index % 2 == 0 else values[::-1])]
+        frequencies = vco.frequencies(points, f"{name}_{first // STAIRCASE_BANDS}")
+        for band in group:
+            rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
+            found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return found
 
 
