@@ -17,9 +17,9 @@ period and the divider delay from a tank crossing to the fb edge.
 
 | Quantity | Taken from |
 |---|---|
-| Icp | mean of the up and dn currents of the band's trim code at the lock vctrl, from the pump bench sweep of every code |
-| Z(s) | R1, C1, C2, R3 and C3 of the lf netlist, each device simulated alone at the corner, with the varactor gate load at the lock point added to C3 |
-| Kvco | slope at the lock vctrl of the parabola through the three nearest points of the band's coupled tuning curve |
+| Icp | mean of the up and dn currents of the band's trim code at the lock vctrl, from the pump bench sweep of the codes that the table uses |
+| Z(s) | R1, C1, C2, R3 and C3 of the lf netlist, each device simulated alone at the corner, with the varactor gate load at the lock vctrl added to C3 |
+| Kvco | slope at the lock vctrl of the parabola through the three nearest reads of the band's coupled tuning curve |
 | N | 31 or 32 |
 | tdiv | divider bench, sine-fed at 5.0 GHz with N = 32 |
 
@@ -32,30 +32,66 @@ The bandwidth is the closed-loop −3 dB bandwidth of the output against the ref
 |G / (1 + G)| falls to 1/√2. It is not the crossover (|G| = 1) and not Icp·R1·Kvco/(2π·N). On a second-order loop with
 a damping of 0.707 the two differ by a factor of 1.32. The phase margin is 180° plus the phase of G at the crossover.
 
-## Worst case over the band search
+## Selection window
 
-The search picks the band whose vmid count is nearest the target, so the loop can be left anywhere in a band's range.
-The bands that the search can pick at a corner are every band whose vmid frequency lies within one count (0.2% of the
-target) of the nearest one, for each LO setting. A picked band serves targets from halfway to its lower neighbour's vmid
-frequency to halfway to its upper neighbour's (band 0 and band 7 mirror the step to their one neighbour), widened to
-at least 55 MHz either side of its own vmid frequency, which is the search residual of the loop budget. The lock vctrl
-runs over nine points of that span, limited to the working range of 0.35 V to vdd − 0.35 V, and Kvco, Icp and the gate
-load are taken at each point. bw_low_mhz is the lowest bandwidth, bw_high_mhz the highest, and pm_deg the least margin
-over both settings, every picked band and every lock point. The bench prints on stderr where each falls.
+The search presets vctrl to the bias block's vmid and counts fb over a window that holds 512 edges at the target, so
+one count is 1/512 of the frequency (9.8 MHz at 5.0 GHz). It chooses the band whose count is nearest 512. A band can
+therefore be left with the target anywhere within its selection window:
 
-A lock point at which the parabola's slope is zero or negative leaves the loop without gain. It is kept as a bandwidth
-of zero, so bw_low_mhz fails, and it is left out of pm_deg and of the trim, because no pump code can set a margin
-there.
+| Edge | Distance from the band's vmid frequency fb |
+|---|---|
+| towards a neighbour | half the step to that neighbour's vmid frequency, plus fb/512 |
+| below band 0, above band 7 | (MARGIN + 1) · fb/512, with MARGIN at its reset value of 4 |
+
+The extra count on every edge covers the one count either way to which each window reads. A target past the outer edge
+of band 0 or band 7 is rejected with cal_fail. The vmid frequencies are read at the vmid voltage that the pump bench
+measures on the bias block, not at vdd/2, and they must rise strictly with the band code, or the window fails.
+`loop_model.band_windows` gives each band's window and its lock points at one corner, and both the model bench and
+the trim use it. On the tt block set (data/blocks_tt.json) the windows reach 36 to 51 MHz either side of the vmid frequencies, which
+puts vctrl between 0.54 and 1.12 V.
+
+The lock points are nine targets spread evenly over the window, each placed at the vctrl where the band's coupled
+tuning curve reaches it. A target that the curve does not reach inside the working range (0.35 V to vdd − 0.35 V)
+is kept as one point at that end of the range. The loop cannot hold lock there, so the model bench counts it as a
+bandwidth of zero and bw_low_mhz fails. A point at which the tuning parabola's slope is zero or negative is treated
+the same way. Such points are left out of pm_deg and of the trim's choice, because no pump code can set a margin there.
+
+## Worst case over every band
+
+The bandwidth and phase-margin rows hold after trim over both settings and every band, so the model bench judges every
+lock point of every band's window at N = 31 and at N = 32, with the local Kvco, the pump current of the band's trim
+code at that vctrl, and the gate load at that vctrl. bw_low_mhz is the lowest bandwidth, bw_high_mhz the highest, and
+pm_deg the least margin. The bench prints on stderr the case that sets each figure (setting, band, target, vctrl,
+Kvco and Icp) and every target that a band cannot hold.
+
+The bench reads each band's coupled curve at five vctrl values in one staircase run: both ends of the working range,
+vmid, vmid − 0.3 V and vmid + 0.2 V, the last two dropped if they come within 50 mV of a range end. The windows at
+tt lie between the inner two, and the reads at vmid give the vmid frequencies. The bands are stepped in Gray order,
+each swept up or down in turn, as in the vco bench. The block set's seven-point curves are used by the trim and the
+controller's bench. With the five reads taken from a monotone interpolation of the tt block set's curves, the local
+Kvco over every window falls between 0.94 and 1.04 times the one from the seven points.
+
+The varactor gate load is measured at 0.1 V steps over the working range and interpolated. The bank does not bias the
+varactors, so one band serves: at tt bands 0, 4 and 7 gave the same load to 0.1 fF at five vctrl values (636 fF at
+0.35 V to 245 fF at 1.45 V). A 0.2 pF error in the gate load moves the bandwidth by about 1.7%.
 
 ## Trim table
 
-The chip holds one pump-code table, so it is computed once at tt (`make trim`, which runs
-`python3 -m armswing.trim` on data/blocks_tt.json) and committed as data/trim_table.csv and rtl/pll_ctrl_trim.svh.
-For each band the code is chosen whose bandwidth spread over the band's selection range and both settings sits nearest,
-on a log scale, to the geometric middle of the 1.2 and 3.0 MHz limits (1.90 MHz). The model bench applies the
-committed table at every corner to the band that its own search picks, so corner spread of Kvco and Icp shows in the
-bandwidth rows. ICP_TABLE_RESET holds band 0's code in bits 3:0 and band 7's in bits 31:28. A test checks that the
-header agrees with the table.
+The chip holds one pump-code table, so it is chosen over the lock points of the block sets of all five corners
+(`make trim`, which runs `python3 -m armswing.trim` on data/blocks_tt.json, data/blocks_ss_hot.json,
+data/blocks_ff_cold.json, data/blocks_ss_cold.json and data/blocks_ff_hot.json) and committed as data/trim_table.csv
+and rtl/pll_ctrl_trim.svh. Each corner's windows are taken from its own block set. For each band the code is chosen
+whose bandwidth spread, over every window point of every corner and both settings, has its middle nearest on a log
+scale to the geometric middle of the 1.2 and 3.0 MHz limits (1.90 MHz). The middle rises with the code, so the trim
+bisects over the codes. A missing or unreadable block set, or two sets of one corner, stops the trim.
+
+The DAC has codes 0 to 15. The search runs on past code 15 with the current extrapolated at 10 µA a code, and a band
+whose code ends at 15 is printed with the code and current at vmid that it would take unclamped. The table still
+holds 15 for that band. The trim also prints every target that a band cannot reach inside the working range at a
+corner. icp_ua in the table is the current at the first block set's vmid (tt). The model bench applies the committed
+table at every corner, so corner spread of Kvco and Icp shows in the bandwidth rows. ICP_TABLE_RESET holds band 0's
+code in bits 3:0 and band 7's in bits 31:28. A test checks that the header agrees with the table, and both files name
+the block sets that generated them.
 
 ## Noise and jitter
 
@@ -78,7 +114,7 @@ The bench writes the noise by source to model_noise.csv in its run folder, and `
 The vctrl ripple amplitude Vk at each reference harmonic k comes from the ripple run of the static phase error bench
 (refbuf, PFD, pump and filter in lock with the varactor load) at the 5.0 GHz lock point and its trim code. Each
 harmonic gives narrowband FM sidebands at 20·log10(β/2) dBc with β = Kvco·Vk / (k·fref), using the largest local Kvco
-over the lock points. ref_spur_dbc is the largest of them.
+over the lock points of every band. ref_spur_dbc is the largest of them.
 
 ## Relock after a locked mode switch
 
@@ -88,12 +124,15 @@ transient of a transistor run of the oscillator through the switch (benches/mode
 through the filter, switches coupled to direct at 150 ns and back at 350 ns, and records the frequency change in 2 ns
 windows for 200 ns after each switch.
 
-For each LO setting and each band the search can pick, the band's tuning curves are moved so that the target lies
-55 MHz above and then 55 MHz below its vmid frequency. The loop is locked in one mode, runs 64 cycles with the pump
-enabled, and is switched to the other mode at the same band and pump code. The relock time runs from the switch to
+For each LO setting and each band that its target can choose at the corner, the band's coupled and direct tuning
+curves are moved so that the target lies at the lower and then at the upper edge of the band's selection window. The
+loop is locked in one mode, runs 64 cycles with the pump enabled, and is switched to the other mode at the same band
+and pump code. The relock time runs from the switch to
 the first of 20 consecutive reference cycles whose PFD phase error is within 30 ps. relock_us is the worst case, both
-ways. A case in which the loop cannot lock in its starting mode is reported and left out, because the switch into that
-mode is the case that fails. A loop that does not relock within 20 µs is printed as 20.
+ways, and the bench prints the case that sets it. A case in which the loop cannot lock in its starting mode is reported
+and left out, because the switch into that mode is the case that fails. A loop that does not relock within 20 µs is
+printed as 20. The direct curves of the chosen bands are read at the range ends and vmid in a second staircase, because
+the chosen bands are known only after the coupled reads.
 
 ## Printed figures
 
@@ -106,17 +145,20 @@ mode is the case that fails. A loop that does not relock within 20 µs is printe
 | model.jitter_ps | rms jitter from 10 kHz to 40 MHz (ps), worst lock point |
 | model.relock_us | worst relock time after a locked mode switch (µs) |
 
-## Block parameter set
+## Block parameter sets
 
-data/blocks_tt.json holds the typical block parameters that the time-stepped model and the controller bench use. It is
-written by `make blocks`, which runs the model bench at tt four times under signoff sim with ARMSWING_BLOCKS set (the
+data/blocks_CORNER.json holds the block parameters of one corner (tt, ss_hot, ff_cold, ss_cold and ff_hot). The trim
+reads all five, and the time-stepped model of the controller's bench reads data/blocks_tt.json. `make blocks` writes
+them outside CI, running the model bench at each corner four times under signoff sim with ARMSWING_BLOCKS set (the
 coupled curves of all eight bands, the direct curves with the pump and thresholds, the start time with the divider
-delay, then the rest), because one run would pass the bench's time-out. The file names its generator. model/armswing/blocks.py
-reads and checks it.
+delay, then the rest), because one run would pass the bench's time-out. `make -j5 blocks` runs the five corners side
+by side, one ngspice thread each, with each run's reports under build/blocks/. Each file names its generator and
+corner. model/armswing/blocks.py reads and checks it.
 
 | Field | Content |
 |---|---|
 | tuning | coupled curves of every band at 7 vctrl points and direct curves at 3, [[V...], [Hz...]] |
+| vmid | the bias block's vmid (V), from the pump bench |
 | gate_load | varactor gate load on vctrl (F) at the lock point of the 5.0 GHz setting |
 | filter | r1, c1, c2, r3, c3 (ohm, F) |
 | pump | up and dn currents (A) of codes 0 to 15 against vctrl |
