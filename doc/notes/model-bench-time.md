@@ -9,7 +9,7 @@ needs a change hold of 20 or 32 ns and four vctrl holds of 17 ns, so the eight b
 Both runs below are `signoff sim signoff/armswing.toml model --corner tt` on this machine, model figures from the
 extracted core and schematic blocks, 2026-12-23. The first ran on commit bb825ff (two bands judged, 55 MHz residual),
 the second on commit c952da4 (every band's window). Other work ran on the machine during both, more during the second
-(load average 2 to 7 against 2 to 3), which alone slowed the unchanged ISF and divider runs by 25 to 30%.
+(load average 2 to 7 against 2 to 3), which alone slowed the unchanged ISF and divider runs by 25 to 32%.
 
 | Run | bb825ff | c952da4 |
 |---|---|---|
@@ -30,7 +30,7 @@ by about 1 MHz over the 7 ns read, and reads on a downward sweep lie 4.6 to 7.0 
 upward reads, while upward ones lie within 1.8 MHz. No hold is shortened, because no run shows a read that has settled
 sooner.
 
-The fix is open. The mode switch, ISF and divider runs alone take about 15 minutes here, so no choice of reads brings
+The fix is open. The mode switch, ISF and divider runs alone take 13 to 15 minutes here, so no choice of reads brings
 the bench under 10 minutes on this machine. The candidates are tuning reads shared with the vco bench inside one
 command, a cheaper oscillator deck for tuning reads with the same loads and step, and shorter holds once a run at each
 corner shows them settled.
