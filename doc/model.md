@@ -64,12 +64,15 @@ code at that vctrl, and the gate load at that vctrl. bw_low_mhz is the lowest ba
 pm_deg the least margin. The bench prints on stderr the case that sets each figure (setting, band, target, vctrl,
 Kvco and Icp) and every target that a band cannot hold.
 
-The bench reads each band's coupled curve at five vctrl values in one staircase run: both ends of the working range,
-vmid, vmid − 0.3 V and vmid + 0.2 V, the last two dropped if they come within 50 mV of a range end. The windows at
-tt lie between the inner two, and the reads at vmid give the vmid frequencies. The bands are stepped in Gray order,
-each swept up or down in turn, as in the vco bench. The block set's seven-point curves are used by the trim and the
-controller's bench. With the five reads taken from a monotone interpolation of the tt block set's curves, the local
-Kvco over every window falls between 0.94 and 1.04 times the one from the seven points.
+The bench reads each band's coupled curve at five vctrl values: both ends of the working range, vmid, vmid − 0.3 V
+and vmid + 0.2 V, the last two dropped if they come within 50 mV of a range end. The reads at vmid give the vmid
+frequencies, and the windows at tt lie between about 0.51 and 1.12 V. The bands are stepped in Gray order, each swept
+up or down in turn, as in the vco bench, four bands to a staircase run, because eight passed the vco bench's 20-minute
+limit for one run. A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step, so reads on a downward sweep lie
+4.6 to 7.0 MHz above the typical block set's upward reads at tt, and upward ones within 1.8 MHz. The block set's
+seven-point curves are used by the trim and the controller's bench. With the five reads taken from a monotone
+interpolation of the tt block set's curves, the local Kvco over every window falls between 0.94 and 1.04 times the one
+from the seven points.
 
 The varactor gate load is measured at 0.1 V steps over the working range and interpolated. The bank does not bias the
 varactors, so one band serves: at tt bands 0, 4 and 7 gave the same load to 0.1 fF at five vctrl values (636 fF at
