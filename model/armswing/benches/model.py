@@ -21,8 +21,7 @@ SETTINGS = (31, 32)
 BANDS = 8
 COUPLED_POINTS = 7
 DIRECT_POINTS = 3
-# coupled reads of a band besides the range ends, as offsets from vmid (V): the selection windows lie between the
-# outer two at tt
+# coupled reads of a band besides the range ends, as offsets from vmid (V), where the selection windows lie
 AROUND_VMID = (-0.3, 0.0, 0.2)
 CLEARANCE = 0.05
 STAIRCASE_BANDS = 4
