@@ -1,7 +1,13 @@
 """Phase-noise estimate of the oscillator from charge kicks and .noise at the bias points of one cycle."""
 
+import argparse
+import datetime
+import json
 import re
+import subprocess
 import sys
+import time
+from pathlib import Path
 
 import numpy as np
 
@@ -11,17 +17,19 @@ from .. import measure, spice
 TARGET = 5.0e9
 OFFSET = 1e6
 OFFSETS = np.logspace(4, 8, 41)
+REPORTED = (1e4, 1e5, 1e6)
 PROBE_BANDS = range(8)
 PROBE_STOP = 10e-9
 SETTLE = 15e-9
 SPACING = 12
 RECOVERY = 8
-SLOWEST = 4.4e9
+# the lock point sits within a few MHz of TARGET, so the unkicked run is sized for a carrier 3% below it
+SLOWEST = 4.85e9
 KICK_SHARE = 0.02
 KICK_RISE = 2e-12
 PUSH = 100e-6
 STEP = 4e-12
-BIAS_POINTS = 12
+BIAS_POINTS = 6
 LOW_FREQUENCIES = np.logspace(3, 8, 11)
 FEED = 1e4
 SHORT = 1e-12
@@ -151,7 +159,7 @@ def _pwl(times, charges):
 
 def kick_run(band, vctrl, mode, name):
     """The unkicked run and the pushing run, then the kicked run with its kicks placed on the unkicked crossings."""
-    stop = SETTLE + (SPACING * theory.MINIMUM_KICKS + 3 * SPACING) / SLOWEST
+    stop = SETTLE + (SPACING * (theory.MINIMUM_KICKS + 1) + 3) / SLOWEST
     waves = " ".join(WAVES)
     lines = [f"save {waves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", f"wrdata {name}_reference.dat {waves}",
              "destroy all", f"alter ipush dc = {PUSH}", "save v(tank_p) v(tank_n)",
@@ -331,12 +339,169 @@ def at_offset(result, offset=OFFSET, key=None):
     return float(np.interp(np.log10(offset), np.log10(result["offset_hz"]), values))
 
 
-def main():
-    offsets = np.union1d(OFFSETS, [OFFSET])
+RECORD = "isf_estimate.json"
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+BEGIN = "<!-- isf results begin -->"
+END = "<!-- isf results end -->"
+
+
+class ResultsError(ValueError):
+    pass
+
+
+def slope(result, low, high, key=None):
+    """Fall of L(f) in dB a decade between two offsets."""
+    return (at_offset(result, low, key) - at_offset(result, high, key)) / np.log10(high / low)
+
+
+def core_netlist(text):
+    if re.search(r"(?m)^\* vco_core, extracted by ", text):
+        return "extracted core"
+    if re.search(r"(?im)^\.subckt vco_core\s", text):
+        return "schematic core"
+    raise spice.SimulationError("the netlist holds no vco_core")
+
+
+def commit():
+    """The working tree's commit, and whether tracked files differ from it; None where git cannot tell."""
+    try:
+        name = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None, None
+    return name, bool(changed)
+
+
+def _listed(values):
+    return [float(value) if np.isfinite(value) else None for value in np.asarray(values, float)]
+
+
+def _mode(result):
+    return {"frequency_ghz": result["frequency_hz"] / 1e9, "amplitude_v": result["amplitude_v"],
+            "power_mw": result["power_w"] * 1e3, "pushing_mhz_ma": result["pushing_hz_a"] / 1e9,
+            "isf_rms": result["isf_rms"], "isf_c0": result["isf_c0"], "offset_hz": _listed(result["offset_hz"]),
+            "l_dbc_hz": _listed(result["l_dbc_hz"]),
+            "by_source": {name: _listed(values) for name, values in result["by_source"].items()}}
+
+
+def record(path, band, vctrl, coupled, direct, started):
+    name, changed = commit()
+    data = {"corner": spice.corner(), "commit": name, "changed": changed, "netlist": core_netlist(spice.netlist()),
+            "written": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+            "minutes": (time.monotonic() - started) / 60, "lock_band": band, "lock_vctrl_v": vctrl,
+            "coupled": _mode(coupled), "direct": _mode(direct)}
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def _load(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ResultsError(f"{path}: {error}") from None
+    try:
+        for key in ("corner", "commit", "netlist", "written", "minutes", "lock_band", "lock_vctrl_v"):
+            data[key]
+        for mode in ("coupled", "direct"):
+            found = data[mode]
+            offsets = np.asarray(found["offset_hz"], float)
+            values = np.asarray(found["l_dbc_hz"], float)
+            if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 2 \
+                    or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(values)):
+                raise ResultsError(f"{path}: the {mode} phase noise is not a finite curve over rising offsets")
+            for key in ("frequency_ghz", "amplitude_v", "power_mw", "pushing_mhz_ma", "isf_rms", "isf_c0"):
+                if not np.isfinite(float(found[key])):
+                    raise ResultsError(f"{path}: {mode} {key} is not finite")
+            for name, curve in found["by_source"].items():
+                if len(curve) != offsets.size:
+                    raise ResultsError(f"{path}: the {mode} {name} group does not span the offsets")
+    except (KeyError, TypeError, ValueError) as error:
+        if isinstance(error, ResultsError):
+            raise
+        raise ResultsError(f"{path} lacks a field or holds a garbled one ({error!r})") from None
+    if not data["commit"]:
+        raise ResultsError(f"{path} names no commit")
+    return data
+
+
+def _curve(found):
+    by_source = {name: np.array([-np.inf if value is None else value for value in curve], float)
+                 for name, curve in found["by_source"].items()}
+    return {"offset_hz": np.asarray(found["offset_hz"], float), "l_dbc_hz": np.asarray(found["l_dbc_hz"], float),
+            "by_source": by_source}
+
+
+def table(folder):
+    """The results table of doc/isf.md from the corner folders of one isf bench run (spec/isf/CORNER/)."""
+    paths = sorted(Path(folder).glob(f"*/{RECORD}"))
+    if not paths:
+        raise ResultsError(f"{folder} holds no */{RECORD}")
+    runs = {}
+    for path in paths:
+        data = _load(path)
+        if data["corner"] in runs:
+            raise ResultsError(f"{folder} holds corner {data['corner']} twice")
+        runs[data["corner"]] = data
+    if len({(data["commit"], data["changed"], data["netlist"]) for data in runs.values()}) != 1:
+        raise ResultsError(f"the corners in {folder} come from different commits or netlists")
+    corners = [name for name in CORNERS if name in runs] + sorted(set(runs) - set(CORNERS))
+    first = runs[corners[0]]
+    changed = " with local changes" if first["changed"] else ""
+    dates = sorted(data["written"] for data in runs.values())
+    span = dates[0] if dates[0] == dates[-1] else f"{dates[0]} to {dates[-1]}"
+
+    coupled = {name: _curve(runs[name]["coupled"]) for name in corners}
+    direct = {name: _curve(runs[name]["direct"]) for name in corners}
+
+    def row(title, cell):
+        return f"| {title} | " + " | ".join(cell(name) for name in corners) + " |"
+
+    def mode(name, key, form="{:.3f}", which="coupled"):
+        return form.format(runs[name][which][key])
+
+    lines = [f"Run: isf bench of commit {first['commit']}{changed}, {first['netlist']}, finished {span}. "
+             "Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.", "",
+             "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners),
+             row("band, vctrl (V)", lambda name: f"{runs[name]['lock_band']}, {runs[name]['lock_vctrl_v']:.3f}"),
+             row("carrier (GHz)", lambda name: mode(name, "frequency_ghz")),
+             row("differential peak (V)", lambda name: mode(name, "amplitude_v")),
+             row("rms ISF, c0", lambda name: f"{mode(name, 'isf_rms', '{:.2f}')}, {mode(name, 'isf_c0', '{:.2f}')}"),
+             row("pushing (MHz/mA)", lambda name: mode(name, "pushing_mhz_ma", "{:.1f}"))]
+    for offset, label in zip(REPORTED, ("10 kHz", "100 kHz", "1 MHz")):
+        lines.append(row(f"coupled mode at {label}", lambda name: f"{at_offset(coupled[name], offset):.1f}"))
+    lines.append(row("slope, 10 to 100 kHz", lambda name: f"{slope(coupled[name], 1e4, 1e5):.1f}"))
+    lines.append(row("slope, 1 to 10 MHz", lambda name: f"{slope(coupled[name], 1e6, 1e7):.1f}"))
+    for group in coupled[corners[0]]["by_source"]:
+        lines.append(row(f"{group} group at 10 kHz, 1 MHz",
+                         lambda name: f"{at_offset(coupled[name], 1e4, group):.1f}, "
+                                      f"{at_offset(coupled[name], OFFSET, group):.1f}"))
+    lines += [row("coupled-mode power (mW)", lambda name: mode(name, "power_mw", "{:.2f}")),
+              row("direct mode at 1 MHz", lambda name: f"{at_offset(direct[name], OFFSET):.1f}"),
+              row("direct-mode power (mW)", lambda name: mode(name, "power_mw", "{:.2f}", "direct")),
+              row("bench time (min)", lambda name: f"{runs[name]['minutes']:.1f}")]
+    return "\n".join(lines)
+
+
+def write_results(document, text):
+    """Replaces the marked results block of a document."""
+    document = Path(document)
+    content = document.read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1 or content.index(BEGIN) > content.index(END):
+        raise ResultsError(f"{document} must hold the markers {BEGIN} and {END} once each, in that order")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    document.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def bench():
+    started = time.monotonic()
+    offsets = np.union1d(OFFSETS, REPORTED)
     try:
         band, vctrl = lock_point()
         coupled = phase_noise(band, vctrl, 1, offsets)
         direct = phase_noise(band, vctrl, 0, offsets)
+        record(spice.folder() / RECORD, band, vctrl, coupled, direct, started)
     except (spice.SimulationError, measure.MeasureError, theory.IsfError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -349,6 +514,8 @@ def main():
     spice.say("isf_c0", coupled["isf_c0"])
     spice.say("pushing_mhz_ma", coupled["pushing_hz_a"] / 1e9)
     spice.say("pn_1mhz_dbc", at_offset(coupled))
+    spice.say("pn_100khz_dbc", at_offset(coupled, 1e5))
+    spice.say("pn_10khz_dbc", at_offset(coupled, 1e4))
     for name in coupled["by_source"]:
         spice.say(f"pn_{name}_dbc", at_offset(coupled, key=name))
     spice.say("power_mw", coupled["power_w"] * 1e3)
@@ -357,6 +524,28 @@ def main():
     for name in direct["by_source"]:
         spice.say(f"pn_direct_{name}_dbc", at_offset(direct, key=name))
     spice.say("power_direct_mw", direct["power_w"] * 1e3)
+    return 0
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if not arguments:
+        return bench()
+    parser = argparse.ArgumentParser(prog="python3 -m armswing.benches.isf")
+    commands = parser.add_subparsers(dest="command", required=True)
+    tabled = commands.add_parser("table", help="the results table from the corner folders of an isf run")
+    tabled.add_argument("folder", help="the bench's folder of the run, for example build/signoff/armswing/spec/isf")
+    tabled.add_argument("--write", metavar="DOCUMENT", help="replace the marked results block of DOCUMENT")
+    options = parser.parse_args(arguments)
+    try:
+        text = table(options.folder)
+        if options.write:
+            write_results(options.write, text)
+        else:
+            print(text)
+    except ResultsError as error:
+        print(f"isf: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
