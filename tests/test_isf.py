@@ -1,3 +1,5 @@
+import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -323,3 +325,154 @@ def test_carrier_cross_term_beyond_its_own_terms_fails():
     inconsistent = stationary("inconsistent", 1e-22, 1e-22, 3e-22)
     with pytest.raises(isf.IsfError):
         isf.source_noise(np.array([1e6]), phases, gamma, Q_MAX, inconsistent)
+
+
+def local_slope(offsets, power, low, high):
+    """Rise of L(f) in dB a decade from high down to low."""
+    values = 10 * np.log10(power)
+    return (np.interp(np.log10(low), np.log10(offsets), values)
+            - np.interp(np.log10(high), np.log10(offsets), values)) / np.log10(high / low)
+
+
+def cornered(name, white, corner, points=12):
+    """Uncorrelated noise on both tank nodes, flicker below corner and white above, the same at every bias point."""
+    phases = 2 * np.pi * np.arange(points) / points
+    baseband = np.zeros((GRID.size, points, 2, 2))
+    for side in range(2):
+        baseband[:, :, side, side] = (white * (1 + corner / GRID))[:, None]
+    carrier = np.zeros((points, 2, 2))
+    carrier[:, 0, 0] = carrier[:, 1, 1] = white
+    return isf.Source(name, phases, GRID, baseband, carrier)
+
+
+def test_flicker_corner_through_the_isf_gives_30_then_20_db_a_decade():
+    white, corner = 1e-22, 1e7
+    phases, gamma = cosine_isf(offset=0.2)
+    offsets = GRID[(GRID >= 1e3) & (GRID <= 1e8)]
+    found = isf.source_noise(offsets, phases, gamma, Q_MAX, cornered("cornered", white, corner))
+    # the white part reaches the phase through the whole ISF and the flicker through c0 alone
+    c0, mean_square = 0.4, 0.5 + 0.2 ** 2
+    expected = (2 * mean_square * white + c0 ** 2 / 2 * white * corner / offsets) \
+        / (2 * Q_MAX ** 2 * (2 * np.pi * offsets) ** 2)
+    assert found == pytest.approx(expected, rel=0.01)
+    phase_corner = corner * c0 ** 2 / (4 * mean_square)
+    assert 5e5 < phase_corner < 1e6
+    assert local_slope(offsets, found, 1e3, 1e4) == pytest.approx(30.0, abs=0.2)
+    assert local_slope(offsets, found, 3.16e7, 1e8) == pytest.approx(20.0, abs=0.2)
+
+
+def test_flicker_corner_through_the_pushing_gives_30_then_20_db_a_decade():
+    corner = 3e5
+    tail = isf.Tail("tail", 1.9e11, GRID, 1e-22 * (1 + corner / GRID))
+    offsets = np.logspace(3, 8, 51)
+    found = isf.tail_noise(offsets, tail)
+    assert local_slope(offsets, found, 1e3, 1e4) == pytest.approx(30.0, abs=0.2)
+    assert local_slope(offsets, found, 1e7, 1e8) == pytest.approx(20.0, abs=0.2)
+    assert found[30] == pytest.approx(1.9e11 ** 2 * 1e-22 * (1 + corner / 1e6) / (2 * 1e12), rel=1e-6)
+
+
+def test_flicker_behind_a_pole_is_steeper_than_flicker():
+    # a flicker density behind a 4 kHz low-pass falls 30 dB a decade above the pole, which the pushing turns into
+    # 50 dB a decade of phase noise, and stays 30 dB a decade below it
+    pole = 4e3
+    grid = np.logspace(1, 8, 15)
+    tail = isf.Tail("tail", 1.9e11, grid, 1e-12 / grid / (1 + (grid / pole) ** 2))
+    offsets = np.logspace(1, 8, 71)
+    found = isf.tail_noise(offsets, tail)
+    assert local_slope(offsets, found, 1e5, 1e6) == pytest.approx(50.0, abs=0.3)
+    assert local_slope(offsets, found, 10.0, 1e2) == pytest.approx(30.0, abs=0.3)
+
+
+def test_garbled_estimate_inputs_fail():
+    phases, gamma = cosine_isf()
+    source = cornered("cornered", 1e-22, 1e6)
+    with pytest.raises(isf.IsfError):
+        isf.source_noise(np.array([0.0, 1e6]), phases, gamma, Q_MAX, source)
+    with pytest.raises(isf.IsfError):
+        isf.estimate(np.array([1e6]), phases, gamma, Q_MAX, [])
+    with pytest.raises(isf.IsfError):
+        isf.Source("falling", source.phases, GRID[::-1], source.baseband, source.carrier)
+    with pytest.raises(isf.IsfError):
+        isf.Source("short", source.phases, GRID[:-1], source.baseband, source.carrier)
+    with pytest.raises(isf.IsfError):
+        isf.Tail("tail", 1e11, GRID, np.where(GRID > 1e6, -1e-22, 1e-22))
+    with pytest.raises(isf.IsfError):
+        isf.Tail("tail", 1e11, GRID[::-1], np.full(GRID.size, 1e-22))
+
+
+LABELLED = {"tank_p", "tank_n", "gate_p", "gate_n", "vb", "vcm", "psrc", "pbias", "var_p", "var_n"}
+
+
+def test_bench_reaches_the_core_by_its_labelled_nets_only():
+    deck = (Path(__file__).parents[1] / "benches" / "isf.sp").read_text()
+    module = Path(bench.__file__).read_text()
+    named = set(re.findall(r"xcore\.(\w+)", deck + module))
+    assert named and named <= LABELLED
+    assert not re.search(r"@\w|xcore\.x", deck + module, re.I)
+    netlist = (Path(__file__).parents[1] / "build" / "netlist" / "vco_core.spice").read_text()
+    for net in named:
+        assert re.search(rf"\s{net}\s", netlist), net
+
+
+RESULTS = CASES / "isf_results"
+
+
+def test_results_table_of_the_corners():
+    text = bench.table(RESULTS)
+    assert text.splitlines()[0].startswith("Run: isf bench of commit 0123456789, extracted core, finished 2026-12-23")
+    heading = next(line for line in text.splitlines() if line.startswith("| Figure"))
+    assert heading == "| Figure | tt | ss_hot |"
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines()[4:]]
+    rows = {row[0]: row[1:] for row in cells}
+    assert rows["coupled mode at 1 MHz"] == ["-100.0", "-97.5"]
+    assert rows["coupled mode at 10 kHz"] == ["-40.0", "-37.5"]
+    assert rows["slope, 10 to 100 kHz"] == ["30.0", "30.0"]
+    assert rows["slope, 1 to 10 MHz"] == ["20.0", "20.0"]
+    assert rows["direct mode at 1 MHz"] == ["-101.2", "-98.7"]
+    assert rows["band, vctrl (V)"] == ["4, 0.753", "7, 0.753"]
+    assert rows["vb group at 10 kHz, 1 MHz"] == ["-80.0, -120.0", "-80.0, -120.0"]
+    assert rows["bench time (min)"] == ["4.2", "4.6"]
+
+
+def test_results_block_is_replaced_between_its_markers(tmp_path):
+    document = tmp_path / "isf.md"
+    document.write_text(f"# ISF\n\nbefore\n{bench.BEGIN}\nold table\n{bench.END}\nafter\n")
+    bench.write_results(document, "new table")
+    assert document.read_text() == f"# ISF\n\nbefore\n{bench.BEGIN}\nnew table\n{bench.END}\nafter\n"
+    document.write_text("# ISF\n\nno markers\n")
+    with pytest.raises(bench.ResultsError):
+        bench.write_results(document, "new table")
+    assert bench.main(["table", str(RESULTS), "--write", str(document)]) == 1
+
+
+def test_garbled_or_missing_results_fail(tmp_path):
+    with pytest.raises(bench.ResultsError):
+        bench.table(CASES / "isf_results_garbled")
+    with pytest.raises(bench.ResultsError):
+        bench.table(tmp_path)
+    for change in ({"commit": None}, {"corner": None, "lock_band": None}):
+        folder = tmp_path / str(len(list(tmp_path.iterdir()))) / "tt"
+        folder.mkdir(parents=True)
+        data = json.loads((RESULTS / "tt" / bench.RECORD).read_text())
+        data.update(change)
+        if change.get("corner", 1) is None:
+            del data["lock_band"]
+        (folder / bench.RECORD).write_text(json.dumps(data))
+        with pytest.raises(bench.ResultsError):
+            bench.table(folder.parent)
+    mixed = tmp_path / "mixed"
+    for corner, name in (("tt", "0123456789"), ("ss_hot", "9876543210")):
+        (mixed / corner).mkdir(parents=True)
+        data = json.loads((RESULTS / corner / bench.RECORD).read_text())
+        data["commit"] = name
+        (mixed / corner / bench.RECORD).write_text(json.dumps(data))
+    with pytest.raises(bench.ResultsError):
+        bench.table(mixed)
+
+
+def test_core_netlist_is_named_or_fails():
+    assert bench.core_netlist("* The cells\n* vco_core, extracted by the project\n.subckt vco_core a b\n") \
+        == "extracted core"
+    assert bench.core_netlist("* The cells\n* vco_core\n.subckt vco_core a b\n") == "schematic core"
+    with pytest.raises(spice.SimulationError):
+        bench.core_netlist("* The cells\n.subckt cml_buf a b\n")

@@ -386,8 +386,8 @@ def _mode(result):
             "by_source": {name: _listed(values) for name, values in result["by_source"].items()}}
 
 
-def record(path, band, vctrl, coupled, direct, started):
-    name, changed = commit()
+def record(path, band, vctrl, coupled, direct, started, tree):
+    name, changed = tree
     data = {"corner": spice.corner(), "commit": name, "changed": changed, "netlist": core_netlist(spice.netlist()),
             "written": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
             "minutes": (time.monotonic() - started) / 60, "lock_band": band, "lock_vctrl_v": vctrl,
@@ -495,13 +495,13 @@ def write_results(document, text):
 
 
 def bench():
-    started = time.monotonic()
+    started, tree = time.monotonic(), commit()
     offsets = np.union1d(OFFSETS, REPORTED)
     try:
         band, vctrl = lock_point()
         coupled = phase_noise(band, vctrl, 1, offsets)
         direct = phase_noise(band, vctrl, 0, offsets)
-        record(spice.folder() / RECORD, band, vctrl, coupled, direct, started)
+        record(spice.folder() / RECORD, band, vctrl, coupled, direct, started, tree)
     except (spice.SimulationError, measure.MeasureError, theory.IsfError) as error:
         print(error, file=sys.stderr)
         return 1
