@@ -175,3 +175,90 @@ def test_noise_table_round_trip_and_plot(tmp_path):
         loop_model.read_noise(tmp_path / "bad.csv")
     with pytest.raises(loop_model.ModelError):
         loop_model.write_noise(tmp_path / "nan.csv", f, {"vco": np.full(f.size, np.nan)})
+
+
+def decade_slope(f, values, low, high):
+    return (np.interp(np.log10(high), np.log10(f), values) - np.interp(np.log10(low), np.log10(f), values)) \
+        / math.log10(high / low)
+
+
+def test_slope_noise_holds_its_1mhz_value_and_slopes():
+    f = np.logspace(2, 8, 601)
+    noise = loop_model.slope_noise(-100.0, corner=1e4)(f)
+    assert np.interp(6, np.log10(f), noise) == pytest.approx(-100.0, abs=1e-9)
+    assert decade_slope(f, noise, 1e6, 1e7) == pytest.approx(-20.0, abs=0.1)
+    assert decade_slope(f, noise, 1e2, 1e3) == pytest.approx(-30.0, abs=0.5)
+    for bad in ((math.nan, 0.0), (-100.0, -1.0), (-100.0, math.inf)):
+        with pytest.raises(loop_model.ModelError):
+            loop_model.slope_noise(*bad)
+
+
+@pytest.mark.parametrize("corner", [300e3, 3e6])
+def test_flicker_oscillator_is_shaped_down_toward_low_offsets(corner):
+    # below the filter zero the type-II loop leaves |1 / (1 + G)|^2 rising 40 dB a decade, so a 1/f^3 oscillator
+    # comes out 10 dB a decade lower for every decade down, and a white-frequency (1/f^2) one 20 dB
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    f = np.logspace(3, 5, 41)
+    flicker = loop.phase_noise(f, -150.0, -200.0, 1e-30, loop_model.slope_noise(-100.0, corner), 27.0)["vco"]
+    white = loop.phase_noise(f, -150.0, -200.0, 1e-30, loop_model.slope_noise(-100.0), 27.0)["vco"]
+    assert np.all(np.diff(flicker) > 0)
+    assert decade_slope(f, flicker, 1e3, 1e4) == pytest.approx(10.0, abs=0.5)
+    assert decade_slope(f, white, 1e3, 1e4) == pytest.approx(20.0, abs=0.5)
+
+
+def test_steeper_than_flicker_rises_toward_low_offsets():
+    # a flicker source behind a low pole falls 50 dB a decade above the pole, faster than the loop suppresses it
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    f = np.logspace(3, 4, 11)
+    steep = loop.phase_noise(f, -150.0, -200.0, 1e-30, lambda x: -100 + 50 * np.log10(1e6 / np.asarray(x)), 27.0)
+    assert decade_slope(f, steep["vco"], 1e3, 1e4) == pytest.approx(-10.0, abs=0.5)
+
+
+def test_oscillator_noise_interpolates_and_refuses_outside_its_span(tmp_path, monkeypatch):
+    from armswing.benches import model
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    reference = loop_model.slope_noise(-100.0, corner=200e3)
+
+    def estimate(band, vctrl, mode, offsets):
+        assert mode == 1
+        return {"offset_hz": offsets, "l_dbc_hz": reference(offsets), "by_source": {}}
+
+    monkeypatch.setattr(model.isf, "phase_noise", estimate)
+    noise = model.oscillator_noise(4, 0.9)
+    f = loop_model.offsets(per_decade=10)
+    assert noise(f) == pytest.approx(reference(f), abs=0.05)
+    table = loop_model.read_noise(tmp_path / "oscillator_noise.csv")
+    assert table["free_running"] == pytest.approx(reference(table["offset_hz"]), abs=1e-3)
+    for outside in ([500.0], [2e8], [math.nan]):
+        with pytest.raises(loop_model.ModelError):
+            noise(np.array(outside))
+
+    def garbled(band, vctrl, mode, offsets):
+        values = reference(offsets)
+        values[7] = math.nan
+        return {"offset_hz": offsets, "l_dbc_hz": values, "by_source": {}}
+
+    monkeypatch.setattr(model.isf, "phase_noise", garbled)
+    with pytest.raises(loop_model.ModelError):
+        model.oscillator_noise(4, 0.9)
+    monkeypatch.setattr(model.isf, "phase_noise", lambda *arguments, **keywords: {"offset_hz": np.array([1e3]),
+                                                                                   "l_dbc_hz": np.array([-20.0])})
+    with pytest.raises(loop_model.ModelError):
+        model.oscillator_noise(4, 0.9)
+
+
+def test_phase_noise_plot_shows_the_free_running_curve(tmp_path):
+    from armswing import plots
+
+    f = loop_model.offsets(per_decade=5)
+    loop_model.write_noise(tmp_path / "model_noise.csv", f, {"vco": np.full(f.size, -100.0)})
+    with pytest.raises(OSError):
+        plots.phase_noise(tmp_path, tmp_path / "noise.png", "a test run")
+    free = np.logspace(3, 8, 11)
+    loop_model.write_noise(tmp_path / "oscillator_noise.csv", free, {"free_running": -30 * np.log10(free / 1e3)})
+    plots.phase_noise(tmp_path, tmp_path / "noise.png", "a test run")
+    assert (tmp_path / "noise.png").stat().st_size > 1000
+    (tmp_path / "oscillator_noise.csv").write_text("offset_hz,free_running,total\n1e3,-20\n")
+    with pytest.raises(loop_model.ModelError):
+        plots.phase_noise(tmp_path, tmp_path / "noise.png", "a test run")

@@ -235,7 +235,7 @@ def slope_noise(at_1mhz, corner=0.0):
 
     def noise(f):
         f = np.asarray(f, float)
-        return at_1mhz + 20 * np.log10(1e6 / f) + 10 * np.log10(1 + corner / f)
+        return at_1mhz + 20 * np.log10(1e6 / f) + 10 * np.log10((1 + corner / f) / (1 + corner / 1e6))
     return noise
 
 

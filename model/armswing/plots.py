@@ -41,6 +41,28 @@ def tuning_curves(folder, target, run):
     plt.close(figure)
 
 
+def phase_noise(folder, target, run):
+    """The loop's output noise by source, with the free-running oscillator that the model was given."""
+    columns = loop_model.read_noise(folder / "model_noise.csv")
+    free = loop_model.read_noise(folder / "oscillator_noise.csv")
+    offset = columns.pop("offset_hz")
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for name, values in columns.items():
+        axes.semilogx(offset, values, label=name, linewidth=2.0 if name == "total" else 1.0,
+                      color="black" if name == "total" else None)
+    inside = (free["offset_hz"] >= offset[0]) & (free["offset_hz"] <= offset[-1])
+    axes.semilogx(free["offset_hz"][inside], free["free_running"][inside], "k--", linewidth=0.8,
+                  label="vco free-running")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title(f"Output phase noise by source, tt (model with the ISF estimate)\n{run}", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--report", type=Path, default=REPORT, help="report.json of the sign-off run that made the folders")
@@ -51,8 +73,7 @@ def main():
 
     tuning_curves(run_folder("vco"), out / "tuning_curves.png", run)
     loop.plot(run_folder("loop"), out / "lock_transient.png")
-    loop_model.plot_noise(run_folder("model") / "model_noise.csv", out / "phase_noise.png",
-                          title=f"Output phase noise by source, tt (model with the ISF estimate)\n{run}")
+    phase_noise(run_folder("model"), out / "phase_noise.png", run)
 
 
 if __name__ == "__main__":

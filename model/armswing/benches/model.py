@@ -373,12 +373,26 @@ def jitter(cases, filter_values, gate_load, tdiv, vco_dbc, pump_psd):
 
 
 def oscillator_noise(band, vctrl):
-    """Free-running coupled-mode phase noise (dBc/Hz against offset) from the ISF estimate."""
-    result = isf.phase_noise(band, vctrl, 1, offsets=np.logspace(3.5, 8, 46))
-    offsets, values = np.log10(result["offset_hz"]), np.asarray(result["l_dbc_hz"], float)
+    """Free-running coupled-mode phase noise (dBc/Hz against offset) from the ISF estimate, kept in the run folder.
+
+    The estimate's densities are simulated from 1 kHz to 100 MHz, and an offset outside that span is refused rather
+    than read off a held end value.
+    """
+    result = isf.phase_noise(band, vctrl, 1, offsets=np.logspace(3, 8, 51))
+    offsets, values = np.asarray(result["offset_hz"], float), np.asarray(result["l_dbc_hz"], float)
+    if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise loop_model.ModelError("the ISF estimate is not a curve over rising offsets")
     if not np.all(np.isfinite(values)):
         raise loop_model.ModelError("the ISF estimate holds a value that is not finite")
-    return lambda f: np.interp(np.log10(f), offsets, values)
+    loop_model.write_noise(spice.folder() / "oscillator_noise.csv", offsets, {"free_running": values})
+
+    def noise(f):
+        wanted = np.asarray(f, float)
+        if not np.all(np.isfinite(wanted)) or np.any(wanted < offsets[0]) or np.any(wanted > offsets[-1]):
+            raise loop_model.ModelError(f"the oscillator noise is estimated from {offsets[0]:g} to {offsets[-1]:g} Hz "
+                                        "only")
+        return np.interp(np.log10(wanted), np.log10(offsets), values)
+    return noise
 
 
 def trim_codes():
