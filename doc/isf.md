@@ -18,7 +18,8 @@ that vctrl lies outside 0.35 V to vdd - 0.35 V.
 ## Impulse sensitivity function
 
 One transient without kicks gives the settled oscillation, its frequency f0, its differential peak A and the core's
-supply power. A second transient repeats it with 50 charge kicks into tank_p. Kick k is placed on the unkicked run at
+supply power, all read from 5 to 14 ns. It runs for 15 ns plus 615 cycles of a 4.85 GHz carrier, 3% below the lock
+frequency, which is as long as the kicks need. A second transient repeats it with 50 charge kicks into tank_p. Kick k is placed on the unkicked run at
 phase k/50 of the cycle that begins 12k cycles after 15 ns, where the phase is measured from the rising zero crossing of
 v(tank_p) - v(tank_n). Each kick is a triangular current pulse of 4 ps base that carries 2% of q_max, and the signs
 alternate so that the tank common mode takes no net charge.
@@ -43,7 +44,7 @@ The estimate is independent of the choice of q_max, because q_max cancels betwee
 | spacing | 12 cycles, first 8 left out |
 | time step | 4 ps (50 a cycle), trap |
 | unkicked settling | 15 ns |
-| bias points | 12, evenly spaced over the last settled cycle before the first kick |
+| bias points | 6, evenly spaced over the last settled cycle before the first kick |
 
 ## Noise sources
 
@@ -87,9 +88,19 @@ tail current noise is frequency noise through the pushing K (df/dI into the tail
 L_tail(f) = K^2 S_tail(f) / (2 f^2)
 ```
 
-The groups are added as powers. The tests check these sums against Leeson's formula for a resistor on each node and for
+The groups are added as powers. The tests check a source that is 1/f below a corner and white above it, which must
+give 30 dB a decade below the corner and 20 dB a decade above it through both paths, and these sums against Leeson's formula for a resistor on each node and for
 a resistor across the tank, and check the ISF of an ideal energy-regulated LC tank in ngspice against the mean square of
 1/2.
+
+## Low offsets
+
+Below about 300 kHz the estimate falls faster than 30 dB a decade (45 dB a decade from 10 to 100 kHz at tt), and the
+tail term sets it. The tail node's density is the bias block's flicker noise seen through the tail gate filter, whose
+pole lies near 4 kHz, so it falls about 26 dB a decade from 10 to 100 kHz instead of the 10 dB a decade of flicker. Through the pushing this is
+close to 1/f^5 phase noise, which the type-II loop's 40 dB a decade of suppression below its filter zero does not
+overcome, so the oscillator's term inside the loop rises toward 10 kHz. The ISF groups alone fall 30 to 33 dB a
+decade there. The note "ISF estimate steeper than flicker at low offsets" gives the run and the split by device.
 
 ## Figures
 
@@ -98,6 +109,7 @@ The bench prints, under isf:
 | Figure | Meaning |
 |---|---|
 | pn_1mhz_dbc | coupled-mode phase noise at 1 MHz (the specification's vco_phase_noise row) |
+| pn_10khz_dbc, pn_100khz_dbc | coupled-mode phase noise at 10 and 100 kHz |
 | pn_tank_dbc, pn_gate_dbc, pn_vb_dbc, pn_tail_dbc | the groups at 1 MHz |
 | pn_direct_1mhz_dbc, pn_direct_*_dbc | direct mode at the same band and vctrl |
 | power_mw, power_direct_mw | core supply power over the settled window |
@@ -106,33 +118,28 @@ The bench prints, under isf:
 | lock_band, lock_vctrl_v, frequency_ghz, amplitude_v | operating point |
 
 `phase_noise(band, vctrl, mode)` in the bench module returns the same estimate as arrays over offsets
-(`offset_hz`, `l_dbc_hz`, `by_source`) for the loop model.
+(`offset_hz`, `l_dbc_hz`, `by_source`) for the loop model. The model bench reads it from 1 kHz to 100 MHz, the span of
+the simulated densities, refuses any offset outside it, and keeps the curve as `oscillator_noise.csv` in its run
+folder, where the phase-noise plot draws it.
+
+Each run also leaves `isf_estimate.json` in its folder: both modes over offset, by group, with the operating point,
+the commit and netlist it ran on, the time it finished and the bench's own run time.
 
 ## Results
 
-The figures below are from the schematic netlists of the core of commit 46dfb24 (tail gate filtered at 19 kHz), run
-with `signoff sim signoff/armswing.toml isf` and the bench of commit abd6a59 on 2026-12-22. Phase noise is at 1 MHz in
-dBc/Hz, and power is the core's own supply.
+The table is generated from the corner folders of one isf bench run and must not be edited by hand. After a whole
+sign-off run (`signoff run signoff/armswing.toml`, as CI runs it) it is regenerated with
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, vctrl (V) | 4, 0.991 | 7, 0.712 | 3, 0.872 |
-| carrier (GHz) | 5.000 | 4.998 | 4.999 |
-| differential peak (V) | 0.817 | 0.700 | 0.936 |
-| rms ISF, c0 | 1.38, 1.52 | 1.20, 0.92 | 1.53, 1.80 |
-| pushing (MHz/mA) | -181.9 | -159.9 | -171.8 |
-| coupled mode, total | -93.1 | -90.0 | -87.8 |
-| tank group | -106.3 | -109.1 | -106.9 |
-| gate group | -118.4 | -107.5 | -118.9 |
-| vb group | -100.5 | -90.2 | -100.3 |
-| tail through the pushing | -94.2 | -107.0 | -88.1 |
-| coupled-mode power (mW) | 5.13 | 4.38 | 6.25 |
-| direct mode, total | -94.1 | -103.4 | -88.4 |
-| direct-mode power (mW) | 5.39 | 4.86 | 6.45 |
+```
+PYTHONPATH=model python3 -m armswing.benches.isf table build/signoff/armswing/spec/isf --write doc/isf.md
+```
 
-The specification's limit of -100 dBc/Hz is missed at every corner, by 12.2 dB at ff_cold. The tail's own flicker
-noise through the pushing sets the total at tt and ff_cold, and the noise of the level-shift node vb sets it at ss_hot.
-One corner takes 5.4 to 5.8 minutes with the machine shared.
+and after `signoff sim signoff/armswing.toml isf --corner CORNER --out RUN` with `RUN/spec/isf` in place of the
+folder. The generator refuses a folder whose corners come from different commits or netlists, or a record that is
+garbled or names no commit.
+
+<!-- isf results begin -->
+<!-- isf results end -->
 
 ## Assumptions and limits
 
@@ -145,4 +152,8 @@ One corner takes 5.4 to 5.8 minutes with the machine shared.
   and the varactor wells is counted only over those cycles.
 - The tail node is held in every noise run, so tail noise near twice the carrier is not in the estimate, and the tail's
   low-frequency noise reaches the phase only through the pushing.
-- The figures are from the schematic until the core's layout is extracted.
+- The pushing is read from 5 to 14 ns, while the tank common mode is still settling. At tt it reads -195.3 MHz/mA
+  there and -201.5 MHz/mA from 120 to 155 ns, so the tail term is about 0.3 dB low.
+- Six bias points give the figure at 1 MHz 0.16 dB lower than twelve in coupled mode and 0.14 dB lower in direct mode
+  (tt, from the densities of one run), and four give it 1.0 dB higher in coupled mode.
+- vco_core is the project's own extraction once its layout key is set, and every other cell is its schematic.
