@@ -19,10 +19,11 @@ that vctrl lies outside 0.35 V to vdd - 0.35 V.
 
 One transient without kicks gives the settled oscillation, its frequency f0, its differential peak A and the core's
 supply power, all read from 5 to 14 ns. It runs for 15 ns plus 615 cycles of a 4.85 GHz carrier, 3% below the lock
-frequency, which is as long as the kicks need. A second transient repeats it with 50 charge kicks into tank_p. Kick k is placed on the unkicked run at
-phase k/50 of the cycle that begins 12k cycles after 15 ns, where the phase is measured from the rising zero crossing of
-v(tank_p) - v(tank_n). Each kick is a triangular current pulse of 4 ps base that carries 2% of q_max, and the signs
-alternate so that the tank common mode takes no net charge.
+frequency, which is as long as the kicks need. A second transient repeats it with 50 charge kicks into tank_p. Kick k
+is placed on the unkicked run at phase k/50 of the cycle that begins 12k cycles after 15 ns, where the phase is
+measured from the rising zero crossing of v(tank_p) - v(tank_n). Each kick is a triangular current pulse of 4 ps base
+that carries 2% of q_max, and the signs alternate so that the tank common mode takes no net charge.
+
 
 The advance of each kick is the change in the mean lead of the kicked crossings over the unkicked ones, from the clean
 cycles before the kick to the clean cycles after it. The first 8 crossings after each kick are left out while the
@@ -50,10 +51,10 @@ The estimate is independent of the choice of q_max, because q_max cancels betwee
 
 At each bias point the tank nets and the tail node (xcore.psrc) are held by sources at the voltages of that moment of
 the cycle, and the gate nets (xcore.gate_p, xcore.gate_n) and the level-shift node (xcore.vb) are held through
-inductors. .noise then gives the
-short-circuit noise currents into tank_p and tank_n, and into the difference of the two, which yields their
-correlation. The sweep runs from 1 kHz to 100 MHz at two points a decade for the offsets, and at f0 for the carrier and
-its harmonics. The noise runs use the sparse solver.
+inductors. .noise then gives the short-circuit noise currents into tank_p and tank_n, and into the difference of the
+two, which yields their correlation. The sweep runs from 1 kHz to 100 MHz at two points a decade for the offsets, and
+at f0 for the carrier and its harmonics. The noise runs use the sparse solver.
+
 
 | Group | Density | Path to the phase |
 |---|---|---|
@@ -88,19 +89,22 @@ tail current noise is frequency noise through the pushing K (df/dI into the tail
 L_tail(f) = K^2 S_tail(f) / (2 f^2)
 ```
 
-The groups are added as powers. The tests check a source that is 1/f below a corner and white above it, which must
-give 30 dB a decade below the corner and 20 dB a decade above it through both paths, and these sums against Leeson's formula for a resistor on each node and for
-a resistor across the tank, and check the ISF of an ideal energy-regulated LC tank in ngspice against the mean square of
-1/2.
+The groups are added as powers. The tests check these sums against Leeson's formula for a resistor on each node and
+for a resistor across the tank, check that a source which is 1/f below a corner and white above it gives 30 dB a
+decade below the corner and 20 dB a decade above it through either path, and check the ISF of an ideal energy-
+regulated LC tank in ngspice against the mean square of 1/2.
+
 
 ## Low offsets
 
 Below about 300 kHz the estimate falls faster than 30 dB a decade (45 dB a decade from 10 to 100 kHz at tt), and the
 tail term sets it. The tail node's density is the bias block's flicker noise seen through the tail gate filter, whose
-pole lies near 4 kHz, so it falls about 26 dB a decade from 10 to 100 kHz instead of the 10 dB a decade of flicker. Through the pushing this is
-close to 1/f^5 phase noise, which the type-II loop's 40 dB a decade of suppression below its filter zero does not
-overcome, so the oscillator's term inside the loop rises toward 10 kHz. The ISF groups alone fall 30 to 33 dB a
-decade there. The note "ISF estimate steeper than flicker at low offsets" gives the run and the split by device.
+pole lies near 4 kHz, so it falls about 26 dB a decade from 10 to 100 kHz instead of the 10 dB a decade of flicker.
+Through the pushing this is close to 1/f^5 phase noise, which the type-II loop's 40 dB a decade of suppression below
+its filter zero does not overcome, so the oscillator's term inside the loop rises toward 10 kHz. The ISF groups alone
+fall 30 to 33 dB a decade there. The note "ISF estimate steeper than flicker at low offsets" gives the run and the
+split by device.
+
 
 ## Figures
 
@@ -139,7 +143,45 @@ folder. The generator refuses a folder whose corners come from different commits
 garbled or names no commit.
 
 <!-- isf results begin -->
+Run: isf bench of commit 2c0efb19b0, extracted core, finished 2026-12-23 16:01 UTC. Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.
+
+| Figure | tt |
+|---|---|
+| band, vctrl (V) | 4, 0.753 |
+| carrier (GHz) | 5.000 |
+| differential peak (V) | 0.811 |
+| rms ISF, c0 | 1.47, 1.66 |
+| pushing (MHz/mA) | -195.3 |
+| coupled mode at 10 kHz | -25.7 |
+| coupled mode at 100 kHz | -71.0 |
+| coupled mode at 1 MHz | -102.4 |
+| slope, 10 to 100 kHz | 45.3 |
+| slope, 1 to 10 MHz | 23.1 |
+| tank group at 10 kHz, 1 MHz | -72.2, -106.3 |
+| gate group at 10 kHz, 1 MHz | -75.5, -115.5 |
+| vb group at 10 kHz, 1 MHz | -45.5, -108.3 |
+| tail group at 10 kHz, 1 MHz | -25.7, -107.8 |
+| coupled-mode power (mW) | 5.24 |
+| direct mode at 1 MHz | -103.5 |
+| direct-mode power (mW) | 5.43 |
+| bench time (min) | 8.5 |
 <!-- isf results end -->
+
+## Run time
+
+The bench's budget is 5 minutes a corner, and it is missed. At tt the bench took 9.95 minutes at commit bb825ff and
+8.62 minutes at commit 2c0efb1, both `signoff sim signoff/armswing.toml isf --corner tt` run side by side on
+2026-12-23 while other work shared the 8 cores. The second run split as follows:
+
+| Step | Time (s) |
+|---|---|
+| band probe (8 runs of 10 ns) and vctrl probe (2 runs) | 67 |
+| coupled mode: unkicked and pushing runs, kicked run, noise | 96, 83, 31 |
+| direct mode: unkicked and pushing runs, kicked run, noise | 119, 93, 20 |
+
+Four transients of about 140 ns at a 4 ps step take 75% of the time. Their length is set by 50 kicks 12 cycles apart,
+and their step by 50 steps a cycle, so neither was cut. Taking the coupled-mode ISF for direct mode would save one
+unkicked and one kicked run, but it moves the direct-mode figure by 0.35 dB at tt and was not done.
 
 ## Assumptions and limits
 
