@@ -460,6 +460,13 @@ def test_garbled_or_missing_results_fail(tmp_path):
         (folder / bench.RECORD).write_text(json.dumps(data))
         with pytest.raises(bench.ResultsError):
             bench.table(folder.parent)
+    short = tmp_path / "short" / "tt"
+    short.mkdir(parents=True)
+    data = json.loads((RESULTS / "tt" / bench.RECORD).read_text())
+    data["coupled"]["by_source"]["tail"] = data["coupled"]["by_source"]["tail"][:-1]
+    (short / bench.RECORD).write_text(json.dumps(data))
+    with pytest.raises(bench.ResultsError):
+        bench.table(short.parent)
     mixed = tmp_path / "mixed"
     for corner, name in (("tt", "0123456789"), ("ss_hot", "9876543210")):
         (mixed / corner).mkdir(parents=True)

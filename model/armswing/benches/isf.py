@@ -403,23 +403,19 @@ def _load(path):
     try:
         for key in ("corner", "commit", "netlist", "written", "minutes", "lock_band", "lock_vctrl_v"):
             data[key]
-        for mode in ("coupled", "direct"):
-            found = data[mode]
-            offsets = np.asarray(found["offset_hz"], float)
-            values = np.asarray(found["l_dbc_hz"], float)
-            if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 2 \
-                    or np.any(np.diff(offsets) <= 0) or not np.all(np.isfinite(values)):
-                raise ResultsError(f"{path}: the {mode} phase noise is not a finite curve over rising offsets")
-            for key in ("frequency_ghz", "amplitude_v", "power_mw", "pushing_mhz_ma", "isf_rms", "isf_c0"):
-                if not np.isfinite(float(found[key])):
-                    raise ResultsError(f"{path}: {mode} {key} is not finite")
-            for name, curve in found["by_source"].items():
-                if len(curve) != offsets.size:
-                    raise ResultsError(f"{path}: the {mode} {name} group does not span the offsets")
+        curves = {mode: (np.asarray(data[mode]["offset_hz"], float), np.asarray(data[mode]["l_dbc_hz"], float),
+                         [float(data[mode][key]) for key in ("frequency_ghz", "amplitude_v", "power_mw",
+                                                             "pushing_mhz_ma", "isf_rms", "isf_c0")],
+                         [len(curve) for curve in data[mode]["by_source"].values()])
+                  for mode in ("coupled", "direct")}
     except (KeyError, TypeError, ValueError) as error:
-        if isinstance(error, ResultsError):
-            raise
         raise ResultsError(f"{path} lacks a field or holds a garbled one ({error!r})") from None
+    for mode, (offsets, values, scalars, lengths) in curves.items():
+        if offsets.ndim != 1 or offsets.shape != values.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0) \
+                or not np.all(np.isfinite(values)) or not np.all(np.isfinite(scalars)):
+            raise ResultsError(f"{path}: the {mode} estimate is not finite over rising offsets")
+        if any(length != offsets.size for length in lengths):
+            raise ResultsError(f"{path}: a {mode} group does not span the offsets")
     if not data["commit"]:
         raise ResultsError(f"{path} names no commit")
     return data
