@@ -84,8 +84,13 @@ after the changes of this branch, in dBc/Hz:
 | 1 MHz | -105.3 | -105.4 | -110.9 | -106.9 |
 
 The after column uses six bias points in place of twelve (0.16 dB at 1 MHz). The ISF groups alone fall toward low
-offsets, as a 1/f^3 source must. The plot of commit 138c78c reads higher at 10 kHz because its worst jitter case has a
-narrower loop.
+offsets, as a 1/f^3 source must.
+
+The model bench at tt on commit 464378f (2026-12-23, extracted core, `signoff sim signoff/armswing.toml model`) gives
+0.92 ps of jitter. Its worst jitter case is N 31, band 1, vctrl 0.486 V, Kvco 78.4 MHz/V, with a 0.87 MHz loop, and
+there the oscillator's term inside the loop is -87.5, -93.2 and -102.3 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against
+-25.7, -71.0 and -102.5 dBc/Hz free-running. The narrower loop is why this case reads higher at 10 kHz than the band 4
+case above, and it reproduces the figure of commit 138c78c.
 
 ## Fix
 
