@@ -1,10 +1,11 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from armswing import measure
+from armswing import measure, stepped
 from armswing.benches import loop
 
 CASES = Path(__file__).parent / "cases"
@@ -105,21 +106,68 @@ def test_recalibrated_moves_against_the_offset():
             loop.recalibrated(0.9, offset, kvco, (0.35, 1.45))
 
 
-def test_step_error_known_answer_in_both_orders():
-    model = np.array([250, 200, 150, 110]) * 1e-12
-    transistor = np.array([250, 210, 120, 100]) * 1e-12
-    assert loop.step_error(model, transistor, 250e-12) == pytest.approx(0.12)
-    assert loop.step_error(transistor, model, 250e-12) == pytest.approx(0.12)
-    assert loop.step_error(-model, -transistor, -250e-12) == pytest.approx(0.12)
-    assert loop.step_error(model, transistor, 125e-12) == pytest.approx(0.24)
+def test_step_error_known_answer_against_the_correction():
+    transistor = np.array([250, 230, 215, 200]) * 1e-12
+    # 50 ps removed by the last cycle, plus 3 ps of pump-off drift that the loop also took out
+    above = np.array([250, 235, 225, 195]) * 1e-12
+    below = np.array([250, 225, 205, 190]) * 1e-12
+    assert loop.step_error(above, transistor, 3e-12) == pytest.approx(10 / 53)
+    assert loop.step_error(below, transistor, 3e-12) == pytest.approx(10 / 53)
+    assert loop.step_error(transistor, transistor, 3e-12) == 0.0
+    assert loop.step_error(below, transistor, -3e-12) == pytest.approx(10 / 47)
+    assert loop.step_error(-below, -transistor, -3e-12) == pytest.approx(10 / 53)
+
+
+def test_step_error_takes_the_worst_cycle_in_both_orders():
+    transistor = np.array([250, 230, 215, 200]) * 1e-12
+    early = np.array([250, 250, 214, 201]) * 1e-12
+    late = np.array([250, 231, 214, 180]) * 1e-12
+    assert loop.step_error(early, transistor, 0.0) == pytest.approx(20 / 50)
+    assert loop.step_error(late, transistor, 0.0) == pytest.approx(20 / 50)
+
+
+def linear_blocks(gain):
+    vctrl = np.linspace(0.35, 1.45, 7)
+    grid = np.linspace(0.35, 1.45, 12)
+    curve = [list(vctrl), list(32 * loop.REFERENCE + gain * 200e6 * (vctrl - 0.9))]
+    return SimpleNamespace(corner="tt", vdd=1.8, fref=loop.REFERENCE, vmid=0.9, tdiv=0.8e-9, gate_load=0.4e-12,
+                           tuning={"coupled": {4: curve}, "direct": {}},
+                           filter={"r1": 10e3, "c1": 80e-12, "c2": 0.8e-12, "r3": 4e3, "c3": 0.3e-12},
+                           pump={"vctrl": list(grid), "up": {13: [140e-6] * 12}, "dn": {13: [140e-6] * 12}},
+                           mode_step={})
+
+
+@pytest.mark.parametrize("gain, whole_step", [(0.5, 0.2), (2.0, 0.35)])
+def test_step_error_fails_a_model_with_half_or_twice_the_gain(gain, whole_step):
+    cycles = loop.JUDGED + 1
+    drift = 0.3e-12 * np.arange(cycles)
+    transistor = stepped.phase_step(linear_blocks(1.0), 4, 13, 32, 250e-12, cycles) + drift
+    model = stepped.phase_step(linear_blocks(gain), 4, 13, 32, 250e-12, cycles)
+    assert loop.step_error(transistor, transistor, drift[-1]) == 0.0
+    assert loop.step_error(model, transistor, drift[-1]) > 0.4
+    # as a share of the whole step, half the gain would pass the 20% bar
+    assert np.max(np.abs(model - transistor)) / 250e-12 < whole_step
+
+
+def test_step_error_refuses_a_loop_that_corrects_nothing():
+    transistor = np.array([250, 240, 230]) * 1e-12
+    model = np.array([250, 200, 150]) * 1e-12
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(model, transistor, -20e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(model, np.array([250, 260, 270]) * 1e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error(np.zeros(3), np.zeros(3), 0.0)
 
 
 def test_step_error_refuses_bad_input():
     good = np.array([250, 200, 150]) * 1e-12
-    for model, transistor, step in ((good, good[:-1], 250e-12), (good, np.array([250e-12, np.nan, 1e-12]), 250e-12),
-                                    (good, good, 0.0), (good[:1], good[:1], 250e-12)):
+    for model, transistor, drift in ((good, good[:-1], 0.0), (good[:-1], good, 0.0),
+                                     (good, np.array([250e-12, np.nan, 1e-12]), 0.0),
+                                     (np.array([250e-12, np.inf, 1e-12]), good, 0.0), (good, good, np.nan),
+                                     (good[:1], good[:1], 0.0), (good.reshape(1, 3), good.reshape(1, 3), 0.0)):
         with pytest.raises(measure.MeasureError):
-            loop.step_error(model, transistor, step)
+            loop.step_error(model, transistor, drift)
 
 
 def test_plot_names_the_run(tmp_path):

@@ -165,14 +165,24 @@ def recalibrated(vlock, offset, kvco, vctrl_range):
     return float(moved)
 
 
-def step_error(model, transistor, step):
-    """Largest difference between model and transistor phase errors, cycle by cycle, as a share of the step."""
-    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
-    if model.ndim != 1 or model.shape != transistor.shape or model.size < 2:
+def step_error(model, pump_on, drift):
+    """Largest difference between the model's and the pump-on run's phase errors over the judged cycles, as a share of
+    the transistor loop's correction by the last of them.
+
+    The correction is the pump-on error removed from the first judged cycle to the last, with the pump-off drift over
+    the same cycles added back (measure.correction times the size of the first error). A loop that removes nothing, or
+    pushes the error the wrong way, leaves nothing to judge the model against, so it fails rather than divides.
+    """
+    model, pump_on = np.asarray(model, float), np.asarray(pump_on, float)
+    if model.ndim != 1 or model.shape != pump_on.shape or model.size < 2:
         raise measure.MeasureError("model and transistor errors must be equal 1-D arrays of two cycles or more")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.isfinite(step)) or step == 0:
-        raise measure.MeasureError("the step comparison needs finite errors and a non-zero step")
-    return float(np.max(np.abs(model - transistor)) / abs(step))
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(pump_on))):
+        raise measure.MeasureError("the step comparison needs finite phase errors")
+    removed = measure.correction(pump_on, drift) * abs(pump_on[0])
+    if not removed > 0:
+        raise measure.MeasureError(f"the transistor loop corrects {removed * 1e12:.3g} ps of the step, so the model "
+                                   "cannot be judged against it")
+    return float(np.max(np.abs(model - pump_on)) / removed)
 
 
 def model_blocks(fitted, vlock):
@@ -272,7 +282,7 @@ def main():
         spice.say("correction", measure.correction(on_errors, drift))
         predicted = stepped.phase_step(model_blocks(fitted, vlock), fitted["band"], ICP_CODE, N, float(on_errors[0]),
                                        JUDGED + 1)
-        spice.say("step_error_pct", step_error(predicted, on_errors, on_errors[0]) * 100)
+        spice.say("step_error_pct", step_error(predicted, on_errors, drift) * 100)
 
     feedback_edges = on["feedback"][(on["feedback"] > reference[0] - PERIOD / 2) & (on["feedback"] < reference[-1] + PERIOD / 2)]
     for count in measure.cycle_counts(on["oscillator"], feedback_edges):
