@@ -60,6 +60,9 @@ ikick 0 xpll.tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
 * single solution; the transient releases it at once
 .ic v(xpll.pout)=0
 
+* transient only, so the faster KLU solver is safe here (it breaks .noise)
+.options klu
+
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds

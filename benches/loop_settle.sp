@@ -41,13 +41,16 @@ rdivider fbsource fb 300
 
 .ic v(vcp)={vlock} v(excess)={-lag*1e9}
 
+* transient only, so the faster KLU solver is safe here (it breaks .noise)
+.options klu
+
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
 optran 1 1 1 1p 10p 0
 option method=trap reltol=1e-4
 save v(fb) v(refb_out) v(vctrl) v(excess)
-tran 5p {tstop} 0 20p
+tran 5p {tstop} 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(fb) v(refb_out) v(vctrl) v(excess)

@@ -192,3 +192,60 @@ def test_pump_grid_spans_the_working_range_on_exact_steps(vdd):
     assert vdd - 0.35 - loop.PUMP_STEP < grid[-1] <= vdd - 0.35 + 1e-9
     assert np.allclose(np.diff(grid), 0.025)
     assert np.allclose(np.round(grid, 6), grid, rtol=0, atol=1e-12)
+
+
+class Oscillator:
+    """Bands 70 MHz apart, 200 MHz/V in each, with every run and its points kept."""
+
+    def __init__(self, lowest=4.75e9, step=70e6, order=None):
+        self.middles = lowest + step * np.arange(loop.BANDS) if order is None else np.asarray(order, float)
+        self.runs = []
+
+    def __call__(self, points, name):
+        self.runs.append(list(points))
+        return [self.middles[band] + 200e6 * (vctrl - 0.9) for band, vctrl, _ in points]
+
+
+VCTRL = np.linspace(0.35, 1.45, loop.TUNING_POINTS)
+
+
+def test_band_search_takes_one_run_when_the_first_band_is_nearest():
+    oscillator = Oscillator(lowest=5.0e9 - 4 * 70e6 + 10e6)
+    band, curve = loop.search_band(oscillator, VCTRL, 5.0e9, first=4)
+    assert band == 4
+    assert len(oscillator.runs) == 1
+    assert [point[0] for point in oscillator.runs[0]] == [4] * loop.TUNING_POINTS + [3, 5]
+    assert np.allclose(curve, oscillator.middles[4] + 200e6 * (VCTRL - 0.9))
+
+
+@pytest.mark.parametrize("nearest", [0, 2, 3, 5, 7])
+def test_band_search_finds_the_nearest_band_from_either_side(nearest):
+    oscillator = Oscillator(lowest=5.0e9 - nearest * 70e6 + 20e6)
+    band, curve = loop.search_band(oscillator, VCTRL, 5.0e9, first=4)
+    assert band == nearest
+    assert len(oscillator.runs) <= 2
+    assert curve[loop.TUNING_POINTS // 2] == pytest.approx(oscillator.middles[nearest])
+
+
+def test_band_search_picks_the_nearer_of_two_close_bands():
+    # 5.0 GHz lies 30 MHz above band 5 and 40 MHz below band 6
+    oscillator = Oscillator(lowest=5.0e9 - 5 * 70e6 - 30e6)
+    assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == 5
+    oscillator = Oscillator(lowest=5.0e9 - 6 * 70e6 + 30e6)
+    assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == 6
+
+
+def test_band_search_stops_at_the_end_bands():
+    assert loop.search_band(Oscillator(lowest=5.2e9), VCTRL, 5.0e9, first=4)[0] == 0
+    assert loop.search_band(Oscillator(lowest=4.0e9), VCTRL, 5.0e9, first=4)[0] == 7
+
+
+def test_band_search_refuses_bands_that_do_not_rise():
+    order = 5.0e9 + 70e6 * np.array([-4, -3, -2, 0, -1, 1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        loop.search_band(Oscillator(order=order), VCTRL, 5.0e9, first=4)
+
+
+def test_band_search_refuses_a_short_read():
+    with pytest.raises(measure.MeasureError):
+        loop.search_band(lambda points, name: [5.0e9] * (len(points) - 1), VCTRL, 5.0e9, first=4)

@@ -20,11 +20,14 @@ REFERENCE = 156.25e6
 PERIOD = 1 / REFERENCE
 N = 32
 BANDS = 8
+# the band that locks 5.0 GHz at tt, where the search starts
+FIRST_BAND = 4
+TUNING_POINTS = 7
 ICP_CODE = 13
 PRESET = 250e-12
 SETTLE_STOP = 3e-6
 QUIET = 20e-9
-START = 150e-9
+START = 100e-9
 JUDGED = 10
 DRIFT_TARGET = 5e-12
 CALIBRATIONS = 2
@@ -40,12 +43,10 @@ def bits(value, width, name):
 
 def fit():
     """Band, tuning points, gate load, divider delay, pump currents and filter values, all from this corner's benches."""
-    middle = spice.vdd() / 2
-    centres = vco.frequencies([(band, middle, 1) for band in range(BANDS)], "vco_centres")
     target = N * REFERENCE
-    band = int(np.argmin([abs(frequency - target) for frequency in centres]))
-    vctrl = np.linspace(0.35, spice.vdd() - 0.35, 7)
-    frequencies = np.asarray(vco.tuning(band, list(vctrl)))
+    vctrl = np.linspace(0.35, spice.vdd() - 0.35, TUNING_POINTS)
+    band, frequencies = search_band(vco.frequencies, vctrl, target)
+    frequencies = np.asarray(frequencies, float)
 
     # the tuning points are read early in short runs, so the curve is moved to the frequency of one long run
     settled, _ = vco.settled(band, lock_point(vctrl, frequencies, target), stop=START + JUDGED * PERIOD)
@@ -58,6 +59,45 @@ def fit():
             "kvco": bandplan.slope(vctrl, frequencies, lock), "cgate": vco.gate_load(band, lock),
             "tdiv": divider.delay(target, 1), "pump": (grid, up, dn), "vmid": pump["vmid"],
             "filter": modelbench.filter_values()}
+
+
+def search_band(frequencies, vctrl, target, first=FIRST_BAND):
+    """The band whose frequency at the middle tuning point is nearest target, and its tuning curve.
+
+    frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run holds a band's tuning
+    points, first so that they are read as in a run of their own, then its neighbours' middle points. The middle
+    frequency rises with the band code, so a band nearer target than both neighbours is the nearest of all. Otherwise the
+    next band is extrapolated from the middle frequencies read so far.
+    """
+    vctrl = [float(value) for value in vctrl]
+    middle = len(vctrl) // 2
+    centres, curves = {}, {}
+    band = first
+    for attempt in range(BANDS):
+        neighbours = [(other, vctrl[middle], 1) for other in (band - 1, band + 1)
+                      if 0 <= other < BANDS and other not in centres]
+        own = [] if band in curves else [(band, value, 1) for value in vctrl]
+        if neighbours or own:
+            read = [float(value) for value in frequencies(own + neighbours, f"vco_band_search_{attempt}")]
+            if len(read) != len(own) + len(neighbours):
+                raise measure.MeasureError(f"{len(read)} frequencies read for {len(own) + len(neighbours)} points")
+            if own:
+                curves[band] = read[:len(own)]
+                centres[band] = curves[band][middle]
+            for (other, _, _), value in zip(neighbours, read[len(own):]):
+                centres[other] = value
+
+        order = sorted(centres)
+        values = np.array([centres[other] for other in order])
+        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise measure.MeasureError(f"the middle frequencies of bands {order} do not rise with the band code: {values}")
+        nearest = order[int(np.argmin(np.abs(values - target)))]
+        if nearest == band:
+            return band, curves[band]
+        gain, offset = np.polyfit(order, values, 1)
+        guess = int(np.clip(np.round((target - offset) / gain), 0, BANDS - 1))
+        band = nearest if guess in curves else guess
+    raise measure.MeasureError(f"no band search settled on a band after {BANDS} runs")
 
 
 def pump_grid(vdd, step=PUMP_STEP):
