@@ -125,3 +125,47 @@ reads and checks it.
 | amp_threshold | amplitude at which amp_ok asserts, amp_sel 0 and 1 (V) |
 | start_ns | time from vco_en rising to amp_ok (amp_sel 0) in direct mode, band 0 at vmid |
 | mode_step | frequency change (Hz) against time after a locked switch, both ways |
+
+## Loop bench
+
+The loop bench (`signoff sim signoff/armswing.toml loop --corner tt`, also `make lock`) compares the time-stepped model
+with the whole loop on transistors at one corner. It fits the oscillator, divider, pump and filter from this corner's
+benches, runs the settling run with a behavioural oscillator and divider around the transistor PFD, pump and filter,
+and then runs the whole transistor loop twice from its operating point with vcp preset to the lock voltage.
+
+The fit reads the tuning curve of one band at seven vctrl points and the middle frequencies of its two neighbours in
+one oscillator run. The search starts at band 4 and moves to the band whose middle frequency is nearest 5.0 GHz, which
+it confirms when both neighbours are farther away. The curve is then moved to the frequency of an oscillator run that
+stops where the judged cycles of the loop end, because the tuning reads are taken early.
+
+The settling run lasts 3 µs, which leaves the 20 judged cycles after the slow tail of the filter zero has settled. The
+whole loop runs with the pump three-stated first, and the judged cycles begin with the first fb edge after 100 ns. When
+that run drifts by more than 5 ps over the judged cycles, the lock voltage is moved by the measured frequency offset over
+the local tuning gain and the run is repeated, at most twice. The second run places the reference 250 ps ahead of fb
+and enables the pump half a reference period before the first judged edge.
+
+The model agreement is the largest difference between the model's and the pump-on run's phase errors over the eleven
+judged edges, divided by the loop's correction at the last of them. That correction is the pump-on error removed from
+the first judged edge to the last, with the pump-off drift over the same cycles added back, which is loop.correction
+times the first error. A loop that removes nothing, or pushes the error the wrong way, fails the bench. A model with
+half or twice the loop gain scores above 40% on a synthetic step, where the same models scored 17% and 31% of the
+whole step.
+
+| Figure | Meaning |
+|---|---|
+| loop.lock_band | band of the fit |
+| loop.divider_delay_ps | divider delay from the divider bench, sine-fed at 5.0 GHz with N = 32 (ps) |
+| loop.settle_error_ps | largest phase error magnitude over the last 20 cycles of the settling run (ps), mixed run |
+| loop.settle_final_ps | phase error at the last cycle of the settling run (ps), mixed run |
+| loop.fit_offset_mhz | oscillator frequency less 5.0 GHz in the first pump-off run (MHz) |
+| loop.calibrations | pump-off runs repeated to bring the drift within 5 ps |
+| loop.lock_vctrl_v | lock voltage of the judged runs (V) |
+| loop.drift_ps | change of the pump-off phase error over the judged cycles (ps) |
+| loop.preset_error_ps, loop.final_error_ps | pump-on phase error at the first and last judged edge (ps) |
+| loop.correction | share of the first error removed by the last judged edge, net of the pump-off drift |
+| loop.step_error_pct | model agreement as defined above (%) |
+| loop.divide_ratio | oscillator cycles in each judged fb period, one figure a cycle |
+| loop.power_mw | supply power of the pump-on run over the judged cycles (mW) |
+
+The bench also leaves loop_run.json in its run folder, with the settling errors, the pump-on, pump-off and model
+errors, the corner, commit and date, from which `loop.plot` draws the lock transient.

@@ -12,7 +12,8 @@ Three changes remove the drift:
 - vvar is driven by a replica follower and each well settles through 4.3 kohm, so the wells follow the tank common mode
   within about 15 ns.
 - No net of the oscillator is preset. The loop starts from its own operating point with only the filter (vcp) at the
-  lock voltage, and the judged cycles begin at 150 ns, when every slow node has settled.
+  lock voltage, and the judged cycles begin at 150 ns, when every slow node has settled. They now begin at 100 ns
+  (note Run time of the loop bench).
 - The tuning curve of the fit is moved to the frequency of one oscillator-alone run that stops at the end of the judged
   window, with the same 2 ps step and 4 ps largest step as the loop. When the pump-off drift still exceeds 5 ps, the
   lock voltage is moved by the measured frequency offset over the local tuning gain and the pump-off run is repeated,
