@@ -1,25 +1,27 @@
 # Run time of the loop bench
 
-The loop bench took 24.9 to 27.5 minutes a corner in the clean-clone run of commit 138c78c, and 46 minutes at tt on this
-machine at commit bb825ff while other work shared it. Nearly all of that time is transistor simulation at a 4 ps step,
-and every stage ran in series:
+The loop bench took 24.9 to 27.5 minutes a corner in the clean-clone run of commit 138c78c, and 46 to 54 minutes at tt on
+this machine at commit bb825ff. Nearly all of that time is transistor simulation at a 4 ps step, and every stage runs in
+series:
 
-| Stage | Simulated | Before (bb825ff) | After (462a446) |
+| Stage | Simulated | Before | After |
 |---|---|---|---|
-| middle frequencies of all eight bands | oscillator bench, 221 ns | 4.7 min | merged into the band search |
-| tuning curve of the band, 7 points | oscillator bench, 147 ns | 2.7 min | |
-| band search, one run | oscillator bench, 211 ns | | 4.2 min |
-| settled oscillator run | oscillator bench, 214 ns before, 164 ns after | 4.2 min | 3.6 min |
-| pump sweep, gate load, filter values | DC and AC | 0.4 min | 0.4 min |
-| divider delay | divider, sine-fed | 2.1 min | 2.5 min |
-| settling run | behavioural oscillator, 3 µs | 11.4 min | 8.3 min |
-| pump-off run | whole loop, 233 ns before, 183 ns after | 9.9 min | 4.9 min |
-| pump-on run | whole loop, 233 ns before, 183 ns after | 10.6 min | 6.6 min |
-| whole bench | | 46.1 min | 30.7 min |
+| middle frequencies of all eight bands | oscillator bench, 221 ns | 4.7, 6.3 min | merged into the band search |
+| tuning curve of the band, 7 points | oscillator bench, 147 ns | 2.7, 3.3 min | |
+| band search, one run at tt | oscillator bench, 211 ns | | 4.2, 5.0 min |
+| settled oscillator run | oscillator bench, 214 ns before, 164 ns after | 4.2, 5.3 min | 3.6, 3.4 min |
+| pump sweep, gate load, filter values | DC and AC | 0.4, 0.4 min | 0.3, 0.3 min |
+| divider delay | divider, sine-fed | 2.1, 2.6 min | 2.5, 2.2 min |
+| settling run | behavioural oscillator, 3 µs | 11.4, 13.8 min | 8.3, 7.1 min |
+| pump-off run | whole loop, 233 ns before, 183 ns after | 9.9, 10.9 min | 4.9, 5.8 min |
+| pump-on run | whole loop, 233 ns before, 183 ns after | 10.6, 10.7 min | 6.6, 6.4 min |
+| whole bench | | 46.1, 53.5 min | 30.7, 30.3 min |
 
-Both runs are of `signoff sim signoff/armswing.toml loop --corner tt` on 2026-12-23 with the extracted core and the other
-blocks as schematics. The before run shared the machine with other simulations (load average 2 to 9), and the after run
-ran alone (load average 1), so the times of single stages compare only roughly.
+Each column holds two runs of `signoff sim signoff/armswing.toml loop --corner tt` on 2026-12-23, with the extracted
+core and the other blocks as schematics: before at commit bb825ff, after at commit 462a446. Other simulations shared the
+machine (load average 2 to 9) in every run except the first after run (load average 1), and a trial whole-loop run
+shared it with the first before run's pump-off run. Single stages therefore compare only roughly. The
+two runs of each column gave the same figures.
 
 ## Changes
 
