@@ -214,7 +214,9 @@ def test_band_search_takes_one_run_when_the_first_band_is_nearest():
     band, curve = loop.search_band(oscillator, VCTRL, 5.0e9, first=4)
     assert band == 4
     assert len(oscillator.runs) == 1
-    assert [point[0] for point in oscillator.runs[0]] == [4] * loop.TUNING_POINTS + [3, 5]
+    middle = loop.TUNING_POINTS // 2 + 1
+    assert [point[0] for point in oscillator.runs[0]] == [4] * middle + [3, 5] + [4] * (loop.TUNING_POINTS - middle)
+    assert [point[1] for point in oscillator.runs[0][middle - 1:middle + 2]] == [pytest.approx(0.9)] * 3
     assert np.allclose(curve, oscillator.middles[4] + 200e6 * (VCTRL - 0.9))
 
 

@@ -64,10 +64,10 @@ def fit():
 def search_band(frequencies, vctrl, target, first=FIRST_BAND):
     """The band whose frequency at the middle tuning point is nearest target, and its tuning curve.
 
-    frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run holds a band's tuning
-    points, first so that they are read as in a run of their own, then its neighbours' middle points. The middle
-    frequency rises with the band code, so a band nearer target than both neighbours is the nearest of all. Otherwise the
-    next band is extrapolated from the middle frequencies read so far.
+    frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run steps up a band's tuning
+    points and reads its neighbours when it reaches the middle one. The middle frequency rises with the band code, so a
+    band nearer target than both neighbours is the nearest of all. Otherwise the next band is extrapolated from the
+    middle frequencies read so far.
     """
     vctrl = [float(value) for value in vctrl]
     middle = len(vctrl) // 2
@@ -78,14 +78,17 @@ def search_band(frequencies, vctrl, target, first=FIRST_BAND):
                       if 0 <= other < BANDS and other not in centres]
         own = [] if band in curves else [(band, value, 1) for value in vctrl]
         if neighbours or own:
-            read = [float(value) for value in frequencies(own + neighbours, f"vco_band_search_{attempt}")]
-            if len(read) != len(own) + len(neighbours):
-                raise measure.MeasureError(f"{len(read)} frequencies read for {len(own) + len(neighbours)} points")
-            if own:
-                curves[band] = read[:len(own)]
-                centres[band] = curves[band][middle]
-            for (other, _, _), value in zip(neighbours, read[len(own):]):
+            # the neighbours are read at the middle point, so that no vctrl step precedes them
+            split = middle + 1 if own else 0
+            points = own[:split] + neighbours + own[split:]
+            read = [float(value) for value in frequencies(points, f"vco_band_search_{attempt}")]
+            if len(read) != len(points):
+                raise measure.MeasureError(f"{len(read)} frequencies read for {len(points)} points")
+            for (other, _, _), value in zip(neighbours, read[split:split + len(neighbours)]):
                 centres[other] = value
+            if own:
+                curves[band] = read[:split] + read[split + len(neighbours):]
+                centres[band] = curves[band][middle]
 
         order = sorted(centres)
         values = np.array([centres[other] for other in order])
