@@ -20,11 +20,14 @@ REFERENCE = 156.25e6
 PERIOD = 1 / REFERENCE
 N = 32
 BANDS = 8
+# the band that locks 5.0 GHz at tt, where the search starts
+FIRST_BAND = 4
+TUNING_POINTS = 7
 ICP_CODE = 13
 PRESET = 250e-12
 SETTLE_STOP = 3e-6
 QUIET = 20e-9
-START = 150e-9
+START = 100e-9
 JUDGED = 10
 DRIFT_TARGET = 5e-12
 CALIBRATIONS = 2
@@ -40,12 +43,10 @@ def bits(value, width, name):
 
 def fit():
     """Band, tuning points, gate load, divider delay, pump currents and filter values, all from this corner's benches."""
-    middle = spice.vdd() / 2
-    centres = vco.frequencies([(band, middle, 1) for band in range(BANDS)], "vco_centres")
     target = N * REFERENCE
-    band = int(np.argmin([abs(frequency - target) for frequency in centres]))
-    vctrl = np.linspace(0.35, spice.vdd() - 0.35, 7)
-    frequencies = np.asarray(vco.tuning(band, list(vctrl)))
+    vctrl = np.linspace(0.35, spice.vdd() - 0.35, TUNING_POINTS)
+    band, frequencies = search_band(vco.frequencies, vctrl, target)
+    frequencies = np.asarray(frequencies, float)
 
     # the tuning points are read early in short runs, so the curve is moved to the frequency of one long run
     settled, _ = vco.settled(band, lock_point(vctrl, frequencies, target), stop=START + JUDGED * PERIOD)
@@ -58,6 +59,48 @@ def fit():
             "kvco": bandplan.slope(vctrl, frequencies, lock), "cgate": vco.gate_load(band, lock),
             "tdiv": divider.delay(target, 1), "pump": (grid, up, dn), "vmid": pump["vmid"],
             "filter": modelbench.filter_values()}
+
+
+def search_band(frequencies, vctrl, target, first=FIRST_BAND):
+    """The band whose frequency at the middle tuning point is nearest target, and its tuning curve.
+
+    frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run steps up a band's tuning
+    points and reads its neighbours when it reaches the middle one. The middle frequency rises with the band code, so a
+    band nearer target than both neighbours is the nearest of all. Otherwise the next band is extrapolated from the
+    middle frequencies read so far.
+    """
+    vctrl = [float(value) for value in vctrl]
+    middle = len(vctrl) // 2
+    centres, curves = {}, {}
+    band = first
+    for attempt in range(BANDS):
+        neighbours = [(other, vctrl[middle], 1) for other in (band - 1, band + 1)
+                      if 0 <= other < BANDS and other not in centres]
+        own = [] if band in curves else [(band, value, 1) for value in vctrl]
+        if neighbours or own:
+            # the neighbours are read at the middle point, so that no vctrl step precedes them
+            split = middle + 1 if own else 0
+            points = own[:split] + neighbours + own[split:]
+            read = [float(value) for value in frequencies(points, f"vco_band_search_{attempt}")]
+            if len(read) != len(points):
+                raise measure.MeasureError(f"{len(read)} frequencies read for {len(points)} points")
+            for (other, _, _), value in zip(neighbours, read[split:split + len(neighbours)]):
+                centres[other] = value
+            if own:
+                curves[band] = read[:split] + read[split + len(neighbours):]
+                centres[band] = curves[band][middle]
+
+        order = sorted(centres)
+        values = np.array([centres[other] for other in order])
+        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise measure.MeasureError(f"the middle frequencies of bands {order} do not rise with the band code: {values}")
+        nearest = order[int(np.argmin(np.abs(values - target)))]
+        if nearest == band:
+            return band, curves[band]
+        gain, offset = np.polyfit(order, values, 1)
+        guess = int(np.clip(np.round((target - offset) / gain), 0, BANDS - 1))
+        band = nearest if guess in curves else guess
+    raise measure.MeasureError(f"no band search settled on a band after {BANDS} runs")
 
 
 def pump_grid(vdd, step=PUMP_STEP):
@@ -165,14 +208,24 @@ def recalibrated(vlock, offset, kvco, vctrl_range):
     return float(moved)
 
 
-def step_error(model, transistor, step):
-    """Largest difference between model and transistor phase errors, cycle by cycle, as a share of the step."""
-    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
-    if model.ndim != 1 or model.shape != transistor.shape or model.size < 2:
+def step_error(model, pump_on, drift):
+    """Largest difference between the model's and the pump-on run's phase errors over the judged cycles, as a share of
+    the transistor loop's correction by the last of them.
+
+    The correction is the pump-on error removed from the first judged cycle to the last, with the pump-off drift over
+    the same cycles added back (measure.correction times the size of the first error). A loop that removes nothing, or
+    pushes the error the wrong way, leaves nothing to judge the model against, so it fails rather than divides.
+    """
+    model, pump_on = np.asarray(model, float), np.asarray(pump_on, float)
+    if model.ndim != 1 or model.shape != pump_on.shape or model.size < 2:
         raise measure.MeasureError("model and transistor errors must be equal 1-D arrays of two cycles or more")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.isfinite(step)) or step == 0:
-        raise measure.MeasureError("the step comparison needs finite errors and a non-zero step")
-    return float(np.max(np.abs(model - transistor)) / abs(step))
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(pump_on))):
+        raise measure.MeasureError("the step comparison needs finite phase errors")
+    removed = measure.correction(pump_on, drift) * abs(pump_on[0])
+    if not removed > 0:
+        raise measure.MeasureError(f"the transistor loop corrects {removed * 1e12:.3g} ps of the step, so the model "
+                                   "cannot be judged against it")
+    return float(np.max(np.abs(model - pump_on)) / removed)
 
 
 def model_blocks(fitted, vlock):
@@ -272,7 +325,7 @@ def main():
         spice.say("correction", measure.correction(on_errors, drift))
         predicted = stepped.phase_step(model_blocks(fitted, vlock), fitted["band"], ICP_CODE, N, float(on_errors[0]),
                                        JUDGED + 1)
-        spice.say("step_error_pct", step_error(predicted, on_errors, on_errors[0]) * 100)
+        spice.say("step_error_pct", step_error(predicted, on_errors, drift) * 100)
 
     feedback_edges = on["feedback"][(on["feedback"] > reference[0] - PERIOD / 2) & (on["feedback"] < reference[-1] + PERIOD / 2)]
     for count in measure.cycle_counts(on["oscillator"], feedback_edges):
