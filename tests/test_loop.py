@@ -214,9 +214,8 @@ def test_band_search_takes_one_run_when_the_first_band_is_nearest():
     band, curve = loop.search_band(oscillator, VCTRL, 5.0e9, first=4)
     assert band == 4
     assert len(oscillator.runs) == 1
-    middle = loop.TUNING_POINTS // 2 + 1
-    assert [point[0] for point in oscillator.runs[0]] == [4] * middle + [3, 5] + [4] * (loop.TUNING_POINTS - middle)
-    assert [point[1] for point in oscillator.runs[0][middle - 1:middle + 2]] == [pytest.approx(0.9)] * 3
+    assert [point[0] for point in oscillator.runs[0]] == [3] + [4] * loop.TUNING_POINTS + [5]
+    assert oscillator.runs[0][0][1] == oscillator.runs[0][-1][1] == pytest.approx(0.9)
     assert np.allclose(curve, oscillator.middles[4] + 200e6 * (VCTRL - 0.9))
 
 
@@ -235,6 +234,14 @@ def test_band_search_picks_the_nearer_of_two_close_bands():
     assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == 5
     oscillator = Oscillator(lowest=5.0e9 - 6 * 70e6 + 30e6)
     assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == 6
+
+
+def test_band_search_steps_the_band_code_up_only():
+    for lowest in (5.2e9, 4.0e9, 5.0e9 - 5 * 70e6 - 30e6):
+        oscillator = Oscillator(lowest=lowest)
+        loop.search_band(oscillator, VCTRL, 5.0e9, first=4)
+        for run in oscillator.runs:
+            assert np.all(np.diff([point[0] for point in run]) >= 0)
 
 
 def test_band_search_stops_at_the_end_bands():

@@ -64,30 +64,29 @@ def fit():
 def search_band(frequencies, vctrl, target, first=FIRST_BAND):
     """The band whose frequency at the middle tuning point is nearest target, and its tuning curve.
 
-    frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run steps up a band's tuning
-    points and reads its neighbours when it reaches the middle one. The middle frequency rises with the band code, so a
-    band nearer target than both neighbours is the nearest of all. Otherwise the next band is extrapolated from the
-    middle frequencies read so far.
+    frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run holds the lower
+    neighbour's middle point, the band's tuning points and the upper neighbour's middle point, in that order, because
+    the band code then only rises. Band bit 2 falling switches the largest bank in, which at ss_hot moved the frequency
+    for more than 30 ns. The middle frequency rises with the band code, so a band nearer target than both
+    neighbours is the nearest of all. Otherwise the next band is extrapolated from the middle frequencies read so far.
     """
     vctrl = [float(value) for value in vctrl]
     middle = len(vctrl) // 2
     centres, curves = {}, {}
     band = first
     for attempt in range(BANDS):
-        neighbours = [(other, vctrl[middle], 1) for other in (band - 1, band + 1)
-                      if 0 <= other < BANDS and other not in centres]
+        below = [(other, vctrl[middle], 1) for other in (band - 1,) if other >= 0 and other not in centres]
+        above = [(other, vctrl[middle], 1) for other in (band + 1,) if other < BANDS and other not in centres]
         own = [] if band in curves else [(band, value, 1) for value in vctrl]
-        if neighbours or own:
-            # the neighbours are read at the middle point, so that no vctrl step precedes them
-            split = middle + 1 if own else 0
-            points = own[:split] + neighbours + own[split:]
+        points = below + own + above
+        if points:
             read = [float(value) for value in frequencies(points, f"vco_band_search_{attempt}")]
             if len(read) != len(points):
                 raise measure.MeasureError(f"{len(read)} frequencies read for {len(points)} points")
-            for (other, _, _), value in zip(neighbours, read[split:split + len(neighbours)]):
+            for (other, _, _), value in zip(below + above, read[:len(below)] + read[len(below) + len(own):]):
                 centres[other] = value
             if own:
-                curves[band] = read[:split] + read[split + len(neighbours):]
+                curves[band] = read[len(below):len(below) + len(own)]
                 centres[band] = curves[band][middle]
 
         order = sorted(centres)
