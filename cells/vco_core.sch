@@ -18,25 +18,25 @@ C {iopin.sym} -2100 -700 0 0 {name=p11 lab=ishift}
 C {iopin.sym} -2100 -660 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -2100 -620 0 0 {name=p13 lab=vss}
 T {vco_core: complementary cross-coupled LC oscillator core with a capacitively coupled nmos pair} -2100 -1300 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -980 -170 0 1 {name=MP1 L=0.35 W=360 nf=72 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -980 -170 0 1 {name=MP1 L=0.35 W=140 nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt W 360 near weak inversion, gm equal to nmos pair, leaves tail headroom} -960 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -170 0 0 {name=MP2 L=0.35 W=360 nf=72 mult=1
+T {W 140 at the lvt minimum length, so the pair gate area is a small share of the tank; well on vdd raises the threshold at fast hot corners, so the pair switches off over the cycle} -960 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -170 0 0 {name=MP2 L=0.35 W=140 nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -330 0 0 {name=MT L=0.5 W=32 nf=1 mult=20
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -330 0 0 {name=MT L=0.5 W=32 nf=1 mult=22
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {20 units, swing set for the extracted tail node, keeps the nmos pair out of triode at ff_cold} -330 -296 0 0 0.2 0.2 {}
+T {22 units of tail current} -330 -296 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -680 0 0 {name=MD L=0.5 W=32 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {tail mirror input, 4 units at 400 uA, ratio 6 to the main tail cuts its noise gain} -1359 -690 0 0 0.2 0.2 {}
+T {tail mirror input, 4 units at 400 uA, ratio 5.5 to the main tail cuts its noise gain} -1359 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -570 0 0 {name=MEP L=0.35 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,18 +97,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 1010 0 0 {name=MIMn L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=36 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=48 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 36, gm within 10% of pmos pair at vcm} -960 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=36 nf=6 mult=1
+T {W 48 for the coupled-mode gm at slow cold corners} -960 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=48 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -770 140 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {coupling 0.52 pF, 11x the nmos gate and switch load} -790 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 770 140 0 1 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -770 140 0 0 {name=CC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {14 x 14, gate coupling for the coupled-mode start at slow corners} -790 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 770 140 0 1 {name=CC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -880 200 0 0 {name=RG1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {gate bias 20k, high pass near 20 MHz} -900 282 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 200 0 1 {name=RG2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
@@ -132,8 +132,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix
 C {sky130_fd_pr/res_high_po.sym} -200 360 0 0 {name=RS1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {vcm sense 20k each, under 1% of tank loss} -310 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 360 0 1 {name=RS2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-T {dV = ishift x 21k, about 0.22 V} 30 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
+T {L 16, level shift for the triode margin at ff_cold} 30 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 410 0 0 {name=MSH1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -145,23 +145,23 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -450 300 0 0 {name=CVB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 T {vb bypass keeps level shift noise off the gates} -620 368 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1680 110 0 0 {name=MVP0 L=0.35 W=5 nf=1 mult=12
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1680 110 0 0 {name=MVP0 L=0.35 W=5 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {upper section, lvt c-v step at vvar - 0.50 V keeps the gain up to vdd - 0.35 V} -1770 172 0 0 0.2 0.2 {}
+T {upper section, x7 for the varactor gain, lvt c-v step at vvar - 0.50 V keeps the gain up to vdd - 0.35 V} -1770 172 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 30 0 0 {name=CVP model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
-T {8x varactor max capacitance} -1472 -16 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -2200 110 0 0 {name=RVP W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
-T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} -2208 64 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 110 0 1 {name=MVN0 L=0.35 W=5 nf=1 mult=12
+T {about 10x the varactors' largest capacitance} -1472 -16 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -2480 110 0 0 {name=RVP W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} -2488 64 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 110 0 1 {name=MVN0 L=0.35 W=5 nf=1 mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 30 0 1 {name=CVN model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
-T {8x varactor max capacitance} 1308 -16 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 110 0 1 {name=RVN W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
-T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} 2108 64 0 0 0.2 0.2 {}
+T {about 10x the varactors' largest capacitance} 1308 -16 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2480 110 0 1 {name=RVN W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} 2388 64 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -560 630 0 0 {name=MIB0p L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,17 +171,17 @@ C {sky130_fd_pr/nfet_01v8.sym} -560 730 0 0 {name=MIB0n L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 360 0 0 {name=CB0P model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
-T {bank bit 0, 1 lsb less the pushing of its tail slice} -1633 306 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 1 {name=CB0N model=cap_mim_m3_1 W=6.6 L=6.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -300 680 0 0 {name=MB0 L=0.15 W=56 nf=8 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 360 0 0 {name=CB0P model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+T {bank bit 0, one 8.2 x 8.2 unit, binary weights widen the tuning range for the five corners} -1633 306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 1 {name=CB0N model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 680 0 0 {name=MB0 L=0.15 W=120 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {on for bit 0, wide for bank Q at ss_hot} -320 742 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1400 460 0 0 {name=RB0P W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
-T {off switch nodes to vdd cut junction cap} -1558 522 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 460 0 1 {name=RB0N W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
+T {on for bit 0, W 120 for low switch loss at hot corners} -320 742 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1400 460 0 0 {name=RB0P W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+T {L 13, so the bank nodes settle within a band change; off switch nodes to vdd cut junction cap} -1558 522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 460 0 1 {name=RB0N W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 140 630 0 0 {name=MIB1p L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,17 +191,17 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 730 0 0 {name=MIB1n L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 360 0 0 {name=CB1P model=cap_mim_m3_1 W=5.9 L=5.9 MF=2 spiceprefix=X}
-T {bank bit 1, 1.6 lsb less the pushing of its tail slice} -2046 306 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 360 0 1 {name=CB1N model=cap_mim_m3_1 W=5.9 L=5.9 MF=2 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 680 0 0 {name=MB1 L=0.15 W=56 nf=8 mult=2
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 360 0 0 {name=CB1P model=cap_mim_m3_1 W=8.2 L=8.2 MF=2 spiceprefix=X}
+T {bank bit 1, two units} -2046 306 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 360 0 1 {name=CB1N model=cap_mim_m3_1 W=8.2 L=8.2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 680 0 0 {name=MB1 L=0.15 W=120 nf=8 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {on for bit 0, wide for bank Q at ss_hot} 380 742 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1800 460 0 0 {name=RB1P W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
-T {off switch nodes to vdd cut junction cap} -1958 522 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 460 0 1 {name=RB1N W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
+T {on for bit 1, as MB0} 380 742 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1800 460 0 0 {name=RB1P W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+T {L 13, so the bank nodes settle within a band change; off switch nodes to vdd cut junction cap} -1958 522 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 460 0 1 {name=RB1N W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -560 910 0 0 {name=MIB2p L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,23 +211,23 @@ C {sky130_fd_pr/nfet_01v8.sym} -560 1010 0 0 {name=MIB2n L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 670 0 0 {name=CB2P model=cap_mim_m3_1 W=5.9 L=5.9 MF=4 spiceprefix=X}
-T {bank bit 2, 3.2 lsb less the pushing of its tail slice} -1646 616 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 670 0 1 {name=CB2N model=cap_mim_m3_1 W=5.9 L=5.9 MF=4 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -300 960 0 0 {name=MB2 L=0.15 W=56 nf=8 mult=4
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 670 0 0 {name=CB2P model=cap_mim_m3_1 W=8.2 L=8.2 MF=4 spiceprefix=X}
+T {bank bit 2, four units} -1646 616 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 670 0 1 {name=CB2N model=cap_mim_m3_1 W=8.2 L=8.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 960 0 0 {name=MB2 L=0.15 W=120 nf=8 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {on for bit 0, wide for bank Q at ss_hot} -320 1022 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1400 770 0 0 {name=RB2P W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
-T {off switch nodes to vdd cut junction cap} -1558 832 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 770 0 1 {name=RB2N W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -1960 110 0 0 {name=MVP1 L=0.5 W=5 nf=1 mult=6
+T {on for bit 2, as MB0} -320 1022 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1400 770 0 0 {name=RB2P W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+T {L 13, so the bank nodes settle within a band change; off switch nodes to vdd cut junction cap} -1558 832 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 770 0 1 {name=RB2N W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} -1960 110 0 0 {name=MVP1 L=0.5 W=5 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {lower section, c-v step at vvar - 0.84 V, 0.35 V below the upper one at every corner} -2050 154 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 110 0 1 {name=MVN1 L=0.5 W=5 nf=1 mult=6
+T {lower section, x3, c-v step at vvar - 0.84 V, 0.35 V below the upper one at every corner} -2050 154 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 110 0 1 {name=MVN1 L=0.5 W=5 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -285,7 +285,7 @@ T {1 Mohm with CSF, pole near 50 kHz keeps ishift and mirror flicker off vb} 500
 C {sky130_fd_pr/cap_mim_m3_1.sym} 690 440 0 0 {name=CSF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 T {3.2 pF} 620 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 670 0 0 {name=CMP model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
-T {mode cap, 0.67 of bit 0, leaves direct mode a little below coupled mode, relocks either way at tt and ff_cold, not at ss_hot} -2129 616 0 0 0.2 0.2 {}
+T {mode cap, 0.43 of bit 0, sets the step between coupled and direct mode} -2129 616 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 670 0 1 {name=CMN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -295,8 +295,38 @@ T {on in coupled mode, scaled from MB0} 460 1022 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -1800 770 0 0 {name=RMP W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
 T {off switch nodes to vdd cut junction cap} -1958 832 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 770 0 1 {name=RMN W=0.35 L=39 model=res_high_po spiceprefix=X mult=1}
-N -1000 -170 -1000 -200 {}
-N 1000 -170 1000 -200 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1510 -680 0 0 {name=MTC L=0.5 W=32 nf=1 mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {8 more units steered into the tail in direct mode, start margin at hot corners, gate on the filtered pbias} 1630 -708 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1510 -540 0 0 {name=MSCP L=0.15 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {steers slice to the tail in direct mode} 1560 -505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -540 0 0 {name=MSCU L=0.15 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dumps slice in coupled mode} 1870 -598 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1860 -440 0 0 {name=RDC W=2 L=19 model=res_high_po spiceprefix=X mult=1}
+T {dump load, as RDA} 1970 -452 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 3 0 {name=CF1 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+T {fixed tank capacitance, 100 um^2 in two anti-parallel halves that keep the tank symmetric} 60 -78 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 10 1 0 {name=CF2 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -2240 110 0 0 {name=MVP2 L=2 W=1 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {third section, hvt W 1 L 2 x4, its c-v step lies lower, so the tuning gain is flatter across the range} -2330 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2240 110 0 1 {name=MVN2 L=2 W=1 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {third section, matches MVP2} 2150 172 0 0 0.2 0.2 {}
+N -1000 -170 -1030 -170 {}
+N 1000 -170 1030 -170 {}
 N 0 -330 0 -360 {}
 N -1000 -200 -1000 -270 {}
 N -1000 -270 1000 -270 {}
@@ -442,9 +472,10 @@ N -1980 110 -2000 110 {}
 N -1400 60 -1400 80 {}
 N -1400 80 -1660 80 {}
 N -1660 80 -1940 80 {}
-N -1940 80 -2200 80 {}
-N -2200 140 -2200 160 {}
-N -2220 110 -2240 110 {}
+N -1940 80 -2220 80 {}
+N -2220 80 -2480 80 {}
+N -2480 140 -2480 160 {}
+N -2500 110 -2520 110 {}
 N -1250 0 -1250 330 {}
 N -1250 330 -1400 330 {}
 N -1400 390 -1400 430 {}
@@ -476,9 +507,10 @@ N 1980 110 2000 110 {}
 N 1400 60 1400 80 {}
 N 1400 80 1660 80 {}
 N 1660 80 1940 80 {}
-N 1940 80 2200 80 {}
-N 2200 140 2200 160 {}
-N 2220 110 2240 110 {}
+N 1940 80 2220 80 {}
+N 2220 80 2480 80 {}
+N 2480 140 2480 160 {}
+N 2500 110 2520 110 {}
 N 1250 0 1250 330 {}
 N 1250 330 1400 330 {}
 N 1400 390 1400 430 {}
@@ -604,6 +636,31 @@ N -1200 -1000 -1080 -1000 {}
 N -1080 -1000 -830 -1000 {}
 N -830 -1000 -640 -1000 {}
 N -580 -1000 -390 -1000 {}
+N 850 -760 1530 -760 {}
+N 1530 -680 1530 -710 {}
+N 1530 -710 1530 -760 {}
+N 1490 -680 1470 -680 {}
+N 1490 -540 1470 -540 {}
+N 1820 -540 1800 -540 {}
+N 1530 -540 1650 -540 {}
+N 1860 -540 1980 -540 {}
+N 1530 -650 1530 -610 {}
+N 1530 -610 1860 -610 {}
+N 1860 -610 1860 -570 {}
+N 1530 -610 1530 -570 {}
+N 1530 -510 1530 -270 {}
+N 1000 -270 1530 -270 {}
+N 1860 -510 1860 -470 {}
+N 1860 -410 1860 -390 {}
+N 1840 -440 1820 -440 {}
+N -1000 -50 -30 -50 {}
+N 30 -50 1000 -50 {}
+N -1000 10 -30 10 {}
+N 30 10 1000 10 {}
+N -2220 80 -2220 140 {}
+N -2260 110 -2280 110 {}
+N 2220 80 2220 140 {}
+N 2260 110 2280 110 {}
 C {lab_wire.sym} -500 -270 0 0 {name=l1 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} -1000 230 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 230 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -666,8 +723,8 @@ C {lab_wire.sym} -1120 0 0 0 {name=l59 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} -1720 110 0 0 {name=l60 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} -2000 110 0 0 {name=l61 sig_type=std_logic lab=vctrl}
 C {lab_wire.sym} -1550 80 0 0 {name=l62 sig_type=std_logic lab=var_p}
-C {lab_pin.sym} -2200 160 0 0 {name=l63 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} -2240 110 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -2480 160 0 0 {name=l63 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} -2520 110 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1440 410 0 0 {name=l65 sig_type=std_logic lab=bank0_p}
 C {lab_pin.sym} -1400 510 0 0 {name=l66 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -1440 460 0 0 {name=l67 sig_type=std_logic lab=vss}
@@ -684,8 +741,8 @@ C {lab_wire.sym} 1120 0 0 0 {name=l79 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 1720 110 0 1 {name=l80 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2000 110 0 1 {name=l81 sig_type=std_logic lab=vctrl}
 C {lab_wire.sym} 1550 80 0 0 {name=l82 sig_type=std_logic lab=var_n}
-C {lab_pin.sym} 2200 160 0 1 {name=l83 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 2240 110 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 160 0 1 {name=l83 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 2520 110 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 410 0 1 {name=l85 sig_type=std_logic lab=bank0_n}
 C {lab_pin.sym} 1400 510 0 1 {name=l86 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 1440 460 0 1 {name=l87 sig_type=std_logic lab=vss}
@@ -747,3 +804,16 @@ C {lab_pin.sym} -330 -900 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -270 -1000 0 1 {name=l145 sig_type=std_logic lab=dlyd}
 C {lab_wire.sym} -480 -1000 0 0 {name=l146 sig_type=std_logic lab=dlyb}
 C {lab_wire.sym} -970 -1000 0 0 {name=l147 sig_type=std_logic lab=dly}
+C {lab_pin.sym} 1470 -680 0 0 {name=l148 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1470 -540 0 0 {name=l149 sig_type=std_logic lab=mode}
+C {lab_pin.sym} 1800 -540 0 0 {name=l150 sig_type=std_logic lab=modeb}
+C {lab_pin.sym} 1650 -540 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 -540 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1710 -610 0 0 {name=l153 sig_type=std_logic lab=slice3}
+C {lab_wire.sym} 1860 -490 0 0 {name=l154 sig_type=std_logic lab=dump3}
+C {lab_pin.sym} 1860 -390 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 -440 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1030 -170 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1030 -170 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -2280 110 0 0 {name=l159 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2280 110 0 1 {name=l160 sig_type=std_logic lab=vctrl}

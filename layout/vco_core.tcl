@@ -3,6 +3,14 @@ cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
 
+# sizes retuned after each extraction: XMT units (two cells), fingers of the three varactor
+# sections, the side of each XCF half, and XCMP and XCMN
+set tail_units 22
+set varactor_fingers {7 3 4}
+set fixed_side 7.07
+set mode_side 5.4
+if {$tail_units % 2} { error "XMT is drawn as two equal cells, so its units must be even" }
+
 # paint helpers, all coordinates in um
 
 proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
@@ -420,6 +428,7 @@ set reach [dict create]
 
 set lvt sky130_fd_pr__pfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
+set hvt sky130_fd_pr__pfet_01v8_hvt
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set short {min_allc 0 min_effl 0.27}
@@ -431,14 +440,12 @@ set mim sky130_fd_pr__cap_mim_m3_1
 # (4.88 um is the column length at w = 5)
 set pair_bar 1.0
 set cover [expr {round(100.0 * ($pair_bar - 0.1) / 4.88)}]
-device pair_p $lvt [list w 5 l 0.35 nf 18 botc 0 viadrn -$cover viasrc +$cover]
-device pair_n $nfet [concat {w 6 l 0.15 nf 3 botc 0} $short]
-device tail_10 $lvt {w 32 l 0.5 nf 10 botc 0}
-device tail_4 $lvt {w 32 l 0.5 nf 4 botc 0}
-device tail_2 $lvt {w 32 l 0.5 nf 2 botc 0}
-device tail_1 $lvt {w 32 l 0.5 nf 1 botc 0}
-device slice_4 $pfet [concat {w 10 l 0.15 nf 4 botc 0} $short]
-device slice_2 $pfet [concat {w 10 l 0.15 nf 2 botc 0} $short]
+device pair_p $lvt [list w 5 l 0.35 nf 14 botc 0 viadrn -$cover viasrc +$cover]
+device pair_n $nfet [concat {w 6 l 0.15 nf 4 botc 0} $short]
+foreach {cell nf} [list tail_half [expr {$tail_units / 2}] tail_4 4 tail_2 2 tail_1 1] {
+    device $cell $lvt [list w 32 l 0.5 nf $nf botc 0]
+}
+foreach nf {8 4 2} { device slice_$nf $pfet [concat {w 10 l 0.15 botc 0} nf $nf $short] }
 device pass_2 $lvt {w 10 l 0.35 nf 2 botc 0}
 device pass_1 $lvt {w 10 l 0.35 nf 1 botc 0}
 device pull $pfet {w 1 l 0.15 nf 1 botc 0}
@@ -447,68 +454,63 @@ device inv_n $nfet {w 1 l 0.15 nf 1 botc 0}
 device shift $nfet {w 4 l 4 nf 1 botc 0}
 device mode_n $nlvt {w 4 l 0.15 nf 1 botc 0}
 device mode_p $lvt {w 8 l 0.35 nf 1 botc 0}
-device bank_0 $nfet [concat {w 7 l 0.15 nf 8 botc 0} $short]
-device bank_1 $nfet [concat {w 7 l 0.15 nf 16 botc 0} $short]
-device bank_2 $nfet [concat {w 7 l 0.15 nf 32 botc 0} $short]
+foreach bit {0 1 2} { device bank_$bit $nfet [concat {w 15 l 0.15 botc 0} nf [expr {8 << $bit}] $short] }
 device mode_sw $nfet [concat {w 8 l 0.15 nf 4 botc 0} $short]
-device var_lvt $lvt {w 5 l 0.35 nf 12 botc 0}
-device var_std $pfet {w 5 l 0.5 nf 6 botc 0}
+foreach k {0 1 2} model [list $lvt $pfet $hvt] size {{w 5 l 0.35} {w 5 l 0.5} {w 1 l 2}} {
+    device var_$k $model [concat $size nf [lindex $varactor_fingers $k] botc 0]
+}
 device moscap $lvt {w 20 l 8 nf 6 botc 0}
-device r19 $hpo {w 0.35 l 19}
-device r10 $hpo {w 0.35 l 10}
-device r4 $hpo {w 0.35 l 4}
-device r39 $hpo {w 0.35 l 39}
+foreach l {39 19 16 13 4} { device r$l $hpo [list w 0.35 l $l] }
 device r19w2 $hpo {w 2.0 l 19}
 device r19w1 $hpo {w 1.0 l 19}
 device rfilt $xpo {w 0.35 l 20.375 nx 8}
 device rdelay $xpo {w 0.35 l 17 nx 4}
 device rshift $xpo {w 0.35 l 17 nx 8}
-device c16 $mim {w 16 l 16}
-device c37 $mim {w 37 l 37}
-device c6p6 $mim {w 6.6 l 6.6}
-device c5p9 $mim {w 5.9 l 5.9}
-device cmode $mim {w 5.4 l 5.4}
-device c20 $mim {w 20 l 20}
-device c22 $mim {w 22 l 22}
-device c40 $mim {w 40 l 40}
+foreach side {40 37 22 20 16 14} { device c$side $mim [list w $side l $side] }
+device cbit $mim {w 8.2 l 8.2}
+device cmode $mim [list w $mode_side l $mode_side]
+device cfix $mim [list w $fixed_side l $fixed_side]
 
 load vco_core
 
-# cross-coupled pairs, interleaved so that a mirror about x = 0 swaps the halves
+# cross-coupled pairs as a quad, MP1 at lower left and upper right, so that a mirror about x = 0
+# swaps the halves. The stubs take every second inner drain column, drain and gate in turn, and
+# the upper row swaps the two, so that each stub column carries one tank node across the channel.
 
 lassign [dict get $geo pair_p bbox] -> pby1 -> pby2
 set pitch [expr {2 * ([lindex [dict get $geo pair_p ring] 2] - 0.085)}]
-set cp_end [channel CP [expr {$pby2 + 0.3}] 1 {{tank_n 4} {tank_p 4}}]
+set cp_end [channel CP [expr {$pby2 + 0.3}] 1 {vdd {tank_n 4} {tank_p 4}}]
 set pu_y [expr {$cp_end + 0.3 + $pby2}]
-foreach k {0 1 2 3} lower {MP1 MP2 MP1 MP2} upper {MP2 MP1 MP2 MP1} {
-    set x [expr {($k - 1.5) * $pitch}]
-    put PL$k pair_p $x 0
-    put PU$k pair_p $x $pu_y v
+foreach k {0 1} lower {MP1 MP2} upper {MP2 MP1} {
+    put PL$k pair_p [expr {($k - 0.5) * $pitch}] 0
+    put PU$k pair_p [expr {($k - 0.5) * $pitch}] $pu_y v
     dict set inst PL$k device $lower
     dict set inst PU$k device $upper
-    straps PL$k {0 0 0 0} 1 $pair_bar
-    straps PU$k {0 0 0 0} 1 $pair_bar
+    straps PL$k {0 0 0 0} 0 $pair_bar
+    straps PU$k {0 0 0 0} 0 $pair_bar
 }
-foreach row {PL PU} dxs {{-4.48 0.64 5.76} {-5.76 -0.64 4.48}} gxs {{-1.92 3.2} {-3.2 1.92}} {
-    foreach k {0 1 2 3} {
+set drains [get PL0 D]
+set stubs {}
+for {set k 1} {$k < [llength $drains] - 1} {incr k 2} { dict lappend stubs [expr {$k % 4 == 1 ? "D" : "G"}] [lindex $drains $k] }
+foreach row {PL PU} roles {{D G} {G D}} {
+    foreach k {0 1} sign {1 -1} {
         set own [expr {[get $row$k device] eq "MP1" ? "tank_p" : "tank_n"}]
         set other [expr {$own eq "tank_p" ? "tank_n" : "tank_p"}]
-        foreach lx $dxs { term $row$k D $own CP $lx }
-        foreach lx $gxs { term $row$k G $other CP $lx }
+        foreach lx [dict get $stubs [lindex $roles 0]] { term $row$k D $own CP [expr {$sign * $lx}] }
+        foreach lx [dict get $stubs [lindex $roles 1]] { term $row$k G $other CP [expr {$sign * $lx}] }
     }
+    # the wells are tied to vdd at the shared ring column on x = 0
+    term ${row}0 B vdd CP [expr {$pitch / 2.0}]
 }
 
-# pair sources joined at both ends, taken up to the tail channel further on
+# pair sources joined across each row, taken up at both ends to the tail channel further on
 lassign [get PL0 strapS] -> sa -> sb
-set edge [expr {2 * $pitch + 0.6}]
-set xt [expr {2 * $pitch + 3.0}]
-foreach side {-1 1} {
-    set x [expr {$side * $edge}]
-    foreach row {PL PU} {
-        lassign [at ${row}0 0 [mid $sa $sb]] -> y
-        hwire 2 $y [expr {$side * 2 * $pitch}] [expr {$x + $side * 0.6}] $pair_bar
-        stack $x $y 2 3 0.9 0.9
-    }
+set edge [expr {$pitch + 0.6}]
+set xt [expr {$pitch + 3.0}]
+foreach row {PL0 PU0} {
+    lassign [at $row 0 [mid $sa $sb]] -> y
+    hwire 2 $y [expr {-$edge - 0.6}] [expr {$edge + 0.6}] $pair_bar
+    foreach side {-1 1} { stack [expr {$side * $edge}] $y 2 3 0.9 0.9 }
 }
 
 proc span {items gap} {
@@ -557,21 +559,23 @@ foreach k {0 1 2 3} dev {MN1 MN2 MN1 MN2} {
     straps N$k {0 0 0 0} 1
     set own [expr {$dev eq "MN1" ? "tank_p" : "tank_n"}]
     set gate [expr {$dev eq "MN1" ? "gate_p" : "gate_n"}]
-    foreach lx {-0.84 0.28} { term N$k D $own CN $lx }
-    term N$k G $gate CN 1.4
+    foreach lx [lrange [get N$k D] 0 end-1] { term N$k D $own CN $lx }
+    term N$k G $gate CN [expr {[lindex [get N$k cols] end] + 0.56}]
 }
 
 # pair sources on one strap, taken up at both ends so that each tank node sees one
 lassign [get N0 strapS] sx1 sa -> sb
 lrect N0 metal2 [expr {$sx1 - 2.3}] $sa [expr {3 * $npitch - $sx1 + 2.3}] $sb
-term N0 S vss CN -2.965 1.6
-term N3 S vss CN 2.965 1.6
+term N0 S vss CN [expr {$sx1 - 1.355}] 1.6
+term N3 S vss CN [expr {1.355 - $sx1}] 1.6
 dict lappend reach CN/vss [expr {-$xt - 2.0}]
-set n_inner [expr {2 * $npitch + 2.5}]
-set left {{CC2 c16 2.0} {RG2 r19} {MSP2 mode_p} {MSN2 mode_n}}
-set right {{CC1 c16 2.0} {RG1 r19} {MSP1 mode_p} {MSN1 mode_n}}
+set n_inner [expr {2 * $npitch + 3.0}]
+set left {{CC2 c14 2.0} {RG2 r19} {MSP2 mode_p} {MSN2 mode_n} {CF1 cfix 2.0}}
+set right {{CC1 c14 2.0} {RG1 r19} {MSP1 mode_p} {MSN1 mode_n} {CF2 cfix 2.0}}
 halves $n_edge N $n_inner 2.0 $left $right
 foreach m {MSP2 MSN2 MSP1 MSN1} { straps $m }
+wire CF1 {top tank_p bottom tank_n} CN
+wire CF2 {top tank_n bottom tank_p} CN
 wire CC2 {top tank_p bottom gate_n} CN
 wire RG2 {A gate_n B vb} CN
 wire MSP2 {D tank_p G mode S gate_n B vdd} CN
@@ -585,9 +589,9 @@ set n_bottom [expr {$n_edge - [tallest [concat $left {{N0 pair_n}}]]}]
 # bank switches, sense and bank resistors; tank capacitors and varactors below them
 
 set items {
-    {RMP r39} {RB2P r39} {RB1P r39} {RB0P r39} {RS1 r19}
-    {MB1 bank_1} {MB2 bank_2} {RSH r10} {MB0 bank_0} {MMC mode_sw}
-    {RS2 r19} {RB0N r39} {RB1N r39} {RB2N r39} {RMN r39}
+    {RMP r39} {RB2P r13} {RB1P r13} {RB0P r13} {RS1 r19}
+    {MB1 bank_1} {MB2 bank_2} {RSH r16} {MB0 bank_0} {MMC mode_sw}
+    {RS2 r19} {RB0N r13} {RB1N r13} {RB2N r13} {RMN r39}
 }
 set b_edge [expr {$n_bottom - 2.0 - [tallest $items]}]
 row $b_edge v [expr {-[span $items 2.0] / 2.0}] 2.0 $items
@@ -610,67 +614,68 @@ wire RSH {A vb B vcm} CB
 
 set v_edge [expr {$cb_end - 1.5}]
 # the varactors outside their coupling capacitor, so that the tank track ends at it
-set left {{VP0 var_lvt} {VP1 var_std} {RVP r4} {CVP c37 2.0 h} {CB2P0 c5p9 3.5} {CB2P1 c5p9 2.0} {CB2P2 c5p9 2.0} {CB2P3 c5p9 2.0} {CB1P0 c5p9 2.0} {CB1P1 c5p9 2.0} {CB0P c6p6 2.0} {CMP cmode 2.0}}
+set left {{VP0 var_0} {VP1 var_1} {VP2 var_2} {RVP r4} {CVP c37 2.0 h} {CB2P0 cbit 3.5} {CB2P1 cbit 2.0} {CB2P2 cbit 2.0} {CB2P3 cbit 2.0} {CB1P0 cbit 2.0} {CB1P1 cbit 2.0} {CB0P0 cbit 2.0} {CMP cmode 1.5}}
 set right [lmap item $left { lreplace $item 0 0 [string map {P N} [lindex $item 0]] }]
 halves $v_edge N 2.0 2.0 $left $right
+# the hvt section is too short for split straps, so both of its straps take the whole column
+lassign [dict get $geo var_2 sd] lo hi
 foreach side {P N} tank {tank_p tank_n} var {var_p var_n} {
-    straps V${side}0 {0.8 0 0 0.8} 1
-    straps V${side}1 {0.8 0 0 0.8} 1
+    set low [string tolower $side]
+    foreach k {0 1 2} bar [list 0 0 [expr {$hi - $lo - 0.08}]] {
+        straps V$side$k {0.8 0 0 0.8} 1 $bar
+        wire V$side$k "D $var S $var G vctrl" CB
+    }
     wire CV$side "top $tank bottom $var" CB
-    wire V${side}0 "D $var S $var G vctrl" CB
-    wire V${side}1 "D $var S $var G vctrl" CB
     wire RV$side "A $var B vvar" CB
-    foreach k {0 1 2 3} { wire CB2$side$k "top $tank bottom bank2_[string tolower $side]" CB }
-    foreach k {0 1} { wire CB1$side$k "top $tank bottom bank1_[string tolower $side]" CB }
-    wire CB0$side "top $tank bottom bank0_[string tolower $side]" CB
-    wire CM$side "top $tank bottom mcap_[string tolower $side]" CB
+    foreach {bit units} {2 4 1 2 0 1} {
+        for {set k 0} {$k < $units} {incr k} { wire CB$bit$side$k "top $tank bottom bank${bit}_$low" CB }
+    }
+    wire CM$side "top $tank bottom mcap_$low" CB
 }
 
 # tail, its mirror and the band slices above the pmos pair
 
 set pu_top [expr {$pu_y - $pby1}]
-set c2_end [channel C2 [expr {$pu_top + 0.3}] 1 {{psrc 2 4.0} pbias itail slice2 slice1 {vdd 2 4.0}}]
+set c2_end [channel C2 [expr {$pu_top + 0.3}] 1 {{psrc 2 4.0} pbias itail slice3 slice2 slice1 {vdd 2 4.0}}]
 foreach side {-1 1} {
     set x [expr {$side * $edge}]
     vwire 3 $x [lindex [at PL0 0 [mid $sa $sb]] 1] [ty C2 psrc] 1.2
     stack $x [ty C2 psrc] 2 3 1.08 3.88
     dict lappend reach C2/psrc $x
 }
-foreach k {0 1 2 3} { foreach lx {-3.84 3.84} { term PU$k S psrc C2 $lx } }
-set items {{MTB0 tail_1} {MTA0 tail_2} {MT0 tail_10} {MD tail_4} {MT1 tail_10} {MTA1 tail_2} {MTB1 tail_1}}
+foreach k {0 1} { foreach lx [lreplace [get PU$k S] 1 end-1] { term PU$k S psrc C2 $lx } }
+set items {{MTC0 tail_4} {MTB0 tail_1} {MTA0 tail_2} {MT0 tail_half} {MD tail_4} {MT1 tail_half 0 h} {MTA1 tail_2} {MTB1 tail_1} {MTC1 tail_4}}
 set r2_edge [expr {$c2_end + 0.3}]
 row $r2_edge v [expr {-[span $items 1.5] / 2.0}] 1.5 $items
 foreach item $items { straps [lindex $item 0] {0.8 0 0 0.8} 1 }
 # drain stubs placed clear of the pair's source stubs, mirrored between the two halves
-foreach m {MT0 MT1} columns {{2 8} {2 8}} {
+foreach m {MT0 MT1} {
     wire $m {G pbias} C2
-    foreach k $columns { term $m D psrc C2 [lindex [get $m cols] $k] 0.4 }
+    foreach k {2 8} { term $m D psrc C2 [lindex [get $m cols] $k] 0.4 }
     term $m S vdd C2 [expr {[lindex [get $m cols] end] + 0.16}] 1.2
 }
 wire MD {D itail G itail S vdd} C2
-wire MTA0 {D slice2 G pbias S vdd} C2
-wire MTA1 {D slice2 G pbias S vdd} C2
-wire MTB0 {D slice1 G pbias S vdd} C2
-wire MTB1 {D slice1 G pbias S vdd} C2
+foreach {m net} {MTA0 slice2 MTA1 slice2 MTB0 slice1 MTB1 slice1 MTC0 slice3 MTC1 slice3} { wire $m "D $net G pbias S vdd" C2 }
 set r2_top [expr {$r2_edge + [tallest $items]}]
 
 # enable, filter, delay, level shift and band logic
 
-set c1_end [channel C1 [expr {$r2_top + 0.3}] 1 {{psrc 2 1.2} slice2 slice1 dump2 dump1 band2 band2b band1 band1b band0 band0b pfilt enb itail pbias vco_en dlyd dlyb dly mode modeb ishift shgate vb vdd vss}]
+set c1_end [channel C1 [expr {$r2_top + 0.3}] 1 {{psrc 2 1.2} slice3 slice2 slice1 dump3 dump2 dump1 band2 band2b band1 band1b band0 band0b pfilt enb itail pbias vco_en dlyd dlyb dly mode modeb ishift shgate vb vdd vss}]
 set items {
-    {MSAP slice_4} {MSAU slice_4} {MSBP slice_2} {MSBU slice_2} {MEP pass_2} {MFS pass_2} {MFD pass_1} {MEU pull}
+    {MSCP slice_8} {MSCU slice_8} {MSAP slice_4} {MSAU slice_4} {MSBP slice_2} {MSBU slice_2} {MEP pass_2} {MFS pass_2} {MFD pass_1} {MEU pull}
     {MIEp inv_p} {MIEn inv_n} {MIMp inv_p} {MIMn inv_n} {MIB0p inv_p} {MIB0n inv_n} {MIB1p inv_p} {MIB1n inv_n}
     {MIB2p inv_p} {MIB2n inv_n} {MI3p inv_p} {MI3n inv_n} {MI4p inv_p} {MI4n inv_n} {MDR inv_n} {MSH1 shift} {MSH2 shift}
-    {RF rfilt} {RD rdelay} {RSF rshift} {RDA r19w2} {RDB r19w1} {CPB c20 2.0} {CD c22 2.0} {CSF c40 2.0} {CVB c16 2.0}
+    {RF rfilt} {RD rdelay} {RSF rshift} {RDC r19w2} {RDA r19w2} {RDB r19w1} {CPB c20 2.0} {CD c22 2.0} {CSF c40 2.0} {CVB c16 2.0}
 }
 set t_edge [expr {$c1_end + 0.3}]
 row $t_edge v [expr {-[span $items 2.0] / 2.0}] 2.0 $items
-foreach m {MSAP MSAU MSBP MSBU MEP MFS MFD} { straps $m }
+foreach m {MSCP MSCU MSAP MSAU MSBP MSBU MEP MFS MFD} { straps $m }
 foreach m {MEU MIEp MIEn MIMp MIMn MIB0p MIB0n MIB1p MIB1n MIB2p MIB2n MI3p MI3n MI4p MI4n MDR MSH1 MSH2} { straps $m {0.8 0 0 0.8} 1 }
-wire MSAP {D psrc G band2 S slice2 B vdd} C1
-wire MSAU {D dump2 G band2b S slice2 B vdd} C1
-wire MSBP {D psrc G band1 S slice1 B vdd} C1
-wire MSBU {D dump1 G band1b S slice1 B vdd} C1
+foreach {letter k on off} {C 3 mode modeb A 2 band2 band2b B 1 band1 band1b} {
+    wire MS${letter}P "D psrc G $on S slice$k B vdd" C1
+    wire MS${letter}U "D dump$k G $off S slice$k B vdd" C1
+    wire RD$letter "A vss B dump$k" C1
+}
 wire MEP {D pfilt G enb S itail B vdd} C1
 wire MFS {D pbias G dlyd S pfilt B vdd} C1
 wire MFD {D pbias G dlyb S pbias B vdd} C1
@@ -685,8 +690,6 @@ wire MSH2 {D vb G shgate S vss} C1
 wire RF {A pbias B pfilt} C1
 wire RD {A dly B vco_en} C1
 wire RSF {A shgate B ishift} C1
-wire RDA {A vss B dump2} C1
-wire RDB {A vss B dump1} C1
 wire CPB {top pbias bottom vdd} C1
 wire CD {top dly bottom vss} C1
 wire CSF {top shgate bottom vss} C1
