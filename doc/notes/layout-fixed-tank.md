@@ -62,7 +62,7 @@ At ss_hot and ss_cold band 0 does not start in coupled mode. The bench's kick de
 30 ns at ss_cold and 70 ns at ss_hot, and the NMOS gates sit at their threshold (0.783 V against 0.782 V at ss_cold).
 Band 7 runs at both corners once the band steps. On the schematic of the same commit band 0 does start at both
 corners (0.17 V at ss_hot and 0.64 V at ss_cold after 45 ns, `signoff sim --schematic`), and at ss_hot band 7 runs at
-5.753 GHz against 5.100 GHz extracted. The most likely cause is the slower extracted tank: the coil's parallel
+5.753 GHz against 5.100 GHz extracted. The most likely cause is the slower extracted tank. The coil's parallel
 resistance falls with the frequency, and in the largest band the pair's gm at the start no longer covers the loss.
 The triode margins printed at those two corners are therefore band 7's alone, and the bench passes them although
 band 0 never oscillates. No size was changed here, so the retuning on this extraction has to restore the start.
