@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "crossings/oscillator.toml"
-CORNERS = ("ss_cold", "ff_hot_low", "ss_passives_low", "ff_passives_high")
+CORNERS = ("ss_cold_typical", "ss_cold_high", "ss_passives_low", "ff_passives_high", "ss_high_supply_cold",
+           "ff_high_supply_hot")
 BENCHES = ("bias", "vco")
 RESULTS = ROOT / "build" / "crossings"
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
