@@ -10,13 +10,12 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 xvco tank_p tank_n lo_p lo_n vctrl vvar band2 band1 band0 mode vco_en itail ishift ibuf vdd 0 vco
 cload lo_p lo_n 100f
 xpre tank_p tank_n mc pout ipre vdd 0 prescaler
-xcnt pout refb_out n_sel fb mc clk vdd 0 counters
-* pfd input and controller clock input
-cfb fb 0 15f
-* the operating point holds the counters' clock low: the prescaler and counter latches in one loop leave newton no
-* single solution, and at ff_cold its gmin and source stepping both failed; the transient releases it at once
+* the counters stand as their input capacitance on pout, and mc is held at the divide-by-4 level they keep at N = 32;
+* in the full deck they made every nanosecond of the transient 1.7 times slower and moved no band by 1 MHz
+ccnt pout 0 68f
+vmc mc 0 0
+* the operating point holds the prescaler output low, because its latches leave newton no single solution
 .ic v(pout)=0
-cclk clk 0 5f
 xpk tank_p tank_n ipk vmid amp_sel pk_clr amp_ok vdd 0 peakdet
 * synchroniser input
 camp amp_ok 0 3f
@@ -45,11 +44,6 @@ vampsel ampselsource 0 0
 rampsel ampselsource amp_sel 1k
 vpkclr pkclrsource 0 0
 rpkclr pkclrsource pk_clr 1k
-vnsel nselsource 0 {vdd}
-rnsel nselsource n_sel 1k
-* reference buffer output with real edges
-vref refsource 0 pulse(0 {vdd} 1n 60p 60p 3.14n 6.4n)
-rref refsource refb_out 100
 
 * the noiseless tank is started by a short charge into one side, or by a small offset current
 ikick 0 tank_p pulse(0 0.5m 100p 20p 20p 200p 1)

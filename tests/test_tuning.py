@@ -136,26 +136,43 @@ def test_schedule_gives_each_kind_of_step_its_hold():
     assert spans == [(0, 50), (50, 70), (70, 95), (95, 120), (120, 140), (140, 180), (180, 205)]
 
 
+def test_schedule_holds_the_switch_to_coupled_mode_and_direct_steps_apart():
+    points = [(0, 0.35, 0), (1, 0.35, 0), (0, 0.35, 0), (0, 0.35, 1), (0, 0.9, 1), (1, 0.9, 1), (1, 0.9, 0)]
+    spans = vco.schedule(points, first=30, change=25, hold=20, bank_on=40, switch=100, direct=12)
+    assert [stop - start for start, stop in spans] == [30, 12, 12, 100, 20, 25, 25]
+    # without them both steps fall back to the band and mode holds
+    spans = vco.schedule(points, first=30, change=25, hold=20, bank_on=40)
+    assert [stop - start for start, stop in spans] == [30, 25, 40, 25, 20, 25, 25]
+
+
 def test_pwl_steps_at_the_span_starts():
     text = vco._pwl([0.0, 1.8, 1.8, 0.0], [(0, 5e-8), (5e-8, 7e-8), (7e-8, 9e-8), (9e-8, 1e-7)], 1e-10)
     values = [float(x) for x in text.strip("[] ").split()]
     assert values == pytest.approx([0, 0, 5e-8, 0, 5.01e-8, 1.8, 7e-8, 1.8, 7.01e-8, 1.8, 9e-8, 1.8, 9.01e-8, 0])
 
 
-def test_sweep_keeps_vctrl_across_band_changes_and_reads_direct_at_the_bottom():
+def test_sweep_starts_in_direct_mode_and_keeps_vctrl_across_band_changes():
     points = vco.sweep_points(VCTRL)
     coupled = [p for p in points if p[2] == 1]
     direct = [p for p in points if p[2] == 0]
-    assert len(coupled) == vco.BANDS * len(VCTRL)
-    assert [p[1] for p in coupled[:5]] == VCTRL and [p[1] for p in coupled[5:10]] == VCTRL[::-1]
-    assert sorted({p[0] for p in coupled}) == list(range(vco.BANDS))
+    assert points[:len(direct)] == direct
+    assert [p[0] for p in direct] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert all(p[1] == VCTRL[0] for p in direct)
+    assert coupled[0] == (direct[-1][0], direct[-1][1], 1)
     for before, after in zip(points, points[1:]):
         if before[0] != after[0]:
             assert before[1] == after[1]
             assert bin(before[0] ^ after[0]).count("1") == 1
-    assert sorted(p[0] for p in direct) == list(range(vco.BANDS))
-    assert all(p[1] == VCTRL[0] for p in direct)
-    assert coupled[-1][1] == VCTRL[0]
+    for band in range(vco.BANDS):
+        values = sorted(p[1] for p in coupled if p[0] == band)
+        assert values == (VCTRL if band in (0, vco.BANDS - 1) else [VCTRL[0], VCTRL[-1]])
+    assert len(coupled) == 2 * len(VCTRL) + 2 * (vco.BANDS - 2)
+
+
+def test_sweep_reads_every_vctrl_value_in_the_bands_asked_for():
+    coupled = [p for p in vco.sweep_points(VCTRL, full=(3,)) if p[2] == 1]
+    assert sorted(p[1] for p in coupled if p[0] == 3) == VCTRL
+    assert sorted(p[1] for p in coupled if p[0] == 0) == [VCTRL[0], VCTRL[-1]]
 
 
 def edges(enable_at, assert_at, stop=2e-7):

@@ -23,9 +23,30 @@ HOLD = 17e-9
 READ = 7e-9
 EDGE = 100e-12
 VCTRL_EDGE = 1e-9
+
+# every staircase starts from the kick in direct mode, as the controller does, and the gate bias takes about
+# 100 ns to settle after the switch to coupled mode
+START = 30e-9
+SWITCH = 100e-9
+
+# the sweep reads only the amplitude in direct mode, which settles to 1.5% within 12 ns of a band change
+DIRECT = 12e-9
+SWEEP_HOLDS = {"first": START, "direct": DIRECT}
+
+# a read below FLOOR, or whose second half keeps less than DECAY of the first half's amplitude, does not count as
+# oscillating, because the crossings of a silent or dying tank give a frequency of noise
+FLOOR = 0.02
+DECAY = 0.98
+
 START_LIMIT = 1e-6
+# the start run reads times, not frequency; at 8 ps start_ns moved by 0.01 ns against 4 ps at tt and ss_cold
+START_STEP = "8p"
 ENABLE_AT = 5e-9
 PK_CLR_HOLD = 200e-9
+
+# the thresholds were 0.417 and 0.495 V at ss_cold and 0.460 and 0.546 V at tt
+PEAKDET_BRACKETS = ((0.34, 0.54), (0.41, 0.61))
+PEAKDET_STEPS = 5
 
 WAVES = ["v(tank_p)", "v(tank_n)", "v(lo_p)", "v(lo_n)", "v(xvco.xcore.gate_p)", "v(xvco.xcore.gate_n)"]
 CURVES = "vco_curves.json"
@@ -40,16 +61,22 @@ def vctrl_points(count=POINTS):
     return list(np.linspace(low, high, count))
 
 
-def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON):
+def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON, switch=None, direct=None):
     """(start, stop) of each (band, vctrl, mode) point when they are stepped through in one transient.
 
     A band bit that falls switches its bank capacitor in, and the bank nodes then discharge through their bias
-    resistors for about 20 ns, so such a change is held longer than one that only switches capacitance out.
+    resistors for about 20 ns, so such a change is held longer than one that only switches capacitance out. When
+    given, switch is the hold after a change from direct to coupled mode, and direct the hold of every step within
+    direct mode.
     """
     spans, now, previous = [], 0.0, None
     for point in points:
         if previous is None:
             length = first
+        elif switch is not None and previous[2] == 0 and point[2] == 1:
+            length = switch
+        elif direct is not None and previous[2] == 0 and point[2] == 0:
+            length = direct
         elif previous[0] & ~point[0]:
             length = bank_on
         elif point[0] != previous[0] or point[2] != previous[2]:
@@ -85,41 +112,92 @@ def _body(lines):
     return "\n".join([spice.level("coil"), spice.level("vco"), spice.deck("vco", {"sweep": "\n".join(lines)})])
 
 
+def envelope(time, difference, start, stop):
+    """Amplitude over [start, stop], and its change from the first half of the window to the second as a share."""
+    middle = (start + stop) / 2
+    early = measure.amplitude(time, difference, start=start, stop=middle)
+    late = measure.amplitude(time, difference, start=middle, stop=stop)
+    return measure.amplitude(time, difference, start=start, stop=stop), late / early - 1 if early > 0 else -1.0
+
+
+def sustained(amplitude, change):
+    return amplitude >= FLOOR and change >= DECAY - 1
+
+
+def describe(point, amplitude, change):
+    band, vctrl, mode = point
+    return (f"band {band}, vctrl {vctrl:.3f} V, {'coupled' if mode else 'direct'} mode does not oscillate "
+            f"({amplitude * 1e3:.3g} mV, {change * 100:+.3g}% over the read)")
+
+
 def _read(data, span, point):
-    """Figures of one point from the last READ seconds of its span."""
+    """Figures of one point from the last READ seconds of its span.
+
+    A point that does not oscillate reads with zero amplitude and no frequency, and keeps what was seen in swing and
+    change.
+    """
     time = data["time"]
     start, stop = span[1] - READ, span[1]
     plus, minus = data["v(tank_p)"], data["v(tank_n)"]
     middle = start + READ / 2
     chosen = (time >= start) & (time <= stop)
-    return {
+    swing, change = envelope(time, plus - minus, start, stop)
+    read = {
         "point": point,
-        "frequency": measure.differential_frequency(time, plus, minus, start=start, stop=stop),
-        "drift": (measure.differential_frequency(time, plus, minus, start=middle, stop=stop)
-                  - measure.differential_frequency(time, plus, minus, start=start, stop=middle)),
-        "amplitude": measure.amplitude(time, plus - minus, start=start, stop=stop),
+        "oscillating": sustained(swing, change),
+        "swing": swing,
+        "change": change,
         "lo": measure.amplitude(time, data["v(lo_p)"] - data["v(lo_n)"], start=start, stop=stop),
         "gate": (data["v(xvco.xcore.gate_p)"][chosen], data["v(xvco.xcore.gate_n)"][chosen]),
         "drain": (plus[chosen], minus[chosen]),
     }
+    if not read["oscillating"]:
+        return {**read, "frequency": float("nan"), "drift": float("nan"), "amplitude": 0.0}
+    return {
+        **read,
+        "frequency": measure.differential_frequency(time, plus, minus, start=start, stop=stop),
+        "drift": (measure.differential_frequency(time, plus, minus, start=middle, stop=stop)
+                  - measure.differential_frequency(time, plus, minus, start=start, stop=middle)),
+        "amplitude": swing,
+    }
 
 
-def _staircase(points, name, probe=False):
-    """One transient through (band, vctrl, mode) points; the reads of each point, and the pair threshold if asked."""
+def oscillating(reads):
+    """The reads, if every one oscillates; otherwise the error names the points that do not."""
+    dead = [describe(read["point"], read["swing"], read["change"]) for read in reads if not read["oscillating"]]
+    if dead:
+        raise measure.MeasureError("; ".join(dead))
+    return reads
+
+
+def _staircase(points, name, probe=False, holds=None):
+    """One transient through (band, vctrl, mode) points; the reads of each point, and the pair threshold if asked.
+
+    The tank starts from the kick in direct mode in the first point's band and vctrl, and a first point in coupled
+    mode follows START of that. holds overrides the hold times of schedule(). The probe sits at the pair's mean gate
+    and drain voltages over the first oscillating read in coupled mode, and gives None without one.
+    """
     if not points:
         raise ValueError("a staircase needs one point at least")
-    spans = schedule(points)
-    lines = _stepped(points, spans) + [f"save {' '.join(WAVES)}", "tran 2p %g 0 4p" % spans[-1][1],
-                                       f"wrdata {name}.dat {' '.join(WAVES)}"]
+    steps = list(points)
+    if points[0][2] != 0:
+        steps.insert(0, (points[0][0], points[0][1], 0))
+    chosen = {"first": FIRST if len(steps) == len(points) else START, "switch": SWITCH, **(holds or {})}
+    every = schedule(steps, **chosen)
+    spans = every[len(steps) - len(points):]
+    lines = _stepped(steps, every) + [f"save {' '.join(WAVES)}", "tran 2p %g 0 4p" % every[-1][1],
+                                      f"wrdata {name}.dat {' '.join(WAVES)}"]
     spice.run(f"oscillator bench, {name}", _body(lines), name, minutes=20)
     data = spice.table(spice.folder() / f"{name}.dat")
     reads = [_read(data, span, point) for span, point in zip(spans, points)]
     if not probe:
         return reads, None
-    # the probe sits at the pair's mean gate and drain voltages over the first read
-    start, stop = spans[0][1] - READ, spans[0][1]
-    gate = measure.mean(data["time"], data["v(xvco.xcore.gate_p)"], start, stop)
-    drain = measure.mean(data["time"], data["v(tank_p)"], start, stop)
+    running = [stop for (_, stop), read in zip(spans, reads) if read["point"][2] == 1 and read["oscillating"]]
+    if not running:
+        return reads, None
+    stop = running[0]
+    gate = measure.mean(data["time"], data["v(xvco.xcore.gate_p)"], stop - READ, stop)
+    drain = measure.mean(data["time"], data["v(tank_p)"], stop - READ, stop)
     return reads, pair_threshold(gate, drain, f"{name}_probe")
 
 
@@ -134,7 +212,7 @@ def pair_threshold(gate, drain, name):
 
 
 def tuning_curve(band, vctrl_values, mode=1, name=None):
-    return _staircase([(band, float(v), mode) for v in vctrl_values], name or f"vco_b{band}_m{mode}")[0]
+    return oscillating(_staircase([(band, float(v), mode) for v in vctrl_values], name or f"vco_b{band}_m{mode}")[0])
 
 
 def tuning(band, vctrl_values, mode=1):
@@ -144,7 +222,7 @@ def tuning(band, vctrl_values, mode=1):
 
 def frequencies(points, name):
     """Frequencies (Hz) at (band, vctrl, mode) points, stepped through in one run."""
-    return [read["frequency"] for read in _staircase(points, name)[0]]
+    return [read["frequency"] for read in oscillating(_staircase(points, name)[0])]
 
 
 PRESET = ["xvco.xcore.var_p", "xvco.xcore.var_n", "xvco.xcore.gate_p", "xvco.xcore.gate_n", "xvco.xcore.vb",
@@ -152,15 +230,25 @@ PRESET = ["xvco.xcore.var_p", "xvco.xcore.var_n", "xvco.xcore.gate_p", "xvco.xco
 
 
 def settled(band, vctrl, stop=200e-9, mode=1):
-    """Frequency over the last 10 ns of a long run, and the slow nodes' mean over its last 2 ns, to preset a loop."""
+    """Frequency over the last 10 ns of a long run, and the slow nodes' mean over its last 2 ns, to preset a loop.
+
+    The run starts in direct mode and, for coupled mode, switches after START, then holds stop in that mode.
+    """
     waves = ["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in PRESET]
     name = f"vco_settled_b{band}"
-    lines = ["save " + " ".join(waves)] + _held(band, vctrl, mode)
-    lines += ["tran 2p %g 0 4p" % stop, f"wrdata {name}.dat {' '.join(waves)}"]
+    vdd = spice.vdd()
+    head = START if mode else 0.0
+    lines = ["save " + " ".join(waves)] + _held(band, vctrl, 0)
+    if mode:
+        lines.append(f"alter @vmode[pwl] = [ 0 0 {head:g} 0 {head + EDGE:g} {mode * vdd:g} ]")
+    lines += ["tran 2p %g 0 4p" % (head + stop), f"wrdata {name}.dat {' '.join(waves)}"]
     spice.run("oscillator settled nodes", _body(lines), name, minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")
     time = data["time"]
     last = time >= time[-1] - 2e-9
+    amplitude, change = envelope(time, data["v(tank_p)"] - data["v(tank_n)"], time[-1] - READ, time[-1])
+    if not sustained(amplitude, change):
+        raise measure.MeasureError(describe((band, vctrl, mode), amplitude, change))
     frequency = measure.differential_frequency(time, data["v(tank_p)"], data["v(tank_n)"], start=time[-1] - 10e-9)
     return frequency, {node: float(data[f"v({node})"][last].mean()) for node in PRESET}
 
@@ -199,20 +287,19 @@ def gate_load(band, vctrl):
                                 + "; ".join(failed))
 
 
-def sweep_points(vctrl):
-    """Coupled mode through every band, up and down in turn so that a band change keeps vctrl, then direct mode at
-    the bottom of the range, where the direct amplitude is least, through every band.
+def sweep_points(vctrl, full=(0, BANDS - 1)):
+    """Direct mode at the bottom of the range, where the direct amplitude is least, through every band, then coupled
+    mode back through every band, up and down in turn so that a band change keeps vctrl.
 
-    The bands go in Gray order, because two band bits switching at once stopped a run on a too small time step.
+    The bands go in Gray order, because two band bits switching at once stopped a run on a too small time step, and
+    the coupled bands retrace the direct ones, so the switch to coupled mode keeps band and vctrl. The bands in full
+    are read at every vctrl value, the others at the ends of the range only, which give their span.
     """
     order = [band ^ (band >> 1) for band in range(BANDS)]
-    points = []
-    for index, band in enumerate(order):
-        values = vctrl if index % 2 == 0 else vctrl[::-1]
-        points += [(band, float(v), 1) for v in values]
-    bottom = float(vctrl[0]) if BANDS % 2 == 0 else float(vctrl[-1])
-    last = order[-1]
-    points += [(last ^ code ^ (code >> 1), bottom, 0) for code in range(BANDS)]
+    points = [(band, float(vctrl[0]), 0) for band in order]
+    for index, band in enumerate(order[::-1]):
+        values = [float(v) for v in (vctrl if band in full else (vctrl[0], vctrl[-1]))]
+        points += [(band, v, 1) for v in (values if index % 2 == 0 else values[::-1])]
     return points
 
 
@@ -233,7 +320,7 @@ def start_time(band, vctrl, threshold, name="vco_start"):
         # a 1 uA offset stands in for mismatch and noise, so the symmetric tank can leave its balance
         "alter ioffset dc = 1u",
         "save v(vco_en) v(amp_ok) v(tank_p) v(tank_n) v(startflag)", f"stop when v(startflag) > {vdd / 2:g}",
-        "tran 2p %g 0 4p" % START_LIMIT, f"wrdata {name}.dat v(vco_en) v(amp_ok) v(tank_p) v(tank_n)"]
+        f"tran 2p {START_LIMIT:g} 0 {START_STEP}", f"wrdata {name}.dat v(vco_en) v(amp_ok) v(tank_p) v(tank_n)"]
     spice.run("oscillator start", _body(lines), name, minutes=15)
     data = spice.table(spice.folder() / f"{name}.dat")
     swing = np.abs(data["v(tank_p)"] - data["v(tank_n)"])
@@ -263,78 +350,116 @@ def enable_to_assert(time, enable, asserted, level, after=0.0):
     return float(time[index - 1] + share * (time[index] - time[index - 1]) - rises[0])
 
 
+def thresholds():
+    """Tank amplitudes (V) at which amp_ok asserts with amp_sel 0 and 1.
+
+    Each amp_sel is bisected in its own bracket of PEAKDET_BRACKETS, 5 peak detector runs to 6 mV, against 8 runs to
+    4 mV over the peakdet bench's wide bracket, which is still searched if a threshold lies at a bound.
+    """
+    found = []
+    for selection, (low, high) in enumerate(PEAKDET_BRACKETS):
+        search = {"low": low, "high": high, "steps": PEAKDET_STEPS}
+        text = spice.run("peakdet threshold search", spice.deck("peakdet", {"selections": selection, **search}),
+                         f"vco_peakdet_sel{selection}", minutes=10)
+        try:
+            found.append(peakdet.threshold(text, selection, **search))
+        except spice.SimulationError as error:
+            print(f"{error}; searching the wide bracket", file=sys.stderr)
+            found.append(peakdet.assert_amplitude(selection))
+    return found
+
+
+def curve_figures(coupled, vmid):
+    """Band plan figures from the coupled reads, which must all oscillate."""
+    bands = {band: sorted((r for r in coupled if r["point"][0] == band), key=lambda r: r["point"][1])
+             for band in range(BANDS)}
+    curves = {band: ([r["point"][1] for r in rows], [r["frequency"] for r in rows]) for band, rows in bands.items()}
+    full = [band for band in range(BANDS) if len(curves[band][0]) >= 3]
+    ranges = [bandplan.band_range(*curves[band]) for band in range(BANDS)]
+    low, high = bandplan.coverage(ranges)
+    centres = [float(np.interp(vmid, *curves[band])) for band in range(BANDS)]
+    lock_band = bandplan.nearest_band(centres, LOCK)
+    in_range = [r["lo"] for r in coupled if LO_RANGE[0] <= r["frequency"] <= LO_RANGE[1]]
+    if not in_range:
+        raise bandplan.TuningError("no tuning point falls in the LO range")
+    nominal = float(np.interp(vmid, [r["point"][1] for r in bands[NOMINAL_BAND]],
+                              [r["amplitude"] for r in bands[NOMINAL_BAND]]))
+    figures = {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9,
+               "band_overlap_pct": bandplan.least_overlap(ranges) * 100}
+    least = {band: bandplan.least_segment_slope(*curves[band]) for band in full}
+    figures.update({f"kvco_b{band}_mhz_v": bandplan.slope(*curves[band], vmid) / 1e6 for band in full})
+    figures.update({f"kvco_least_b{band}_mhz_v": gain / 1e6 for band, gain in least.items()})
+    figures.update({"kvco_least_mhz_v": min(least.values()) / 1e6, "kvco_min_mhz_v": min(least.values()) / 1e6,
+                    "lo_swing_v": min(in_range), "coupled_amp_v": nominal, "lock_band": lock_band})
+    return figures, curves
+
+
 def main():
     vmid = spice.vdd() / 2
-    vctrl = vctrl_points()
-    points = sweep_points(vctrl)
     try:
-        reads, vt = _staircase(points, "vco_sweep", probe=True)
-        coupled = [read for read in reads if read["point"][2] == 1]
-        direct = [read for read in reads if read["point"][2] == 0]
-        bands = {band: sorted((r for r in coupled if r["point"][0] == band), key=lambda r: r["point"][1])
-                 for band in range(BANDS)}
-        curves = {band: ([r["point"][1] for r in rows], [r["frequency"] for r in rows]) for band, rows in bands.items()}
-        ranges = [bandplan.band_range(*curves[band]) for band in range(BANDS)]
-        low, high = bandplan.coverage(ranges)
-        overlap = bandplan.least_overlap(ranges)
-        gains = [bandplan.slope(*curves[band], vmid) for band in range(BANDS)]
-        least = [bandplan.least_segment_slope(*curves[band]) for band in range(BANDS)]
-        centres = [float(np.interp(vmid, *curves[band])) for band in range(BANDS)]
-        lock_band = bandplan.nearest_band(centres, LOCK)
-        nominal = float(np.interp(vmid, [r["point"][1] for r in bands[NOMINAL_BAND]],
-                                  [r["amplitude"] for r in bands[NOMINAL_BAND]]))
-        in_range = [r["lo"] for r in coupled if LO_RANGE[0] <= r["frequency"] <= LO_RANGE[1]]
-        if not in_range:
-            raise bandplan.TuningError("no tuning point falls in the LO range")
-        weakest_coupled = min(r["amplitude"] for r in coupled)
-        weakest_direct = {r["point"][0]: r["amplitude"] for r in direct}
-        if sorted(weakest_direct) != list(range(BANDS)):
-            raise bandplan.TuningError("a band has no direct-mode read")
-        triode = min(min(bandplan.triode_margin(vt, r["gate"][0], r["drain"][0]),
-                         bandplan.triode_margin(vt, r["gate"][1], r["drain"][1])) for r in coupled)
-        drift = max(abs(r["drift"]) for r in reads)
-
-        thresholds = peakdet.search([0, 1], "vco_peakdet")[0]
-        start_band = min(weakest_direct, key=weakest_direct.get)
-        start, swing = start_time(start_band, vmid, thresholds[0])
+        reads, vt = _staircase(sweep_points(vctrl_points()), "vco_sweep", probe=True, holds=SWEEP_HOLDS)
+        found = thresholds()
     except (spice.SimulationError, measure.MeasureError, bandplan.TuningError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    (spice.folder() / CURVES).write_text(json.dumps(
-        {"corner": spice.corner(), "vdd": spice.vdd(), "coupled": {band: [list(v), list(f)] for band, (v, f) in curves.items()},
-         "direct": {band: amplitude for band, amplitude in weakest_direct.items()}}, indent=1))
+    failed = [describe(r["point"], r["swing"], r["change"]) for r in reads if not r["oscillating"]]
+    for line in failed:
+        print(line, file=sys.stderr)
+    coupled = [r for r in reads if r["point"][2] == 1]
+    direct = {r["point"][0]: r["amplitude"] for r in reads if r["point"][2] == 0}
+    if sorted(direct) != list(range(BANDS)):
+        print("a band has no direct-mode read", file=sys.stderr)
+        return 1
 
-    spice.say("f_low_ghz", low / 1e9)
-    spice.say("f_high_ghz", high / 1e9)
-    spice.say("band_overlap_pct", overlap * 100)
-    for band, gain in enumerate(gains):
-        spice.say(f"kvco_b{band}_mhz_v", gain / 1e6)
-    for band, gain in enumerate(least):
-        spice.say(f"kvco_least_b{band}_mhz_v", gain / 1e6)
-    spice.say("kvco_least_mhz_v", min(least) / 1e6)
-    spice.say("lo_swing_v", min(in_range))
-    spice.say("coupled_amp_v", nominal)
-    spice.say("coupled_amp_min_v", weakest_coupled)
-    for band, amplitude in sorted(weakest_direct.items()):
+    # a point that does not oscillate reads zero amplitude, so the margins fail
+    for band, amplitude in sorted(direct.items()):
         spice.say(f"direct_amp_b{band}_v", amplitude)
-        spice.say(f"direct_start_margin_b{band}", bandplan.ratio(amplitude, thresholds[0]))
-    spice.say("direct_start_margin", bandplan.ratio(min(weakest_direct.values()), thresholds[0]))
-    spice.say("coupled_amp_margin", bandplan.ratio(weakest_coupled, thresholds[1]))
-    spice.say("vgd_margin_v", triode)
-    spice.say("vt_pair_v", vt)
-    spice.say("kvco_min_mhz_v", min(least) / 1e6)
-    spice.say("settle_drift_mhz", drift / 1e6)
+        spice.say(f"direct_start_margin_b{band}", bandplan.ratio(amplitude, found[0]))
+    spice.say("direct_start_margin", bandplan.ratio(min(direct.values()), found[0]))
+    spice.say("coupled_amp_min_v", min(r["amplitude"] for r in coupled))
+    spice.say("coupled_amp_margin", bandplan.ratio(min(r["amplitude"] for r in coupled), found[1]))
+    settling = [abs(r["change"]) for r in reads if r["point"][2] == 0 and r["oscillating"]]
+    if settling:
+        spice.say("direct_settle_pct", max(settling) * 100)
+
+    curves = None
+    if all(r["oscillating"] for r in coupled):
+        try:
+            figures, curves = curve_figures(coupled, vmid)
+            figures["vgd_margin_v"] = min(min(bandplan.triode_margin(vt, r["gate"][0], r["drain"][0]),
+                                              bandplan.triode_margin(vt, r["gate"][1], r["drain"][1])) for r in coupled)
+        except bandplan.TuningError as error:
+            print(error, file=sys.stderr)
+            failed.append(str(error))
+        else:
+            for name, value in figures.items():
+                spice.say(name, value)
+            spice.say("vt_pair_v", vt)
+            spice.say("settle_drift_mhz", max(abs(r["drift"]) for r in coupled) / 1e6)
+            try:
+                spice.say("lock_vctrl_v", bandplan.first_crossing(*curves[figures["lock_band"]], LOCK))
+            except bandplan.TuningError as error:
+                print(f"band {figures['lock_band']} gives no lock vctrl: {error}", file=sys.stderr)
+                failed.append(str(error))
+    else:
+        print("the coupled-mode tuning, Kvco and triode figures are left out, because a coupled point does not "
+              "oscillate", file=sys.stderr)
+
+    (spice.folder() / CURVES).write_text(json.dumps(
+        {"corner": spice.corner(), "vdd": spice.vdd(),
+         "coupled": {band: [list(v), list(f)] for band, (v, f) in (curves or {}).items()}, "direct": direct}, indent=1))
+
+    start_band = min(direct, key=direct.get)
+    try:
+        start, swing = start_time(start_band, vmid, found[0])
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"direct start in band {start_band}: {error}", file=sys.stderr)
+        return 1
     spice.say("start_band", start_band)
     spice.say("start_ns", start * 1e9)
     spice.say("swing_ns", swing * 1e9)
-    spice.say("lock_band", lock_band)
-    try:
-        spice.say("lock_vctrl_v", bandplan.first_crossing(*curves[lock_band], LOCK))
-    except bandplan.TuningError as error:
-        print(f"band {lock_band} gives no lock vctrl: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
