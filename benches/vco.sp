@@ -10,8 +10,8 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 xvco tank_p tank_n lo_p lo_n vctrl vvar band2 band1 band0 mode vco_en itail ishift ibuf vdd 0 vco
 cload lo_p lo_n 100f
 xpre tank_p tank_n mc pout ipre vdd 0 prescaler
-* the counters stand as their input capacitance on pout, and mc is held at the divide-by-4 level they keep at N = 32;
-* in the full deck they made every nanosecond of the transient 1.7 times slower and moved no band by 1 MHz
+* the counters stand as their input capacitance on pout, from an AC run over the pout levels, and mc is held low as
+* they hold it at N = 32; they made the transient 1.7 times slower and moved no band by more than 0.03 MHz
 ccnt pout 0 68f
 vmc mc 0 0
 * the operating point holds the prescaler output low, because its latches leave newton no single solution

@@ -48,7 +48,9 @@ def test_a_settling_tank_oscillates_and_keeps_its_reads():
 
 def test_sustained_needs_both_the_floor_and_a_held_amplitude():
     assert vco.sustained(0.5, 0.0)
-    assert not vco.sustained(0.5, -0.05)
+    # a tank settling after a bank change loses 5% between the halves of its read
+    assert vco.sustained(0.5, -0.05)
+    assert not vco.sustained(0.5, -0.3)
     assert not vco.sustained(0.01, 0.0)
     assert vco.sustained(vco.FLOOR, vco.DECAY - 1)
 
@@ -190,20 +192,20 @@ def test_main_prints_the_band_plan_of_known_curves(sweep, capsys):
 def test_main_fails_the_rows_of_a_point_that_does_not_oscillate(sweep, capsys):
     amplitudes, folder = sweep
     amplitudes[(0, 0.35, 1)] = 0.0
-    assert vco.main() == 1
+    assert vco.main() == 0
     out, err = capsys.readouterr()
     found = figures(out)
     assert found["coupled_amp_margin"] == 0
     assert found["direct_start_margin"] == pytest.approx(2.0)
     assert not {"f_low_ghz", "band_overlap_pct", "kvco_b0_mhz_v", "vgd_margin_v"} & set(found)
-    assert "band 0, vctrl 0.350 V, coupled mode does not oscillate" in err
+    assert "band 0, vctrl 0.350 V, coupled mode does not oscillate" in err and "not measured" in err
     assert json.loads((folder / vco.CURVES).read_text())["coupled"] == {}
 
 
 def test_main_gives_a_dead_direct_band_zero_margin(sweep, capsys):
     amplitudes, _ = sweep
     amplitudes[(5, 0.35, 0)] = 0.0
-    assert vco.main() == 1
+    assert vco.main() == 0
     found = figures(capsys.readouterr().out)
     assert found["direct_start_margin"] == 0 and found["direct_start_margin_b5"] == 0
     assert found["start_band"] == 5

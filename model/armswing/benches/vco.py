@@ -29,14 +29,15 @@ VCTRL_EDGE = 1e-9
 START = 30e-9
 SWITCH = 100e-9
 
-# the sweep reads only the amplitude in direct mode, which settles to 1.5% within 12 ns of a band change
-DIRECT = 12e-9
+# the sweep reads only the amplitude in direct mode, which settles to 1% within 15 ns of a band change
+DIRECT = 15e-9
 SWEEP_HOLDS = {"first": START, "direct": DIRECT}
 
 # a read below FLOOR, or whose second half keeps less than DECAY of the first half's amplitude, does not count as
-# oscillating, because the crossings of a silent or dying tank give a frequency of noise
+# oscillating, because the crossings of a silent tank give a frequency of noise; a tank still settling 12 ns after
+# a bank change lost 5% between the halves
 FLOOR = 0.02
-DECAY = 0.98
+DECAY = 0.9
 
 START_LIMIT = 1e-6
 # the start run reads times, not frequency; at 8 ps start_ns moved by 0.01 ns against 4 ps at tt and ss_cold
@@ -277,7 +278,7 @@ def gate_load(band, vctrl):
         try:
             text = spice.run("oscillator gate load", body, f"vco_gate_b{band}_{attempt}", minutes=10)
         except spice.SimulationError as error:
-            failed.append(str(error))
+            errors.append(str(error))
             continue
         found = spice.figures(text)
         if "cgate" not in found or not found["cgate"] > 0:
@@ -403,16 +404,17 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    failed = [describe(r["point"], r["swing"], r["change"]) for r in reads if not r["oscillating"]]
-    for line in failed:
-        print(line, file=sys.stderr)
+    # a point that does not oscillate is a finding, not a failed run: it is named, the figures that rest on it are
+    # left out or read zero amplitude, and the rest are printed
+    for r in reads:
+        if not r["oscillating"]:
+            print(describe(r["point"], r["swing"], r["change"]), file=sys.stderr)
     coupled = [r for r in reads if r["point"][2] == 1]
     direct = {r["point"][0]: r["amplitude"] for r in reads if r["point"][2] == 0}
     if sorted(direct) != list(range(BANDS)):
         print("a band has no direct-mode read", file=sys.stderr)
         return 1
 
-    # a point that does not oscillate reads zero amplitude, so the margins fail
     for band, amplitude in sorted(direct.items()):
         spice.say(f"direct_amp_b{band}_v", amplitude)
         spice.say(f"direct_start_margin_b{band}", bandplan.ratio(amplitude, found[0]))
@@ -423,7 +425,7 @@ def main():
     if settling:
         spice.say("direct_settle_pct", max(settling) * 100)
 
-    curves = None
+    curves, errors = None, []
     if all(r["oscillating"] for r in coupled):
         try:
             figures, curves = curve_figures(coupled, vmid)
@@ -431,7 +433,7 @@ def main():
                                               bandplan.triode_margin(vt, r["gate"][1], r["drain"][1])) for r in coupled)
         except bandplan.TuningError as error:
             print(error, file=sys.stderr)
-            failed.append(str(error))
+            errors.append(str(error))
         else:
             for name, value in figures.items():
                 spice.say(name, value)
@@ -441,10 +443,10 @@ def main():
                 spice.say("lock_vctrl_v", bandplan.first_crossing(*curves[figures["lock_band"]], LOCK))
             except bandplan.TuningError as error:
                 print(f"band {figures['lock_band']} gives no lock vctrl: {error}", file=sys.stderr)
-                failed.append(str(error))
+                errors.append(str(error))
     else:
         print("the coupled-mode tuning, Kvco and triode figures are left out, because a coupled point does not "
-              "oscillate", file=sys.stderr)
+              "oscillate; their rows are not measured", file=sys.stderr)
 
     (spice.folder() / CURVES).write_text(json.dumps(
         {"corner": spice.corner(), "vdd": spice.vdd(),
@@ -459,7 +461,7 @@ def main():
     spice.say("start_band", start_band)
     spice.say("start_ns", start * 1e9)
     spice.say("swing_ns", swing * 1e9)
-    return 1 if failed else 0
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
