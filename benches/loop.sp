@@ -1,11 +1,11 @@
-armswing-synth whole transistor loop, ten reference cycles from a preset phase error
-.param fref=156.25e6 tref={tref} ten={ten} pump={pump} vlock={vlock} tstop={tstop} tedge=100p
+armswing-synth whole transistor loop, ten pump-off reference cycles and then ten pump-on cycles from a preset phase error
+.param fref=156.25e6 tref={tref} vlock={vlock} tstop={tstop}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference with real edges through a real source impedance; it starts after the counters have left their
-* power-up state, so that runs with other reference phases share the same start-up
+* reference with real edges through a real source impedance, started after the counters have left their power-up
+* state; the control block moves it onto the fb edges once the oscillator has settled
 vref refsource 0 pulse(0 {vdd} {tref} 40p 40p {0.5/fref-40p} {1/fref})
 rref refsource ref 50
 
@@ -47,9 +47,8 @@ rampsel ampselsource amp_sel 1k
 vpkclr pkclrsource 0 0
 rpkclr pkclrsource pk_clr 1k
 
-* the pump is enabled half a period before the first judged reference edge; the pump-off run puts this edge past
-* its end so that both runs take the same steps until then
-vcpen cpensource 0 pwl(0 0 {ten} 0 {ten+tedge} {pump*vdd})
+* the pump stays three-stated until the control block sets its enable
+vcpen cpensource 0 0
 rcpen cpensource cp_en 1k
 
 * the noiseless tank is started by a short charge into one side
@@ -69,7 +68,23 @@ set num_threads=1
 optran 1 1 1 1p 10p 0
 option method=trap
 save v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd)
+stop when time > {tcapture}
 tran {step} {tstop} {tsave} {longest}
+
+* the reference is moved to lead the last fb edge by the preset, and the pump is enabled half a period before the
+* first pump-on edge; the stop condition stays true, so it is deleted before the run resumes
+meas tran tfb when v(fb)={level} rise=last
+meas tran tbuffered when v(xpll.refb_out)={level} rise=last
+let period = 1 / 156.25e6
+let shift = tfb - {preset} - tbuffered
+let moved = {tref} + shift - floor(shift / period) * period
+let enable = tfb - {preset} + {on_cycles} * period - period / 2
+let enabled = enable + 100p
+print moved enable
+alter @vref[pulse] = [ 0 {high} $&moved 40p 40p {width} $&period ]
+alter @vcpen[pwl] = [ 0 0 $&enable 0 $&enabled {high} ]
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd)

@@ -50,7 +50,7 @@ set num_threads=1
 optran 1 1 1 1p 10p 0
 option method=trap reltol=1e-4
 save v(fb) v(refb_out) v(vctrl) v(excess)
-tran 5p {tstop} 0 50p
+tran 5p {tstop} 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(fb) v(refb_out) v(vctrl) v(excess)

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from armswing import measure, stepped
+from armswing import measure, spice, stepped
 from armswing.benches import loop
 
 CASES = Path(__file__).parent / "cases"
@@ -15,30 +15,41 @@ def edges(start, count, period=loop.PERIOD):
     return start + np.arange(count) * period
 
 
-def test_placement_leads_feedback_by_preset():
-    feedback = edges(130e-9 + 1.7e-9, 14)
-    reference = edges(1.0e-9, 40)
-    first, shift = loop.placement(reference, feedback, 121e-9, 250e-12)
-    assert first == pytest.approx(feedback[0] - 250e-12)
-    shifted = reference + shift
-    errors = measure.phase_errors(loop.window(shifted, feedback), feedback)
-    assert errors.size == feedback.size
-    assert np.allclose(errors, 250e-12)
+def whole_loop(preset, drift_per_cycle=0.0, enable=230e-9, gap=0.0):
+    """Reference and fb edges of a whole-loop run whose reference was moved to lead fb by preset."""
+    on = enable + loop.PERIOD / 2
+    reference = on - (loop.ON_CYCLES - loop.OFF_CYCLES) * loop.PERIOD + loop.PERIOD * np.arange(-3, 26)
+    errors = preset + drift_per_cycle * np.arange(reference.size)
+    errors[reference >= on] -= gap
+    return {"reference": reference, "feedback": reference + errors, "enable": enable}
 
 
-def test_placement_with_negative_preset_makes_feedback_lead():
-    feedback = edges(131e-9, 14)
-    reference = edges(0.3e-9, 40)
-    first, shift = loop.placement(reference, feedback, 121e-9, -100e-12)
-    shifted = reference + shift
-    errors = measure.phase_errors(loop.window(shifted, feedback), feedback)
-    assert errors.size == feedback.size
-    assert np.allclose(errors, -100e-12)
+def test_split_takes_the_off_cycles_before_the_enable_and_the_on_cycles_after():
+    run = whole_loop(250e-12, drift_per_cycle=0.5e-12, gap=40e-12)
+    (off_reference, off), (on_reference, on) = loop.split(run)
+    assert off.size == on.size == loop.JUDGED + 1
+    assert off[0] == pytest.approx(250e-12 + 3 * 0.5e-12)
+    assert off[-1] - off[0] == pytest.approx(10 * 0.5e-12)
+    assert off_reference[-1] < run["enable"] < on_reference[0]
+    assert on_reference[0] == pytest.approx(run["enable"] + loop.PERIOD / 2)
+    assert on[0] == pytest.approx(250e-12 + (3 + loop.ON_CYCLES - loop.OFF_CYCLES) * 0.5e-12 - 40e-12)
 
 
-def test_placement_needs_enough_edges():
+def test_split_refuses_a_run_that_ends_early():
+    run = whole_loop(250e-12)
+    run["reference"] = run["reference"][:-8]
     with pytest.raises(measure.MeasureError):
-        loop.placement(edges(0, 40), edges(130e-9, 5), 121e-9, 250e-12)
+        loop.split(run)
+
+
+@pytest.mark.parametrize("preset", [250e-12, 0.0, -100e-12])
+def test_placed_accepts_the_preset_and_refuses_a_miss_either_side(preset):
+    loop.placed(np.array([preset + 3e-12, preset]), preset)
+    for miss in (30e-12, -30e-12):
+        with pytest.raises(measure.MeasureError):
+            loop.placed(np.array([preset + miss, preset]), preset)
+    with pytest.raises(measure.MeasureError):
+        loop.placed(np.array([np.nan, preset]), preset)
 
 
 def test_judged_edges_counts_eleven_and_keeps_sign():
@@ -258,3 +269,72 @@ def test_band_search_refuses_bands_that_do_not_rise():
 def test_band_search_refuses_a_short_read():
     with pytest.raises(measure.MeasureError):
         loop.search_band(lambda points, name: [5.0e9] * (len(points) - 1), VCTRL, 5.0e9, first=4)
+
+
+def tank(amplitudes, times, frequency=5e9, step=4e-12, stop=None):
+    """Differential tank record whose amplitude follows (time, amplitude) corners."""
+    time = np.arange(0.0, stop or times[-1], step)
+    return time, np.interp(time, times, amplitudes) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_envelope_reads_half_the_swing_of_each_bin():
+    time, swing = tank([0.8, 0.8], [0.0, 20e-9])
+    starts, halves = loop.envelope(time, swing)
+    assert starts.size == 19
+    assert np.allclose(halves, 0.8, rtol=5e-3)
+    assert starts[1] - starts[0] == pytest.approx(1e-9)
+
+
+def test_envelope_refuses_short_or_bad_records():
+    with pytest.raises(measure.MeasureError):
+        loop.envelope([0.0, 0.5e-9], [0.0, 1.0])
+    time, swing = tank([0.8, 0.8], [0.0, 5e-9])
+    swing[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.envelope(time, swing)
+    with pytest.raises(measure.MeasureError):
+        loop.envelope(time, swing[:-1])
+
+
+def test_check_swing_passes_a_running_tank_with_a_band_change_dip():
+    time, swing = tank([0.01, 0.8, 0.8, 0.55, 0.75, 0.75], [0.0, 6e-9, 45e-9, 47e-9, 52e-9, 200e-9])
+    loop.check_swing(time, swing, "run")
+
+
+def test_check_swing_refuses_a_tank_that_never_starts():
+    # the slow corner's failure: a kick of 8 mV that decays and later grows to 80 mV
+    time, swing = tank([0.008, 0.0015, 0.001, 0.08], [0.0, 45e-9, 100e-9, 200e-9])
+    with pytest.raises(measure.MeasureError, match="did not oscillate"):
+        loop.check_swing(time, swing, "run")
+
+
+def test_check_swing_refuses_a_late_start():
+    time, swing = tank([0.005, 0.005, 0.8, 0.8], [0.0, 30e-9, 40e-9, 200e-9])
+    with pytest.raises(measure.MeasureError, match="only at"):
+        loop.check_swing(time, swing, "run")
+
+
+def test_check_swing_refuses_a_band_that_dies_after_a_good_one():
+    time, swing = tank([0.01, 0.8, 0.8, 0.2, 0.2], [0.0, 6e-9, 45e-9, 60e-9, 200e-9])
+    with pytest.raises(measure.MeasureError, match="fell to"):
+        loop.check_swing(time, swing, "run")
+    # the same drop read the other way round, a weak band first and a strong one after
+    time, swing = tank([0.01, 0.2, 0.2, 0.8, 0.8], [0.0, 6e-9, 45e-9, 60e-9, 200e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.check_swing(time, swing, "run")
+
+
+def test_oscillating_frequencies_reads_the_record_of_its_own_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop.vco, "frequencies", lambda points, name: [4.9e9] * len(points))
+    with pytest.raises(spice.SimulationError):
+        loop.oscillating_frequencies([(4, 0.9, 1)], "search")
+    time, swing = tank([0.008, 0.001], [0.0, 60e-9])
+    lines = ["time v(tank_p) v(tank_n)"] + [f"{t:.6e} {v / 2:.6e} {-v / 2:.6e}" for t, v in zip(time, swing)]
+    (tmp_path / "search.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="did not oscillate"):
+        loop.oscillating_frequencies([(4, 0.9, 1)], "search")
+    time, swing = tank([0.01, 0.8, 0.8], [0.0, 5e-9, 60e-9])
+    lines = ["time v(tank_p) v(tank_n)"] + [f"{t:.6e} {v / 2:.6e} {-v / 2:.6e}" for t, v in zip(time, swing)]
+    (tmp_path / "search.dat").write_text("\n".join(lines) + "\n")
+    assert loop.oscillating_frequencies([(4, 0.9, 1), (5, 0.9, 1)], "search") == [4.9e9, 4.9e9]

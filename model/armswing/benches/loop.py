@@ -21,7 +21,7 @@ PERIOD = 1 / REFERENCE
 N = 32
 BANDS = 8
 # the band that locks 5.0 GHz at tt, where the search starts
-FIRST_BAND = 4
+FIRST_BAND = 6
 TUNING_POINTS = 7
 ICP_CODE = 13
 PRESET = 250e-12
@@ -29,12 +29,21 @@ SETTLE_STOP = 3e-6
 QUIET = 20e-9
 START = 100e-9
 JUDGED = 10
+# reference periods from the captured fb edge to the first pump-off and the first pump-on judged edge
+OFF_CYCLES = 2
+ON_CYCLES = OFF_CYCLES + JUDGED + 1
+PLACEMENT = 25e-12
 DRIFT_TARGET = 5e-12
 CALIBRATIONS = 2
 STEP = "2p"
 LONGEST = "4p"
 PUMP_STEP = 0.025
 SUMMARY = "loop_run.json"
+# the tank's differential swing in the band search runs, over bins of ENVELOPE_BIN
+ENVELOPE_BIN = 1e-9
+SWING_FLOOR = 0.1
+SWING_SHARE = 0.4
+STARTED_BY = 30e-9
 
 
 def bits(value, width, name):
@@ -45,7 +54,7 @@ def fit():
     """Band, tuning points, gate load, divider delay, pump currents and filter values, all from this corner's benches."""
     target = N * REFERENCE
     vctrl = np.linspace(0.35, spice.vdd() - 0.35, TUNING_POINTS)
-    band, frequencies = search_band(vco.frequencies, vctrl, target)
+    band, frequencies = search_band(oscillating_frequencies, vctrl, target)
     frequencies = np.asarray(frequencies, float)
 
     # the tuning points are read early in short runs, so the curve is moved to the frequency of one long run
@@ -102,6 +111,51 @@ def search_band(frequencies, vctrl, target, first=FIRST_BAND):
     raise measure.MeasureError(f"no band search settled on a band after {BANDS} runs")
 
 
+def oscillating_frequencies(points, name):
+    """vco.frequencies, refused when the tank of that run did not oscillate at full swing throughout."""
+    found = vco.frequencies(points, name)
+    data = spice.table(spice.folder() / f"{name}.dat")
+    check_swing(data["time"], data["v(tank_p)"] - data["v(tank_n)"], name)
+    return found
+
+
+def envelope(time, signal, width=ENVELOPE_BIN):
+    """Start time and half the peak-to-peak value of every whole bin of the given width."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2 or not np.all(np.isfinite(signal)):
+        raise measure.MeasureError("the swing envelope needs equal finite 1-D arrays")
+    starts = time[0] + width * np.arange(int((time[-1] - time[0]) // width))
+    if starts.size == 0:
+        raise measure.MeasureError(f"the record of {time[-1] - time[0]:.3g} s is shorter than one bin")
+    index = np.searchsorted(time, np.append(starts, starts[-1] + width))
+    halves = []
+    for low, high in zip(index[:-1], index[1:]):
+        if high - low < 2:
+            raise measure.MeasureError(f"the bin at {time[low]:.4g} s holds fewer than two points")
+        halves.append(0.5 * np.ptp(signal[low:high]))
+    return starts, np.array(halves)
+
+
+def check_swing(time, swing, name, floor=SWING_FLOOR, share=SWING_SHARE, started_by=STARTED_BY):
+    """Raise unless the swing passes floor, reaches half its peak by started_by and never falls below share of it.
+
+    A tank that does not start decays from its kick or grows only slowly, and its zero crossings then still give a
+    frequency, which is wrong.
+    """
+    starts, swings = envelope(time, swing)
+    peak = float(swings.max())
+    if peak < floor:
+        raise measure.MeasureError(f"{name}: the tank did not oscillate, its swing stays under {peak * 1e3:.3g} mV")
+    up = int(np.flatnonzero(swings >= 0.5 * peak)[0])
+    if starts[up] > started_by:
+        raise measure.MeasureError(f"{name}: the tank reached half its peak swing of {peak * 1e3:.0f} mV only at "
+                                   f"{starts[up] * 1e9:.1f} ns, after the first read")
+    weakest = up + int(np.argmin(swings[up:]))
+    if swings[weakest] < share * peak:
+        raise measure.MeasureError(f"{name}: the tank swing fell to {swings[weakest] * 1e3:.3g} mV at "
+                                   f"{starts[weakest] * 1e9:.1f} ns, under {share:.0%} of its peak of {peak * 1e3:.0f} mV")
+
+
 def pump_grid(vdd, step=PUMP_STEP):
     """Pump sweep points over the working range on a step that ngspice's six-digit sweep holds exactly."""
     count = int(np.floor((vdd - 0.7) / step + 1e-9)) + 1
@@ -145,25 +199,50 @@ def settle(fitted):
     return measure.phase_errors(window(reference, feedback), feedback)
 
 
-def transistor_run(fitted, vlock, tref, enable, pump, name):
-    """The whole loop from its operating point with the filter at vlock; enable None keeps the pump three-stated."""
-    stop = START + (JUDGED + 3) * PERIOD
-    parameters = {"tref": f"{tref:.6e}", "ten": f"{stop + 1e-9 if enable is None else enable:.6e}", "pump": pump,
-                  "vlock": f"{vlock:.5f}", "tstop": f"{stop:.6e}", "tsave": f"{START - 3 * PERIOD:.6e}",
-                  "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
+def transistor_run(fitted, vlock, preset, name):
+    """The whole loop from its operating point with the filter at vlock, ten judged cycles with the pump three-stated
+    and then ten with it enabled.
+
+    One period before START the deck moves the reference to lead the last fb edge by preset, and enables the pump half
+    a period before the first pump-on edge, ON_CYCLES periods after that fb edge.
+    """
+    capture = START - PERIOD
+    stop = capture + (ON_CYCLES + JUDGED + 0.25) * PERIOD
+    parameters = {"tref": f"{QUIET:.6e}", "vlock": f"{vlock:.5f}", "tstop": f"{stop:.6e}",
+                  "tsave": f"{START - 3 * PERIOD:.6e}", "tcapture": f"{capture:.6e}", "preset": f"{preset:.6e}",
+                  "on_cycles": ON_CYCLES, "level": f"{spice.vdd() / 2:.6g}", "high": f"{spice.vdd():.6g}",
+                  "width": f"{PERIOD / 2 - 40e-12:.6e}", "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
                   **bits(fitted["band"], 3, "band"), **bits(ICP_CODE, 4, "icp")}
     body = "\n".join([spice.level("coil"), spice.level("vco"), spice.level("pll"), spice.deck("loop", parameters)])
-    spice.run(f"whole transistor loop, {name}", body, name, minutes=40)
+    text = spice.run(f"whole transistor loop, {name}", body, name, minutes=40)
+    found = spice.figures(text)
+    if not np.isfinite(found.get("enable", np.nan)) or not capture < found["enable"] < stop:
+        raise spice.SimulationError(f"{name}: the pump enable time was not printed or falls outside the run")
     data = spice.table(spice.folder() / f"{name}.dat")
     level = spice.vdd() / 2
     time = data["time"]
     return {
         "time": time,
+        "enable": found["enable"],
         "reference": measure.crossings(time, data["v(xpll.refb_out)"], level),
         "feedback": measure.crossings(time, data["v(fb)"], level),
         "oscillator": measure.crossings(time, data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0.0),
         "supply": data["i(vdd)"],
     }
+
+
+def split(run):
+    """Reference and phase errors of the pump-off and of the pump-on judged cycles of one whole-loop run."""
+    on = run["enable"] + PERIOD / 2
+    off = on - (ON_CYCLES - OFF_CYCLES) * PERIOD
+    return judged_edges(run, off), judged_edges(run, on)
+
+
+def placed(errors, preset, tolerance=PLACEMENT):
+    """Refuse a run whose first pump-off error is not the preset, as when the deck failed to move its reference."""
+    if not abs(errors[0] - preset) <= tolerance:
+        raise measure.MeasureError(f"the first judged error is {errors[0] * 1e12:.1f} ps against a preset of "
+                                   f"{preset * 1e12:.1f} ps")
 
 
 def judged_edges(run, first):
@@ -172,20 +251,6 @@ def judged_edges(run, first):
     if reference.size < JUDGED + 1:
         raise measure.MeasureError(f"only {reference.size} reference edges after {first:.4g} s")
     return reference, measure.phase_errors(reference, run["feedback"])
-
-
-def placement(reference, feedback, after, preset):
-    """The first judged reference edge and the shift of the reference that makes it lead its feedback edge by preset.
-
-    A shift of the reference source moves the buffered reference edges by the same time.
-    """
-    feedback = np.asarray(feedback)[np.asarray(feedback) > after]
-    if feedback.size < JUDGED + 2:
-        raise measure.MeasureError(f"{feedback.size} feedback edges after {after:.4g} s, fewer than {JUDGED + 2}")
-    reference = np.asarray(reference)
-    nearest = reference[np.argmin(np.abs(reference - feedback[0]))]
-    first = feedback[0] - preset
-    return first, first - nearest
 
 
 def frequency_offset(errors, period=PERIOD, ratio=N):
@@ -299,9 +364,9 @@ def main():
     vlock = fitted["vlock"]
     low, high = fitted["vctrl"][0], fitted["vctrl"][-1]
     for attempt in range(CALIBRATIONS + 1):
-        off = transistor_run(fitted, vlock, QUIET, None, 0, f"pump_off_{attempt}")
-        first, shift = placement(off["reference"], off["feedback"], START, preset)
-        _, drift_errors = judged_edges({"reference": off["reference"] + shift, "feedback": off["feedback"]}, first)
+        run = transistor_run(fitted, vlock, preset, f"whole_loop_{attempt}")
+        (_, drift_errors), (reference, on_errors) = split(run)
+        placed(drift_errors, preset)
         drift = drift_errors[-1] - drift_errors[0]
         offset = frequency_offset(drift_errors)
         if attempt == 0:
@@ -313,9 +378,6 @@ def main():
     spice.say("lock_vctrl_v", vlock)
     spice.say("drift_ps", drift * 1e12)
 
-    tref = QUIET + shift % PERIOD
-    on = transistor_run(fitted, vlock, tref, first - PERIOD / 2, 1, "pump_on")
-    reference, on_errors = judged_edges(on, first)
     spice.say("preset_error_ps", on_errors[0] * 1e12)
     spice.say("final_error_ps", on_errors[-1] * 1e12)
 
@@ -326,10 +388,10 @@ def main():
                                        JUDGED + 1)
         spice.say("step_error_pct", step_error(predicted, on_errors, drift) * 100)
 
-    feedback_edges = on["feedback"][(on["feedback"] > reference[0] - PERIOD / 2) & (on["feedback"] < reference[-1] + PERIOD / 2)]
-    for count in measure.cycle_counts(on["oscillator"], feedback_edges):
+    feedback_edges = run["feedback"][(run["feedback"] > reference[0] - PERIOD / 2) & (run["feedback"] < reference[-1] + PERIOD / 2)]
+    for count in measure.cycle_counts(run["oscillator"], feedback_edges):
         spice.say("divide_ratio", count)
-    power = measure.supply_power(on["time"], on["supply"], spice.vdd(), reference[0], reference[-1])
+    power = measure.supply_power(run["time"], run["supply"], spice.vdd(), reference[0], reference[-1])
     spice.say("power_mw", power * 1e3)
 
     summary = {"corner": spice.corner(), "revision": revision(), "date": datetime.date.today().isoformat(),
