@@ -247,6 +247,24 @@ def test_band_search_picks_the_nearer_of_two_close_bands():
     assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == 6
 
 
+@pytest.mark.parametrize("lead, band, runs", [(3e6, 4, 1), (20e6, 5, 2)])
+def test_band_search_keeps_its_band_unless_a_neighbour_is_clearly_nearer(lead, band, runs):
+    # 5.0 GHz lies near the midpoint of bands 4 and 5, with band 5 nearer by lead
+    oscillator = Oscillator(lowest=5.0e9 - 4 * 70e6 - 35e6 - lead / 2)
+    assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == band
+    assert len(oscillator.runs) == runs
+
+
+def test_band_search_leaves_a_tied_band_whose_curve_misses_the_target():
+    class Flat(Oscillator):
+        def __call__(self, points, name):
+            self.runs.append(list(points))
+            return [self.middles[band] + 5e6 * (vctrl - 0.9) for band, vctrl, _ in points]
+
+    oscillator = Flat(lowest=5.0e9 - 4 * 70e6 - 36e6)
+    assert loop.search_band(oscillator, VCTRL, 5.0e9, first=4)[0] == 5
+
+
 def test_band_search_steps_the_band_code_up_only():
     for lowest in (5.2e9, 4.0e9, 5.0e9 - 5 * 70e6 - 30e6):
         oscillator = Oscillator(lowest=lowest)

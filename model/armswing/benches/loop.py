@@ -22,6 +22,7 @@ N = 32
 BANDS = 8
 # the band that locks 5.0 GHz at tt, where the search starts
 FIRST_BAND = 6
+TIE = 14e6
 TUNING_POINTS = 7
 ICP_CODE = 13
 PRESET = 250e-12
@@ -77,7 +78,9 @@ def search_band(frequencies, vctrl, target, first=FIRST_BAND):
     neighbour's middle point, the band's tuning points and the upper neighbour's middle point, in that order, because
     the band code then only rises. Band bit 2 falling switches the largest bank in, which at ss_hot moved the frequency
     for more than 30 ns. The middle frequency rises with the band code, so a band nearer target than both
-    neighbours is the nearest of all. Otherwise the next band is extrapolated from the middle frequencies read so far.
+    neighbours is the nearest of all. A neighbour nearer by no more than TIE does not move the search from a band whose
+    curve spans target, because a neighbour's read can be that far off its own. Otherwise the next band is
+    extrapolated from the middle frequencies read so far.
     """
     vctrl = [float(value) for value in vctrl]
     middle = len(vctrl) // 2
@@ -103,7 +106,8 @@ def search_band(frequencies, vctrl, target, first=FIRST_BAND):
         if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
             raise measure.MeasureError(f"the middle frequencies of bands {order} do not rise with the band code: {values}")
         nearest = order[int(np.argmin(np.abs(values - target)))]
-        if nearest == band:
+        lead = abs(centres[band] - target) - abs(centres[nearest] - target)
+        if nearest == band or (lead <= TIE and curves[band][0] <= target <= max(curves[band])):
             return band, curves[band]
         gain, offset = np.polyfit(order, values, 1)
         guess = int(np.clip(np.round((target - offset) / gain), 0, BANDS - 1))

@@ -16,8 +16,8 @@ Three changes remove the drift:
   (note Run time of the loop bench).
 - The tuning curve of the fit is moved to the frequency of one oscillator-alone run that stops at the end of the judged
   window, with the same 2 ps step and 4 ps largest step as the loop. When the pump-off drift still exceeds 5 ps, the
-  lock voltage is moved by the measured frequency offset over the local tuning gain and the pump-off run is repeated,
-  at most twice.
+  lock voltage is moved by the measured frequency offset over the local tuning gain and the whole-loop run is
+  repeated, at most twice.
 
 The loop bench on the schematic after the vvar repair, 2026-12-22 (tt on a working tree at ec0786e, ss_hot at
 abd6a59):

@@ -9,3 +9,7 @@ from the start, so the steps differed.
 
 The reference now starts after 20 ns in both runs, and the pump-off run puts its enable breakpoint beyond the end of the
 run. Both runs take the same steps until the counters are counting, and the preset error reads 250 ps.
+
+The two runs have since become one (note Run time of the loop bench). The deck stops one period before the judged
+cycles, moves the reference to lead the last fb edge by the preset and sets the pump enable, then resumes, so the
+pump-off and pump-on cycles share one divider state by construction.
