@@ -355,6 +355,8 @@ def main():
     arguments = parser.parse_args()
     null = arguments.null or os.environ.get("ARMSWING_NULL") == "1"
     preset = 0.0 if null else PRESET
+    # the summary names the tree that the bench started from
+    started_from = revision()
 
     fitted = fit()
     spice.say("lock_band", fitted["band"])
@@ -398,7 +400,7 @@ def main():
     power = measure.supply_power(run["time"], run["supply"], spice.vdd(), reference[0], reference[-1])
     spice.say("power_mw", power * 1e3)
 
-    summary = {"corner": spice.corner(), "revision": revision(), "date": datetime.date.today().isoformat(),
+    summary = {"corner": spice.corner(), "revision": started_from, "date": datetime.date.today().isoformat(),
                "preset_ps": preset * 1e12, "settle_ps": list(errors * 1e12), "pump_on_ps": list(on_errors * 1e12),
                "pump_off_ps": list(drift_errors * 1e12), "model_ps": list(np.asarray(predicted) * 1e12)}
     (spice.folder() / SUMMARY).write_text(json.dumps(summary) + "\n")

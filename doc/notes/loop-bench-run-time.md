@@ -1,76 +1,95 @@
 # Run time of the loop bench
 
-The loop bench took 24.9 to 27.5 minutes a corner in the clean-clone run of commit 138c78c, and 46 to 54 minutes at tt on
-this machine at commit bb825ff. Nearly all of that time is transistor simulation at a 4 ps step, and every stage runs in
-series:
+The loop bench runs its stages in series, one ngspice process at a time, and nearly all of its time is transistor
+simulation. The figures below are from `signoff sim signoff/armswing.toml loop --corner tt` on 2026-12-23 with the
+extracted core and the other blocks as schematics, while other simulations shared the machine (load average 5 to 8).
+Stage times are read from the times at which each run wrote its deck and its results, so they compare only roughly.
 
-| Stage | Simulated | Before | After |
-|---|---|---|---|
-| middle frequencies of all eight bands | oscillator bench, 221 ns | 4.7, 6.3 min | merged into the band search |
-| tuning curve of the band, 7 points | oscillator bench, 147 ns | 2.7, 3.3 min | |
-| band search, one run at tt | oscillator bench, 211 ns | | 4.2, 5.0 min |
-| settled oscillator run | oscillator bench, 214 ns before, 164 ns after | 4.2, 5.3 min | 3.6, 3.4 min |
-| pump sweep, gate load, filter values | DC and AC | 0.4, 0.4 min | 0.3, 0.3 min |
-| divider delay | divider, sine-fed | 2.1, 2.6 min | 2.5, 2.2 min |
-| settling run | behavioural oscillator, 3 µs | 11.4, 13.8 min | 8.3, 7.1 min |
-| pump-off run | whole loop, 233 ns before, 183 ns after | 9.9, 10.9 min | 4.9, 5.8 min |
-| pump-on run | whole loop, 233 ns before, 183 ns after | 10.6, 10.7 min | 6.6, 6.4 min |
-| whole bench | | 46.1, 53.5 min | 30.7, 30.3 min |
+| Stage | Simulated | 5987dfe | 04fb4e7 | be2a77c |
+|---|---|---|---|---|
+| band search | oscillator bench, one run a band tried | 4.8 min, two runs | 4.6 min, two runs | 2.5 min, one run |
+| settled oscillator run | oscillator bench, 164 ns | 2.1 min | 2.2 min | 2.0 min |
+| pump sweep, gate load | DC and AC | 0.2 min | 0.3 min | 0.2 min |
+| divider delay, filter values | divider, sine-fed | 1.5 min | 1.6 min | 1.6 min |
+| settling run | behavioural oscillator, 3 µs | 5.1 min | 3.8 min | 4.2 min |
+| pump-off run | whole loop, 183 ns | 4.1 min | | |
+| pump-on run | whole loop, 183 ns | 3.2 min | | |
+| whole-loop run | whole loop, 249 ns | | 4.8 min | 4.2 min |
+| whole bench | | 21.1 min | 17.5 min | 14.7 min |
 
-Each column holds two runs of `signoff sim signoff/armswing.toml loop --corner tt` on 2026-12-23, with the extracted
-core and the other blocks as schematics: before at commit bb825ff, after at commit 462a446. Other simulations shared the
-machine (load average 2 to 9) in every run except the first after run (load average 1), and a trial whole-loop run
-shared it with the first before run's pump-off run. Single stages therefore compare only roughly. The
-two runs of each column gave the same figures.
+Earlier runs of commits bb825ff and 462a446 on the schematic core took 46 to 54 and 30 to 31 minutes at tt.
 
 ## Changes
 
-- The band search reads the tuning points of one band and the middle points of its two neighbours in one oscillator
-  run, starting at band 4. The middle frequencies rise with the band code, so a band nearer 5.0 GHz than both
-  neighbours is the nearest of all, and another run is needed only when a neighbour is nearer. The tuning points come
-  first in the run, so that they are read exactly as in the run of their own before (identical at tt). The
-  neighbours' reads follow a vctrl step of 0.55 V and read up to 14 MHz high (band 3 at 4.964 GHz against 4.950 GHz), which
-  can move the choice only for a target within about 7 MHz of the midpoint between two bands.
-- The judged cycles begin at 100 ns instead of 150 ns, in the pump-off and pump-on runs and in the settled oscillator run
-  that fits them. In a pump-off run from zero at tt the oscillator frequency moves by 0.5 MHz over the judged cycles from
-  100 ns, against 0.2 MHz from 150 ns, and the amplitude has settled within 0.1%. The frequency is not fully settled, so the
-  pump-off error now bends by about 1.5 ps in the middle of the judged cycles, which the model does not have.
-- The settling run and the whole-loop runs use the KLU solver. On 60 ns of the whole loop it gave the same fb edges
-  within 1 fs and halved the factor and solve time (16 s and 5 s against 33 s and 12 s of 200 s). Device evaluation
-  takes three quarters of the time, so the whole gain is about 10%.
-- The settling run's longest step is 50 ps instead of 20 ps, which cuts its time points from 192,000 to 122,000.
+- One whole-loop run holds both sets of judged cycles. The deck stops one period before the judged cycles begin
+  (100 ns), moves the reference so that it leads the last fb edge by the 250 ps preset, sets the pump enable and
+  resumes. The ten pump-off cycles start two periods after that fb edge and the ten pump-on cycles follow at once, with
+  the pump enabled half a period before the first of them. This replaces two runs of 183 ns with one of 249 ns, and the
+  two runs no longer need the same time steps up to the enable (note Transistor loop runs that started in different
+  divider states). A run whose first pump-off error misses the preset by more than 25 ps is refused.
+- The band search starts at band 6, the band that locks 5.0 GHz at tt with the resized core. At tt 5.0 GHz lies almost
+  midway between the middle frequencies of bands 5 and 6 (4.944 and 5.056 GHz), so reads from different runs swapped
+  the nearer of the two and cost a second run in 04fb4e7. A neighbour nearer by 14 MHz or less, the largest error of a
+  neighbour's read seen so far, no longer moves the search from a band whose tuning curve spans the target.
+- The settling run's longest step is 200 ps instead of 50 ps, chosen from the comparison below.
 
-Two changes were tried and dropped. The default reltol in the settling run moved the static phase error at its end from
-4.3 ps to 0.2 ps, so the run keeps reltol = 1e-4. A settling run shorter than 3 µs reads the slow tail of the filter
-zero (time constant about 0.7 µs) rather than the settled error: from the same run cut at 1.5, 1.8 and 2.0 µs,
-settle_error_ps reads 4.4, 0.8 and 1.5 ps against 4.3 ps at 3 µs, and the error still moves by 0.1 ps a cycle at 1.5 µs.
+## Settling run step
 
-## Figures at tt
+The settling run deck of the 5987dfe run at tt was rerun on its own with other longest steps and the same reltol =
+1e-4. The difference is the largest change of the phase error of any cycle against the 50 ps run.
 
-| Figure | Before (bb825ff) | After (462a446) | Limit |
-|---|---|---|---|
-| lock_band | 4 | 4 | |
-| settle_error_ps | 4.343 | 4.507 | at most 30 |
-| settle_final_ps | 4.343 | 4.507 | |
-| fit_offset_mhz | 0.138 | -0.015 | |
-| calibrations | 0 | 0 | |
-| lock_vctrl_v | 0.7882 | 0.7891 | |
-| drift_ps | -1.707 | 0.280 | within 12.5 |
-| preset_error_ps | 250.52 | 250.49 | |
-| final_error_ps | 168.76 | 170.42 | |
-| correction | 0.3195 | 0.3208 | at least 0.1 |
-| step_error_pct, share of the correction | 5.21 | 7.38 | at most 20 |
-| divide_ratio | 32 (all ten) | 32 (all ten) | exactly 32 |
-| power_mw | 26.410 | 26.403 | at most 36 |
+| Longest step | Time points | Run time | settle_error_ps | settle_final_ps | Difference |
+|---|---|---|---|---|---|
+| 50 ps (in the bench) | 122,828 | 5.1 min | 0.754 | 0.741 | |
+| 100 ps | 101,253 | 3.8 min | 0.717 | 0.666 | 0.28 ps |
+| 200 ps | 90,272 | 4.1 min | 0.727 | 0.727 | 0.28 ps |
+| 500 ps | 84,523 | 3.4 min | 0.827 | 0.827 | 0.27 ps |
 
-The before run printed step_error_pct as a share of the whole step (1.66%). The share of the correction in the table is
-computed from the errors that run left in its summary. The 50 ps step moves settle_error_ps by 0.16 ps against a margin
-of 25.7 ps. The 100 ns start moves drift_ps by 2.0 ps against a margin of 10.8 ps and step_error_pct by 2.2 points
-against a margin of 14.8. The largest model difference grows from 4.2 to 5.9 ps, nearly all of it the bend of the
-pump-off error.
+The 100 ps and 500 ps runs ran at the same time, so their run times are not comparable with the others. Every step
+moves the trajectory by less than 0.3 ps, which is the spread of the solver at this reltol, and moves settle_error_ps by
+less than 0.1 ps against its 30 ps limit. Above 200 ps the time points barely fall, because the pump and PFD edges set
+most of them, so 200 ps was kept.
+
+Two looser tolerances were tried with the 200 ps step and dropped. reltol = 3e-4 cut the run to 61,027 points and
+2.7 minutes, but moved the trajectory by up to 1.2 ps and settle_error_ps from 0.754 to 0.244 ps. reltol = 1e-3 cut it
+to 41,282 points and 1.7 minutes, and moved the trajectory by up to 10.1 ps and settle_error_ps to 6.17 ps. Either
+would read the solver rather than the static error, so the run keeps reltol = 1e-4.
+
+## Whole-loop run against the two runs
+
+The single run was tried on its own at the lock voltage of the 5987dfe run (0.53961 V, band 6), with the pump-on cycles
+one period later than in the committed deck, and then in the bench at 04fb4e7.
+
+| Figure | Two runs, 5987dfe | Single run, trial | Single run, 04fb4e7 | Limit |
+|---|---|---|---|---|
+| lock_vctrl_v | 0.53961 | 0.53961 | 0.53982 | |
+| fit_offset_mhz | -0.079 | -0.080 | -0.054 | |
+| drift_ps | 1.029 | 1.041 | 0.711 | within 12.5 |
+| preset_error_ps | 250.44 | 251.39 | 251.51 | |
+| final_error_ps | 194.97 | 193.01 | 192.94 | |
+| correction | 0.2256 | 0.2364 | 0.2357 | at least 0.1 |
+| step_error_pct | 19.62 | | 15.29 | at most 20 |
+| settle_error_ps | 0.754 | | 0.709 | at most 30 |
+| divide_ratio | 32 (all ten) | | 32 (all ten) | exactly 32 |
+| power_mw | 27.210 | | 27.213 | at most 36 |
+| run time | 7.3 min | 4.8 min | 4.8 min | |
+
+The run of be2a77c printed the same figures to every printed digit as the run of 04fb4e7, because its one band search
+run read band 6 as the first run of 04fb4e7 had. The summary of the 04fb4e7 run names be2a77c and that of the 5987dfe
+run names 5987dfe-dirty, because the bench read the revision at its end, after the tree had changed. It now reads it
+at its start.
+
+The pump-off cycles are the same as in the pump-off run of before, to 0.02 ps of drift. The pump-on cycles now start
+about 77 ns later, on a more settled oscillator, and the first pump-on error carries the pump-off drift of the 13
+periods since the reference was placed. The loop removes 1 point more of the step, and the largest model difference
+falls from 11.1 to 9.1 ps, so step_error_pct falls from 19.6% to 15.3%. The model's margin at tt was thin before this
+change and is still the matter of the model repair. The trial's step_error_pct was not computed.
 
 ## What is left
 
-The bench is still four times the 8 minutes a corner that was aimed at. Two whole-loop runs of 183 ns take 11.5 minutes,
-the settling run 8.3 and the oscillator and divider runs of the fit 10.3. Whether the band search needs a second run at
-the other corners shows only in runs there.
+The bench still takes about 15 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
+run take about 4 minutes each, and the oscillator and divider runs of the fit about 6. The settled oscillator run stays.
+It moved the curve by 0.62 MHz at tt, which over the judged cycles is a drift of about 8 ps, more than the 5 ps above
+which the whole-loop run is repeated. The divider delay comes
+from the divider bench's own run. At ss_cold the bench now fails in its first band search run (2.7 minutes), so its
+time there is not known.
