@@ -356,3 +356,13 @@ def test_oscillating_frequencies_reads_the_record_of_its_own_run(tmp_path, monke
     lines = ["time v(tank_p) v(tank_n)"] + [f"{t:.6e} {v / 2:.6e} {-v / 2:.6e}" for t, v in zip(time, swing)]
     (tmp_path / "search.dat").write_text("\n".join(lines) + "\n")
     assert loop.oscillating_frequencies([(4, 0.9, 1), (5, 0.9, 1)], "search") == [4.9e9, 4.9e9]
+
+
+@pytest.mark.parametrize("log", ["", "moved = 1.2e-08\n", "moved = 1.2e-08\nenable = 3.0e-07\n"])
+def test_transistor_run_refuses_a_log_without_a_pump_enable_inside_the_run(tmp_path, monkeypatch, log):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(loop.spice, "run", lambda title, body, name, minutes=30: log)
+    with pytest.raises(spice.SimulationError, match="enable"):
+        loop.transistor_run({"band": 6}, 0.54, loop.PRESET, "whole_loop_0")
