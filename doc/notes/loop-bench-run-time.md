@@ -2,20 +2,20 @@
 
 The loop bench runs its stages in series, one ngspice process at a time, and nearly all of its time is transistor
 simulation. The figures below are from `signoff sim signoff/armswing.toml loop --corner tt` on 2026-12-23 with the
-extracted core and the other blocks as schematics, while other simulations shared the machine (load average 5 to 8).
+extracted core and the other blocks as schematics, while other simulations shared the machine (load average 5 to 8, and 3.6 to 5 in the f60843f run).
 Stage times are read from the times at which each run wrote its deck and its results, so they compare only roughly.
 
-| Stage | Simulated | 5987dfe | 04fb4e7 | be2a77c |
-|---|---|---|---|---|
-| band search | oscillator bench, one run a band tried | 4.8 min, two runs | 4.6 min, two runs | 2.5 min, one run |
-| settled oscillator run | oscillator bench, 164 ns | 2.1 min | 2.2 min | 2.0 min |
-| pump sweep, gate load | DC and AC | 0.2 min | 0.3 min | 0.2 min |
-| divider delay, filter values | divider, sine-fed | 1.5 min | 1.6 min | 1.6 min |
-| settling run | behavioural oscillator, 3 µs | 5.1 min | 3.8 min | 4.2 min |
-| pump-off run | whole loop, 183 ns | 4.1 min | | |
-| pump-on run | whole loop, 183 ns | 3.2 min | | |
-| whole-loop run | whole loop, 249 ns | | 4.8 min | 4.2 min |
-| whole bench | | 21.1 min | 17.5 min | 14.7 min |
+| Stage | Simulated | 5987dfe | 04fb4e7 | be2a77c | f60843f |
+|---|---|---|---|---|---|
+| band search | oscillator bench, one run a band tried | 4.8 min, two runs | 4.6 min, two runs | 2.5 min, one run | 2.3 min, one run |
+| settled oscillator run | oscillator bench, 164 ns | 2.1 min | 2.2 min | 2.0 min | 2.1 min |
+| pump sweep, gate load | DC and AC | 0.2 min | 0.3 min | 0.2 min | 0.2 min |
+| divider delay, filter values | divider, sine-fed | 1.5 min | 1.6 min | 1.6 min | 1.5 min |
+| settling run | behavioural oscillator, 3 µs | 5.1 min | 3.8 min | 4.2 min | 3.8 min |
+| pump-off run | whole loop, 183 ns | 4.1 min | | | |
+| pump-on run | whole loop, 183 ns | 3.2 min | | | |
+| whole-loop run | whole loop, 249 ns | | 4.8 min | 4.2 min | 3.9 min |
+| whole bench | | 21.1 min | 17.5 min | 14.7 min | 13.8 min |
 
 Earlier runs of commits bb825ff and 462a446 on the schematic core took 46 to 54 and 30 to 31 minutes at tt.
 
@@ -39,7 +39,7 @@ The settling run deck of the 5987dfe run at tt was rerun on its own with other l
 1e-4. The difference is the largest change of the phase error of any cycle against the 50 ps run.
 
 | Longest step | Time points | Run time | settle_error_ps | settle_final_ps | Difference |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | 50 ps (in the bench) | 122,828 | 5.1 min | 0.754 | 0.741 | |
 | 100 ps | 101,253 | 3.8 min | 0.717 | 0.666 | 0.28 ps |
 | 200 ps | 90,272 | 4.1 min | 0.727 | 0.727 | 0.28 ps |
@@ -61,7 +61,7 @@ The single run was tried on its own at the lock voltage of the 5987dfe run (0.53
 one period later than in the committed deck, and then in the bench at 04fb4e7.
 
 | Figure | Two runs, 5987dfe | Single run, trial | Single run, 04fb4e7 | Limit |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | lock_vctrl_v | 0.53961 | 0.53961 | 0.53982 | |
 | fit_offset_mhz | -0.079 | -0.080 | -0.054 | |
 | drift_ps | 1.029 | 1.041 | 0.711 | within 12.5 |
@@ -74,7 +74,7 @@ one period later than in the committed deck, and then in the bench at 04fb4e7.
 | power_mw | 27.210 | | 27.213 | at most 36 |
 | run time | 7.3 min | 4.8 min | 4.8 min | |
 
-The run of be2a77c printed the same figures to every printed digit as the run of 04fb4e7, because its one band search
+The runs of be2a77c and f60843f printed the same figures to every printed digit as the run of 04fb4e7, because its one band search
 run read band 6 as the first run of 04fb4e7 had. The summary of the 04fb4e7 run names be2a77c and that of the 5987dfe
 run names 5987dfe-dirty, because the bench read the revision at its end, after the tree had changed. It now reads it
 at its start.
@@ -87,9 +87,9 @@ change and is still the matter of the model repair. The trial's step_error_pct w
 
 ## What is left
 
-The bench still takes about 15 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
+The bench still takes 14 to 15 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
 run take about 4 minutes each, and the oscillator and divider runs of the fit about 6. The settled oscillator run stays.
 It moved the curve by 0.62 MHz at tt, which over the judged cycles is a drift of about 8 ps, more than the 5 ps above
 which the whole-loop run is repeated. The divider delay comes
-from the divider bench's own run. At ss_cold the bench now fails in its first band search run (2.7 minutes), so its
-time there is not known.
+from the divider bench's own run. At ss_cold the bench now fails in its first band search run (2.4 to 2.7 minutes at
+04fb4e7 and f60843f), so its time there is not known.
