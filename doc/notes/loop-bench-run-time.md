@@ -2,8 +2,9 @@
 
 The loop bench runs its stages in series, one ngspice process at a time, and nearly all of its time is transistor
 simulation. The figures below are from `signoff sim signoff/armswing.toml loop --corner tt` on 2026-12-23 with the
-extracted core and the other blocks as schematics, while other simulations shared the machine (load average 5 to 8, and 3.6 to 5 in the f60843f run).
-Stage times are read from the times at which each run wrote its deck and its results, so they compare only roughly.
+extracted core and the other blocks as schematics, while other simulations shared the machine (load average 5 to 8, and
+3.6 to 5 in the f60843f run). Stage times are read from the times at which each run wrote its deck and its results, so
+they compare only roughly.
 
 | Stage | Simulated | 5987dfe | 04fb4e7 | be2a77c | f60843f |
 |---|---|---|---|---|---|
@@ -35,8 +36,8 @@ Earlier runs of commits bb825ff and 462a446 on the schematic core took 46 to 54 
 
 ## Settling run step
 
-The settling run deck of the 5987dfe run at tt was rerun on its own with other longest steps and the same reltol =
-1e-4. The difference is the largest change of the phase error of any cycle against the 50 ps run.
+The settling run deck of the 5987dfe run at tt was rerun on its own with other longest steps and the same reltol = 1e-4.
+The difference is the largest change of the phase error of any cycle against the 50 ps run.
 
 | Longest step | Time points | Run time | settle_error_ps | settle_final_ps | Difference |
 |---|---|---|---|---|---|---|
@@ -45,15 +46,15 @@ The settling run deck of the 5987dfe run at tt was rerun on its own with other l
 | 200 ps | 90,272 | 4.1 min | 0.727 | 0.727 | 0.28 ps |
 | 500 ps | 84,523 | 3.4 min | 0.827 | 0.827 | 0.27 ps |
 
-The 100 ps and 500 ps runs ran at the same time, so their run times are not comparable with the others. Every step
-moves the trajectory by less than 0.3 ps, which is the spread of the solver at this reltol, and moves settle_error_ps by
-less than 0.1 ps against its 30 ps limit. Above 200 ps the time points barely fall, because the pump and PFD edges set
-most of them, so 200 ps was kept.
+The 100 ps and 500 ps runs ran at the same time, so their run times are not comparable with the others. Every step moves
+the trajectory by less than 0.3 ps, which is the spread of the solver at this reltol, and moves settle_error_ps by less
+than 0.1 ps against its 30 ps limit. Above 200 ps the time points barely fall, because the pump and PFD edges set most
+of them, so 200 ps was kept.
 
-Two looser tolerances were tried with the 200 ps step and dropped. reltol = 3e-4 cut the run to 61,027 points and
-2.7 minutes, but moved the trajectory by up to 1.2 ps and settle_error_ps from 0.754 to 0.244 ps. reltol = 1e-3 cut it
-to 41,282 points and 1.7 minutes, and moved the trajectory by up to 10.1 ps and settle_error_ps to 6.17 ps. Either
-would read the solver rather than the static error, so the run keeps reltol = 1e-4.
+Two looser tolerances were tried with the 200 ps step and dropped. reltol = 3e-4 cut the run to 61,027 points and 2.7
+minutes, but moved the trajectory by up to 1.2 ps and settle_error_ps from 0.754 to 0.244 ps. reltol = 1e-3 cut it to
+41,282 points and 1.7 minutes, and moved the trajectory by up to 10.1 ps and settle_error_ps to 6.17 ps. Either would
+read the solver rather than the static error, so the run keeps reltol = 1e-4.
 
 ## Whole-loop run against the two runs
 
@@ -74,10 +75,10 @@ one period later than in the committed deck, and then in the bench at 04fb4e7.
 | power_mw | 27.210 | | 27.213 | at most 36 |
 | run time | 7.3 min | 4.8 min | 4.8 min | |
 
-The runs of be2a77c and f60843f printed the same figures to every printed digit as the run of 04fb4e7, because its one band search
-run read band 6 as the first run of 04fb4e7 had. The summary of the 04fb4e7 run names be2a77c and that of the 5987dfe
-run names 5987dfe-dirty, because the bench read the revision at its end, after the tree had changed. It now reads it
-at its start.
+The runs of be2a77c and f60843f printed the same figures to every printed digit as the run of 04fb4e7, because its one
+band search run read band 6 as the first run of 04fb4e7 had. The summary of the 04fb4e7 run names be2a77c and that of
+the 5987dfe run names 5987dfe-dirty, because the bench read the revision at its end, after the tree had changed. It now
+reads it at its start.
 
 The pump-off cycles are the same as in the pump-off run of before, to 0.02 ps of drift. The pump-on cycles now start
 about 77 ns later, on a more settled oscillator, and the first pump-on error carries the pump-off drift of the 13
@@ -90,6 +91,5 @@ change and is still the matter of the model repair. The trial's step_error_pct w
 The bench still takes 14 to 15 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
 run take about 4 minutes each, and the oscillator and divider runs of the fit about 6. The settled oscillator run stays.
 It moved the curve by 0.62 MHz at tt, which over the judged cycles is a drift of about 8 ps, more than the 5 ps above
-which the whole-loop run is repeated. The divider delay comes
-from the divider bench's own run. At ss_cold the bench now fails in its first band search run (2.4 to 2.7 minutes at
-04fb4e7 and f60843f), so its time there is not known.
+which the whole-loop run is repeated. The divider delay comes from the divider bench's own run. At ss_cold the bench now
+fails in its first band search run (2.4 to 2.7 minutes at 04fb4e7 and f60843f), so its time there is not known.
