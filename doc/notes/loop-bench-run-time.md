@@ -40,7 +40,7 @@ The settling run deck of the 5987dfe run at tt was rerun on its own with other l
 The difference is the largest change of the phase error of any cycle against the 50 ps run.
 
 | Longest step | Time points | Run time | settle_error_ps | settle_final_ps | Difference |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|
 | 50 ps (in the bench) | 122,828 | 5.1 min | 0.754 | 0.741 | |
 | 100 ps | 101,253 | 3.8 min | 0.717 | 0.666 | 0.28 ps |
 | 200 ps | 90,272 | 4.1 min | 0.727 | 0.727 | 0.28 ps |
@@ -62,7 +62,7 @@ The single run was tried on its own at the lock voltage of the 5987dfe run (0.53
 one period later than in the committed deck, and then in the bench at 04fb4e7.
 
 | Figure | Two runs, 5987dfe | Single run, trial | Single run, 04fb4e7 | Limit |
-|---|---|---|---|---|---|
+|---|---|---|---|---|
 | lock_vctrl_v | 0.53961 | 0.53961 | 0.53982 | |
 | fit_offset_mhz | -0.079 | -0.080 | -0.054 | |
 | drift_ps | 1.029 | 1.041 | 0.711 | within 12.5 |
