@@ -88,7 +88,7 @@ change and is still the matter of the model repair. The trial's step_error_pct w
 
 ## What is left
 
-The bench still takes 14 to 15 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
+The bench still takes 13.8 to 14.7 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
 run take about 4 minutes each, and the oscillator and divider runs of the fit about 6. The settled oscillator run stays.
 It moved the curve by 0.62 MHz at tt, which over the judged cycles is a drift of about 8 ps, more than the 5 ps above
 which the whole-loop run is repeated. The divider delay comes from the divider bench's own run. At ss_cold the bench now
