@@ -22,21 +22,21 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -980 -170 0 1 {name=MP1 L=0.35 W=140 nf=28 mu
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {W 140 at the lvt minimum length, so the pair gate area is a small share of the tank; well on vdd raises the threshold at fast hot corners, so the pair switches off over the cycle} -960 -95 0 0 0.2 0.2 {}
+T {W 140 at the lvt minimum length, so the pair gate area is a small share of the tank; well on psrc for the coupled-mode start at ss_cold} -960 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -170 0 0 {name=MP2 L=0.35 W=140 nf=28 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -330 0 0 {name=MT L=0.5 W=32 nf=1 mult=22
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -330 0 0 {name=MT L=0.5 W=32 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {22 units of tail current} -330 -296 0 0 0.2 0.2 {}
+T {20 units of tail current, the most that keeps the coupled-mode triode margin at ff_cold} -330 -296 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -680 0 0 {name=MD L=0.5 W=32 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {tail mirror input, 4 units at 400 uA, ratio 5.5 to the main tail cuts its noise gain} -1359 -690 0 0 0.2 0.2 {}
+T {tail mirror input, 4 units at 400 uA, ratio 5 to the main tail cuts its noise gain} -1359 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -570 0 0 {name=MEP L=0.35 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,18 +97,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 1010 0 0 {name=MIMn L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=48 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=96 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 48 for the coupled-mode gm at slow cold corners} -960 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=48 nf=8 mult=1
+T {W 96 for the coupled-mode gm at slow corners with the well of the pmos pair on psrc} -960 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=96 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -770 140 0 0 {name=CC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {14 x 14, gate coupling for the coupled-mode start at slow corners} -790 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 770 140 0 1 {name=CC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -770 140 0 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+T {18 x 18, keeps the gate swing with the wider nmos pair} -790 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 770 140 0 1 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -880 200 0 0 {name=RG1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {gate bias 20k, high pass near 20 MHz} -900 282 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 200 0 1 {name=RG2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
@@ -145,16 +145,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -450 300 0 0 {name=CVB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 T {vb bypass keeps level shift noise off the gates} -620 368 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1680 110 0 0 {name=MVP0 L=0.35 W=5 nf=1 mult=7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1680 110 0 0 {name=MVP0 L=0.35 W=5 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {upper section, x7 for the varactor gain, lvt c-v step at vvar - 0.50 V keeps the gain up to vdd - 0.35 V} -1770 172 0 0 0.2 0.2 {}
+T {upper section, x15, range for the band overlap at hot corners, lvt c-v step at vvar - 0.50 V keeps the gain up to vdd - 0.35 V} -1770 172 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1400 30 0 0 {name=CVP model=cap_mim_m3_1 W=37 L=37 MF=1 spiceprefix=X}
 T {about 10x the varactors' largest capacitance} -1472 -16 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -2480 110 0 0 {name=RVP W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 T {4.3k, well settles in 15 ns, costs about 1% of tank amplitude} -2488 64 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 110 0 1 {name=MVN0 L=0.35 W=5 nf=1 mult=7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 110 0 1 {name=MVN0 L=0.35 W=5 nf=1 mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -222,12 +222,12 @@ T {on for bit 2, as MB0} -320 1022 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -1400 770 0 0 {name=RB2P W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
 T {L 13, so the bank nodes settle within a band change; off switch nodes to vdd cut junction cap} -1558 832 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 770 0 1 {name=RB2N W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} -1960 110 0 0 {name=MVP1 L=0.5 W=5 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} -1960 110 0 0 {name=MVP1 L=0.5 W=5 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {lower section, x3, c-v step at vvar - 0.84 V, 0.35 V below the upper one at every corner} -2050 154 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 110 0 1 {name=MVN1 L=0.5 W=5 nf=1 mult=3
+T {lower section, x6, c-v step at vvar - 0.84 V, 0.35 V below the upper one at every corner} -2050 154 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 110 0 1 {name=MVN1 L=0.5 W=5 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -284,9 +284,9 @@ C {sky130_fd_pr/res_xhigh_po.sym} 600 380 0 0 {name=RSF W=0.35 L=136 model=res_x
 T {1 Mohm with CSF, pole near 50 kHz keeps ishift and mirror flicker off vb} 500 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 690 440 0 0 {name=CSF model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 T {3.2 pF} 620 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 670 0 0 {name=CMP model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
-T {mode cap, 0.43 of bit 0, sets the step between coupled and direct mode} -2129 616 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 670 0 1 {name=CMN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1800 670 0 0 {name=CMP model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
+T {mode cap, 0.57 of bit 0, sets the step between coupled and direct mode} -2129 616 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 670 0 1 {name=CMN model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=MMC L=0.15 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -310,11 +310,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {dumps slice in coupled mode} 1870 -598 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1860 -440 0 0 {name=RDC W=2 L=19 model=res_high_po spiceprefix=X mult=1}
-T {dump load, as RDA} 1970 -452 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 3 0 {name=CF1 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
-T {fixed tank capacitance, 100 um^2 in two anti-parallel halves that keep the tank symmetric} 60 -78 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 10 1 0 {name=CF2 model=cap_mim_m3_1 W=7.07 L=7.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1860 -440 0 0 {name=RDC W=4 L=19 model=res_high_po spiceprefix=X mult=1}
+T {dump load, twice RDA for the 8-unit slice} 1970 -452 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 3 0 {name=CF1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {fixed tank capacitance, 24 um^2 in two anti-parallel halves that keep the tank symmetric} 60 -78 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 10 1 0 {name=CF2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -2240 110 0 0 {name=MVP2 L=2 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -813,7 +813,7 @@ C {lab_wire.sym} 1710 -610 0 0 {name=l153 sig_type=std_logic lab=slice3}
 C {lab_wire.sym} 1860 -490 0 0 {name=l154 sig_type=std_logic lab=dump3}
 C {lab_pin.sym} 1860 -390 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 -440 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1030 -170 0 0 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1030 -170 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1030 -170 0 0 {name=l157 sig_type=std_logic lab=psrc}
+C {lab_pin.sym} 1030 -170 0 1 {name=l158 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} -2280 110 0 0 {name=l159 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2280 110 0 1 {name=l160 sig_type=std_logic lab=vctrl}

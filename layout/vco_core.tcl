@@ -3,13 +3,18 @@ cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
 
-# sizes retuned after each extraction: XMT units (two cells), fingers of the three varactor
-# sections, the side of each XCF half, and XCMP and XCMN
-set tail_units 22
-set varactor_fingers {7 3 4}
-set fixed_side 7.07
-set mode_side 5.4
-if {$tail_units % 2} { error "XMT is drawn as two equal cells, so its units must be even" }
+# sizes retuned after each extraction
+set pair_bulk psrc
+set nmos_fingers 8
+set coupling_side 18
+set shift_length 16
+set tail_units 20
+set varactor_fingers {15 6 4}
+set fixed_side 3.5
+set mode_side 6.2
+set dump_width 4
+# XMT and each NMOS device are drawn as two equal cells
+if {$tail_units % 2} { error "tail_units must be even" }
 
 # paint helpers, all coordinates in um
 
@@ -441,7 +446,7 @@ set mim sky130_fd_pr__cap_mim_m3_1
 set pair_bar 1.0
 set cover [expr {round(100.0 * ($pair_bar - 0.1) / 4.88)}]
 device pair_p $lvt [list w 5 l 0.35 nf 14 botc 0 viadrn -$cover viasrc +$cover]
-device pair_n $nfet [concat {w 6 l 0.15 nf 4 botc 0} $short]
+device pair_n $nfet [concat {w 6 l 0.15 botc 0} nf $nmos_fingers $short]
 foreach {cell nf} [list tail_half [expr {$tail_units / 2}] tail_4 4 tail_2 2 tail_1 1] {
     device $cell $lvt [list w 32 l 0.5 nf $nf botc 0]
 }
@@ -460,16 +465,19 @@ foreach k {0 1 2} model [list $lvt $pfet $hvt] size {{w 5 l 0.35} {w 5 l 0.5} {w
     device var_$k $model [concat $size nf [lindex $varactor_fingers $k] botc 0]
 }
 device moscap $lvt {w 20 l 8 nf 6 botc 0}
-foreach l {39 19 16 13 4} { device r$l $hpo [list w 0.35 l $l] }
+foreach l {39 19 13 4} { device r$l $hpo [list w 0.35 l $l] }
+device rshift_bias $hpo [list w 0.35 l $shift_length]
+device rdump $hpo [list w $dump_width l 19]
 device r19w2 $hpo {w 2.0 l 19}
 device r19w1 $hpo {w 1.0 l 19}
 device rfilt $xpo {w 0.35 l 20.375 nx 8}
 device rdelay $xpo {w 0.35 l 17 nx 4}
 device rshift $xpo {w 0.35 l 17 nx 8}
-foreach side {40 37 22 20 16 14} { device c$side $mim [list w $side l $side] }
+foreach side {40 37 22 20 16} { device c$side $mim [list w $side l $side] }
+device ccouple $mim [list w $coupling_side l $coupling_side]
 device cbit $mim {w 8.2 l 8.2}
 device cmode $mim [list w $mode_side l $mode_side]
-device cfix $mim [list w $fixed_side l $fixed_side]
+if {$fixed_side > 0} { device cfix $mim [list w $fixed_side l $fixed_side] }
 
 load vco_core
 
@@ -479,7 +487,7 @@ load vco_core
 
 lassign [dict get $geo pair_p bbox] -> pby1 -> pby2
 set pitch [expr {2 * ([lindex [dict get $geo pair_p ring] 2] - 0.085)}]
-set cp_end [channel CP [expr {$pby2 + 0.3}] 1 {vdd {tank_n 4} {tank_p 4}}]
+set cp_end [channel CP [expr {$pby2 + 0.3}] 1 [list $pair_bulk {tank_n 4} {tank_p 4}]]
 set pu_y [expr {$cp_end + 0.3 + $pby2}]
 foreach k {0 1} lower {MP1 MP2} upper {MP2 MP1} {
     put PL$k pair_p [expr {($k - 0.5) * $pitch}] 0
@@ -499,8 +507,8 @@ foreach row {PL PU} roles {{D G} {G D}} {
         foreach lx [dict get $stubs [lindex $roles 0]] { term $row$k D $own CP [expr {$sign * $lx}] }
         foreach lx [dict get $stubs [lindex $roles 1]] { term $row$k G $other CP [expr {$sign * $lx}] }
     }
-    # the wells are tied to vdd at the shared ring column on x = 0
-    term ${row}0 B vdd CP [expr {$pitch / 2.0}]
+    # the wells are tied at the ring column that the two cells of a row share on x = 0
+    term ${row}0 B $pair_bulk CP [expr {$pitch / 2.0}]
 }
 
 # pair sources joined across each row, taken up at both ends to the tail channel further on
@@ -570,12 +578,18 @@ term N0 S vss CN [expr {$sx1 - 1.355}] 1.6
 term N3 S vss CN [expr {1.355 - $sx1}] 1.6
 dict lappend reach CN/vss [expr {-$xt - 2.0}]
 set n_inner [expr {2 * $npitch + 3.0}]
-set left {{CC2 c14 2.0} {RG2 r19} {MSP2 mode_p} {MSN2 mode_n} {CF1 cfix 2.0}}
-set right {{CC1 c14 2.0} {RG1 r19} {MSP1 mode_p} {MSN1 mode_n} {CF2 cfix 2.0}}
+set left {{CC2 ccouple 2.0} {RG2 r19} {MSP2 mode_p} {MSN2 mode_n}}
+set right {{CC1 ccouple 2.0} {RG1 r19} {MSP1 mode_p} {MSN1 mode_n}}
+if {$fixed_side > 0} {
+    lappend left {CF1 cfix 2.0}
+    lappend right {CF2 cfix 2.0}
+}
 halves $n_edge N $n_inner 2.0 $left $right
 foreach m {MSP2 MSN2 MSP1 MSN1} { straps $m }
-wire CF1 {top tank_p bottom tank_n} CN
-wire CF2 {top tank_n bottom tank_p} CN
+if {$fixed_side > 0} {
+    wire CF1 {top tank_p bottom tank_n} CN
+    wire CF2 {top tank_n bottom tank_p} CN
+}
 wire CC2 {top tank_p bottom gate_n} CN
 wire RG2 {A gate_n B vb} CN
 wire MSP2 {D tank_p G mode S gate_n B vdd} CN
@@ -590,7 +604,7 @@ set n_bottom [expr {$n_edge - [tallest [concat $left {{N0 pair_n}}]]}]
 
 set items {
     {RMP r39} {RB2P r13} {RB1P r13} {RB0P r13} {RS1 r19}
-    {MB1 bank_1} {MB2 bank_2} {RSH r16} {MB0 bank_0} {MMC mode_sw}
+    {MB1 bank_1} {MB2 bank_2} {RSH rshift_bias} {MB0 bank_0} {MMC mode_sw}
     {RS2 r19} {RB0N r13} {RB1N r13} {RB2N r13} {RMN r39}
 }
 set b_edge [expr {$n_bottom - 2.0 - [tallest $items]}]
@@ -616,7 +630,8 @@ set v_edge [expr {$cb_end - 1.5}]
 # the varactors outside their coupling capacitor, so that the tank track ends at it
 set left {{VP0 var_0} {VP1 var_1} {VP2 var_2} {RVP r4} {CVP c37 2.0 h} {CB2P0 cbit 3.5} {CB2P1 cbit 2.0} {CB2P2 cbit 2.0} {CB2P3 cbit 2.0} {CB1P0 cbit 2.0} {CB1P1 cbit 2.0} {CB0P0 cbit 2.0} {CMP cmode 1.5}}
 set right [lmap item $left { lreplace $item 0 0 [string map {P N} [lindex $item 0]] }]
-halves $v_edge N 2.0 2.0 $left $right
+# the mode capacitors grow toward the centre line, so that the bank units keep clear of the stubs above them
+halves $v_edge N [expr {7.4 - $mode_side}] 2.0 $left $right
 # the hvt section is too short for split straps, so both of its straps take the whole column
 lassign [dict get $geo var_2 sd] lo hi
 foreach side {P N} tank {tank_p tank_n} var {var_p var_n} {
@@ -665,7 +680,7 @@ set items {
     {MSCP slice_8} {MSCU slice_8} {MSAP slice_4} {MSAU slice_4} {MSBP slice_2} {MSBU slice_2} {MEP pass_2} {MFS pass_2} {MFD pass_1} {MEU pull}
     {MIEp inv_p} {MIEn inv_n} {MIMp inv_p} {MIMn inv_n} {MIB0p inv_p} {MIB0n inv_n} {MIB1p inv_p} {MIB1n inv_n}
     {MIB2p inv_p} {MIB2n inv_n} {MI3p inv_p} {MI3n inv_n} {MI4p inv_p} {MI4n inv_n} {MDR inv_n} {MSH1 shift} {MSH2 shift}
-    {RF rfilt} {RD rdelay} {RSF rshift} {RDC r19w2} {RDA r19w2} {RDB r19w1} {CPB c20 2.0} {CD c22 2.0} {CSF c40 2.0} {CVB c16 2.0}
+    {RF rfilt} {RD rdelay} {RSF rshift} {RDC rdump} {RDA r19w2} {RDB r19w1} {CPB c20 2.0} {CD c22 2.0} {CSF c40 2.0} {CVB c16 2.0}
 }
 set t_edge [expr {$c1_end + 0.3}]
 row $t_edge v [expr {-[span $items 2.0] / 2.0}] 2.0 $items
