@@ -1,9 +1,9 @@
 # Second resize of the oscillator core
 
-The second resize keeps the PMOS pair of the first (pfet_01v8_lvt, W 140, L 0.35) and moves its well from vdd to
-psrc. It doubles the NMOS pair, widens the varactor, and cuts the fixed differential capacitor to a quarter, so that
-the tank runs faster at every corner and the coil's parallel resistance, which rises with the square of the frequency,
-gives coupled mode the loop gain it lacked at the slow corners. Two tail units fewer hold the coupled-mode triode
+The second resize keeps the PMOS pair of the first (pfet_01v8_lvt, W 140, L 0.35) and moves its well from vdd to psrc.
+It doubles the NMOS pair, widens the varactor, and cuts the fixed differential capacitor to a quarter, so that the tank
+runs faster at every corner. The coil's parallel resistance rises with the square of the frequency, which most likely
+gives coupled mode the loop gain that it lacked at the slow corners. Two tail units fewer hold the coupled-mode triode
 margin at ff_cold. The sizes that are retuned after an extraction are set at the top of `layout/vco_core.tcl`.
 
 | Device | First resize | Second resize | Reason |
@@ -20,35 +20,36 @@ margin at ff_cold. The sizes that are retuned after an extraction are set at the
 | XRDC | W 2 | W 4 | dump load of the 8-unit slice, twice RDA |
 | XRSH | L 16 | L 16 | a longer shift lost coupled mode at ss_cold and ss_hot |
 
-The bank (8.2 um units, W 120 switches, RB L 13) and the slices (4 and 2 units, direct boost 8 units) are unchanged.
-The cell is 412.9 x 305.7 um (126,230 um^2, against 398.0 x 305.7 um). The mode capacitors now grow toward the centre
-line, because a larger XCMP that pushed the bank units outward put their met3 stubs 0.3 um from those of the bank row
-above at x = 27.9 um (met3.2 in both decks).
+The bank (8.2 um units, W 120 switches, RB L 13) and the slices (4 and 2 units, direct boost 8 units) are unchanged. The
+cell is 412.9 x 305.7 um (126,230 um^2, against 398.0 x 305.7 um). The mode capacitors now grow toward the centre line,
+because a larger XCMP that pushed the bank units outward put their met3 stubs 0.3 um from those of the bank row above at
+x = 27.9 um (met3.2 in both decks).
 
 ## How the core was judged
 
-Every figure below comes from the project's extraction (`make pex`) of the layout script, in a scratch harness outside
-the project that steps one transient as the oscillator bench does: a direct-mode start in band 0 from the bench's kick
-(45 ns), then coupled mode through the bands in Gray order at three vctrl points (five at tt and ff_cold), then direct
-mode at the lowest vctrl in every band. Each point is read over the last 7 ns of its hold. Coupled mode is therefore
-judged after a direct-mode start, as the product runs. The bias block supplies itail, ishift and vvar. The peak detector
-thresholds are those of the earlier session (amp_sel 0/1: tt 0.460/0.546 V, ss_hot 0.479/0.561 V, ff_cold
-0.456/0.546 V, ss_cold 0.417/0.495 V, ff_hot 0.487/0.569 V). They were not rerun on the new core.
+Every figure below comes from the project's extraction (`make pex`) of the layout script. All but the core bench's come
+from a scratch harness outside the project that steps one transient as the oscillator bench does: a direct-mode start in
+band 0 from the bench's kick (45 ns), then coupled mode through the bands in Gray order at three vctrl points (five for
+the new core at tt and ff_cold and for the present core at tt), then direct mode at the lowest vctrl in every band. Each
+point is read over the last 7 ns of its hold. Coupled mode is therefore judged after a direct-mode start, as the product
+runs. The bias block supplies itail, ishift and vvar. The peak detector thresholds are those of the earlier session
+(amp_sel 0/1: tt 0.460/0.546 V, ss_hot 0.479/0.561 V, ff_cold 0.456/0.546 V, ss_cold 0.417/0.495 V, ff_hot 0.487/0.569
+V). They were not rerun on the new core.
 
 The tank carries its real loads in one of two ways. The full harness includes the schematic netlists of cml_buf,
 prescaler, counters and peakdet through the hand-written `spice/vco.spice` level and the oscillator bench's deck. The
 light harness replaces buffer, prescaler and peak detector with their load measured once at tt under a 5 GHz drive of
-0.35 V a side about 0.94 V: 126 fF from each tank node to ground and 7.6 kohm between the nodes (250 and 280 uS a
-node). On the present core at tt the two agree within 3 MHz in frequency and 1.5% in amplitude, and the light harness
-reads the coupled-to-direct step 0.03 of a band span more negative. The light harness takes 3 to 4 minutes a corner,
-the full one 9 to 14 minutes.
+0.35 V a side about 0.94 V: 126 fF from each tank node to ground and 7.6 kohm between the nodes (250 and 280 uS a node).
+On the present core at tt the two agree within 3 MHz in frequency and 1.5% in amplitude, and the light harness reads the
+coupled-to-direct step 0.03 of a band span more negative. The light harness takes 3 to 4 minutes a corner, the full one
+9 to 14 minutes.
 
 ## Results at five corners
 
-Runs of 2026-12-23 on the extraction. "Present" is the core of commit 5987dfe (full harness at tt, ss_hot and
-ss_cold, light harness at ff_cold and ff_hot). "New" is the core of this change (light harness). Coverage asks for
-4.762 GHz or less and 5.080 GHz or more. The step is the coupled-to-direct frequency step at the lowest vctrl as a
-share of the band's span, the worst band.
+Runs of 2026-12-23 on the extraction. "Present" is the core of commit 5987dfe (full harness at tt, ss_hot and ss_cold,
+light harness at ff_cold and ff_hot). "New" is the core of this change (light harness). Coverage asks for 4.762 GHz or
+less and 5.080 GHz or more. The step is the coupled-to-direct frequency step at the lowest vctrl as a share of the
+band's span, the worst band.
 
 | Corner | Core | f_low (GHz) | f_high (GHz) | Least overlap | Least coupled amplitude (V) | Over amp_sel 1 | Least direct amplitude (V) | Over amp_sel 0 | Triode margin (V) | Worst step |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -63,12 +64,13 @@ share of the band's span, the worst band.
 | ff_hot | present | 4.218 | 4.980 | -19% | 0.387 | 0.68 | 0.675 | 1.39 | 0.288 | -0.27 |
 | ff_hot | new | 4.259 | 5.128 | 23% | 0.475 | 0.84 | 0.733 | 1.50 | 0.245 | -0.08 |
 
-At ss_cold the present core starts in direct mode (1.03 V), but its coupled oscillation dies in band 0 and stays
-under 0.3 V in every band. The new core starts band 0 in direct mode at every corner (0.77 to 1.17 V) and keeps coupled mode in
-every band at all five. The triode margins of the table are the least over the coupled reads. The -0.011 V at ff_cold is
-band 0's first read, 20 ns after the mode switch. The margin rises to 0.035 V at the next read and stays above 0.05 V
-from 54 ns after the switch, while the gate bias recovers. The core bench of the sign-off, which starts coupled mode from its kick, gives these margins
-(`signoff run signoff/vco_core.toml`, this change, 2026-12-23):
+At ss_cold the present core starts in direct mode (1.03 V), but its coupled oscillation dies in band 0 and stays under
+0.3 V in every band. The new core starts band 0 in direct mode at every corner (0.77 to 1.17 V) and keeps coupled mode
+in every band at all five, although only at the threshold at ss_cold. The triode margins of the table are the least over
+the coupled reads. The -0.011 V at ff_cold is band 0's first read, 20 ns after the mode switch. The margin rises to
+0.035 V at the next read and stays above 0.05 V from 54 ns after the switch, while the gate bias recovers. The core
+bench of the sign-off, which starts coupled mode from its kick, gives these margins (`signoff run
+signoff/vco_core.toml`, this change, 2026-12-23):
 
 | Corner | vgd_margin_v, present | vgd_margin_v, new | amp_min_v, present | amp_min_v, new |
 |---|---|---|---|---|
@@ -80,13 +82,13 @@ from 54 ns after the switch, while the gate bias recovers. The core bench of the
 
 Band 0 of the new core now starts in coupled mode from the kick at ss_hot and ss_cold as well.
 
-What still misses, in plain figures: the coupled amplitude at ss_hot (0.432 V in band 2 against 0.561 V) and at ff_hot
-(0.475 V against 0.569 V), the overlap at ff_hot (23% between bands 3 and 4, 25% between bands 1 and 2, against 30%),
-the coupled-to-direct step at ff_cold (-0.13 to -0.19 of a span in bands 1 to 7) and in band 0 at ss_hot (+0.11), and the spread below.
-The overlap is least where bank bit 1 or bit 2 switches in, at every corner, so bits 1 and 2 weigh more than twice and
-four times bit 0. Kvco at vmid at tt, with the parabola through the three nearest points, rises from 128 to 172 MHz/V
-to 205 to 292 MHz/V, so band 0 now meets the kvco_vmid_lowest_band row (at least 150 MHz/V) and band 7 misses the
-kvco_vmid_highest_band row (at most 250 MHz/V).
+What still misses, in plain figures: the coupled amplitude at ss_hot (0.432 V in band 2 against 0.561 V), at ff_hot
+(0.475 V against 0.569 V) and, in one of two runs, at ss_cold (0.483 V against 0.495 V), the overlap at ff_hot (23%
+between bands 3 and 4, 25% between bands 1 and 2, against 30%), the coupled-to-direct step at ff_cold (-0.13 to -0.19 of
+a span in bands 1 to 7) and in band 0 at ss_hot (+0.11), and the spread below. The overlap is least where bank bit 1 or
+bit 2 switches in, at every corner, so bits 1 and 2 weigh more than twice and four times bit 0. Kvco at vmid at tt, with
+the parabola through the three nearest points, rises from 128 to 172 MHz/V to 205 to 292 MHz/V, so band 0 now meets the
+kvco_vmid_lowest_band row (at least 150 MHz/V) and band 7 misses the kvco_vmid_highest_band row (at most 250 MHz/V).
 
 ## Spread over the corners
 
@@ -98,29 +100,33 @@ The frequency at vmid of one band over the five corners, against tt:
 | 3 | -3.6% | +3.0% | +5.9% | -4.5% |
 | 7 | -2.5% | +2.1% | +5.0% | -3.6% |
 
-The whole spread is -4.8% to +6.2% in band 0 and -3.6% to +5.0% in band 7, against the aim of ±4%. On the present
-core it was -5.3% to +4.5% in band 0 over the four corners that oscillate. The MIM corners alone would move a tank of MIM capacitance only by
-about ±5.5% (camimc ±11%), and at ss_cold the low capacitance adds to the slow, cold pair, so the spread cannot fall much
-further while MIM capacitors set the frequency.
+The whole spread is -4.8% to +6.2% in band 0 and -3.6% to +5.0% in band 7, against the aim of ±4%. On the present core
+it was -5.3% to +4.5% in band 0 over the four corners that oscillate. The MIM corners alone would move a tank of MIM
+capacitance only by about ±5.5% (camimc ±11%), and at ss_cold the low capacitance adds to the slow, cold pair, so the
+spread cannot fall much further while MIM capacitors set the frequency.
 
 ## Local Kvco across the selection window
 
 The local Kvco (parabola through the three nearest of five points) across each band's selection window, which runs
-halfway to each neighbour's vmid frequency plus one count, and four counts plus one past the end bands:
+halfway to each neighbour's vmid frequency plus one count, and four counts plus one past the end bands. The range is
+given at tt, and the ratio of the largest to the least gain at every corner:
 
-| Band | tt (MHz/V) | tt max/min | ff_cold (MHz/V) | ff_cold max/min |
-|---|---|---|---|---|
-| 0 | 131 to 234 | 1.79 | 149 to 219 | 1.47 |
-| 1 | 142 to 218 | 1.54 | 155 to 203 | 1.31 |
-| 2 | 168 to 239 | 1.42 | 179 to 219 | 1.22 |
-| 3 | 178 to 265 | 1.49 | 192 to 245 | 1.28 |
-| 4 | 172 to 265 | 1.54 | 189 to 244 | 1.29 |
-| 5 | 199 to 292 | 1.47 | 212 to 271 | 1.28 |
-| 6 | 208 to 311 | 1.49 | 211 to 294 | 1.39 |
-| 7 | 224 to 307 | 1.37 | 235 to 284 | 1.21 |
+| Band | tt (MHz/V) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 0 | 131 to 234 | 1.79 | 2.68 | 1.47 | 1.11 | 2.09 |
+| 1 | 142 to 218 | 1.54 | 2.27 | 1.31 | 1.35 | 1.42 |
+| 2 | 168 to 239 | 1.42 | 1.84 | 1.22 | 1.19 | 1.40 |
+| 3 | 178 to 265 | 1.49 | 1.75 | 1.28 | 1.27 | 1.50 |
+| 4 | 172 to 265 | 1.54 | 1.94 | 1.29 | 1.21 | 1.43 |
+| 5 | 199 to 292 | 1.47 | 1.74 | 1.28 | 1.24 | 1.59 |
+| 6 | 208 to 311 | 1.49 | 1.54 | 1.39 | 1.17 | 1.28 |
+| 7 | 224 to 307 | 1.37 | 1.63 | 1.21 | 1.19 | 1.42 |
 
-On the present core the ratio at tt was 1.66 to 5.15. The windows at the other three corners were read at three vctrl
-points only, which gives no local slope across a window, so those ratios are not recorded here.
+On the present core the ratio at tt was 1.66 to 5.15. The gain itself spreads far more than the ratio: at ss_cold the
+windows lie at 256 to 442 MHz/V, at ff_hot at 76 to 234 MHz/V. The ss_hot, ss_cold and ff_hot columns come from second
+runs at five points. Those runs read the least coupled amplitude at ss_cold as 0.483 V in band 1 (0.98 times amp_sel 1)
+and the least overlap at ff_hot as 28%, against 0.502 V and 23% at three points, so the reads carry a few percent from
+the history of each run.
 
 ## Capacitance of one tank node
 
@@ -143,35 +149,35 @@ series value. The extraction column is the project's extraction summed by the ne
 | Buffer, prescaler and peak detector load | 126 | |
 | Total | 1881 | 344.8 on tank_p, 343.7 on tank_n |
 
-The oscillation frequency of band 0 at vmid, 4.525 GHz, gives 2.47 pF a node for the 1 nH coil, so about 0.6 pF lies
-in terms that the small-signal sum leaves out: about 0.13 pF of extracted wiring and plate terms across the tank, and
-the rest in the pair over the cycle and the varactor's average over the swing. The pairs' gate area and junctions hold 384 fF, 20% of the sum and 16% of the capacitance that the
-frequency gives, under the aim of a quarter.
+The oscillation frequency of band 0 at vmid, 4.525 GHz, gives 2.47 pF a node for the 1 nH coil, so about 0.6 pF lies in
+terms that the small-signal sum leaves out: about 0.13 pF of extracted wiring and plate terms across the tank, and the
+rest in the pair over the cycle and the varactor's average over the swing. The pairs' gate area and junctions hold 384
+fF, 20% of the sum and 16% of the capacitance that the frequency gives, under the aim of a quarter.
 
 Magic's sky130A extraction adds a met3-to-met4 term over every MIM plate on top of the MIM device. A fit to bare kit
 cells of 37, 14, 8.2, 7.07 and 5.4 um gives 84.2 aF/um^2 and 26.4 aF/um of edge, within 0.02 fF of each. On one tank
-node the plate terms are 119.2 fF (XCVP), 29.2 fF (XCC2), 45.7 fF (seven bank units), 3.9 fF (XCMP) and 2.8 fF (XCF1
-and XCF2 together), 200.8 fF in all. Only the bank, mode and fixed terms sit across the tank directly, about 55 fF with
-the whole bank in (2.2% of the node, so the extraction reads about 1.1% slow). The XCVP and XCC terms are in series with
-the varactor and the NMOS gate and move the tank by a few fF.
+node the plate terms are 119.2 fF (XCVP), 29.2 fF (XCC2), 45.7 fF (seven bank units), 3.9 fF (XCMP) and 2.8 fF (XCF1 and
+XCF2 together), 200.8 fF in all. Only the bank, mode and fixed terms sit across the tank directly, about 55 fF with the
+whole bank in (2.2% of the node, so the extraction reads about 1.1% slow). The XCVP and XCC terms are in series with the
+varactor and the NMOS gate and move the tank by a few fF.
 
 ## Coupled acceptance at the hot corners against the triode margin at ff_cold
 
-The coupled amplitude at ff_cold is about 1.9 times that at ff_hot at equal tail units (0.909 V against 0.475 V in
-the least band). Part of it is the tank, which runs 9% faster at ff_cold, so the coil's parallel resistance is about a
-fifth higher. The triode margin at ff_cold is set by
-that amplitude and the level shift, and the core bench (ideal 400 uA into the tail mirror) passes it at 0.015 V with 20
-units. With 22 units it gave -0.086 V at ff_cold and -0.049 V at tt. The level shift cannot take the difference,
-because it raises the tank common mode, and at 1.71 V the PMOS pair and tail then lose the headroom that coupled mode
-needs at ss_cold and ss_hot: XRSH L 23 gave 0.016 V at ff_cold on the core bench but coupled mode died at ss_cold, and
-L 26 lost it at ss_cold and ss_hot. A smaller XCC (14 um) with L 20 gave 0.059 V but also lost coupled mode at
-ss_cold. The hot corners need 20% (ff_hot) and 30% (ss_hot) more coupled amplitude than 20 units give, while 22 units already
-cost the ff_cold margin, so a fixed tail bias cannot meet both rows. A tail current that falls at the fast cold corner, or a level shift that grows at ff_cold only, would.
+The coupled amplitude at ff_cold is about 1.9 times that at ff_hot at equal tail units (0.909 V against 0.475 V in the
+least band). Part of it is the tank, which runs 9% faster at ff_cold, so the coil's parallel resistance is about a fifth
+higher. The triode margin at ff_cold is set by that amplitude and the level shift, and the core bench (ideal 400 uA into
+the tail mirror) passes it at 0.015 V with 20 units. With 22 units it gave -0.086 V at ff_cold and -0.049 V at tt. The
+level shift cannot take the difference, because it raises the tank common mode, and at 1.71 V the PMOS pair and tail
+then lose the headroom that coupled mode needs at ss_cold and ss_hot: XRSH L 23 gave 0.016 V at ff_cold on the core
+bench but coupled mode died at ss_cold, and L 26 lost it at ss_cold and ss_hot. A smaller XCC (14 um) with L 20 gave
+0.059 V but also lost coupled mode at ss_cold. The hot corners need 20% (ff_hot) and 30% (ss_hot) more coupled amplitude
+than 20 units give, while 22 units already cost the ff_cold margin, so a fixed tail bias cannot meet both rows. A tail
+current that falls at the fast cold corner, or a level shift that grows at ff_cold only, would.
 
 ## Attempts
 
-All on the extraction of the layout script, 2026-12-23, on branch core3 over commit 5987dfe. Light means the
-measured load and full means the real loads. The core bench is the sign-off's own (`signoff sim`).
+All on the extraction of the layout script, 2026-12-23, on branch core3 over commit 5987dfe. Light means the measured
+load and full means the real loads. The core bench is the sign-off's own (`signoff sim`).
 
 | Attempt | Sizes (against the table above) | Result |
 |---|---|---|
@@ -184,15 +190,17 @@ measured load and full means the real loads. The core bench is the sign-off's ow
 | tail 18 | as K12 with 18 units | core bench 0.078 V at ff_cold, but met3.2 spacing errors in the tail row |
 | K12 | this change | tables above; `signoff run signoff/vco_core.toml` passes |
 
-XCMP of 5.8 and 6.0 um with the bank units pushed outward failed met3.2 in both decks, which led to the mode
-capacitors growing toward the centre line.
+XCMP of 5.8 and 6.0 um with the bank units pushed outward failed met3.2 in both decks, which led to the mode capacitors
+growing toward the centre line.
 
 ## Check with the real loads
 
-The full harness on the new core agrees with the light one. At ss_cold it gives 4.705 to 5.627 GHz (light 4.699 to
-5.615 GHz), an overlap of 65% at least, a least coupled amplitude of 0.498 V in band 2 (1.006 times amp_sel 1, light
-0.502 V), a least direct amplitude of 1.076 V and a worst coupled-to-direct step of -0.05 of a span (light -0.08). The
-run took 9 minutes.
+The full harness on the new core agrees with the light one. At ss_cold it gives 4.705 to 5.627 GHz (light 4.699 to 5.615
+GHz), an overlap of 65% at least, a least coupled amplitude of 0.498 V in band 2 (1.006 times amp_sel 1, light 0.502 V),
+a least direct amplitude of 1.076 V and a worst coupled-to-direct step of -0.05 of a span (light -0.08). The run took 9
+minutes. At ff_hot it gives 4.253 to 5.121 GHz (light 4.259 to 5.128 GHz), 23% least overlap between bands 3 and 4, a
+least coupled amplitude of 0.473 V (0.83 times amp_sel 1, light 0.475 V), a least direct amplitude of 0.735 V and a
+worst step of +0.08 of a span (light -0.08). That run took 8 minutes.
 
 ## Not run
 
