@@ -150,9 +150,11 @@ series value. The extraction column is the project's extraction summed by the ne
 | Total | 1881 | 344.8 on tank_p, 343.7 on tank_n |
 
 The oscillation frequency of band 0 at vmid, 4.525 GHz, gives 2.47 pF a node for the 1 nH coil, so about 0.6 pF lies in
-terms that the small-signal sum leaves out: about 0.13 pF of extracted wiring and plate terms across the tank, and the
-rest in the pair over the cycle and the varactor's average over the swing. The pairs' gate area and junctions hold 384
-fF, 20% of the sum and 16% of the capacitance that the frequency gives, under the aim of a quarter.
+terms that the small-signal sum leaves out. About 0.2 pF of it is extracted wiring and plate terms across the tank (103
+fF to vss, psrc, vdd and the bias nets, 41 fF to the other tank node counted twice, 55 fF of bank, mode and fixed plate
+terms), and the other 0.4 pF most likely lies in the pair over the cycle and in the varactor's average over the swing.
+The pairs' gate area and junctions hold 384 fF, 20% of the sum and 16% of the capacitance that the frequency gives,
+under the aim of a quarter.
 
 Magic's sky130A extraction adds a met3-to-met4 term over every MIM plate on top of the MIM device. A fit to bare kit
 cells of 37, 14, 8.2, 7.07 and 5.4 um gives 84.2 aF/um^2 and 26.4 aF/um of edge, within 0.02 fF of each. On one tank
@@ -166,13 +168,13 @@ varactor and the NMOS gate and move the tank by a few fF.
 The coupled amplitude at ff_cold is about 1.9 times that at ff_hot at equal tail units (0.909 V against 0.475 V in the
 least band). Part of it is the tank, which runs 9% faster at ff_cold, so the coil's parallel resistance is about a fifth
 higher. The triode margin at ff_cold is set by that amplitude and the level shift, and the core bench (ideal 400 uA into
-the tail mirror) passes it at 0.015 V with 20 units. With 22 units it gave -0.086 V at ff_cold and -0.049 V at tt. The
-level shift cannot take the difference, because it raises the tank common mode, and at 1.71 V the PMOS pair and tail
-then lose the headroom that coupled mode needs at ss_cold and ss_hot: XRSH L 23 gave 0.016 V at ff_cold on the core
-bench but coupled mode died at ss_cold, and L 26 lost it at ss_cold and ss_hot. A smaller XCC (14 um) with L 20 gave
-0.059 V but also lost coupled mode at ss_cold. The hot corners need 20% (ff_hot) and 30% (ss_hot) more coupled amplitude
-than 20 units give, while 22 units already cost the ff_cold margin, so a fixed tail bias cannot meet both rows. A tail
-current that falls at the fast cold corner, or a level shift that grows at ff_cold only, would.
+the tail mirror) passes it at 0.015 V with 20 units. With 22 units (attempt K8, without XCF) it gave -0.086 V at ff_cold
+and -0.049 V at tt. The level shift cannot take the difference, because it raises the tank common mode, and at 1.71 V
+the PMOS pair and tail then lose the headroom that coupled mode needs at ss_cold and ss_hot: XRSH L 23 gave 0.016 V at
+ff_cold on the core bench but coupled mode died at ss_cold, and L 26 lost it at ss_cold and ss_hot. A smaller XCC (14
+um) with L 20 gave 0.059 V but also lost coupled mode at ss_cold. The hot corners need 20% (ff_hot) and 30% (ss_hot)
+more coupled amplitude than 20 units give, while 22 units already cost the ff_cold margin, so a fixed tail bias cannot
+meet both rows. A tail current that falls at the fast cold corner, or a level shift that grows at ff_cold only, would.
 
 ## Attempts
 
@@ -205,5 +207,5 @@ worst step of +0.08 of a span (light -0.08). That run took 8 minutes.
 ## Not run
 
 The ISF phase-noise estimate, the start time, the oscillator, model and loop benches and the crossings were not run on
-the new core. The peak detector thresholds were not remeasured. The Kvco ratios at ss_hot, ss_cold and ff_hot need a run
-at five vctrl points. The full harness was run on the new core at ss_cold and ff_hot only.
+the new core. The peak detector thresholds were not remeasured.  The full harness was run on the new core at ss_cold and
+ff_hot only.
