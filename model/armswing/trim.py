@@ -24,6 +24,8 @@ CODES = 16
 STEP = 10e-6
 REACH = 63
 LIMITS = (1.2e6, 3.0e6)
+# a point this close to an end of the pump sweep is read at that end, so that rounding of the range ends passes
+GRID_ROUNDING = 1e-6
 COLUMNS = ("band", "code", "icp_ua", "bw_low_mhz", "bw_high_mhz", "pm_deg")
 
 
@@ -39,8 +41,9 @@ def pump_current(pump, code, vctrl):
     """Mean of the up and dn currents (A) of one code at vctrl. A code past the DAC's top is extrapolated from code 15
     at STEP a code, to show what a band would need."""
     grid = np.asarray(pump["vctrl"], float)
-    if not grid[0] <= vctrl <= grid[-1]:
-        raise TrimError(f"{vctrl:g} V lies outside the pump sweep, {grid[0]:g} to {grid[-1]:g} V")
+    if not grid[0] - GRID_ROUNDING <= vctrl <= grid[-1] + GRID_ROUNDING:
+        raise TrimError(f"{vctrl:.6g} V lies outside the pump sweep, {grid[0]:.6g} to {grid[-1]:.6g} V")
+    vctrl = min(max(vctrl, grid[0]), grid[-1])
     top = min(code, CODES - 1)
     current = 0.5 * (np.interp(vctrl, grid, pump["up"][top]) + np.interp(vctrl, grid, pump["dn"][top]))
     current += STEP * (code - top)
