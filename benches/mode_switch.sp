@@ -1,4 +1,4 @@
-armswing-synth oscillator through a locked mode switch, coupled to direct and back, at a held vctrl
+armswing-synth oscillator with an estimated counter load, stepped through bands, modes and vctrl, for the model
 
 vdd vdd 0 {vdd}
 
@@ -16,18 +16,18 @@ xpk tank_p tank_n ipk vmid amp_sel pk_clr amp_ok vdd 0 peakdet
 * synchroniser input
 camp amp_ok 0 3f
 
-* vctrl held through the loop filter, as the filter's capacitors hold it between pump pulses
-vctrl vcp 0 {vctrl}
+* vctrl through the loop filter, as the filter's capacitors hold it between pump pulses
+vctrl vcp 0 dc {vctrl}
 xlf vcp vctrl 0 lf
 
-* controls through a real source impedance, the mode input stepping at the two switch times
-vband2 band2source 0 {band2}
+* controls through a real source impedance, stepped by the run
+vband2 band2source 0 dc {band2}
 rband2 band2source band2 1k
-vband1 band1source 0 {band1}
+vband1 band1source 0 dc {band1}
 rband1 band1source band1 1k
-vband0 band0source 0 {band0}
+vband0 band0source 0 dc {band0}
 rband0 band0source band0 1k
-vmode modesource 0 pwl(0 {vdd} {first} {vdd} {firstend} 0 {second} 0 {secondend} {vdd})
+vmode modesource 0 dc 0
 rmode modesource mode 1k
 ven ensource 0 {vdd}
 ren ensource vco_en 1k
@@ -35,7 +35,7 @@ vbiasen biasensource 0 {vdd}
 rbiasen biasensource bias_en 1k
 vmc mcsource 0 0
 rmc mcsource mc 1k
-vampsel ampselsource 0 {vdd}
+vampsel ampselsource 0 {ampsel}
 rampsel ampselsource amp_sel 1k
 vpkclr pkclrsource 0 0
 rpkclr pkclrsource pk_clr 1k
@@ -50,7 +50,5 @@ optran 1 1 1 1p 10p 0
 option method=trap
 set wr_singlescale
 set wr_vecnames
-save v(tank_p) v(tank_n) v(mode)
-tran 2p {stop} 0 4p
-wrdata mode_switch.dat v(tank_p) v(tank_n) v(mode)
+{runs}
 .endc

@@ -483,3 +483,27 @@ def test_core_netlist_is_named_or_fails():
     assert bench.core_netlist("* The cells\n* vco_core\n.subckt vco_core a b\n") == "schematic core"
     with pytest.raises(spice.SimulationError):
         bench.core_netlist("* The cells\n.subckt cml_buf a b\n")
+
+
+@pytest.mark.parametrize("target, pair", [(5.0e9, (4, 5)), (4.71e9, (0, 1)), (4.2e9, (0, 1)), (5.3e9, (6, 7)),
+                                          (4.93e9, (4, 5))])
+def test_band_search_brackets_the_target(target, pair):
+    centres = [4.65e9 + 70e6 * band for band in range(8)]
+    reads = []
+
+    def read(bands, name):
+        reads.append(list(bands))
+        return [centres[band] for band in bands]
+
+    found = bench.nearest_centres(read, target)
+    assert tuple(found) == pair
+    assert all(found[band] == centres[band] for band in pair)
+    assert sum(len(bands) for bands in reads) <= 6 and len(reads) <= 3
+    nearest = min(range(8), key=lambda band: abs(centres[band] - target))
+    assert min(found, key=lambda band: abs(found[band] - target)) == nearest
+
+
+def test_band_search_fails_on_a_folded_plan():
+    centres = [4.65e9, 4.72e9, 4.79e9, 4.86e9, 4.80e9, 4.93e9, 5.0e9, 5.07e9]
+    with pytest.raises(spice.SimulationError, match="does not lie above"):
+        bench.nearest_centres(lambda bands, name: [centres[band] for band in bands], 5.0e9)

@@ -185,23 +185,53 @@ def test_jitter_picks_the_worst_case_in_either_order(order):
     assert set(by_source) == {"reference", "divider", "pump", "r1", "r3", "vco"}
 
 
-def test_staircase_groups_bands_in_gray_order(monkeypatch):
+def test_staircase_runs_every_band_in_gray_order(monkeypatch):
     runs = []
 
-    def frequencies(points, name):
+    def stepped_reads(points, name):
         runs.append((name, points))
         return [5e9 + 100e6 * band + 200e6 * vctrl for band, vctrl, _ in points]
 
-    monkeypatch.setattr(model.vco, "frequencies", frequencies)
+    monkeypatch.setattr(model, "stepped_reads", stepped_reads)
     found = model.staircase(range(8), [0.35, 0.9, 1.45], 1, "curves")
-    assert [name for name, _ in runs] == ["curves_0", "curves_1"]
-    assert [band for band, _, _ in runs[0][1][::3]] == [0, 1, 3, 2]
-    assert [band for band, _, _ in runs[1][1][::3]] == [6, 7, 5, 4]
+    assert [name for name, _ in runs] == ["curves"]
+    assert [band for band, _, _ in runs[0][1][::3]] == [0, 1, 3, 2, 6, 7, 5, 4]
     # each band change keeps vctrl
-    for _, points in runs:
-        assert all(a[1] == b[1] for a, b in zip(points, points[1:]) if a[0] != b[0])
+    points = runs[0][1]
+    assert all(a[1] == b[1] for a, b in zip(points, points[1:]) if a[0] != b[0])
     assert sorted(found) == list(range(8))
     assert found[5] == [[0.35, 0.9, 1.45], [pytest.approx(5.5e9 + 200e6 * v) for v in (0.35, 0.9, 1.45)]]
     runs.clear()
     assert sorted(model.staircase([4, 1], [0.35, 1.45], 0, "direct")) == [1, 4]
-    assert [name for name, _ in runs] == ["direct_0"] and all(mode == 0 for _, _, mode in runs[0][1])
+    assert [name for name, _ in runs] == ["direct"] and all(mode == 0 for _, _, mode in runs[0][1])
+
+
+def test_schedule_holds_each_kind_of_change():
+    points = [(0, 0.5, 0), (0, 0.5, 1), (0, 0.9, 1), (1, 0.9, 1), (0, 0.9, 1), (0, 0.9, 0)]
+    lengths = [stop - start for start, stop in model.schedule(points)]
+    assert lengths == pytest.approx([model.START_HOLD, model.COUPLED_HOLD, model.VCTRL_HOLD, model.CHANGE_HOLD,
+                                     model.BANK_ON_HOLD, model.DIRECT_HOLD])
+    spans = model.schedule(points)
+    assert all(a[1] == b[0] for a, b in zip(spans, spans[1:]))
+
+
+def test_stepped_reads_start_in_direct_mode_and_read_each_span(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    seen = {}
+
+    def oscillator(band, vctrl, lines, name, title, minutes):
+        seen.update(band=band, vctrl=vctrl, lines=lines)
+        spans = model.schedule([(2, 0.6, 0), (2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)])
+        time = np.arange(0, spans[-1][1], 4e-12)
+        # each span runs 10 MHz above the one before, so a read placed in the wrong span is off by 10 MHz or more
+        frequency = 5e9 + 10e6 * np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, 3)
+        phase = 2 * np.pi * np.cumsum(frequency) * 4e-12
+        return {"time": time, "v(tank_p)": 0.9 + 0.3 * np.sin(phase), "v(tank_n)": 0.9 - 0.3 * np.sin(phase)}
+
+    monkeypatch.setattr(model, "_oscillator", oscillator)
+    reads = model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
+    assert reads == [pytest.approx(f, abs=0.5e6) for f in (5.01e9, 5.02e9, 5.03e9)]
+    assert (seen["band"], seen["vctrl"]) == (2, 0.6)
+    mode = next(line for line in seen["lines"] if line.startswith("alter @vmode[pwl]"))
+    assert mode.split("[")[2].split()[:2] == ["0", "0"]
+    assert f"{model.START_HOLD:.6g} 0" in mode and f"{model.START_HOLD + model.EDGE:.6g} 1.8" in mode

@@ -21,8 +21,8 @@ REPORTED = (1e4, 1e5, 1e6)
 PROBE_BANDS = range(8)
 PROBE_STOP = 10e-9
 SETTLE = 15e-9
-SPACING = 12
-RECOVERY = 8
+SPACING = 11
+RECOVERY = 7
 # the lock point sits within a few MHz of TARGET, so the unkicked run is sized for a carrier 3% below it
 SLOWEST = 4.85e9
 KICK_SHARE = 0.02
@@ -104,18 +104,49 @@ def probe(points, name):
             for index in range(len(points))]
 
 
+def nearest_centres(read, target, bands=PROBE_BANDS):
+    """vmid frequencies of the two adjacent bands that bracket target, found by bisection; read(bands, name) gives
+    them.
+
+    The bands rise in frequency with their code, and every pair read is checked for it, so a band plan that folds
+    fails here rather than choosing a band that is not the nearest.
+    """
+    bands = list(bands)
+    found = {}
+
+    def known(pair, name):
+        missing = [band for band in pair if band not in found]
+        if missing:
+            found.update(zip(missing, read(missing, name)))
+        if not found[pair[0]] < found[pair[1]]:
+            raise spice.SimulationError(f"band {pair[1]} does not lie above band {pair[0]} at vmid")
+
+    low, high, step = 0, len(bands) - 1, 0
+    while high - low > 1:
+        middle = (low + high) // 2
+        known([bands[middle], bands[middle + 1]], f"isf_bands_{step}")
+        step += 1
+        if found[bands[middle + 1]] <= target:
+            low = middle + 1
+        elif found[bands[middle]] >= target:
+            high = middle
+        else:
+            low, high = middle, middle + 1
+    known([bands[low], bands[high]], f"isf_bands_{step}")
+    return {band: found[band] for band in (bands[low], bands[high])}
+
+
 def lock_point(target=TARGET):
     """Band whose vmid frequency is nearest the target, and the vctrl that gives the target in it."""
     vmid = spice.vdd() / 2
     low, high = 0.35, spice.vdd() - 0.35
-    centres = [f for f, _ in probe([(band, vmid, 1) for band in PROBE_BANDS], "isf_bands")]
-    index = int(np.argmin(np.abs(np.asarray(centres) - target)))
-    band = PROBE_BANDS[index]
-    toward = 1 if centres[index] < target else -1
+    centres = nearest_centres(lambda bands, name: [f for f, _ in probe([(b, vmid, 1) for b in bands], name)], target)
+    band = min(centres, key=lambda key: abs(centres[key] - target))
+    toward = 1 if centres[band] < target else -1
     tried = [vmid + toward * 0.15, vmid + toward * 0.3]
     found = [f for f, _ in probe([(band, v, 1) for v in tried], "isf_vctrl")]
     vctrl = np.array([vmid] + tried)
-    frequency = np.array([centres[index]] + found)
+    frequency = np.array([centres[band]] + found)
     order = np.argsort(frequency)
     if np.any(np.diff(frequency[order]) <= 0):
         raise spice.SimulationError(f"band {band} does not tune monotonically near vmid")

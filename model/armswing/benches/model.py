@@ -6,6 +6,8 @@ import math
 import os
 import re
 import sys
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,12 +26,24 @@ DIRECT_POINTS = 3
 # coupled reads of a band besides the range ends, as offsets from vmid (V), where the selection windows lie
 AROUND_VMID = (-0.3, 0.0, 0.2)
 CLEARANCE = 0.05
-STAIRCASE_BANDS = 4
 GATE_STEP = 0.1
 
-FIRST_SWITCH = 150e-9
-SECOND_SWITCH = 350e-9
-SWITCH_STOP = 550e-9
+# staircase holds: the direct-mode start, a switch to coupled and to direct, a band change, a falling band bit and
+# a vctrl step
+START_HOLD = 100e-9
+COUPLED_HOLD = 150e-9
+DIRECT_HOLD = 120e-9
+CHANGE_HOLD = 20e-9
+BANK_ON_HOLD = 32e-9
+VCTRL_HOLD = 17e-9
+READ = 7e-9
+EDGE = 100e-12
+VCTRL_EDGE = 1e-9
+
+# the mode switch run starts in direct mode, goes to coupled at FIRST_SWITCH and back at SECOND_SWITCH
+FIRST_SWITCH = START_HOLD
+SECOND_SWITCH = FIRST_SWITCH + COUPLED_HOLD
+SWITCH_STOP = SECOND_SWITCH + DIRECT_HOLD
 SWITCH_EDGE = 100e-12
 SWITCH_WINDOW = 2e-9
 SWITCH_BEFORE = 20e-9
@@ -150,19 +164,89 @@ def switch_trajectory(time, plus, minus, switch, end):
     return [times, changes]
 
 
-def mode_step(band, vctrl):
-    """Coupled to direct at FIRST_SWITCH and back at SECOND_SWITCH, from a transistor run at a held vctrl."""
+def _pwl(pairs):
+    return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + " ]"
+
+
+def _steps(values, starts, edge):
+    """PWL pairs of a control that takes values[k] from starts[k] on, with edges of the given length."""
+    pairs = [(0.0, values[0])]
+    for value, before, start in zip(values[1:], values, starts[1:]):
+        if value != before:
+            pairs += [(start, before), (start + edge, value)]
+    return pairs
+
+
+def _oscillator(band, vctrl, lines, name, title, minutes):
+    """A run of the oscillator deck with the estimated counter load; the tank waves by name."""
     vdd = spice.vdd()
-    levels = {f"band{bit}": f"{((band >> bit) & 1) * vdd:.3f}" for bit in range(3)}
-    parameters = {"vctrl": f"{vctrl:.4f}", "first": f"{FIRST_SWITCH:.4e}", "firstend": f"{FIRST_SWITCH + SWITCH_EDGE:.4e}",
-                  "second": f"{SECOND_SWITCH:.4e}", "secondend": f"{SECOND_SWITCH + SWITCH_EDGE:.4e}",
-                  "stop": f"{SWITCH_STOP:.4e}", **levels}
+    parameters = {"vctrl": f"{vctrl:.4f}", "ampsel": f"{vdd:.3f}", "runs": "\n".join(lines),
+                  **{f"band{bit}": f"{((band >> bit) & 1) * vdd:.3f}" for bit in range(3)}}
     body = spice.level("coil") + spice.level("vco") + spice.deck("mode_switch", parameters)
-    spice.run("oscillator through a mode switch", body, "mode_switch", minutes=15)
-    data = spice.table(spice.folder() / "mode_switch.dat")
+    spice.run(title, body, name, minutes=minutes)
+    return spice.table(spice.folder() / f"{name}.dat")
+
+
+def mode_step(band, vctrl):
+    """Direct to coupled at FIRST_SWITCH and back at SECOND_SWITCH, from a transistor run at a held vctrl.
+
+    The run starts in direct mode, because at ss_hot and ss_cold the low bands do not start in coupled mode.
+    """
+    vdd = spice.vdd()
+    modes = _steps([0.0, vdd, 0.0], [0.0, FIRST_SWITCH, SECOND_SWITCH], SWITCH_EDGE)
+    lines = [f"alter @vmode[pwl] = {_pwl(modes)}", "save v(tank_p) v(tank_n)", f"tran 2p {SWITCH_STOP:.4e} 0 4p",
+             "wrdata mode_switch.dat v(tank_p) v(tank_n)"]
+    data = _oscillator(band, vctrl, lines, "mode_switch", "oscillator through a mode switch", 15)
     plus, minus, time = data["v(tank_p)"], data["v(tank_n)"], data["time"]
-    return {"to_direct": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
-            "to_coupled": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+    return {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
+            "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+
+
+def schedule(points):
+    """(start, stop) of each (band, vctrl, mode) point of one staircase run.
+
+    A falling band bit switches its bank capacitor in as the bank nodes discharge through their bias resistors, so
+    that change is held longer. A mode switch moves the frequency for more than 100 ns, as the mode switch run shows.
+    """
+    spans, now, previous = [], 0.0, None
+    for point in points:
+        if previous is None:
+            length = START_HOLD
+        elif point[2] != previous[2]:
+            length = COUPLED_HOLD if point[2] else DIRECT_HOLD
+        elif previous[0] & ~point[0]:
+            length = BANK_ON_HOLD
+        elif point[0] != previous[0]:
+            length = CHANGE_HOLD
+        else:
+            length = VCTRL_HOLD
+        spans.append((now, now + length))
+        now += length
+        previous = point
+    return spans
+
+
+def stepped_reads(points, name):
+    """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run of the oscillator deck.
+
+    A run whose first point is coupled starts in direct mode at that band and vctrl, for the reason in mode_step.
+    """
+    if not points:
+        raise spice.SimulationError("a staircase needs one point at least")
+    steps = ([(points[0][0], points[0][1], 0)] if points[0][2] else []) + list(points)
+    spans = schedule(steps)
+    starts = [start for start, _ in spans]
+    vdd = spice.vdd()
+    lines = [f"alter @vband{bit}[pwl] = {_pwl(_steps([((band >> bit) & 1) * vdd for band, _, _ in steps], starts, EDGE))}"
+             for bit in range(3)]
+    lines += [f"alter @vmode[pwl] = {_pwl(_steps([mode * vdd for _, _, mode in steps], starts, EDGE))}",
+              f"alter @vctrl[pwl] = {_pwl(_steps([float(value) for _, value, _ in steps], starts, VCTRL_EDGE))}",
+              "save v(tank_p) v(tank_n)", f"tran 2p {spans[-1][1]:.6g} 0 4p",
+              f"wrdata {name}.dat v(tank_p) v(tank_n)"]
+    data = _oscillator(steps[0][0], steps[0][1], lines, name, f"oscillator staircase, {name}", 30)
+    reads = [measure.differential_frequency(data["time"], data["v(tank_p)"], data["v(tank_n)"], start=stop - READ,
+                                            stop=stop) for _, stop in spans]
+    return reads[len(steps) - len(points):]
 
 
 # measured blocks
@@ -177,23 +261,20 @@ def curve_vctrl(vmid):
 
 
 def staircase(bands, values, mode, name):
-    """Tuning curves of the given bands at the given vctrl values, keyed by band.
+    """Tuning curves of the given bands at the given vctrl values in one run, keyed by band.
 
-    The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl, as in the vco bench.
-    They run STAIRCASE_BANDS to a transient, because eight bands of five reads ran past the 20 minutes that the vco
-    bench allows one run at tt.
+    The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl and never switches two
+    band bits at once.
     """
     order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
+    points = []
+    for index, band in enumerate(order):
+        points += [(band, float(value), mode) for value in (values if index % 2 == 0 else values[::-1])]
+    frequencies = stepped_reads(points, name)
     found = {}
-    for first in range(0, len(order), STAIRCASE_BANDS):
-        group = order[first:first + STAIRCASE_BANDS]
-        points = []
-        for index, band in enumerate(group):
-            points += [(band, float(value), mode) for value in (values if index % 2 == 0 else values[::-1])]
-        frequencies = vco.frequencies(points, f"{name}_{first // STAIRCASE_BANDS}")
-        for band in group:
-            rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
-            found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
+    for band in order:
+        rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
+        found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return found
 
 
@@ -424,6 +505,15 @@ def oscillator_noise(band, vctrl):
     return noise
 
 
+@contextmanager
+def stage(name):
+    started = time.monotonic()
+    try:
+        yield
+    finally:
+        print(f"model: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+
+
 def trim_codes():
     rows = trim.read_csv(trim.CSV)
     return {band: rows[band]["code"] for band in range(BANDS)}
@@ -436,8 +526,10 @@ ERRORS = (spice.SimulationError, measure.MeasureError, loop_model.ModelError, st
 def figures():
     """Print every figure; the sections after the loop figures run even if one of them fails. Returns the failures."""
     codes = trim_codes()
-    pump, vmid = pump_table(set(codes.values()))
-    coupled = staircase(range(BANDS), curve_vctrl(vmid), 1, "model_coupled")
+    with stage("pump sweep"):
+        pump, vmid = pump_table(set(codes.values()))
+    with stage("coupled reads"):
+        coupled = staircase(range(BANDS), curve_vctrl(vmid), 1, "model_coupled")
     windows = loop_model.band_windows(coupled, vmid, working_range())
     centres = [windows[band]["centre"] for band in range(BANDS)]
     picks = {n: loop_model.chosen_bands(centres, n * REFERENCE) for n in SETTINGS}
@@ -445,9 +537,12 @@ def figures():
     lock_band = int(np.argmin(np.abs(np.subtract(centres, target))))
     lock = loop_model.vctrl_at(*coupled[lock_band], target)
     code = codes[lock_band]
-    values = filter_values()
-    tdiv = divider.delay(target, 1)
-    gate_load = gate_loads(lock_band)
+    with stage("filter values"):
+        values = filter_values()
+    with stage("divider delay"):
+        tdiv = divider.delay(target, 1)
+    with stage("gate loads"):
+        gate_load = gate_loads(lock_band)
 
     loop = loop_figures(windows, coupled, pump, values, gate_load, tdiv, codes)
     for name, case in (("bw_low_mhz", loop["low"]), ("bw_high_mhz", loop["high"])):
@@ -469,11 +564,15 @@ def figures():
             if not found:
                 raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
         bands = sorted({band for found in picks.values() for band in found})
-        direct = staircase(bands, [working_range()[0], vmid, working_range()[1]], 0, "model_direct")
+        with stage("direct reads"):
+            direct = staircase(bands, [working_range()[0], vmid, working_range()[1]], 0, "model_direct")
+        with stage("mode switch run"):
+            switch = mode_step(lock_band, lock)
         stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
                                   gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
-                                  mode_step=mode_step(lock_band, lock))
-        cases = relock_cases(stepped_blocks, windows, codes)
+                                  mode_step=switch)
+        with stage("relock model"):
+            cases = relock_cases(stepped_blocks, windows, codes)
         for case in cases:
             print(f"model: relock at N {case['n']}, band {case['band']}, target {case['residual'] / 1e6:+.1f} MHz "
                   f"from its vmid frequency, from {case['from']}: {case['time'] * 1e6:.3f} us", file=sys.stderr)
@@ -498,8 +597,9 @@ def figures():
         frequency, density = cp.noise(code, lock)
         offsets = loop_model.offsets()
         pump_psd = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(density))) * on_time * REFERENCE
-        value, case, by_source = jitter(loop["cases"], values, gate_load, tdiv, oscillator_noise(lock_band, lock),
-                                        pump_psd)
+        with stage("ISF estimate"):
+            vco_noise = oscillator_noise(lock_band, lock)
+        value, case, by_source = jitter(loop["cases"], values, gate_load, tdiv, vco_noise, pump_psd)
         loop_model.write_noise(spice.folder() / "model_noise.csv", offsets, by_source)
         spice.say("jitter_ps", value * 1e12)
         print(f"model: jitter at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, pump on "
@@ -508,13 +608,15 @@ def figures():
     failures = []
     for section in (relock, spur, noise):
         try:
-            section()
+            with stage(f"{section.__name__} section"):
+                section()
         except ERRORS as error:
             failures.append(f"{section.__name__}: {error}")
     return failures
 
 
 def main():
+    started = time.monotonic()
     place = os.environ.get("ARMSWING_BLOCKS")
     if place:
         try:
@@ -528,6 +630,7 @@ def main():
         failures = figures()
     except ERRORS as error:
         failures = [str(error)]
+    print(f"model: the bench took {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
     for failure in failures:
         print(f"model: {failure}", file=sys.stderr)
     return 1 if failures else 0
