@@ -215,23 +215,67 @@ def test_schedule_holds_each_kind_of_change():
     assert all(a[1] == b[0] for a, b in zip(spans, spans[1:]))
 
 
-def test_stepped_reads_start_in_direct_mode_and_read_each_span(monkeypatch):
-    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
-    seen = {}
-
+def synthetic_oscillator(seen, dies=None):
+    """Tank waves for three coupled points after the direct start; dies stops the swing from that span on."""
     def oscillator(band, vctrl, lines, name, title, minutes):
         seen.update(band=band, vctrl=vctrl, lines=lines)
         spans = model.schedule([(2, 0.6, 0), (2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)])
         time = np.arange(0, spans[-1][1], 4e-12)
         # each span runs 10 MHz above the one before, so a read placed in the wrong span is off by 10 MHz or more
-        frequency = 5e9 + 10e6 * np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, 3)
-        phase = 2 * np.pi * np.cumsum(frequency) * 4e-12
-        return {"time": time, "v(tank_p)": 0.9 + 0.3 * np.sin(phase), "v(tank_n)": 0.9 - 0.3 * np.sin(phase)}
+        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, 3)
+        phase = 2 * np.pi * np.cumsum(5e9 + 10e6 * index) * 4e-12
+        swing = 0.3 * np.sin(phase) * (1.0 if dies is None else np.where(index >= dies, 1e-3, 1.0))
+        return {"time": time, "v(tank_p)": 0.9 + swing, "v(tank_n)": 0.9 - swing}
+    return oscillator
 
-    monkeypatch.setattr(model, "_oscillator", oscillator)
+
+def test_stepped_reads_fail_where_the_oscillator_stops(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    monkeypatch.setattr(model, "_oscillator", synthetic_oscillator({}, dies=2))
+    with pytest.raises(model.spice.SimulationError, match="does not run at 2 of 4 reads, the first band 2 at 1.000 V"):
+        model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
+
+
+def test_stepped_reads_start_in_direct_mode_and_read_each_span(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    seen = {}
+
+    monkeypatch.setattr(model, "_oscillator", synthetic_oscillator(seen))
     reads = model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
     assert reads == [pytest.approx(f, abs=0.5e6) for f in (5.01e9, 5.02e9, 5.03e9)]
     assert (seen["band"], seen["vctrl"]) == (2, 0.6)
     mode = next(line for line in seen["lines"] if line.startswith("alter @vmode[pwl]"))
     assert mode.split("[")[2].split()[:2] == ["0", "0"]
     assert f"{model.START_HOLD:.6g} 0" in mode and f"{model.START_HOLD + model.EDGE:.6g} 1.8" in mode
+
+
+def test_switch_run_gives_both_trajectories_and_the_direct_curves(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    seen = {}
+
+    def oscillator(band, vctrl, lines, name, title, minutes):
+        seen.update(band=band, vctrl=vctrl, lines=lines)
+        points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)] + \
+                 [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
+        spans = model.schedule(points)
+        time = np.arange(0, spans[-1][1], 4e-12)
+        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, len(spans) - 1)
+        # coupled mode runs 20 MHz above direct, and each direct read lies 100 MHz a band and 50 MHz a volt apart
+        frequency = np.array([5e9 + 20e6 * mode + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) * (i > 2)
+                              for i, (band, vctrl, mode) in enumerate(points)])[index]
+        phase = 2 * np.pi * np.cumsum(frequency) * 4e-12
+        return {"time": time, "v(tank_p)": 0.9 + 0.3 * np.sin(phase), "v(tank_n)": 0.9 - 0.3 * np.sin(phase)}
+
+    monkeypatch.setattr(model, "_oscillator", oscillator)
+    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [0.35, 0.9, 1.45])
+    assert steps["to_coupled"][1][-1] == pytest.approx(20e6, abs=1e6)
+    assert steps["to_direct"][1][-1] == pytest.approx(-20e6, abs=1e6)
+    assert steps["to_coupled"][0][-1] < model.COUPLED_HOLD and steps["to_direct"][0][-1] < model.DIRECT_HOLD
+    assert sorted(curves) == [5, 6, 7]
+    for band in (5, 6, 7):
+        assert curves[band][0] == [0.35, 0.9, 1.45]
+        assert curves[band][1] == [pytest.approx(5e9 + 100e6 * (band - 6) + 50e6 * (v - 0.5), abs=1e6)
+                                   for v in (0.35, 0.9, 1.45)]
+    assert (seen["band"], seen["vctrl"]) == (6, 0.5)
+    band0 = next(line for line in seen["lines"] if line.startswith("alter @vband0[pwl]"))
+    assert band0.split("[")[2].split()[1] == "0"

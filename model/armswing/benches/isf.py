@@ -58,9 +58,11 @@ hsn sn 0 vftn 1
 hst st 0 vfps 1
 """
 
-# noise runs by the holding inductors left open
+# noise runs by the holding inductors left open, and the largest share by which freeing a net may lower the tank
+# noise through its loading
 INDUCTORS = ("lfgp", "lfgn", "lfvb")
 CONFIGURATIONS = {"held": (), "gates": ("lfgp", "lfgn"), "vb": INDUCTORS}
+FREED_LOADING = 0.05
 
 
 def coil_inductance():
@@ -331,7 +333,7 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
             step = value - measured[lower][key]
             diagonal = np.diagonal(step, axis1=-2, axis2=-1)
             # freeing a net can lower the tank noise by a per cent or so through its loading, which is clipped
-            if np.any(diagonal < -0.05 * np.diagonal(value, axis1=-2, axis2=-1)):
+            if np.any(diagonal < -FREED_LOADING * np.diagonal(value, axis1=-2, axis2=-1)):
                 raise spice.SimulationError(f"{name}: freeing the {upper} nets lowers the {key} noise of the tank")
             result[key] = _physical(step)
         return result

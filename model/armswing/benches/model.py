@@ -37,6 +37,8 @@ CHANGE_HOLD = 20e-9
 BANK_ON_HOLD = 32e-9
 VCTRL_HOLD = 17e-9
 READ = 7e-9
+# a read below this differential peak (V) is a tank ringing out, not an oscillator
+RUNNING = 0.02
 EDGE = 100e-12
 VCTRL_EDGE = 1e-9
 
@@ -188,18 +190,38 @@ def _oscillator(band, vctrl, lines, name, title, minutes):
 
 
 def mode_step(band, vctrl):
-    """Direct to coupled at FIRST_SWITCH and back at SECOND_SWITCH, from a transistor run at a held vctrl.
+    """Direct to coupled at FIRST_SWITCH and back at SECOND_SWITCH, from a transistor run at a held vctrl."""
+    return switch_run(band, vctrl, [], [])[0]
 
-    The run starts in direct mode, because at ss_hot and ss_cold the low bands do not start in coupled mode.
+
+def switch_run(band, vctrl, bands, values):
+    """The mode switch trajectories at a held vctrl and the direct tuning curves of the given bands, in one run.
+
+    The run starts in direct mode, because at ss_hot and ss_cold the low bands do not start in coupled mode. It goes to
+    coupled at FIRST_SWITCH, back to direct at SECOND_SWITCH, and then steps through the direct reads, the held band
+    first.
     """
-    vdd = spice.vdd()
-    modes = _steps([0.0, vdd, 0.0], [0.0, FIRST_SWITCH, SECOND_SWITCH], SWITCH_EDGE)
-    lines = [f"alter @vmode[pwl] = {_pwl(modes)}", "save v(tank_p) v(tank_n)", f"tran 2p {SWITCH_STOP:.4e} 0 4p",
-             "wrdata mode_switch.dat v(tank_p) v(tank_n)"]
-    data = _oscillator(band, vctrl, lines, "mode_switch", "oscillator through a mode switch", 15)
-    plus, minus, time = data["v(tank_p)"], data["v(tank_n)"], data["time"]
-    return {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
-            "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
+    if band in order:
+        order = order[order.index(band):] + order[:order.index(band)]
+    values = [float(value) for value in values]
+    if values and abs(values[-1] - vctrl) < abs(values[0] - vctrl):
+        values = values[::-1]
+    points = [(band, vctrl, 1), (band, vctrl, 0)]
+    for index, read in enumerate(order):
+        points += [(read, value, 0) for value in (values if index % 2 == 0 else values[::-1])]
+    spans, data = _stepped_run(points, "mode_switch", "oscillator through a mode switch, then direct reads")
+    if abs(spans[1][0] - FIRST_SWITCH) > 1e-15 or abs(spans[2][0] - SECOND_SWITCH) > 1e-15:
+        raise spice.SimulationError("the mode switch run does not switch at FIRST_SWITCH and SECOND_SWITCH")
+    time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
+    trajectories = {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
+                    "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+    curves = {}
+    for read in order:
+        rows = sorted((point[1], measure.differential_frequency(time, plus, minus, start=stop - READ, stop=stop))
+                      for point, (_, stop) in zip(points[2:], spans[3:]) if point[0] == read)
+        curves[read] = [[row[0] for row in rows], [row[1] for row in rows]]
+    return trajectories, curves
 
 
 def schedule(points):
@@ -226,10 +248,11 @@ def schedule(points):
     return spans
 
 
-def stepped_reads(points, name):
-    """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run of the oscillator deck.
+def _stepped_run(points, name, title):
+    """One run of the oscillator deck through (band, vctrl, mode) points: the spans of the points and the tank waves.
 
-    A run whose first point is coupled starts in direct mode at that band and vctrl, for the reason in mode_step.
+    A run whose first point is coupled starts in direct mode at that band and vctrl, and the spans then include that
+    start. Every read must show a running oscillator.
     """
     if not points:
         raise spice.SimulationError("a staircase needs one point at least")
@@ -243,10 +266,25 @@ def stepped_reads(points, name):
               f"alter @vctrl[pwl] = {_pwl(_steps([float(value) for _, value, _ in steps], starts, VCTRL_EDGE))}",
               "save v(tank_p) v(tank_n)", f"tran 2p {spans[-1][1]:.6g} 0 4p",
               f"wrdata {name}.dat v(tank_p) v(tank_n)"]
-    data = _oscillator(steps[0][0], steps[0][1], lines, name, f"oscillator staircase, {name}", 30)
+    data = _oscillator(steps[0][0], steps[0][1], lines, name, title, 30)
+    time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
+    stopped = []
+    for (band, value, mode), (_, stop) in zip(steps, spans):
+        swing = measure.amplitude(time, plus - minus, start=stop - READ, stop=stop)
+        if swing < RUNNING:
+            stopped.append(f"band {band} at {value:.3f} V in {'coupled' if mode else 'direct'} mode ({swing:.3f} V)")
+    if stopped:
+        raise spice.SimulationError(f"{name}: the oscillator does not run at {len(stopped)} of {len(steps)} reads, "
+                                    f"the first {', '.join(stopped[:3])}")
+    return spans, data
+
+
+def stepped_reads(points, name):
+    """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run of the oscillator deck."""
+    spans, data = _stepped_run(points, name, f"oscillator staircase, {name}")
     reads = [measure.differential_frequency(data["time"], data["v(tank_p)"], data["v(tank_n)"], start=stop - READ,
                                             stop=stop) for _, stop in spans]
-    return reads[len(steps) - len(points):]
+    return reads[len(spans) - len(points):]
 
 
 # measured blocks
@@ -564,10 +602,8 @@ def figures():
             if not found:
                 raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
         bands = sorted({band for found in picks.values() for band in found})
-        with stage("direct reads"):
-            direct = staircase(bands, [working_range()[0], vmid, working_range()[1]], 0, "model_direct")
-        with stage("mode switch run"):
-            switch = mode_step(lock_band, lock)
+        with stage("mode switch and direct reads"):
+            switch, direct = switch_run(lock_band, lock, bands, [working_range()[0], vmid, working_range()[1]])
         stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
                                   gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
                                   mode_step=switch)

@@ -11,22 +11,23 @@ from simulated phase sensitivities and .noise densities. The mathematics is in `
 
 The bench runs the transistor core on its own supply with the coil model, the output buffer into 100 fF, the prescaler
 (mc low, so it divides by 4), the peak detector, the bias block and the loop filter driven at the pump node. The
-operating point is the 5.000 GHz lock in coupled mode at the corner. Every band is run at vmid, the band whose
-frequency is nearest 5.000 GHz is taken, and vctrl is interpolated from three points in that band. The bench fails if
+operating point is the 5.000 GHz lock in coupled mode at the corner. The two adjacent bands whose frequencies at vmid
+bracket 5.000 GHz are found by bisection over the band code, two bands a run, the nearer of them is taken, and vctrl
+is interpolated from three points in that band. The bisection fails if a pair it reads does not rise with the code. The bench fails if
 that vctrl lies outside 0.35 V to vdd - 0.35 V.
 
 ## Impulse sensitivity function
 
 One transient without kicks gives the settled oscillation, its frequency f0, its differential peak A and the core's
-supply power, all read from 5 to 14 ns. It runs for 15 ns plus 615 cycles of a 4.85 GHz carrier, 3% below the lock
+supply power, all read from 5 to 14 ns. It runs for 15 ns plus 564 cycles of a 4.85 GHz carrier, 3% below the lock
 frequency, which is as long as the kicks need. A second transient repeats it with 50 charge kicks into tank_p. Kick k
-is placed on the unkicked run at phase k/50 of the cycle that begins 12k cycles after 15 ns, where the phase is
+is placed on the unkicked run at phase k/50 of the cycle that begins 11k cycles after 15 ns, where the phase is
 measured from the rising zero crossing of v(tank_p) - v(tank_n). Each kick is a triangular current pulse of 4 ps base
 that carries 2% of q_max, and the signs alternate so that the tank common mode takes no net charge.
 
 
 The advance of each kick is the change in the mean lead of the kicked crossings over the unkicked ones, from the clean
-cycles before the kick to the clean cycles after it. The first 8 crossings after each kick are left out while the
+cycles before the kick to the clean cycles after it. The first 7 crossings after each kick are left out while the
 amplitude recovers. The ISF sample is
 
 ```
@@ -42,7 +43,7 @@ The estimate is independent of the choice of q_max, because q_max cancels betwee
 |---|---|
 | kicks | 50, alternating in sign |
 | kick charge | 2% of q_max, 4 ps triangle |
-| spacing | 12 cycles, first 8 left out |
+| spacing | 11 cycles, first 7 left out |
 | time step | 4 ps (50 a cycle), trap |
 | unkicked settling | 15 ns |
 | bias points | 6, evenly spaced over the last settled cycle before the first kick |
