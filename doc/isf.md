@@ -170,19 +170,19 @@ Run: isf bench of commit 2c0efb19b0, extracted core, finished 2026-12-23 16:01 U
 
 ## Run time
 
-The bench's budget is 5 minutes a corner, and it is missed. At tt the bench took 9.95 minutes at commit bb825ff and
-8.62 minutes at commit 2c0efb1, both `signoff sim signoff/armswing.toml isf --corner tt` run side by side on
-2026-12-23 while other work shared the 8 cores. The second run split as follows:
+The bench's budget is 5 minutes a corner. At tt it took 313 s (5.2 minutes) at commit d663d80 on 2026-12-23, on a
+machine shared with other work, against 8.6 minutes at commit 2c0efb1. The run split as follows:
 
 | Step | Time (s) |
 |---|---|
-| band probe (8 runs of 10 ns) and vctrl probe (2 runs) | 67 |
-| coupled mode: unkicked and pushing runs, kicked run, noise | 96, 83, 31 |
-| direct mode: unkicked and pushing runs, kicked run, noise | 119, 93, 20 |
+| band bisection (2 runs of two 10 ns probes) and vctrl probe (2 runs) | 27 |
+| coupled mode: unkicked and pushing runs, kicked run, noise | 62, 52, 26 |
+| direct mode: unkicked and pushing runs, kicked run, noise | 64, 61, 21 |
 
-Four transients of about 140 ns at a 4 ps step take 75% of the time. Their length is set by 50 kicks 12 cycles apart,
-and their step by 50 steps a cycle, so neither was cut. Taking the coupled-mode ISF for direct mode would save one
-unkicked and one kicked run, but it moves the direct-mode figure by 0.35 dB at tt and was not done.
+Four transients of about 130 ns at a 4 ps step take 76% of the time. Their length is set by 50 kicks 11 cycles apart,
+and their step by 50 steps a cycle. Taking the coupled-mode ISF for direct mode would save the direct kicked run, but
+it moves the direct-mode figure at 1 MHz by 1.7 dB at tt and was not done. The note "isf bench time" gives the
+comparisons.
 
 ## Assumptions and limits
 

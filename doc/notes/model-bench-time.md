@@ -1,36 +1,77 @@
 # Model bench time with every band judged
 
-The model bench must judge the bandwidth and margin rows over every band's selection window, so it reads all eight
-coupled tuning curves at each corner. Each read is a transient of the oscillator with its real loads, which costs
-1.2 to 1.6 seconds of wall time for each nanosecond simulated here, depending on what else runs on the machine. A band
-needs a change hold of 20 or 32 ns and four vctrl holds of 17 ns, so the eight bands take about 770 ns, near
-20 minutes. The bench missed its 10-minute budget before this change and misses it by more now.
+The model bench judges the bandwidth and margin rows over every band's selection window, so it reads all eight
+coupled tuning curves at each corner, then runs the mode switch, the ISF estimate and the smaller block runs. At
+commit c952da4 it took 41.9 minutes at tt. It now takes 15.7 minutes there, against a budget of 10.
 
-Both runs below are `signoff sim signoff/armswing.toml model --corner tt` on this machine, model figures from the
-extracted core and schematic blocks, 2026-12-23. The first ran on commit bb825ff (two bands judged, 55 MHz residual),
-the second on commit c952da4 (every band's window). Other work ran on the machine during both, more during the second
-(load average 2 to 7 against 2 to 3), which alone slowed the unchanged ISF and divider runs by 25 to 32%.
+## Changes
 
-| Run | bb825ff | c952da4 |
+- The tuning reads and the mode switch run on benches/mode_switch.sp, the oscillator with its bias, buffer, prescaler,
+  peak detector and loop filter, and the counters replaced by their estimated 60 fF input with mc held low. The vco
+  bench's deck carries the transistor counters, which make each nanosecond about 1.8 times slower. Both decks were
+  stepped through the same nine points with the same holds at tt (bands 6 and 7 coupled at 0.597, 0.897 and
+  1.097 V, band 7 direct at the same points). The reads agree to 0.07 MHz or better, and the runs took 211 s and
+  374 s.
+- Every run starts in direct mode, because at ss_hot and ss_cold the low bands do not start in coupled mode from the
+  kick (layout note on the fixed tank). A switch to coupled mode moves the frequency for longer than a band change.
+  In a 500 ns mode switch run at band 4, 0.805 V at tt, the change after the switch to coupled was still 5.2 MHz from
+  its final value after 15 ns, 0.6 MHz after 143 ns and 0.3 MHz after 159 ns, and after the switch back to direct
+  0.47 MHz after 95 ns and 0.13 MHz after 119 ns. The direct frequency read from 80 to 100 ns lay 0.15 MHz from the
+  one at the end of the run. The holds are 100 ns for the start, 150 ns after a switch to coupled and 120 ns after a
+  switch to direct, and the mode switch run uses the same three.
+- The eight coupled curves run in one transient of 970 ns, since on this deck they stay well inside the 30 minutes
+  the run is given.
+- The direct curves of the chosen bands follow the mode switch in the same run, the lock band first, which saves one
+  start. At tt that run is 553 ns.
+- A read whose differential peak is under 20 mV stops the bench with its band, vctrl and mode. Without it a tank
+  ringing out gave frequencies near 3.9 GHz and the bench stopped later on a curve that did not rise.
+- The ISF estimate runs its kicks 11 cycles apart (note "isf bench time").
+- Each stage prints its time.
+
+## Run times
+
+Both runs are `signoff sim signoff/armswing.toml model --corner tt` on this machine, model figures from the extracted
+core and schematic blocks, 2026-12-23. The first ran on commit c952da4 with a load average of 2 to 7, the second on
+commit b0704d5 beside one other model bench and the work of three other helpers (load average about 8).
+
+| Stage | c952da4 | b0704d5 |
 |---|---|---|
-| vmid reads of eight bands | 302 s | in the coupled reads |
-| coupled reads | 480 s (bands 1 and 4, seven reads, with their direct reads) | 616 s and 646 s (eight bands, five reads, two runs) |
-| direct reads of the chosen bands | in the coupled reads | 201 s (bands 1 and 4, three reads) |
-| pump sweep of the codes used | 16 s | 27 s |
-| divider delay | 122 s | 153 s |
-| gate loads | 16 s (at every lock point) | 7 s (12-point grid) |
-| mode switch transient and relock model | 384 s | 431 s |
-| ripple, static phase error runs, pump noise | 66 s | 77 s |
-| ISF estimate | 254 s | 335 s |
-| whole bench | 27.5 min | 41.9 min |
+| pump sweep of the codes used | 27 s | 11 s |
+| coupled reads of eight bands, five reads each | 616 s and 646 s (two runs) | 416 s (one run) |
+| divider delay | 153 s | 80 s |
+| gate loads | 7 s | 5 s |
+| direct reads of the chosen bands | 201 s | in the mode switch run |
+| mode switch (and direct reads) | 431 s | 228 s |
+| relock model | in the mode switch | 16 s |
+| ripple, static phase error runs, pump noise | 77 s | 44 s |
+| ISF estimate | 335 s | 142 s |
+| whole bench | 41.9 min | 15.7 min |
 
-The eight-band coupled reads passed the 20-minute limit that the vco bench gives one ngspice run, so they are split
-into two runs of four bands. The reads settle as slowly as before. After a 0.3 V vctrl step the frequency still moves
-by about 1 MHz over the 7 ns read, and reads on a downward sweep lie 4.6 to 7.0 MHz above the typical block set's
-upward reads, while upward ones lie within 1.8 MHz. No hold is shortened, because no run shows a read that has settled
-sooner.
+The pump, divider, gate-load and ripple runs did not change, so their drop shows how much lighter the load was.
+The commit d663d80, with a separate direct run, took 16.4 minutes under the same load.
 
-The fix is open. The mode switch, ISF and divider runs alone take 13 to 15 minutes here, so no choice of reads brings
-the bench under 10 minutes on this machine. The candidates are tuning reads shared with the vco bench inside one
-command, a cheaper oscillator deck for tuning reads with the same loads and step, and shorter holds once a run at each
-corner shows them settled.
+## Figures at tt
+
+The second run printed bw_low_mhz 0, bw_high_mhz 2.049, pm_deg 61.0, relock_us 20 and ref_spur_dbc -78.3. The
+first run, on the same curves with a separate direct run, printed the same bandwidth, margin and spur, and relock times
+within 0.04 us. bw_low_mhz is 0 because the top of band 1 at 1.45 V lies below the top of its selection window
+(4.6298 GHz at N 31), and bands 3 and 5 miss their window tops the same way. relock_us is 20 because the loop does
+not relock at the top edge of band 4's window (+54.5 MHz from its vmid frequency at N 31), which direct mode cannot
+reach. No jitter figure was printed, because the ISF estimate at band 6, 0.556 V stops on the vb loading check (note
+"isf bench stopped at tt by the vb loading of the resized core").
+
+## Other corners
+
+At ss_cold (commit d663d80) the oscillator starts in direct mode at band 0 with a 0.99 V differential peak, but
+stops within the 150 ns after the switch to coupled mode, and coupled mode runs again only in bands 6, 7 and 4 at
+the upper part of the vctrl range. The bench can give no coupled curve there until the core starts and holds coupled
+mode in every band. At ff_cold the bench ran through its loop figures (bw_low_mhz 0, bw_high_mhz 2.047, pm_deg 18.0),
+with several bands that cannot reach their window tops inside the working range.
+
+## What is left
+
+The coupled reads (about 420 s), the mode switch run (about 230 s), the ISF estimate (about 140 s) and the divider
+delay (about 80 s) still exceed 10 minutes together. Each band costs a 20 or 32 ns change and four 17 ns vctrl holds,
+and the direct start with its switch to coupled costs 250 ns a run. Candidates are fewer reads in bands whose window
+lies inside the inner reads, a divider delay run with fewer settling cycles, and a mode switch that is read from
+the start of the coupled staircase, whose first band could be the lock band.
