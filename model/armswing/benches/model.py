@@ -301,8 +301,8 @@ def curve_vctrl(vmid):
 def staircase(bands, values, mode, name):
     """Tuning curves of the given bands at the given vctrl values in one run, keyed by band.
 
-    The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl and never switches two
-    band bits at once.
+    The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl. Over all eight bands no
+    change switches two band bits at once.
     """
     order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
     points = []
