@@ -279,3 +279,23 @@ def test_switch_run_gives_both_trajectories_and_the_direct_curves(monkeypatch):
     assert (seen["band"], seen["vctrl"]) == (6, 0.5)
     band0 = next(line for line in seen["lines"] if line.startswith("alter @vband0[pwl]"))
     assert band0.split("[")[2].split()[1] == "0"
+
+
+def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsys):
+    # bands 40 MHz apart whose top, band 7 at 1.45 V, ends at 4.91 GHz, short of 5.0 GHz
+    coupled = {band: straight(100e6, 4.58e9 + 40e6 * band) for band in range(8)}
+    ran = []
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name: coupled)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model, "switch_run", lambda *arguments: ran.append("switch"))
+    monkeypatch.setattr(model.spe, "ripple", lambda *arguments: ran.append("ripple"))
+    failures = model.figures()
+    printed = capsys.readouterr().out
+    assert "bw_low_mhz = " in printed and "bw_high_mhz = " in printed and "pm_deg = " in printed
+    assert "relock_us" not in printed and "jitter_ps" not in printed and not ran
+    assert len(failures) == 1 and "band 7, the nearest at vmid, cannot reach 5.0000 GHz" in failures[0]

@@ -573,7 +573,11 @@ def figures():
     picks = {n: loop_model.chosen_bands(centres, n * REFERENCE) for n in SETTINGS}
     target = SETTINGS[-1] * REFERENCE
     lock_band = int(np.argmin(np.abs(np.subtract(centres, target))))
-    lock = loop_model.vctrl_at(*coupled[lock_band], target)
+    # the loop figures need no lock point, so a band plan that misses the target still gets them
+    try:
+        lock, unreached = loop_model.vctrl_at(*coupled[lock_band], target), None
+    except loop_model.ModelError as error:
+        lock, unreached = None, f"band {lock_band}, the nearest at vmid, cannot reach {target / 1e9:.4f} GHz ({error})"
     code = codes[lock_band]
     with stage("filter values"):
         values = filter_values()
@@ -641,6 +645,8 @@ def figures():
         print(f"model: jitter at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, pump on "
               f"{on_time * 1e12:.0f} ps a cycle", file=sys.stderr)
 
+    if unreached:
+        return [f"relock, spur and noise not run: {unreached}"]
     failures = []
     for section in (relock, spur, noise):
         try:
