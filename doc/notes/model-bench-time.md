@@ -62,11 +62,20 @@ reach. No jitter figure was printed, because the ISF estimate at band 6, 0.556 V
 
 ## Other corners
 
-At ss_cold (commit d663d80) the oscillator starts in direct mode at band 0 with a 0.99 V differential peak, but
-stops within the 150 ns after the switch to coupled mode, and coupled mode runs again only in bands 6, 7 and 4 at
-the upper part of the vctrl range. The bench can give no coupled curve there until the core starts and holds coupled
-mode in every band. At ff_cold the bench ran through its loop figures (bw_low_mhz 0, bw_high_mhz 2.047, pm_deg 18.0),
-with several bands that cannot reach their window tops inside the working range.
+| Corner | Commit | Time | Result |
+|---|---|---|---|
+| ff_cold | b0704d5 | 16.5 min | every row printed: bw_low_mhz 0, bw_high_mhz 2.047, pm_deg 18.0, relock_us 20, ref_spur_dbc -77.6, jitter_ps 6.41 |
+| ss_cold | d663d80 | 7.1 min | stopped after the coupled reads |
+| ss_hot | b0704d5 | 6.5 min | stopped after the coupled reads, 20 of 41 reads without oscillation |
+| ff_hot | d663d80 | 6.8 min | stopped before the loop figures, band 7 tops out at 4.974 GHz |
+
+At ss_cold and ss_hot the oscillator starts in direct mode at band 0 (0.99 V and 0.74 V differential peak) but stops
+within the 150 ns after the switch to coupled mode. At ss_cold coupled mode runs again only in bands 6, 7 and 4 at
+the upper part of the vctrl range, and at ss_hot from band 6 on, with band 2 under 20 mV. The bench can give no
+coupled curve there until the core holds coupled mode in every band. At ff_hot no band reaches 5.000 GHz, so the bench
+stopped on the lock point. It now prints the loop figures first and names the relock, spur and noise sections as not
+run. At ff_cold several bands cannot reach their window tops inside the working range, and the least margin, 18 deg,
+falls at band 6 near the top of the range, where its Kvco is 3.5 MHz/V.
 
 ## What is left
 
