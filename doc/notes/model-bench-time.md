@@ -58,7 +58,9 @@ within 0.04 us. bw_low_mhz is 0 because the top of band 1 at 1.45 V lies below t
 (4.6298 GHz at N 31), and bands 3 and 5 miss their window tops the same way. relock_us is 20 because the loop does
 not relock at the top edge of band 4's window (+54.5 MHz from its vmid frequency at N 31), which direct mode cannot
 reach. No jitter figure was printed, because the ISF estimate at band 6, 0.556 V stops on the vb loading check (note
-"isf bench stopped at tt by the vb loading of the resized core").
+"isf bench stopped at tt by the vb loading of the resized core"). The bench then exits non-zero, as a command bench
+must when a simulation fails, and signoff takes no figure from such a run, so every model row at tt stands as not
+measured until that check passes.
 
 ## Other corners
 
@@ -67,14 +69,14 @@ reach. No jitter figure was printed, because the ISF estimate at band 6, 0.556 V
 | ff_cold | b0704d5 | 16.5 min | every row printed: bw_low_mhz 0, bw_high_mhz 2.047, pm_deg 18.0, relock_us 20, ref_spur_dbc -77.6, jitter_ps 6.41 |
 | ss_cold | d663d80 | 7.1 min | stopped after the coupled reads |
 | ss_hot | b0704d5 | 6.5 min | stopped after the coupled reads, 20 of 41 reads without oscillation |
-| ff_hot | d663d80 | 6.8 min | stopped before the loop figures, band 7 tops out at 4.974 GHz |
+| ff_hot | 9f0b05b | 8.0 min | loop figures printed (bw_low_mhz 0, bw_high_mhz 1.604, pm_deg 64.3), then stopped: band 7 tops out at 4.974 GHz |
 
 At ss_cold and ss_hot the oscillator starts in direct mode at band 0 (0.99 V and 0.74 V differential peak) but stops
 within the 150 ns after the switch to coupled mode. At ss_cold coupled mode runs again only in bands 6, 7 and 4 at
 the upper part of the vctrl range, and at ss_hot from band 6 on, with band 2 under 20 mV. The bench can give no
 coupled curve there until the core holds coupled mode in every band. At ff_hot no band reaches 5.000 GHz, so the bench
-stopped on the lock point. It now prints the loop figures first and names the relock, spur and noise sections as not
-run. At ff_cold several bands cannot reach their window tops inside the working range, and the least margin, 18 deg,
+stopped on the lock point at commit d663d80 after 6.8 minutes. It now prints the loop figures first and names the
+relock, spur and noise sections as not run, but still exits non-zero, so signoff records none of the figures. At ff_cold several bands cannot reach their window tops inside the working range, and the least margin, 18 deg,
 falls at band 6 near the top of the range, where its Kvco is 3.5 MHz/V.
 
 ## What is left
