@@ -19,6 +19,7 @@ loading of the freed vb node and not a fixture that lost a source.
 Nothing was changed here. The tolerance is a check of the fixtures, and raising it or limiting it to the offsets where
 the vb group matters would ease it, so it is left for review. A fixture whose loading does not
 change with the held nets (a current probe in series with vb rather than a source through an inductor) would remove
-the loading term itself. Until then the isf bench gives no figure at tt. The model bench's
-jitter row fails at tt for the same reason: its own estimate at band 6, 0.556 V drops by 5.5% at the same points and
-frequency (model bench of commit d663d80, 2026-12-23).
+the loading term itself. Until then the isf bench gives no figure at tt. The model bench stops at
+tt for the same reason: its own estimate at band 6, 0.556 V drops by 5.5% at the same points and frequency (model
+bench of commits d663d80 and b0704d5, 2026-12-23), and since the bench then exits non-zero, signoff records none of its
+rows at tt. At ff_cold the same check passes and the bench prints every row.
