@@ -185,23 +185,117 @@ def test_jitter_picks_the_worst_case_in_either_order(order):
     assert set(by_source) == {"reference", "divider", "pump", "r1", "r3", "vco"}
 
 
-def test_staircase_groups_bands_in_gray_order(monkeypatch):
+def test_staircase_runs_every_band_in_gray_order(monkeypatch):
     runs = []
 
-    def frequencies(points, name):
+    def stepped_reads(points, name):
         runs.append((name, points))
         return [5e9 + 100e6 * band + 200e6 * vctrl for band, vctrl, _ in points]
 
-    monkeypatch.setattr(model.vco, "frequencies", frequencies)
+    monkeypatch.setattr(model, "stepped_reads", stepped_reads)
     found = model.staircase(range(8), [0.35, 0.9, 1.45], 1, "curves")
-    assert [name for name, _ in runs] == ["curves_0", "curves_1"]
-    assert [band for band, _, _ in runs[0][1][::3]] == [0, 1, 3, 2]
-    assert [band for band, _, _ in runs[1][1][::3]] == [6, 7, 5, 4]
+    assert [name for name, _ in runs] == ["curves"]
+    assert [band for band, _, _ in runs[0][1][::3]] == [0, 1, 3, 2, 6, 7, 5, 4]
     # each band change keeps vctrl
-    for _, points in runs:
-        assert all(a[1] == b[1] for a, b in zip(points, points[1:]) if a[0] != b[0])
+    points = runs[0][1]
+    assert all(a[1] == b[1] for a, b in zip(points, points[1:]) if a[0] != b[0])
     assert sorted(found) == list(range(8))
     assert found[5] == [[0.35, 0.9, 1.45], [pytest.approx(5.5e9 + 200e6 * v) for v in (0.35, 0.9, 1.45)]]
     runs.clear()
     assert sorted(model.staircase([4, 1], [0.35, 1.45], 0, "direct")) == [1, 4]
-    assert [name for name, _ in runs] == ["direct_0"] and all(mode == 0 for _, _, mode in runs[0][1])
+    assert [name for name, _ in runs] == ["direct"] and all(mode == 0 for _, _, mode in runs[0][1])
+
+
+def test_schedule_holds_each_kind_of_change():
+    points = [(0, 0.5, 0), (0, 0.5, 1), (0, 0.9, 1), (1, 0.9, 1), (0, 0.9, 1), (0, 0.9, 0)]
+    lengths = [stop - start for start, stop in model.schedule(points)]
+    assert lengths == pytest.approx([model.START_HOLD, model.COUPLED_HOLD, model.VCTRL_HOLD, model.CHANGE_HOLD,
+                                     model.BANK_ON_HOLD, model.DIRECT_HOLD])
+    spans = model.schedule(points)
+    assert all(a[1] == b[0] for a, b in zip(spans, spans[1:]))
+
+
+def synthetic_oscillator(seen, dies=None):
+    """Tank waves for three coupled points after the direct start; dies stops the swing from that span on."""
+    def oscillator(band, vctrl, lines, name, title, minutes):
+        seen.update(band=band, vctrl=vctrl, lines=lines)
+        spans = model.schedule([(2, 0.6, 0), (2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)])
+        time = np.arange(0, spans[-1][1], 4e-12)
+        # each span runs 10 MHz above the one before, so a read placed in the wrong span is off by 10 MHz or more
+        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, 3)
+        phase = 2 * np.pi * np.cumsum(5e9 + 10e6 * index) * 4e-12
+        swing = 0.3 * np.sin(phase) * (1.0 if dies is None else np.where(index >= dies, 1e-3, 1.0))
+        return {"time": time, "v(tank_p)": 0.9 + swing, "v(tank_n)": 0.9 - swing}
+    return oscillator
+
+
+def test_stepped_reads_fail_where_the_oscillator_stops(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    monkeypatch.setattr(model, "_oscillator", synthetic_oscillator({}, dies=2))
+    with pytest.raises(model.spice.SimulationError, match="does not run at 2 of 4 reads, the first band 2 at 1.000 V"):
+        model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
+
+
+def test_stepped_reads_start_in_direct_mode_and_read_each_span(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    seen = {}
+
+    monkeypatch.setattr(model, "_oscillator", synthetic_oscillator(seen))
+    reads = model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
+    assert reads == [pytest.approx(f, abs=0.5e6) for f in (5.01e9, 5.02e9, 5.03e9)]
+    assert (seen["band"], seen["vctrl"]) == (2, 0.6)
+    mode = next(line for line in seen["lines"] if line.startswith("alter @vmode[pwl]"))
+    assert mode.split("[")[2].split()[:2] == ["0", "0"]
+    assert f"{model.START_HOLD:.6g} 0" in mode and f"{model.START_HOLD + model.EDGE:.6g} 1.8" in mode
+
+
+def test_switch_run_gives_both_trajectories_and_the_direct_curves(monkeypatch):
+    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
+    seen = {}
+
+    def oscillator(band, vctrl, lines, name, title, minutes):
+        seen.update(band=band, vctrl=vctrl, lines=lines)
+        points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)] + \
+                 [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
+        spans = model.schedule(points)
+        time = np.arange(0, spans[-1][1], 4e-12)
+        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, len(spans) - 1)
+        # coupled mode runs 20 MHz above direct, and each direct read lies 100 MHz a band and 50 MHz a volt apart
+        frequency = np.array([5e9 + 20e6 * mode + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) * (i > 2)
+                              for i, (band, vctrl, mode) in enumerate(points)])[index]
+        phase = 2 * np.pi * np.cumsum(frequency) * 4e-12
+        return {"time": time, "v(tank_p)": 0.9 + 0.3 * np.sin(phase), "v(tank_n)": 0.9 - 0.3 * np.sin(phase)}
+
+    monkeypatch.setattr(model, "_oscillator", oscillator)
+    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [0.35, 0.9, 1.45])
+    assert steps["to_coupled"][1][-1] == pytest.approx(20e6, abs=1e6)
+    assert steps["to_direct"][1][-1] == pytest.approx(-20e6, abs=1e6)
+    assert steps["to_coupled"][0][-1] < model.COUPLED_HOLD and steps["to_direct"][0][-1] < model.DIRECT_HOLD
+    assert sorted(curves) == [5, 6, 7]
+    for band in (5, 6, 7):
+        assert curves[band][0] == [0.35, 0.9, 1.45]
+        assert curves[band][1] == [pytest.approx(5e9 + 100e6 * (band - 6) + 50e6 * (v - 0.5), abs=1e6)
+                                   for v in (0.35, 0.9, 1.45)]
+    assert (seen["band"], seen["vctrl"]) == (6, 0.5)
+    band0 = next(line for line in seen["lines"] if line.startswith("alter @vband0[pwl]"))
+    assert band0.split("[")[2].split()[1] == "0"
+
+
+def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsys):
+    # bands 40 MHz apart whose top, band 7 at 1.45 V, ends at 4.91 GHz, short of 5.0 GHz
+    coupled = {band: straight(100e6, 4.58e9 + 40e6 * band) for band in range(8)}
+    ran = []
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name: coupled)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model, "switch_run", lambda *arguments: ran.append("switch"))
+    monkeypatch.setattr(model.spe, "ripple", lambda *arguments: ran.append("ripple"))
+    failures = model.figures()
+    printed = capsys.readouterr().out
+    assert "bw_low_mhz = " in printed and "bw_high_mhz = " in printed and "pm_deg = " in printed
+    assert "relock_us" not in printed and "jitter_ps" not in printed and not ran
+    assert len(failures) == 1 and "band 7, the nearest at vmid, cannot reach 5.0000 GHz" in failures[0]
