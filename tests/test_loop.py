@@ -295,69 +295,6 @@ def tank(amplitudes, times, frequency=5e9, step=4e-12, stop=None):
     return time, np.interp(time, times, amplitudes) * np.sin(2 * np.pi * frequency * time)
 
 
-def test_envelope_reads_half_the_swing_of_each_bin():
-    time, swing = tank([0.8, 0.8], [0.0, 20e-9])
-    starts, halves = loop.envelope(time, swing)
-    assert starts.size == 19
-    assert np.allclose(halves, 0.8, rtol=5e-3)
-    assert starts[1] - starts[0] == pytest.approx(1e-9)
-
-
-def test_envelope_refuses_short_or_bad_records():
-    with pytest.raises(measure.MeasureError):
-        loop.envelope([0.0, 0.5e-9], [0.0, 1.0])
-    time, swing = tank([0.8, 0.8], [0.0, 5e-9])
-    swing[100] = np.nan
-    with pytest.raises(measure.MeasureError):
-        loop.envelope(time, swing)
-    with pytest.raises(measure.MeasureError):
-        loop.envelope(time, swing[:-1])
-
-
-def test_check_swing_passes_a_running_tank_with_a_band_change_dip():
-    time, swing = tank([0.01, 0.8, 0.8, 0.55, 0.75, 0.75], [0.0, 6e-9, 45e-9, 47e-9, 52e-9, 200e-9])
-    loop.check_swing(time, swing, "run")
-
-
-def test_check_swing_refuses_a_tank_that_never_starts():
-    # the slow corner's failure: a kick of 8 mV that decays and later grows to 80 mV
-    time, swing = tank([0.008, 0.0015, 0.001, 0.08], [0.0, 45e-9, 100e-9, 200e-9])
-    with pytest.raises(measure.MeasureError, match="did not oscillate"):
-        loop.check_swing(time, swing, "run")
-
-
-def test_check_swing_refuses_a_late_start():
-    time, swing = tank([0.005, 0.005, 0.8, 0.8], [0.0, 30e-9, 40e-9, 200e-9])
-    with pytest.raises(measure.MeasureError, match="only at"):
-        loop.check_swing(time, swing, "run")
-
-
-def test_check_swing_refuses_a_band_that_dies_after_a_good_one():
-    time, swing = tank([0.01, 0.8, 0.8, 0.2, 0.2], [0.0, 6e-9, 45e-9, 60e-9, 200e-9])
-    with pytest.raises(measure.MeasureError, match="fell to"):
-        loop.check_swing(time, swing, "run")
-    # the same drop read the other way round, a weak band first and a strong one after
-    time, swing = tank([0.01, 0.2, 0.2, 0.8, 0.8], [0.0, 6e-9, 45e-9, 60e-9, 200e-9])
-    with pytest.raises(measure.MeasureError):
-        loop.check_swing(time, swing, "run")
-
-
-def test_oscillating_frequencies_reads_the_record_of_its_own_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(loop.vco, "frequencies", lambda points, name: [4.9e9] * len(points))
-    with pytest.raises(spice.SimulationError):
-        loop.oscillating_frequencies([(4, 0.9, 1)], "search")
-    time, swing = tank([0.008, 0.001], [0.0, 60e-9])
-    lines = ["time v(tank_p) v(tank_n)"] + [f"{t:.6e} {v / 2:.6e} {-v / 2:.6e}" for t, v in zip(time, swing)]
-    (tmp_path / "search.dat").write_text("\n".join(lines) + "\n")
-    with pytest.raises(measure.MeasureError, match="did not oscillate"):
-        loop.oscillating_frequencies([(4, 0.9, 1)], "search")
-    time, swing = tank([0.01, 0.8, 0.8], [0.0, 5e-9, 60e-9])
-    lines = ["time v(tank_p) v(tank_n)"] + [f"{t:.6e} {v / 2:.6e} {-v / 2:.6e}" for t, v in zip(time, swing)]
-    (tmp_path / "search.dat").write_text("\n".join(lines) + "\n")
-    assert loop.oscillating_frequencies([(4, 0.9, 1), (5, 0.9, 1)], "search") == [4.9e9, 4.9e9]
-
-
 @pytest.mark.parametrize("log", ["", "moved = 1.2e-08\n", "moved = 1.2e-08\nenable = 3.0e-07\n"])
 def test_transistor_run_refuses_a_log_without_a_pump_enable_inside_the_run(tmp_path, monkeypatch, log):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -40,11 +40,6 @@ STEP = "2p"
 LONGEST = "4p"
 PUMP_STEP = 0.025
 SUMMARY = "loop_run.json"
-# the tank's differential swing in the band search runs, over bins of ENVELOPE_BIN
-ENVELOPE_BIN = 1e-9
-SWING_FLOOR = 0.1
-SWING_SHARE = 0.4
-STARTED_BY = 30e-9
 
 
 def bits(value, width, name):
@@ -55,7 +50,7 @@ def fit():
     """Band, tuning points, gate load, divider delay, pump currents and filter values, all from this corner's benches."""
     target = N * REFERENCE
     vctrl = np.linspace(0.35, spice.vdd() - 0.35, TUNING_POINTS)
-    band, frequencies = search_band(oscillating_frequencies, vctrl, target)
+    band, frequencies = search_band(vco.frequencies, vctrl, target)
     frequencies = np.asarray(frequencies, float)
 
     # the tuning points are read early in short runs, so the curve is moved to the frequency of one long run
@@ -113,51 +108,6 @@ def search_band(frequencies, vctrl, target, first=FIRST_BAND):
         guess = int(np.clip(np.round((target - offset) / gain), 0, BANDS - 1))
         band = nearest if guess in curves else guess
     raise measure.MeasureError(f"no band search settled on a band after {BANDS} runs")
-
-
-def oscillating_frequencies(points, name):
-    """vco.frequencies, refused when the tank of that run did not oscillate at full swing throughout."""
-    found = vco.frequencies(points, name)
-    data = spice.table(spice.folder() / f"{name}.dat")
-    check_swing(data["time"], data["v(tank_p)"] - data["v(tank_n)"], name)
-    return found
-
-
-def envelope(time, signal, width=ENVELOPE_BIN):
-    """Start time and half the peak-to-peak value of every whole bin of the given width."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2 or not np.all(np.isfinite(signal)):
-        raise measure.MeasureError("the swing envelope needs equal finite 1-D arrays")
-    starts = time[0] + width * np.arange(int((time[-1] - time[0]) // width))
-    if starts.size == 0:
-        raise measure.MeasureError(f"the record of {time[-1] - time[0]:.3g} s is shorter than one bin")
-    index = np.searchsorted(time, np.append(starts, starts[-1] + width))
-    halves = []
-    for low, high in zip(index[:-1], index[1:]):
-        if high - low < 2:
-            raise measure.MeasureError(f"the bin at {time[low]:.4g} s holds fewer than two points")
-        halves.append(0.5 * np.ptp(signal[low:high]))
-    return starts, np.array(halves)
-
-
-def check_swing(time, swing, name, floor=SWING_FLOOR, share=SWING_SHARE, started_by=STARTED_BY):
-    """Raise unless the swing passes floor, reaches half its peak by started_by and never falls below share of it.
-
-    A tank that does not start decays from its kick or grows only slowly, and its zero crossings then still give a
-    frequency, which is wrong.
-    """
-    starts, swings = envelope(time, swing)
-    peak = float(swings.max())
-    if peak < floor:
-        raise measure.MeasureError(f"{name}: the tank did not oscillate, its swing stays under {peak * 1e3:.3g} mV")
-    up = int(np.flatnonzero(swings >= 0.5 * peak)[0])
-    if starts[up] > started_by:
-        raise measure.MeasureError(f"{name}: the tank reached half its peak swing of {peak * 1e3:.0f} mV only at "
-                                   f"{starts[up] * 1e9:.1f} ns, after the first read")
-    weakest = up + int(np.argmin(swings[up:]))
-    if swings[weakest] < share * peak:
-        raise measure.MeasureError(f"{name}: the tank swing fell to {swings[weakest] * 1e3:.3g} mV at "
-                                   f"{starts[weakest] * 1e9:.1f} ns, under {share:.0%} of its peak of {peak * 1e3:.0f} mV")
 
 
 def pump_grid(vdd, step=PUMP_STEP):

@@ -21,18 +21,11 @@ enough to pass the order check. In the second run it was no tank frequency at al
 
 ## Fix
 
-Every band search run now checks the differential tank swing of its own record, over 1 ns bins, before its frequencies
-are used. The run fails, naming the run and the time, when any of these holds:
+The oscillator bench now starts every run in direct mode and switches to coupled mode, as the product does, and its
+reads refuse a tank that does not oscillate: a read counts only if its amplitude is at least 20 mV and holds between the
+two halves of its window (doc/notes/vco-bench-direct-start.md). The band search uses those reads as they are.
 
-| Condition | Limit |
-|---|---|
-| the largest swing | under 0.1 V |
-| the swing first reaches half its peak | later than 30 ns, before the first read begins |
-| the swing after that | under 40% of the peak |
-
-On the tt runs of the same commit the swing was 0.83 V at its peak, at half of it by 4 ns, and never under 0.57 V after
-that. Both ss_cold runs above fail the first condition. Too few crossings in a read window already raised an error.
-
-The check fails the whole run rather than one band, because vco.frequencies returns the frequencies alone. A read that
-also returned its swing would let the search drop a band with its reason. The oscillator bench is to start its runs
-in direct mode and switch to coupled, as the product does, and that is expected to clear the slow corners.
+A first fix checked the swing envelope of each band search run against its own peak (under 40% of the peak failed the
+run). With the direct-mode start that peak is the direct-mode swing, and on the second resize of the core the check
+refused a run at ss_cold whose coupled reads were valid: "the tank swing fell to 340 mV at 260.0 ns, under 40% of its
+peak of 1147 mV" (loop bench at ss_cold, commit 885610a, 2026-12-23). It was removed in favour of the reads' own check.
