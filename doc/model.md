@@ -66,13 +66,35 @@ Kvco and Icp) and every target that a band cannot hold.
 
 The bench reads each band's coupled curve at five vctrl values: both ends of the working range, vmid, vmid − 0.3 V
 and vmid + 0.2 V, the last two dropped if they come within 50 mV of a range end. The reads at vmid give the vmid
-frequencies, and the windows at tt lie between about 0.51 and 1.12 V. The bands are stepped in Gray order, each swept
-up or down in turn, as in the vco bench, four bands to a staircase run, because eight passed the vco bench's 20-minute
-limit for one run. A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step, so reads on a downward sweep lie
-4.6 to 7.0 MHz above the typical block set's upward reads at tt, and upward ones within 1.8 MHz. The block set's
-seven-point curves are used by the trim and the controller's bench. With the five reads taken from a monotone
-interpolation of the tt block set's curves, the local Kvco over every window falls between 0.94 and 1.04 times the one
-from the seven points.
+frequencies. All eight bands are read in one transient on benches/mode_switch.sp, which holds the oscillator with its
+bias block, output buffer, prescaler, peak detector and loop filter. The counters are replaced by their estimated
+input of 60 fF on pout, with mc held low. The oscillator bench's deck carries the transistor counters, which make each
+simulated nanosecond about 1.8 times slower, and on the same points at tt the two decks read within 0.07 MHz
+(note Model bench time with every band judged).
+
+The run starts from the kick in direct mode at the first band and vctrl, as the controller starts the core, and
+switches to coupled mode with band and vctrl kept. The bands are then stepped in Gray order, each swept up or down in
+turn, so that a band change keeps vctrl and never switches two band bits at once. The holds are:
+
+| Step | Hold |
+|---|---|
+| direct-mode start from the kick | 100 ns |
+| switch to coupled mode | 150 ns |
+| switch to direct mode | 120 ns |
+| band change | 20 ns |
+| band change with a falling band bit | 32 ns |
+| vctrl step | 17 ns |
+
+Each point is read over the last 7 ns of its hold. The start and mode-switch holds come from a 500 ns mode switch run
+at band 4, 0.805 V at tt, in which the frequency after the switch to coupled mode was still 0.3 MHz from its final
+value after 159 ns, and after the switch back to direct 0.13 MHz after 119 ns. A read whose differential peak is under
+20 mV is a tank ringing out, not an oscillator, so it stops the bench with its band, vctrl and mode.
+
+A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step. With four bands to a run, on the core before its second
+resize, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
+1.8 MHz. The block set's seven-point curves are used by the trim and the controller's bench. With the five reads taken
+from a monotone interpolation of the tt block set's curves, the local Kvco over every window falls between 0.94 and
+1.04 times the one from the seven points.
 
 The varactor gate load is measured at 0.1 V steps over the working range and interpolated. The bank does not bias the
 varactors, so one band serves: at tt bands 0, 4 and 7 gave the same load to 0.1 fF at five vctrl values (636 fF at
@@ -123,19 +145,21 @@ over the lock points of every band. ref_spur_dbc is the largest of them.
 
 The relock figure comes from the time-stepped model (stepped.Loop), which takes the pump current against vctrl, so the
 pump's compliance is in it. The oscillator's frequency after the switch is the new mode's tuning curve plus the
-transient of a transistor run of the oscillator through the switch (benches/mode_switch.sp). That run holds vctrl
-through the filter, switches coupled to direct at 150 ns and back at 350 ns, and records the frequency change in 2 ns
-windows for 200 ns after each switch.
+transient of a transistor run of the oscillator through the switch, on the same deck as the coupled reads. That run
+holds the lock band at the lock vctrl through the filter. It starts in direct mode, switches to coupled mode at 100 ns
+and back to direct mode at 250 ns. It records the frequency change in 2 ns windows for 150 ns after the switch to
+coupled mode and for 120 ns after the switch back, each against the mean frequency of the 20 ns before its switch.
 
 For each LO setting and each band that its target can choose at the corner, the band's coupled and direct tuning
 curves are moved so that the target lies at the lower and then at the upper edge of the band's selection window. The
 loop is locked in one mode, runs 64 cycles with the pump enabled, and is switched to the other mode at the same band
-and pump code. The relock time runs from the switch to
-the first of 20 consecutive reference cycles whose PFD phase error is within 30 ps. relock_us is the worst case, both
-ways, and the bench prints the case that sets it. A case in which the loop cannot lock in its starting mode is reported
-and left out, because the switch into that mode is the case that fails. A loop that does not relock within 20 µs is
-printed as 20. The direct curves of the chosen bands are read at the range ends and vmid in a second staircase, because
-the chosen bands are known only after the coupled reads.
+and pump code. The relock time runs from the switch to the first of 20 consecutive reference cycles whose PFD phase
+error is within 30 ps. relock_us is the worst case, both ways, and the bench prints the case that sets it. A case in
+which the loop cannot lock in its starting mode is reported and left out, because the switch into that mode is the
+case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the bands that the
+two settings can choose are known only after the coupled reads, so they are read in the mode switch run after 370 ns,
+at the range ends and vmid. The lock band is read first, which saves a second start, and the other bands follow in
+Gray order from it with the holds of the coupled reads.
 
 ## Printed figures
 
@@ -176,20 +200,32 @@ corner. model/armswing/blocks.py reads and checks it.
 The loop bench (`signoff sim signoff/armswing.toml loop --corner tt`, also `make lock`) compares the time-stepped model
 with the whole loop on transistors at one corner. It fits the oscillator, divider, pump and filter from this corner's
 benches, runs the settling run with a behavioural oscillator and divider around the transistor PFD, pump and filter,
-and then runs the whole transistor loop twice from its operating point with vcp preset to the lock voltage.
+and then runs the whole transistor loop from its operating point with vcp preset to the lock voltage. One whole-loop
+run holds both the pump-off and the pump-on judged cycles.
 
 The fit reads the tuning curve of one band at seven vctrl points and the middle frequencies of its two neighbours in
-one oscillator run. The search starts at band 4 and moves to the band whose middle frequency is nearest 5.0 GHz, which
-it confirms when both neighbours are farther away. The curve is then moved to the frequency of an oscillator run that
-stops where the judged cycles of the loop end, because the tuning reads are taken early.
+one run of the oscillator bench, which starts in direct mode and switches to coupled mode before the first read. The
+search starts at band 6, the band that locks 5.0 GHz at tt, and moves to the band whose middle frequency is nearest
+5.0 GHz, which it confirms when both neighbours are farther away. A neighbour nearer by 14 MHz or less does not move
+the search from a band whose tuning curve spans 5.0 GHz, because a neighbour's read has been seen that far off its own.
+The search takes the oscillator bench's reads as they are, including its refusal of a tank that does not oscillate (a
+read under 20 mV, or one that loses more than 10% between the halves of its window), so a silent tank fails the bench
+with the point named instead of giving a frequency. The curve is then moved to the frequency over the last 10 ns of a
+164 ns oscillator run in coupled mode, because the tuning reads are taken early.
 
-The settling run lasts 3 µs, which leaves the 20 judged cycles after the slow tail of the filter zero has settled. The
-whole loop runs with the pump three-stated first, and the judged cycles begin with the first fb edge after 100 ns. When
-that run drifts by more than 5 ps over the judged cycles, the lock voltage is moved by the measured frequency offset over
-the local tuning gain and the run is repeated, at most twice. The second run places the reference 250 ps ahead of fb
-and enables the pump half a reference period before the first judged edge.
+The settling run lasts 3 µs, which leaves the 20 judged cycles after the slow tail of the filter zero has settled. Its
+longest time step is 200 ps. A longer step barely reduces the time points, because the pump and PFD edges set most of
+them, and a looser reltol than 1e-4 moves the trajectory by more than the static error it measures (note Run time of
+the loop bench).
 
-The model agreement is the largest difference between the model's and the pump-on run's phase errors over the eleven
+The whole-loop run starts with the pump three-stated. One reference period before 100 ns the run stops, moves the
+reference to lead the last fb edge by the 250 ps preset, sets the pump enable and resumes. The ten pump-off judged
+cycles start two periods after that fb edge, and the ten pump-on judged cycles follow at once, with the pump enabled
+half a period before the first of them. A run whose first pump-off error misses the preset by more than 25 ps is
+refused. When the pump-off cycles drift by more than 5 ps, the lock voltage is moved by the measured frequency offset
+over the local tuning gain and the whole-loop run is repeated, at most twice.
+
+The model agreement is the largest difference between the model's and the pump-on cycles' phase errors over the eleven
 judged edges, divided by the loop's correction at the last of them. That correction is the pump-on error removed from
 the first judged edge to the last, with the pump-off drift over the same cycles added back, which is loop.correction
 times the first error. A loop that removes nothing, or pushes the error the wrong way, fails the bench. A model with
@@ -202,15 +238,15 @@ whole step.
 | loop.divider_delay_ps | divider delay from the divider bench, sine-fed at 5.0 GHz with N = 32 (ps) |
 | loop.settle_error_ps | largest phase error magnitude over the last 20 cycles of the settling run (ps), mixed run |
 | loop.settle_final_ps | phase error at the last cycle of the settling run (ps), mixed run |
-| loop.fit_offset_mhz | oscillator frequency less 5.0 GHz in the first pump-off run (MHz) |
-| loop.calibrations | pump-off runs repeated to bring the drift within 5 ps |
-| loop.lock_vctrl_v | lock voltage of the judged runs (V) |
+| loop.fit_offset_mhz | oscillator frequency less 5.0 GHz over the pump-off cycles of the first whole-loop run (MHz) |
+| loop.calibrations | whole-loop runs repeated to bring the drift within 5 ps (0 to 2) |
+| loop.lock_vctrl_v | lock voltage of the last whole-loop run (V) |
 | loop.drift_ps | change of the pump-off phase error over the judged cycles (ps) |
 | loop.preset_error_ps, loop.final_error_ps | pump-on phase error at the first and last judged edge (ps) |
 | loop.correction | share of the first error removed by the last judged edge, net of the pump-off drift |
 | loop.step_error_pct | model agreement as defined above (%) |
-| loop.divide_ratio | oscillator cycles in each judged fb period, one figure a cycle |
-| loop.power_mw | supply power of the pump-on run over the judged cycles (mW) |
+| loop.divide_ratio | oscillator cycles in each pump-on fb period, one figure a cycle |
+| loop.power_mw | supply power over the pump-on judged cycles (mW) |
 
 The bench also leaves loop_run.json in its run folder, with the settling errors, the pump-on, pump-off and model
 errors, the corner, commit and date, from which `loop.plot` draws the lock transient.
