@@ -66,3 +66,14 @@ corners (0.17 V at ss_hot and 0.64 V at ss_cold after 45 ns, `signoff sim --sche
 resistance falls with the frequency, and in the largest band the pair's gm at the start no longer covers the loss.
 The triode margins printed at those two corners are therefore band 7's alone, and the bench passes them although
 band 0 never oscillates. No size was changed here, so the retuning on this extraction has to restore the start.
+
+## Sizes changed by the second resize
+
+The second resize (note Second resize of the oscillator core) changed most of the sizes above. The block at the top of
+`layout/vco_core.tcl` now also sets the pair's well net, the NMOS fingers, the side of XCC, the length of XRSH and the
+width of XRDC. The PMOS pair's wells moved from vdd to psrc, the NMOS pair went from W 48 with 8 fingers to W 96 with
+16 (two cells of 8), XCC from 14 to 18 um a side, the lvt and standard varactor sections from 7 and 3 fingers to 15
+and 6, each XCF half from 7.07 to 3.5 um a side (24.5 um^2 together), XCMP and XCMN from 5.4 to 6.2 um, XMT from 22
+to 20 units and XRDC from W 2 to W 4. The PMOS pair's size, the hvt varactor section, the bank and XRSH (L 16) were
+kept. The cell grew to 412.9 x 305.7 um, and the capacitance table and core bench figures above belong to the first
+resize.
