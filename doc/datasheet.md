@@ -11,18 +11,39 @@ divider around the transistor pump, and the other lock figures from the whole lo
 ## Operation
 
 The VCO is a complementary cross-coupled LC oscillator on an external 1.0 nH coil (Q = 10). In coupled mode, the normal
-mode, each NMOS gate is driven from the opposite tank node through a 0.52 pF MIM capacitor and biased through a
-res_high_po resistor from vb, a level-shifted copy of the tank common mode. The gate bias then sits about 0.22 V below
-the drains, so the NMOS pair stays out of triode at full swing. Transmission gates across the coupling capacitors give
-direct coupling, which is the start-up mode and the fallback. Tuning is by two sections of PMOS varactors, an lvt
-section and a standard one whose C-V steps lie about 0.35 V apart, AC-coupled to the tank and biased from vvar through
-4.3 kohm, with a 3-bit MIM bank for eight overlapping bands. The tail slices that the band bits add share the main
-tail's gate, filtered at about 5 kHz, and switch in their drains, steering their current into the tail or into a dump
-resistor. A switch shorts the tail filter while the oscillator is disabled and for about 350 ns after enable, so the
-start is not slowed. The mirror that sets vb takes its gate through a filter near 50 kHz. A switched mode capacitor
-across the tank adds in coupled mode about the capacitance that the gate nets add in direct mode, so a mode switch in
-band 7 at vmid moves the frequency by -7.6 MHz at tt, -23.3 MHz at ss_hot and -6.5 MHz at ff_cold (extracted core of
-commit dde70c9, the same core as the run below, mode-switch run of the model bench, 2026-12-23).
+mode, each NMOS gate is driven from the opposite tank node through a MIM capacitor and biased through a res_high_po
+resistor from vb, a copy of the tank common mode shifted down by XRSH, so the NMOS pair stays out of triode at full
+swing. Transmission gates across the coupling capacitors give direct coupling, which is the start-up mode and the
+fallback. Tuning is by three sections of PMOS varactors, AC-coupled to the tank and biased from vvar. The C-V step of
+the standard section lies about 0.35 V below that of the lvt section. A 3-bit MIM bank gives eight overlapping bands,
+and a fixed differential capacitor sits across the tank. The tail slices that the band bits and direct mode add share
+the main tail's gate, filtered at about 5 kHz, and switch in their drains, steering their current into the tail or
+into a dump resistor. A switch shorts the tail filter while the oscillator is disabled and for about 350 ns after
+enable, so the start is not slowed. The mirror that sets vb takes its gate through a filter near 50 kHz. A switched
+mode capacitor across the tank adds in coupled mode about the capacitance that the gate nets add in direct mode. On
+the core before both resizes, a mode switch in band 7 at vmid moved the frequency by -7.6 MHz at tt, -23.3 MHz at
+ss_hot and -6.5 MHz at ff_cold (extracted core of commit dde70c9, the same core as that of the sign-off run, mode-switch run of
+the model bench, 2026-12-23).
+
+The core's sizes are those of its second resize (commit 21ac426). Every oscillator and loop figure on this page was
+measured on the core before the two resizes and has not been rerun on the present one.
+
+| Device | Size |
+|---|---|
+| PMOS pair (XMP1, XMP2) | pfet_01v8_lvt, W 140, L 0.35, 28 fingers, wells on psrc |
+| NMOS pair (XMN1, XMN2) | nfet_01v8, W 96, L 0.15, 16 fingers |
+| coupling capacitors (XCC1, XCC2) | MIM 18 x 18 um |
+| gate bias resistors (XRG1, XRG2) | res_high_po W 0.35, L 19 (about 20 kohm) |
+| level shift (XRSH) | res_high_po W 0.35, L 16 |
+| lvt varactor section (XMVP0, XMVN0) | pfet_01v8_lvt, W 5, L 0.35, 15 a side |
+| standard varactor section (XMVP1, XMVN1) | pfet_01v8, W 5, L 0.5, 6 a side |
+| hvt varactor section (XMVP2, XMVN2) | pfet_01v8_hvt, W 1, L 2, 4 a side |
+| varactor coupling and bias (XCVP, XCVN, XRVP, XRVN) | MIM 37 x 37 um, 4.3 kohm |
+| bank, bits 0 to 2 | 1, 2 and 4 MIM units of 8.2 x 8.2 um a side, one nfet_01v8 W 120 switch per pair of units, bias resistors L 13 |
+| fixed capacitor (XCF1, XCF2) | two anti-parallel MIM halves of 3.5 x 3.5 um (24.5 um^2) |
+| mode capacitors (XCMP, XCMN) | MIM 6.2 x 6.2 um |
+| main tail (XMT) | 20 units of pfet_01v8_lvt W 32, L 0.5 |
+| tail slices | 4 units while band2 is 0, 2 units while band1 is 0, 8 units in direct mode |
 
 The tank drives a CML output buffer (lo_p, lo_n into 100 fF differential) and a CML 4/5 prescaler. A TSPC program
 counter and a swallow counter with a registered modulus control divide the prescaler's output to fb, with N = 4P + S.
@@ -90,7 +111,7 @@ The limits are those of the specification. Figures are the worst over tt, ss_hot
 ### Crossings of the supply and temperature range
 
 The oscillator bench was also run once at four crossings outside the sign-off corners, on the extracted core of
-commit a889e22, whose mode capacitor was 5.8 um against 5.4 um now (2026-12-23, doc/crossings.md). At ss (1.71 V,
+commit a889e22, whose mode capacitor was 5.8 um against 6.2 um now (2026-12-23, doc/crossings.md). At ss (1.71 V,
 -40 C) the bands cover 5.061 to 5.839 GHz, so neither LO setting can lock. At ff (1.71 V, 125 C) they end at 4.884 GHz,
 so the 5.000 GHz setting cannot lock, and the direct-start margin (1.18) and the coupled-mode margin (0.95) fall
 short. The two crossings with the passives at the other extreme meet every oscillator row. This is open.
@@ -129,7 +150,9 @@ Each plot names its run in its title.
 
 ![Output phase noise by source at tt](plots/phase_noise.png)
 
-The vco_core layout below (352.7 x 302.3 um, drawn by `layout/vco_core.tcl`) is clean in both DRC decks and matches
-the schematic, and every oscillator figure on this page comes from its extraction (capacitance only).
+The vco_core layout below (412.9 x 305.7 um, drawn by `layout/vco_core.tcl`) is that of the second resize. It passed
+both DRC decks and LVS in the core's sign-off run of that change (Second resize of the oscillator core, section
+Attempts). The oscillator figures on this page come from the extraction (capacitance only) of the earlier
+352.7 x 302.3 um layout.
 
 ![vco_core layout](plots/layout.png)
