@@ -90,8 +90,8 @@ at band 4, 0.805 V at tt, in which the frequency after the switch to coupled mod
 value after 159 ns, and after the switch back to direct 0.13 MHz after 119 ns. A read whose differential peak is under
 20 mV is a tank ringing out, not an oscillator, so it stops the bench with its band, vctrl and mode.
 
-A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step. With four bands to a run, on the core before its second
-resize, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
+A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step. With four bands to a run, on the core before both
+resizes, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
 1.8 MHz. The block set's seven-point curves are used by the trim and the controller's bench. With the five reads taken
 from a monotone interpolation of the tt block set's curves, the local Kvco over every window falls between 0.94 and
 1.04 times the one from the seven points.
