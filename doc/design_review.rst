@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading it against the specification
 and a second reading later added the cases R1 to R5. No simulation was part of either reading. The first loop on
 transistors was then read from its netlists, benches, measurement code and a clean-clone sign-off run, which gave the
 cases L1 to L11, and the work plan after it gave P1 to P5. Figures in the rows of L1 to P5 are from the clean-clone
-sign-off run of commit 08b0a27 (2026-12-22), on the schematic, unless the row names another source. The table keeps each failing
+sign-off run of commit 08b0a27 (2026-12-22), on the schematic, unless the row names another source. The review of the
+drawn core and the loop at corners gave thirteen more cases, listed here as R1 to R13 (drawn core) where this revision
+mends them; R5 to R7, R9 and R10 of that review belong to the loop repairs that follow. The table keeps each failing
 case, its severity, the fix taken into the design and the test or run that covers it. A part that is not built yet is named
 as such, and its case stays on the list of open items (signoff/pending).
 
@@ -242,3 +244,69 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The vco and bias crossings run with the repairs, before the layout.
      - doc/crossings.md holds the bias bench at four crossings; the oscillator crossings are not run yet and are listed
        in signoff/pending.
+   * - R1 (drawn core)
+     - The PMOS pair (pfet_01v8_lvt W 360 L 0.35) was over half of a tank node, so its threshold moved the bands by up
+       to 390 MHz and two allowed combinations of supply and temperature could not lock.
+     - serious
+     - Two resizes: the PMOS pair at W 140 L 0.35 with its well on psrc, the NMOS pair W 96, a varactor of three sections
+       (lvt 15, std 6 and hvt 4 fingers), a fixed capacitor between the tank nodes and a direct-mode boost slice. The
+       pairs' gate area and junctions hold 16 to 20% of a tank node. The spread at a fixed band and vctrl is -4.8% to
+       +6.2% over the five corners against the ±4% aim, because MIM capacitors now set the tank and spread by ±11%
+       themselves. In the oscillator bench, which starts in direct mode and switches to coupled, coupled mode still
+       dies in the low bands at low vctrl at ss_cold and ss_hot, and is accepted at 0.75 of the amp_sel 1 threshold at
+       ff_hot; these rows stay open.
+     - the note "Second resize of the oscillator core" (capacitance budget, spread, local Kvco ratio by band and corner);
+       the oscillator bench at the five corners (coverage, overlap, start and coupled-mode rows); the core bench
+       (core_out_of_triode).
+   * - R2 (drawn core)
+     - The three sign-off corners paired slow with hot and fast with cold, which cancel in frequency, so the coverage rows
+       passed while ss at 1.71 V and -40 C and ff at 1.71 V and 125 C could not lock.
+     - serious
+     - ss_cold (ss, 1.71 V, -40 C, passives low) and ff_hot (ff, 1.71 V, 125 C, passives high) are locked corners of
+       both limits files, and every row runs at the five corners.
+     - every row of the sign-off at the five corners; the crossings that the five leave out in doc/crossings.md.
+   * - R3 (drawn core)
+     - The 55 MHz search residual placed lock points that the search never leaves, and left out the real ones.
+     - serious
+     - The selection window of each band (half the step to each neighbour's vmid frequency plus one count, MARGIN plus
+       one counts past the end bands, centred at the bias vmid), from one routine that the trim and the model bench
+       share.
+     - loop_model.band_windows and tests/test_loop_model.py; model.bw_low_mhz, model.bw_high_mhz and model.pm_deg over
+       every window point at N = 31 and 32.
+   * - R4 (drawn core)
+     - The trim table put every band at code 15 and the trim exited without a word.
+     - serious
+     - One table is chosen over the block sets of the five corners, and a band held at code 15 is printed with the
+       current it would need. The wider DAC and the refusal of a rail code follow in the next issue.
+     - tests/test_trim.py; make blocks and make trim; the open item of the bands at code 15 in signoff/pending.
+   * - R8 (drawn core)
+     - The phase-step comparison was a share of the whole step, so a model with 0.4 or 1.7 times the loop gain scored
+       under 20%.
+     - serious
+     - loop.step_error_pct is the model's difference from the transistor loop as a share of that loop's own correction
+       over the judged cycles, net of the pump-off drift. The trimmed code and the low-Kvco lock point follow in the
+       next issue.
+     - tests/test_loop.py (models with 0.4 and 1.7 times the gain fail, a loop with no gain fails); row model_agreement.
+   * - R11 (drawn core)
+     - The oscillator's term inside the loop rose toward low offsets, where a 1/f^3 oscillator behind a type-II loop falls.
+     - serious
+     - Neither the estimate nor the shaping was wrong. The tail current carries the bias block's flicker noise through
+       the tail gate filter, whose pole lies near 4 kHz, so the free-running estimate falls about 46 dB a decade from
+       10 to 100 kHz (near 1/f^5), faster than the loop's 40 dB a decade of suppression. The model reads the estimate
+       only from 1 kHz to 100 MHz. A lower bias flicker or a different tail filter is a circuit change still open.
+     - tests/test_isf.py (a source with a flicker corner gives 30 dB a decade below it and 20 above, through the ISF and
+       through the pushing) and tests/test_loop_model.py (shaping of 1/f^2, 1/f^3 and steeper oscillators);
+       doc/isf.md and the note "ISF estimate steeper than flicker at low offsets".
+   * - R12 (drawn core)
+     - Magic's sky130A extraction counts the metal4-over-metal3 overlap above each MIM plate on top of the MIM model.
+     - minor
+     - On the second resize Magic's plate terms come to about 201 fF a tank node, of which about 55 fF lies directly
+       across the tank, so the extraction reads about 1.1% slow. The 1% coverage margin is kept on the extraction as it
+       is.
+     - the capacitance budget of one tank node in the note "Second resize of the oscillator core".
+   * - R13 (drawn core)
+     - The ISF document showed results of an old commit, and the tuning plot of the extracted core was titled schematic.
+     - minor
+     - The results block of doc/isf.md is generated from a named run by the isf bench's table command, and the plots
+       carry the netlist and run in their titles.
+     - doc/isf.md, make plots.
