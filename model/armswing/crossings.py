@@ -15,6 +15,7 @@ CORNERS = ("ss_cold_typical", "ss_cold_high", "ss_passives_low", "ff_passives_hi
 BENCHES = ("bias", "vco")
 RESULTS = ROOT / "build" / "crossings"
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+|nan|inf|-inf)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
 
 
@@ -35,6 +36,16 @@ def figures(text, bench, corner):
     return found, rows, failure
 
 
+def printed(text):
+    """Every figure line (name = value) that a bench printed, since signoff's summary line shortens a long list."""
+    found = {}
+    for line in text.splitlines():
+        figure = FIGURE.match(line.strip())
+        if figure:
+            found[figure[1]] = float(figure[2])
+    return found
+
+
 def run(bench, corner):
     started = datetime.datetime.now(datetime.timezone.utc)
     out = RESULTS / f"out_{bench}_{corner}"
@@ -44,6 +55,12 @@ def run(bench, corner):
     RESULTS.mkdir(parents=True, exist_ok=True)
     (RESULTS / f"{bench}_{corner}.log").write_text(text)
     found, rows, failure = figures(text, bench, corner)
+    log = out / "spec" / bench / corner / "command.log"
+    if found:
+        if not log.is_file():
+            failure = f"the bench's log {log.relative_to(ROOT)} is missing"
+        else:
+            found.update(printed(log.read_text()))
     if not found and failure is None:
         failure = f"signoff sim exited with {done.returncode} and printed no figures"
     return {"bench": bench, "corner": corner, "started": started.isoformat(timespec="seconds"),

@@ -1,15 +1,72 @@
 # Crossing runs of the oscillator and bias benches
 
-The three corners of the sign-off pair slow transistors with hot, low-supply operation and high passives, and fast transistors with cold, high-supply operation and low passives. The crossings below take the other combinations that the specification's ranges allow (supply 1.71 to 1.89 V, -40 to 125 C). They are defined in the configuration `crossings/oscillator.toml`, which sits outside `signoff/` so that CI does not run it, and `model/armswing/crossings.py` runs the bias and oscillator benches once at each of them through `signoff sim`. Results go to `build/crossings/`.
+The five corners of the sign-off pair slow transistors with hot and with cold operation at the low supply, and fast
+transistors with cold operation at the high supply and hot operation at the low supply, each with its passive corner.
+The crossings below take the combinations that the specification's ranges allow (supply 1.71 to 1.89 V, -40 to 125 C)
+and the five corners leave out. They are defined in the configuration `crossings/oscillator.toml`, which sits outside
+`signoff/` so that CI does not run it, and `model/armswing/crossings.py` runs the bias and oscillator benches once at
+each of them through `signoff sim` (`make crossings`). Results go to `build/crossings/`.
 
-| Crossing | Process | Supply | Temperature | Resistors and capacitors |
-|---|---|---|---|---|
-| ss_cold | ss | 1.71 V | -40 C | typical |
-| ff_hot_low | ff | 1.71 V | 125 C | typical |
-| ss_passives_low | ss | 1.71 V | 125 C | low |
-| ff_passives_high | ff | 1.89 V | -40 C | high |
+| Crossing | Process | Supply | Temperature | Resistors and capacitors | Why |
+|---|---|---|---|---|---|
+| ss_cold_typical | ss | 1.71 V | -40 C | typical | start-up at the highest thresholds |
+| ss_cold_high | ss | 1.71 V | -40 C | high | start-up with the least tail current at the highest thresholds |
+| ss_passives_low | ss | 1.71 V | 125 C | low | ss_hot with the other passive corner |
+| ff_passives_high | ff | 1.89 V | -40 C | high | ff_cold with the other passive corner |
+| ss_high_supply_cold | ss | 1.89 V | -40 C | typical | slow at the high supply |
+| ff_high_supply_hot | ff | 1.89 V | 125 C | typical | fast at the high supply, hot |
 
-## Bias bench
+## Second resize of the core
+
+Run on 2026-12-23 on the extracted core of commit e26f291 (the project's own extraction of the drawn vco_core after
+its second resize, every other cell a schematic), with the oscillator bench that starts in direct mode and switches to
+coupled mode. The runs started at commits e26f291 to e3bd12c, which differ only in the loop bench and documents. Four
+crossings ran side by side with other simulations on 8 cores (7.5 to 7.8 minutes each), the last two on a machine
+loaded about twice over (19.2 and 20.5 minutes).
+
+### Oscillator bench
+
+| Figure | Limit | ss_cold_typical | ss_cold_high | ss_passives_low | ff_passives_high | ss_high_supply_cold | ff_high_supply_hot |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | at most 4.81 | not printed | not printed | 4.600 | 4.350 | 4.533 | 4.374 |
+| f_high_ghz | at least 5.03 | not printed | not printed | 5.345 | 5.392 | 5.548 | 5.156 |
+| band_overlap_pct | at least 30 | not printed | not printed | 52.6 | 45.4 | 61.2 | 37.0 |
+| kvco_b0_mhz_v, kvco_b7_mhz_v (at vmid) | 150 to 250 at tt | not printed | not printed | 216.9, 270.5 | 197.1, 316.4 | 282.9, 422.6 | 144.3, 213.1 |
+| direct_start_margin | at least 1.2 | 2.03 | 1.48 | 2.47 | 1.79 | 2.17 | 1.93 |
+| coupled_mode_accepted | at least 1 | 0, missed | 0, missed | 0.76, missed | 1.03 | 1.17 | 1.17 |
+| coupled_pair_out_of_triode (V) | at least 0 | not printed | not printed | 0.256 | 0.283 | 0.228 | 0.204 |
+| start time (ns) | at most 820 | 206.9 | 209.8 | 207.8 | 209.0 | 206.8 | 210.5 |
+
+The oscillator starts in direct mode at every crossing. At ss_cold_typical and ss_cold_high coupled mode does not
+oscillate in band 2 at vctrl 0.35 V (4.0 and 1.2 mV), and at ss_cold_high also at 1.36 V, after the bench's coupled
+sweep reaches that band from its neighbour. The bench then leaves out the coupled tuning, Kvco and triode figures,
+whose rows are not measured there. The same happens at the ss_cold corner of the sign-off (band 2 at 0.35 V and band 0
+at 0.35 and 0.60 V), while the model bench's reads at ss_cold, which start each band in direct mode and switch to
+coupled mode there, run in every band. ss_passives_low accepts coupled mode at 0.76 of the amp_sel 1 threshold, as
+ss_hot and ff_hot do (0.05 and 0.75). These misses are listed in `signoff/pending`.
+
+### Bias bench
+
+| Crossing | itail (uA) | iref (uA) | vmid (V) | vvar (V) | Start-up error (%) | Enable settling (ns) |
+|---|---|---|---|---|---|---|
+| ss_cold_typical | 324.4 | 10.03 | 0.852 | 1.700 | 0.34 | 490 |
+| ss_cold_high | 267.1 | 8.81 | 0.852 | 1.699 | 0.28 | 592 |
+| ss_passives_low | 684.6 | 10.83 | 0.851 | 1.527 | 0.73 | 466 |
+| ff_passives_high | 273.8 | 9.62 | 0.943 | 1.704 | 0.28 | 464 |
+| ss_high_supply_cold | 339.1 | 11.10 | 0.942 | 1.850 | 0.33 | 411 |
+| ff_high_supply_hot | 512.7 | 10.05 | 0.942 | 1.405 | 0.50 | 356 |
+
+The bias block starts and holds its outputs at every crossing. At ss, 1.71 V and -40 C vvar stops 10 mV below the
+supply, because the replica would need about 1.83 V there, so the varactor steps sit about 0.13 V lower than the
+replica intends. This headroom is not mended yet and is listed in `signoff/pending`.
+
+## Earlier runs
+
+The runs below were made on earlier cores, at the crossings of that time, which included ss_cold (then with typical
+passives) and ff_hot_low (ff, 1.71 V, 125 C, typical passives), before ss_cold and ff_hot became corners of the
+sign-off.
+
+### Bias bench, first loop
 
 Run on 2026-12-22 with the cells and bench of commit 37493b2 (schematic). The bias block starts and holds its outputs at every crossing. The tail current follows the beta multiplier and so the resistor corner, from 274 uA with high passives to 685 uA with low passives, against 408 uA at tt.
 
@@ -22,7 +79,7 @@ Run on 2026-12-22 with the cells and bench of commit 37493b2 (schematic). The bi
 
 At ss_cold vvar stops 10 mV below the 1.71 V supply, because the replica would need about 1.83 V there, so both varactor sections have their C-V steps about 0.13 V lower than the replica intends.
 
-## Oscillator bench
+### Oscillator bench, first drawn core
 
 Run on 2026-12-23 on the extracted core of commit a889e22 (the project's own extraction of the drawn vco_core, every
 other cell a schematic), one `python3 -m armswing.crossings --corner C --bench vco` a crossing, four at once on 8
@@ -63,7 +120,7 @@ at ss_cold the same mechanism is likely but was not separated. vvar stops at the
 above), which moves the varactor steps, but that was not checked as a cause. Against the schematic run below, the band
 edges of the extracted core lie from 7 MHz lower to 155 MHz higher, which eases ff_hot_low and worsens ss_cold. Every miss is listed in `signoff/pending`.
 
-### Schematic run
+### Schematic run, before the drawn core
 
 Run on 2026-12-22 with the cells and benches of commit 58d4b38 (schematic, before the extracted core and the 5.4 and
 5.8 um mode capacitors), 13.0 to 14.2 minutes each.
