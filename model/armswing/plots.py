@@ -33,7 +33,7 @@ def tuning_curves(folder, target, run):
     axes.axhspan(4.81, 5.03, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Coupled-mode tuning, {curves['corner']}, schematic (vco bench)\n{run}", fontsize=9)
+    axes.set_title(f"Coupled-mode tuning, {curves['corner']}, extracted vco_core (vco bench)\n{run}", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -127,9 +127,9 @@ run` on each configuration in `signoff/` and prints the results table.
 | `make lock` | the loop bench at tt |
 | `make null-run` | the loop bench at tt with a zero preset, for the drift check; it exits 1, because a null run prints no correction |
 | `make logic` | the controller's bench at tt |
-| `make blocks` | the typical block set `data/blocks_tt.json` from the model bench at tt (about 40 minutes) |
-| `make trim` | the trim table `data/trim_table.csv` and `rtl/pll_ctrl_trim.svh` from the typical block set |
-| `make crossings` | the bias and vco benches at the crossings of `crossings/oscillator.toml`, outside CI |
+| `make -j5 blocks` | the block sets `data/blocks_<corner>.json` of the five corners from the model bench, side by side (about 45 minutes on a loaded machine) |
+| `make trim` | one trim table `data/trim_table.csv` and `rtl/pll_ctrl_trim.svh` chosen over the five block sets |
+| `make crossings` | the bias and vco benches at the six crossings that the five corners leave out (`crossings/oscillator.toml`), outside CI |
 | `make results` | the results table from the last `signoff run signoff/armswing.toml` |
 | `make plots` | the PNG plots in `doc/plots/` from the last `signoff run signoff/armswing.toml` |
 | `make layout` | the vco_core layout, `build/layout/vco_core.gds`, from `layout/vco_core.tcl` (Magic, about 2 s) |
@@ -168,7 +168,7 @@ The benches that exceed their budgets are listed in `signoff/pending`.
 | `layout/` | the Magic scripts that draw and extract vco_core, the finger merge and the plot script |
 | `rtl/` | the controller pll_ctrl in SystemVerilog and its generated trim table |
 | `tb/` | the controller's cocotb bench and Icarus reset test |
-| `data/` | the typical block set and the trim table, both generated |
+| `data/` | the block sets of the five corners and the trim table, all generated |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | datasheet, design review, design notes and plots |
