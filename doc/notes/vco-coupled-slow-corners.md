@@ -1,7 +1,7 @@
 # Coupled mode at the slow corners in the oscillator bench
 
-At ss_cold the core of the second resize holds coupled mode in every band once it runs with a large swing, but at
-its coupled-mode equilibrium the pairs give only about 1.13 times the tank loss. A large swing pulls the tank common mode
+At ss_cold the core of the second resize holds coupled mode in every band once it runs with a large swing, but at its
+coupled-mode equilibrium the pairs give only about 1.13 times the tank loss. A large swing pulls the tank common mode
 down and gives the tail room, so the oscillation sustains. Any dip in amplitude raises the common mode, starves the
 tail and cuts both pairs' gm, so the oscillation collapses and then takes about 50 ns to grow back. A bank capacitor
 switching in and a vctrl step toward the slow end of a band are such dips, and the oscillator bench reads the points
@@ -25,8 +25,8 @@ All other coupled points read 0.67 to 0.92 V at ss_cold and 0.36 to 0.71 V at ss
 
 ## Order or lack of gain
 
-Each lost point was started by the bench's kick in direct mode at its own band and vctrl, switched to coupled mode
-45 ns later and held there 300 ns (bench deck, bias block and real loads). Every one sustains.
+Each lost point was started by the bench's kick in direct mode at its own band and vctrl, switched to coupled mode 45
+ns later and held there 300 ns (bench deck, bias block and real loads). Every one sustains.
 
 | Corner | Point | Direct | 20 ns after switch | 100 ns | 200 ns | 300 ns | Frequency |
 |---|---|---|---|---|---|---|---|
@@ -36,19 +36,19 @@ Each lost point was started by the bench's kick in direct mode at its own band a
 | ss_hot | band 2, 0.35 V | 0.905 V | 0.640 V | 0.516 V | 0.439 V | 0.422 V | 4.451 GHz |
 | ss_hot | band 0, 0.35 V | 0.874 V | 0.621 V | 0.468 V | 0.375 V | 0.355 V | 4.285 GHz |
 
-The bench's own sequence shows the same. The full ss_cold sweep was rerun with band 0 at 0.35 V held 18 reads
-(306 ns) longer. The amplitude falls to 135 mV at the first extra read, grows back to 663 mV 51 ns later, and then
-rings between 448 and 609 mV with a period of about 120 ns, settling near 0.52 V. The ring most likely comes from the
-slow loop of amplitude, tank common mode and gate bias, which is underdamped at ss_cold. The deaths in the bench are
-therefore set by the order and the holds. The product starts coupled mode by a direct start and a switch at each band it
-searches, but a bank change or a fast vctrl move in coupled mode at ss_cold would collapse it in the same way.
+The bench's own sequence shows the same. The full ss_cold sweep was rerun with band 0 at 0.35 V held 18 reads (306 ns)
+longer. The amplitude falls to 135 mV at the first extra read, grows back to 663 mV 51 ns later, and then rings
+between 448 and 609 mV with a period of about 120 ns, settling near 0.52 V. The ring most likely comes from the slow
+loop of amplitude, tank common mode and gate bias, which is underdamped at ss_cold. The deaths in the bench are
+therefore set by the order and the holds. The product starts coupled mode by a direct start and a switch at each band
+it searches, but a bank change or a fast vctrl move in coupled mode at ss_cold would collapse it in the same way.
 
 ## Small-signal cause
 
-The operating point is the coupled-mode equilibrium without oscillation (`op` of the bench deck, band 2, vctrl
-0.35 V), and the net differential conductance is the real part of the tank's differential admittance at its resonance
-(`ac`, a differential test current). A negative conductance starts the tank. The itail that the bias block delivers
-is the same at all four corners (413 to 428 uA into the mirror, 2.1 mA asked of XMT).
+The operating point is the coupled-mode equilibrium without oscillation (`op` of the bench deck, band 2, vctrl 0.35
+V), and the net differential conductance is the real part of the tank's differential admittance at its resonance
+(`ac`, a differential test current). A negative conductance starts the tank. The itail that the bias block delivers is
+the same at all four corners (413 to 428 uA into the mirror, 2.1 mA asked of XMT).
 
 | Figure | ss_cold | ss_hot | tt | ff_cold |
 |---|---|---|---|---|
@@ -69,26 +69,25 @@ is the same at all four corners (413 to 428 uA into the mirror, 2.1 mA asked of 
 | of which coil, mS | 3.26 | 3.86 | 3.66 | 3.46 |
 | Start margin, pairs over loss | 1.13 | 1.19 | 1.64 | 2.12 |
 
-The pairs' negative conductance is (gm_p + k gm_n)/2 less half the two output conductances, with a coupling ratio k
-of 0.85 for XCC against the NMOS gate and its wiring. The loss is that less the measured net conductance. The coil
-term is its series 3.05 ohm at the resonance, and the loads add about 0.26 mS (the measured load of the light
-harness). The rest, 0.56 mS at ss_cold against 0.75 mS at tt, lies in the varactor, the bank, the gate bias
-resistors and the mode switches. It carries the error of the k estimate.
+The pairs' negative conductance is (gm_p + k gm_n)/2 less half the two output conductances, with a coupling ratio k of
+0.85 for XCC against the NMOS gate and its wiring. The loss is that less the measured net conductance. The coil term
+is its series 3.05 ohm at the resonance, and the loads add about 0.26 mS (the measured load of the light harness). The
+rest, 0.56 mS at ss_cold against 0.75 mS at tt, lies in the varactor, the bank, the gate bias resistors and the mode
+switches. It carries the error of the k estimate.
 
 The loss hardly moves over the corners. The gain does. At ss_cold the level shift (tank common mode less gate bias,
 0.224 V at 10.4 uA), the NMOS gate-source voltage (0.755 V) and the PMOS source-gate voltage (0.683 V, with the lvt
-threshold 0.25 V above tt) leave 47 mV of the 1.71 V supply for XMT. XMT sits deep in triode and passes 0.60 mA of
-the 2.1 mA asked, the NMOS pair runs 28 mV below its threshold, and both gms fall to about half of tt. With a large
-swing the tank common mode falls to 0.82 to 0.90 V and XMT recovers, which is why a running oscillation holds. At
-ss_hot the PMOS threshold is low, but XMT still passes 1.22 mA of 2.1 mA and the NMOS pair is weak at 125 C.
+threshold 0.25 V above tt) leave 47 mV of the 1.71 V supply for XMT. XMT sits deep in triode and passes 0.60 mA of the
+2.1 mA asked, the NMOS pair runs 28 mV below its threshold, and both gms fall to about half of tt. With a large swing
+the tank common mode falls to 0.82 to 0.90 V and XMT recovers, which is why a running oscillation holds. At ss_hot the
+PMOS threshold is low, but XMT still passes 1.22 mA of 2.1 mA and the NMOS pair is weak at 125 C.
 
 ## What would fix it
 
-Coupled mode at ss_cold needs room for XMT, so the stack must shrink. A wider NMOS pair needs less gate-source
-voltage for its current, and it also widens the ff_cold triode margin, because its gate capacitance lowers the gate
-swing that XCC passes. That margin then pays for a shorter XRSH, which lowers the tank common mode directly. XRSH
-alone cannot do it. A smaller XCC does the same as the wider pair for the triode margin without adding tank
-capacitance.
+Coupled mode at ss_cold needs room for XMT, so the stack must shrink. A wider NMOS pair needs less gate-source voltage
+for its current, and it also widens the ff_cold triode margin, because its gate capacitance lowers the gate swing that
+XCC passes. That margin then pays for a shorter XRSH, which lowers the tank common mode directly. XRSH alone cannot do
+it. A smaller XCC does the same as the wider pair for the triode margin without adding tank capacitance.
 
 The variants were tried on the project's extraction with the netlist edited by hand (instance multiplier of XMN1 and
 XMN2, length of XRSH, side of XCC), so the wiring and plate capacitance of the changed devices are those of the
@@ -107,8 +106,8 @@ bench's deck and reads.
 | XCC 14 um, XMN W 120, XRSH L 10 | 0.063 V | 0.308 V (band 2, 0.35 V, +77% over the read) | 0 | 104 mV (band 2, 0.35 V, growing back) | 5.586 / 5.157 GHz |
 
 The ff_cold margins come from a corner header written here from the kit's ff, low-resistor and low-capacitor files at
--40 C and 1.89 V. It gives 0.022 V on the present core against 0.015 V in the sign-off's run (same amplitude, 0.948 V),
-so only the differences between rows count.
+-40 C and 1.89 V. It gives 0.022 V on the present core against 0.015 V in the sign-off's run (same amplitude, 0.948
+V), so only the differences between rows count.
 
 XMN W 144 with XRSH L 10 keeps coupled mode in every band at ss_cold in the bench's own order, at 1.46 times the
 amp_sel 1 threshold of 0.495 V, with the ff_cold margin 2 mV above the present core. At ss_hot it lifts the least
@@ -118,8 +117,9 @@ GHz to about 4.99 GHz, under the 5.080 GHz needed, so the fixed capacitors or th
 
 XCC 14 um with XRSH L 10 keeps the frequency (band 7 top +0.3%) and saves band 0 after the vctrl steps at ss_cold
 (0.628 V at 0.35 V). Band 2 still collapses after bank bit 2 switches in and reads 0.179 V while growing back, 0.36 of
-the amp_sel 1 threshold. At ss_hot it lifts the least settled point from 340 to 422 mV. With XMN W 120 added, band 2 reads 0.308 V while growing back (0.62 of the threshold), the ff_cold margin rises to
-0.063 V and band 7 loses 0.8 to 0.9%. At ss_hot the least settled point is 435 mV.
+the amp_sel 1 threshold. At ss_hot it lifts the least settled point from 340 to 422 mV. With XMN W 120 added, band 2
+reads 0.308 V while growing back (0.62 of the threshold), the ff_cold margin rises to 0.063 V and band 7 loses 0.8 to
+0.9%. At ss_hot the least settled point is 435 mV.
 
 Of these, only XMN W 144 with XRSH L 10 holds every point in the bench's own order at ss_cold. It is the candidate to
 carry forward, together with a retune of the fixed capacitance for f_high at ff_hot, and it must then be checked at
@@ -130,13 +130,12 @@ None of the variants brings ss_hot to its threshold.
 
 Commit d8137a2 (branch slow, which contains main's 885610a), 2026-12-23 and 2026-12-24, extracted core (`make pex`)
 with the other blocks from their schematics, in scratch folders. The ss_cold and ss_hot headers and cell netlists are
-those that `signoff sim signoff/armswing.toml vco` wrote. Those bench runs were stopped after their sweep, so the
-peak detector thresholds were not remeasured, and the thresholds quoted are those of the note Second resize of
-the oscillator core. The tt and ff_cold
-headers were written here from the kit's files, and the ff_cold check above shows their offset. A bench sweep took 4
-minutes and the extended one 5.6 minutes at a machine load of about 16. A direct start with a 300 ns hold took
-about 2 minutes and a core bench 20 s.
+those that `signoff sim signoff/armswing.toml vco` wrote. Those bench runs were stopped after their sweep, so the peak
+detector thresholds were not remeasured, and the thresholds quoted are those of the note Second resize of the
+oscillator core. The tt and ff_cold headers were written here from the kit's files, and the ff_cold check above shows
+their offset. A bench sweep took 4 minutes and the extended one 5.6 minutes at a machine load of about 16. A direct
+start with a 300 ns hold took about 2 minutes and a core bench 20 s.
 
 Not run: ff_hot and tt for any variant, the coverage, overlap, Kvco, start and ISF figures of the variants, the peak
-detector thresholds, the sign-off's own `signoff sim` on an edited netlist, a layout of any variant, and the
-crossings at ss, 1.71 V, -40 C.
+detector thresholds, the sign-off's own `signoff sim` on an edited netlist, a layout of any variant, and the crossings
+at ss, 1.71 V, -40 C.
