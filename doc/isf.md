@@ -144,28 +144,28 @@ folder. The generator refuses a folder whose corners come from different commits
 garbled or names no commit.
 
 <!-- isf results begin -->
-Run: isf bench of commit 2c0efb19b0, extracted core, finished 2026-12-23 16:01 UTC. Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.
+Run: isf bench of commit 9578912db5, extracted core, finished 2026-12-24 00:34 UTC to 2026-12-24 00:35 UTC. Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.
 
-| Figure | tt |
-|---|---|
-| band, vctrl (V) | 4, 0.753 |
-| carrier (GHz) | 5.000 |
-| differential peak (V) | 0.811 |
-| rms ISF, c0 | 1.47, 1.66 |
-| pushing (MHz/mA) | -195.3 |
-| coupled mode at 10 kHz | -25.7 |
-| coupled mode at 100 kHz | -71.0 |
-| coupled mode at 1 MHz | -102.4 |
-| slope, 10 to 100 kHz | 45.3 |
-| slope, 1 to 10 MHz | 23.1 |
-| tank group at 10 kHz, 1 MHz | -72.2, -106.3 |
-| gate group at 10 kHz, 1 MHz | -75.5, -115.5 |
-| vb group at 10 kHz, 1 MHz | -45.5, -108.3 |
-| tail group at 10 kHz, 1 MHz | -25.7, -107.8 |
-| coupled-mode power (mW) | 5.24 |
-| direct mode at 1 MHz | -103.5 |
-| direct-mode power (mW) | 5.43 |
-| bench time (min) | 8.5 |
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| band, vctrl (V) | 5, 0.807 | 6, 1.000 | 3, 1.016 | 2, 0.917 | 7, 0.704 |
+| carrier (GHz) | 5.001 | 5.013 | 5.000 | 4.997 | 4.999 |
+| differential peak (V) | 0.882 | 0.672 | 1.060 | 0.133 | 0.589 |
+| rms ISF, c0 | 0.77, 0.39 | 0.74, 0.19 | 0.86, 0.73 | 0.16, 0.01 | 0.81, 0.56 |
+| pushing (MHz/mA) | -44.6 | 1.6 | -67.1 | -39.3 | -64.9 |
+| coupled mode at 10 kHz | -38.4 | -45.4 | -31.7 | -33.2 | -39.3 |
+| coupled mode at 100 kHz | -79.4 | -79.2 | -76.8 | -66.0 | -82.0 |
+| coupled mode at 1 MHz | -108.7 | -106.4 | -110.1 | -96.9 | -108.0 |
+| slope, 10 to 100 kHz | 41.0 | 33.9 | 45.1 | 32.8 | 42.7 |
+| slope, 1 to 10 MHz | 26.2 | 27.1 | 23.8 | 29.3 | 22.7 |
+| tank group at 10 kHz, 1 MHz | -65.6, -114.2 | -64.8, -113.3 | -66.6, -113.2 | -54.5, -107.3 | -66.3, -109.3 |
+| gate group at 10 kHz, 1 MHz | -79.5, -119.5 | -75.6, -115.7 | -85.6, -125.6 | -68.6, -108.6 | -83.9, -124.0 |
+| vb group at 10 kHz, 1 MHz | -47.5, -111.0 | -45.4, -108.0 | -52.0, -116.2 | -33.4, -97.7 | -53.9, -116.3 |
+| tail group at 10 kHz, 1 MHz | -38.9, -121.1 | -72.5, -150.9 | -31.8, -116.3 | -47.4, -124.7 | -39.4, -118.5 |
+| coupled-mode power (mW) | 6.56 | 5.53 | 7.50 | 3.48 | 5.88 |
+| direct mode at 1 MHz | -112.9 | -111.7 | -112.3 | -110.9 | -111.7 |
+| direct-mode power (mW) | 6.65 | 6.25 | 7.42 | 5.52 | 6.24 |
+| bench time (min) | 4.6 | 4.4 | 4.5 | 4.7 | 4.4 |
 <!-- isf results end -->
 
 ## Run time

@@ -209,3 +209,21 @@ worst step of +0.08 of a span (light -0.08). That run took 8 minutes.
 The ISF phase-noise estimate, the start time, the oscillator, model and loop benches and the crossings were not run on
 the new core. The peak detector thresholds were not remeasured.  The full harness was run on the new core at ss_cold and
 ff_hot only.
+
+## Phase noise
+
+ISF estimate in coupled mode at the lock point of 5.000 GHz, from the isf bench of the clean-clone CI run of commit
+9578912 (2026-12-24, extracted core, other blocks as schematics). The groups are the rise of the tank noise as each set
+of nets is freed, at 1 MHz offset, in dBc/Hz:
+
+| Corner | Band, vctrl | Peak (V) | Total | Tank | Gate | vb | Tail |
+|---|---|---|---|---|---|---|---|
+| tt | 5, 0.807 V | 0.882 | -108.7 | -114.2 | -119.5 | -111.0 | -121.1 |
+| ss_hot | 6, 1.000 V | 0.672 | -106.4 | -113.3 | -115.7 | -108.0 | -150.9 |
+| ff_cold | 3, 1.016 V | 1.060 | -110.1 | -113.2 | -125.6 | -116.2 | -116.3 |
+| ss_cold | 2, 0.917 V | 0.133 | -96.9 | -107.3 | -108.6 | -97.7 | -124.7 |
+| ff_hot | 7, 0.704 V | 0.589 | -108.0 | -109.3 | -124.0 | -116.3 | -118.5 |
+
+The row (at most -100 dBc/Hz) is met at four corners. At ss_cold the coupled oscillation of band 2 runs at only
+0.133 V, the weak point described in the note on coupled mode at the slow corners, and the vb group of the level-shift
+mirror sets the total. The vb bypass of the earlier phase-noise trials was not brought back in this resize.
