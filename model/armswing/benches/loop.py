@@ -283,14 +283,14 @@ def plot(folder, target):
     upper.plot(np.arange(settling.size) / REFERENCE * 1e6, settling)
     upper.set_xlabel("time (us)")
     upper.set_ylabel("phase error (ps)")
-    upper.set_title(f"Settling run, behavioural oscillator and divider, transistor pump ({run})", fontsize=9)
+    upper.set_title(f"Settling run, behavioural oscillator and divider, transistor pump\n({run})", fontsize=9)
     for key, style, label in (("pump_on_ps", "-o", "transistors, pump on"), ("pump_off_ps", "--s", "transistors, pump off"),
                               ("model_ps", ":^", "time-stepped model")):
         if summary.get(key):
             lower.plot(summary[key], style, label=label)
     lower.set_xlabel("reference cycle")
     lower.set_ylabel("phase error (ps)")
-    lower.set_title(f"Whole loop on the schematic, {summary['preset_ps']:.0f} ps step ({run})", fontsize=9)
+    lower.set_title(f"Whole loop on transistors, extracted vco_core, {summary['preset_ps']:.0f} ps step\n({run})", fontsize=9)
     lower.legend(fontsize=8)
     for axes in (upper, lower):
         axes.grid(True, alpha=0.3)
