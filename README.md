@@ -138,24 +138,26 @@ run` on each configuration in `signoff/` and prints the results table.
 
 ## Run times
 
-The clean-clone run of `.ci/run` above, with an empty HOME, took 50 minutes on 8 cores on 2026-12-23 (06:47 to 07:37
-UTC): within the 60-minute bound, and short of the 30-minute aim. Nothing else ran on the machine. The bench times are
-wall-clock times from `build/signoff/armswing/spec/`, with the benches sharing the cores, against the budget of each
-bench a corner:
+The clean-clone run of `.ci/run` of commit 9578912, with an empty HOME, took 46 minutes on 8 cores on 2026-12-24
+(00:14 to 01:00 UTC), with every bench at the five corners: within the 90-minute bound, and short of the 30-minute aim.
+Nothing else ran on the machine. The bench times are wall-clock times from `build/signoff/armswing/spec/`, with the
+benches sharing the cores, against the budget of each bench a corner. Each bench's `minutes` in
+`signoff/armswing.toml` is three times its budget, because machines of one kind differ by two to three times.
 
-| Bench | tt | ss_hot | ff_cold | Budget |
-|---|---|---|---|---|
-| loop | 26.0 min | 24.9 min | 27.5 min | 20 min |
-| model | 17.2 min | 17.0 min | 18.0 min | 10 min |
-| vco | 18.1 min | 17.9 min | 18.8 min | 10 min |
-| isf | 6.8 min | 6.1 min | 6.6 min | 5 min |
-| divider | 6.7 min | 7.0 min | 7.8 min | 6 min |
-| spe, each of 10 mismatch samples | about 30 s | about 30 s | about 30 s | 1 min |
-| cp | 0.9 min | 0.8 min | 1.1 min | 1 min |
-| bias | 6 s | 6 s | 6 s | 1 min |
-| logic | 1.2 min, no corner | | | 5 min |
+| Bench | tt | ss_hot | ff_cold | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|---|---|
+| loop | 19.2 min | 17.3 min | 20.4 min | 16.6 min | 18.0 min | 20 min |
+| model | 15.7 min | 14.5 min | 16.2 min | 15.0 min | 14.2 min | 10 min |
+| vco | 7.1 min | 7.0 min | 7.3 min | 7.3 min | 7.1 min | 10 min |
+| divider | 6.1 min | 5.9 min | 7.6 min | 6.8 min | 7.6 min | 6 min |
+| isf | 4.6 min | 4.4 min | 4.6 min | 4.7 min | 4.4 min | 5 min |
+| spe, each of 10 mismatch samples | at most 0.5 min | | | | | 1 min |
+| cp | 0.8 min | 0.7 min | 1.0 min | 0.9 min | 0.6 min | 1 min |
+| bias | 0.1 min | 0.1 min | 0.1 min | 0.1 min | 0.1 min | 1 min |
+| logic | 1.2 min, no corner | | | | | 5 min |
 
-The benches that exceed their budgets are listed in `signoff/pending`.
+The loop bench at tt, which `make lock` runs, took 19.2 minutes within that run. The benches that exceed their
+budgets are listed in `signoff/pending`.
 
 ## Layout
 
@@ -186,6 +188,7 @@ of it (`make pex`), Magic's capacitance-only netlist with parallel fingers merge
 ## Open items
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints before the sign-off. It holds
-the rows missed with their best figures (static phase error and the lowest bandwidth), the controller's flow, the two
-circuit faults, the oscillator misses at two crossings, the schematic still to be drawn, and the benches over their
-time budgets.
+the rows missed with their best figures (among them the coupled-mode rows of the second resize of the core at the slow
+and hot corners, the bandwidth window of the five-corner trim table, the relock at ff_cold and the static phase error),
+the aims of the resize not met yet, the controller's flow, the two circuit faults, the crossings, the schematic still
+to be drawn, and the benches over their time budgets.
