@@ -2,7 +2,7 @@
 
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
 4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
-comes from the clean-clone sign-off run of commit 138c78c on 2026-12-23 unless another run is named. Block figures are
+comes from the clean-clone sign-off run of commit 9578912 on 2026-12-24, at the five corners of the specification, unless another run is named. Block figures are
 transistor-level simulations in which the oscillator core is the extraction of its layout (capacitance only) and every
 other cell is its schematic netlist. Phase noise is an ISF estimate from those simulations. Loop dynamics, jitter and
 relock are model figures, from the loop model with block parameters measured on the same netlists at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
@@ -25,8 +25,7 @@ the core before both resizes, a mode switch in band 7 at vmid moved the frequenc
 ss_hot and -6.5 MHz at ff_cold (extracted core of commit dde70c9, the same core as that of the sign-off run, mode-switch run of
 the model bench, 2026-12-23).
 
-The core's sizes are those of its second resize (commit 21ac426). Every oscillator and loop figure on this page was
-measured on the core before the two resizes and has not been rerun on the present one.
+The core's sizes are those of its second resize (commit 21ac426), on which every figure on this page was measured.
 
 | Device | Size |
 |---|---|
@@ -80,48 +79,49 @@ table and reports lock. Its ports, sequence and registers are in doc/pll_ctrl.md
 
 ## Performance
 
-The limits are those of the specification. Figures are the worst over tt, ss_hot and ff_cold unless a corner is named.
+The limits are those of the specification. Figures are the worst over the five corners (tt, ss_hot, ff_cold, ss_cold,
+ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with their causes.
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.780 (ff_cold) to 5.184 GHz (ss_hot), worst ends | extracted core, vco bench |
-| Band overlap, adjacent bands | at least 30% | 53.4% (ss_hot) | extracted core, vco bench |
-| Kvco at vmid, band 0 to band 7, tt | 150 to 250 MHz/V (design target) | 163 to 207 MHz/V | extracted core, vco bench |
-| Least local Kvco over the working range | | 67 MHz/V (ss_hot), in the bottom quarter | extracted core, vco bench |
-| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.44 (ss_hot) | extracted core, vco bench |
-| Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ss_hot) | extracted core, vco bench |
-| NMOS pair margin from triode, coupled mode | at least 0 V | 0.041 V (ff_cold) | extracted core, vco bench |
-| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.35 (ss_hot) | extracted core, divider bench |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.629 (ff_cold) to 5.120 GHz (ff_hot), worst ends of four corners; not measured at ss_cold | extracted core, vco bench |
+| Band overlap, adjacent bands | at least 30% | 23.6% (ff_hot), missed; 38.8% (ss_hot) and more elsewhere; not measured at ss_cold | extracted core, vco bench |
+| Kvco at vmid, tt | band 0 at least 150, band 7 at most 250 MHz/V | 204.2 and 297.9 MHz/V, band 7 missed | extracted core, vco bench |
+| Least local Kvco, bands 0 and 7 | | 80.7 MHz/V (ff_cold) | extracted core, vco bench |
+| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.52 (ff_hot) | extracted core, vco bench |
+| Coupled mode accepted by amp_sel 1 | at least 1 | 0 (ss_cold), 0.05 (ss_hot), 0.75 (ff_hot), missed; 1.34 (tt), 1.67 (ff_cold) | extracted core, vco bench |
+| Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ff_hot) | extracted core, vco bench |
+| NMOS pair margin from triode, coupled mode | at least 0 V | 0.069 V (ff_cold); not measured at ss_cold | extracted core, vco bench |
+| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.00 (ff_hot), missed; 1.05 (ss_cold) | extracted core, divider bench |
 | Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
 | PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
-| Static phase error, 10 mismatch samples | at most 30 ps | 35.0 ps (ss_hot), missed; met at tt and ff_cold | schematic, spe bench |
-| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -99.9 dBc/Hz (ss_hot), missed; -102.2 (tt), -103.1 (ff_cold) | ISF estimate, extracted core, isf bench |
-| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.83 (ss_hot) to 2.43 MHz (ss_hot), missed at the low end | model |
-| Phase margin after trim | at least 55 deg | 63.9 deg (ff_cold) | model |
-| Reference spur | at most -42 dBc | -73.5 dBc (ss_hot) | model with the transistor ripple |
-| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.06 ps (ss_hot), 0.93 ps (tt), 0.85 ps (ff_cold) | model with the ISF estimate |
-| Relock after a locked mode switch | at most 5 us | 12.97 us (ss_hot), missed; 2.13 us (tt), 1.61 us (ff_cold) | model |
-| Settling run, last 20 cycles | at most 30 ps | 5.17 ps (ff_cold) | mixed, loop bench |
+| Static phase error, 10 mismatch samples | at most 30 ps | 39.3 ps (ff_hot), missed; met at tt and ff_cold | schematic, spe bench |
+| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -96.9 dBc/Hz (ss_cold), missed; -106.4 to -110.1 elsewhere | ISF estimate, extracted core, isf bench |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.88 (ff_hot) to 3.64 MHz (ss_cold), missed at both ends | model |
+| Phase margin after trim | at least 55 deg | 66.7 deg (ss_cold) | model |
+| Reference spur | at most -42 dBc | -63.5 dBc (ss_cold) | model with the transistor ripple |
+| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.28 ps (ss_cold), 0.60 to 0.77 ps elsewhere | model with the ISF estimate |
+| Relock after a locked mode switch | at most 5 us | 11.9 us (ff_cold), missed; 2.0 to 3.7 us elsewhere | model |
+| Settling run, last 20 cycles | at most 30 ps | 14.2 ps (ss_hot) | mixed, loop bench |
 | Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors with the extracted core, loop bench |
-| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.289 (ss_hot) | transistors with the extracted core, loop bench |
-| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.80 ps (ff_cold) | transistors with the extracted core, loop bench |
-| Model against transistors, 250 ps step | within 20% | 1.7% (ss_hot) | model and transistors, loop bench |
-| Supply power, locked loop, coupled mode, tt | at most 36 mW | 26.4 mW | transistors with the extracted core, loop bench |
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.327 (ff_hot) | transistors with the extracted core, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.12 ps (ss_cold) | transistors with the extracted core, loop bench |
+| Model against transistors, share of the loop's correction | at most 20% | 15.3% (ff_cold) | model and transistors, loop bench |
+| Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.8 mW | transistors with the extracted core, loop bench |
 
 ### Crossings of the supply and temperature range
 
-The oscillator bench was also run once at four crossings outside the sign-off corners, on the extracted core of
-commit a889e22, whose mode capacitor was 5.8 um against 6.2 um now (2026-12-23, doc/crossings.md). At ss (1.71 V,
--40 C) the bands cover 5.061 to 5.839 GHz, so neither LO setting can lock. At ff (1.71 V, 125 C) they end at 4.884 GHz,
-so the 5.000 GHz setting cannot lock, and the direct-start margin (1.18) and the coupled-mode margin (0.95) fall
-short. The two crossings with the passives at the other extreme meet every oscillator row. This is open.
+The oscillator and bias benches were also run once at the six crossings that the five corners leave out, on the
+extracted core of the second resize (2026-12-23, doc/crossings.md). At ss, 1.71 V and -40 C, with typical and with high
+passives, coupled mode does not oscillate in band 2 at the low end of vctrl in the bench's sweep, and at ss, 1.71 V,
+125 C with low passives coupled mode is accepted at 0.76 of its threshold. The other three crossings meet every
+oscillator row. This is open.
 
 ### Direct mode
 
-Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -103.4 dBc/Hz
-at tt, -103.6 dBc/Hz at ss_hot and -103.7 dBc/Hz at ff_cold, and the core draws 5.43, 5.11 and 6.12 mW (ISF estimate on
-the extracted core, isf bench of the clean-clone run of commit 138c78c, 2026-12-23). In coupled mode the core draws
-5.24, 4.77 and 5.96 mW.
+Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -110.9 to
+-112.9 dBc/Hz over the five corners, and the core draws 5.5 to 7.4 mW, against 3.5 to 7.5 mW in coupled mode (ISF
+estimate on the extracted core, isf bench of the clean-clone run of commit 9578912, doc/isf.md).
 
 ### Noise assumptions
 
@@ -134,7 +134,7 @@ floor of -155 dBc/Hz at fb, because ngspice devices are silent in transient. Eve
 |---|---|
 | band2..band0 | 0 is the lowest band; the bank capacitor of bit i is in when the bit is 0 |
 | mode | 1 coupled, 0 direct |
-| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt); the trim table sets code 15 in every band |
+| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt); the trim table sets codes 13 to 9 from band 0 to band 7 |
 | n_sel | 1: N = 32 (5.000 GHz), 0: N = 31 (4.84375 GHz) |
 | amp_sel | 0: amp_ok asserts at 55% of the 0.84 V nominal coupled amplitude, 1: at 65% |
 
@@ -151,8 +151,7 @@ Each plot names its run in its title.
 ![Output phase noise by source at tt](plots/phase_noise.png)
 
 The vco_core layout below (412.9 x 305.7 um, drawn by `layout/vco_core.tcl`) is that of the second resize. It passed
-both DRC decks and LVS in the core's sign-off run of that change (Second resize of the oscillator core, section
-Attempts). The oscillator figures on this page come from the extraction (capacitance only) of the earlier
-352.7 x 302.3 um layout.
+both DRC decks and LVS in the core's sign-off run (vco_core SIGNOFF PASS in the run of commit 9578912), and the
+oscillator figures on this page come from its extraction (capacitance only).
 
 ![vco_core layout](plots/layout.png)
