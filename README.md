@@ -81,8 +81,8 @@ Run: commit 4207fe1fbf, report written 2026-12-24 01:46 UTC, signoff 1.6c, verdi
 The run ended SIGNOFF OPEN: every failing row is in `signoff/pending`. Its figures equal those of the run of commit
 9578912 that the datasheet, the plots and doc/isf.md quote; the two commits differ in documents, plot titles and
 `signoff/pending` only. signoff calls the rows of the vco, divider, isf, model and loop benches "schematic" because
-every cell but vco_core is its schematic netlist; in those benches the core is its extraction. The model rows come from the trim table chosen over the block
-sets of the five corners of this core.
+every cell but vco_core is its schematic netlist; in those benches the core is its extraction. The model rows come from
+the trim table chosen over the block sets of the five corners of this core.
 
 The vco_core configuration (`signoff/vco_core.toml`) ended SIGNOFF PASS in the same run: DRC in both decks, LVS, the
 extraction, the layout fault and core_out_of_triode at the five corners of the extracted core.
