@@ -32,7 +32,7 @@ from a scratch harness outside the project that steps one transient as the oscil
 band 0 from the bench's kick (45 ns), then coupled mode through the bands in Gray order at three vctrl points (five for
 the new core at tt and ff_cold and for the present core at tt), then direct mode at the lowest vctrl in every band. Each
 point is read over the last 7 ns of its hold. Coupled mode is therefore judged after a direct-mode start, as the product
-runs. The bias block supplies itail, ishift and vvar. The peak detector thresholds are those of the earlier session
+runs. The bias block supplies itail, ishift and vvar. The peak detector thresholds are those measured on the first drawn core
 (amp_sel 0/1: tt 0.460/0.546 V, ss_hot 0.479/0.561 V, ff_cold 0.456/0.546 V, ss_cold 0.417/0.495 V, ff_hot 0.487/0.569
 V). They were not rerun on the new core.
 
