@@ -97,12 +97,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 140 1010 0 0 {name=MIMn L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=96 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=144 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 96 for the coupled-mode gm at slow corners with the well of the pmos pair on psrc} -960 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=96 nf=16 mult=1
+T {W 144, less gate-source voltage for the tail headroom of coupled mode at ss_cold} -960 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=144 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,8 +132,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix
 C {sky130_fd_pr/res_high_po.sym} -200 360 0 0 {name=RS1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {vcm sense 20k each, under 1% of tank loss} -310 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 360 0 1 {name=RS2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
-T {L 16, level shift for the triode margin at ff_cold} 30 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 330 2 1 {name=RSH W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {L 10, a smaller level shift lowers the tank level, so the tail keeps its headroom at ss_cold} 30 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 410 0 0 {name=MSH1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -312,9 +312,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {dumps slice in coupled mode} 1870 -598 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1860 -440 0 0 {name=RDC W=4 L=19 model=res_high_po spiceprefix=X mult=1}
 T {dump load, twice RDA for the 8-unit slice} 1970 -452 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 3 0 {name=CF1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {fixed tank capacitance, 24 um^2 in two anti-parallel halves that keep the tank symmetric} 60 -78 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 10 1 0 {name=CF2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -2240 110 0 0 {name=MVP2 L=2 W=1 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -653,10 +650,6 @@ N 1000 -270 1530 -270 {}
 N 1860 -510 1860 -470 {}
 N 1860 -410 1860 -390 {}
 N 1840 -440 1820 -440 {}
-N -1000 -50 -30 -50 {}
-N 30 -50 1000 -50 {}
-N -1000 10 -30 10 {}
-N 30 10 1000 10 {}
 N -2220 80 -2220 140 {}
 N -2260 110 -2280 110 {}
 N 2220 80 2220 140 {}

@@ -5,12 +5,12 @@ drc off
 
 # sizes retuned after each extraction
 set pair_bulk psrc
-set nmos_fingers 8
+set nmos_fingers 12
 set coupling_side 18
-set shift_length 16
+set shift_length 10
 set tail_units 20
 set varactor_fingers {15 6 4}
-set fixed_side 3.5
+set fixed_side 0
 set mode_side 6.2
 set dump_width 4
 # XMT and each NMOS device are drawn as two equal cells

@@ -507,3 +507,46 @@ def test_band_search_fails_on_a_folded_plan():
     centres = [4.65e9, 4.72e9, 4.79e9, 4.86e9, 4.80e9, 4.93e9, 5.0e9, 5.07e9]
     with pytest.raises(spice.SimulationError, match="does not lie above"):
         bench.nearest_centres(lambda bands, name: [centres[band] for band in bands], 5.0e9)
+
+
+def runs(held, gates, free, frequencies=3, points=2):
+    """Measured covariances of the three noise runs, each diagonal with the given (p, n) densities."""
+    def matrices(pair):
+        one = np.diag(pair).astype(float)
+        return {"baseband": np.tile(one, (frequencies, points, 1, 1)), "carrier": np.tile(one, (points, 1, 1))}
+    return {"held": matrices(held), "gates": matrices(gates), "vb": matrices(free)}
+
+
+def test_groups_are_the_rises_of_the_freed_runs():
+    groups = bench.group_steps(runs((1.0, 2.0), (3.0, 5.0), (4.0, 9.0)), mode=1)
+    assert np.allclose(np.diagonal(groups["tank"]["carrier"][0]), (1.0, 2.0))
+    assert np.allclose(np.diagonal(groups["gate"]["carrier"][0]), (2.0, 3.0))
+    assert np.allclose(np.diagonal(groups["vb"]["carrier"][0]), (1.0, 4.0))
+
+
+@pytest.mark.parametrize("free, gate", [((2.9, 5.0), (1.9, 3.0)), ((3.0, 4.85), (2.0, 2.85))])
+def test_vb_loading_is_taken_from_the_gate_group(free, gate):
+    groups = bench.group_steps(runs((1.0, 2.0), (3.0, 5.0), free), mode=1)
+    total = sum(np.diagonal(group["baseband"][1, 0]) for group in groups.values())
+    assert np.allclose(total, free)
+    assert np.allclose(np.diagonal(groups["vb"]["baseband"][1, 0]), 0.0)
+    assert np.allclose(np.diagonal(groups["gate"]["baseband"][1, 0]), gate)
+
+
+@pytest.mark.parametrize("measured, net", [(((1.0, 2.0), (0.8, 2.0), (1.0, 2.5)), "gates"),
+                                           (((1.0, 2.0), (1.0, 2.0), (1.0, 1.8)), "vb"),
+                                           (((1.0, 2.0), (1.0, 2.0), (0.9, 2.0)), "vb")])
+def test_freed_runs_below_the_held_run_fail(measured, net):
+    with pytest.raises(spice.SimulationError, match=f"freeing the {net} nets"):
+        bench.group_steps(runs(*measured), mode=1)
+
+
+def test_direct_mode_has_no_gate_group_and_judges_vb_against_the_gates():
+    measured = runs((9.0, 9.0), (1.0, 2.0), (1.02, 1.98))
+    del measured["held"]
+    groups = bench.group_steps(measured, mode=0)
+    assert set(groups) == {"tank", "vb"}
+    assert np.allclose(np.diagonal(groups["vb"]["carrier"][0]), (0.02, 0.0))
+    measured["vb"] = runs((0, 0), (0, 0), (1.0, 1.8))["vb"]
+    with pytest.raises(spice.SimulationError, match="freeing the vb nets"):
+        bench.group_steps(measured, mode=0)

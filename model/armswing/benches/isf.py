@@ -300,6 +300,33 @@ def _physical(matrix):
     return matrix
 
 
+def group_steps(measured, mode):
+    """Covariances of the tank, gate and vb groups from the runs with more nets let free at each step.
+
+    Letting vb free lowers the gate group's noise above about 10 MHz through the loading of the vb node, by a few
+    per cent of the tank noise. That drop is taken from the gate group, where it acts, so the vb step is judged
+    against the run with the gates held.
+    """
+    first = next(iter(measured))
+    groups = {"tank": dict(measured[first])}
+    below = {"gate": ("gates", first), "vb": ("vb", first)} if mode else {"vb": ("vb", first)}
+    for group, (upper, lower) in below.items():
+        for key, value in measured[upper].items():
+            # freeing a net can lower the tank noise by a per cent or so through its loading, which is clipped
+            step = np.diagonal(value - measured[lower][key], axis1=-2, axis2=-1)
+            if np.any(step < -FREED_LOADING * np.diagonal(value, axis1=-2, axis2=-1)):
+                raise spice.SimulationError(f"freeing the {upper} nets lowers the {key} noise of the tank")
+    if mode:
+        groups["gate"] = {key: value - measured[first][key] for key, value in measured["gates"].items()}
+    groups["vb"] = {key: value - measured["gates"][key] for key, value in measured["vb"].items()}
+    if mode:
+        for key, value in groups["vb"].items():
+            shift = np.minimum(np.diagonal(value, axis1=-2, axis2=-1), 0)[..., :, None] * np.eye(2)
+            groups["vb"][key] = value - shift
+            groups["gate"][key] = groups["gate"][key] + shift
+    return {group: {key: _physical(value) for key, value in found.items()} for group, found in groups.items()}
+
+
 def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
     """Source groups by the net their noise enters (tank, gate, vb) and the tail node's density.
 
@@ -326,22 +353,8 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
 
     first = next(iter(configurations))
     tail = np.mean([found[f"{first} {point} t low"] for point in range(count)], axis=0)
-
-    def rise(upper, lower):
-        result = {}
-        for key, value in measured[upper].items():
-            step = value - measured[lower][key]
-            diagonal = np.diagonal(step, axis1=-2, axis2=-1)
-            # freeing a net can lower the tank noise by a per cent or so through its loading, which is clipped
-            if np.any(diagonal < -FREED_LOADING * np.diagonal(value, axis1=-2, axis2=-1)):
-                raise spice.SimulationError(f"{name}: freeing the {upper} nets lowers the {key} noise of the tank")
-            result[key] = _physical(step)
-        return result
-
-    sources = [theory.Source("tank", phases, LOW_FREQUENCIES, **measured[first])]
-    if mode:
-        sources.append(theory.Source("gate", phases, LOW_FREQUENCIES, **rise("gates", "held")))
-    sources.append(theory.Source("vb", phases, LOW_FREQUENCIES, **rise("vb", "gates")))
+    steps = group_steps(measured, mode)
+    sources = [theory.Source(group, phases, LOW_FREQUENCIES, **steps[group]) for group in steps]
     return sources, tail
 
 
