@@ -6,7 +6,7 @@ drc off
 # sizes retuned after each extraction
 set pair_bulk psrc
 set nmos_fingers 12
-set coupling_side 18
+set coupling_side 16
 set shift_length 10
 set tail_units 20
 set varactor_fingers {15 6 4}
