@@ -10,7 +10,6 @@ set coupling_side 16
 set shift_length 10
 set tail_units 20
 set varactor_fingers {15 6 4}
-set fixed_side 0
 set mode_side 6.2
 set dump_width 4
 # XMT and each NMOS device are drawn as two equal cells
@@ -477,7 +476,6 @@ foreach side {40 37 22 20 16} { device c$side $mim [list w $side l $side] }
 device ccouple $mim [list w $coupling_side l $coupling_side]
 device cbit $mim {w 8.2 l 8.2}
 device cmode $mim [list w $mode_side l $mode_side]
-if {$fixed_side > 0} { device cfix $mim [list w $fixed_side l $fixed_side] }
 
 load vco_core
 
@@ -580,16 +578,8 @@ dict lappend reach CN/vss [expr {-$xt - 2.0}]
 set n_inner [expr {2 * $npitch + 3.0}]
 set left {{CC2 ccouple 2.0} {RG2 r19} {MSP2 mode_p} {MSN2 mode_n}}
 set right {{CC1 ccouple 2.0} {RG1 r19} {MSP1 mode_p} {MSN1 mode_n}}
-if {$fixed_side > 0} {
-    lappend left {CF1 cfix 2.0}
-    lappend right {CF2 cfix 2.0}
-}
 halves $n_edge N $n_inner 2.0 $left $right
 foreach m {MSP2 MSN2 MSP1 MSN1} { straps $m }
-if {$fixed_side > 0} {
-    wire CF1 {top tank_p bottom tank_n} CN
-    wire CF2 {top tank_n bottom tank_p} CN
-}
 wire CC2 {top tank_p bottom gate_n} CN
 wire RG2 {A gate_n B vb} CN
 wire MSP2 {D tank_p G mode S gate_n B vdd} CN
