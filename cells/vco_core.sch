@@ -101,13 +101,13 @@ C {sky130_fd_pr/nfet_01v8.sym} -980 170 0 1 {name=MN1 L=0.15 W=144 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W 144, less gate-source voltage for the tail headroom of coupled mode at ss_cold} -960 25 0 0 0.2 0.2 {}
+T {W 144, less gate-source voltage, so the tail keeps headroom for coupled mode at ss_cold} -960 25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 170 0 0 {name=MN2 L=0.15 W=144 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -770 140 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {18 x 18, keeps the gate swing with the wider nmos pair} -790 80 0 0 0.2 0.2 {}
+T {16 x 16, a smaller gate swing keeps the nmos pair out of triode at ff_cold} -790 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 770 140 0 1 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -880 200 0 0 {name=RG1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 T {gate bias 20k, high pass near 20 MHz} -900 282 0 0 0.2 0.2 {}
