@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from armswing import loop_model, measure, spice
-from armswing.benches import model
+from armswing.benches import model, vco
 
 CASES = Path(__file__).parent / "cases"
 PLAN_FILTER = {"r1": 10e3, "c1": 80e-12, "c2": 0.8e-12, "r3": 4e3, "c3": 0.3e-12}
@@ -208,65 +208,89 @@ def test_staircase_runs_every_band_in_gray_order(monkeypatch):
 
 def test_schedule_holds_each_kind_of_change():
     points = [(0, 0.5, 0), (0, 0.5, 1), (0, 0.9, 1), (1, 0.9, 1), (0, 0.9, 1), (0, 0.9, 0)]
-    lengths = [stop - start for start, stop in model.schedule(points)]
+    spans = vco.schedule(points, **model.HOLDS)
+    lengths = [stop - start for start, stop in spans]
     assert lengths == pytest.approx([model.START_HOLD, model.COUPLED_HOLD, model.VCTRL_HOLD, model.CHANGE_HOLD,
                                      model.BANK_ON_HOLD, model.DIRECT_HOLD])
-    spans = model.schedule(points)
     assert all(a[1] == b[0] for a, b in zip(spans, spans[1:]))
 
 
-def synthetic_oscillator(seen, dies=None):
-    """Tank waves for three coupled points after the direct start; dies stops the swing from that span on."""
-    def oscillator(band, vctrl, lines, name, title, minutes):
-        seen.update(band=band, vctrl=vctrl, lines=lines)
-        spans = model.schedule([(2, 0.6, 0), (2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)])
+def test_a_mode_switch_outranks_a_falling_band_bit_both_ways():
+    to_coupled = vco.schedule([(1, 0.9, 0), (0, 0.9, 1)], **model.HOLDS)
+    to_direct = vco.schedule([(1, 0.9, 1), (0, 0.9, 0)], **model.HOLDS)
+    assert to_coupled[1][1] - to_coupled[1][0] == pytest.approx(model.COUPLED_HOLD)
+    assert to_direct[1][1] - to_direct[1][0] == pytest.approx(model.DIRECT_HOLD)
+
+
+@pytest.fixture
+def oscillator(monkeypatch, tmp_path):
+    """Stands in for ngspice: the decks run, and the tank waves of the spans that waves() is given."""
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    decks, made = [], {}
+
+    def run(title, body, name, minutes=30):
+        decks.append(body)
+        return ""
+
+    def waves(points, frequency, dies=None):
+        spans = vco.schedule(points, **model.HOLDS)
         time = np.arange(0, spans[-1][1], 4e-12)
-        # each span runs 10 MHz above the one before, so a read placed in the wrong span is off by 10 MHz or more
-        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, 3)
-        phase = 2 * np.pi * np.cumsum(5e9 + 10e6 * index) * 4e-12
+        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, len(spans) - 1)
+        phase = 2 * np.pi * np.cumsum(np.asarray(frequency)[index]) * 4e-12
         swing = 0.3 * np.sin(phase) * (1.0 if dies is None else np.where(index >= dies, 1e-3, 1.0))
-        return {"time": time, "v(tank_p)": 0.9 + swing, "v(tank_n)": 0.9 - swing}
-    return oscillator
+        made.update({"time": time, "v(tank_p)": 0.9 + swing, "v(tank_n)": 0.9 - swing, "v(lo_p)": 0.9 + swing,
+                     "v(lo_n)": 0.9 - swing, "v(xvco.xcore.gate_p)": 0.7 - swing,
+                     "v(xvco.xcore.gate_n)": 0.7 + swing})
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "table", lambda path: made)
+    return decks, waves
 
 
-def test_stepped_reads_fail_where_the_oscillator_stops(monkeypatch):
-    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
-    monkeypatch.setattr(model, "_oscillator", synthetic_oscillator({}, dies=2))
-    with pytest.raises(model.spice.SimulationError, match="does not run at 2 of 4 reads, the first band 2 at 1.000 V"):
+def pwl(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(f"alter @{source}[pwl]"))
+    return [float(word) for word in line.split("[")[2].strip(" ]").split()]
+
+
+def test_stepped_reads_fail_where_the_oscillator_stops(oscillator):
+    _, waves = oscillator
+    # each span runs 10 MHz above the one before; the tank dies from the second coupled point on
+    waves([(2, 0.6, 0), (2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], [5e9, 5.01e9, 5.02e9, 5.03e9], dies=2)
+    with pytest.raises(measure.MeasureError, match="band 2, vctrl 1.000 V, coupled mode does not oscillate.*"
+                                                   "band 3, vctrl 1.000 V, coupled mode"):
         model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
 
 
-def test_stepped_reads_start_in_direct_mode_and_read_each_span(monkeypatch):
-    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
-    seen = {}
-
-    monkeypatch.setattr(model, "_oscillator", synthetic_oscillator(seen))
+def test_stepped_reads_start_in_direct_mode_and_read_each_span(oscillator):
+    decks, waves = oscillator
+    waves([(2, 0.6, 0), (2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], [5e9, 5.01e9, 5.02e9, 5.03e9])
     reads = model.stepped_reads([(2, 0.6, 1), (2, 1.0, 1), (3, 1.0, 1)], "stairs")
     assert reads == [pytest.approx(f, abs=0.5e6) for f in (5.01e9, 5.02e9, 5.03e9)]
-    assert (seen["band"], seen["vctrl"]) == (2, 0.6)
-    mode = next(line for line in seen["lines"] if line.startswith("alter @vmode[pwl]"))
-    assert mode.split("[")[2].split()[:2] == ["0", "0"]
-    assert f"{model.START_HOLD:.6g} 0" in mode and f"{model.START_HOLD + model.EDGE:.6g} 1.8" in mode
+    mode = pwl(decks[0], "vmode")
+    assert mode[:2] == [0, 0]
+    assert mode[2:6] == pytest.approx([model.START_HOLD, 0, model.START_HOLD + vco.EDGE, 1.8])
+    assert pwl(decks[0], "vctrl")[:2] == [0, 0.6] and pwl(decks[0], "vband1")[:2] == [0, 1.8]
+    assert "ccnt pout 0 68f" in decks[0]
+    stop = model.START_HOLD + model.COUPLED_HOLD + model.VCTRL_HOLD + model.CHANGE_HOLD
+    assert f"tran 2p {stop:g} 0 4p" in decks[0]
 
 
-def test_switch_run_gives_both_trajectories_and_the_direct_curves(monkeypatch):
-    monkeypatch.setattr(model.spice, "vdd", lambda: 1.8)
-    seen = {}
+def test_an_empty_staircase_fails(oscillator):
+    with pytest.raises(spice.SimulationError, match="one point at least"):
+        model.stepped_reads([], "stairs")
+    with pytest.raises(spice.SimulationError, match="one point at least"):
+        model.staircase([], [0.35, 1.45], 1, "curves")
 
-    def oscillator(band, vctrl, lines, name, title, minutes):
-        seen.update(band=band, vctrl=vctrl, lines=lines)
-        points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)] + \
-                 [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
-        spans = model.schedule(points)
-        time = np.arange(0, spans[-1][1], 4e-12)
-        index = np.searchsorted([stop for _, stop in spans], time, side="right").clip(0, len(spans) - 1)
-        # coupled mode runs 20 MHz above direct, and each direct read lies 100 MHz a band and 50 MHz a volt apart
-        frequency = np.array([5e9 + 20e6 * mode + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) * (i > 2)
-                              for i, (band, vctrl, mode) in enumerate(points)])[index]
-        phase = 2 * np.pi * np.cumsum(frequency) * 4e-12
-        return {"time": time, "v(tank_p)": 0.9 + 0.3 * np.sin(phase), "v(tank_n)": 0.9 - 0.3 * np.sin(phase)}
 
-    monkeypatch.setattr(model, "_oscillator", oscillator)
+def test_switch_run_gives_both_trajectories_and_the_direct_curves(oscillator):
+    decks, waves = oscillator
+    points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)] + \
+             [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
+    # coupled mode runs 20 MHz above direct, and each direct read lies 100 MHz a band and 50 MHz a volt apart
+    waves(points, [5e9 + 20e6 * mode + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) * (i > 2)
+                   for i, (band, vctrl, mode) in enumerate(points)])
     steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [0.35, 0.9, 1.45])
     assert steps["to_coupled"][1][-1] == pytest.approx(20e6, abs=1e6)
     assert steps["to_direct"][1][-1] == pytest.approx(-20e6, abs=1e6)
@@ -276,9 +300,9 @@ def test_switch_run_gives_both_trajectories_and_the_direct_curves(monkeypatch):
         assert curves[band][0] == [0.35, 0.9, 1.45]
         assert curves[band][1] == [pytest.approx(5e9 + 100e6 * (band - 6) + 50e6 * (v - 0.5), abs=1e6)
                                    for v in (0.35, 0.9, 1.45)]
-    assert (seen["band"], seen["vctrl"]) == (6, 0.5)
-    band0 = next(line for line in seen["lines"] if line.startswith("alter @vband0[pwl]"))
-    assert band0.split("[")[2].split()[1] == "0"
+    assert pwl(decks[0], "vctrl")[:2] == [0, 0.5]
+    band0 = pwl(decks[0], "vband0")
+    assert band0[1] == 0 and 1.8 in band0[1::2]
 
 
 def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsys):

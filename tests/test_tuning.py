@@ -145,6 +145,15 @@ def test_schedule_holds_the_switch_to_coupled_mode_and_direct_steps_apart():
     assert [stop - start for start, stop in spans] == [30, 25, 40, 25, 20, 25, 25]
 
 
+def test_schedule_holds_a_switch_back_to_direct_mode_apart():
+    points = [(1, 0.35, 0), (1, 0.35, 1), (1, 0.9, 1), (1, 0.9, 0), (0, 0.9, 0), (1, 0.9, 0), (1, 0.9, 1), (0, 0.9, 0)]
+    holds = {"first": 100, "switch": 150, "switch_back": 120, "change": 25, "hold": 20, "bank_on": 40}
+    assert [stop - start for start, stop in vco.schedule(points, **holds)] == [100, 150, 20, 120, 40, 25, 150, 120]
+    # without it the switch back takes the band and mode holds
+    assert [stop - start for start, stop in vco.schedule(points, first=100, change=25, hold=20, bank_on=40)] == \
+        [100, 25, 20, 25, 40, 25, 25, 40]
+
+
 def test_pwl_steps_at_the_span_starts():
     text = vco._pwl([0.0, 1.8, 1.8, 0.0], [(0, 5e-8), (5e-8, 7e-8), (7e-8, 9e-8), (9e-8, 1e-7)], 1e-10)
     values = [float(x) for x in text.strip("[] ").split()]

@@ -90,6 +90,27 @@ def test_a_direct_staircase_starts_at_its_first_point(bench, monkeypatch):
     assert "alter @vmode[pwl] = [ 0 0 4.5e-08 0 4.51e-08 0 ]" in bench[0]
 
 
+def test_a_staircase_takes_its_holds_as_arguments(bench, monkeypatch):
+    holds = {"first": 100e-9, "switch": 150e-9, "switch_back": 120e-9, "hold": 17e-9}
+    time = np.arange(0, 387e-9 + STEP / 2, STEP)
+    frequency = np.select([time < 250e-9, time < 370e-9], [4.6e9, 4.55e9], 4.57e9)
+    monkeypatch.setattr(spice, "table", lambda path: tone(time, frequency, 0.8))
+    reads, spans, data = vco.staircase_run([(2, 0.9, 1), (2, 0.9, 0), (2, 1.2, 0)], "case", holds)
+    assert [edge for span in spans for edge in span] == pytest.approx([100e-9, 250e-9, 250e-9, 370e-9, 370e-9, 387e-9])
+    assert [r["frequency"] for r in reads] == pytest.approx([4.6e9, 4.55e9, 4.57e9], rel=1e-4)
+    assert data["time"] is time
+    assert "alter @vmode[pwl] = [ 0 0 1e-07 0 1.001e-07 1.8 2.5e-07 1.8 2.501e-07 0 3.7e-07 0 3.701e-07 0 ]" in bench[0]
+    assert "tran 2p 3.87e-07 0 4p" in bench[0]
+
+
+def test_an_empty_staircase_fails(bench):
+    with pytest.raises(spice.SimulationError, match="one point at least"):
+        vco.staircase_run([], "case")
+    with pytest.raises(spice.SimulationError, match="one point at least"):
+        vco.frequencies([], "case")
+    assert bench == []
+
+
 def test_frequencies_refuse_a_point_that_does_not_oscillate(bench, monkeypatch):
     time = np.arange(0, 147e-9 + STEP / 2, STEP)
     monkeypatch.setattr(spice, "table", lambda path: tone(time, 4.6e9, np.where(time < 130e-9, 0.8, 1e-4)))

@@ -36,17 +36,14 @@ DIRECT_HOLD = 120e-9
 CHANGE_HOLD = 20e-9
 BANK_ON_HOLD = 32e-9
 VCTRL_HOLD = 17e-9
-READ = 7e-9
-# a read below this differential peak (V) is a tank ringing out, not an oscillator
-RUNNING = 0.02
-EDGE = 100e-12
-VCTRL_EDGE = 1e-9
+HOLDS = {"first": START_HOLD, "switch": COUPLED_HOLD, "switch_back": DIRECT_HOLD, "change": CHANGE_HOLD,
+         "bank_on": BANK_ON_HOLD, "hold": VCTRL_HOLD}
+STAIRCASE_MINUTES = 30
 
 # the mode switch run starts in direct mode, goes to coupled at FIRST_SWITCH and back at SECOND_SWITCH
 FIRST_SWITCH = START_HOLD
 SECOND_SWITCH = FIRST_SWITCH + COUPLED_HOLD
 SWITCH_STOP = SECOND_SWITCH + DIRECT_HOLD
-SWITCH_EDGE = 100e-12
 SWITCH_WINDOW = 2e-9
 SWITCH_BEFORE = 20e-9
 
@@ -166,29 +163,6 @@ def switch_trajectory(time, plus, minus, switch, end):
     return [times, changes]
 
 
-def _pwl(pairs):
-    return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in pairs) + " ]"
-
-
-def _steps(values, starts, edge):
-    """PWL pairs of a control that takes values[k] from starts[k] on, with edges of the given length."""
-    pairs = [(0.0, values[0])]
-    for value, before, start in zip(values[1:], values, starts[1:]):
-        if value != before:
-            pairs += [(start, before), (start + edge, value)]
-    return pairs
-
-
-def _oscillator(band, vctrl, lines, name, title, minutes):
-    """A run of the oscillator deck with the estimated counter load; the tank waves by name."""
-    vdd = spice.vdd()
-    parameters = {"vctrl": f"{vctrl:.4f}", "ampsel": f"{vdd:.3f}", "runs": "\n".join(lines),
-                  **{f"band{bit}": f"{((band >> bit) & 1) * vdd:.3f}" for bit in range(3)}}
-    body = spice.level("coil") + spice.level("vco") + spice.deck("mode_switch", parameters)
-    spice.run(title, body, name, minutes=minutes)
-    return spice.table(spice.folder() / f"{name}.dat")
-
-
 def mode_step(band, vctrl):
     """Direct to coupled at FIRST_SWITCH and back at SECOND_SWITCH, from a transistor run at a held vctrl."""
     return switch_run(band, vctrl, [], [])[0]
@@ -210,81 +184,23 @@ def switch_run(band, vctrl, bands, values):
     points = [(band, vctrl, 1), (band, vctrl, 0)]
     for index, read in enumerate(order):
         points += [(read, value, 0) for value in (values if index % 2 == 0 else values[::-1])]
-    spans, data = _stepped_run(points, "mode_switch", "oscillator through a mode switch, then direct reads")
-    if abs(spans[1][0] - FIRST_SWITCH) > 1e-15 or abs(spans[2][0] - SECOND_SWITCH) > 1e-15:
+    reads, spans, data = vco.staircase_run(points, "mode_switch", HOLDS, STAIRCASE_MINUTES)
+    vco.oscillating(reads)
+    if abs(spans[0][0] - FIRST_SWITCH) > 1e-15 or abs(spans[1][0] - SECOND_SWITCH) > 1e-15:
         raise spice.SimulationError("the mode switch run does not switch at FIRST_SWITCH and SECOND_SWITCH")
     time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
     trajectories = {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
                     "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
     curves = {}
-    for read in order:
-        rows = sorted((point[1], measure.differential_frequency(time, plus, minus, start=stop - READ, stop=stop))
-                      for point, (_, stop) in zip(points[2:], spans[3:]) if point[0] == read)
-        curves[read] = [[row[0] for row in rows], [row[1] for row in rows]]
+    for direct_band in order:
+        rows = sorted((read["point"][1], read["frequency"]) for read in reads[2:] if read["point"][0] == direct_band)
+        curves[direct_band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return trajectories, curves
 
 
-def schedule(points):
-    """(start, stop) of each (band, vctrl, mode) point of one staircase run.
-
-    A falling band bit switches its bank capacitor in as the bank nodes discharge through their bias resistors, so
-    that change is held longer. A mode switch moves the frequency for more than 100 ns, as the mode switch run shows.
-    """
-    spans, now, previous = [], 0.0, None
-    for point in points:
-        if previous is None:
-            length = START_HOLD
-        elif point[2] != previous[2]:
-            length = COUPLED_HOLD if point[2] else DIRECT_HOLD
-        elif previous[0] & ~point[0]:
-            length = BANK_ON_HOLD
-        elif point[0] != previous[0]:
-            length = CHANGE_HOLD
-        else:
-            length = VCTRL_HOLD
-        spans.append((now, now + length))
-        now += length
-        previous = point
-    return spans
-
-
-def _stepped_run(points, name, title):
-    """One run of the oscillator deck through (band, vctrl, mode) points: the spans of the points and the tank waves.
-
-    A run whose first point is coupled starts in direct mode at that band and vctrl, and the spans then include that
-    start. Every read must show a running oscillator.
-    """
-    if not points:
-        raise spice.SimulationError("a staircase needs one point at least")
-    steps = ([(points[0][0], points[0][1], 0)] if points[0][2] else []) + list(points)
-    spans = schedule(steps)
-    starts = [start for start, _ in spans]
-    vdd = spice.vdd()
-    lines = [f"alter @vband{bit}[pwl] = {_pwl(_steps([((band >> bit) & 1) * vdd for band, _, _ in steps], starts, EDGE))}"
-             for bit in range(3)]
-    lines += [f"alter @vmode[pwl] = {_pwl(_steps([mode * vdd for _, _, mode in steps], starts, EDGE))}",
-              f"alter @vctrl[pwl] = {_pwl(_steps([float(value) for _, value, _ in steps], starts, VCTRL_EDGE))}",
-              "save v(tank_p) v(tank_n)", f"tran 2p {spans[-1][1]:.6g} 0 4p",
-              f"wrdata {name}.dat v(tank_p) v(tank_n)"]
-    data = _oscillator(steps[0][0], steps[0][1], lines, name, title, 30)
-    time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
-    stopped = []
-    for (band, value, mode), (_, stop) in zip(steps, spans):
-        swing = measure.amplitude(time, plus - minus, start=stop - READ, stop=stop)
-        if swing < RUNNING:
-            stopped.append(f"band {band} at {value:.3f} V in {'coupled' if mode else 'direct'} mode ({swing:.3f} V)")
-    if stopped:
-        raise spice.SimulationError(f"{name}: the oscillator does not run at {len(stopped)} of {len(steps)} reads, "
-                                    f"the first {', '.join(stopped[:3])}")
-    return spans, data
-
-
 def stepped_reads(points, name):
-    """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run of the oscillator deck."""
-    spans, data = _stepped_run(points, name, f"oscillator staircase, {name}")
-    reads = [measure.differential_frequency(data["time"], data["v(tank_p)"], data["v(tank_n)"], start=stop - READ,
-                                            stop=stop) for _, stop in spans]
-    return reads[len(spans) - len(points):]
+    """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run with this bench's holds."""
+    return vco.frequencies(points, name, HOLDS, STAIRCASE_MINUTES)
 
 
 # measured blocks

@@ -62,13 +62,14 @@ def vctrl_points(count=POINTS):
     return list(np.linspace(low, high, count))
 
 
-def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON, switch=None, direct=None):
+def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON, switch=None, switch_back=None,
+             direct=None):
     """(start, stop) of each (band, vctrl, mode) point when they are stepped through in one transient.
 
     A band bit that falls switches its bank capacitor in, and the bank nodes then discharge through their bias
     resistors for about 20 ns, so such a change is held longer than one that only switches capacitance out. When
-    given, switch is the hold after a change from direct to coupled mode, and direct the hold of every step within
-    direct mode.
+    given, switch is the hold after a change from direct to coupled mode, switch_back the hold after a change from
+    coupled to direct mode, and direct the hold of every step within direct mode.
     """
     spans, now, previous = [], 0.0, None
     for point in points:
@@ -76,6 +77,8 @@ def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON, swi
             length = first
         elif switch is not None and previous[2] == 0 and point[2] == 1:
             length = switch
+        elif switch_back is not None and previous[2] == 1 and point[2] == 0:
+            length = switch_back
         elif direct is not None and previous[2] == 0 and point[2] == 0:
             length = direct
         elif previous[0] & ~point[0]:
@@ -171,15 +174,14 @@ def oscillating(reads):
     return reads
 
 
-def _staircase(points, name, probe=False, holds=None):
-    """One transient through (band, vctrl, mode) points; the reads of each point, and the pair threshold if asked.
+def staircase_run(points, name, holds=None, minutes=20):
+    """One transient through (band, vctrl, mode) points: the reads of each point, their spans and the waves.
 
     The tank starts from the kick in direct mode in the first point's band and vctrl, and a first point in coupled
-    mode follows START of that. holds overrides the hold times of schedule(). The probe sits at the pair's mean gate
-    and drain voltages over the first oscillating read in coupled mode, and gives None without one.
+    mode follows START of that. holds overrides the hold times of schedule(), the first one included.
     """
     if not points:
-        raise ValueError("a staircase needs one point at least")
+        raise spice.SimulationError(f"{name}: a staircase needs one point at least")
     steps = list(points)
     if points[0][2] != 0:
         steps.insert(0, (points[0][0], points[0][1], 0))
@@ -188,9 +190,18 @@ def _staircase(points, name, probe=False, holds=None):
     spans = every[len(steps) - len(points):]
     lines = _stepped(steps, every) + [f"save {' '.join(WAVES)}", "tran 2p %g 0 4p" % every[-1][1],
                                       f"wrdata {name}.dat {' '.join(WAVES)}"]
-    spice.run(f"oscillator bench, {name}", _body(lines), name, minutes=20)
+    spice.run(f"oscillator staircase, {name}", _body(lines), name, minutes=minutes)
     data = spice.table(spice.folder() / f"{name}.dat")
-    reads = [_read(data, span, point) for span, point in zip(spans, points)]
+    return [_read(data, span, point) for span, point in zip(spans, points)], spans, data
+
+
+def _staircase(points, name, probe=False, holds=None):
+    """The reads of staircase_run(), and the pair threshold if asked.
+
+    The probe sits at the pair's mean gate and drain voltages over the first oscillating read in coupled mode, and
+    gives None without one.
+    """
+    reads, spans, data = staircase_run(points, name, holds)
     if not probe:
         return reads, None
     running = [stop for (_, stop), read in zip(spans, reads) if read["point"][2] == 1 and read["oscillating"]]
@@ -221,9 +232,9 @@ def tuning(band, vctrl_values, mode=1):
     return [read["frequency"] for read in tuning_curve(band, vctrl_values, mode)]
 
 
-def frequencies(points, name):
-    """Frequencies (Hz) at (band, vctrl, mode) points, stepped through in one run."""
-    return [read["frequency"] for read in oscillating(_staircase(points, name)[0])]
+def frequencies(points, name, holds=None, minutes=20):
+    """Frequencies (Hz) at (band, vctrl, mode) points, stepped through in one run with the given holds."""
+    return [read["frequency"] for read in oscillating(staircase_run(points, name, holds, minutes)[0])]
 
 
 PRESET = ["xvco.xcore.var_p", "xvco.xcore.var_n", "xvco.xcore.gate_p", "xvco.xcore.gate_n", "xvco.xcore.vb",
@@ -278,7 +289,7 @@ def gate_load(band, vctrl):
         try:
             text = spice.run("oscillator gate load", body, f"vco_gate_b{band}_{attempt}", minutes=10)
         except spice.SimulationError as error:
-            errors.append(str(error))
+            failed.append(str(error))
             continue
         found = spice.figures(text)
         if "cgate" not in found or not found["cgate"] > 0:
