@@ -86,3 +86,42 @@ delay (about 80 s) still exceed 10 minutes together. Each band costs a 20 or 32 
 and the direct start with its switch to coupled costs 250 ns a run. Candidates are fewer reads in bands whose window
 lies inside the inner reads, a divider delay run with fewer settling cycles, and a mode switch that is read from
 the start of the coupled staircase, whose first band could be the lock band.
+
+## One staircase on the oscillator deck
+
+The model bench no longer carries its own staircase. Its coupled reads, the mode switch run and the direct reads go
+through the oscillator bench's staircase on benches/vco.sp, with the model's own holds passed as arguments (start
+100 ns, switch to coupled 150 ns, switch back to direct 120 ns, band change 20 ns, falling band bit 32 ns, vctrl step
+17 ns). benches/mode_switch.sp was removed. The model's runs therefore see the measured 68 fF counter load instead
+of 60 fF, amp_sel at 0 instead of vdd, and the zero-volt ammeter in series with the varactor gates. A read is refused
+by the oscillator bench's rule (at least 20 mV and at least 90% of the first half's amplitude kept in the second half
+of the read), which replaced the model's 20 mV floor. The staircase start in direct mode is no longer checked, since
+it is not read.
+
+Both runs below are `signoff sim signoff/armswing.toml model --corner tt` on 2026-12-24 with the extracted core and
+the other blocks from their schematics. The run before is commit bce68cb, the run after commit 8c0236d. They ran one
+after the other beside other helpers' oscillator benches (load average 5 to 8). The run before printed the
+same figures as the clean-clone CI run of commit 4207fe1.
+
+| Figure | bce68cb | 8c0236d |
+|---|---|---|
+| bw_low_mhz | 1.3317 | 1.3304 |
+| bw_high_mhz | 2.8078 | 2.8118 |
+| pm_deg | 68.548 | 68.544 |
+| relock_us | 2.7648 | 2.7648 |
+| ref_spur_dbc | -70.192 | -70.180 |
+| jitter_ps | 0.68687 | 0.68710 |
+| coupled reads | 381 s | 438 s |
+| mode switch and direct reads | 271 s | 258 s |
+| whole bench | 17.0 min | 17.0 min |
+
+The 40 coupled reads moved by 0.002 to 0.098 MHz, all downward (mean 0.023 MHz), and their amplitudes by less than
+0.05%. The heavier counter load is the likely cause, but it was not separated from amp_sel and the ammeter. The
+coupled run now writes six waves instead of two (31 MB against 13 MB). Its reads took 57 s longer, while the mode
+switch run took 13 s less, and the whole bench the same 17.0 minutes. The two runs did not see equal load, so these
+differences do not show a cost of the deck. model_agreement comes from the loop bench, which was not run for this change.
+
+The oscillator bench at tt on commit 8c0236d took 484 s and printed the figures of the CI run of commit 4207fe1 to
+the last digit given there (direct_start_margin 2.242, kvco_b0_mhz_v 204.2, kvco_b7_mhz_v 297.9, coupled_amp_margin
+1.340, start_ns 207.9), with f_low_ghz 4.466, f_high_ghz 5.355 and band_overlap_pct 48.1. It ran beside the model
+bench above. Its holds, waves and deck did not change, only the title line of the staircase deck.
