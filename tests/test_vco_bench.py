@@ -230,3 +230,23 @@ def test_main_gives_a_dead_direct_band_zero_margin(sweep, capsys):
     found = figures(capsys.readouterr().out)
     assert found["direct_start_margin"] == 0 and found["direct_start_margin_b5"] == 0
     assert found["start_band"] == 5
+
+
+def test_gate_load_tries_the_next_way_and_names_every_failure(bench, monkeypatch):
+    logs = iter([spice.SimulationError("no convergence"), "cgate = 4.1e-13\n"])
+
+    def run(title, body, name, minutes=30):
+        found = next(logs)
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    monkeypatch.setattr(spice, "run", run)
+    assert vco.gate_load(3, 0.9) == pytest.approx(4.1e-13)
+
+    def fails(title, body, name, minutes=30):
+        raise spice.SimulationError(f"{name} failed")
+
+    monkeypatch.setattr(spice, "run", fails)
+    with pytest.raises(spice.SimulationError, match="band 3, vctrl 0.9 V: vco_gate_b3_0 failed; .*vco_gate_b3_4 failed"):
+        vco.gate_load(3, 0.9)
