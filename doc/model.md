@@ -66,11 +66,10 @@ Kvco and Icp) and every target that a band cannot hold.
 
 The bench reads each band's coupled curve at five vctrl values: both ends of the working range, vmid, vmid − 0.3 V
 and vmid + 0.2 V, the last two dropped if they come within 50 mV of a range end. The reads at vmid give the vmid
-frequencies. All eight bands are read in one transient on benches/mode_switch.sp, which holds the oscillator with its
-bias block, output buffer, prescaler, peak detector and loop filter. The counters are replaced by their estimated
-input of 60 fF on pout, with mc held low. The oscillator bench's deck carries the transistor counters, which make each
-simulated nanosecond about 1.8 times slower, and on the same points at tt the two decks read within 0.07 MHz
-(note Model bench time with every band judged).
+frequencies. All eight bands are read in one transient on the oscillator bench's deck, which holds the oscillator with
+its bias block, output buffer, prescaler, peak detector and loop filter. The counters stand as their measured input of
+68 fF on pout, with mc held low. The model bench steps the deck through the oscillator bench's own staircase routine
+with holds of its own.
 
 The run starts from the kick in direct mode at the first band and vctrl, as the controller starts the core, and
 switches to coupled mode with band and vctrl kept. The bands are then stepped in Gray order, each swept up or down in
