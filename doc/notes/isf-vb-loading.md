@@ -23,3 +23,17 @@ the loading term itself. Until then the isf bench gives no figure at tt. The mod
 tt for the same reason: its own estimate at band 6, 0.556 V drops by 5.5% at the same points and frequency (model
 bench of commits d663d80 and b0704d5, 2026-12-23), and since the bench then exits non-zero, signoff records none of its
 rows at tt. At ff_cold the same check passes and the bench prints every row.
+
+## Fix
+
+On the third resize of the core the same check stopped the isf bench at tt (band 4) and at ss_cold (band 2), both on
+commit 009c4b0 of 2026-12-24. The step between the run with the gates free and the run with vb free as well was -5.3%
+at tt and -6.5% at ss_cold, on one tank side at two of the six bias points, at 31.6 MHz only. At the same point and
+frequency the gate group's own rise (gates free against all held) was about 15 times the drop, so the drop is the vb
+node's loading acting on the gate group's noise.
+
+The vb step is now judged against the run with every net held, with the same 5% tolerance, and a negative vb step on
+a tank side is taken from the gate group, so the groups still add up to the run with every net free. The gate step is
+judged as before. In direct mode, where the gates are never held, nothing changed. tests/test_isf.py holds a drop
+taken from the gate group on either side, a freed run below the held one (gates and vb) that must fail, and the
+direct-mode case. With this the isf bench of commit 009c4b0 gives -106.7 dBc/Hz at tt and -102.2 dBc/Hz at ss_cold.
