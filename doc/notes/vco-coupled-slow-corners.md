@@ -139,3 +139,9 @@ start with a 300 ns hold took about 2 minutes and a core bench 20 s.
 Not run: ff_hot and tt for any variant, the coverage, overlap, Kvco, start and ISF figures of the variants, the peak
 detector thresholds, the sign-off's own `signoff sim` on an edited netlist, a layout of any variant, and the crossings
 at ss, 1.71 V, -40 C.
+
+## Outcome
+
+The candidate was drawn in the third resize of the core, with the fixed capacitor removed for f_high at ff_hot and
+XCC at 16 um for the triode margin at ff_cold. In the oscillator bench's own order coupled mode then holds in every band
+at ss_cold, accepted at 1.49 times the amp_sel 1 threshold (note Third resize of the oscillator core).

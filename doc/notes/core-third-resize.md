@@ -1,0 +1,51 @@
+# Third resize of the oscillator core
+
+The third resize widens the NMOS pair by half and shortens the level shift, so that the tail keeps its headroom in
+coupled mode at ss_cold. It removes the fixed capacitor between the tank nodes, which gives back the frequency that the
+wider pair costs, and narrows the coupling capacitor, which gives back the triode margin at ff_cold that the shorter
+level shift and the faster tank cost. The other sizes are those of the second resize.
+
+| Device | Second resize | Third resize | Reason |
+|---|---|---|---|
+| XMN1, XMN2 | W 96, nf 16 | W 144, nf 24 | less gate-source voltage for the tail current, so XMT keeps headroom at ss_cold |
+| XRSH | L 16 | L 10 | a smaller level shift lowers the tank common mode by the same amount |
+| XCF1, XCF2 | 3.5 um a side | removed | band 7 at ff_hot, which the wider pair slowed by about 2.6% |
+| XCC1, XCC2 | 18 x 18 um | 16 x 16 um | smaller gate swing, for the triode margin at ff_cold |
+
+## Variants
+
+Each variant was drawn by the layout script, extracted (`make pex`) and run with `signoff sim` in a worktree on
+2026-12-24, the extracted core with every other cell from its schematic. A is the candidate of the note on coupled mode
+at the slow corners (NMOS W 144, XRSH L 10) with XCF removed. B keeps XCF at 2.5 um a side. The core bench gives the
+triode margin (core_out_of_triode, at least 0 V), the oscillator bench the rest. A is commit 009c4b0 and XCC 16 um
+commit 1c31368. The other variants changed one parameter of A in the layout script and the schematic in scratch
+worktrees and were not committed. The second resize's figures are those of the clean-clone CI run of commit 4207fe1.
+
+| Variant | ff_cold triode (V) | tt triode (V) | f_low ss_cold (GHz) | f_high ff_hot (GHz) | Accepted ss_cold | Accepted ss_hot | Accepted ff_hot |
+|---|---|---|---|---|---|---|---|
+| second resize | 0.015 | 0.073 | not measured | 5.121 | 0 | 0.049 | 0.754 |
+| A: W 144, L 10, no XCF, XCC 18 | -0.007 | 0.022 | 4.726 | 5.172 | 1.56 | 0.88 | 0.86 |
+| B: as A with XCF 2.5 um | not run | not run | 4.656 | 5.063 | 1.48 | not run | 0.82 |
+| A with XRSH L 12 | 0.009 | 0.043 | not run | not run | not run | not run | not run |
+| A with XRSH L 13 | 0.017 | 0.053 | 4.726 | not run | 0.54 | 0.66 | not run |
+| A with XRSH L 14 | 0.025 | 0.064 | 4.726 | not run | 0.20 | 0.51 | not run |
+| A with XCC 16 (this change) | 0.025 | 0.051 | 4.740 | see below | 1.49 | 0.73 | see below |
+| A with XCC 15 | 0.046 | 0.069 | 4.748 | not run | 1.31 | 0.52 | not run |
+
+Coverage asks for 4.762 GHz or less and 5.080 GHz or more, and coupled acceptance for 1 or more. B misses f_high at
+ff_hot, so the fixed capacitor goes. A misses the triode margin at ff_cold, because the faster tank runs at a larger
+swing there. A longer level shift buys the margin back at about 8 mV a micrometre, but it raises the tank common mode
+and costs the slow corners their coupled amplitude again (L 13 falls to 0.54 at ss_cold). A smaller coupling capacitor
+lowers the gate swing directly, so XCC 16 um gives the same margin as L 14 and keeps ss_cold at 1.49. XCC 15 um gives
+more margin, but costs ss_hot a third of its acceptance and moves f_low at ss_cold closer to its limit.
+
+The isf bench on variant A gave -106.7 dBc/Hz at tt and -102.2 dBc/Hz at ss_cold (commit 009c4b0), against -108.7 and
+-96.9 on the second resize, once the vb loading was taken from the gate group (note isf bench stopped at tt by the vb
+loading of the resized core).
+
+## Capacitance of one tank node
+
+Scaled from the operating point of the second resize (tt, band 0, coupled mode, vctrl at vmid) by device size, not
+measured again. The NMOS gate through XCC becomes about 100 fF of gate in series with 512 fF, 84 fF against 61 fF, the
+NMOS drain junction 39 fF against 26 fF, and XCF's 98 fF goes. The node then holds about 1819 fF, of which the pairs'
+gate area and junctions hold about 420 fF, 23%, under the aim of a quarter.
