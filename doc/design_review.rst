@@ -6,8 +6,8 @@ and a second reading later added the cases R1 to R5. No simulation was part of e
 transistors was then read from its netlists, benches, measurement code and a clean-clone sign-off run, which gave the
 cases L1 to L11, and the work plan after it gave P1 to P5. Figures in the rows of L1 to P5 are from the clean-clone
 sign-off run of commit 08b0a27 (2026-12-22), on the schematic, unless the row names another source. The review of the
-drawn core and the loop at corners gave thirteen more cases, listed here as R1 to R13 (drawn core) where this revision
-mends them; R5 to R7, R9 and R10 of that review belong to the loop repairs that follow. The table keeps each failing
+drawn core and the loop at corners gave thirteen more cases, listed here as R1 to R13 (drawn core). R5 to R7, R9 and
+R10 are open and belong to the loop repairs that follow. The table keeps each failing
 case, its severity, the fix taken into the design and the test or run that covers it. A part that is not built yet is named
 as such, and its case stays on the list of open items (signoff/pending).
 
@@ -248,16 +248,15 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The PMOS pair (pfet_01v8_lvt W 360 L 0.35) was over half of a tank node, so its threshold moved the bands by up
        to 390 MHz and two allowed combinations of supply and temperature could not lock.
      - serious
-     - Two resizes: the PMOS pair at W 140 L 0.35 with its well on psrc, the NMOS pair W 96, a varactor of three sections
-       (lvt 15, std 6 and hvt 4 fingers), a fixed capacitor between the tank nodes and a direct-mode boost slice. The
-       pairs' gate area and junctions hold 16 to 20% of a tank node. The spread at a fixed band and vctrl is -4.8% to
-       +6.2% over the five corners against the ±4% aim, because MIM capacitors now set the tank and spread by ±11%
-       themselves. In the oscillator bench, which starts in direct mode and switches to coupled, coupled mode still
-       dies in the low bands at low vctrl at ss_cold and ss_hot, and is accepted at 0.75 of the amp_sel 1 threshold at
-       ff_hot; these rows stay open.
-     - the note "Second resize of the oscillator core" (capacitance budget, spread, local Kvco ratio by band and corner);
-       the oscillator bench at the five corners (coverage, overlap, start and coupled-mode rows); the core bench
-       (core_out_of_triode).
+     - Three resizes: the PMOS pair at W 140 L 0.35 with its well on psrc, the NMOS pair W 144 behind a 16 um coupling
+       capacitor, a level shift of L 10, a varactor of three sections (lvt 15, std 6 and hvt 4 fingers), no fixed
+       capacitor and a direct-mode boost slice. The pairs' gate area and junctions hold about a quarter of a tank node
+       or less. Coupled mode now holds at ss_cold in the oscillator bench's own order. The spread at a fixed band and
+       vctrl stays outside the ±4% aim, because MIM capacitors set the tank and spread by ±11% themselves, and the
+       rows still missed stay open with their figures.
+     - the notes "Second resize of the oscillator core" and "Third resize of the oscillator core" (capacitance budget,
+       spread, local Kvco ratio, variants); the oscillator bench at the five corners (coverage, overlap, start and
+       coupled-mode rows); the core bench (core_out_of_triode).
    * - R2 (drawn core)
      - The three sign-off corners paired slow with hot and fast with cold, which cancel in frequency, so the coverage rows
        passed while ss at 1.71 V and -40 C and ff at 1.71 V and 125 C could not lock.
@@ -279,6 +278,25 @@ as such, and its case stays on the list of open items (signoff/pending).
      - One table is chosen over the block sets of the five corners, and a band held at code 15 is printed with the
        current it would need. The wider DAC and the refusal of a rail code follow in the next issue.
      - tests/test_trim.py; make blocks and make trim; the open item of the bands at code 15 in signoff/pending.
+   * - R5 (drawn core)
+     - preset ties vcp to vmid through the pump's pass gate, so vmid carries C1 and falls toward 0.26 V at a cold
+       preset, which lowers iref, ipk and the amp_sel 1 threshold at the sequencer's amplitude reads.
+     - serious
+     - Open: a preset source of its own and a preset bench come with the loop repairs.
+     - not built yet; no bench sees it, because every transistor bench holds preset low.
+   * - R6 (drawn core)
+     - The dummy-node follower sources or sinks about 60 to 120 uA against the full pump current while one switch
+       conducts alone, and pulls nsrc and psrc off vcp during acquisition and relock.
+     - serious
+     - Open: a class-AB stage or a one-sided boost, with a pump bench of one-sided pulse trains, comes with the loop
+       repairs.
+     - not built yet.
+   * - R7 (drawn core)
+     - The spe bench takes the PFD and pump gain from 0 and 400 ps of skew only, so a dead zone near the lock skew
+       would pass.
+     - serious
+     - Open: a skew sweep of 5 to 50 ps either way at three vctrl points comes with the loop repairs.
+     - not built yet.
    * - R8 (drawn core)
      - The phase-step comparison was a share of the whole step, so a model with 0.4 or 1.7 times the loop gain scored
        under 20%.
@@ -287,6 +305,18 @@ as such, and its case stays on the list of open items (signoff/pending).
        over the judged cycles, net of the pump-off drift. The trimmed code and the low-Kvco lock point follow in the
        next issue.
      - tests/test_loop.py (models with 0.4 and 1.7 times the gain fail, a loop with no gain fails); row model_agreement.
+   * - R9 (drawn core)
+     - The relock model interpolates the direct-mode tuning from three points and misplaces the switch trajectory by
+       up to about 9 MHz.
+     - serious
+     - Open: direct curves on the coupled grid with a continuous switch come with the loop repairs.
+     - row mode_switch_relock, open in signoff/pending.
+   * - R10 (drawn core)
+     - recal_same is never cleared while lock holds, so a slip hours later with auto_recal on ends in S_FAIL.
+     - serious
+     - Open: a clear after 256 windows of lock, with cocotb cases of two slips and of a band that keeps slipping,
+       comes with the loop repairs.
+     - not built yet.
    * - R11 (drawn core)
      - The oscillator's term inside the loop rose toward low offsets, where a 1/f^3 oscillator behind a type-II loop falls.
      - serious
