@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/armswing.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists test lock null-run plots results blocks trim logic crossings layout pex layout-plot clean
+.PHONY: all netlists test lock null-run plots results blocks trim spread logic crossings layout pex layout-plot clean
 
 all: netlists pex
 
@@ -54,6 +54,10 @@ blocks-%: netlists pex
 # one table for every corner, from the block sets in TRIM_SETS
 trim:
 	$(PYTHON) -m armswing.trim $(TRIM_SETS)
+
+# the core's spread, local Kvco across each selection window and coupled-to-direct step, as tables for its note
+spread:
+	$(PYTHON) -m armswing.spread $(TRIM_SETS)
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
