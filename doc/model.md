@@ -117,21 +117,21 @@ table at every corner, so corner spread of Kvco and Icp shows in the bandwidth r
 code in bits 3:0 and band 7's in bits 31:28. A test checks that the header agrees with the table, and both files name
 the block sets that generated them.
 
-On the block sets of the second resize of the core (`make -j5 blocks` and `make trim` on commit e26f291's circuits,
-2026-12-23, model figures from the extracted core and schematic blocks) every band takes a code below the top of the
-DAC. The spread over the five corners is larger than the limits allow, because the local Kvco across the windows runs
-from about 76 MHz/V at ff_hot to 442 MHz/V at ss_cold:
+On the block sets of the third resize of the core (`make -j5 blocks` and `make trim` from commit 1c31368, 2026-12-24,
+model figures from the extracted core and schematic blocks) every band takes a code below the top of the DAC. The
+spread over the five corners is larger than the limits allow, because the local Kvco across the windows runs from about
+110 MHz/V at ff_hot to 477 MHz/V at ss_cold:
 
 | Band | Code | Icp at vmid (uA) | Bandwidth over the five corners (MHz) | Least margin (deg) |
 |---|---|---|---|---|
-| 0 | 13 | 143.1 | 0.99 to 3.57 | 67.0 |
-| 1 | 13 | 143.1 | 0.99 to 3.69 | 66.7 |
-| 2 | 13 | 143.1 | 0.95 to 4.02 | 66.0 |
-| 3 | 12 | 132.9 | 1.03 to 3.71 | 66.4 |
-| 4 | 12 | 132.9 | 0.96 to 4.08 | 65.6 |
-| 5 | 10 | 112.6 | 0.98 to 3.37 | 67.0 |
-| 6 | 10 | 112.6 | 0.93 to 3.75 | 66.2 |
-| 7 | 9 | 102.4 | 1.02 to 3.41 | 66.8 |
+| 0 | 13 | 143.1 | 1.01 to 3.47 | 67.5 |
+| 1 | 13 | 143.1 | 0.99 to 3.53 | 67.4 |
+| 2 | 13 | 143.1 | 0.95 to 3.86 | 66.7 |
+| 3 | 12 | 132.9 | 1.03 to 3.58 | 67.3 |
+| 4 | 12 | 132.9 | 0.96 to 3.96 | 66.5 |
+| 5 | 11 | 122.8 | 1.09 to 3.64 | 67.2 |
+| 6 | 10 | 112.6 | 0.94 to 3.68 | 67.1 |
+| 7 | 9 | 102.4 | 1.04 to 3.35 | 67.7 |
 
 ## Noise and jitter
 

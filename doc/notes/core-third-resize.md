@@ -49,3 +49,64 @@ Scaled from the operating point of the second resize (tt, band 0, coupled mode, 
 measured again. The NMOS gate through XCC becomes about 100 fF of gate in series with 512 fF, 84 fF against 61 fF, the
 NMOS drain junction 39 fF against 26 fF, and XCF's 98 fF goes. The node then holds about 1819 fF, of which the pairs'
 gate area and junctions hold about 420 fF, 23%, under the aim of a quarter.
+
+## Spread, local Kvco and mode step
+
+From the block sets of this change (`make -j5 blocks` from commit 1c31368, 2026-12-24, extracted core and schematic
+blocks), printed by `make spread`. The frequency at vmid of each band against tt:
+
+| Band | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | -4.0% | +3.7% | +6.2% | -4.7% |
+| 1 | -3.8% | +3.4% | +6.1% | -4.6% |
+| 2 | -3.6% | +3.3% | +5.9% | -4.4% |
+| 3 | -3.4% | +3.1% | +5.8% | -4.3% |
+| 4 | -3.3% | +2.9% | +5.6% | -4.1% |
+| 5 | -3.0% | +2.6% | +5.4% | -3.9% |
+| 6 | -2.9% | +2.4% | +5.2% | -3.8% |
+| 7 | -2.6% | +2.1% | +4.9% | -3.5% |
+
+The spread is -4.7% to +6.2% in band 0 and -3.5% to +4.9% in band 7, about as on the second resize, against the aim of
+±4%. MIM capacitors set the tank and spread by about ±11% themselves, so the spread cannot fall much further while
+they set the frequency.
+
+The ratio of the largest to the least local Kvco over the lock points of each band's selection window (parabola through
+the three nearest of the block set's five reads), against the aim of about 1.5:
+
+| Band | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 1.57 | 1.81 | 1.40 | 1.23 | 1.53 |
+| 1 | 1.55 | 1.96 | 1.31 | 1.28 | 1.62 |
+| 2 | 1.72 | 2.08 | 1.46 | 1.23 | 1.78 |
+| 3 | 1.54 | 1.90 | 1.32 | 1.29 | 1.61 |
+| 4 | 1.75 | 2.11 | 1.48 | 1.23 | 1.82 |
+| 5 | 1.53 | 1.86 | 1.32 | 1.29 | 1.59 |
+| 6 | 1.74 | 2.05 | 1.48 | 1.22 | 1.79 |
+| 7 | 1.54 | 1.83 | 1.32 | 1.17 | 1.55 |
+
+The ratio lies at 1.53 to 1.75 at tt and reaches 2.11 at ss_hot (band 4), so the aim is missed at tt in the bands
+where a bank bit switches (2, 4 and 6) and at both hot corners. The gain itself spreads far more than the ratio:
+
+| Corner | least Kvco (MHz/V) | largest Kvco (MHz/V) |
+|---|---|---|
+| tt | 156 | 352 |
+| ss_hot | 124 | 340 |
+| ff_cold | 166 | 329 |
+| ss_cold | 279 | 477 |
+| ff_hot | 110 | 260 |
+
+The coupled-to-direct step at the lowest common vctrl, direct less coupled, as a share of the coupled band's span,
+against 0.10 either way:
+
+| Band | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | +0.00 | +0.11 | -0.14 | +0.05 | +0.03 |
+| 1 | -0.00 | +0.09 | -0.14 | +0.03 | +0.04 |
+| 2 | -0.01 | +0.09 | -0.14 | +0.04 | +0.03 |
+| 3 | -0.01 | +0.07 | -0.14 | +0.02 | +0.03 |
+| 4 | -0.02 | +0.07 | -0.14 | +0.02 | +0.02 |
+| 5 | -0.03 | +0.05 | -0.14 | +0.00 | +0.03 |
+| 6 | -0.04 | +0.04 | -0.15 | +0.01 | +0.02 |
+| 7 | -0.04 | +0.03 | -0.15 | -0.01 | +0.02 |
+
+The step misses at ff_cold in every band (-0.14 to -0.15) and at ss_hot in band 0 (+0.11).
