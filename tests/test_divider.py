@@ -54,6 +54,42 @@ def test_falling_crossings_are_not_counted():
     assert list(divider.cycle_counts(both, edges)) == [64, 64]
 
 
+def drifting(ratios, first, last):
+    """Edges after every ratios[k]-th crossing of a 5 GHz clock, their delay moving from first to last."""
+    clock = np.arange(1, sum(ratios) + 40) * PERIOD
+    delays = np.linspace(first, last, len(ratios))
+    return clock, clock[np.cumsum(ratios)] + delays
+
+
+@pytest.mark.parametrize("first, last", [(0.90 * PERIOD, 1.02 * PERIOD), (1.02 * PERIOD, 0.90 * PERIOD),
+                                         (0.95 * PERIOD, 1.10 * PERIOD)])
+def test_delay_drifting_across_a_crossing_keeps_the_count(first, last):
+    ratios = [9] + [32] * 6 + [31] * 8
+    clock, edges = drifting(ratios, first, last)
+    assert list(divider.cycle_counts(clock, edges)) == ratios[1:]
+
+
+def test_dropped_cycle_still_shows_under_a_drifting_delay():
+    for ratios in ([9, 31, 31, 30, 31, 31, 31], [9, 31, 31, 31, 32, 31, 31]):
+        clock, edges = drifting(ratios, 0.92 * PERIOD, 1.04 * PERIOD)
+        assert list(divider.cycle_counts(clock, edges)) == ratios[1:]
+
+
+def test_count_follows_a_clock_whose_period_changes():
+    periods = np.r_[np.full(60, 1.1 * PERIOD), np.full(200, PERIOD)]
+    clock = np.cumsum(periods)
+    edges = clock[[40, 72, 104, 136, 167]] + 0.97 * PERIOD
+    assert list(divider.cycle_counts(clock, edges)) == [32, 32, 32, 31]
+
+
+def test_first_edge_too_close_to_the_first_crossing_fails():
+    clock = np.arange(1, 100) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        divider.cycle_counts(clock, clock[[0, 32, 64]] + 0.05 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        divider.cycle_counts(clock[:1], np.array([1.5 * PERIOD, 1.6 * PERIOD]))
+
+
 @pytest.mark.parametrize("clock, edges", [
     (np.array([1.0, np.nan, 3.0]), np.array([1.5, 2.5])),
     (np.array([1.0, 2.0, 3.0]), np.array([2.5, 1.5])),
