@@ -29,20 +29,20 @@ def test_divide_by_32_counts_exactly_32():
     rises, wave = divided(time, clock, [10] + [32] * 8, 0.25e-9)
     edges = measure.crossings(time, wave, 0.9)
     assert np.allclose(edges, rises, atol=PERIOD / 64)
-    assert list(divider.cycle_counts(clock, edges)) == [32] * 8
+    assert list(measure.cycle_counts(clock, edges)) == [32] * 8
 
 
 def test_counts_keep_their_order():
     time, _, clock = sine_clock(300)
     for ratios in ([31, 32, 31, 32], [32, 31, 32, 31]):
         rises, _ = divided(time, clock, [5] + ratios, 0.1e-9)
-        assert list(divider.cycle_counts(clock, rises)) == ratios
+        assert list(measure.cycle_counts(clock, rises)) == ratios
 
 
 def test_edge_on_a_crossing_belongs_to_the_count_it_ends():
     clock = np.arange(1, 100) * PERIOD
     edges = clock[[9, 41, 72]]
-    assert list(divider.cycle_counts(clock, edges)) == [32, 31]
+    assert list(measure.cycle_counts(clock, edges)) == [32, 31]
 
 
 def test_falling_crossings_are_not_counted():
@@ -50,8 +50,8 @@ def test_falling_crossings_are_not_counted():
     both = measure.crossings(time, tank, 0.0, "both")
     rising = measure.crossings(time, tank, 0.0)
     edges = rising[[3, 35, 67]] + 0.05e-9
-    assert list(divider.cycle_counts(rising, edges)) == [32, 32]
-    assert list(divider.cycle_counts(both, edges)) == [64, 64]
+    assert list(measure.cycle_counts(rising, edges)) == [32, 32]
+    assert list(measure.cycle_counts(both, edges)) == [64, 64]
 
 
 def drifting(ratios, first, last):
@@ -66,28 +66,28 @@ def drifting(ratios, first, last):
 def test_delay_drifting_across_a_crossing_keeps_the_count(first, last):
     ratios = [9] + [32] * 6 + [31] * 8
     clock, edges = drifting(ratios, first, last)
-    assert list(divider.cycle_counts(clock, edges)) == ratios[1:]
+    assert list(measure.cycle_counts(clock, edges)) == ratios[1:]
 
 
 def test_dropped_cycle_still_shows_under_a_drifting_delay():
     for ratios in ([9, 31, 31, 30, 31, 31, 31], [9, 31, 31, 31, 32, 31, 31]):
         clock, edges = drifting(ratios, 0.92 * PERIOD, 1.04 * PERIOD)
-        assert list(divider.cycle_counts(clock, edges)) == ratios[1:]
+        assert list(measure.cycle_counts(clock, edges)) == ratios[1:]
 
 
 def test_count_follows_a_clock_whose_period_changes():
     periods = np.r_[np.full(60, 1.1 * PERIOD), np.full(200, PERIOD)]
     clock = np.cumsum(periods)
     edges = clock[[40, 72, 104, 136, 167]] + 0.97 * PERIOD
-    assert list(divider.cycle_counts(clock, edges)) == [32, 32, 32, 31]
+    assert list(measure.cycle_counts(clock, edges)) == [32, 32, 32, 31]
 
 
 def test_first_edge_too_close_to_the_first_crossing_fails():
     clock = np.arange(1, 100) * PERIOD
     with pytest.raises(measure.MeasureError):
-        divider.cycle_counts(clock, clock[[0, 32, 64]] + 0.05 * PERIOD)
+        measure.cycle_counts(clock, clock[[0, 32, 64]] + 0.05 * PERIOD)
     with pytest.raises(measure.MeasureError):
-        divider.cycle_counts(clock[:1], np.array([1.5 * PERIOD, 1.6 * PERIOD]))
+        measure.cycle_counts(clock[:1], np.array([1.5 * PERIOD, 1.6 * PERIOD]))
 
 
 @pytest.mark.parametrize("clock, edges", [
@@ -101,7 +101,7 @@ def test_first_edge_too_close_to_the_first_crossing_fails():
 ])
 def test_garbled_times_fail(clock, edges):
     with pytest.raises(measure.MeasureError):
-        divider.cycle_counts(clock, edges)
+        measure.cycle_counts(clock, edges)
 
 
 def test_delay_longer_than_a_period_picks_the_clocking_crossing():

@@ -112,7 +112,7 @@ def test_phase_error_rejects_garbled_edges():
 
 
 def test_cycle_counts():
-    oscillator = np.arange(200) * 0.2e-9
+    oscillator = np.arange(-5, 200) * 0.2e-9
     feedback = np.array([0.05e-9, 6.45e-9, 12.85e-9])
     assert list(measure.cycle_counts(oscillator, feedback)) == [32, 32]
     feedback = np.array([0.05e-9, 6.25e-9, 12.65e-9])

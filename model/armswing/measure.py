@@ -92,14 +92,31 @@ def phase_errors(reference, feedback):
 
 
 def cycle_counts(oscillator, feedback):
-    """Oscillator rising edges in each feedback period [fb_k, fb_k+1)."""
+    """Rising oscillator edges in each feedback period.
+
+    Every feedback edge is first moved back by one common shift that puts the edges' mean phase half an oscillator cycle
+    after an oscillator edge. The delay from the clocking edge to fb can sit near a whole period at the band 7 top and
+    drift by a tenth of a period after n_sel changes, so without the shift an edge that drifts across an oscillator edge
+    adds a cycle to one count and takes it from the next. A lost or added cycle moves every later edge by a period and
+    still shows.
+    """
     oscillator, feedback = _edges(oscillator, "oscillator"), _edges(feedback, "feedback")
     if feedback.size < 2:
         raise MeasureError("a divide ratio needs two feedback edges at least")
-    if oscillator.size == 0 or oscillator[0] > feedback[0] or oscillator[-1] < feedback[-1]:
+    if oscillator.size < 2 or oscillator[0] > feedback[0] or oscillator[-1] < feedback[-1]:
         raise MeasureError("the oscillator edges must span the feedback edges")
-    counts = np.searchsorted(oscillator, feedback[1:]) - np.searchsorted(oscillator, feedback[:-1])
-    return counts.astype(int)
+
+    # phase of each feedback edge in its oscillator cycle
+    before = np.clip(np.searchsorted(oscillator, feedback, side="right") - 1, 0, oscillator.size - 2)
+    period = oscillator[before + 1] - oscillator[before]
+    phase = (feedback - oscillator[before]) / period
+
+    # circular mean, so that phases on both sides of an edge average to that edge
+    mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+    moved = feedback - ((mean - 0.5) % 1.0) * period
+    if moved[0] < oscillator[0]:
+        raise MeasureError("the first feedback edge lies less than a cycle after the first oscillator edge")
+    return np.diff(np.searchsorted(oscillator, moved, side="right")).astype(int)
 
 
 def correction(errors, drift):

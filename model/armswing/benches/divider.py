@@ -37,35 +37,6 @@ def _times(values, name):
     return values
 
 
-def cycle_counts(clock, edges):
-    """Input cycles between consecutive output edges: the rising input crossings in (edge k, edge k + 1].
-
-    Every edge is first moved back by one common shift that puts the edges' mean phase half an input cycle after a
-    crossing. The delay from the clocking crossing to fb is close to one input period at the band 7 top, and it drifts by
-    about a tenth of a period after n_sel changes, so without the shift an edge that drifts across a crossing adds a
-    cycle to one count and takes it from the next.
-    """
-    clock, edges = _times(clock, "clock crossings"), _times(edges, "output edges")
-    if edges.size < 2:
-        raise measure.MeasureError("fewer than two output edges")
-    if clock.size < 2:
-        raise measure.MeasureError("fewer than two input crossings")
-    if edges[0] < clock[0] or edges[-1] > clock[-1]:
-        raise measure.MeasureError("output edges lie outside the input crossings")
-
-    # phase of each edge in its input cycle
-    before = np.clip(np.searchsorted(clock, edges, side="right") - 1, 0, clock.size - 2)
-    period = clock[before + 1] - clock[before]
-    phase = (edges - clock[before]) / period
-
-    # circular mean, so that phases on both sides of a crossing average to the crossing
-    mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
-    moved = edges - ((mean - 0.5) % 1.0) * period
-    if moved[0] < clock[0]:
-        raise measure.MeasureError("the first output edge lies less than a cycle after the first input crossing")
-    return np.diff(np.searchsorted(clock, moved, side="right"))
-
-
 def trigger_delays(clock, state, edges):
     """Delay of each output edge from the input crossing that clocked it.
 
@@ -131,7 +102,7 @@ def leading_errors(counts, ratio):
 def split_counts(clock, edges, switch, skip=SKIP):
     """Counts under n_sel 1 (before switch) and n_sel 0 (after), each without its first skip periods."""
     edges = edges[(edges > clock[0]) & (edges <= clock[-1])]
-    counts = cycle_counts(clock, edges)
+    counts = measure.cycle_counts(clock, edges)
     starts, stops = edges[:-1], edges[1:]
     before = counts[stops < switch][skip:]
     after = counts[starts > switch][skip:]
@@ -256,7 +227,7 @@ def delay(frequency, n_sel=1, amplitude=DELAY_AMPLITUDE):
     waves = sine_runs([frequency], amplitude, n_sel, n_sel, prefix=f"divider_delay{n_sel}", points=DELAY_POINTS)[frequency]
     ratio = 32 if n_sel else 31
     fb = waves["fb"][(waves["fb"] > waves["clock"][0]) & (waves["fb"] <= waves["clock"][-1])]
-    counts = cycle_counts(waves["clock"], fb)[SKIP:]
+    counts = measure.cycle_counts(waves["clock"], fb)[SKIP:]
     if not judged(counts, ratio):
         raise measure.MeasureError(f"the divider did not divide by {ratio} at {frequency:.4g} Hz: {counts}")
     delays = trigger_delays(waves["clock"], waves["state"], fb[SKIP + 1:])

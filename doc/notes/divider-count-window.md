@@ -30,4 +30,4 @@ and a lost or added cycle still moves every later edge by a whole period and sho
 delay that drifts across a crossing in both directions, a lost and an added cycle under that drift, a clock whose
 period changes, and a first edge too close to the first crossing, which fails.
 
-The loop bench's divide_ratio figure counts oscillator edges between fb edges in the same way.
+The count is the project's one cycle count, which the loop bench's divide_ratio figure uses as well.
