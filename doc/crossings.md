@@ -16,15 +16,65 @@ each of them through `signoff sim` (`make crossings`). Results go to `build/cros
 | ss_high_supply_cold | ss | 1.89 V | -40 C | typical | slow at the high supply |
 | ff_high_supply_hot | ff | 1.89 V | 125 C | typical | fast at the high supply, hot |
 
-## Second resize of the core
+## Third resize of the core
+
+Run on 2026-12-24 on the extracted core of the third resize (the project's own extraction of the drawn vco_core with
+the NMOS pair at W 144, XCC at 16 um, XRSH at L 10 and no fixed capacitor, every other cell a schematic), one
+`python3 -m armswing.crossings --corner C --bench vco` a crossing, all six side by side on 8 cores with other runs
+(11.5 to 13.0 minutes each). The runs started at commit 1c72be4 and recorded commit 6af5352, which differs only in the
+cycle count of the divider and loop benches.
+
+### Oscillator bench
+
+| Figure | Limit | ss_cold_typical | ss_cold_high | ss_passives_low | ff_passives_high | ss_high_supply_cold | ff_high_supply_hot |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | at most 4.81 | 4.573 | not printed | 4.605 | 4.401 | 4.572 | 4.407 |
+| f_high_ghz | at least 5.03 | 5.628 | not printed | 5.341 | 5.480 | 5.612 | 5.208 |
+| band_overlap_pct | at least 30 | 61.2 | not printed | 52.1 | 44.5 | 60.4 | 37.2 |
+| kvco_b0_mhz_v, kvco_b7_mhz_v (at vmid) | 150 to 250 at tt | 330.0, 490.3 | not printed | 200.6, 262.3 | 201.6, 325.4 | 284.1, 425.5 | 146.3, 217.4 |
+| direct_start_margin | at least 1.2 | 2.00 | 1.48 | 2.49 | 1.76 | 2.14 | 1.92 |
+| coupled_mode_accepted | at least 1 | 0.54, missed | 0.00, missed | 1.39 | 1.08 | 1.25 | 1.23 |
+| coupled_pair_out_of_triode (V) | at least 0 | 0.307 | not printed | 0.095 | 0.269 | 0.205 | 0.174 |
+| start time (ns) | at most 820 | 207.0 | 209.7 | 207.8 | 209.0 | 206.8 | 210.6 |
+
+The oscillator starts in direct mode at every crossing, and coupled mode holds in every band at four of the six. At
+ss_cold_high coupled mode does not oscillate in band 2 at vctrl 0.35 V (16.4 mV and growing over the read) after the
+sweep reaches it from band 6, so the bench leaves out the coupled tuning, Kvco and triode figures there. At
+ss_cold_typical it holds, but its least coupled amplitude (0.263 V) is 0.54 of the amp_sel 1 threshold. Both lie at
+ss, 1.71 V and -40 C with typical or high passives, where the higher resistors lengthen the level shift and lower the
+tail current (267 to 324 uA into the mirror against 413 to 428 uA at the sign-off's corners), so the tail loses the
+headroom that the third resize gave it at ss_cold with low passives. These misses are listed in `signoff/pending`.
+
+### Bias bench, second resize
+
+The bias block has not changed since these runs (commit e26f291, 2026-12-23).
+
+| Crossing | itail (uA) | iref (uA) | vmid (V) | vvar (V) | Start-up error (%) | Enable settling (ns) |
+|---|---|---|---|---|---|---|
+| ss_cold_typical | 324.4 | 10.03 | 0.852 | 1.700 | 0.34 | 490 |
+| ss_cold_high | 267.1 | 8.81 | 0.852 | 1.699 | 0.28 | 592 |
+| ss_passives_low | 684.6 | 10.83 | 0.851 | 1.527 | 0.73 | 466 |
+| ff_passives_high | 273.8 | 9.62 | 0.943 | 1.704 | 0.28 | 464 |
+| ss_high_supply_cold | 339.1 | 11.10 | 0.942 | 1.850 | 0.33 | 411 |
+| ff_high_supply_hot | 512.7 | 10.05 | 0.942 | 1.405 | 0.50 | 356 |
+
+The bias block starts and holds its outputs at every crossing. At ss, 1.71 V and -40 C vvar stops 10 mV below the
+supply, because the replica would need about 1.83 V there, so the varactor steps sit about 0.13 V lower than the
+replica intends. This headroom is not mended yet and is listed in `signoff/pending`.
+
+## Earlier runs
+
+The runs below were made on earlier cores. The second resize ran at the present crossings. The older runs used the
+crossings of their time, which included ss_cold (then with typical passives) and ff_hot_low (ff, 1.71 V, 125 C,
+typical passives), before ss_cold and ff_hot became corners of the sign-off.
+
+### Oscillator bench, second resize
 
 Run on 2026-12-23 on the extracted core of commit e26f291 (the project's own extraction of the drawn vco_core after
 its second resize, every other cell a schematic), with the oscillator bench that starts in direct mode and switches to
 coupled mode. The runs started at commits e26f291 to e3bd12c, which differ only in the loop bench and documents. Four
 crossings ran side by side with other simulations on 8 cores (7.5 to 7.8 minutes each), the last two on a machine
 loaded about twice over (19.2 and 20.5 minutes).
-
-### Oscillator bench
 
 | Figure | Limit | ss_cold_typical | ss_cold_high | ss_passives_low | ff_passives_high | ss_high_supply_cold | ff_high_supply_hot |
 |---|---|---|---|---|---|---|---|
@@ -43,28 +93,7 @@ sweep reaches that band from its neighbour. The bench then leaves out the couple
 whose rows are not measured there. The same happens at the ss_cold corner of the sign-off (band 2 at 0.35 V and band 0
 at 0.35 and 0.60 V), while the model bench's reads at ss_cold, which start each band in direct mode and switch to
 coupled mode there, run in every band. ss_passives_low accepts coupled mode at 0.76 of the amp_sel 1 threshold, as
-ss_hot and ff_hot do (0.05 and 0.75). These misses are listed in `signoff/pending`.
-
-### Bias bench
-
-| Crossing | itail (uA) | iref (uA) | vmid (V) | vvar (V) | Start-up error (%) | Enable settling (ns) |
-|---|---|---|---|---|---|---|
-| ss_cold_typical | 324.4 | 10.03 | 0.852 | 1.700 | 0.34 | 490 |
-| ss_cold_high | 267.1 | 8.81 | 0.852 | 1.699 | 0.28 | 592 |
-| ss_passives_low | 684.6 | 10.83 | 0.851 | 1.527 | 0.73 | 466 |
-| ff_passives_high | 273.8 | 9.62 | 0.943 | 1.704 | 0.28 | 464 |
-| ss_high_supply_cold | 339.1 | 11.10 | 0.942 | 1.850 | 0.33 | 411 |
-| ff_high_supply_hot | 512.7 | 10.05 | 0.942 | 1.405 | 0.50 | 356 |
-
-The bias block starts and holds its outputs at every crossing. At ss, 1.71 V and -40 C vvar stops 10 mV below the
-supply, because the replica would need about 1.83 V there, so the varactor steps sit about 0.13 V lower than the
-replica intends. This headroom is not mended yet and is listed in `signoff/pending`.
-
-## Earlier runs
-
-The runs below were made on earlier cores, at the crossings of that time, which included ss_cold (then with typical
-passives) and ff_hot_low (ff, 1.71 V, 125 C, typical passives), before ss_cold and ff_hot became corners of the
-sign-off.
+ss_hot and ff_hot did (0.05 and 0.75).
 
 ### Bias bench, first loop
 
