@@ -25,21 +25,20 @@ the core before both resizes, a mode switch in band 7 at vmid moved the frequenc
 ss_hot and -6.5 MHz at ff_cold (extracted core of commit dde70c9, the same core as that of the sign-off run, mode-switch run of
 the model bench, 2026-12-23).
 
-The core's sizes are those of its second resize (commit 21ac426), on which every figure on this page was measured.
+The core's sizes are those of its third resize (commit 1c31368), on which every figure on this page was measured.
 
 | Device | Size |
 |---|---|
 | PMOS pair (XMP1, XMP2) | pfet_01v8_lvt, W 140, L 0.35, 28 fingers, wells on psrc |
-| NMOS pair (XMN1, XMN2) | nfet_01v8, W 96, L 0.15, 16 fingers |
-| coupling capacitors (XCC1, XCC2) | MIM 18 x 18 um |
+| NMOS pair (XMN1, XMN2) | nfet_01v8, W 144, L 0.15, 24 fingers |
+| coupling capacitors (XCC1, XCC2) | MIM 16 x 16 um |
 | gate bias resistors (XRG1, XRG2) | res_high_po W 0.35, L 19 (about 20 kohm) |
-| level shift (XRSH) | res_high_po W 0.35, L 16 |
+| level shift (XRSH) | res_high_po W 0.35, L 10 |
 | lvt varactor section (XMVP0, XMVN0) | pfet_01v8_lvt, W 5, L 0.35, 15 a side |
 | standard varactor section (XMVP1, XMVN1) | pfet_01v8, W 5, L 0.5, 6 a side |
 | hvt varactor section (XMVP2, XMVN2) | pfet_01v8_hvt, W 1, L 2, 4 a side |
 | varactor coupling and bias (XCVP, XCVN, XRVP, XRVN) | MIM 37 x 37 um, 4.3 kohm |
 | bank, bits 0 to 2 | 1, 2 and 4 MIM units of 8.2 x 8.2 um a side, one nfet_01v8 W 120 switch per pair of units, bias resistors L 13 |
-| fixed capacitor (XCF1, XCF2) | two anti-parallel MIM halves of 3.5 x 3.5 um (24.5 um^2) |
 | mode capacitors (XCMP, XCMN) | MIM 6.2 x 6.2 um |
 | main tail (XMT) | 20 units of pfet_01v8_lvt W 32, L 0.5 |
 | tail slices | 4 units while band2 is 0, 2 units while band1 is 0, 8 units in direct mode |
@@ -111,10 +110,10 @@ ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with th
 
 ### Crossings of the supply and temperature range
 
-The oscillator and bias benches were also run once at the six crossings that the five corners leave out, on the
-extracted core of the second resize (2026-12-23, doc/crossings.md). At ss, 1.71 V and -40 C, with typical and with high
-passives, coupled mode does not oscillate in band 2 at the low end of vctrl in the bench's sweep, and at ss, 1.71 V,
-125 C with low passives coupled mode is accepted at 0.76 of its threshold. The other three crossings meet every
+The oscillator bench was also run once at the six crossings that the five corners leave out, on the extracted core of
+the third resize (2026-12-24), and the bias bench on the unchanged bias block (2026-12-23, doc/crossings.md). At ss,
+1.71 V and -40 C with high passives coupled mode does not oscillate in band 2 at the low end of vctrl in the bench's
+sweep, and with typical passives it is accepted at 0.54 of its threshold. The other four crossings meet every
 oscillator row. This is open.
 
 ### Direct mode
@@ -150,7 +149,7 @@ Each plot names its run in its title.
 
 ![Output phase noise by source at tt](plots/phase_noise.png)
 
-The vco_core layout below (412.9 x 305.7 um, drawn by `layout/vco_core.tcl`) is that of the second resize. It passed
+The vco_core layout below (412.9 x 305.7 um, drawn by `layout/vco_core.tcl`) is that of the third resize. It passed
 both DRC decks and LVS in the core's sign-off run (vco_core SIGNOFF PASS in the run of commit 9578912), and the
 oscillator figures on this page come from its extraction (capacitance only).
 
