@@ -124,8 +124,9 @@ run` on each configuration in `signoff/` and prints the results table.
 | `make lock` | the loop bench at tt |
 | `make null-run` | the loop bench at tt with a zero preset, for the drift check; it exits 1, because a null run prints no correction |
 | `make logic` | the controller's bench at tt |
-| `make -j5 blocks` | the block sets `data/blocks_<corner>.json` of the five corners from the model bench, side by side (about 45 minutes on a loaded machine) |
+| `make -j5 blocks` | the block sets `data/blocks_<corner>.json` of the five corners from the model bench, side by side (about 36 minutes on a loaded machine) |
 | `make trim` | one trim table `data/trim_table.csv` and `rtl/pll_ctrl_trim.svh` chosen over the five block sets |
+| `make spread` | the core's vmid spread against tt, local Kvco across each selection window and coupled-to-direct step, from the five block sets |
 | `make crossings` | the bias and vco benches at the six crossings that the five corners leave out (`crossings/oscillator.toml`), outside CI |
 | `make results` | the results table from the last `signoff run signoff/armswing.toml` |
 | `make plots` | the PNG plots in `doc/plots/` from the last `signoff run signoff/armswing.toml` |
