@@ -67,6 +67,11 @@ at f0 for the carrier and its harmonics. The noise runs use the sparse solver.
 In direct mode the switches tie each gate to the opposite tank node, so the gates stay free and the tank group holds
 the gate noise as well.
 
+Letting vb free lowers the gate group's noise by a few per cent above about 10 MHz through the loading of the vb node.
+Where the vb step is negative on a tank side, that drop is taken from the gate group, so the groups still add up to
+the run with every net free. A freed run whose noise falls more than 5% below the run with the nets held fails the
+bench, since it points to a fixture that lost a source.
+
 Devices are grouped by the nets their noise enters, never by device name, so the groups survive extraction.
 
 ## Phase noise
