@@ -103,7 +103,7 @@ regulated LC tank in ngspice against the mean square of 1/2.
 
 ## Low offsets
 
-Below about 300 kHz the estimate falls faster than 30 dB a decade (45 dB a decade from 10 to 100 kHz at tt), and the
+Below about 300 kHz the estimate falls faster than 30 dB a decade (41 dB a decade from 10 to 100 kHz at tt in the run below), and the
 tail term sets it. The tail node's density is the bias block's flicker noise seen through the tail gate filter, whose
 pole lies near 4 kHz, so it falls about 26 dB a decade from 10 to 100 kHz instead of the 10 dB a decade of flicker.
 Through the pushing this is close to 1/f^5 phase noise, which the type-II loop's 40 dB a decade of suppression below
@@ -149,28 +149,28 @@ folder. The generator refuses a folder whose corners come from different commits
 garbled or names no commit.
 
 <!-- isf results begin -->
-Run: isf bench of commit 9578912db5, extracted core, finished 2026-12-24 00:34 UTC to 2026-12-24 00:35 UTC. Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.
+Run: isf bench of commit d0e9078ad4, extracted core, finished 2026-12-24 04:51 UTC to 2026-12-24 04:53 UTC. Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| band, vctrl (V) | 5, 0.807 | 6, 1.000 | 3, 1.016 | 2, 0.917 | 7, 0.704 |
-| carrier (GHz) | 5.001 | 5.013 | 5.000 | 4.997 | 4.999 |
-| differential peak (V) | 0.882 | 0.672 | 1.060 | 0.133 | 0.589 |
-| rms ISF, c0 | 0.77, 0.39 | 0.74, 0.19 | 0.86, 0.73 | 0.16, 0.01 | 0.81, 0.56 |
-| pushing (MHz/mA) | -44.6 | 1.6 | -67.1 | -39.3 | -64.9 |
-| coupled mode at 10 kHz | -38.4 | -45.4 | -31.7 | -33.2 | -39.3 |
-| coupled mode at 100 kHz | -79.4 | -79.2 | -76.8 | -66.0 | -82.0 |
-| coupled mode at 1 MHz | -108.7 | -106.4 | -110.1 | -96.9 | -108.0 |
-| slope, 10 to 100 kHz | 41.0 | 33.9 | 45.1 | 32.8 | 42.7 |
-| slope, 1 to 10 MHz | 26.2 | 27.1 | 23.8 | 29.3 | 22.7 |
-| tank group at 10 kHz, 1 MHz | -65.6, -114.2 | -64.8, -113.3 | -66.6, -113.2 | -54.5, -107.3 | -66.3, -109.3 |
-| gate group at 10 kHz, 1 MHz | -79.5, -119.5 | -75.6, -115.7 | -85.6, -125.6 | -68.6, -108.6 | -83.9, -124.0 |
-| vb group at 10 kHz, 1 MHz | -47.5, -111.0 | -45.4, -108.0 | -52.0, -116.2 | -33.4, -97.7 | -53.9, -116.3 |
-| tail group at 10 kHz, 1 MHz | -38.9, -121.1 | -72.5, -150.9 | -31.8, -116.3 | -47.4, -124.7 | -39.4, -118.5 |
-| coupled-mode power (mW) | 6.56 | 5.53 | 7.50 | 3.48 | 5.88 |
-| direct mode at 1 MHz | -112.9 | -111.7 | -112.3 | -110.9 | -111.7 |
-| direct-mode power (mW) | 6.65 | 6.25 | 7.42 | 5.52 | 6.24 |
-| bench time (min) | 4.6 | 4.4 | 4.5 | 4.7 | 4.4 |
+| band, vctrl (V) | 4, 0.986 | 6, 0.766 | 3, 0.893 | 2, 0.854 | 6, 0.917 |
+| carrier (GHz) | 5.001 | 5.007 | 4.999 | 5.030 | 4.998 |
+| differential peak (V) | 0.897 | 0.735 | 1.063 | 0.933 | 0.597 |
+| rms ISF, c0 | 0.77, 0.45 | 0.76, 0.20 | 0.84, 0.65 | 0.76, 0.01 | 0.80, 0.53 |
+| pushing (MHz/mA) | -58.5 | -1.7 | -60.3 | 44.4 | -59.1 |
+| coupled mode at 10 kHz | -35.9 | -47.7 | -32.6 | -34.5 | -39.3 |
+| coupled mode at 100 kHz | -77.3 | -81.4 | -77.4 | -71.1 | -80.1 |
+| coupled mode at 1 MHz | -106.4 | -107.5 | -110.2 | -101.9 | -106.2 |
+| slope, 10 to 100 kHz | 41.4 | 33.7 | 44.8 | 36.6 | 40.7 |
+| slope, 1 to 10 MHz | 26.5 | 26.0 | 23.9 | 28.0 | 24.2 |
+| tank group at 10 kHz, 1 MHz | -63.7, -113.2 | -66.2, -113.7 | -66.9, -113.7 | -60.3, -115.8 | -64.2, -109.2 |
+| gate group at 10 kHz, 1 MHz | -75.4, -115.5 | -75.8, -115.8 | -82.9, -122.9 | -70.2, -110.2 | -77.0, -117.1 |
+| vb group at 10 kHz, 1 MHz | -45.7, -108.6 | -47.8, -109.6 | -51.5, -115.3 | -38.8, -102.8 | -49.0, -110.6 |
+| tail group at 10 kHz, 1 MHz | -36.4, -118.6 | -71.2, -150.2 | -32.6, -117.1 | -36.5, -121.1 | -39.9, -119.1 |
+| coupled-mode power (mW) | 6.66 | 5.96 | 7.56 | 5.07 | 6.00 |
+| direct mode at 1 MHz | -111.6 | -112.2 | -111.6 | -110.8 | -110.8 |
+| direct-mode power (mW) | 6.66 | 6.27 | 7.43 | 5.42 | 6.27 |
+| bench time (min) | 5.2 | 4.9 | 5.5 | 5.1 | 5.0 |
 <!-- isf results end -->
 
 ## Run time
