@@ -2,7 +2,7 @@
 
 armswing-synth is an integer-N charge-pump PLL that multiplies a 156.25 MHz reference by N = 32 or 31 to a 5.000 GHz or
 4.84375 GHz local oscillator. It runs from 1.8 V +-5% over -40 to 125 C on SKY130 (sky130A). Every figure on this page
-comes from the clean-clone sign-off run of commit 9578912 on 2026-12-24, at the five corners of the specification, unless another run is named. Block figures are
+comes from the clean-clone sign-off run of commit d0e9078 on 2026-12-24, at the five corners of the specification, unless another run is named. Block figures are
 transistor-level simulations in which the oscillator core is the extraction of its layout (capacitance only) and every
 other cell is its schematic netlist. Phase noise is an ISF estimate from those simulations. Loop dynamics, jitter and
 relock are model figures, from the loop model with block parameters measured on the same netlists at the same corner. The settling figure comes from a mixed run, a behavioural oscillator and
@@ -83,30 +83,30 @@ ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with th
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.629 (ff_cold) to 5.120 GHz (ff_hot), worst ends of four corners; not measured at ss_cold | extracted core, vco bench |
-| Band overlap, adjacent bands | at least 30% | 23.6% (ff_hot), missed; 38.8% (ss_hot) and more elsewhere; not measured at ss_cold | extracted core, vco bench |
-| Kvco at vmid, tt | band 0 at least 150, band 7 at most 250 MHz/V | 204.2 and 297.9 MHz/V, band 7 missed | extracted core, vco bench |
-| Least local Kvco, bands 0 and 7 | | 80.7 MHz/V (ff_cold) | extracted core, vco bench |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.740 (ss_cold) to 5.192 GHz (ff_hot), worst ends | extracted core, vco bench |
+| Band overlap, adjacent bands | at least 30% | 24.4% (ff_hot), missed; 38.4% (ss_hot) and more elsewhere | extracted core, vco bench |
+| Kvco at vmid, tt | band 0 at least 150, band 7 at most 250 MHz/V | 205.4 and 302.2 MHz/V, band 7 missed | extracted core, vco bench |
+| Least local Kvco, bands 0 and 7 | | 79.9 MHz/V (ff_cold) | extracted core, vco bench |
 | Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.52 (ff_hot) | extracted core, vco bench |
-| Coupled mode accepted by amp_sel 1 | at least 1 | 0 (ss_cold), 0.05 (ss_hot), 0.75 (ff_hot), missed; 1.34 (tt), 1.67 (ff_cold) | extracted core, vco bench |
+| Coupled mode accepted by amp_sel 1 | at least 1 | 0.73 (ss_hot), 0.83 (ff_hot), missed; 1.42 (tt), 1.70 (ff_cold), 1.49 (ss_cold) | extracted core, vco bench |
 | Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ff_hot) | extracted core, vco bench |
-| NMOS pair margin from triode, coupled mode | at least 0 V | 0.069 V (ff_cold); not measured at ss_cold | extracted core, vco bench |
-| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.00 (ff_hot), missed; 1.05 (ss_cold) | extracted core, divider bench |
+| NMOS pair margin from triode, coupled mode | at least 0 V | 0.066 V (ff_cold) | extracted core, vco bench |
+| Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.05 (ss_cold), 1.65 to 1.95 elsewhere | extracted core, divider bench |
 | Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
 | PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
 | Static phase error, 10 mismatch samples | at most 30 ps | 39.3 ps (ff_hot), missed; met at tt and ff_cold | schematic, spe bench |
-| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -96.9 dBc/Hz (ss_cold), missed; -106.4 to -110.1 elsewhere | ISF estimate, extracted core, isf bench |
-| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.88 (ff_hot) to 3.64 MHz (ss_cold), missed at both ends | model |
-| Phase margin after trim | at least 55 deg | 66.7 deg (ss_cold) | model |
-| Reference spur | at most -42 dBc | -63.5 dBc (ss_cold) | model with the transistor ripple |
-| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 1.28 ps (ss_cold), 0.60 to 0.77 ps elsewhere | model with the ISF estimate |
-| Relock after a locked mode switch | at most 5 us | 11.9 us (ff_cold), missed; 2.0 to 3.7 us elsewhere | model |
-| Settling run, last 20 cycles | at most 30 ps | 14.2 ps (ss_hot) | mixed, loop bench |
+| VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -101.9 dBc/Hz (ss_cold), -106.2 to -110.2 elsewhere | ISF estimate, extracted core, isf bench |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.90 (ff_hot) to 3.45 MHz (ss_cold), missed at both ends | model |
+| Phase margin after trim | at least 55 deg | 67.1 deg (ss_cold) | model |
+| Reference spur | at most -42 dBc | -63.1 dBc (ss_cold) | model with the transistor ripple |
+| Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 0.93 ps (ss_cold), 0.63 to 0.76 ps elsewhere | model with the ISF estimate |
+| Relock after a locked mode switch | at most 5 us | no relock within the 20 us run (ff_cold), missed; 1.9 to 3.3 us elsewhere | model |
+| Settling run, last 20 cycles | at most 30 ps | 9.5 ps (ff_cold) | mixed, loop bench |
 | Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors with the extracted core, loop bench |
-| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.327 (ff_hot) | transistors with the extracted core, loop bench |
-| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.12 ps (ss_cold) | transistors with the extracted core, loop bench |
-| Model against transistors, share of the loop's correction | at most 20% | 15.3% (ff_cold) | model and transistors, loop bench |
-| Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.8 mW | transistors with the extracted core, loop bench |
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.399 (ff_hot) | transistors with the extracted core, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.07 ps (tt) | transistors with the extracted core, loop bench |
+| Model against transistors, share of the loop's correction | at most 20% | 8.3% (ss_hot) | model and transistors, loop bench |
+| Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.9 mW | transistors with the extracted core, loop bench |
 
 ### Crossings of the supply and temperature range
 
@@ -118,9 +118,9 @@ oscillator row. This is open.
 
 ### Direct mode
 
-Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -110.9 to
--112.9 dBc/Hz over the five corners, and the core draws 5.5 to 7.4 mW, against 3.5 to 7.5 mW in coupled mode (ISF
-estimate on the extracted core, isf bench of the clean-clone run of commit 9578912, doc/isf.md).
+Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -110.8 to
+-112.2 dBc/Hz over the five corners, and the core draws 5.4 to 7.4 mW, against 5.1 to 7.6 mW in coupled mode (ISF
+estimate on the extracted core, isf bench of the clean-clone run of commit d0e9078, doc/isf.md).
 
 ### Noise assumptions
 
@@ -150,7 +150,7 @@ Each plot names its run in its title.
 ![Output phase noise by source at tt](plots/phase_noise.png)
 
 The vco_core layout below (412.9 x 305.7 um, drawn by `layout/vco_core.tcl`) is that of the third resize. It passed
-both DRC decks and LVS in the core's sign-off run (vco_core SIGNOFF PASS in the run of commit 9578912), and the
+both DRC decks and LVS in the core's sign-off run (vco_core SIGNOFF PASS in the run of commit d0e9078), and the
 oscillator figures on this page come from its extraction (capacitance only).
 
 ![vco_core layout](plots/layout.png)
