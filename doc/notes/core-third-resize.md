@@ -29,7 +29,7 @@ worktrees and were not committed. The second resize's figures are those of the c
 | A with XRSH L 12 | 0.009 | 0.043 | not run | not run | not run | not run | not run |
 | A with XRSH L 13 | 0.017 | 0.053 | 4.726 | not run | 0.54 | 0.66 | not run |
 | A with XRSH L 14 | 0.025 | 0.064 | 4.726 | not run | 0.20 | 0.51 | not run |
-| A with XCC 16 (this change) | 0.025 | 0.051 | 4.740 | see below | 1.49 | 0.73 | see below |
+| A with XCC 16 (this change) | 0.025 | 0.051 | 4.740 | 5.192 | 1.49 | 0.73 | 0.83 |
 | A with XCC 15 | 0.046 | 0.069 | 4.748 | not run | 1.31 | 0.52 | not run |
 
 Coverage asks for 4.762 GHz or less and 5.080 GHz or more, and coupled acceptance for 1 or more. B misses f_high at
