@@ -300,7 +300,7 @@ def _physical(matrix):
     return matrix
 
 
-def group_steps(measured, mode):
+def group_steps(measured, mode, name="isf"):
     """Covariances of the tank, gate and vb groups from the runs with more nets let free at each step.
 
     Letting vb free lowers the gate group's noise above about 10 MHz through the loading of the vb node, by a few
@@ -308,23 +308,22 @@ def group_steps(measured, mode):
     against the run with the gates held.
     """
     first = next(iter(measured))
-    groups = {"tank": dict(measured[first])}
-    below = {"gate": ("gates", first), "vb": ("vb", first)} if mode else {"vb": ("vb", first)}
-    for group, (upper, lower) in below.items():
+    for upper in ("gates", "vb") if mode else ("vb",):
         for key, value in measured[upper].items():
             # freeing a net can lower the tank noise by a per cent or so through its loading, which is clipped
-            step = np.diagonal(value - measured[lower][key], axis1=-2, axis2=-1)
+            step = np.diagonal(value - measured[first][key], axis1=-2, axis2=-1)
             if np.any(step < -FREED_LOADING * np.diagonal(value, axis1=-2, axis2=-1)):
-                raise spice.SimulationError(f"freeing the {upper} nets lowers the {key} noise of the tank")
-    if mode:
-        groups["gate"] = {key: value - measured[first][key] for key, value in measured["gates"].items()}
-    groups["vb"] = {key: value - measured["gates"][key] for key, value in measured["vb"].items()}
-    if mode:
-        for key, value in groups["vb"].items():
-            shift = np.minimum(np.diagonal(value, axis1=-2, axis2=-1), 0)[..., :, None] * np.eye(2)
-            groups["vb"][key] = value - shift
-            groups["gate"][key] = groups["gate"][key] + shift
-    return {group: {key: _physical(value) for key, value in found.items()} for group, found in groups.items()}
+                raise spice.SimulationError(f"{name}: freeing the {upper} nets lowers the {key} noise of the tank")
+
+    groups = {"tank": dict(measured[first]), "gate": {}, "vb": {}}
+    for key, free in measured["vb"].items():
+        rise = free - measured["gates"][key]
+        if mode:
+            drop = np.minimum(np.diagonal(rise, axis1=-2, axis2=-1), 0)[..., :, None] * np.eye(2)
+            groups["gate"][key] = measured["gates"][key] - measured[first][key] + drop
+            rise = rise - drop
+        groups["vb"][key] = rise
+    return {group: {key: _physical(value) for key, value in found.items()} for group, found in groups.items() if found}
 
 
 def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
@@ -353,7 +352,7 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
 
     first = next(iter(configurations))
     tail = np.mean([found[f"{first} {point} t low"] for point in range(count)], axis=0)
-    steps = group_steps(measured, mode)
+    steps = group_steps(measured, mode, name)
     sources = [theory.Source(group, phases, LOW_FREQUENCIES, **steps[group]) for group in steps]
     return sources, tail
 

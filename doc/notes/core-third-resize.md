@@ -3,7 +3,9 @@
 The third resize widens the NMOS pair by half and shortens the level shift, so that the tail keeps its headroom in
 coupled mode at ss_cold. It removes the fixed capacitor between the tank nodes, which gives back the frequency that the
 wider pair costs, and narrows the coupling capacitor, which gives back the triode margin at ff_cold that the shorter
-level shift and the faster tank cost. The other sizes are those of the second resize.
+level shift and the faster tank cost. The other sizes are those of the second resize. The tail's operating point
+(XMT's drain-source voltage against its saturation voltage at ss_cold) was not measured again on this core. The
+evidence for its headroom is the coupled amplitude in the oscillator bench's own order, below.
 
 | Device | Second resize | Third resize | Reason |
 |---|---|---|---|

@@ -34,6 +34,9 @@ node's loading acting on the gate group's noise.
 
 The vb step is now judged against the run with every net held, with the same 5% tolerance, and a negative vb step on
 a tank side is taken from the gate group, so the groups still add up to the run with every net free. The gate step is
-judged as before. In direct mode, where the gates are never held, nothing changed. tests/test_isf.py holds a drop
+judged as before. In direct mode, where the gates are never held, nothing changed. In coupled mode this is a weaker
+check of the vb fixture on its own than before: a vb fixture that lost a source is now caught only once the drop passes
+5% of the noise against the run with every net held, not against the run with the gates free. A fixture whose loading
+does not change with the held nets would keep the stricter check, and it has not been built. tests/test_isf.py holds a drop
 taken from the gate group on either side, a freed run below the held one (gates and vb) that must fail, and the
 direct-mode case. With this the isf bench of commit 009c4b0 gives -106.7 dBc/Hz at tt and -102.2 dBc/Hz at ss_cold.
