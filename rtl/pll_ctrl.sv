@@ -13,7 +13,7 @@ module pll_ctrl (
 
     output logic [2:0] band,
     output logic       mode,
-    output logic [3:0] icp,
+    output logic [4:0] icp,
     output logic       n_sel,
     output logic       cp_en,
     output logic       preset,
@@ -41,10 +41,17 @@ module pll_ctrl (
     localparam int SETTLE_CYCLES = 16;
     localparam int LOCK_WINDOWS  = 2;
     localparam int LOCK_TIMEOUT  = 16;
+    localparam int HOLD_WINDOWS  = 256;
     localparam logic [2:0] START_BAND = 3'd3;
 
-    localparam logic [3:0] A_CTRL = 4'h0, A_BAND = 4'h1, A_ICP = 4'h2, A_TABLE0 = 4'h3, A_TABLE3 = 4'h6,
-                           A_MARGIN = 4'h7, A_STATUS = 4'h8, A_COUNT_LOW = 4'h9, A_COUNT_HIGH = 4'ha;
+    localparam logic [3:0] A_CTRL = 4'h0, A_BAND = 4'h1, A_ICP = 4'h2, A_MARGIN = 4'h3, A_STATUS = 4'h4,
+                           A_COUNT_LOW = 4'h5, A_COUNT_HIGH = 4'h6;
+
+    // addresses 0x8 to 0xf hold the table, one band each
+    logic       table_addr;
+    logic [2:0] table_band;
+    assign table_addr = addr[3];
+    assign table_band = addr[2:0];
 
     typedef enum logic [3:0] {
         S_IDLE, S_BIAS, S_DIRECT, S_COUPLED, S_FALLBACK, S_PRESET, S_SEARCH, S_TRIM, S_TRACK, S_FAIL
@@ -105,8 +112,8 @@ module pll_ctrl (
     logic [1:0]  mode_req;
     logic        band_override, icp_override;
     logic [2:0]  band_forced;
-    logic [3:0]  icp_forced;
-    logic [31:0] icp_table;
+    logic [4:0]  icp_forced;
+    logic [39:0] icp_table;
     logic [7:0]  margin;
     logic [COUNT_BITS-1:0] count;
     logic        restart, switch_requested, lol_clear;
@@ -120,7 +127,7 @@ module pll_ctrl (
             band_override <= 1'b0;
             band_forced   <= START_BAND;
             icp_override  <= 1'b0;
-            icp_forced    <= 4'd0;
+            icp_forced    <= 5'd0;
             icp_table     <= ICP_TABLE_RESET;
             margin        <= 8'd4;
 
@@ -131,7 +138,9 @@ module pll_ctrl (
             restart          <= 1'b0;
             switch_requested <= 1'b0;
             lol_clear        <= 1'b0;
-            if (we)
+            if (we && table_addr)
+                icp_table[table_band * 5 +: 5] <= wdata[4:0];
+            else if (we)
                 case (addr)
                     A_CTRL: begin
                         enable           <= wdata[0];
@@ -142,12 +151,9 @@ module pll_ctrl (
                         switch_requested <= wdata[5:4] != mode_req;
                     end
                     A_BAND: {band_override, band_forced} <= wdata[3:0];
-                    A_ICP:  {icp_override, icp_forced} <= wdata[4:0];
+                    A_ICP:    {icp_override, icp_forced} <= wdata[5:0];
                     A_MARGIN: margin <= wdata;
                     A_STATUS: lol_clear <= wdata[6];
-                    default:
-                        if (addr >= A_TABLE0 && addr <= A_TABLE3)
-                            icp_table[(addr - A_TABLE0) * 8 +: 8] <= wdata;
                 endcase
         end
 
@@ -157,18 +163,18 @@ module pll_ctrl (
 
     always_ff @(posedge clk or negedge rst_clk_n)
         if (!rst_clk_n) rdata <= 8'h00;
+        else if (table_addr)
+            rdata <= {3'b000, icp_table[table_band * 5 +: 5]};
         else
             case (addr)
                 A_CTRL:       rdata <= {2'b00, mode_req, 1'b0, auto_recal, n_sel, enable};
                 A_BAND:       rdata <= {4'h0, band_override, band};
-                A_ICP:        rdata <= {3'b000, icp_override, icp};
+                A_ICP:        rdata <= {2'b00, icp_override, icp};
                 A_MARGIN:     rdata <= margin;
                 A_STATUS:     rdata <= {lock, lol_sticky, cal_fail, fallback, start_fail, state};
                 A_COUNT_LOW:  rdata <= count[7:0];
                 A_COUNT_HIGH: rdata <= {{(16 - COUNT_BITS){1'b0}}, count[COUNT_BITS-1:8]};
-                default:
-                    if (addr >= A_TABLE0 && addr <= A_TABLE3) rdata <= icp_table[(addr - A_TABLE0) * 8 +: 8];
-                    else                                      rdata <= 8'h00;
+                default:      rdata <= 8'h00;
             endcase
 
     // windows of 256 clk cycles
@@ -193,6 +199,7 @@ module pll_ctrl (
     logic       in_band, lock_now;
     logic [1:0] good_windows;
     logic [4:0] unlocked_windows;
+    logic [7:0] held_windows;
     assign in_band  = total <= 1 && total >= -1;
     assign lock_now = in_band && good_windows == LOCK_WINDOWS - 1;
 
@@ -227,6 +234,7 @@ module pll_ctrl (
             settling         <= 1'b0;
             good_windows     <= '0;
             unlocked_windows <= '0;
+            held_windows     <= '0;
             switching        <= 1'b0;
             switch_pending   <= 1'b0;
             recal_armed      <= 1'b0;
@@ -369,6 +377,7 @@ module pll_ctrl (
                     sum              <= '0;
                     good_windows     <= '0;
                     unlocked_windows <= '0;
+                    held_windows     <= '0;
                     step             <= S_TRACK;
                 end
 
@@ -384,6 +393,7 @@ module pll_ctrl (
                             sum              <= '0;
                             good_windows     <= '0;
                             unlocked_windows <= '0;
+                            held_windows     <= '0;
                             if (recal_same) begin
                                 cal_fail <= 1'b1;
                                 step     <= S_FAIL;
@@ -398,7 +408,11 @@ module pll_ctrl (
                                 preset      <= 1'b1;
                             end
                         end else if (lock) begin
-                            sum <= total;
+                            sum          <= total;
+                            held_windows <= held_windows + 1'b1;
+
+                            // a band that has held lock this long is trusted again after a later slip
+                            if (held_windows == HOLD_WINDOWS - 1) recal_same <= 1'b0;
                         end else begin
                             sum          <= in_band ? total : '0;
                             good_windows <= in_band ? good_windows + 1'b1 : 2'd0;
@@ -479,8 +493,8 @@ module pll_ctrl (
         endcase
 
     always_ff @(posedge clk or negedge rst_clk_n)
-        if (!rst_clk_n) icp <= ICP_TABLE_RESET[START_BAND * 4 +: 4];
-        else            icp <= icp_override ? icp_forced : icp_table[band * 4 +: 4];
+        if (!rst_clk_n) icp <= ICP_TABLE_RESET[START_BAND * 5 +: 5];
+        else            icp <= icp_override ? icp_forced : icp_table[band * 5 +: 5];
 
     assign amp_sel = mode;
 

@@ -1,25 +1,27 @@
 import copy
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Timer
+from cocotb.triggers import First, FallingEdge, Timer
 
 from armswing import blocks as blockset
 from armswing import stepped
+from armswing import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
 CLOCK_PS = 12800
+FB_PS = 6400
 LEAD_PS = 1000
 WINDOW = 256
 TARGET = 512
 
-CTRL, BAND, ICP, TABLE, MARGIN, STATUS, COUNT_LOW, COUNT_HIGH = 0x0, 0x1, 0x2, 0x3, 0x7, 0x8, 0x9, 0xA
+CTRL, BAND, ICP, MARGIN, STATUS, COUNT_LOW, COUNT_HIGH, TABLE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6, 0x8
 ENABLE, N32, AUTO_RECAL, RESTART = 0x01, 0x02, 0x04, 0x08
+BAND_OVERRIDE, ICP_OVERRIDE = 0x08, 0x20
 MODE_AUTO, MODE_DIRECT, MODE_COUPLED = 0x00, 0x10, 0x20
 
 IDLE, BIAS, DIRECT, COUPLED, SEARCH, TRIM, TRACK, FAIL = range(8)
@@ -38,15 +40,9 @@ def load_blocks():
     return blockset.load(path)
 
 
-def trim_table(text=None):
+def trim_table():
     """Reset pump codes by band, from the generated header."""
-    if text is None:
-        text = (ROOT / "rtl" / "pll_ctrl_trim.svh").read_text()
-    found = re.search(r"ICP_TABLE_RESET\s*=\s*32'h([0-9a-fA-F_]{8,9})\s*;", text)
-    if not found:
-        raise RuntimeError("pll_ctrl_trim.svh holds no ICP_TABLE_RESET")
-    value = int(found[1].replace("_", ""), 16)
-    return [(value >> (4 * band)) & 0xF for band in range(8)]
+    return trim.read_svh(ROOT / "rtl" / "pll_ctrl_trim.svh")
 
 
 def window_count(frequency, n):
@@ -137,10 +133,12 @@ class Bench:
         self.applied = {}
         self.problems = []
         self.origin = 0
+        self.skipped = 0
+        self.last_rise = None
 
     def now(self):
-        """Picoseconds since the clock started, which is the model's time."""
-        return get_sim_time("ps") - self.origin
+        """Picoseconds since the clock started, less the holds, which is the model's time."""
+        return get_sim_time("ps") - self.origin - self.skipped
 
     async def start(self):
         dut = self.dut
@@ -172,6 +170,11 @@ class Bench:
         wanted = dict(band=out["band"], mode="coupled" if out["mode"] else "direct", icp=out["icp"],
                       n=32 if out["n_sel"] else 31, pump=bool(out["cp_en"]), preset=bool(out["preset"]),
                       running=bool(out["vco_en"] and out["bias_en"]))
+        if out["icp"] not in self.blocks.pump["up"]:
+            # an override may hold a code that the block set's pump lacks, which is harmless while the pump is off
+            if out["cp_en"]:
+                self.problems.append(f"pump enabled with code {out['icp']}, which the block set's pump lacks")
+            del wanted["icp"]
         changes = {key: value for key, value in wanted.items() if self.applied.get(key) != value}
         if changes:
             self.loop.set(**changes)
@@ -208,7 +211,40 @@ class Bench:
             if moment > self.now():
                 await Timer(moment - self.now(), unit="ps")
             dut.fb.value = value
+            if value:
+                self.last_rise = moment
         await Timer(end - self.now(), unit="ps")
+
+    async def hold(self, windows):
+        """Hold lock for a number of windows with fb from an ideal clock at the reference rate; whether lock held.
+
+        The model stands still meanwhile and then goes on from where it stopped, with the hold left out of its time.
+        The ideal train takes up the phase of the model's last fb edge and stops a whole number of fb periods later,
+        so the two trains join without a gained or lost edge.
+        """
+        dut = self.dut
+        start, span = self.now(), windows * WINDOW * CLOCK_PS
+        if not dut.lock.value or self.last_rise is None:
+            self.problems.append("hold asked for out of lock")
+            return False
+
+        fall = self.last_rise + FB_PS // 2
+        first, high = (fall, False) if fall >= start else (self.last_rise + FB_PS, True)
+        if first > start:
+            await Timer(first - start, unit="ps")
+        ideal = Clock(dut.fb, FB_PS, unit="ps")
+        ideal.start(start_high=high)
+        lost = FallingEdge(dut.lock)
+        fired = await First(Timer(start + span - self.now(), unit="ps"), lost)
+        ideal.stop()
+        if fired is lost or not dut.lock.value:
+            self.problems.append(f"lock lost {(self.now() - start) / (WINDOW * CLOCK_PS):.1f} windows into the hold")
+            return False
+
+        phase = (start + span - self.last_rise) % FB_PS
+        dut.fb.value = int(0 < phase <= FB_PS // 2)
+        self.skipped += span
+        return True
 
     async def run(self, cycles, until=None):
         """Up to cycles clk periods, stopping early once until(outputs) holds; whether it held."""

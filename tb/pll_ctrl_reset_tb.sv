@@ -2,7 +2,7 @@
 
 module pll_ctrl_reset_tb;
 
-    localparam int WIDTH = 31;
+    localparam int WIDTH = 32;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -14,7 +14,7 @@ module pll_ctrl_reset_tb;
 
     logic [7:0] rdata;
     logic [2:0] band, state;
-    logic [3:0] icp;
+    logic [4:0] icp;
     logic       mode, n_sel, cp_en, preset, vco_en, bias_en, amp_sel, pk_clr;
     logic       lock, lol_sticky, cal_fail, fallback, start_fail;
 

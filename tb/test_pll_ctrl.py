@@ -3,9 +3,9 @@ import math
 import cocotb
 import numpy as np
 
-from pll_ctrl_bench import (AUTO_RECAL, BAND, COUNT_HIGH, COUNT_LOW, CTRL, ENABLE, FAIL, ICP, MARGIN,
-                            MODE_COUPLED, MODE_DIRECT, N32, RESTART, SEARCH, STATUS, TABLE, TARGET, TRACK, WINDOW,
-                            Bench, load_blocks, scaled, trim_table, vmid_counts, window_count)
+from pll_ctrl_bench import (AUTO_RECAL, BAND, BAND_OVERRIDE, COUNT_HIGH, COUNT_LOW, CTRL, ENABLE, FAIL, ICP,
+                            ICP_OVERRIDE, MARGIN, MODE_COUPLED, MODE_DIRECT, N32, RESTART, SEARCH, STATUS, TABLE,
+                            TARGET, TRACK, WINDOW, Bench, load_blocks, scaled, trim_table, vmid_counts, window_count)
 
 START_CYCLES = 6000
 SEARCH_CYCLES = 2600
@@ -174,17 +174,62 @@ async def direct_start_too_late(dut):
 
 # in lock
 
+async def slip(bench, windows=8):
+    """A 300 MHz oscillator offset for 1 us in lock, and the run until lock returns; the trace from the slip."""
+    mark = len(bench.trace)
+    kick = bench.last()["time"]
+    bench.loop.offset = lambda time: 300e6 if kick <= time < kick + 1e-6 else 0.0
+    bench.check(await bench.run(4 * WINDOW, lambda out: not out["lock"]), "no loss of lock after the slip")
+    bench.check(await bench.run(windows * WINDOW, lambda out: out["lock"] or out["state"] == FAIL),
+                "neither lock nor cal_fail after the slip")
+    return bench.trace[mark:]
+
+
 @cocotb.test()
 async def slip_and_recover(dut):
     bench = await started(dut, load_blocks())
     before = await locked(bench)
-    kick = bench.last()["time"]
-    bench.loop.offset = lambda time: 300e6 if kick <= time < kick + 1e-6 else 0.0
-    bench.check(await bench.run(4 * WINDOW, lambda out: not out["lock"]), "no loss of lock after the slip")
-    bench.check(await bench.run(8 * WINDOW, lambda out: out["lock"]), "no lock after the slip")
+    await slip(bench)
     out = bench.last()
     bench.check(out["lol_sticky"] and not out["cal_fail"], f"flags {flags(out)} after recovery")
     bench.check(out["band"] == before["band"] and out["state"] == TRACK, "band or state changed by the slip")
+    bench.finish()
+
+
+async def recalibrated(bench, band):
+    """A slip with auto_recal, which must end in lock after a search that returns to the band."""
+    after = await slip(bench, windows=SEARCH_CYCLES // WINDOW + 8)
+    out = bench.last()
+    bench.check(any(entry["state"] == SEARCH for entry in after), "no search after the slip")
+    bench.check(out["lock"] and out["state"] == TRACK and not out["cal_fail"],
+                f"state {out['state']}, lock {out['lock']}, flags {flags(out)} after the slip")
+    bench.check(out["band"] == band, f"band {out['band']} after the search, {band} before")
+    bench.check(int(bench.dut.recal_same.value) == 1, "recal_same not set by a search that kept the band")
+
+
+@cocotb.test()
+async def two_slips_far_apart(dut):
+    bench = await started(dut, load_blocks(), ENABLE | N32 | AUTO_RECAL)
+    band = (await locked(bench))["band"]
+    await recalibrated(bench, band)
+    bench.check(await bench.hold(260), "lock not held for 260 windows")
+    bench.check(int(dut.recal_same.value) == 0, "recal_same still set after 260 windows of lock")
+    await recalibrated(bench, band)
+    bench.finish()
+
+
+@cocotb.test()
+async def slips_again_within_256_windows(dut):
+    bench = await started(dut, load_blocks(), ENABLE | N32 | AUTO_RECAL)
+    band = (await locked(bench))["band"]
+    await recalibrated(bench, band)
+    bench.check(await bench.hold(240), "lock not held for 240 windows")
+    bench.check(int(dut.recal_same.value) == 1, "recal_same cleared within 240 windows of lock")
+    after = await slip(bench)
+    out = bench.last()
+    bench.check(out["cal_fail"] and out["state"] == FAIL, f"no cal_fail (state {out['state']}, lock {out['lock']})")
+    bench.check(not any(entry["state"] == SEARCH for entry in after), "a search after the second slip")
+    bench.check(not out["cp_en"] and out["preset"], "pump left running after cal_fail")
     bench.finish()
 
 
@@ -291,25 +336,36 @@ async def register_block(dut):
     bench = Bench(dut, load_blocks())
     await bench.start()
     table = trim_table()
-    resets = {CTRL: N32, BAND: 3, ICP: table[3], MARGIN: 4, STATUS: 0}
-    resets.update({TABLE + index: table[2 * index] | table[2 * index + 1] << 4 for index in range(4)})
+    resets = {CTRL: N32, BAND: 3, ICP: table[3], MARGIN: 4, STATUS: 0, 0x7: 0}
+    resets.update({TABLE + band: table[band] for band in range(8)})
     for addr, value in resets.items():
         found = await bench.read(addr)
         bench.check(found == value, f"address {addr:#x} resets to {found:#04x}, not {value:#04x}")
 
-    written = {MARGIN: 0xA5, TABLE: 0x5A, TABLE + 3: 0xC3, CTRL: N32 | AUTO_RECAL | MODE_COUPLED}
-    for addr, value in written.items():
+    # the table keeps bits 4:0 of each write
+    written = {MARGIN: (0xA5, 0xA5), TABLE: (0xF5, 0x15), TABLE + 2: (0x0B, 0x0B), TABLE + 4: (0x1E, 0x1E),
+               TABLE + 7: (0x11, 0x11), CTRL: (N32 | AUTO_RECAL | MODE_COUPLED, N32 | AUTO_RECAL | MODE_COUPLED)}
+    for addr, (value, _) in written.items():
         bench.write(addr, value)
     await bench.run(len(written) + 1)
-    for addr, value in written.items():
+    for addr, (value, kept) in written.items():
         found = await bench.read(addr)
-        bench.check(found == value, f"address {addr:#x} reads {found:#04x} after writing {value:#04x}")
+        bench.check(found == kept, f"address {addr:#x} reads {found:#04x} after writing {value:#04x}")
+    bench.check(await bench.read(TABLE + 3) == table[3], "band 3's entry moved with a write to another band")
     bench.check(bench.last()["icp"] == table[3], "icp moved with a table entry of another band")
 
-    bench.write(ICP, 0x10 | 9)
+    bench.write(TABLE + 3, 22)
     await bench.run(3)
-    bench.check(bench.last()["icp"] == 9, "icp override not applied")
-    bench.check(await bench.read(ICP) == 0x19, "icp override does not read back")
+    bench.check(bench.last()["icp"] == 22, f"icp {bench.last()['icp']} after writing 22 to band 3's entry")
+
+    bench.write(ICP, ICP_OVERRIDE | 19)
+    await bench.run(3)
+    bench.check(bench.last()["icp"] == 19, "icp override not applied")
+    bench.check(await bench.read(ICP) == ICP_OVERRIDE | 19, "icp override does not read back")
+    bench.write(ICP, 0x17)
+    await bench.run(3)
+    bench.check(bench.last()["icp"] == 22, "icp forced without the override bit")
+    bench.check(await bench.read(ICP) == 22, "ICP does not read back the table's code without the override")
     bench.write(CTRL, N32 | RESTART)
     await bench.run(2)
     bench.check(await bench.read(CTRL) == N32, "restart does not read back as 0")
@@ -320,7 +376,7 @@ async def register_block(dut):
 async def band_and_icp_override(dut):
     blocks = load_blocks()
     nearest = int(np.argmin(abs(vmid_counts(blocks) - TARGET)))
-    bench = await started(dut, blocks, before=[(BAND, 0x08 | nearest), (ICP, 0x10 | 9)])
+    bench = await started(dut, blocks, before=[(BAND, BAND_OVERRIDE | nearest), (ICP, ICP_OVERRIDE | 9)])
     bench.check(await bench.run(START_CYCLES, lambda out: out["lock"]), "no lock")
     out = bench.last()
     bench.check(out["band"] == nearest and out["icp"] == 9, f"band {out['band']}, icp {out['icp']} in lock")

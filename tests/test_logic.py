@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from armswing import trim
 from armswing.benches import logic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,11 +145,6 @@ def test_window_count_at_the_target():
     assert pll_ctrl_bench.window_count(5.0e9, 31) == pytest.approx(512 * 32 / 31)
 
 
-def test_trim_table_puts_band_0_in_the_low_nibble():
-    text = "localparam logic [31:0] ICP_TABLE_RESET = 32'h89abcdef;\n"
-    assert pll_ctrl_bench.trim_table(text) == [0xF, 0xE, 0xD, 0xC, 0xB, 0xA, 0x9, 0x8]
-
-
-def test_trim_table_without_the_parameter_fails():
-    with pytest.raises(RuntimeError):
-        pll_ctrl_bench.trim_table("localparam logic [31:0] OTHER = 32'h89abcdef;\n")
+def test_bench_reads_the_committed_table():
+    table = trim.read_csv()
+    assert pll_ctrl_bench.trim_table() == [table[band]["code"] for band in range(8)]

@@ -18,9 +18,10 @@ BLOCKS = ROOT / "data" / "blocks_tt.json"
 
 CASES = ("lock_at_5000_mhz", "lock_at_4843_mhz", "target_just_above_band_vmid", "target_above_band_7",
          "target_below_band_0", "coupled_swing_short", "direct_swing_short", "direct_start_at_820_ns",
-         "direct_start_too_late", "slip_and_recover", "frequency_drift_in_lock", "locked_mode_switch",
-         "locked_switch_to_short_coupled", "mode_request_during_search", "band_7_top_half_count_short",
-         "band_7_top_two_counts_short", "register_block", "band_and_icp_override")
+         "direct_start_too_late", "slip_and_recover", "two_slips_far_apart", "slips_again_within_256_windows",
+         "frequency_drift_in_lock", "locked_mode_switch", "locked_switch_to_short_coupled",
+         "mode_request_during_search", "band_7_top_half_count_short", "band_7_top_two_counts_short", "register_block",
+         "band_and_icp_override")
 
 
 class BenchError(RuntimeError):
