@@ -68,7 +68,7 @@ table and reports lock. Its ports, sequence and registers are in doc/pll_ctrl.md
 | mode | in | 1 coupled, 0 direct |
 | vco_en | in | 1 runs the VCO tail |
 | n_sel | in | 1 for N = 32, 0 for N = 31 |
-| icp3 to icp0 | in | pump current code, Icp = iref x (code + 1) |
+| icp4 to icp0 | in | pump current code, Icp = iref x (code + 1) |
 | cp_en | in | 0 three-states the pump |
 | preset | in | 1 ties the pump output to vmid |
 | bias_en | in | 1 runs the bias block |
@@ -133,11 +133,26 @@ floor of -155 dBc/Hz at fb, because ngspice devices are silent in transient. Eve
 |---|---|
 | band2..band0 | 0 is the lowest band; the bank capacitor of bit i is in when the bit is 0 |
 | mode | 1 coupled, 0 direct |
-| icp3..icp0 | Icp = iref x (code + 1), iref = vmid/Rref (10.2 uA at tt); the trim table sets codes 13 to 9 from band 0 to band 7 |
+| icp4..icp0 | Icp = iref x (code + 1), codes 0 to 31, iref = vmid/Rref (10.2 uA at tt); the trim table sets codes 13 to 9 from band 0 to band 7 |
 | n_sel | 1: N = 32 (5.000 GHz), 0: N = 31 (4.84375 GHz) |
 | amp_sel | 0: amp_ok asserts at 55% of the 0.84 V nominal coupled amplitude, 1: at 65% |
 
 amp_ok follows the tank envelope. After pk_clr is released, amp_ok must not be read for 100 ns.
+
+## Registers of pll_ctrl
+
+The registers are written through addr[3:0], wdata[7:0] and we, and read on rdata[7:0] one clk cycle after addr. Reset
+values and the behaviour of each bit are given in the Registers section of the pll_ctrl manual.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0x0 | CTRL | 0 enable, 1 n_sel, 2 auto_recal, 3 restart, 5:4 mode_req |
+| 0x1 | BAND | 3 override, 2:0 band |
+| 0x2 | ICP | 5 override, 4:0 icp |
+| 0x3 | MARGIN | 7:0 out-of-range margin in counts |
+| 0x4 | STATUS | 7 lock, 6 lol_sticky, 5 cal_fail, 4 fallback, 3 start_fail, 2:0 state |
+| 0x5, 0x6 | COUNT | bits 7:0 and 11:8 of the last window count, read only |
+| 0x8 to 0xF | ICP_TABLE | 4:0 pump code of band (address - 8) |
 
 ## Plots
 

@@ -28,7 +28,7 @@ oscillator runs. Its reset is released by the second fb edge, and until then the
 | rdata[7:0] | out | register read, valid one clk cycle after addr |
 | band[2:0] | out | VCO band, 0 the lowest frequency |
 | mode | out | 1 coupled, 0 direct |
-| icp[3:0] | out | pump current code |
+| icp[4:0] | out | pump current code, 0 to 31 |
 | n_sel | out | 1 for N = 32, 0 for N = 31 |
 | cp_en | out | 1 enables the pump |
 | preset | out | 1 ties the pump output to vmid |
@@ -75,12 +75,13 @@ In TRACK the controller keeps a running sum of (count − 512) over abutting win
 TRACK and at each loss of lock. While unlocked, the sum restarts from zero whenever it leaves ±1, and lock is asserted
 when the sum has stayed within ±1 for two windows (6.55 us). While locked, loss of lock is declared when the sum leaves
 ±2. A loss of lock clears lock, sets lol_sticky and, with auto_recal, returns to SEARCH. If that search picks the same
-band and lock is lost again, cal_fail is raised. cal_fail is also raised when 16 windows end without lock since entry
-to TRACK or the last loss of lock.
+band and lock is lost again before it has held for 256 windows (0.84 ms), cal_fail is raised. After 256 windows of held
+lock the band counts as good again, so a slip long afterwards gets a fresh recalibration. cal_fail is also raised when
+16 windows end without lock since entry to TRACK or the last loss of lock.
 
 The sum carries the phase of fb against the target, so a loop pinned just short of a band end is caught. A loop 0.5
 counts short asserts lock for a few windows before the sum leaves ±2, which is why a repeated band after a
-recalibration raises cal_fail.
+recalibration raises cal_fail when it slips again soon.
 
 ## Locked mode change
 
@@ -96,18 +97,17 @@ direct swing raises start_fail and stops the oscillator.
 |---|---|---|---|---|
 | 0x0 | CTRL | 0 enable, 1 n_sel, 2 auto_recal, 3 restart, 5:4 mode_req | 0x02 | mode_req 0 auto, 1 direct, 2 coupled (3 acts as auto). restart reads 0. |
 | 0x1 | BAND | 3 override, 2:0 band | override 0, band 3 | reads return the band in use |
-| 0x2 | ICP | 4 override, 3:0 icp | override 0, code 0 | reads return the code in use |
-| 0x3 | ICP_TABLE | 3:0 band 0, 7:4 band 1 | ICP_TABLE_RESET | |
-| 0x4 | ICP_TABLE | 3:0 band 2, 7:4 band 3 | ICP_TABLE_RESET | |
-| 0x5 | ICP_TABLE | 3:0 band 4, 7:4 band 5 | ICP_TABLE_RESET | |
-| 0x6 | ICP_TABLE | 3:0 band 6, 7:4 band 7 | ICP_TABLE_RESET | |
-| 0x7 | MARGIN | 7:0 out-of-range margin in counts | 0x04 | |
-| 0x8 | STATUS | 7 lock, 6 lol_sticky, 5 cal_fail, 4 fallback, 3 start_fail, 2:0 state | 0x00 | writing 1 to bit 6 clears lol_sticky |
-| 0x9 | COUNT | 7:0 of the last window count | 0x00 | read only |
-| 0xA | COUNT | 3:0 holds bits 11:8 | 0x00 | read only |
+| 0x2 | ICP | 5 override, 4:0 icp | override 0, code 0 | reads return the code in use |
+| 0x3 | MARGIN | 7:0 out-of-range margin in counts | 0x04 | |
+| 0x4 | STATUS | 7 lock, 6 lol_sticky, 5 cal_fail, 4 fallback, 3 start_fail, 2:0 state | 0x00 | writing 1 to bit 6 clears lol_sticky |
+| 0x5 | COUNT | 7:0 of the last window count | 0x00 | read only |
+| 0x6 | COUNT | 3:0 holds bits 11:8 | 0x00 | read only |
+| 0x7 | | | | reads 0, writes are ignored |
+| 0x8 to 0xF | ICP_TABLE | 4:0 pump code of band (address - 8) | ICP_TABLE_RESET | bits 7:5 read 0 and are ignored on write |
 
-ICP_TABLE_RESET comes from `rtl/pll_ctrl_trim.svh`, which is generated from the committed trim table, with band 0's code
-in bits 3:0.
+The table holds one band a register, so a band's code is changed with a single write. ICP_TABLE_RESET is a 40-bit
+parameter in `rtl/pll_ctrl_trim.svh`, which is generated from the committed trim table, with band 0's code in bits 4:0
+and band 7's in bits 39:35.
 
 ## Verification
 
@@ -116,7 +116,15 @@ The reset test (`tb/pll_ctrl_reset_tb.sv`) resets the controller with fb held lo
 the first window and then enabled with fb and amp_ok low, and counts every output bit found unknown (reset_unknowns).
 The cocotb cases (`tb/test_pll_ctrl.py`) close the controller's loops around the time-stepped loop model of the typical
 block set (`data/blocks_tt.json`). The model turns band, mode, icp, n_sel, cp_en, preset and the enables into fb edges,
-and a detector model gives amp_ok from the modelled amplitude against the threshold of amp_sel.
+and a detector model gives amp_ok from the modelled amplitude against the threshold of amp_sel. A code that the block
+set's pump lacks may be held while the pump is off (an ICP override in IDLE), and fails the case only if cp_en is
+asserted with it.
+
+Stepping the model every clk cycle through 256 windows would take about 80 s a hold at the bench's rate of about 10 us
+of simulated time a second. The two cases that need a long lock therefore hold it with fb taken from an ideal clock at
+the reference rate while the model stands still. The ideal train starts in the phase of the model's last fb edge and
+stops a whole number of fb periods later, so the model resumes with no edge gained or lost. A fall of lock during the
+hold fails the case. The controller runs with its shipped count of 256 windows, and the bench sets no parameter.
 
 The detector model is harsher than the detector. It holds the peak from the release of pk_clr, it sees the old mode's
 amplitude for 200 ns after a mode change, and for 100 ns after release it drives amp_ok to the opposite of its settled
@@ -133,11 +141,13 @@ the pump and lock are asserted only in TRACK.
 | direct_swing_short | direct amplitude in band 3 at 85% of the amp_sel 0 threshold | start_fail, oscillator off, coupled mode never tried |
 | direct_start_at_820_ns, direct_start_too_late | start time 820 ns, or 1700 ns | search reached in coupled mode, or start_fail |
 | slip_and_recover | a 300 MHz oscillator offset for 1 us in lock | loss of lock, lol_sticky, lock again in the same band |
+| two_slips_far_apart | auto_recal set, the slip of slip_and_recover, lock held for 260 windows, the same slip again | each slip followed by a search back to the same band and lock, recal_same set after each search and clear after the hold, no cal_fail |
+| slips_again_within_256_windows | as two_slips_far_apart with a hold of 240 windows | recal_same still set after the hold, cal_fail after the second slip with no second search, pump off and preset |
 | frequency_drift_in_lock | a 40 MHz drift over 20 us in lock | lock held throughout, no loss of lock |
 | locked_mode_switch | mode_req to direct, then to coupled, in lock | lock held through both changes, no flag |
 | locked_switch_to_short_coupled | direct start, short coupled amplitude, mode_req to coupled in lock | back to direct mode with fallback, lock held |
 | mode_request_during_search | mode_req to direct in the second search window | search held in coupled mode, direct mode and lock after it |
-| register_block | idle after reset | reset values as in the table, writes read back, icp override applied, restart reads 0 |
+| register_block | idle after reset | reset values as in the table, writes read back with the table's bits 7:5 dropped, a write to one band's entry leaves the others and icp alone, code 22 written to band 3's entry reaches icp, ICP override to code 19 applied and read back, a code written without the override bit ignored, restart reads 0 |
 | band_and_icp_override | BAND override to the nearest band, ICP override to code 9 | no search, lock with that band and code |
 | band_7_top_half_count_short, band_7_top_two_counts_short | band 7's top (where the pump's up current runs out) 0.5 or 2 counts short of the target, MARGIN raised so that the search passes, auto_recal set | cal_fail with lol_sticky, or cal_fail with lock never asserted |
 
@@ -147,18 +157,23 @@ pll_ctrl on sky130hd in Yosys, which must finish with no latch and no error.
 
 ## Results
 
-The figures below are from one run of the logic bench at commit 61a5eb6 on 2026-12-22, with the RTL in Icarus around
-the time-stepped loop model and the typical block set of that commit (block parameters from schematic simulations at
-tt) and the trim table generated from it. They are model figures, not transistor figures.
+The figures below are from one run of the logic bench at commit 1f53efc on 2026-12-24, with the RTL in Icarus around
+the time-stepped loop model and the typical block set of that commit (`make blocks` at tt, extracted core and
+schematic blocks) and the trim table generated from the five block sets. They are model figures, not transistor
+figures.
 
 | Figure | Limit | Value |
 |---|---|---|
-| failures | 0 | 0 of 18 cases |
-| cases | at least 8 | 18 |
+| failures | 0 | 0 of 20 cases |
+| cases | at least 8 | 20 |
 | reset_unknowns | 0 | 0 over 57 checks |
-| relock after a locked mode change, printed by locked_mode_switch | | 2.62 us to direct, 2.71 us back to coupled |
-| bench time, wall-clock | | 85 s |
+| relock after a locked mode change, printed by locked_mode_switch | | 1.53 us to direct, 1.42 us back to coupled |
+| cocotb time of two_slips_far_apart and slips_again_within_256_windows | | 16.2 s and 12.5 s |
+| bench time, wall-clock | | 115 s |
+
+The bench time was measured while other benches shared the machine. At commit c291d26, before the two slip cases, the
+bench took 87 s.
 
 A deliberate fault for the sign-off (`tests/faults/logic-range-compare.patch`) inverts the upper out-of-range compare of
-the search, which the lock cases and target_above_band_7 catch. Applied to a copy at commit 61a5eb6 it gave 11
-failures in 18 cases.
+the search, which the lock cases and target_above_band_7 catch. Applied to a copy at commit 1f53efc it gave 13
+failures in 20 cases.
