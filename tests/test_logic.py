@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -148,3 +149,12 @@ def test_window_count_at_the_target():
 def test_bench_reads_the_committed_table():
     table = trim.read_csv()
     assert pll_ctrl_bench.trim_table() == [table[band]["code"] for band in range(8)]
+
+
+def test_bench_addresses_match_the_rtl():
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    found = {name: int(value, 16) for name, value in re.findall(r"\bA_(\w+)\s*=\s*4'h([0-9a-fA-F])", text)}
+    assert found == {"CTRL": pll_ctrl_bench.CTRL, "BAND": pll_ctrl_bench.BAND, "ICP": pll_ctrl_bench.ICP,
+                     "MARGIN": pll_ctrl_bench.MARGIN, "STATUS": pll_ctrl_bench.STATUS,
+                     "COUNT_LOW": pll_ctrl_bench.COUNT_LOW, "COUNT_HIGH": pll_ctrl_bench.COUNT_HIGH}
+    assert "assign table_addr = addr[3];" in text and pll_ctrl_bench.TABLE == 0x8
