@@ -49,6 +49,9 @@ ikick 0 tank_p pwl({kicks})
 ipush 0 xcore.psrc dc 0
 {fixtures}
 
+* klu for the transients, sparse for .noise, which klu gets wrong
+.options {solver}
+
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds

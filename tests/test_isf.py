@@ -550,3 +550,36 @@ def test_direct_mode_has_no_gate_group_and_judges_vb_against_the_gates():
     measured["vb"] = runs((0, 0), (0, 0), (1.0, 1.8))["vb"]
     with pytest.raises(spice.SimulationError, match="freeing the vb nets"):
         bench.group_steps(measured, mode=0)
+
+
+class Captured(Exception):
+    pass
+
+
+def captured_decks(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    decks = {}
+
+    def run(title, body, name, minutes=30):
+        decks[name] = body
+        raise Captured(name)
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def solvers(deck):
+    return re.findall(r"(?im)^\s*\.?options?\b.*\b(klu|sparse)\b", deck)
+
+
+def test_transients_run_on_klu_and_the_noise_run_on_sparse(monkeypatch):
+    decks = captured_decks(monkeypatch)
+    phases = 2 * np.pi * np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
+    nets = {net: np.full(phases.size, 0.9) for net in bench.FORCED}
+    for call in (lambda: bench.probe([(4, 0.9, 1)], "probe"), lambda: bench.kick_run(4, 0.9, 1, "kicks"),
+                 lambda: bench.noise_sources(4, 0.9, 1, phases, nets, FREQUENCY, "noise")):
+        with pytest.raises(Captured):
+            call()
+    assert solvers(decks["probe"]) == ["klu"]
+    assert solvers(decks["kicks_reference"]) == ["klu"]
+    assert solvers(decks["noise"]) == ["sparse"]

@@ -77,10 +77,11 @@ def coil_inductance():
     return float(found[1]) * scale[unit]
 
 
-def _body(band, vctrl, mode, runs, kicks=STARTUP, fixtures=""):
+def _body(band, vctrl, mode, runs, kicks=STARTUP, fixtures="", solver="klu"):
     vdd = spice.vdd()
     bits = {f"band{bit}": ((band >> bit) & 1) * vdd for bit in range(3)}
-    fields = dict(bits, vdd=vdd, vctrl=f"{vctrl:.6g}", mode=mode * vdd, kicks=kicks, runs=runs, fixtures=fixtures)
+    fields = dict(bits, vdd=vdd, vctrl=f"{vctrl:.6g}", mode=mode * vdd, kicks=kicks, runs=runs, fixtures=fixtures,
+                  solver=solver)
     return spice.level("coil") + "\n" + spice.deck("isf", fields)
 
 
@@ -240,7 +241,7 @@ def _configurations(mode):
 
 
 def _noise_lines(phases, nets, frequency, mode=1):
-    lines, tags = ["option sparse"], []
+    lines, tags = [], []
     carrier = f"lin 2 {frequency:.6e} {2 * frequency:.6e}"
     low = f"dec 2 {LOW_FREQUENCIES[0]:g} {LOW_FREQUENCIES[-1]:g}"
     outputs = {"p": "v(sp)", "n": "v(sn)", "d": "v(sp,sn)"}
@@ -335,8 +336,8 @@ def noise_sources(band, vctrl, mode, phases, nets, frequency, name):
     """
     configurations = _configurations(mode)
     lines, tags = _noise_lines(phases, nets, frequency, mode)
-    text = spice.run(f"oscillator noise at the bias points, {name}", _body(band, vctrl, mode, "\n".join(lines),
-                                                                       fixtures=FIXTURES), name, minutes=15)
+    body = _body(band, vctrl, mode, "\n".join(lines), fixtures=FIXTURES, solver="sparse")
+    text = spice.run(f"oscillator noise at the bias points, {name}", body, name, minutes=15)
     found = _densities(text, tags)
     count = len(phases)
     measured = {}
