@@ -49,7 +49,8 @@ xpfdload refb_out fb up upb dn dnb vdd 0 pfd
 cclk clk 0 5f
 {start}
 
-.options method=trap
+* transient only, so klu is safe here (it breaks .noise)
+.options method=trap klu
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
@@ -60,19 +61,27 @@ save v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(
 
 * the source starts at the wanted swing and is trimmed by two short runs, so that every step sees the same tank
 * amplitude; an ac run for its gain would need an operating point without the held counters' clock
+* the sources are altered in place, since a reset reloads the whole deck
+let first = {before} * {supply}
+let second = {after} * {supply}
+set first = "$&first"
+set second = "$&second"
 foreach frequency {frequencies}
-  alterparam fin = $frequency
   let switch = {settle} * 32 / $frequency
+  let turn = $&switch + 100p
   let stop = 2 * {settle} * 32 / $frequency
   let step = 1 / ({points} * $frequency)
   set switch = "$&switch"
+  set turn = "$&turn"
   set stop = "$&stop"
   set step = "$&step"
   set source = {amplitude}
   destroy all
   repeat 2
-    alterparam ain = $source
-    reset
+    let half = $source / 2
+    set half = "$&half"
+    alter @vsp[sin] = [ {middle} $half $frequency 0 0 0 ]
+    alter @vsn[sin] = [ {middle} -$half $frequency 0 0 0 ]
     tran $step 3n 0 $step
     let tank = v(tank_p) - v(tank_n)
     meas tran high max tank from=2n to=3n
@@ -81,9 +90,11 @@ foreach frequency {frequencies}
     set source = "$&source"
     destroy all
   end
-  alterparam ain = $source
-  alterparam tswitch = $switch
-  reset
+  let half = $source / 2
+  set half = "$&half"
+  alter @vsp[sin] = [ {middle} $half $frequency 0 0 0 ]
+  alter @vsn[sin] = [ {middle} -$half $frequency 0 0 0 ]
+  alter @vnsel[pwl] = [ 0 $first $switch $first $turn $second ]
   tran $step $stop 0 $step
   meas tran prescaler avg i(vmpre) from=1n to=$stop
   meas tran counters avg i(vmcount) from=1n to=$stop

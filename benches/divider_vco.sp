@@ -1,6 +1,4 @@
 armswing-synth divider fed by the oscillator at its band 7 top, vctrl at vdd
-.param tswitch = 1
-.param modesel = 1
 
 vdd vdd 0 {vdd}
 ven bias_en 0 {vdd}
@@ -14,7 +12,7 @@ vvctrl vctrl 0 {vdd}
 vband2 band2 0 {vdd}
 vband1 band1 0 {vdd}
 vband0 band0 0 {vdd}
-vmode mode 0 {modesel*vdd}
+vmode mode 0 {vdd}
 vvcoen vco_en 0 {vdd}
 xpeak tank_p tank_n ipk vmid amp_sel pk_clr amp_ok vdd 0 peakdet
 vampsel amp_sel 0 0
@@ -27,8 +25,8 @@ ikick 0 tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
 * reference buffer output stand-in with real edges
 vref refsource 0 pulse(0 {vdd} 1n 60p 60p 3.14n 6.4n)
 rref refsource refb_out 100
-* n_sel 1 (N 32) until tswitch, then 0 (N 31)
-vnsel nselsource 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch+100p} 0)
+* n_sel 1 (N 32) until the switch, then 0 (N 31)
+vnsel nselsource 0 pwl(0 {vdd} {switch} {vdd} {{switch}+100p} 0)
 rnsel nselsource n_sel 1k
 
 * zero-volt sources meter each cell's supply
@@ -44,7 +42,8 @@ xpfdload refb_out fb up upb dn dnb vdd 0 pfd
 * estimated controller clock input
 cclk clk 0 5f
 
-.options method=trap
+* transient only, so klu is safe here (it breaks .noise)
+.options method=trap klu
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
@@ -52,10 +51,10 @@ optran 1 1 1 1p 10p 0
 set wr_singlescale
 set wr_vecnames
 save v(tank_p) v(tank_n) v(fb) v(pout) v(mc) v(xpre.q2p) v(xpre.q2n) i(vmpre) i(vmcount)
-alterparam tswitch = {switch}
+* the mode is altered in place, because a reset reloads the whole deck
 foreach mode {modes}
-  alterparam modesel = $mode
-  reset
+  let level = $mode * {supply}
+  alter vmode dc = $&level
   tran {step} {stop} 0 {step}
   meas tran prescaler avg i(vmpre) from={start} to={stop}
   meas tran counters avg i(vmcount) from={start} to={stop}

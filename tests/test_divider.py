@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -253,3 +255,49 @@ def test_start_line_forces_every_flop(monkeypatch):
     for state in ("1000000", "100000012", "1000000x"):
         with pytest.raises(ValueError):
             divider.start_line(state)
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.fixture
+def decks(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    found = {}
+
+    def run(title, body, name, minutes=30):
+        found[name] = body
+        raise Captured(name)
+
+    monkeypatch.setattr(divider.spice, "run", run)
+    return found
+
+
+def control(deck):
+    return deck[deck.index(".control"):deck.index(".endc")]
+
+
+def test_oscillator_deck_alters_the_mode_in_place(decks):
+    with pytest.raises(Captured):
+        divider.oscillator_runs()
+    deck = decks["divider_vco"]
+    assert not re.search(r"(?m)^\s*(reset|alterparam)\b", control(deck))
+    assert "foreach mode 1 0" in deck and "let level = $mode * 1.8" in deck
+    switch = divider.VCO_START + divider.VCO_SETTLE * 32 / divider.VCO_GUESS
+    assert f"pwl(0 {{vdd}} {switch:.4e} {{vdd}} {{{switch:.4e}+100p}} 0)" in deck
+    assert re.search(r"(?m)^\.options method=trap klu$", deck)
+
+
+@pytest.mark.parametrize("before, after", [(1, 0), (0, 1)])
+def test_sine_deck_alters_the_sources_in_place(decks, before, after):
+    with pytest.raises(Captured):
+        divider.sine_runs([5e9, 6e9], 0.8, before, after, prefix="sine")
+    deck = decks["sine"]
+    assert not re.search(r"(?m)^\s*(reset|alterparam)\b", control(deck))
+    assert f"let first = {before} * 1.8" in deck and f"let second = {after} * 1.8" in deck
+    assert "foreach frequency 5.00000e+09 6.00000e+09" in deck
+    assert control(deck).count("alter @vsp[sin] = [ 0.9 $half $frequency 0 0 0 ]") == 2
+    assert control(deck).count("alter @vsn[sin] = [ 0.9 -$half $frequency 0 0 0 ]") == 2
+    assert "alter @vnsel[pwl] = [ 0 $first $switch $first $turn $second ]" in deck
+    assert re.search(r"(?m)^\.options method=trap klu$", deck)

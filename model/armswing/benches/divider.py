@@ -179,7 +179,8 @@ def oscillator_runs(modes=(1, 0)):
     switch = VCO_START + VCO_SETTLE * period
     stop = switch + VCO_SETTLE * period
     parameters = {"modes": " ".join(str(mode) for mode in modes), "switch": f"{switch:.4e}", "stop": f"{stop:.4e}",
-                  "start": f"{VCO_START:.4e}", "step": f"{1 / (40 * VCO_GUESS):.4e}", "prefix": "divider_vco"}
+                  "start": f"{VCO_START:.4e}", "step": f"{1 / (40 * VCO_GUESS):.4e}", "prefix": "divider_vco",
+                  "supply": f"{spice.vdd():g}"}
     text = spice.run("divider fed by the oscillator", _deck("divider_vco", parameters), "divider_vco", minutes=20)
     found = {}
     for mode in modes:
@@ -208,7 +209,8 @@ def sine_runs(frequencies, amplitude, before=1, after=0, prefix="divider_sine", 
     """
     labels = [f"{frequency:.5e}" for frequency in frequencies]
     parameters = {"frequencies": " ".join(labels), "amplitude": f"{amplitude:.4f}", "settle": SETTLE, "points": points,
-                  "before": before, "after": after, "prefix": prefix, "start": start_line(state)}
+                  "before": before, "after": after, "prefix": prefix, "start": start_line(state),
+                  "supply": f"{spice.vdd():g}", "middle": f"{spice.vdd() / 2:g}"}
     text = spice.run("divider fed by a sine source", _deck("divider", parameters), prefix, minutes=20)
     found = {}
     for frequency, label in zip(frequencies, labels):
