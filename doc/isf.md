@@ -45,6 +45,7 @@ The estimate is independent of the choice of q_max, because q_max cancels betwee
 | kick charge | 2% of q_max, 4 ps triangle |
 | spacing | 11 cycles, first 7 left out |
 | time step | 4 ps (50 a cycle), trap |
+| solver | KLU for the transients, sparse for .noise |
 | unkicked settling | 15 ns |
 | bias points | 6, evenly spaced over the last settled cycle before the first kick |
 
@@ -54,7 +55,7 @@ At each bias point the tank nets and the tail node (xcore.psrc) are held by sour
 the cycle, and the gate nets (xcore.gate_p, xcore.gate_n) and the level-shift node (xcore.vb) are held through
 inductors. .noise then gives the short-circuit noise currents into tank_p and tank_n, and into the difference of the
 two, which yields their correlation. The sweep runs from 1 kHz to 100 MHz at two points a decade for the offsets, and
-at f0 for the carrier and its harmonics. The noise runs use the sparse solver.
+at f0 for the carrier and its harmonics. The noise runs use the sparse solver, because KLU gives wrong .noise results.
 
 
 | Group | Density | Path to the phase |
@@ -175,19 +176,21 @@ Run: isf bench of commit d0e9078ad4, extracted core, finished 2026-12-24 04:51 U
 
 ## Run time
 
-The bench's budget is 5 minutes a corner. At tt it took 313 s (5.2 minutes) at commit d663d80 on 2026-12-23, on a
-machine shared with other work, against 8.6 minutes at commit 2c0efb1. The run split as follows:
+The bench's budget is 4 minutes a corner, and it is missed. The transients run on KLU and the noise runs on the sparse
+solver. KLU cut the bench's ngspice CPU time at tt from 240 s to 220 s, with the decks of both versions run side by
+side on 2026-12-24, and left every figure unchanged. The CI times of commit d0e9078 (4.9 to 5.5 minutes) scaled by
+that 8% give 4.5 to 5.0 minutes a corner. The CPU time of the run at tt split as follows.
 
-| Step | Time (s) |
+| Step | CPU time (s) |
 |---|---|
-| band bisection (2 runs of two 10 ns probes) and vctrl probe (2 runs) | 27 |
-| coupled mode: unkicked and pushing runs, kicked run, noise | 62, 52, 26 |
-| direct mode: unkicked and pushing runs, kicked run, noise | 64, 61, 21 |
+| band bisection (2 runs of two 10 ns probes) and vctrl probe (2 probes) | 21 |
+| coupled mode: unkicked and pushing runs, kicked run, noise | 43, 42, 12 |
+| direct mode: unkicked and pushing runs, kicked run, noise | 48, 44, 9 |
 
-Four transients of about 130 ns at a 4 ps step take 76% of the time. Their length is set by 50 kicks 11 cycles apart,
-and their step by 50 steps a cycle. Taking the coupled-mode ISF for direct mode would save the direct kicked run, but
-it moves the direct-mode figure at 1 MHz by 1.7 dB at tt and was not done. The note "isf bench time" gives the
-comparisons.
+Four transients of about 130 ns at a 4 ps step take 80% of the time. Their length is set by 50 kicks 11 cycles apart,
+and their step by 50 steps a cycle. A spacing of 10 cycles would save about 9% of each, but it moves the figure at
+1 MHz by 0.4 dB at tt. Taking the coupled-mode ISF for direct mode would save the direct kicked run, but it moves the
+direct-mode figure at 1 MHz by 1.7 dB at tt. Neither was done. The note "isf bench time" gives the comparisons.
 
 ## Assumptions and limits
 
