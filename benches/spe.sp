@@ -27,8 +27,9 @@ xclkp clkload refb_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1
 xclkn clkload refb_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
 
 * fb from an inverter sized as the counters' output driver, its input driven as a TSPC stage drives it
-* (120 ps edges through 1 kohm); lead aligns the fb and refb_out edges at zero skew
-vfb fbsource 0 pulse({vdd} 0 {first+skew-lead} 120p 120p {0.5/fref-120p} {1/fref})
+* (120 ps edges through 1 kohm); lead aligns the fb and refb_out edges at zero skew, and the wave may move
+* each cycle's edge by a skew of its own
+vfb fbsource 0 pwl({fbwave})
 rfb fbsource fbdrive 1k
 xfbp fb fbdrive vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
 xfbn fb fbdrive 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
@@ -56,7 +57,9 @@ vctrl vctrl 0 {vhold}
 * the pfd starts reset and C1 starts at vctrl, because the operating point may latch up or dn
 .ic v(vcp)={vhold} v(xpfd.qu)=0 v(xpfd.qd)=0
 
-.options method=trap
+* trtol 0.3 (from 7) places the time steps on the pump pulses, where the charge is made, so a 40 ps step limit
+* reads the charge as closely as 5 ps does with the default
+.options method=trap trtol=0.3
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
@@ -65,20 +68,23 @@ set wr_singlescale
 set wr_vecnames
 save i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn) v(upb) v(dnb)
 
-* zero skew at each point of the vctrl range
+* each point of the vctrl range, the pump code set after the reset that would restore it
 foreach point {points}
   alterparam vhold = $point
   alterparam skew = 0
   reset
+{code}
   tran {tstep} {tstop} 0 {tmax}
-  wrdata spe_{$point}.dat i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn) v(upb) v(dnb)
+  wrdata {name}_{$point}.dat i(vsense) i(vddbuf) i(vddpfd) i(vddcp) v(refb_out) v(fb) v(up) v(dn) v(upb) v(dnb)
   destroy all
 end
 
 * fb late by a known skew at vmid gives the pump current
-alterparam vhold = {middle}
-alterparam skew = {skew}
-reset
-tran {tstep} {tstop} 0 {tmax}
-wrdata spe_skew.dat i(vsense) v(refb_out) v(fb)
+if {skewed}
+  alterparam vhold = {middle}
+  alterparam skew = {skew}
+  reset
+  tran {tstep} {tstop} 0 {tmax}
+  wrdata spe_skew.dat i(vsense) v(refb_out) v(fb)
+end
 .endc

@@ -171,3 +171,178 @@ def test_code_bits_of_the_pump_code():
         spe.code_bits(16)
     with pytest.raises(measure.MeasureError):
         spe.code_bits(1.5)
+
+
+SWEEP = np.array([-50, -20, -10, -5, 0, 5, 10, 20, 50]) * 1e-12
+ICP = 120e-6
+
+
+def test_gains_of_a_linear_pump_are_one():
+    # a constant input offset and a constant charge are not gain
+    measured = SWEEP - 7e-12
+    charges = ICP * measured + 0.3e-15
+    gains = spe.incremental_gains(SWEEP, measured, charges, ICP)
+    assert gains == pytest.approx(np.ones(8), rel=1e-9)
+
+
+def test_dead_zone_near_zero_skew_gives_no_gain():
+    # no charge within 7 ps of zero skew
+    charges = ICP * np.sign(SWEEP) * np.clip(np.abs(SWEEP) - 7e-12, 0, None)
+    gains = spe.incremental_gains(SWEEP, SWEEP, charges, ICP)
+    assert gains == pytest.approx([1, 1, 0.6, 0, 0, 0.6, 1, 1], abs=1e-9)
+    assert spe.least_gain({"mid": gains})[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_step_on_one_side_is_read_at_its_value():
+    charges = np.where(SWEEP > 0, ICP, 0.8 * ICP) * SWEEP
+    gains = spe.incremental_gains(SWEEP, SWEEP, charges, ICP)
+    assert gains[:4] == pytest.approx(np.full(4, 0.8), rel=1e-9)
+    assert gains[4:] == pytest.approx(np.ones(4), rel=1e-9)
+
+
+def test_gains_are_taken_over_the_dc_current():
+    charges = ICP * SWEEP
+    assert spe.incremental_gains(SWEEP, SWEEP, charges, 2 * ICP) == pytest.approx(np.full(8, 0.5), rel=1e-9)
+
+
+def test_reversed_pump_gives_negative_gain():
+    gains = spe.incremental_gains(SWEEP, SWEEP, -ICP * SWEEP, ICP)
+    assert gains == pytest.approx(np.full(8, -1), rel=1e-9)
+
+
+def test_swapped_or_lost_edges_fail():
+    charges = ICP * SWEEP
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP, -SWEEP, charges, ICP)
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP, np.full(9, -7e-12), charges, ICP)
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP[::-1], SWEEP[::-1], charges[::-1], ICP)
+
+
+def test_measured_step_must_follow_the_requested_step():
+    measured = SWEEP.copy()
+    measured[5] += 0.9e-12
+    spe.incremental_gains(SWEEP, measured, ICP * measured, ICP)
+    measured[5] += 0.3e-12
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP, measured, ICP * measured, ICP)
+
+
+def test_garbled_gain_input_fails():
+    charges = ICP * SWEEP
+    broken = charges.copy()
+    broken[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP, SWEEP, broken, ICP)
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP, SWEEP, charges[:-1], ICP)
+    with pytest.raises(measure.MeasureError):
+        spe.incremental_gains(SWEEP[:1], SWEEP[:1], charges[:1], ICP)
+    for current in (0.0, -ICP, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            spe.incremental_gains(SWEEP, SWEEP, charges, current)
+
+
+def test_least_gain_in_either_order():
+    low, mid = [1.1, 0.74, 0.9], [1.05, 1.2]
+    assert spe.least_gain({"low": low, "mid": mid}) == (0.74, "low")
+    assert spe.least_gain({"mid": mid, "low": low}) == (0.74, "low")
+    assert spe.least_gain({"mid": [1.0, 0.95], "high": [0.97]}) == (0.95, "mid")
+    with pytest.raises(measure.MeasureError):
+        spe.least_gain({})
+    with pytest.raises(measure.MeasureError):
+        spe.least_gain({"low": [1.0, float("nan")]})
+
+
+def test_cycle_skews_of_known_edges():
+    skews = np.array([-50e-12, 5e-12, 20e-12])
+    times = 1e-9 + PERIOD * np.arange(3)
+    t, reference = edges(times, PERIOD / 2)
+    _, feedback = edges(times + skews, PERIOD / 2)
+    found = spe.cycle_skews(t, reference, feedback, 0.9, 1e-9 - PERIOD / 4, PERIOD, 3)
+    assert found == pytest.approx(skews, abs=1e-14)
+    swapped = spe.cycle_skews(t, feedback, reference, 0.9, 1e-9 - PERIOD / 4, PERIOD, 3)
+    assert swapped == pytest.approx(-skews, abs=1e-14)
+
+
+def test_cycle_without_its_reference_edge_fails():
+    times = 1e-9 + PERIOD * np.arange(3)
+    t, reference = edges(times[[0, 2]], PERIOD / 2)
+    _, feedback = edges(times, PERIOD / 2)
+    with pytest.raises(measure.MeasureError):
+        spe.cycle_skews(t, reference, feedback, 0.9, 1e-9 - PERIOD / 4, PERIOD, 3)
+    with pytest.raises(measure.MeasureError):
+        spe.cycle_skews(t, reference, feedback, 0.9, 1e-9 - PERIOD / 4, PERIOD, 0)
+
+
+def wave_times(text, first=1e-9, skew=0.0, lead=spe.LEAD):
+    fields = text.split()
+    times = [eval(field.strip("{}"), {"first": first, "skew": skew, "lead": lead}) for field in fields[2::2]]
+    return np.array(times), fields[3::2]
+
+
+def test_fb_wave_moves_each_cycle_by_its_offset():
+    times, levels = wave_times(spe.fb_wave([0.0, 0.0, -50e-12]))
+    falls = 1e-9 - spe.LEAD + spe.PERIOD * np.arange(3) + [0, 0, -50e-12]
+    assert times[0::4] == pytest.approx(falls, abs=1e-16)
+    assert times[1::4] - times[0::4] == pytest.approx(np.full(3, spe.FB_EDGE), abs=1e-16)
+    assert times[2::4] - times[0::4] == pytest.approx(np.full(3, spe.PERIOD / 2), abs=1e-16)
+    assert levels[:4] == ["{vdd}", "0", "0", "{vdd}"]
+
+
+def test_fb_wave_refuses_crossed_or_garbled_offsets():
+    with pytest.raises(measure.MeasureError):
+        spe.fb_wave([0.0, -3.3e-9])
+    with pytest.raises(measure.MeasureError):
+        spe.fb_wave([0.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        spe.fb_wave([])
+
+
+def test_code_lines_follow_the_deck_icp_sources():
+    four = "vicp3 icp3 0 {vdd}\nvicp2 icp2 0 {vdd}\nVICP1 icp1 0 0\nvicp0 icp0 0 {vdd}\n"
+    lines = spe.code_lines(four, 11, 1.8)
+    assert lines.split("\n") == ["  alter vicp3 = 1.8000", "  alter vicp2 = 0.0000", "  alter vicp1 = 1.8000",
+                                 "  alter vicp0 = 1.8000"]
+    five = "vicp4 icp4 0 0\n" + four
+    assert spe.code_lines(five, 20, 1.8).split("\n")[:3] == ["  alter vicp4 = 1.8000", "  alter vicp3 = 0.0000",
+                                                             "  alter vicp2 = 1.8000"]
+    with pytest.raises(measure.MeasureError):
+        spe.code_lines(four, 16, 1.8)
+    with pytest.raises(measure.MeasureError):
+        spe.code_lines(four, 2.5, 1.8)
+    with pytest.raises(measure.MeasureError):
+        spe.code_lines("vicp3 icp3 0 0\nvicp1 icp1 0 0\n", 1, 1.8)
+    with pytest.raises(measure.MeasureError):
+        spe.code_lines("", 1, 1.8)
+
+
+def test_sweep_deck_is_filled_and_sets_the_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    body = spe.spe_deck(["0.3500"], "0.9000", np.zeros(4), 3e-8, code=11, name="sweep")
+    assert "alter vicp2 = 0.0000" in body and "alter vicp0 = 1.8000" in body
+    assert "wrdata sweep_{$point}.dat" in body and "if 0" in body
+    plain = spe.spe_deck(["0.3500"], "0.9000", np.zeros(4), 3e-8, skewed=True)
+    assert "alter vicp" not in plain and "if 1" in plain
+
+
+def test_nearest_band_in_either_order():
+    assert spe.nearest_band([4.90e9, 4.98e9, 5.03e9], 5.0e9) == 1
+    assert spe.nearest_band([5.03e9, 4.98e9, 4.90e9], 5.0e9) == 1
+    assert spe.nearest_band([4.90e9, 5.01e9, 5.03e9], 5.0e9) == 1
+    with pytest.raises(measure.MeasureError):
+        spe.nearest_band([4.9e9, float("nan")], 5.0e9)
+    with pytest.raises(measure.MeasureError):
+        spe.nearest_band([], 5.0e9)
+
+
+def test_trimmed_code_reads_the_shipped_table(tmp_path):
+    from armswing import trim
+    band, code = spe.trimmed_code("tt")
+    assert code == trim.read_csv(trim.CSV)[band]["code"]
+    with pytest.raises(measure.MeasureError):
+        spe.trimmed_code("typical")
+    with pytest.raises(trim.TrimError):
+        spe.trimmed_code("tt", tmp_path / "missing.csv")
