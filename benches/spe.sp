@@ -57,8 +57,8 @@ vctrl vctrl 0 {vhold}
 * the pfd starts reset and C1 starts at vctrl, because the operating point may latch up or dn
 .ic v(vcp)={vhold} v(xpfd.qu)=0 v(xpfd.qd)=0
 
-* trtol 0.3 (from 7) places the time steps on the pump pulses, where the charge is made, so a 40 ps step limit
-* reads the charge as closely as 5 ps does with the default
+* trtol 0.3 (from 7) places the time steps on the pump pulses, where the charge is made, so a step limit of
+* 40 ps (skew sweep) or 80 ps reads the charge as closely as 5 ps does with the default
 .options method=trap trtol=0.3
 .control
 set num_threads=1

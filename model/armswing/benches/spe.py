@@ -18,7 +18,7 @@ CYCLES = 2
 SKEW = 400e-12
 EDGE = 0.35
 TSTEP = "1p"
-TMAX = "40p"
+TMAX = "80p"
 CODE = 13
 FB_EDGE = 120e-12
 
@@ -35,6 +35,7 @@ SWEEP = (-50e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12, 50e-12)
 # charge change from the previous skew
 HOLD = 2
 STEP_TOLERANCE = 1e-12
+SWEEP_TMAX = "40p"
 
 
 def cycle_charges(t, current, start, period, cycles):
@@ -170,12 +171,12 @@ def code_lines(deck, code, vdd):
     return "\n".join(f"  alter vicp{bit} = {vdd * ((int(code) >> bit) & 1):.4f}" for bit in reversed(bits))
 
 
-def spe_deck(points, middle, offsets, stop, skewed=False, code=None, name="spe"):
+def spe_deck(points, middle, offsets, stop, skewed=False, code=None, name="spe", tmax=TMAX):
     """The spe deck at the vctrl points (text), fb moved cycle by cycle by offsets, with the 400 ps run at middle if
     skewed. code sets the pump code in place of the deck's own."""
     lines = "" if code is None else code_lines((spice.ROOT / "benches" / "spe.sp").read_text(), code, spice.vdd())
     parameters = {"middle": middle, "first": f"{FIRST:.4e}", "lead": f"{LEAD:.4e}", "points": " ".join(points),
-                  "skew": f"{SKEW:.4e}", "tstep": TSTEP, "tstop": f"{stop:.6e}", "tmax": TMAX,
+                  "skew": f"{SKEW:.4e}", "tstep": TSTEP, "tstop": f"{stop:.6e}", "tmax": tmax,
                   "fbwave": fb_wave(offsets), "name": name, "skewed": int(bool(skewed)), "code": lines}
     return spice.deck("spe", parameters)
 
@@ -301,7 +302,7 @@ def sweep(code):
     count = offsets.size - 1
     start = FIRST + 0.75 * PERIOD
     stop = start + count * PERIOD + 20e-12
-    body = spe_deck(names.values(), names["mid"], offsets, stop, code=code, name="sweep")
+    body = spe_deck(names.values(), names["mid"], offsets, stop, code=code, name="sweep", tmax=SWEEP_TMAX)
     spice.run("pfd and pump gain near zero skew", body, "sweep", minutes=20)
     pump = cp.sweep(codes=(code,), vctrl=list(points.values()), enable=False)
     vcp, up, dn = pump["codes"][code]
