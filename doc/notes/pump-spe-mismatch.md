@@ -4,7 +4,7 @@ The spe bench draws 10 seeded mismatch samples at each corner against a limit of
 
 ## Bench
 
-Since attempt 2 the bench settles for 3 reference cycles and measures 2, with a maximum step of 10 ps. Without mismatch at tt its figures agree with a 5 ps step within 0.2 ps. One sample of one corner takes about 30 s on one core. Since commit 045267c it settles for 2 cycles, with trtol 0.3 and an 80 ps step limit, which moves no error of the ten tt samples by more than 0.5 ps and takes about 14 s of ngspice time a sample (note on the spe bench time). The same run with more nodes saved moved the low end of one sample by 2.5 ps, so the worst samples carry a numerical spread of that order.
+Since attempt 2 the bench settles for 3 reference cycles and measures 2, with a maximum step of 10 ps. Without mismatch at tt its figures agree with a 5 ps step within 0.2 ps. One sample of one corner takes about 30 s on one core. The same run with more nodes saved moved the low end of one sample by 2.5 ps, so the worst samples carry a numerical spread of that order. Since commit 045267c it settles for 2 cycles, with trtol 0.3 and an 80 ps step limit, which moves no error of the ten tt samples by more than 0.5 ps and takes about 14 s of ngspice time a sample (note on the spe bench time).
 
 ## Attempts
 
