@@ -9,7 +9,7 @@ vss vss 0 0
 vref refsource 0 pulse(0 {vdd} {tref} 40p 40p {0.5/fref-40p} {1/fref})
 rref refsource ref 50
 
-xpll ref lo_p lo_n vctrl fb clk amp_ok band2 band1 band0 mode vco_en n_sel icp3 icp2 icp1 icp0 cp_en preset
+xpll ref lo_p lo_n vctrl fb clk amp_ok band2 band1 band0 mode vco_en n_sel icp4 icp3 icp2 icp1 icp0 cp_en preset
 + bias_en amp_sel pk_clr vdd vss pll
 cload lo_p lo_n 100f
 * estimated controller clock input
@@ -30,6 +30,8 @@ vvcoen vcoensource 0 {vdd}
 rvcoen vcoensource vco_en 1k
 vnsel nselsource 0 {vdd}
 rnsel nselsource n_sel 1k
+vicp4 icp4source 0 {{icp4}*vdd}
+ricp4 icp4source icp4 1k
 vicp3 icp3source 0 {{icp3}*vdd}
 ricp3 icp3source icp3 1k
 vicp2 icp2source 0 {{icp2}*vdd}

@@ -10,11 +10,13 @@ rref refsource ref 50
 
 xrefbuf ref refb_out vdd vss refbuf
 xpfd refb_out fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vdd vss cp
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vdd vss cp
 xlf vcp vctrl vss lf
 xbias vdd vss bias_en itail ishift ibuf ipre iref ipk vmid vvar bias
 
 * control inputs through the output resistance of a controller cell
+vicp4 icp4source 0 {{icp4}*vdd}
+ricp4 icp4source icp4 1k
 vicp3 icp3source 0 {{icp3}*vdd}
 ricp3 icp3source icp3 1k
 vicp2 icp2source 0 {{icp2}*vdd}

@@ -40,6 +40,8 @@ xcfn fbcount fb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 cwfb fb 0 10f
 
 * pump enabled at the code under test, no preset
+* the ripple bench takes codes 0 to 15, so icp4 stays low
+vicp4 icp4 0 0
 vicp3 icp3 0 {b3*vdd}
 vicp2 icp2 0 {b2*vdd}
 vicp1 icp1 0 {b1*vdd}
@@ -47,7 +49,7 @@ vicp0 icp0 0 {b0*vdd}
 vcpen cp_en 0 {vdd}
 vpreset preset 0 0
 xpfd refb_out fb up upb dn dnb vddpfd 0 pfd
-xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vddcp 0 cp
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vddcp 0 cp
 xlf vcp vctrl 0 lf
 
 * varactors of vco_core as kit devices of their size, wells biased from vvar through their resistors and returned

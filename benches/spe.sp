@@ -39,6 +39,7 @@ xcfn fbcount fb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 cwfb fb 0 10f
 
 * pump at code 13, enabled, no preset
+vicp4 icp4 0 0
 vicp3 icp3 0 {vdd}
 vicp2 icp2 0 {vdd}
 vicp1 icp1 0 0
@@ -46,7 +47,7 @@ vicp0 icp0 0 {vdd}
 vcpen cp_en 0 {vdd}
 vpreset preset 0 0
 xpfd refb_out fb up upb dn dnb vddpfd 0 pfd
-xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en preset vmid iref vcpout vddcp 0 cp
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en preset vmid iref vcpout vddcp 0 cp
 
 * the pump current is read between pump and filter, and vctrl is held behind R3
 vsense vcpout vcp 0

@@ -100,3 +100,112 @@ def test_noise_density_rejects_garbled_or_missing_spectra():
         cp.noise_density(data["frequency"], -data["onoise_spectrum"])
     with pytest.raises(measure.MeasureError):
         cp.noise_density(data["frequency"][:3], data["onoise_spectrum"])
+
+
+def test_pulse_errors_known_answer_for_either_side():
+    widths = np.array([1e-9, 2e-9, 3e-9])
+    up = cp.pulse_errors([260e-15, 515e-15, 790e-15], widths, 260e-6)
+    assert up == pytest.approx([0.0, -0.9615385, 1.2820513], rel=1e-6)
+    dn = cp.pulse_errors([-250e-15, -520e-15, -780e-15], widths, -260e-6)
+    assert dn == pytest.approx([-3.8461538, 0.0, 0.0], abs=1e-6)
+
+
+def test_pulse_errors_catch_a_wrong_sign_or_a_halved_charge():
+    widths = np.array([1e-9, 2e-9])
+    assert cp.pulse_errors([-260e-15, -520e-15], widths, 260e-6) == pytest.approx([-200.0, -200.0])
+    assert cp.pulse_errors([130e-15, 260e-15], widths, 260e-6) == pytest.approx([-50.0, -50.0])
+
+
+def test_pulse_errors_reject_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_errors([260e-15], [1e-9, 2e-9], 260e-6)
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_errors([260e-15, float("nan")], [1e-9, 2e-9], 260e-6)
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_errors([260e-15], [0.0], 260e-6)
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_errors([260e-15], [1e-9], 0.0)
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_errors([], [], 260e-6)
+
+
+def test_pulse_schedule_runs_up_then_dn_with_one_idle_period():
+    schedule = cp.pulse_schedule(widths=(1e-9, 3e-9), repeats=2, period=6.4e-9, first=1e-9)
+    assert [side for _, side, _ in schedule] == ["up"] * 4 + ["dn"] * 4
+    assert [width for _, _, width in schedule] == [1e-9, 1e-9, 3e-9, 3e-9] * 2
+    assert schedule[3][0] == pytest.approx(1e-9 + 3 * 6.4e-9)
+    assert schedule[4][0] == pytest.approx(1e-9 + 5 * 6.4e-9)
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_schedule(widths=(4e-9,), period=6.4e-9)
+    with pytest.raises(measure.MeasureError):
+        cp.pulse_schedule(widths=())
+
+
+def test_pulse_waves_drive_one_side_at_a_time():
+    schedule = cp.pulse_schedule(widths=(2e-9,), repeats=1, period=6.4e-9, first=1e-9)
+    waves = cp.pulse_waves(schedule, 1.8, edge=50e-12, period=6.4e-9)
+
+    def level(wave, time):
+        values = np.array(wave[4:-1].split(), float)
+        return np.interp(time, values[0::2], values[1::2])
+
+    during_up, during_dn = 2e-9, 1e-9 + 2 * 6.4e-9 + 1e-9
+    assert level(waves["upwave"], during_up) == pytest.approx(0.0)
+    assert level(waves["upbwave"], during_up) == pytest.approx(1.8)
+    assert level(waves["dnwave"], during_up) == pytest.approx(1.8)
+    assert level(waves["dnbwave"], during_dn) == pytest.approx(1.8)
+    assert level(waves["upwave"], during_dn) == pytest.approx(1.8)
+    assert level(waves["upbwave"], 5e-9) == pytest.approx(0.0)
+
+
+def test_worst_keeps_the_sign_of_the_largest_magnitude_in_either_order():
+    assert cp.worst([1.0, -2.5, 2.0]) == -2.5
+    assert cp.worst([2.0, -2.5, 1.0][::-1]) == -2.5
+    assert cp.worst([3.0, -2.5]) == 3.0
+    with pytest.raises(measure.MeasureError):
+        cp.worst([])
+    with pytest.raises(measure.MeasureError):
+        cp.worst([1.0, float("nan")])
+
+
+def test_codes_hold_the_table_the_rated_and_the_top_code(monkeypatch):
+    monkeypatch.setattr(cp.trim, "read_svh", lambda: [13, 13, 13, 12, 12, 11, 10, 9])
+    assert cp.codes() == (0, 9, 10, 11, 12, 13, cp.RATED, cp.TOP)
+    monkeypatch.setattr(cp.trim, "read_svh", lambda: [21, 20, 19, 18, 17, 16, 15, 14])
+    assert cp.codes() == (0, 13, 14, 15, 16, 17, 18, 19, 20, 21, cp.RATED, cp.TOP)
+
+
+def test_codes_fail_without_a_readable_table(monkeypatch):
+    def missing():
+        raise cp.trim.TrimError("rtl/pll_ctrl_trim.svh does not exist")
+
+    monkeypatch.setattr(cp.trim, "read_svh", missing)
+    with pytest.raises(measure.MeasureError):
+        cp.codes()
+    monkeypatch.setattr(cp.trim, "read_svh", lambda: [13, 40, 13, 12, 12, 11, 10, 9])
+    with pytest.raises(measure.MeasureError):
+        cp.codes()
+
+
+def test_added_charge_error_drops_the_edge_charge():
+    widths = np.array([1e-9, 2e-9, 3e-9])
+    charges = 260e-6 * widths - 11e-15
+    assert cp.added_charge_error(charges, widths, 260e-6) == pytest.approx(0.0, abs=1e-9)
+    assert cp.added_charge_error(charges[::-1], widths[::-1], 260e-6) == pytest.approx(0.0, abs=1e-9)
+    drooping = np.array([260e-15, 500e-15, 728e-15])
+    assert cp.added_charge_error(drooping, widths, 260e-6) == pytest.approx((468 / 520 - 1) * 100, rel=1e-9)
+
+
+def test_added_charge_error_catches_a_halved_current_or_a_wrong_sign():
+    widths = np.array([1e-9, 3e-9])
+    assert cp.added_charge_error([-130e-15, -390e-15], widths, -260e-6) == pytest.approx(-50.0)
+    assert cp.added_charge_error([260e-15, 780e-15], widths, -260e-6) == pytest.approx(-200.0)
+
+
+def test_added_charge_error_rejects_too_few_or_too_close_pulses():
+    with pytest.raises(measure.MeasureError):
+        cp.added_charge_error([260e-15], [1e-9], 260e-6)
+    with pytest.raises(measure.MeasureError):
+        cp.added_charge_error([260e-15, 270e-15], [1e-9, 1.1e-9], 260e-6)
+    with pytest.raises(measure.MeasureError):
+        cp.added_charge_error([260e-15, float("nan")], [1e-9, 3e-9], 260e-6)

@@ -144,7 +144,7 @@ def settle(fitted):
     tref = (fitted["tdiv"] - 100e-12) % PERIOD + PERIOD
     parameters = {"ndiv": N, "tdiv": f"{fitted['tdiv']:.6e}", "tref": f"{tref:.6e}", "vlock": f"{fitted['vlock']:.5f}",
                   "lag": f"{PRESET:.4e}", "cgate": f"{fitted['cgate']:.4e}", "tstop": f"{SETTLE_STOP:.4e}",
-                  "table": table, "data": "settle.dat", **bits(ICP_CODE, 4, "icp")}
+                  "table": table, "data": "settle.dat", **bits(ICP_CODE, 5, "icp")}
     spice.run("loop settling run", spice.deck("loop_settle", parameters), "settle", minutes=25)
     data = spice.table(spice.folder() / "settle.dat")
     level = spice.vdd() / 2
@@ -166,7 +166,7 @@ def transistor_run(fitted, vlock, preset, name):
                   "tsave": f"{START - 3 * PERIOD:.6e}", "tcapture": f"{capture:.6e}", "preset": f"{preset:.6e}",
                   "on_cycles": ON_CYCLES, "level": f"{spice.vdd() / 2:.6g}", "high": f"{spice.vdd():.6g}",
                   "width": f"{PERIOD / 2 - 40e-12:.6e}", "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
-                  **bits(fitted["band"], 3, "band"), **bits(ICP_CODE, 4, "icp")}
+                  **bits(fitted["band"], 3, "band"), **bits(ICP_CODE, 5, "icp")}
     body = "\n".join([spice.level("coil"), spice.level("vco"), spice.level("pll"), spice.deck("loop", parameters)])
     text = spice.run(f"whole transistor loop, {name}", body, name, minutes=40)
     found = spice.figures(text)

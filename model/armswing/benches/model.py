@@ -129,9 +129,9 @@ def filter_values(netlist=None):
 
 # pump
 
-def pump_table(codes=tuple(range(16))):
-    """Pump currents of the given codes against vctrl over the working range, and vmid."""
-    found = cp.sweep(tuple(sorted(codes)), enable=False)
+def pump_table(codes=tuple(range(cp.TOP + 1))):
+    """Pump currents of the given codes against vctrl over the working range, 50 mV apart, and vmid."""
+    found = cp.sweep(tuple(sorted(codes)), vctrl=np.linspace(cp.EDGE, spice.vdd() - cp.EDGE, 23), enable=False)
     table = {"up": {}, "dn": {}}
     grid = None
     for code, (vcp, up, dn) in found["codes"].items():
