@@ -40,3 +40,27 @@ Five changes were tried with two or three tt samples and not kept:
 | follower tails doubled (120 uA each) | attempt 3 | sample 2 offset unchanged at the low end, sample 1 offset -82 mV at the high end |
 
 The offset is therefore not set by the follower's own mirrors or its gain. The next step is to measure the static up and dn difference that the follower carries at the low end in the worst samples, and the replica amplifier's offset there.
+
+## Attempt 4 at five corners
+
+Attempt 4 is the pump of issue 14 (fifth DAC bit, switched boost of the dummy follower), run with the spe bench at commit ac0dcd4 on 2026-12-24 (schematic, 10 samples a corner). The reference row is the CI run of commit d0e9078.
+
+| run | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| CI run of commit d0e9078 | 29.8 | 35.0 | 26.3 | 34.3 | 39.3 (2) |
+| attempt 4, worst sample | 36.5 (7) | 39.4 (2) | 32.5 (7) | 42.4 (7) | 45.6 (2) |
+| attempt 4 without mismatch, low, mid and high end | 2.3, -11.0, -16.0 | 11.9, -9.9, -12.9 | -2.4, -8.4, -15.0 | -2.3, -2.6, -15.5 | 18.5, 0.6, -3.8 |
+
+The row is missed at every corner. Without mismatch at tt the pump of commit c291d26 read 4.4, -5.8 and -9.0 ps with the same bench. The fifth DAC leg alone moved that to 4.9, -10.1 and -15.6 ps, and the boost with its final enables moved the low end by a further -2.5 ps. The leg adds drain and overlap capacitance on nsrc while icp4 is low, and the dummy node stands 15 mV below vcp at the high end, which would explain a shift of this sign growing toward the high end, but that was not separated. The dummy offset with both switches off is unchanged by the boost (see the table below), so the spread between samples is that of attempt 3.
+
+Dummy offset vdum - vcp with both switches off at code 13, schematic, cp bench without mismatch (before: the cp bench deck of commit ac0dcd4 run by hand on the pump of commit c291d26 with icp4 added as an unused pin, after: the cp bench at commit ac0dcd4, both 2026-12-24):
+
+| corner | before, 0.35 V | after, 0.35 V | before, vdd - 0.35 V | after, vdd - 0.35 V |
+|---|---|---|---|---|
+| tt | 6.24 mV | 6.24 mV | -15.48 mV | -15.48 mV |
+| ss_hot | 7.90 mV | 7.92 mV | -17.36 mV | -17.34 mV |
+| ff_cold | 6.04 mV | 6.02 mV | -14.26 mV | -14.30 mV |
+| ss_cold | 3.04 mV | 3.04 mV | -22.08 mV | -22.05 mV |
+| ff_hot | 9.48 mV | 10.78 mV | -18.23 mV | -18.11 mV |
+
+At ff_hot the low end is 1.3 mV worse than before. Its cause was not found before this attempt was recorded.
