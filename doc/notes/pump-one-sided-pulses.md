@@ -4,7 +4,7 @@ While only one switch conducts, the other source's current flows into the dummy 
 
 ## Boost
 
-The boost adds a second, switched output to each half of the follower. Mbpa1 and Mbpt2 mirror the two sourcing outputs (gates fa1 and ft2) and Mbnt1 and Mbnb1 the two sinking outputs (gates ft1 and fb1), ten units each at the W/L of the outputs and L 0.5. Mbsp connects the sourcing pair to vdum only while up conducts alone, and Mbsn the sinking pair only while dn conducts alone. The tails stay at 60 uA. The boost is rated for code 25, which sets 1.3 times the 200 uA that a shipped table is expected to reach, and 264 uA at tt and 284 uA at ss_cold.
+The boost adds a second, switched output to each half of the follower. Mbpa1 and Mbpt2 mirror the two sourcing outputs (gates fa1 and ft2) and Mbnt1 and Mbnb1 the two sinking outputs (gates ft1 and fb1), ten units each at the W/L of the outputs and L 0.5. Mbsp connects the sourcing pair to vdum only while up conducts alone, and Mbsn the sinking pair only while dn conducts alone. The tails stay at 60 uA. The boost is rated for code 25, which sets 1.3 times the 200 uA that a shipped table is expected to reach, and 265 uA at tt and 300 uA at ss_cold (at vmid).
 
 The enables come from upg and dnbg, the gates of the dummy-side switches. Both are high only while up conducts alone and both low only while dn conducts alone, and the three-state hold leaves the boost off. A minimum NAND and NOR take them, so that the two nets carry little extra load, and two inverters follow each gate. The first inverter has an L 0.5 half on the edge that turns the boost on, which keeps the boost out of the 250 ps one-sided windows of the enable run and of a locked loop, and the second gives the switch gate a sharp edge. Between pulses the boost is off, so the dummy offset is that of the follower alone.
 
