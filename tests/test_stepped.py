@@ -67,7 +67,7 @@ def test_filter_update_matches_the_matrix_exponential():
 
 
 def test_free_running_divider_period():
-    blocks = make_blocks()
+    blocks = make_blocks(preset_ohm=50.0)
     loop = stepped.Loop(blocks, n=32, band=3)
     loop.set(preset=True)
     loop.set(preset=False)

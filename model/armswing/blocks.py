@@ -34,6 +34,7 @@ class Blocks:
     mode_step: dict
     fref: float = 156.25e6
     generator: str = ""
+    preset_ohm: float | None = None
 
     def __post_init__(self):
         self.tuning = {mode: {int(band): _curve(curve, f"tuning {mode} band {band}")
@@ -66,6 +67,8 @@ class Blocks:
         self.gate_load = _positive(self.gate_load, "gate_load", zero=True)
         self.tdiv = _positive(self.tdiv, "tdiv", zero=True)
         self.start_ns = _positive(self.start_ns, "start_ns")
+        if self.preset_ohm is not None:
+            self.preset_ohm = _positive(self.preset_ohm, "preset_ohm")
 
         amplitude = _mapping(self.amplitude, "amplitude")
         self.amplitude = {mode: _finite(amplitude.get(mode), f"amplitude {mode}") for mode in MODES}

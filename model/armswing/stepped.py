@@ -49,15 +49,18 @@ class Filter:
 
     The state matrix is C^-1 G with G a conductance Laplacian, so it is diagonalised through the symmetric
     C^-1/2 G C^-1/2. Nothing ties the filter to ground through a resistor, so one eigenvalue is zero and the
-    forced part uses phi1(z) = (exp(z) - 1) / z.
+    forced part uses phi1(z) = (exp(z) - 1) / z. With preset (ohm) vcp is also tied to a held source through that
+    resistance, and the current given to update() is the source's voltage over it.
     """
 
-    def __init__(self, r1, c1, c2, r3, c3, gate_load):
+    def __init__(self, r1, c1, c2, r3, c3, gate_load, preset=None):
         r1, r3 = _positive(r1, "r1"), _positive(r3, "r3")
         c1, c2, c3 = _positive(c1, "c1"), _positive(c2, "c2"), _positive(c3, "c3")
         gate_load = _positive(gate_load, "gate_load", zero=True)
         g1, g3 = 1 / r1, 1 / r3
         conductance = np.array([[-g1, g1, 0.0], [g1, -g1 - g3, g3], [0.0, g3, -g3]])
+        if preset is not None:
+            conductance[1, 1] -= 1 / _positive(preset, "preset")
         capacitance = np.array([c1, c2, c3 + gate_load])
         scale = 1 / np.sqrt(capacitance)
         values, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
@@ -99,9 +102,16 @@ class Loop:
         if not isinstance(filter_values, dict):
             raise StepError("filter is not a table of r1, c1, c2, r3 and c3")
         try:
-            self.filter = Filter(*(filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")), blocks.gate_load)
+            values = [filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")]
         except KeyError as missing:
             raise StepError(f"filter has no {missing}") from None
+        self.filter = Filter(*values, blocks.gate_load)
+
+        # preset drives vcp through the measured resistance of the vmid buffer and pass gate, so C1 settles through R1
+        self.preset_ohm = getattr(blocks, "preset_ohm", None)
+        if self.preset_ohm is not None:
+            self.preset_ohm = _positive(self.preset_ohm, "preset_ohm")
+            self.preset_filter = Filter(*values, blocks.gate_load, preset=self.preset_ohm)
         self._curves = {}
         self._currents = {}
         self._steps = self._mode_steps(getattr(blocks, "mode_step", None))
@@ -218,9 +228,9 @@ class Loop:
         for name, value in (("pump", pump), ("preset", preset), ("running", running)):
             if value is not None:
                 setattr(self, name, bool(value))
+        if self.preset and self.preset_ohm is None:
+            raise StepError("the block set has no preset_ohm, so the loop cannot be preset")
         self.curve(self.band, self.mode)
-        if self.preset:
-            self.state = np.full(3, self.vmid)
 
     def lock(self, error=0.0):
         """Put the loop in lock: the filter at the lock vctrl and the next fb edge error after the next reference edge.
@@ -272,8 +282,11 @@ class Loop:
 
     def _advanced(self, current, duration):
         """Filter state and oscillator cycles after duration, with the frequency taken as a parabola over the step."""
-        middle = self.filter.update(self.state, current, duration / 2)
-        end = self.filter.update(self.state, current, duration)
+        network = self.filter
+        if self.preset:
+            network, current = self.preset_filter, self.vmid / self.preset_ohm
+        middle = network.update(self.state, current, duration / 2)
+        end = network.update(self.state, current, duration)
         start_f = self._frequency(self.vctrl, self.time)
         middle_f = self._frequency(middle[2], self.time + duration / 2)
         end_f = self._frequency(end[2], self.time + duration)
@@ -317,7 +330,7 @@ class Loop:
                 end, frequencies = self._advanced(current, step)
                 gained, counted = self.n - self.cycles, True
 
-            self.state = np.full(3, self.vmid) if self.preset else end
+            self.state = end
             self.cycles += gained
             self.time += step
             self.frequency = frequencies[2]

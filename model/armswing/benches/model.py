@@ -16,7 +16,7 @@ import numpy as np
 from .. import blocks as blockset
 from .. import loop_model, measure, spice, stepped, trim
 from ..isf import IsfError
-from . import cp, divider, isf, peakdet, spe, vco
+from . import cp, divider, isf, peakdet, preset, spe, vco
 
 REFERENCE = 156.25e6
 SETTINGS = (31, 32)
@@ -295,6 +295,7 @@ def full_blocks(parts):
         gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=start["tdiv"],
         amplitude={"coupled": coupled["amplitude"], "direct": direct["amplitude"]},
         amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=mode_step(lock_band, lock),
+        preset_ohm=preset.path_resistance(),
         generator=f"make blocks: the model bench at {spice.corner()} under signoff sim with ARMSWING_BLOCKS set, "
                   "in four parts")
 
