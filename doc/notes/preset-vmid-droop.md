@@ -49,4 +49,4 @@ Preset bench at commit 27fab3f, schematic, 2026-12-24. The path resistance is th
 
 The largest vmid deviation is now the recalibration from the top of the range. It fits a kick through the input pair's gate as the sense node jumps to vcp, which was not separated further. At the first count C1 is still 350 to 430 mV from vmid, settling through R1, while vcp holds within 2 mV. The thresholds at the reads are within 1.1% of the settled ones at every corner.
 
-Not covered: the bench holds no mismatch, so the buffer's random offset (its pair is 4 um2) is not in the vcp error, and the figures are of the schematic, since cp has no layout.
+The rows run without mismatch. Six mismatch samples at tt (commit d327a64, the sampler's fixed seeds, 2026-12-24) put the buffer's offset, read as the vcp error of the cold start, between -4.4 and +3.7 mV with a standard deviation of 2.7 mV, and vmid's largest deviation at 0.60 to 0.62%. The 10 mV bound therefore holds to about 3.5 sigma. In an uncommitted trial with the pair at W 16 the spread fell to 2.0 mV, while the vmid deviation rose to 1.1%, so the pair was left at W 8. Mismatch was not run at the other corners. All figures are of the schematic, since cp has no layout.
