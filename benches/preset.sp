@@ -22,12 +22,13 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
+vicp4 icp4 0 0
 vicp3 icp3 0 {vdd}
 vicp2 icp2 0 {vdd}
 vicp1 icp1 0 0
 vicp0 icp0 0 {vdd}
 vcpen cp_en 0 0
-xcp up upb dn dnb icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vddcp 0 cp
+xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en preset vmid iref vcp vddcp 0 cp
 xlf vcp vctrl 0 lf
 
 * vcp and C1 held at the start voltage through the operating point, released before preset rises, and a load on

@@ -1,7 +1,7 @@
 vctrl ripple of the pfd, pump and filter at zero skew, vctrl loaded by the oscillator's varactors, fb from the counters' output stage
 
 .param vhold={vhold} skew=0 lead={lead} fref=156.25e6 first={first}
-.param b3={b3} b2={b2} b1={b1} b0={b0}
+.param b4={b4} b3={b3} b2={b2} b1={b1} b0={b0}
 
 vdd vdd 0 {vdd}
 vddbuf vddbuf 0 {vdd}
@@ -40,8 +40,7 @@ xcfn fbcount fb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 cwfb fb 0 10f
 
 * pump enabled at the code under test, no preset
-* the ripple bench takes codes 0 to 15, so icp4 stays low
-vicp4 icp4 0 0
+vicp4 icp4 0 {b4*vdd}
 vicp3 icp3 0 {b3*vdd}
 vicp2 icp2 0 {b2*vdd}
 vicp1 icp1 0 {b1*vdd}

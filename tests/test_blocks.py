@@ -119,3 +119,13 @@ def test_committed_typical_set_loads():
         for band in blocks.BANDS:
             vctrl, frequency = typical.tuning[mode][band]
             assert 4e9 < min(frequency) < max(frequency) < 6e9
+
+
+def test_pump_of_32_codes_loads_and_a_gap_fails():
+    wide = {"vctrl": [0.3, 0.9, 1.5], "up": {code: [10e-6 * (code + 1)] * 3 for code in range(32)},
+            "dn": {code: [10e-6 * (code + 1)] * 3 for code in range(32)}}
+    assert example(pump=wide).pump["up"][31][0] == pytest.approx(320e-6)
+
+    gap = {side: {code: value for code, value in wide[side].items() if code != 20} for side in ("up", "dn")}
+    with pytest.raises(blocks.BlocksError, match="every code"):
+        example(pump={"vctrl": wide["vctrl"], **gap})

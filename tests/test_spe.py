@@ -165,10 +165,10 @@ def test_harmonics_reject_a_short_or_garbled_waveform():
 
 
 def test_code_bits_of_the_pump_code():
-    assert spe.code_bits(13) == {"b0": 1, "b1": 0, "b2": 1, "b3": 1}
-    assert spe.code_bits(2) == {"b0": 0, "b1": 1, "b2": 0, "b3": 0}
+    assert spe.code_bits(13) == {"b0": 1, "b1": 0, "b2": 1, "b3": 1, "b4": 0}
+    assert spe.code_bits(18) == {"b0": 0, "b1": 1, "b2": 0, "b3": 0, "b4": 1}
     with pytest.raises(measure.MeasureError):
-        spe.code_bits(16)
+        spe.code_bits(32)
     with pytest.raises(measure.MeasureError):
         spe.code_bits(1.5)
 

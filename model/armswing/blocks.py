@@ -8,7 +8,6 @@ from pathlib import Path
 
 TYPICAL = Path(__file__).resolve().parents[2] / "data" / "blocks_tt.json"
 BANDS = range(8)
-CODES = range(16)
 MODES = ("coupled", "direct")
 
 
@@ -52,9 +51,11 @@ class Blocks:
         for side in ("up", "dn"):
             codes = {int(code): _finite(current, f"pump {side} code {code}")
                      for code, current in _mapping(pump.get(side), f"pump {side}").items()}
-            if set(codes) != set(CODES) or any(len(current) != len(vctrl) for current in codes.values()):
-                raise BlocksError(f"pump {side} must hold codes 0 to 15, each at every pump vctrl")
+            if sorted(codes) != list(range(max(len(codes), 2))) or any(len(current) != len(vctrl) for current in codes.values()):
+                raise BlocksError(f"pump {side} must hold every code from 0 to the DAC's top, each at every pump vctrl")
             self.pump[side] = codes
+        if set(self.pump["up"]) != set(self.pump["dn"]):
+            raise BlocksError("pump up and dn must hold the same codes")
 
         missing = {"r1", "c1", "c2", "r3", "c3"} - set(_mapping(self.filter, "filter"))
         if missing:

@@ -7,7 +7,6 @@ import numpy as np
 from . import tuning as bandplan
 
 MODES = ("coupled", "direct")
-CODES = 16
 BANDS = 8
 
 
@@ -217,8 +216,8 @@ class Loop:
                 self.switched = (self.time, self._steps[key]) if key in self._steps else None
             self.mode = mode
         if icp is not None:
-            if icp not in range(CODES):
-                raise StepError(f"icp is 0 to {CODES - 1}, not {icp!r}")
+            if not isinstance(icp, (int, np.integer)) or icp not in {int(code) for code in self.blocks.pump["up"]}:
+                raise StepError(f"icp {icp!r} is not a code of the block set's pump")
             self.currents(icp)
             self.icp = icp
         if n is not None:

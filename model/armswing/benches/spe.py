@@ -121,9 +121,9 @@ def harmonics(t, v, start, period, cycles, count):
 
 
 def code_bits(code):
-    if int(code) != code or not 0 <= code <= 15:
-        raise measure.MeasureError(f"pump codes run from 0 to 15, not {code}")
-    return {f"b{bit}": (int(code) >> bit) & 1 for bit in range(4)}
+    if int(code) != code or not 0 <= code <= 31:
+        raise measure.MeasureError(f"pump codes run from 0 to 31, not {code}")
+    return {f"b{bit}": (int(code) >> bit) & 1 for bit in range(5)}
 
 
 def ripple(code=CODE, vctrl=None):
