@@ -323,3 +323,93 @@ def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsy
     assert "bw_low_mhz = " in printed and "bw_high_mhz = " in printed and "pm_deg = " in printed
     assert "relock_us" not in printed and "jitter_ps" not in printed and not ran
     assert len(failures) == 1 and "band 7, the nearest at vmid, cannot reach 5.0000 GHz" in failures[0]
+
+
+def block_parts(gap):
+    """Block-set parts as read back from JSON: bands 70 MHz apart, direct mode gap (Hz) from coupled."""
+    vctrl = list(np.linspace(0.35, 1.45, 7))
+    coupled = {str(band): [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    direct = {band: [vctrl, [f + gap for f in curve[1]]] for band, curve in coupled.items()}
+    table = {side: {str(code): current for code, current in values.items()} for side, values in pump().items()
+             if side != "vctrl"}
+    return {"coupled": {"tuning": coupled, "amplitude": [0.9] * 8},
+            "direct": {"tuning": direct, "amplitude": [0.7] * 8, "pump": {"vctrl": pump()["vctrl"], **table},
+                       "vmid": 0.9, "amp_threshold": [0.46, 0.55]},
+            "start": {"start_ns": 200.0, "tdiv": 0.3e-9}}
+
+
+@pytest.fixture
+def block_runs(monkeypatch):
+    """The runs of full_blocks, with a measured mode step of -8 MHz into direct mode; the lock vctrl they saw."""
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    seen = []
+
+    def mode_step(band, vctrl):
+        seen.append((band, vctrl))
+        return {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                      [0.0, 5e6, 8e6]]}
+
+    monkeypatch.setattr(model, "mode_step", mode_step)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.vco, "gate_load", lambda band, vctrl: 0.4e-12)
+    return seen
+
+
+def test_block_set_keeps_a_mode_step_that_meets_the_curves(block_runs):
+    found = model.full_blocks(block_parts(-9e6))
+    # band 4 sits 6 MHz below 5.0 GHz at vmid, so the lock point lies 30 mV above it
+    assert block_runs == [(4, pytest.approx(0.93))]
+    assert found.mode_step["to_direct"][1][-1] == -8e6
+    assert len(found.tuning["direct"][4][0]) == 7
+
+
+@pytest.mark.parametrize("gap", [-4e6, -12e6])
+def test_block_set_fails_on_a_mode_step_that_parts_from_the_curves(block_runs, gap):
+    with pytest.raises(model.stepped.StepError, match="to_direct by [+-]4.00 MHz"):
+        model.full_blocks(block_parts(gap))
+
+
+def test_block_set_reads_direct_mode_on_the_coupled_grid(monkeypatch):
+    counts = []
+    monkeypatch.setattr(model, "band_curves", lambda mode, count: counts.append((mode, count)) or {})
+    monkeypatch.setattr(model, "pump_table", lambda: (pump(), 0.9))
+    monkeypatch.setattr(model.peakdet, "assert_amplitude", lambda selection: 0.5)
+    model.direct_part()
+    model.PARTS["coupled"]()
+    assert counts == [(0, model.COUPLED_POINTS), (1, model.COUPLED_POINTS)]
+
+
+@pytest.mark.parametrize("gap, printed", [(-9e6, True), (-3e6, False), (-15e6, False)])
+def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsys, gap, printed):
+    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
+    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                 [0.0, 5e6, 8e6]]}
+    asked = []
+
+    def switch_run(band, at, bands, values):
+        asked.append((band, bands, list(values)))
+        return steps, {read: [vctrl, [f + gap for f in coupled[read][1]]] for read in bands}
+
+    def unavailable(*arguments):
+        raise spice.SimulationError("not run here")
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name: coupled)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model, "switch_run", switch_run)
+    monkeypatch.setattr(model, "relock_time", lambda *arguments: 1e-6)
+    monkeypatch.setattr(model.spe, "ripple", unavailable)
+    monkeypatch.setattr(model.spe, "run", unavailable)
+    failures = model.figures()
+    assert asked[0][0] == 4 and 4 in asked[0][1] and asked[0][2] == pytest.approx(vctrl)
+    assert ("relock_us = " in capsys.readouterr().out) == printed, failures
+    relock = [failure for failure in failures if failure.startswith("relock")]
+    assert bool(relock) != printed
+    if relock:
+        assert "parts from the tuning curves' difference" in relock[0]

@@ -190,3 +190,85 @@ def test_runs_on_a_saved_block_set(tmp_path):
     blocks.save(saved, tmp_path / "blocks.json")
     expected = stepped.phase_step(make_blocks(), 3, 13, 32, 100e-12, 6)
     assert np.allclose(stepped.phase_step(blocks.load(tmp_path / "blocks.json"), 3, 13, 32, 100e-12, 6), expected)
+
+
+def switched_loop(step, curve_gap):
+    """A loop switched to direct mode where the curves lie curve_gap apart and the measured step is step (Hz)."""
+    blocks = make_blocks(tuning={"coupled": {3: linear_band()}, "direct": {3: linear_band(curve_gap)}},
+                         mode_step={"to_direct": [[0.0, 10e-9, 40e-9], [0.0, step / 2, step]],
+                                    "to_coupled": [[0.0, 40e-9], [0.0, -step]]})
+    loop = stepped.Loop(blocks, band=3)
+    loop.advance(10e-9)
+    return loop
+
+
+@pytest.mark.parametrize("gap", [-6e6, 6e6])
+def test_mode_switch_keeps_the_frequency_continuous(gap):
+    loop = switched_loop(-8e6, -8e6 + gap)
+    before = loop.frequency
+    loop.set(mode="direct")
+    assert loop._frequency(loop.vctrl, loop.time) == pytest.approx(before, abs=1e3)
+    loop.advance(1e-12)
+    assert loop.frequency == pytest.approx(before, abs=2e3)
+    # halfway through the trajectory two thirds of the measured step are done and half the gap is left
+    loop.advance(20e-9 - 1e-12)
+    assert loop.frequency == pytest.approx(before - 8e6 * 2 / 3 + gap / 2, abs=1e3)
+    loop.advance(30e-9)
+    assert loop.frequency == pytest.approx(before - 8e6 + gap, abs=1e3)
+
+
+def test_a_switch_back_starts_from_the_present_frequency():
+    loop = switched_loop(-8e6, -2e6)
+    loop.set(mode="direct")
+    loop.advance(5e-9)
+    now = loop._frequency(loop.vctrl, loop.time)
+    loop.set(mode="coupled")
+    assert loop._frequency(loop.vctrl, loop.time) == pytest.approx(now, abs=1e3)
+    loop.advance(60e-9)
+    assert loop.frequency == pytest.approx(linear_band()[1][0] + KVCO * (loop.vctrl - 0.35), abs=1e3)
+
+
+STEPS = {"to_direct": [[0.0, 1e-9, 2e-9], [0.0, -5e6, -8.4e6]], "to_coupled": [[0.0, 1e-9, 2e-9], [0.0, 6e6, 8.2e6]]}
+
+
+def test_a_mode_step_that_meets_the_curves_passes():
+    coupled = linear_band()
+    direct = [coupled[0], [f - 8e6 - 1e6 * (v - 0.805) for v, f in zip(*coupled)]]
+    found = stepped.check_mode_step(coupled, direct, STEPS, 0.805)
+    assert found["to_direct"] == pytest.approx(-0.4e6, abs=1e3)
+    assert found["to_coupled"] == pytest.approx(0.2e6, abs=1e3)
+
+
+@pytest.mark.parametrize("gap, way", [(-2.4e6, "to_direct by -6.00"), (-14.4e6, "to_direct by \\+6.00")])
+def test_a_mode_step_that_parts_from_the_curves_fails(gap, way):
+    coupled = linear_band()
+    direct = [coupled[0], [f + gap for f in coupled[1]]]
+    with pytest.raises(stepped.StepError, match=way):
+        stepped.check_mode_step(coupled, direct, STEPS, 0.805)
+
+
+def test_a_mode_step_fails_at_the_limit_either_way():
+    coupled = linear_band()
+    for gap in (-8.4e6 + 3.2e6, -8.4e6 - 3.2e6):
+        with pytest.raises(stepped.StepError):
+            stepped.check_mode_step(coupled, [coupled[0], [f + gap for f in coupled[1]]], STEPS, 0.805)
+    for gap in (-8.3e6 + 2.8e6, -8.3e6 - 2.8e6):
+        stepped.check_mode_step(coupled, [coupled[0], [f + gap for f in coupled[1]]], STEPS, 0.805)
+
+
+@pytest.mark.parametrize("kind", ["no direct", "short coupled", "outside", "no to_coupled", "nan step"])
+def test_a_mode_step_without_its_inputs_fails(kind):
+    coupled, steps, vctrl = linear_band(), copy.deepcopy(STEPS), 0.805
+    direct = [coupled[0], [f - 8e6 for f in coupled[1]]]
+    if kind == "no direct":
+        direct = None
+    elif kind == "short coupled":
+        coupled = [coupled[0][:3], coupled[1][:2]]
+    elif kind == "outside":
+        vctrl = 1.6
+    elif kind == "no to_coupled":
+        del steps["to_coupled"]
+    elif kind == "nan step":
+        steps["to_direct"][1][-1] = float("nan")
+    with pytest.raises(stepped.StepError):
+        stepped.check_mode_step(coupled, direct, steps, vctrl)

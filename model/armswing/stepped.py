@@ -9,6 +9,7 @@ from . import tuning as bandplan
 MODES = ("coupled", "direct")
 CODES = 16
 BANDS = 8
+STEP_AGREEMENT = 3e6
 
 
 class StepError(ValueError):
@@ -179,8 +180,8 @@ class Loop:
             if len(pair) != 2:
                 raise StepError(f"mode_step {key} is not a pair of time and frequency lists")
             times, change = _finite(pair[0], f"mode_step {key} time"), _finite(pair[1], f"mode_step {key} change")
-            if times.shape != change.shape or np.any(np.diff(times) <= 0):
-                raise StepError(f"mode_step {key}: times must rise and match the frequency changes")
+            if times.shape != change.shape or np.any(np.diff(times) <= 0) or times[-1] <= 0:
+                raise StepError(f"mode_step {key}: times must rise past zero and match the frequency changes")
             steps[key] = (times, change)
         return steps
 
@@ -195,6 +196,8 @@ class Loop:
     # settings
 
     def set(self, band=None, mode=None, icp=None, n=None, pump=None, preset=None, running=None):
+        switching = mode is not None and self.mode is not None and mode != self.mode
+        before = self._frequency(self.vctrl, self.time) if switching else None
         if band is not None:
             if band not in range(BANDS):
                 raise StepError(f"band is 0 to {BANDS - 1}, not {band!r}")
@@ -202,10 +205,15 @@ class Loop:
         if mode is not None:
             if mode not in MODES:
                 raise StepError(f"mode is coupled or direct, not {mode!r}")
-            if self.mode is not None and mode != self.mode:
-                key = f"to_{mode}"
-                self.switched = (self.time, self._steps[key]) if key in self._steps else None
             self.mode = mode
+            if switching:
+                key = f"to_{mode}"
+                self.switched = None
+                if key in self._steps and self.running:
+                    times, change = self._steps[key]
+                    start = float(np.interp(0.0, times, change)) - change[-1]
+                    residual = before - self._frequency(self.vctrl, self.time) - start
+                    self.switched = (self.time, (times, change), residual)
         if icp is not None:
             if icp not in range(CODES):
                 raise StepError(f"icp is 0 to {CODES - 1}, not {icp!r}")
@@ -246,10 +254,13 @@ class Loop:
         grid, frequency = self.curve(self.band, self.mode)
         value = float(np.interp(vctrl, grid, frequency))
         if self.switched is not None:
-            start, (times, change) = self.switched
+            start, (times, change), residual = self.switched
             since = time - start
             if since <= times[-1]:
+                # the new curve less the measured step rarely meets the old curve exactly, so what is left at the
+                # switch fades out linearly over the trajectory and the frequency stays continuous
                 value += float(np.interp(since, times, change)) - change[-1]
+                value += residual * max(0.0, 1 - since / times[-1])
         return value
 
     def _current(self):
@@ -334,6 +345,38 @@ class Loop:
                 self.time = max(self.time, reference)
                 self._reference()
         return np.asarray(edges)
+
+
+def step_disagreement(coupled, direct, steps, vctrl):
+    """Final change of each measured mode switch less the change that the two tuning curves give at vctrl (Hz)."""
+    curves = {}
+    for mode, pair in (("coupled", coupled), ("direct", direct)):
+        if pair is None or len(pair) != 2:
+            raise StepError(f"there is no {mode} tuning curve to compare with the mode step")
+        grid, frequency = _finite(pair[0], f"{mode} vctrl"), _finite(pair[1], f"{mode} frequency")
+        if grid.shape != frequency.shape or np.any(np.diff(grid) <= 0):
+            raise StepError(f"the {mode} curve must have one frequency to each rising vctrl")
+        if not grid[0] <= vctrl <= grid[-1]:
+            raise StepError(f"the mode step at {vctrl:.3f} V lies outside the {mode} curve, {grid[0]:.3f} to "
+                            f"{grid[-1]:.3f} V")
+        curves[mode] = float(np.interp(vctrl, grid, frequency))
+    measured = Loop._mode_steps(steps)
+    found = {}
+    for key, sign in (("to_direct", 1), ("to_coupled", -1)):
+        if key not in measured:
+            raise StepError(f"mode_step has no {key} trajectory")
+        found[key] = float(measured[key][1][-1]) - sign * (curves["direct"] - curves["coupled"])
+    return found
+
+
+def check_mode_step(coupled, direct, steps, vctrl, limit=STEP_AGREEMENT):
+    """Fail when a measured mode step and the difference of the tuning curves at its vctrl part by more than limit."""
+    found = step_disagreement(coupled, direct, steps, vctrl)
+    wrong = [f"{key} by {value / 1e6:+.2f} MHz" for key, value in found.items() if not abs(value) <= limit]
+    if wrong:
+        raise StepError(f"the measured mode step at {vctrl:.3f} V parts from the tuning curves' difference "
+                        f"({', '.join(wrong)}), beyond {limit / 1e6:g} MHz")
+    return found
 
 
 def phase_step(blocks, band, icp, n, step_s, cycles, mode="coupled", steps=32):

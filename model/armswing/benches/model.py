@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 import time
 from contextlib import contextmanager
@@ -22,7 +23,6 @@ REFERENCE = 156.25e6
 SETTINGS = (31, 32)
 BANDS = 8
 COUPLED_POINTS = 7
-DIRECT_POINTS = 3
 # coupled reads of a band besides the range ends, as offsets from vmid (V), where the selection windows lie
 AROUND_VMID = (-0.3, 0.0, 0.2)
 CLEARANCE = 0.05
@@ -198,6 +198,13 @@ def switch_run(band, vctrl, bands, values):
     return trajectories, curves
 
 
+def agreement(coupled, direct, steps, band, vctrl):
+    """Both measured mode steps against the curves' difference at the lock point, printed, or a StepError."""
+    found = stepped.check_mode_step(coupled, direct, steps, vctrl)
+    print(f"model: mode step at band {band}, {vctrl:.3f} V against the curves' difference: "
+          + ", ".join(f"{key} {value / 1e6:+.2f} MHz" for key, value in found.items()), file=sys.stderr)
+
+
 def stepped_reads(points, name):
     """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run with this bench's holds."""
     return vco.frequencies(points, name, HOLDS, STAIRCASE_MINUTES)
@@ -256,9 +263,9 @@ def band_curves(mode, count):
 
 
 def direct_part():
-    """Direct curves of every band, pump table and amp_ok thresholds."""
+    """Direct curves of every band on the coupled curves' grid, pump table and amp_ok thresholds."""
     pump, vmid = pump_table()
-    return {**band_curves(0, DIRECT_POINTS), "pump": pump, "vmid": vmid,
+    return {**band_curves(0, COUPLED_POINTS), "pump": pump, "vmid": vmid,
             "amp_threshold": [peakdet.assert_amplitude(0), peakdet.assert_amplitude(1)]}
 
 
@@ -290,11 +297,13 @@ def full_blocks(parts):
     centres = loop_model.vmid_frequencies(tuning["coupled"], direct["vmid"])
     lock_band = int(np.argmin(np.abs(np.asarray(centres) - target)))
     lock = loop_model.vctrl_at(*tuning["coupled"][lock_band], target)
+    steps = mode_step(lock_band, lock)
+    agreement(tuning["coupled"][lock_band], tuning["direct"][lock_band], steps, lock_band, lock)
     return blockset.Blocks(
         corner=spice.corner(), vdd=spice.vdd(), vmid=direct["vmid"], fref=REFERENCE, tuning=tuning,
         gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=start["tdiv"],
         amplitude={"coupled": coupled["amplitude"], "direct": direct["amplitude"]},
-        amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=mode_step(lock_band, lock),
+        amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=steps,
         generator=f"make blocks: the model bench at {spice.corner()} under signoff sim with ARMSWING_BLOCKS set, "
                   "in four parts")
 
@@ -459,13 +468,21 @@ def oscillator_noise(band, vctrl):
     return noise
 
 
+def processor_seconds():
+    """Processor time of this process and its finished simulations (s)."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 @contextmanager
 def stage(name):
-    started = time.monotonic()
+    # the processor time barely moves with the machine's load, so stages are compared by it
+    started, used = time.monotonic(), processor_seconds()
     try:
         yield
     finally:
-        print(f"model: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+        print(f"model: {name} took {time.monotonic() - started:.0f} s, {processor_seconds() - used:.0f} s of "
+              "processor time", file=sys.stderr, flush=True)
 
 
 def trim_codes():
@@ -521,9 +538,10 @@ def figures():
         for n, found in picks.items():
             if not found:
                 raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
-        bands = sorted({band for found in picks.values() for band in found})
+        bands = sorted({lock_band} | {band for found in picks.values() for band in found})
         with stage("mode switch and direct reads"):
-            switch, direct = switch_run(lock_band, lock, bands, [working_range()[0], vmid, working_range()[1]])
+            switch, direct = switch_run(lock_band, lock, bands, curve_vctrl(vmid))
+        agreement(coupled[lock_band], direct.get(lock_band), switch, lock_band, lock)
         stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
                                   gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
                                   mode_step=switch)
@@ -588,7 +606,8 @@ def main():
         failures = figures()
     except ERRORS as error:
         failures = [str(error)]
-    print(f"model: the bench took {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
+    print(f"model: the bench took {(time.monotonic() - started) / 60:.1f} minutes, {processor_seconds() / 60:.1f} "
+          "minutes of processor time", file=sys.stderr)
     for failure in failures:
         print(f"model: {failure}", file=sys.stderr)
     return 1 if failures else 0

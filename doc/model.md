@@ -171,10 +171,17 @@ loop is locked in one mode, runs 64 cycles with the pump enabled, and is switche
 and pump code. The relock time runs from the switch to the first of 20 consecutive reference cycles whose PFD phase
 error is within 30 ps. relock_us is the worst case, both ways, and the bench prints the case that sets it. A case in
 which the loop cannot lock in its starting mode is reported and left out, because the switch into that mode is the
-case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the bands that the
-two settings can choose are known only after the coupled reads, so they are read in the mode switch run after 370 ns,
-at the range ends and vmid. The lock band is read first, which saves a second start, and the other bands follow in
-Gray order from it with the holds of the coupled reads.
+case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the lock band and of
+the bands that the two settings can choose are known only after the coupled reads, so they are read in the mode switch
+run after 370 ns, at the same five vctrl values as the coupled curves. Both curves are therefore interpolated alike
+between the reads. The lock band is read first, which saves a second start, and the other bands follow in Gray order
+from it with the holds of the coupled reads.
+
+The new mode's curve less the measured step does not meet the old curve exactly, so the model keeps the frequency
+continuous at the switch. The transient is added as measured, and the difference that is left at the switch fades out
+linearly over the length of the transient. The bench prints the final change of each transient less the difference of
+the two curves at the lock point. When either exceeds 3 MHz, the direct curve misplaces the step, and the bench fails
+with an error instead of printing relock_us. The block set is refused on the same condition.
 
 ## Printed figures
 
@@ -199,7 +206,7 @@ corner. model/armswing/blocks.py reads and checks it.
 
 | Field | Content |
 |---|---|
-| tuning | coupled curves of every band at 7 vctrl points and direct curves at 3, [[V...], [Hz...]] |
+| tuning | coupled and direct curves of every band at the same 7 vctrl points, [[V...], [Hz...]] |
 | vmid | the bias block's vmid (V), from the pump bench |
 | gate_load | varactor gate load on vctrl (F) at the lock point of the 5.0 GHz setting |
 | filter | r1, c1, c2, r3, c3 (ohm, F) |
