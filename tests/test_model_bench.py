@@ -188,8 +188,9 @@ def test_jitter_picks_the_worst_case_in_either_order(order):
 def test_staircase_runs_every_band_in_gray_order(monkeypatch):
     runs = []
 
-    def stepped_reads(points, name):
+    def stepped_reads(points, name, holds):
         runs.append((name, points))
+        assert holds["first"] < model.START_HOLD and holds["switch"] == model.COUPLED_HOLD
         return [5e9 + 100e6 * band + 200e6 * vctrl for band, vctrl, _ in points]
 
     monkeypatch.setattr(model, "stepped_reads", stepped_reads)

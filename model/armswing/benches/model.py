@@ -38,6 +38,8 @@ BANK_ON_HOLD = 32e-9
 VCTRL_HOLD = 17e-9
 HOLDS = {"first": START_HOLD, "switch": COUPLED_HOLD, "switch_back": DIRECT_HOLD, "change": CHANGE_HOLD,
          "bank_on": BANK_ON_HOLD, "hold": VCTRL_HOLD}
+# the coupled reads need no settled direct frequency before their switch, only a running oscillator
+CURVE_HOLDS = {**HOLDS, "first": 45e-9}
 STAIRCASE_MINUTES = 30
 
 # the mode switch run starts in direct mode, goes to coupled at FIRST_SWITCH and back at SECOND_SWITCH
@@ -205,9 +207,9 @@ def agreement(coupled, direct, steps, band, vctrl):
           + ", ".join(f"{key} {value / 1e6:+.2f} MHz" for key, value in found.items()), file=sys.stderr)
 
 
-def stepped_reads(points, name):
+def stepped_reads(points, name, holds=HOLDS):
     """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run with this bench's holds."""
-    return vco.frequencies(points, name, HOLDS, STAIRCASE_MINUTES)
+    return vco.frequencies(points, name, holds, STAIRCASE_MINUTES)
 
 
 # measured blocks
@@ -231,7 +233,7 @@ def staircase(bands, values, mode, name):
     points = []
     for index, band in enumerate(order):
         points += [(band, float(value), mode) for value in (values if index % 2 == 0 else values[::-1])]
-    frequencies = stepped_reads(points, name)
+    frequencies = stepped_reads(points, name, CURVE_HOLDS)
     found = {}
     for band in order:
         rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
