@@ -285,25 +285,48 @@ def test_an_empty_staircase_fails(oscillator):
         model.staircase([], [0.35, 1.45], 1, "curves")
 
 
+def direct_frequency(band, vctrl, lead=False):
+    # each direct read lies 100 MHz a band and 50 MHz a volt apart, and a lead-in read 30 MHz off
+    return 5e9 + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) + 30e6 * lead
+
+
 def test_switch_run_gives_both_trajectories_and_the_direct_curves(oscillator):
     decks, waves = oscillator
-    points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)] + \
-             [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
-    # coupled mode runs 20 MHz above direct, and each direct read lies 100 MHz a band and 50 MHz a volt apart
-    waves(points, [5e9 + 20e6 * mode + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) * (i > 2)
-                   for i, (band, vctrl, mode) in enumerate(points)])
-    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [0.35, 0.9, 1.45])
+    # in the coupled staircase band 6 rises, band 7 falls and band 5 rises, so only the first sweep needs a lead-in
+    sweeps = [(6, v, 0) for v in (0.35, 0.9, 1.45)] + [(7, v, 0) for v in (1.45, 0.9, 0.35)] + \
+             [(5, v, 0) for v in (0.35, 0.9, 1.45)]
+    points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0), (6, 0.35, 0)] + sweeps
+    # coupled mode runs 20 MHz above direct
+    waves(points, [5e9, 5.02e9, 5e9, direct_frequency(6, 0.35, True)] + [direct_frequency(b, v) for b, v, _ in sweeps])
+    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [1.45, 0.35, 0.9])
     assert steps["to_coupled"][1][-1] == pytest.approx(20e6, abs=1e6)
     assert steps["to_direct"][1][-1] == pytest.approx(-20e6, abs=1e6)
     assert steps["to_coupled"][0][-1] < model.COUPLED_HOLD and steps["to_direct"][0][-1] < model.DIRECT_HOLD
     assert sorted(curves) == [5, 6, 7]
     for band in (5, 6, 7):
         assert curves[band][0] == [0.35, 0.9, 1.45]
-        assert curves[band][1] == [pytest.approx(5e9 + 100e6 * (band - 6) + 50e6 * (v - 0.5), abs=1e6)
-                                   for v in (0.35, 0.9, 1.45)]
-    assert pwl(decks[0], "vctrl")[:2] == [0, 0.5]
+        assert curves[band][1] == [pytest.approx(direct_frequency(band, v), abs=1e6) for v in (0.35, 0.9, 1.45)]
+    vctrl = pwl(decks[0], "vctrl")
+    assert vctrl[:2] == [0, 0.5]
+    assert vctrl[1::2][::2] == pytest.approx([point[1] for point in points])
     band0 = pwl(decks[0], "vband0")
     assert band0[1] == 0 and 1.8 in band0[1::2]
+
+
+def test_switch_run_sweeps_each_band_the_way_the_coupled_reads_do(oscillator):
+    decks, waves = oscillator
+    # bands 5 and 0 both rise in the coupled staircase, so the sweep of band 0 starts with a jump and a lead-in
+    sweeps = {band: [(band, v, 0) for v in (0.35, 0.9, 1.45)] for band in (5, 0)}
+    points = [(5, 1.2, 0), (5, 1.2, 1), (5, 1.2, 0), (5, 0.35, 0)] + sweeps[5] + [(0, 0.35, 0)] + sweeps[0]
+    lead = {3, 7}
+    waves(points, [5e9, 5.02e9, 5e9] + [direct_frequency(b, v, i + 3 in lead) for i, (b, v, _) in
+                                        enumerate(points[3:])])
+    _, curves = model.switch_run(5, 1.2, [0, 5], [0.35, 0.9, 1.45])
+    assert pwl(decks[0], "vctrl")[1::2][::2] == pytest.approx([point[1] for point in points])
+    for band in (0, 5):
+        assert curves[band][1] == [pytest.approx(direct_frequency(band, v), abs=1e6) for v in (0.35, 0.9, 1.45)]
+    rising = dict(model.gray_order(range(8)))
+    assert [band for band in range(8) if rising[band]] == [0, 3, 5, 6]
 
 
 def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsys):

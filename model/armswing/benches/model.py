@@ -38,7 +38,8 @@ BANK_ON_HOLD = 32e-9
 VCTRL_HOLD = 17e-9
 HOLDS = {"first": START_HOLD, "switch": COUPLED_HOLD, "switch_back": DIRECT_HOLD, "change": CHANGE_HOLD,
          "bank_on": BANK_ON_HOLD, "hold": VCTRL_HOLD}
-# the coupled reads need no settled direct frequency before their switch, only a running oscillator
+# the coupled reads need no settled direct frequency before their switch, only a running oscillator; at tt a start
+# 55 ns shorter moved the 40 coupled reads by 0.06 MHz at most
 CURVE_HOLDS = {**HOLDS, "first": 45e-9}
 STAIRCASE_MINUTES = 30
 
@@ -170,6 +171,12 @@ def mode_step(band, vctrl):
     return switch_run(band, vctrl, [], [])[0]
 
 
+def gray_order(bands):
+    """The given bands in Gray order, each with the direction of its sweep in one staircase over them, True rising."""
+    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
+    return [(band, index % 2 == 0) for index, band in enumerate(order)]
+
+
 def switch_run(band, vctrl, bands, values):
     """The mode switch trajectories at a held vctrl and the direct tuning curves of the given bands, in one run.
 
@@ -177,15 +184,20 @@ def switch_run(band, vctrl, bands, values):
     coupled at FIRST_SWITCH, back to direct at SECOND_SWITCH, and then steps through the direct reads, the held band
     first.
     """
-    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
+    rising = dict(gray_order(range(BANDS)))
+    order = [read for read, _ in gray_order(bands)]
     if band in order:
         order = order[order.index(band):] + order[:order.index(band)]
-    values = [float(value) for value in values]
-    if values and abs(values[-1] - vctrl) < abs(values[0] - vctrl):
-        values = values[::-1]
-    points = [(band, vctrl, 1), (band, vctrl, 0)]
-    for index, read in enumerate(order):
-        points += [(read, value, 0) for value in (values if index % 2 == 0 else values[::-1])]
+    values = sorted(float(value) for value in values)
+    points, leads = [(band, vctrl, 1), (band, vctrl, 0)], set()
+    for read in order:
+        sweep = [(read, value, 0) for value in (values if rising[read] else values[::-1])]
+        # each band is swept the way the coupled reads sweep it, because a 17 ns hold leaves a few MHz of settling
+        # that follows the sweep; a jump to the start of a sweep is held twice and its first read dropped
+        if sweep[0][1] != points[-1][1]:
+            leads.add(len(points))
+            points.append(sweep[0])
+        points += sweep
     reads, spans, data = vco.staircase_run(points, "mode_switch", HOLDS, STAIRCASE_MINUTES)
     vco.oscillating(reads)
     if abs(spans[0][0] - FIRST_SWITCH) > 1e-15 or abs(spans[1][0] - SECOND_SWITCH) > 1e-15:
@@ -193,9 +205,10 @@ def switch_run(band, vctrl, bands, values):
     time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
     trajectories = {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
                     "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+    kept = [read for index, read in enumerate(reads) if index >= 2 and index not in leads]
     curves = {}
     for direct_band in order:
-        rows = sorted((read["point"][1], read["frequency"]) for read in reads[2:] if read["point"][0] == direct_band)
+        rows = sorted((read["point"][1], read["frequency"]) for read in kept if read["point"][0] == direct_band)
         curves[direct_band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return trajectories, curves
 
@@ -229,13 +242,12 @@ def staircase(bands, values, mode, name):
     The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl. Over all eight bands no
     change switches two band bits at once.
     """
-    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
     points = []
-    for index, band in enumerate(order):
-        points += [(band, float(value), mode) for value in (values if index % 2 == 0 else values[::-1])]
+    for band, rising in gray_order(bands):
+        points += [(band, float(value), mode) for value in (values if rising else values[::-1])]
     frequencies = stepped_reads(points, name, CURVE_HOLDS)
     found = {}
-    for band in order:
+    for band, _ in gray_order(bands):
         rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
         found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return found

@@ -77,7 +77,7 @@ turn, so that a band change keeps vctrl and never switches two band bits at once
 
 | Step | Hold |
 |---|---|
-| direct-mode start from the kick | 100 ns |
+| direct-mode start from the kick | 100 ns, and 45 ns in the run of the coupled reads |
 | switch to coupled mode | 150 ns |
 | switch to direct mode | 120 ns |
 | band change | 20 ns |
@@ -86,8 +86,10 @@ turn, so that a band change keeps vctrl and never switches two band bits at once
 
 Each point is read over the last 7 ns of its hold. The start and mode-switch holds come from a 500 ns mode switch run
 at band 4, 0.805 V at tt, in which the frequency after the switch to coupled mode was still 0.3 MHz from its final
-value after 159 ns, and after the switch back to direct 0.13 MHz after 119 ns. A read whose differential peak is under
-20 mV is a tank ringing out, not an oscillator, so it stops the bench with its band, vctrl and mode.
+value after 159 ns, and after the switch back to direct 0.13 MHz after 119 ns. The coupled reads need only a running
+oscillator before their switch, and at tt a start of 45 ns instead of 100 ns moved their 40 reads by 0.06 MHz at
+most. A read whose differential peak is under 20 mV is a tank ringing out, not an oscillator, so it stops the bench
+with its band, vctrl and mode.
 
 A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step. With four bands to a run, on the core before both
 resizes, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
@@ -175,7 +177,9 @@ case that fails. A loop that does not relock within 20 µs is printed as 20. The
 the bands that the two settings can choose are known only after the coupled reads, so they are read in the mode switch
 run after 370 ns, at the same five vctrl values as the coupled curves. Both curves are therefore interpolated alike
 between the reads. The lock band is read first, which saves a second start, and the other bands follow in Gray order
-from it with the holds of the coupled reads.
+from it with the holds of the coupled reads. Each band is swept in the same direction as in the coupled reads, because
+a 17 ns hold leaves a settling error of a few MHz that follows the direction of the sweep. Where the start of a sweep
+is not the vctrl of the read before it, that first point is held twice and only its second read is kept.
 
 The new mode's curve less the measured step does not meet the old curve exactly, so the model keeps the frequency
 continuous at the switch. The transient is added as measured, and the difference that is left at the switch fades out
