@@ -490,7 +490,7 @@ def processor_seconds():
 
 @contextmanager
 def stage(name):
-    # the processor time barely moves with the machine's load, so stages are compared by it
+    # processor time follows the load of the machine far less than wall time, so stages are compared by it
     started, used = time.monotonic(), processor_seconds()
     try:
         yield
