@@ -125,3 +125,73 @@ The oscillator bench at tt on commit 8c0236d took 484 s and printed the figures 
 the last digit given there (direct_start_margin 2.242, kvco_b0_mhz_v 204.2, kvco_b7_mhz_v 297.9, coupled_amp_margin
 1.340, start_ns 207.9), with f_low_ghz 4.466, f_high_ghz 5.355 and band_overlap_pct 48.1. It ran beside the model
 bench above. Its holds, waves and deck did not change, only the title line of the staircase deck.
+
+## Direct reads on the coupled grid
+
+The relock model now reads the direct curves at the five vctrl points of the coupled curves instead of three, adds
+the lock band if the search cannot choose it, and sweeps each band the way the coupled reads sweep it, with a held
+lead-in read where a sweep starts away from the vctrl before it. This lengthens the mode switch run. Its cost was
+offset in part by starting the coupled reads 45 ns after the kick instead of 100 ns, which moved the 40 coupled reads
+at tt by 0.06 MHz at most (mean +0.007 MHz). Each stage now prints its processor time beside its wall time, because
+the wall time follows the load of the other helpers.
+
+Both runs are `signoff sim signoff/armswing.toml model --corner tt` on 2026-12-24 with the extracted core and
+schematic blocks, at a load average of 8 to 12. The run before is commit c291d26, which printed wall times only, with
+its processor time from `time`. The run after is commit 87ccc92, the same as the branch at tt but for the held lead-in
+read (17 ns more).
+
+| Stage (wall s, processor s) | c291d26 | 87ccc92 |
+|---|---|---|
+| pump sweep | 55 | 56, 52 |
+| coupled reads | 579 | 474, 379 |
+| divider delay | 90 | 109, 86 |
+| gate loads | 5 | 6, 6 |
+| mode switch and direct reads | 290 | 446, 314 |
+| relock model | 8 | 9, 8 |
+| spur section | 12 | 12, 10 |
+| noise section (ISF estimate) | 189 | 182 (152), 178 (151) |
+| whole bench | 20.5 min, 16.8 min | 21.6 min, 17.3 min |
+
+| Figure at tt | c291d26 | 87ccc92 |
+|---|---|---|
+| bw_low_mhz | 1.3598 | 1.3621 |
+| bw_high_mhz | 2.9468 | 2.9462 |
+| pm_deg | 68.261 | 68.262 |
+| ref_spur_dbc | -75.752 | -75.760 |
+| jitter_ps | 0.6931 | 0.6945 |
+| relock_us | 2.528 | 2.342 |
+
+The length of the two staircases at each corner, from the bands that the runs of this branch read:
+
+| Corner | Coupled reads | Mode switch and direct reads | Together |
+|---|---|---|---|
+| tt | 970 to 915 ns | 553 to 672 ns | +64 ns |
+| ss_hot | 970 to 915 ns | 553 to 689 ns | +81 ns |
+| ff_cold | 970 to 915 ns | 487 to 572 ns | +30 ns |
+
+These runs took 0.39 to 0.49 processor seconds a simulated nanosecond, so the branch adds about 0.2 to 0.6 minutes a
+corner. Projected on the CI run of commit d0e9078, the bench goes from 16.9 to 17.4 minutes at tt, 16.5 to 17.1 at
+ss_hot and 17.7 to 17.9 at ff_cold.
+
+## Attempts on the staircase's cost
+
+Scratch runs at tt outside the bench (2026-12-24, commit 5b950bb, the corner's header and netlist from the run above):
+bands 5 and 4 in coupled mode at the model's five vctrl points, band 5 rising and band 4 falling, each started 45 ns
+after the kick and switched to coupled mode for 150 ns.
+
+| Run | vctrl hold | Simulated | Processor time | Reads against the 45 ns hold |
+|---|---|---|---|---|
+| R | 45 ns | 587 ns | 197 s | |
+| P | 17 ns | 363 ns | 134 s | rising reads 1.6 to 8.9 MHz low, falling reads 2.5 to 5.0 MHz high, the first read of each band within 0.4 MHz |
+| E | 10 ns, each vctrl step driven 100% past its value for 2.3 ns (a 3.3 ns time constant) | 307 ns | 110 s | rising reads 1.7 to 12.3 MHz low, falling reads from 1.9 MHz low to 5.9 MHz high |
+| NP | 17 ns, prescaler replaced by 20 fF on each tank node | 363 ns | 81 s | not comparable (+69 MHz) |
+
+A shorter vctrl hold does not work with this drive. The frequency settles with a time constant near 5 ns and a slower
+tail, longer than R3 with C3 and the gate load (2.5 ns at 1.45 V at tt), so a step shaped for 3.3 ns leaves more
+error than the plain 17 ns hold. The 17 ns reads themselves lie several MHz from the 45 ns ones, more than the 1 MHz
+that the model description gives. Part of that is a slow drift: the reads of run P lie 3.8 to 5.9 MHz below the reads of
+the same bands in the bench's coupled run, where they come 500 ns later.
+
+The prescaler costs about 40% of the staircase's processor time. A staircase deck with the prescaler replaced by its
+measured input load, checked against the full deck as the counters' 68 fF was, would take about 4.5 minutes a corner off
+the coupled reads and the mode switch run. That deck belongs to the oscillator bench and was not changed here.

@@ -11,3 +11,33 @@ The loop budget holds the mode step to 10% of a band span, about 16 MHz here, an
 Trial 4 of doc/notes/vco-phase-noise-attempts.md is the switched mode capacitor: it cut the mode step at the tt lock
 point from 41.7 MHz to 0.1 MHz (19.3 MHz at ss_hot, 2.5 MHz at ff_cold). In the clean-clone run of commit 73e3433
 (2026-12-22) the model then relocks in 1.96 us at tt, 3.54 us at ss_hot and 1.41 us at ff_cold, within the 5 us limit.
+
+## Direct curves on the coupled grid
+
+The relock model took each direct curve from three reads (both range ends and vmid) and interpolated linearly, while
+the coupled curve had five reads in the model bench and seven in the block set. Both curves bend, and the difference of
+the two curves at the lock point did not give the step that the transistor run through the switch measures. On the
+block sets of the third resize (commit 82306fd) the step that the curves gave at the lock point of the 5.000 GHz
+setting missed the measured one by 4.7 MHz at tt, 4.8 MHz at ss_hot, 12.1 MHz at ff_cold, 0.3 MHz at ss_cold and
+14.2 MHz at ff_hot. Where the measured transient ended, the model frequency jumped by that amount.
+
+The direct curves are now read at the vctrl points of the coupled curves, in the block set (seven points from one
+run a band) and in the model bench (the five coupled points, in the mode switch run). The stepped model keeps the
+frequency continuous at the switch, and both the block set and the model bench stop with an error when either measured
+transient, at its end, parts from the curves' difference at the lock point by more than 3 MHz (model description,
+Relock after a locked mode switch).
+
+In the model bench every band is swept in the same direction as in the coupled reads. A 17 ns hold does not settle a
+vctrl step: in the coupled run at tt the frequency still moved by 0.3 to 0.7 MHz over the last nanosecond of a hold.
+A direct sweep against the coupled one would carry that error with the opposite sign. No run was made with opposite
+sweeps, so the size of that error at the lock point was not measured.
+
+The measured transient's end less the curves' difference at the lock point, with the seven-point direct curves of the
+block set (direct and final parts of `make blocks` at commit e52306e on the coupled and start parts of the committed
+block sets, 2026-12-24, extracted core and schematic blocks):
+
+| Corner | Lock band, vctrl | Step at the end of the switch to direct | to direct | to coupled |
+|---|---|---|---|---|
+| tt | 5, 0.771 V | -9.1 MHz | +0.09 MHz | -0.24 MHz |
+| ff_cold | 3, 1.025 V | -35.5 MHz | +0.34 MHz | -0.38 MHz |
+| ff_hot | 6, 1.017 V | -0.8 MHz | +2.06 MHz | -1.14 MHz |
