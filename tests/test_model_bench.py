@@ -188,8 +188,9 @@ def test_jitter_picks_the_worst_case_in_either_order(order):
 def test_staircase_runs_every_band_in_gray_order(monkeypatch):
     runs = []
 
-    def stepped_reads(points, name):
+    def stepped_reads(points, name, holds):
         runs.append((name, points))
+        assert holds["first"] < model.START_HOLD and holds["switch"] == model.COUPLED_HOLD
         return [5e9 + 100e6 * band + 200e6 * vctrl for band, vctrl, _ in points]
 
     monkeypatch.setattr(model, "stepped_reads", stepped_reads)
@@ -284,25 +285,48 @@ def test_an_empty_staircase_fails(oscillator):
         model.staircase([], [0.35, 1.45], 1, "curves")
 
 
+def direct_frequency(band, vctrl, lead=False):
+    # each direct read lies 100 MHz a band and 50 MHz a volt apart, and a lead-in read 30 MHz off
+    return 5e9 + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) + 30e6 * lead
+
+
 def test_switch_run_gives_both_trajectories_and_the_direct_curves(oscillator):
     decks, waves = oscillator
-    points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)] + \
-             [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
-    # coupled mode runs 20 MHz above direct, and each direct read lies 100 MHz a band and 50 MHz a volt apart
-    waves(points, [5e9 + 20e6 * mode + 100e6 * (band - 6) + 50e6 * (vctrl - 0.5) * (i > 2)
-                   for i, (band, vctrl, mode) in enumerate(points)])
-    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [0.35, 0.9, 1.45])
+    # in the coupled staircase band 6 rises, band 7 falls and band 5 rises, so only the first sweep needs a lead-in
+    sweeps = [(6, v, 0) for v in (0.35, 0.9, 1.45)] + [(7, v, 0) for v in (1.45, 0.9, 0.35)] + \
+             [(5, v, 0) for v in (0.35, 0.9, 1.45)]
+    points = [(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0), (6, 0.35, 0)] + sweeps
+    # coupled mode runs 20 MHz above direct
+    waves(points, [5e9, 5.02e9, 5e9, direct_frequency(6, 0.35, True)] + [direct_frequency(b, v) for b, v, _ in sweeps])
+    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [1.45, 0.35, 0.9])
     assert steps["to_coupled"][1][-1] == pytest.approx(20e6, abs=1e6)
     assert steps["to_direct"][1][-1] == pytest.approx(-20e6, abs=1e6)
     assert steps["to_coupled"][0][-1] < model.COUPLED_HOLD and steps["to_direct"][0][-1] < model.DIRECT_HOLD
     assert sorted(curves) == [5, 6, 7]
     for band in (5, 6, 7):
         assert curves[band][0] == [0.35, 0.9, 1.45]
-        assert curves[band][1] == [pytest.approx(5e9 + 100e6 * (band - 6) + 50e6 * (v - 0.5), abs=1e6)
-                                   for v in (0.35, 0.9, 1.45)]
-    assert pwl(decks[0], "vctrl")[:2] == [0, 0.5]
+        assert curves[band][1] == [pytest.approx(direct_frequency(band, v), abs=1e6) for v in (0.35, 0.9, 1.45)]
+    vctrl = pwl(decks[0], "vctrl")
+    assert vctrl[:2] == [0, 0.5]
+    assert vctrl[1::2][::2] == pytest.approx([point[1] for point in points])
     band0 = pwl(decks[0], "vband0")
     assert band0[1] == 0 and 1.8 in band0[1::2]
+
+
+def test_switch_run_sweeps_each_band_the_way_the_coupled_reads_do(oscillator):
+    decks, waves = oscillator
+    # bands 5 and 0 both rise in the coupled staircase, so the sweep of band 0 starts with a jump and a lead-in
+    sweeps = {band: [(band, v, 0) for v in (0.35, 0.9, 1.45)] for band in (5, 0)}
+    points = [(5, 1.2, 0), (5, 1.2, 1), (5, 1.2, 0), (5, 0.35, 0)] + sweeps[5] + [(0, 0.35, 0)] + sweeps[0]
+    lead = {3, 7}
+    waves(points, [5e9, 5.02e9, 5e9] + [direct_frequency(b, v, i + 3 in lead) for i, (b, v, _) in
+                                        enumerate(points[3:])])
+    _, curves = model.switch_run(5, 1.2, [0, 5], [0.35, 0.9, 1.45])
+    assert pwl(decks[0], "vctrl")[1::2][::2] == pytest.approx([point[1] for point in points])
+    for band in (0, 5):
+        assert curves[band][1] == [pytest.approx(direct_frequency(band, v), abs=1e6) for v in (0.35, 0.9, 1.45)]
+    rising = dict(model.gray_order(range(8)))
+    assert [band for band in range(8) if rising[band]] == [0, 3, 5, 6]
 
 
 def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsys):
@@ -323,3 +347,94 @@ def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsy
     assert "bw_low_mhz = " in printed and "bw_high_mhz = " in printed and "pm_deg = " in printed
     assert "relock_us" not in printed and "jitter_ps" not in printed and not ran
     assert len(failures) == 1 and "band 7, the nearest at vmid, cannot reach 5.0000 GHz" in failures[0]
+
+
+def block_parts(gap):
+    """Block-set parts as read back from JSON: bands 70 MHz apart, direct mode gap (Hz) from coupled."""
+    vctrl = list(np.linspace(0.35, 1.45, 7))
+    coupled = {str(band): [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    direct = {band: [vctrl, [f + gap for f in curve[1]]] for band, curve in coupled.items()}
+    table = {side: {str(code): current for code, current in values.items()} for side, values in pump().items()
+             if side != "vctrl"}
+    return {"coupled": {"tuning": coupled, "amplitude": [0.9] * 8},
+            "direct": {"tuning": direct, "amplitude": [0.7] * 8, "pump": {"vctrl": pump()["vctrl"], **table},
+                       "vmid": 0.9, "amp_threshold": [0.46, 0.55]},
+            "start": {"start_ns": 200.0, "tdiv": 0.3e-9}}
+
+
+@pytest.fixture
+def block_runs(monkeypatch):
+    """The runs of full_blocks, with a measured mode step of -8 MHz into direct mode; the lock vctrl they saw."""
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    seen = []
+
+    def mode_step(band, vctrl):
+        seen.append((band, vctrl))
+        return {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                      [0.0, 5e6, 8e6]]}
+
+    monkeypatch.setattr(model, "mode_step", mode_step)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.vco, "gate_load", lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model.preset, "path_resistance", lambda: 40.0)
+    return seen
+
+
+def test_block_set_keeps_a_mode_step_that_meets_the_curves(block_runs):
+    found = model.full_blocks(block_parts(-9e6))
+    # band 4 sits 6 MHz below 5.0 GHz at vmid, so the lock point lies 30 mV above it
+    assert block_runs == [(4, pytest.approx(0.93))]
+    assert found.mode_step["to_direct"][1][-1] == -8e6
+    assert len(found.tuning["direct"][4][0]) == 7
+
+
+@pytest.mark.parametrize("gap", [-4e6, -12e6])
+def test_block_set_fails_on_a_mode_step_that_parts_from_the_curves(block_runs, gap):
+    with pytest.raises(model.stepped.StepError, match="to_direct by [+-]4.00 MHz"):
+        model.full_blocks(block_parts(gap))
+
+
+def test_block_set_reads_direct_mode_on_the_coupled_grid(monkeypatch):
+    counts = []
+    monkeypatch.setattr(model, "band_curves", lambda mode, count: counts.append((mode, count)) or {})
+    monkeypatch.setattr(model, "pump_table", lambda: (pump(), 0.9))
+    monkeypatch.setattr(model.peakdet, "assert_amplitude", lambda selection: 0.5)
+    model.direct_part()
+    model.PARTS["coupled"]()
+    assert counts == [(0, model.COUPLED_POINTS), (1, model.COUPLED_POINTS)]
+
+
+@pytest.mark.parametrize("gap, printed", [(-9e6, True), (-3e6, False), (-15e6, False)])
+def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsys, gap, printed):
+    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
+    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                 [0.0, 5e6, 8e6]]}
+    asked = []
+
+    def switch_run(band, at, bands, values):
+        asked.append((band, bands, list(values)))
+        return steps, {read: [vctrl, [f + gap for f in coupled[read][1]]] for read in bands}
+
+    def unavailable(*arguments):
+        raise spice.SimulationError("not run here")
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name: coupled)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model, "switch_run", switch_run)
+    monkeypatch.setattr(model, "relock_time", lambda *arguments: 1e-6)
+    monkeypatch.setattr(model.spe, "ripple", unavailable)
+    monkeypatch.setattr(model.spe, "run", unavailable)
+    failures = model.figures()
+    assert asked[0][0] == 4 and 4 in asked[0][1] and asked[0][2] == pytest.approx(vctrl)
+    assert ("relock_us = " in capsys.readouterr().out) == printed, failures
+    relock = [failure for failure in failures if failure.startswith("relock")]
+    assert bool(relock) != printed
+    if relock:
+        assert "parts from the tuning curves' difference" in relock[0]

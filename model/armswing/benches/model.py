@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 import time
 from contextlib import contextmanager
@@ -22,7 +23,6 @@ REFERENCE = 156.25e6
 SETTINGS = (31, 32)
 BANDS = 8
 COUPLED_POINTS = 7
-DIRECT_POINTS = 3
 # coupled reads of a band besides the range ends, as offsets from vmid (V), where the selection windows lie
 AROUND_VMID = (-0.3, 0.0, 0.2)
 CLEARANCE = 0.05
@@ -38,6 +38,9 @@ BANK_ON_HOLD = 32e-9
 VCTRL_HOLD = 17e-9
 HOLDS = {"first": START_HOLD, "switch": COUPLED_HOLD, "switch_back": DIRECT_HOLD, "change": CHANGE_HOLD,
          "bank_on": BANK_ON_HOLD, "hold": VCTRL_HOLD}
+# the coupled reads need no settled direct frequency before their switch, only a running oscillator; at tt a start
+# 55 ns shorter moved the 40 coupled reads by 0.06 MHz at most
+CURVE_HOLDS = {**HOLDS, "first": 45e-9}
 STAIRCASE_MINUTES = 30
 
 # the mode switch run starts in direct mode, goes to coupled at FIRST_SWITCH and back at SECOND_SWITCH
@@ -168,6 +171,12 @@ def mode_step(band, vctrl):
     return switch_run(band, vctrl, [], [])[0]
 
 
+def gray_order(bands):
+    """The given bands in Gray order, each with the direction of its sweep in one staircase over them, True rising."""
+    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
+    return [(band, index % 2 == 0) for index, band in enumerate(order)]
+
+
 def switch_run(band, vctrl, bands, values):
     """The mode switch trajectories at a held vctrl and the direct tuning curves of the given bands, in one run.
 
@@ -175,15 +184,20 @@ def switch_run(band, vctrl, bands, values):
     coupled at FIRST_SWITCH, back to direct at SECOND_SWITCH, and then steps through the direct reads, the held band
     first.
     """
-    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
+    rising = dict(gray_order(range(BANDS)))
+    order = [read for read, _ in gray_order(bands)]
     if band in order:
         order = order[order.index(band):] + order[:order.index(band)]
-    values = [float(value) for value in values]
-    if values and abs(values[-1] - vctrl) < abs(values[0] - vctrl):
-        values = values[::-1]
-    points = [(band, vctrl, 1), (band, vctrl, 0)]
-    for index, read in enumerate(order):
-        points += [(read, value, 0) for value in (values if index % 2 == 0 else values[::-1])]
+    values = sorted(float(value) for value in values)
+    points, leads = [(band, vctrl, 1), (band, vctrl, 0)], set()
+    for read in order:
+        sweep = [(read, value, 0) for value in (values if rising[read] else values[::-1])]
+        # each band is swept the way the coupled reads sweep it, because a 17 ns hold leaves a few MHz of settling
+        # that follows the sweep; a jump to the start of a sweep is held twice and its first read dropped
+        if sweep[0][1] != points[-1][1]:
+            leads.add(len(points))
+            points.append(sweep[0])
+        points += sweep
     reads, spans, data = vco.staircase_run(points, "mode_switch", HOLDS, STAIRCASE_MINUTES)
     vco.oscillating(reads)
     if abs(spans[0][0] - FIRST_SWITCH) > 1e-15 or abs(spans[1][0] - SECOND_SWITCH) > 1e-15:
@@ -191,16 +205,24 @@ def switch_run(band, vctrl, bands, values):
     time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
     trajectories = {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
                     "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+    kept = [read for index, read in enumerate(reads) if index >= 2 and index not in leads]
     curves = {}
     for direct_band in order:
-        rows = sorted((read["point"][1], read["frequency"]) for read in reads[2:] if read["point"][0] == direct_band)
+        rows = sorted((read["point"][1], read["frequency"]) for read in kept if read["point"][0] == direct_band)
         curves[direct_band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return trajectories, curves
 
 
-def stepped_reads(points, name):
+def agreement(coupled, direct, steps, band, vctrl):
+    """Both measured mode steps against the curves' difference at the lock point, printed, or a StepError."""
+    found = stepped.check_mode_step(coupled, direct, steps, vctrl)
+    print(f"model: mode step at band {band}, {vctrl:.3f} V against the curves' difference: "
+          + ", ".join(f"{key} {value / 1e6:+.2f} MHz" for key, value in found.items()), file=sys.stderr)
+
+
+def stepped_reads(points, name, holds=HOLDS):
     """Frequency (Hz) at each (band, vctrl, mode) point, stepped through in one run with this bench's holds."""
-    return vco.frequencies(points, name, HOLDS, STAIRCASE_MINUTES)
+    return vco.frequencies(points, name, holds, STAIRCASE_MINUTES)
 
 
 # measured blocks
@@ -220,13 +242,12 @@ def staircase(bands, values, mode, name):
     The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl. Over all eight bands no
     change switches two band bits at once.
     """
-    order = [code ^ (code >> 1) for code in range(BANDS) if code ^ (code >> 1) in bands]
     points = []
-    for index, band in enumerate(order):
-        points += [(band, float(value), mode) for value in (values if index % 2 == 0 else values[::-1])]
-    frequencies = stepped_reads(points, name)
+    for band, rising in gray_order(bands):
+        points += [(band, float(value), mode) for value in (values if rising else values[::-1])]
+    frequencies = stepped_reads(points, name, CURVE_HOLDS)
     found = {}
-    for band in order:
+    for band, _ in gray_order(bands):
         rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
         found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
     return found
@@ -256,9 +277,9 @@ def band_curves(mode, count):
 
 
 def direct_part():
-    """Direct curves of every band, pump table and amp_ok thresholds."""
+    """Direct curves of every band on the coupled curves' grid, pump table and amp_ok thresholds."""
     pump, vmid = pump_table()
-    return {**band_curves(0, DIRECT_POINTS), "pump": pump, "vmid": vmid,
+    return {**band_curves(0, COUPLED_POINTS), "pump": pump, "vmid": vmid,
             "amp_threshold": [peakdet.assert_amplitude(0), peakdet.assert_amplitude(1)]}
 
 
@@ -290,11 +311,13 @@ def full_blocks(parts):
     centres = loop_model.vmid_frequencies(tuning["coupled"], direct["vmid"])
     lock_band = int(np.argmin(np.abs(np.asarray(centres) - target)))
     lock = loop_model.vctrl_at(*tuning["coupled"][lock_band], target)
+    steps = mode_step(lock_band, lock)
+    agreement(tuning["coupled"][lock_band], tuning["direct"][lock_band], steps, lock_band, lock)
     return blockset.Blocks(
         corner=spice.corner(), vdd=spice.vdd(), vmid=direct["vmid"], fref=REFERENCE, tuning=tuning,
         gate_load=vco.gate_load(lock_band, lock), filter=filter_values(), pump=pump, tdiv=start["tdiv"],
         amplitude={"coupled": coupled["amplitude"], "direct": direct["amplitude"]},
-        amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=mode_step(lock_band, lock),
+        amp_threshold=direct["amp_threshold"], start_ns=start["start_ns"], mode_step=steps,
         preset_ohm=preset.path_resistance(),
         generator=f"make blocks: the model bench at {spice.corner()} under signoff sim with ARMSWING_BLOCKS set, "
                   "in four parts")
@@ -460,13 +483,21 @@ def oscillator_noise(band, vctrl):
     return noise
 
 
+def processor_seconds():
+    """Processor time of this process and its finished simulations (s)."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 @contextmanager
 def stage(name):
-    started = time.monotonic()
+    # processor time follows the load of the machine far less than wall time, so stages are compared by it
+    started, used = time.monotonic(), processor_seconds()
     try:
         yield
     finally:
-        print(f"model: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+        print(f"model: {name} took {time.monotonic() - started:.0f} s, {processor_seconds() - used:.0f} s of "
+              "processor time", file=sys.stderr, flush=True)
 
 
 def trim_codes():
@@ -522,9 +553,10 @@ def figures():
         for n, found in picks.items():
             if not found:
                 raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
-        bands = sorted({band for found in picks.values() for band in found})
+        bands = sorted({lock_band} | {band for found in picks.values() for band in found})
         with stage("mode switch and direct reads"):
-            switch, direct = switch_run(lock_band, lock, bands, [working_range()[0], vmid, working_range()[1]])
+            switch, direct = switch_run(lock_band, lock, bands, curve_vctrl(vmid))
+        agreement(coupled[lock_band], direct.get(lock_band), switch, lock_band, lock)
         stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
                                   gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
                                   mode_step=switch)
@@ -589,7 +621,8 @@ def main():
         failures = figures()
     except ERRORS as error:
         failures = [str(error)]
-    print(f"model: the bench took {(time.monotonic() - started) / 60:.1f} minutes", file=sys.stderr)
+    print(f"model: the bench took {(time.monotonic() - started) / 60:.1f} minutes, {processor_seconds() / 60:.1f} "
+          "minutes of processor time", file=sys.stderr)
     for failure in failures:
         print(f"model: {failure}", file=sys.stderr)
     return 1 if failures else 0

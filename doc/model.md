@@ -77,7 +77,7 @@ turn, so that a band change keeps vctrl and never switches two band bits at once
 
 | Step | Hold |
 |---|---|
-| direct-mode start from the kick | 100 ns |
+| direct-mode start from the kick | 100 ns, and 45 ns in the run of the coupled reads |
 | switch to coupled mode | 150 ns |
 | switch to direct mode | 120 ns |
 | band change | 20 ns |
@@ -86,8 +86,10 @@ turn, so that a band change keeps vctrl and never switches two band bits at once
 
 Each point is read over the last 7 ns of its hold. The start and mode-switch holds come from a 500 ns mode switch run
 at band 4, 0.805 V at tt, in which the frequency after the switch to coupled mode was still 0.3 MHz from its final
-value after 159 ns, and after the switch back to direct 0.13 MHz after 119 ns. A read whose differential peak is under
-20 mV is a tank ringing out, not an oscillator, so it stops the bench with its band, vctrl and mode.
+value after 159 ns, and after the switch back to direct 0.13 MHz after 119 ns. The coupled reads need only a running
+oscillator before their switch, and at tt a start of 45 ns instead of 100 ns moved their 40 reads by 0.06 MHz at
+most. A read whose differential peak is under 20 mV is a tank ringing out, not an oscillator, so it stops the bench
+with its band, vctrl and mode.
 
 A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step. With four bands to a run, on the core before both
 resizes, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
@@ -171,10 +173,19 @@ loop is locked in one mode, runs 64 cycles with the pump enabled, and is switche
 and pump code. The relock time runs from the switch to the first of 20 consecutive reference cycles whose PFD phase
 error is within 30 ps. relock_us is the worst case, both ways, and the bench prints the case that sets it. A case in
 which the loop cannot lock in its starting mode is reported and left out, because the switch into that mode is the
-case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the bands that the
-two settings can choose are known only after the coupled reads, so they are read in the mode switch run after 370 ns,
-at the range ends and vmid. The lock band is read first, which saves a second start, and the other bands follow in
-Gray order from it with the holds of the coupled reads.
+case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the lock band and of
+the bands that the two settings can choose are known only after the coupled reads, so they are read in the mode switch
+run after 370 ns, at the same five vctrl values as the coupled curves. Both curves are therefore interpolated alike
+between the reads. The lock band is read first, which saves a second start, and the other bands follow in Gray order
+from it with the holds of the coupled reads. Each band is swept in the same direction as in the coupled reads, because
+a 17 ns hold leaves a settling error of a few MHz that follows the direction of the sweep. Where the start of a sweep
+is not the vctrl of the read before it, that first point is held twice and only its second read is kept.
+
+The new mode's curve less the measured step does not meet the old curve exactly, so the model keeps the frequency
+continuous at the switch. The transient is added as measured, and the difference that is left at the switch fades out
+linearly over the length of the transient. The bench prints the final change of each transient less the difference of
+the two curves at the lock point. When either exceeds 3 MHz, the direct curve misplaces the step, and the bench fails
+with an error instead of printing relock_us. The block set is refused on the same condition.
 
 ## Printed figures
 
@@ -199,7 +210,7 @@ corner. model/armswing/blocks.py reads and checks it.
 
 | Field | Content |
 |---|---|
-| tuning | coupled curves of every band at 7 vctrl points and direct curves at 3, [[V...], [Hz...]] |
+| tuning | coupled and direct curves of every band at the same 7 vctrl points, [[V...], [Hz...]] |
 | vmid | the bias block's vmid (V), from the pump bench |
 | gate_load | varactor gate load on vctrl (F) at the lock point of the 5.0 GHz setting |
 | filter | r1, c1, c2, r3, c3 (ohm, F) |
