@@ -172,6 +172,9 @@ The length of the two staircases at each corner, from the bands that the runs of
 These runs took 0.39 to 0.49 processor seconds a simulated nanosecond, so the branch adds about 0.2 to 0.6 minutes a
 corner. Projected on the CI run of commit d0e9078, the bench goes from 16.9 to 17.4 minutes at tt, 16.5 to 17.1 at
 ss_hot and 17.7 to 17.9 at ff_cold.
+The whole bench of this branch took 17.1 processor minutes at ff_cold, 16.2 at ss_cold, and 15.9 at ss_hot and 15.1
+at ff_hot, where it stopped on the mode step check before the relock model (under a minute of it). ss_cold and
+ff_hot were not projected stage by stage.
 
 ## Attempts on the staircase's cost
 

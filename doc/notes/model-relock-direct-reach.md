@@ -33,11 +33,50 @@ A direct sweep against the coupled one would carry that error with the opposite 
 sweeps, so the size of that error at the lock point was not measured.
 
 The measured transient's end less the curves' difference at the lock point, with the seven-point direct curves of the
-block set (direct and final parts of `make blocks` at commit e52306e on the coupled and start parts of the committed
-block sets, 2026-12-24, extracted core and schematic blocks):
+block set (direct and final parts of `make blocks` on the coupled and start parts of the committed block sets,
+commits e52306e to 7f7698b, whose block-set code is the same, 2026-12-24, extracted core and schematic blocks):
 
 | Corner | Lock band, vctrl | Step at the end of the switch to direct | to direct | to coupled |
 |---|---|---|---|---|
 | tt | 5, 0.771 V | -9.1 MHz | +0.09 MHz | -0.24 MHz |
+| ss_hot | 6, 0.830 V | +4.8 MHz | +0.45 MHz | -0.08 MHz |
 | ff_cold | 3, 1.025 V | -35.5 MHz | +0.34 MHz | -0.38 MHz |
+| ss_cold | 2, 0.786 V | -1.4 MHz | +0.23 MHz | -0.30 MHz |
 | ff_hot | 6, 1.017 V | -0.8 MHz | +2.06 MHz | -1.14 MHz |
+
+## Relock at five corners
+
+Model bench runs of this branch (`signoff sim signoff/armswing.toml model --corner CORNER`, 2026-12-24, extracted core
+and schematic blocks, model figures):
+
+| Corner | Commit | Check at the lock point (to direct, to coupled) | relock_us | Worst case |
+|---|---|---|---|---|
+| tt | 87ccc92 | +0.99 MHz, -1.13 MHz | 2.342 us | band 5, +69.6 MHz from its vmid frequency, from direct |
+| ss_hot | 5b950bb | +5.13 MHz, -4.73 MHz | not printed, the check failed | |
+| ff_cold | d58c0c6 | +0.35 MHz, -0.39 MHz | 20 us, no relock | band 1, +54.4 MHz, from coupled |
+| ss_cold | 5b950bb | +2.77 MHz, -2.86 MHz | 1.446 us | band 2, +46.2 MHz, from direct |
+| ff_hot | 7f7698b | +5.21 MHz, -4.31 MHz | not printed, the check failed | |
+
+The tt run read the direct sweeps the same way as the later commits but without the held lead-in read. At tt the
+commit before this change (c291d26) printed 2.528 us.
+
+At ff_cold the loop does not relock after a switch from coupled to direct mode with the target at the upper edge of
+the window of band 1 (+54.4 MHz from its vmid frequency, at N 31) or band 3 (+67.1 MHz, at N 32). Direct mode runs
+29 to 45 MHz below coupled mode in these bands, more at the top of the range, and its curve ends below the target
+inside the working range: in the ff_cold block set of this change band 1 reaches +55.8 MHz and band 3 +61.6 MHz above
+their vmid frequencies at 1.54 V. After the switch the pump drives vctrl to the end of the range and the loop cannot
+lock. This is the mode step of the core at ff_cold (-0.14 to -0.15 of a band span, note on the third resize), which
+the direct curves now give at the right size, not a fault of the model.
+
+At ss_hot and ff_hot the model bench stops on the check, while the block sets of both corners pass it. The cause
+is in the reads and is not settled. In the ss_hot run the oscillator, held at the lock point in the mode switch run,
+ran 5.7 MHz above the coupled curve there in coupled mode (240 to 250 ns) and 10.5 MHz above the direct curve in
+direct mode (360 to 370 ns), so both curves read low, by different amounts. Scratch runs of band 6 alone at ss_hot
+(one run a mode from the kick, the five points rising, commit 7f7698b) gave a curves' difference at the lock point of
++3.37 MHz with 17 ns holds and -0.71 MHz with 45 ns holds, against the block set's measured step of +4.8 MHz. Longer vctrl holds
+therefore do not bring the curves to the measured step. A slow drift after the start, which differs between the runs,
+may be the cause, but it was not separated. A scratch run of the whole bench at ss_hot with 25 ns holds stopped on a time step too
+small in the peak detector at 989 ns of the coupled reads and gave no figures.
+
+mode_switch_relock therefore has figures at tt, ff_cold and ss_cold from this branch and stays open at ss_hot and
+ff_hot.
