@@ -1,5 +1,5 @@
 armswing-synth whole transistor loop, ten pump-off reference cycles and then ten pump-on cycles from a preset phase error
-.param fref=156.25e6 tref={tref} vlock={vlock} tstop={tstop}
+.param fref={fref} tref={tref} vlock={vlock} tstop={tstop}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -67,7 +67,7 @@ set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
 optran 1 1 1 1p 10p 0
 option method=trap
-save v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd)
+save v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd) v(xpll.xprescaler.q2p) v(xpll.xprescaler.q2n)
 stop when time > {tcapture}
 tran {step} {tstop} {tsave} {longest}
 
@@ -75,7 +75,7 @@ tran {step} {tstop} {tsave} {longest}
 * first pump-on edge; the stop condition stays true, so it is deleted before the run resumes
 meas tran tfb when v(fb)={level} rise=last
 meas tran tbuffered when v(xpll.refb_out)={level} rise=last
-let period = 1 / 156.25e6
+let period = 1 / {fref}
 let shift = tfb - {preset} - tbuffered
 let moved = {tref} + shift - floor(shift / period) * period
 let enable = tfb - {preset} + {on_cycles} * period - period / 2
@@ -87,5 +87,5 @@ delete all
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd)
+wrdata {data} v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd) v(xpll.xprescaler.q2p) v(xpll.xprescaler.q2n)
 .endc

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from armswing import measure, spice, stepped
+from armswing import loop_model, measure, spice, stepped, trim
 from armswing.benches import loop
 
 CASES = Path(__file__).parent / "cases"
@@ -21,7 +21,7 @@ def whole_loop(preset, drift_per_cycle=0.0, enable=230e-9, gap=0.0):
     reference = on - (loop.ON_CYCLES - loop.OFF_CYCLES) * loop.PERIOD + loop.PERIOD * np.arange(-3, 26)
     errors = preset + drift_per_cycle * np.arange(reference.size)
     errors[reference >= on] -= gap
-    return {"reference": reference, "feedback": reference + errors, "enable": enable}
+    return {"reference": reference, "feedback": reference + errors, "enable": enable, "period": loop.PERIOD}
 
 
 def test_split_takes_the_off_cycles_before_the_enable_and_the_on_cycles_after():
@@ -55,7 +55,7 @@ def test_placed_accepts_the_preset_and_refuses_a_miss_either_side(preset):
 def test_judged_edges_counts_eleven_and_keeps_sign():
     reference = edges(100e-9, 20)
     feedback = reference + np.linspace(250e-12, 50e-12, 20)
-    kept, errors = loop.judged_edges({"reference": reference, "feedback": feedback}, reference[3])
+    kept, errors = loop.judged_edges({"reference": reference, "feedback": feedback, "period": loop.PERIOD}, reference[3])
     assert kept.size == loop.JUDGED + 1
     assert kept[0] == pytest.approx(reference[3])
     assert errors[0] > errors[-1] > 0
@@ -65,7 +65,7 @@ def test_judged_edges_refuse_a_missing_feedback_edge():
     reference = edges(100e-9, 20)
     feedback = np.delete(reference + 100e-12, 6)
     with pytest.raises(measure.MeasureError):
-        loop.judged_edges({"reference": reference, "feedback": feedback}, reference[2])
+        loop.judged_edges({"reference": reference, "feedback": feedback, "period": loop.PERIOD}, reference[2])
 
 
 def test_lock_point_interpolates_and_ignores_a_flat_top():
@@ -148,16 +148,37 @@ def linear_blocks(gain):
                            mode_step={})
 
 
-@pytest.mark.parametrize("gain, whole_step", [(0.5, 0.2), (2.0, 0.35)])
-def test_step_error_fails_a_model_with_half_or_twice_the_gain(gain, whole_step):
-    cycles = loop.JUDGED + 1
-    drift = 0.3e-12 * np.arange(cycles)
-    transistor = stepped.phase_step(linear_blocks(1.0), 4, 13, 32, 250e-12, cycles) + drift
-    model = stepped.phase_step(linear_blocks(gain), 4, 13, 32, 250e-12, cycles)
-    assert loop.step_error(transistor, transistor, drift[-1]) == 0.0
-    assert loop.step_error(model, transistor, drift[-1]) > 0.4
-    # as a share of the whole step, half the gain would pass the 20% bar
-    assert np.max(np.abs(model - transistor)) / 250e-12 < whole_step
+def transistor_stand_in(cycles=loop.JUDGED + 1, drift_per_cycle=0.3e-12):
+    drift = drift_per_cycle * np.arange(cycles)
+    return stepped.phase_step(linear_blocks(1.0), 4, 13, 32, 250e-12, cycles) + drift, drift[-1]
+
+
+def linear_model(gain):
+    return loop_model.LinearLoop(140e-6, gain * 200e6, 32, linear_blocks(1.0).filter, 0.4e-12, loop.REFERENCE, 0.8e-9)
+
+
+# a model with no gain stands as one with a millionth of it, since a tuning curve must rise
+@pytest.mark.parametrize("gain", [0.4, 1.7, 1e-6])
+def test_step_error_fails_a_stepped_model_with_the_wrong_gain(gain):
+    transistor, drift = transistor_stand_in()
+    model = stepped.phase_step(linear_blocks(gain), 4, 13, 32, 250e-12, loop.JUDGED + 1)
+    assert loop.step_error(transistor, transistor, drift) == 0.0
+    assert loop.step_error(model, transistor, drift) > 0.5
+    if gain > 0.1:
+        # as a share of the whole step these would pass, since ten cycles remove only about 39% of it
+        assert np.max(np.abs(model - transistor)) / 250e-12 < 0.23
+
+
+def test_step_error_passes_a_stepped_model_with_the_right_gain():
+    transistor, drift = transistor_stand_in()
+    model = stepped.phase_step(linear_blocks(1.0), 4, 13, 32, 250e-12, loop.JUDGED + 1)
+    assert loop.step_error(model, transistor, drift) < 0.05
+
+
+@pytest.mark.parametrize("gain, low, high", [(0.4, 0.5, 0.7), (1.0, 0.05, 0.15), (1.7, 0.4, 0.6), (1e-6, 0.9, 1.0)])
+def test_step_error_of_the_linear_model_against_the_sampled_loop(gain, low, high):
+    transistor, drift = transistor_stand_in()
+    assert low < loop.step_error(linear_model(gain).phase_step(250e-12, loop.JUDGED + 1), transistor, drift) < high
 
 
 def test_step_error_refuses_a_loop_that_corrects_nothing():
@@ -186,6 +207,21 @@ def test_plot_names_the_run(tmp_path):
     target = tmp_path / "lock.png"
     loop.plot(tmp_path, target)
     assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_draws_the_second_lock_point(tmp_path):
+    summary = json.loads((CASES / "loop_run.json").read_text())
+    summary["low_gain"] = {"fref_mhz": 152.8, "vctrl": 0.46, "pump_on_ps": summary["pump_on_ps"],
+                           "pump_off_ps": summary["pump_off_ps"], "model_ps": summary["pump_on_ps"],
+                           "linear_ps": summary["pump_on_ps"]}
+    (tmp_path / loop.SUMMARY).write_text(json.dumps(summary))
+    target = tmp_path / "lock.png"
+    loop.plot(tmp_path, target)
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    del summary["low_gain"]["vctrl"]
+    (tmp_path / loop.SUMMARY).write_text(json.dumps(summary))
+    with pytest.raises(KeyError):
+        loop.plot(tmp_path, target)
 
 
 def test_plot_fails_without_its_summary(tmp_path):
@@ -302,4 +338,131 @@ def test_transistor_run_refuses_a_log_without_a_pump_enable_inside_the_run(tmp_p
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(loop.spice, "run", lambda title, body, name, minutes=30: log)
     with pytest.raises(spice.SimulationError, match="enable"):
-        loop.transistor_run({"band": 6}, 0.54, loop.PRESET, "whole_loop_0")
+        loop.transistor_run({"band": 6, "code": 10}, 0.54, loop.PRESET, "whole_loop_0")
+
+
+def band_set(gain_at):
+    """Eight bands 70 MHz apart whose local Kvco is gain_at(vctrl), for the band prediction and the second point."""
+    vctrl = np.linspace(0.35, 1.45, 7)
+    fine = np.linspace(0.35, 1.45, 1101)
+    shape = np.concatenate([[0.0], np.cumsum(gain_at(fine[1:]) * np.diff(fine))])
+    rise = np.interp(vctrl, fine, shape) - np.interp(0.9, fine, shape)
+    tuning = {band: [list(vctrl), list(4.76e9 + 70e6 * band + rise)] for band in range(loop.BANDS)}
+    return SimpleNamespace(tuning={"coupled": tuning}, vmid=0.9)
+
+
+def test_predicted_band_is_the_nearest_at_the_middle_point():
+    blocks = band_set(lambda v: 200e6 + 0 * v)
+    assert loop.predicted_band(blocks, VCTRL, 4.76e9 + 70e6 * 3 + 20e6) == 3
+    assert loop.predicted_band(blocks, VCTRL, 4.76e9 + 70e6 * 4 - 20e6) == 4
+    assert loop.predicted_band(blocks, VCTRL, 6e9) == 7
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_least_gain_point_takes_the_flattest_held_point_of_the_window(falling):
+    gain = (lambda v: 400e6 - 200e6 * v) if falling else (lambda v: 100e6 + 200e6 * v)
+    blocks = band_set(gain)
+    window = loop_model.band_windows(blocks.tuning["coupled"], 0.9, (0.35, 1.45))[4]
+    held = [point["vctrl"] for point in window["points"] if point["held"]]
+    chosen = loop.least_gain_point(blocks, 4, (0.35, 1.45))
+    assert chosen == pytest.approx(max(held) if falling else min(held))
+    assert 0.35 < chosen < 1.45 and abs(chosen - 0.9) > 0.1
+
+
+def test_least_gain_point_refuses_a_window_that_no_point_holds():
+    blocks = band_set(lambda v: 200e6 + 0 * v)
+    with pytest.raises(measure.MeasureError):
+        loop.least_gain_point(blocks, 4, (1.4, 1.45))
+
+
+def test_trimmed_code_reads_the_shipped_table(tmp_path):
+    rows = [{"band": band, "code": 13 - band, "icp_ua": 140.0, "bw_low_mhz": 1.3, "bw_high_mhz": 2.7, "pm_deg": 67.0}
+            for band in range(loop.BANDS)]
+    path = tmp_path / "trim_table.csv"
+    trim.write_csv(rows, path)
+    assert loop.trimmed_code(2, path) == 11
+    assert loop.trimmed_code(7, path) == 6
+    path.write_text(path.read_text().replace("\n5,8,", "\n5,x,"))
+    with pytest.raises(measure.MeasureError):
+        loop.trimmed_code(2, path)
+    with pytest.raises(measure.MeasureError):
+        loop.trimmed_code(2, tmp_path / "missing.csv")
+
+
+@pytest.mark.parametrize("deck", ["loop", "loop_settle"])
+def test_pump_bits_fill_the_deck_inputs_and_refuse_a_wider_code(deck):
+    fields = loop.pump_bits(10, deck)
+    assert {name: fields[name] for name in ("icp0", "icp1", "icp2", "icp3")} == {"icp0": 0, "icp1": 1, "icp2": 0,
+                                                                                  "icp3": 1}
+    width = len(fields)
+    assert width >= 4 and sum(value << int(name[3:]) for name, value in loop.pump_bits(2 ** width - 1, deck).items()) \
+        == 2 ** width - 1
+    for code in (2 ** width, -1):
+        with pytest.raises(measure.MeasureError):
+            loop.pump_bits(code, deck)
+
+
+@pytest.mark.parametrize("beyond", [1.5e6, -2.0e6])
+def test_low_gain_reference_adds_what_the_typical_point_needed_to_the_settled_read(beyond):
+    # the whole loop runs beyond the fitted curve by beyond, so the typical point calibrates below 0.9 V when positive
+    fitted = {"vctrl": VCTRL, "frequencies": 5.0e9 + 200e6 * (VCTRL - 0.9), "low_gain_settled": 4.93e9}
+    vlock = 0.9 - beyond / 200e6
+    assert loop.low_gain_reference(fitted, vlock) * 32 == pytest.approx(4.93e9 + beyond, abs=1.0)
+
+
+def test_linear_loop_takes_the_pump_mean_and_local_gain_at_the_lock_point():
+    grid = np.linspace(0.35, 1.45, 12)
+    fitted = {"pump": (grid, 100e-6 + 20e-6 * grid, 140e-6 + 0 * grid), "vctrl": VCTRL,
+              "frequencies": 5.0e9 + 150e6 * (VCTRL - 0.9) + 50e6 * (VCTRL - 0.9) ** 2,
+              "filter": linear_blocks(1.0).filter, "cgate": 0.4e-12}
+    model = loop.linear_loop(fitted, 1.2, 0.4e-9, fref=152e6, gate_load=0.6e-12)
+    assert model.icp == pytest.approx(132e-6)
+    assert model.kvco == pytest.approx(180e6, rel=1e-6)
+    assert model.fref == 152e6 and model.gate_load == 0.6e-12 and model.tdiv == 0.4e-9
+    assert loop.linear_loop(fitted, 0.9, 0.4e-9).gate_load == 0.4e-12
+
+
+def test_transistor_run_puts_the_reference_frequency_in_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    decks = []
+
+    def run(title, body, name, minutes=30):
+        decks.append(body)
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop.transistor_run({"band": 6, "code": 10}, 0.54, loop.PRESET, "low_gain_0", fref=152.8e6)
+    deck = decks[0]
+    assert ".param fref=1.528000000e+08 " in deck
+    assert "let period = 1 / 1.528000000e+08" in deck
+    assert "156.25" not in deck.split("xpll", 1)[1]
+
+
+def divided_run(delay, jitter=0.0, cycles=24):
+    """Tank crossings at 5 GHz, a prescaler state change 60 ps after every fourth ending a count, and fb delay after
+    every 32nd."""
+    tank = 1e-9 + 200e-12 * np.arange(32 * cycles)
+    state = tank[3::4] + 60e-12
+    ends = tank[31::32]
+    feedback = ends + delay + jitter * (-1) ** np.arange(ends.size)
+    reference = feedback - 30e-12
+    return {"oscillator": tank, "state": state, "feedback": feedback, "period": 32 * 200e-12}, reference
+
+
+@pytest.mark.parametrize("delay", [310e-12, 515e-12])
+def test_divider_delay_from_the_whole_loop_run(delay):
+    run, reference = divided_run(delay)
+    # the crossing before the last state change ahead of fb, so 515 ps is not read as 315
+    assert loop.divider_delay(run, reference[5:16]) == pytest.approx(delay)
+
+
+def test_divider_delay_refuses_a_spread_or_missing_edges():
+    run, reference = divided_run(400e-12, jitter=4e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.divider_delay(run, reference[5:16])
+    run, reference = divided_run(400e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.divider_delay(run, reference[-1:] + 1e-6)

@@ -340,3 +340,53 @@ def test_phase_noise_plot_shows_the_free_running_curve(tmp_path):
     (tmp_path / "oscillator_noise.csv").write_text("offset_hz,free_running,total\n1e3,-20\n")
     with pytest.raises(loop_model.ModelError):
         plots.phase_noise(tmp_path, tmp_path / "noise.png", "a test run")
+
+
+def second_order_step(zeta, cycles, substeps=8):
+    """Phase-step errors of a type-2 loop of R1 and C1 alone (wn 1 MHz) and the closed form at the same edges.
+
+    C2, R3 and C3 are small rather than tiny, because the exact update of a 1e-21 F node overflows.
+    """
+    wn, r1, n, icp = 2 * math.pi * 1e6, 10e3, 32, 100e-6
+    tau = 2 * zeta / wn
+    c1 = tau / r1
+    small = {"c2": 1e-15, "r3": 1.0, "c3": 1e-15}
+    loop = loop_model.LinearLoop(icp, wn ** 2 * n * c1 / icp, n, {"r1": r1, "c1": c1, **small}, 0.0, fref=1e10)
+    errors = loop.phase_step(1e-9, cycles, substeps)
+    t = np.arange(cycles) / loop.fref
+    damped = wn * math.sqrt(1 - zeta ** 2)
+    closed = 1e-9 * np.exp(-zeta * wn * t) * (np.cos(damped * t) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+    return errors, closed
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707])
+def test_phase_step_of_a_second_order_loop_follows_the_closed_form(zeta):
+    errors, closed = second_order_step(zeta, 20000)
+    assert np.max(np.abs(errors - closed)) < 2e-12
+    # the error crosses zero and overshoots, by more at the lower damping
+    assert errors.min() < -0.05e-9
+
+
+def test_phase_step_scales_with_the_step_and_keeps_its_sign():
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    late, early = loop.phase_step(250e-12, 11), loop.phase_step(-125e-12, 11)
+    assert late[0] == 250e-12
+    assert np.allclose(early, -late / 2, rtol=0, atol=1e-18)
+    assert np.all(np.diff(late) <= 0) and late[-1] < 200e-12
+
+
+def test_phase_step_slows_with_less_gain_and_more_delay():
+    fast = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    slow = loop_model.LinearLoop(140e-6, 100e6, 32, PLAN_FILTER, 0.4e-12)
+    late = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12, tdiv=2e-9)
+    removed = 250e-12 - fast.phase_step(250e-12, 11)[-1]
+    assert 250e-12 - slow.phase_step(250e-12, 11)[-1] == pytest.approx(removed / 2, rel=0.15)
+    assert late.phase_step(250e-12, 11)[-1] > fast.phase_step(250e-12, 11)[-1]
+
+
+@pytest.mark.parametrize("step, cycles, substeps", [(math.nan, 11, 200), (250e-12, 0, 200), (250e-12, 2.5, 200),
+                                                    (250e-12, 11, 4)])
+def test_phase_step_refuses_bad_input(step, cycles, substeps):
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    with pytest.raises(loop_model.ModelError):
+        loop.phase_step(step, cycles, substeps)

@@ -5,11 +5,12 @@ from dataclasses import dataclass
 
 import control
 import numpy as np
-from scipy import optimize
+from scipy import linalg, optimize
 
 BOLTZMANN = 1.380649e-23
 JITTER_BAND = (10e3, 40e6)
 GRID_PER_DECADE = 200
+STEP_SUBSTEPS = 200
 
 # band search: a window holds 512 fb edges at the target for both settings, and MARGIN resets to 4
 WINDOW_COUNT = 512
@@ -239,6 +240,57 @@ class LinearLoop:
         # two integrators give -180 deg at the lowest offset, which np.angle may call +180
         phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
         return float(180 + np.degrees(phase[-1]))
+
+    def phase_step(self, step, cycles, substeps=STEP_SUBSTEPS):
+        """Phase errors (s, fb late when positive) at the first cycles reference edges after a phase step of step
+        seconds at the first of them, from the same open loop as the bandwidth and margin.
+
+        The PFD is the averaged one of G(s): the pump current is Icp times the error delayed by half a period and tdiv,
+        over the reference period. The filter nodes and the error are advanced exactly over substeps steps a period,
+        each with the delayed error taken at its middle.
+        """
+        step = float(step)
+        if not math.isfinite(step):
+            raise ModelError(f"the phase step must be finite, not {step!r}")
+        if int(cycles) != cycles or cycles < 1 or int(substeps) != substeps or substeps < 8:
+            raise ModelError(f"cycles must be a whole number from 1 and substeps from 8, not {cycles!r} and {substeps!r}")
+        cycles, substeps = int(cycles), int(substeps)
+        period = 1 / self.fref
+        r1, c1, c2, r3 = (self.filter[key] for key in ("r1", "c1", "c2", "r3"))
+        c3 = self.filter["c3"] + self.gate_load
+
+        # states: C1, vcp, vctrl and the error; the input is the delayed error
+        system = np.zeros((4, 5))
+        system[0, :2] = np.array([-1, 1]) / (r1 * c1)
+        system[1, :3] = np.array([1 / r1, -1 / r1 - 1 / r3, 1 / r3]) / c2
+        system[2, 1:3] = np.array([1, -1]) / (r3 * c3)
+        system[3, 2] = -self.kvco * period / self.n
+        system[1, 4] = self.icp / (period * c2)
+        tick = period / substeps
+        augmented = np.zeros((5, 5))
+        augmented[:4] = system * tick
+        exact = linalg.expm(augmented)
+        advance, drive = exact[:4, :4], exact[:4, 4]
+
+        count = cycles * substeps
+        history = np.empty(count + 1)
+        history[0] = step
+        state = np.array([0.0, 0.0, 0.0, step])
+        lag = self.delay / tick
+        for index in range(count):
+            at = index + 0.5 - lag
+            if at < 0:
+                delayed = 0.0
+            elif at >= index:
+                delayed = history[index]
+            else:
+                low = int(at)
+                delayed = history[low] + (at - low) * (history[low + 1] - history[low])
+            state = advance @ state + drive * delayed
+            history[index + 1] = state[3]
+        if not np.all(np.isfinite(history)):
+            raise ModelError("the step response is not finite")
+        return history[::substeps][:cycles].copy()
 
     def phase_noise(self, f, reference_dbc, divider_dbc, pump_psd, vco_dbc, temperature):
         """Output phase noise (dBc/Hz) by source. pump_psd is the pump's cycle-averaged output current noise (A^2/Hz),

@@ -1,17 +1,19 @@
-"""Loop bench: the fit, the settling run with a behavioural oscillator and divider, the whole transistor loop and the
-time-stepped model of the same phase step."""
+"""Loop bench: the fit, the settling run with a behavioural oscillator and divider, the whole transistor loop at two
+lock points, and the time-stepped and linear models of the same phase step."""
 
 import argparse
 import datetime
 import json
 import os
+import re
 import subprocess
 import sys
 from types import SimpleNamespace
 
 import numpy as np
 
-from .. import measure, spice, stepped
+from .. import blocks as blockset
+from .. import loop_model, measure, spice, stepped, trim
 from .. import tuning as bandplan
 from . import cp, divider, vco
 from . import model as modelbench
@@ -20,13 +22,10 @@ REFERENCE = 156.25e6
 PERIOD = 1 / REFERENCE
 N = 32
 BANDS = 8
-# the band that locks 5.0 GHz at tt, where the search starts
-FIRST_BAND = 6
 TIE = 14e6
 TUNING_POINTS = 7
-ICP_CODE = 13
 PRESET = 250e-12
-SETTLE_STOP = 3e-6
+SETTLE_STOP = 2e-6
 QUIET = 20e-9
 START = 100e-9
 JUDGED = 10
@@ -46,27 +45,84 @@ def bits(value, width, name):
     return {f"{name}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def fit():
-    """Band, tuning points, gate load, divider delay, pump currents and filter values, all from this corner's benches."""
+def fit(blocks):
+    """Band, tuning points, pump code and currents, gate loads and filter values, all from this corner's benches.
+
+    The block set only tells where the band search starts and where the second lock point lies.
+    """
     target = N * REFERENCE
-    vctrl = np.linspace(0.35, spice.vdd() - 0.35, TUNING_POINTS)
-    band, frequencies = search_band(vco.frequencies, vctrl, target)
+    working = trim.working_range(spice.vdd())
+    vctrl = np.linspace(*working, TUNING_POINTS)
+    band, frequencies = search_band(vco.frequencies, vctrl, target, first=predicted_band(blocks, vctrl, target))
     frequencies = np.asarray(frequencies, float)
 
-    # the tuning points are read early in short runs, so the curve is moved to the frequency of one long run
-    settled, _ = vco.settled(band, lock_point(vctrl, frequencies, target), stop=START + JUDGED * PERIOD)
-    frequencies = frequencies + settled - target
+    # the tuning points are read early in short runs, so the curve is moved to the frequency of one long hold; the
+    # same run then holds the second lock point to read it settled as well
+    low_gain = least_gain_point(blocks, band, working)
+    points = [(band, lock_point(vctrl, frequencies, target), 1), (band, low_gain, 1)]
+    settled = vco.frequencies(points, f"vco_settled_b{band}", holds={"switch": START + JUDGED * PERIOD,
+                                                                       "hold": JUDGED * PERIOD})
+    if len(settled) != len(points):
+        raise measure.MeasureError(f"{len(settled)} settled frequencies read for {len(points)} points")
+    frequencies = frequencies + settled[0] - target
     lock = lock_point(vctrl, frequencies, target)
 
-    pump = cp.sweep(codes=(ICP_CODE,), vctrl=pump_grid(spice.vdd()), enable=False)
-    grid, up, dn = pump["codes"][ICP_CODE]
-    return {"band": band, "vctrl": vctrl, "frequencies": frequencies, "vlock": lock,
+    code = trimmed_code(band)
+    pump = cp.sweep(codes=(code,), vctrl=pump_grid(spice.vdd()), enable=False)
+    grid, up, dn = pump["codes"][code]
+    return {"band": band, "code": code, "vctrl": vctrl, "frequencies": frequencies, "vlock": lock,
             "kvco": bandplan.slope(vctrl, frequencies, lock), "cgate": vco.gate_load(band, lock),
-            "tdiv": divider.delay(target, 1), "pump": (grid, up, dn), "vmid": pump["vmid"],
+            "low_gain_vctrl": low_gain, "low_gain_settled": settled[1], "low_gain_cgate": vco.gate_load(band, low_gain),
+            "pump": (grid, up, dn), "vmid": pump["vmid"],
             "filter": modelbench.filter_values()}
 
 
-def search_band(frequencies, vctrl, target, first=FIRST_BAND):
+def corner_blocks(corner=None):
+    return blockset.load(spice.ROOT / "data" / f"blocks_{corner or spice.corner()}.json")
+
+
+def predicted_band(blocks, vctrl, target):
+    """The band whose coupled curve in the block set is nearest target at the middle tuning point, as the search
+    judges the bands, so that the search's first run is normally its last."""
+    middle = float(np.asarray(vctrl, float)[len(vctrl) // 2])
+    middles = [float(np.interp(middle, *blocks.tuning["coupled"][band])) for band in range(BANDS)]
+    return int(np.argmin(np.abs(np.array(middles) - target)))
+
+
+def least_gain_point(blocks, band, working):
+    """vctrl of the held lock point in the band's selection window with the lowest local Kvco, from the block set."""
+    vctrl, frequency = blocks.tuning["coupled"][band]
+    window = loop_model.band_windows(blocks.tuning["coupled"], blocks.vmid, working)[band]
+    gains = []
+    for point in window["points"]:
+        if not point["held"]:
+            continue
+        try:
+            gains.append((loop_model.local_kvco(vctrl, frequency, point["vctrl"]), point["vctrl"]))
+        except loop_model.NoGainError:
+            continue
+    if not gains:
+        raise measure.MeasureError(f"band {band} holds no lock point with gain in its selection window")
+    return float(min(gains)[1])
+
+
+def trimmed_code(band, path=trim.CSV):
+    """Pump code of band in the shipped trim table."""
+    try:
+        return int(trim.read_csv(path)[band]["code"])
+    except trim.TrimError as error:
+        raise measure.MeasureError(f"no trimmed pump code for band {band}: {error}") from None
+
+
+def pump_bits(code, deck):
+    """The icp fields of a deck for one pump code, refused when the code does not fit the deck's icp inputs."""
+    width = len(set(re.findall(r"\{icp(\d+)\}", (spice.ROOT / "benches" / f"{deck}.sp").read_text())))
+    if width == 0 or not 0 <= code < 2 ** width:
+        raise measure.MeasureError(f"pump code {code} does not fit the {width} icp inputs of {deck}.sp")
+    return bits(code, width, "icp")
+
+
+def search_band(frequencies, vctrl, target, first):
     """The band whose frequency at the middle tuning point is nearest target, and its tuning curve.
 
     frequencies(points, name) reads (band, vctrl, mode) points in one oscillator run. Each run holds the lower
@@ -138,13 +194,13 @@ def window(reference, feedback):
     return reference[(reference > feedback[0] - PERIOD / 2) & (reference < feedback[-1] + PERIOD / 2)]
 
 
-def settle(fitted):
+def settle(fitted, tdiv):
     table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(fitted["vctrl"], fitted["frequencies"]))
     # fb edges fall at k / fref + tdiv + lag, so the reference is put there with no lag
-    tref = (fitted["tdiv"] - 100e-12) % PERIOD + PERIOD
-    parameters = {"ndiv": N, "tdiv": f"{fitted['tdiv']:.6e}", "tref": f"{tref:.6e}", "vlock": f"{fitted['vlock']:.5f}",
+    tref = (tdiv - 100e-12) % PERIOD + PERIOD
+    parameters = {"ndiv": N, "tdiv": f"{tdiv:.6e}", "tref": f"{tref:.6e}", "vlock": f"{fitted['vlock']:.5f}",
                   "lag": f"{PRESET:.4e}", "cgate": f"{fitted['cgate']:.4e}", "tstop": f"{SETTLE_STOP:.4e}",
-                  "table": table, "data": "settle.dat", **bits(ICP_CODE, 4, "icp")}
+                  "table": table, "data": "settle.dat", **pump_bits(fitted["code"], "loop_settle")}
     spice.run("loop settling run", spice.deck("loop_settle", parameters), "settle", minutes=25)
     data = spice.table(spice.folder() / "settle.dat")
     level = spice.vdd() / 2
@@ -153,20 +209,21 @@ def settle(fitted):
     return measure.phase_errors(window(reference, feedback), feedback)
 
 
-def transistor_run(fitted, vlock, preset, name):
+def transistor_run(fitted, vlock, preset, name, fref=REFERENCE):
     """The whole loop from its operating point with the filter at vlock, ten judged cycles with the pump three-stated
-    and then ten with it enabled.
+    and then ten with it enabled, with the reference at fref.
 
     One period before START the deck moves the reference to lead the last fb edge by preset, and enables the pump half
     a period before the first pump-on edge, ON_CYCLES periods after that fb edge.
     """
-    capture = START - PERIOD
-    stop = capture + (ON_CYCLES + JUDGED + 0.25) * PERIOD
-    parameters = {"tref": f"{QUIET:.6e}", "vlock": f"{vlock:.5f}", "tstop": f"{stop:.6e}",
-                  "tsave": f"{START - 3 * PERIOD:.6e}", "tcapture": f"{capture:.6e}", "preset": f"{preset:.6e}",
+    period = 1 / fref
+    capture = START - period
+    stop = capture + (ON_CYCLES + JUDGED + 0.25) * period
+    parameters = {"fref": f"{fref:.9e}", "tref": f"{QUIET:.6e}", "vlock": f"{vlock:.5f}", "tstop": f"{stop:.6e}",
+                  "tsave": f"{START - 3 * period:.6e}", "tcapture": f"{capture:.6e}", "preset": f"{preset:.6e}",
                   "on_cycles": ON_CYCLES, "level": f"{spice.vdd() / 2:.6g}", "high": f"{spice.vdd():.6g}",
-                  "width": f"{PERIOD / 2 - 40e-12:.6e}", "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
-                  **bits(fitted["band"], 3, "band"), **bits(ICP_CODE, 4, "icp")}
+                  "width": f"{period / 2 - 40e-12:.6e}", "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
+                  **bits(fitted["band"], 3, "band"), **pump_bits(fitted["code"], "loop")}
     body = "\n".join([spice.level("coil"), spice.level("vco"), spice.level("pll"), spice.deck("loop", parameters)])
     text = spice.run(f"whole transistor loop, {name}", body, name, minutes=40)
     found = spice.figures(text)
@@ -177,18 +234,20 @@ def transistor_run(fitted, vlock, preset, name):
     time = data["time"]
     return {
         "time": time,
+        "period": period,
         "enable": found["enable"],
         "reference": measure.crossings(time, data["v(xpll.refb_out)"], level),
         "feedback": measure.crossings(time, data["v(fb)"], level),
         "oscillator": measure.crossings(time, data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0.0),
+        "state": measure.crossings(time, data["v(xpll.xprescaler.q2p)"] - data["v(xpll.xprescaler.q2n)"], 0.0, "fall"),
         "supply": data["i(vdd)"],
     }
 
 
 def split(run):
     """Reference and phase errors of the pump-off and of the pump-on judged cycles of one whole-loop run."""
-    on = run["enable"] + PERIOD / 2
-    off = on - (ON_CYCLES - OFF_CYCLES) * PERIOD
+    on = run["enable"] + run["period"] / 2
+    off = on - (ON_CYCLES - OFF_CYCLES) * run["period"]
     return judged_edges(run, off), judged_edges(run, on)
 
 
@@ -201,10 +260,30 @@ def placed(errors, preset, tolerance=PLACEMENT):
 
 def judged_edges(run, first):
     """The reference edges from the first judged one on, each with its nearest feedback edge."""
-    reference = run["reference"][run["reference"] >= first - PERIOD / 2][:JUDGED + 1]
+    reference = run["reference"][run["reference"] >= first - run["period"] / 2][:JUDGED + 1]
     if reference.size < JUDGED + 1:
         raise measure.MeasureError(f"only {reference.size} reference edges after {first:.4g} s")
     return reference, measure.phase_errors(reference, run["feedback"])
+
+
+def judged_feedback(run, reference):
+    """The fb edges paired with the reference edges given."""
+    half = run["period"] / 2
+    return run["feedback"][(run["feedback"] > reference[0] - half) & (run["feedback"] < reference[-1] + half)]
+
+
+def divider_delay(run, reference):
+    """Mean delay from the tank crossing that ends each count to its fb edge, over the fb edges of the reference edges
+    given, by the divider bench's rule for which crossing clocked an edge."""
+    period = run["period"]
+    feedback = judged_feedback(run, reference)
+    if feedback.size < 2:
+        raise measure.MeasureError(f"{feedback.size} fb edges to read the divider delay from")
+    delays = divider.trigger_delays(run["oscillator"], run["state"], feedback)
+    if np.ptp(delays) > divider.DELAY_SPREAD or not 0 < delays.mean() < period / 2:
+        raise measure.MeasureError(f"the divider delays of the whole loop run from {delays.min() * 1e12:.1f} to "
+                                   f"{delays.max() * 1e12:.1f} ps")
+    return float(delays.mean())
 
 
 def frequency_offset(errors, period=PERIOD, ratio=N):
@@ -246,18 +325,28 @@ def step_error(model, pump_on, drift):
     return float(np.max(np.abs(model - pump_on)) / removed)
 
 
-def model_blocks(fitted, vlock):
+def model_blocks(fitted, vlock, tdiv, fref=REFERENCE, gate_load=None):
     """The time-stepped model's view of this corner, its tuning curve moved to lock at the calibrated vctrl."""
     vctrl, frequencies = fitted["vctrl"], np.asarray(fitted["frequencies"], float)
-    frequencies = frequencies + N * REFERENCE - float(np.interp(vlock, vctrl, frequencies))
+    frequencies = frequencies + N * fref - float(np.interp(vlock, vctrl, frequencies))
     grid, up, dn = fitted["pump"]
+    code = fitted["code"]
     curve = [list(map(float, vctrl)), list(map(float, frequencies))]
-    return SimpleNamespace(corner=spice.corner(), vdd=spice.vdd(), fref=REFERENCE, vmid=fitted["vmid"],
-                           tdiv=fitted["tdiv"], gate_load=fitted["cgate"], filter=fitted["filter"],
-                           tuning={"coupled": {fitted["band"]: curve}, "direct": {}},
-                           pump={"vctrl": list(map(float, grid)), "up": {ICP_CODE: list(map(float, up))},
-                                 "dn": {ICP_CODE: list(map(float, dn))}},
+    return SimpleNamespace(corner=spice.corner(), vdd=spice.vdd(), fref=fref, vmid=fitted["vmid"],
+                           tdiv=tdiv, gate_load=fitted["cgate"] if gate_load is None else gate_load,
+                           filter=fitted["filter"], tuning={"coupled": {fitted["band"]: curve}, "direct": {}},
+                           pump={"vctrl": list(map(float, grid)), "up": {code: list(map(float, up))},
+                                 "dn": {code: list(map(float, dn))}},
                            mode_step={})
+
+
+def linear_loop(fitted, vlock, tdiv, fref=REFERENCE, gate_load=None):
+    """The linear model at vlock: the pump code's mean current there and the local Kvco of the fitted curve."""
+    grid, up, dn = fitted["pump"]
+    icp = 0.5 * (float(np.interp(vlock, grid, up)) + float(np.interp(vlock, grid, dn)))
+    kvco = loop_model.local_kvco(fitted["vctrl"], fitted["frequencies"], vlock)
+    return loop_model.LinearLoop(icp, kvco, N, fitted["filter"], fitted["cgate"] if gate_load is None else gate_load,
+                                 fref, tdiv)
 
 
 def revision():
@@ -278,25 +367,72 @@ def plot(folder, target):
 
     summary = json.loads((folder / SUMMARY).read_text())
     run = f"{summary['corner']}, {summary['revision']}, {summary['date']}"
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6), dpi=90)
+    points = [("typical lock point", summary)]
+    if summary.get("low_gain"):
+        points.append((f"lowest-Kvco lock point, {summary['low_gain']['vctrl']:.3f} V", summary["low_gain"]))
+    figure, panels = plt.subplots(1 + len(points), 1, figsize=(6, 3 + 3 * len(points)), dpi=90)
+    upper = panels[0]
     settling = np.asarray(summary["settle_ps"], float)
     upper.plot(np.arange(settling.size) / REFERENCE * 1e6, settling)
     upper.set_xlabel("time (us)")
     upper.set_ylabel("phase error (ps)")
     upper.set_title(f"Settling run, behavioural oscillator and divider, transistor pump\n({run})", fontsize=9)
-    for key, style, label in (("pump_on_ps", "-o", "transistors, pump on"), ("pump_off_ps", "--s", "transistors, pump off"),
-                              ("model_ps", ":^", "time-stepped model")):
-        if summary.get(key):
-            lower.plot(summary[key], style, label=label)
-    lower.set_xlabel("reference cycle")
-    lower.set_ylabel("phase error (ps)")
-    lower.set_title(f"Whole loop on transistors, extracted vco_core, {summary['preset_ps']:.0f} ps step\n({run})", fontsize=9)
-    lower.legend(fontsize=8)
-    for axes in (upper, lower):
+    for axes, (name, point) in zip(panels[1:], points):
+        for key, style, label in (("pump_on_ps", "-o", "transistors, pump on"),
+                                  ("pump_off_ps", "--s", "transistors, pump off"),
+                                  ("model_ps", ":^", "time-stepped model"), ("linear_ps", "-.v", "linear model")):
+            if point.get(key):
+                axes.plot(point[key], style, label=label)
+        axes.set_xlabel("reference cycle")
+        axes.set_ylabel("phase error (ps)")
+        axes.set_title(f"Whole loop on transistors, extracted vco_core, {summary['preset_ps']:.0f} ps step, {name}\n"
+                       f"({run})", fontsize=9)
+        axes.legend(fontsize=8)
+    for axes in panels:
         axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
+
+
+def lock_run(fitted, vlock, preset, kvco, label, fref=REFERENCE):
+    """Whole-loop runs at one lock point, vlock moved after each run whose pump-off drift exceeds DRIFT_TARGET."""
+    low, high = fitted["vctrl"][0], fitted["vctrl"][-1]
+    for attempt in range(CALIBRATIONS + 1):
+        run = transistor_run(fitted, vlock, preset, f"{label}_{attempt}", fref)
+        (_, off_errors), (reference, on_errors) = split(run)
+        placed(off_errors, preset)
+        drift = off_errors[-1] - off_errors[0]
+        offset = frequency_offset(off_errors, run["period"])
+        if attempt == 0:
+            first_offset = offset
+        if abs(drift) <= DRIFT_TARGET or attempt == CALIBRATIONS:
+            break
+        vlock = recalibrated(vlock, offset, kvco, (low, high))
+    return {"run": run, "fref": fref, "vlock": vlock, "offset": first_offset, "calibrations": attempt, "drift": drift,
+            "reference": reference, "on": on_errors, "off": off_errors, "tdiv": divider_delay(run, reference)}
+
+
+def compared(fitted, point, gate_load):
+    """Phase errors of the time-stepped and linear models for the pump-on cycles of one lock point, and their
+    agreement with the transistor loop."""
+    on, fref, vlock = point["on"], point["fref"], point["vlock"]
+    stepped_errors = stepped.phase_step(model_blocks(fitted, vlock, point["tdiv"], fref, gate_load), fitted["band"],
+                                        fitted["code"], N, float(on[0]), JUDGED + 1)
+    linear_errors = linear_loop(fitted, vlock, point["tdiv"], fref, gate_load).phase_step(float(on[0]), JUDGED + 1)
+    return {"stepped": stepped_errors, "linear": linear_errors,
+            "stepped_error": step_error(stepped_errors, on, point["drift"]),
+            "linear_error": step_error(linear_errors, on, point["drift"])}
+
+
+def low_gain_reference(fitted, vlock):
+    """Reference frequency that locks the loop at the second lock point.
+
+    The oscillator bench's settled read there is moved by what the whole loop at the typical point needed beyond the
+    fitted curve, which is the target less the curve at its calibrated vctrl.
+    """
+    beyond = N * REFERENCE - float(np.interp(vlock, fitted["vctrl"], fitted["frequencies"]))
+    return (fitted["low_gain_settled"] + beyond) / N
 
 
 def main():
@@ -308,57 +444,67 @@ def main():
     # the summary names the tree that the bench started from
     started_from = revision()
 
-    fitted = fit()
+    fitted = fit(corner_blocks())
     spice.say("lock_band", fitted["band"])
-    spice.say("divider_delay_ps", fitted["tdiv"] * 1e12)
-
-    errors = settle(fitted)
-    spice.say("settle_error_ps", measure.settle_error(errors) * 1e12)
-    spice.say("settle_final_ps", errors[-1] * 1e12)
+    spice.say("pump_code", fitted["code"])
 
     # the fitted vctrl is moved until the pump-off loop holds its phase, so that the judged cycles start in lock
-    vlock = fitted["vlock"]
-    low, high = fitted["vctrl"][0], fitted["vctrl"][-1]
-    for attempt in range(CALIBRATIONS + 1):
-        run = transistor_run(fitted, vlock, preset, f"whole_loop_{attempt}")
-        (_, drift_errors), (reference, on_errors) = split(run)
-        placed(drift_errors, preset)
-        drift = drift_errors[-1] - drift_errors[0]
-        offset = frequency_offset(drift_errors)
-        if attempt == 0:
-            spice.say("fit_offset_mhz", offset / 1e6)
-        if abs(drift) <= DRIFT_TARGET or attempt == CALIBRATIONS:
-            break
-        vlock = recalibrated(vlock, offset, fitted["kvco"], (low, high))
-    spice.say("calibrations", attempt)
-    spice.say("lock_vctrl_v", vlock)
-    spice.say("drift_ps", drift * 1e12)
+    typical = lock_run(fitted, fitted["vlock"], preset, fitted["kvco"], "whole_loop")
+    run, reference, on_errors = typical["run"], typical["reference"], typical["on"]
+    spice.say("divider_delay_ps", typical["tdiv"] * 1e12)
 
+    errors = settle(fitted, typical["tdiv"])
+    spice.say("settle_error_ps", measure.settle_error(errors) * 1e12)
+    spice.say("settle_final_ps", errors[-1] * 1e12)
+    spice.say("fit_offset_mhz", typical["offset"] / 1e6)
+    spice.say("calibrations", typical["calibrations"])
+    spice.say("lock_vctrl_v", typical["vlock"])
+    spice.say("drift_ps", typical["drift"] * 1e12)
     spice.say("preset_error_ps", on_errors[0] * 1e12)
     spice.say("final_error_ps", on_errors[-1] * 1e12)
 
-    predicted = []
+    summary = {"corner": spice.corner(), "revision": started_from, "date": datetime.date.today().isoformat(),
+               "preset_ps": preset * 1e12, "settle_ps": list(errors * 1e12), "pump_on_ps": list(on_errors * 1e12),
+               "pump_off_ps": list(typical["off"] * 1e12)}
     if not null:
-        spice.say("correction", measure.correction(on_errors, drift))
-        predicted = stepped.phase_step(model_blocks(fitted, vlock), fitted["band"], ICP_CODE, N, float(on_errors[0]),
-                                       JUDGED + 1)
-        spice.say("step_error_pct", step_error(predicted, on_errors, drift) * 100)
+        spice.say("correction", measure.correction(on_errors, typical["drift"]))
+        models = compared(fitted, typical, fitted["cgate"])
+        spice.say("stepped_error_pct", models["stepped_error"] * 100)
+        spice.say("linear_error_pct", models["linear_error"] * 100)
+        summary.update(model_ps=list(models["stepped"] * 1e12), linear_ps=list(models["linear"] * 1e12))
 
-    feedback_edges = run["feedback"][(run["feedback"] > reference[0] - PERIOD / 2) & (run["feedback"] < reference[-1] + PERIOD / 2)]
-    for count in measure.cycle_counts(run["oscillator"], feedback_edges):
+        vlow = fitted["low_gain_vctrl"]
+        fref = low_gain_reference(fitted, typical["vlock"])
+        kvco = bandplan.slope(fitted["vctrl"], fitted["frequencies"], vlow)
+        low = lock_run(fitted, vlow, preset, kvco, "low_gain", fref)
+        spice.say("low_gain_fref_mhz", fref / 1e6)
+        spice.say("low_gain_kvco_mhz_v", kvco / 1e6)
+        spice.say("low_gain_fit_offset_mhz", low["offset"] / 1e6)
+        spice.say("low_gain_calibrations", low["calibrations"])
+        spice.say("low_gain_vctrl_v", low["vlock"])
+        spice.say("low_gain_drift_ps", low["drift"] * 1e12)
+        spice.say("low_gain_correction", measure.correction(low["on"], low["drift"]))
+        low_models = compared(fitted, low, fitted["low_gain_cgate"])
+        spice.say("low_gain_stepped_error_pct", low_models["stepped_error"] * 100)
+        spice.say("low_gain_linear_error_pct", low_models["linear_error"] * 100)
+        worst = max(models["stepped_error"], models["linear_error"], low_models["stepped_error"],
+                    low_models["linear_error"])
+        spice.say("step_error_pct", worst * 100)
+        summary["low_gain"] = {"fref_mhz": fref / 1e6, "vctrl": low["vlock"], "pump_on_ps": list(low["on"] * 1e12),
+                               "pump_off_ps": list(low["off"] * 1e12), "model_ps": list(low_models["stepped"] * 1e12),
+                               "linear_ps": list(low_models["linear"] * 1e12)}
+
+    for count in measure.cycle_counts(run["oscillator"], judged_feedback(run, reference)):
         spice.say("divide_ratio", count)
     power = measure.supply_power(run["time"], run["supply"], spice.vdd(), reference[0], reference[-1])
     spice.say("power_mw", power * 1e3)
-
-    summary = {"corner": spice.corner(), "revision": started_from, "date": datetime.date.today().isoformat(),
-               "preset_ps": preset * 1e12, "settle_ps": list(errors * 1e12), "pump_on_ps": list(on_errors * 1e12),
-               "pump_off_ps": list(drift_errors * 1e12), "model_ps": list(np.asarray(predicted) * 1e12)}
     (spice.folder() / SUMMARY).write_text(json.dumps(summary) + "\n")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, stepped.StepError, bandplan.TuningError) as error:
+    except (spice.SimulationError, measure.MeasureError, stepped.StepError, bandplan.TuningError, loop_model.ModelError,
+            blockset.BlocksError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

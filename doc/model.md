@@ -212,26 +212,25 @@ corner. model/armswing/blocks.py reads and checks it.
 
 ## Loop bench
 
-The loop bench (`signoff sim signoff/armswing.toml loop --corner tt`, also `make lock`) compares the time-stepped model
-with the whole loop on transistors at one corner. It fits the oscillator, divider, pump and filter from this corner's
-benches, runs the settling run with a behavioural oscillator and divider around the transistor PFD, pump and filter,
-and then runs the whole transistor loop from its operating point with vcp preset to the lock voltage. One whole-loop
-run holds both the pump-off and the pump-on judged cycles.
+The loop bench (`signoff sim signoff/armswing.toml loop --corner tt`, also `make lock`) compares the time-stepped and
+the linear model with the whole loop on transistors at one corner. It fits the oscillator, pump and filter from this
+corner's benches, runs the whole transistor loop from its operating point with vcp preset to the lock voltage at two
+lock points, and runs the settling run with a behavioural oscillator and divider around the transistor PFD, pump and
+filter. One whole-loop run holds both the pump-off and the pump-on judged cycles of a lock point.
 
 The fit reads the tuning curve of one band at seven vctrl points and the middle frequencies of its two neighbours in
 one run of the oscillator bench, which starts in direct mode and switches to coupled mode before the first read. The
-search starts at band 6, the band that locks 5.0 GHz at tt, and moves to the band whose middle frequency is nearest
-5.0 GHz, which it confirms when both neighbours are farther away. A neighbour nearer by 14 MHz or less does not move
-the search from a band whose tuning curve spans 5.0 GHz, because a neighbour's read has been seen that far off its own.
-The search takes the oscillator bench's reads as they are, including its refusal of a tank that does not oscillate (a
-read under 20 mV, or one that loses more than 10% between the halves of its window), so a silent tank fails the bench
-with the point named instead of giving a frequency. The curve is then moved to the frequency over the last 10 ns of a
-164 ns oscillator run in coupled mode, because the tuning reads are taken early.
+search starts at the band that the corner's block set (data/blocks_CORNER.json) puts nearest 5.0 GHz at the middle
+tuning point, which is the search's own rule, so one run normally settles it. It moves to the band whose middle
+frequency is nearest 5.0 GHz, which it confirms when both neighbours are farther away. A neighbour nearer by 14 MHz or
+less does not move the search from a band whose tuning curve spans 5.0 GHz, because a neighbour's read has been seen
+that far off its own. The search takes the oscillator bench's reads as they are, including its refusal of a tank that
+does not oscillate (a read under 20 mV, or one that loses more than 10% between the halves of its window), so a silent
+tank fails the bench with the point named instead of giving a frequency. The curve is then moved to the frequency over
+the last 10 ns of a 164 ns oscillator run in coupled mode, because the tuning reads are taken early.
 
-The settling run lasts 3 µs, which leaves the 20 judged cycles after the slow tail of the filter zero has settled. Its
-longest time step is 200 ps. A longer step barely reduces the time points, because the pump and PFD edges set most of
-them, and a looser reltol than 1e-4 moves the trajectory by more than the static error it measures (note Run time of
-the loop bench).
+The pump runs at the band's code in the shipped trim table (data/trim_table.csv, read by the trim's own reader), and
+the pump bench sweeps that code alone. A code that does not fit the icp inputs of the bench decks stops the bench.
 
 The whole-loop run starts with the pump three-stated. One reference period before 100 ns the run stops, moves the
 reference to lead the last fb edge by the 250 ps preset, sets the pump enable and resumes. The ten pump-off judged
@@ -240,17 +239,57 @@ half a period before the first of them. A run whose first pump-off error misses 
 refused. When the pump-off cycles drift by more than 5 ps, the lock voltage is moved by the measured frequency offset
 over the local tuning gain and the whole-loop run is repeated, at most twice.
 
-The model agreement is the largest difference between the model's and the pump-on cycles' phase errors over the eleven
-judged edges, divided by the loop's correction at the last of them. That correction is the pump-on error removed from
-the first judged edge to the last, with the pump-off drift over the same cycles added back, which is loop.correction
-times the first error. A loop that removes nothing, or pushes the error the wrong way, fails the bench. A model with
-half or twice the loop gain scores above 40% on a synthetic step, where the same models scored 17% and 31% of the
-whole step.
+The divider delay is read from the last whole-loop run of each lock point, over the fb edges of its judged cycles, as
+the delay from the tank crossing that clocked the last prescaler state change ahead of each fb edge, which is the
+divider bench's rule. Edges that spread by more than 5 ps stop the bench. Both models take this delay.
+
+### Lock points
+
+The typical lock point is the lowest vctrl at which the fitted curve reaches 5.0 GHz. The second lock point is the
+lock point of the band's selection window (Selection window above) with the lowest local Kvco, taken from the coupled
+curve of the corner's block set. On the block sets of the third resize it is the bottom of the window at four corners
+and the top at ss_cold:
+
+| Corner | Band | Typical vctrl (V) | Kvco there (MHz/V) | Second point (V) | Kvco there (MHz/V) |
+|---|---|---|---|---|---|
+| tt | 5 | 0.771 | 250 | 0.664 | 202 |
+| ss_hot | 6 | 0.830 | 290 | 0.539 | 160 |
+| ff_cold | 3 | 1.025 | 264 | 1.180 | 216 |
+| ss_cold | 2 | 0.786 | 383 | 0.997 | 314 |
+| ff_hot | 6 | 1.017 | 245 | 0.460 | 139 |
+
+The loop is held at the second point by moving the reference instead of the band: the reference runs at the frequency
+of the fitted curve at that vctrl over N, after the curve has been moved by the calibration of the typical point. The
+reference moves by 2.2% or less. The gate load is measured again at the second vctrl, and its pump-off drift is
+brought within 5 ps in the same way.
+
+### Model agreement
+
+Each model is placed in lock at the calibrated vctrl with the transistor loop's first pump-on error and run for the
+same eleven judged edges. The time-stepped model takes the fitted curve, the pump currents of the code against vctrl,
+the filter, the gate load at the lock point and the divider delay. The linear model is the open loop of the bandwidth
+and margin rows, with the mean pump current and the local Kvco at the lock point. Its phase-step response is computed
+with the averaged PFD, so it lags the sampled loop in the first cycles. On the synthetic loop of the tests the linear
+model scores about 10% against a time-stepped model of the same values.
+
+The agreement of one model at one lock point is the largest difference between its phase errors and the pump-on
+cycles' over the eleven judged edges, divided by the loop's correction at the last of them. That correction is the
+pump-on error removed from the first judged edge to the last, with the pump-off drift over the same cycles added back,
+which is loop.correction times the first error. A loop that removes nothing, or pushes the error the wrong way, fails
+the bench. step_error_pct is the worst of the four comparisons.
+
+Ten cycles remove about 40% of the step, so a model whose gain is 20% off scores about 20%. On the synthetic loop of
+the tests (Kvco 200 MHz/V, 140 µA, the plan's filter, 3 ps of drift), time-stepped models with 0.4 and 1.7 times the
+loop gain score 54% and 59%, and one with no gain 97%, where the same models scored 21%, 23% and 37% of the whole step.
+A longer judged span would make the row less sensitive to the gain, because the correction grows faster than the
+difference. On the same loop, 0.8 and 1.25 times the gain score 15% and 24% over ten cycles but 11% and 18% over
+twenty.
 
 | Figure | Meaning |
 |---|---|
 | loop.lock_band | band of the fit |
-| loop.divider_delay_ps | divider delay from the divider bench, sine-fed at 5.0 GHz with N = 32 (ps) |
+| loop.pump_code | pump code of that band in the trim table |
+| loop.divider_delay_ps | divider delay in the last whole-loop run of the typical point (ps) |
 | loop.settle_error_ps | largest phase error magnitude over the last 20 cycles of the settling run (ps), mixed run |
 | loop.settle_final_ps | phase error at the last cycle of the settling run (ps), mixed run |
 | loop.fit_offset_mhz | oscillator frequency less 5.0 GHz over the pump-off cycles of the first whole-loop run (MHz) |
@@ -259,9 +298,20 @@ whole step.
 | loop.drift_ps | change of the pump-off phase error over the judged cycles (ps) |
 | loop.preset_error_ps, loop.final_error_ps | pump-on phase error at the first and last judged edge (ps) |
 | loop.correction | share of the first error removed by the last judged edge, net of the pump-off drift |
-| loop.step_error_pct | model agreement as defined above (%) |
-| loop.divide_ratio | oscillator cycles in each pump-on fb period, one figure a cycle |
-| loop.power_mw | supply power over the pump-on judged cycles (mW) |
+| loop.stepped_error_pct, loop.linear_error_pct | agreement of the time-stepped and the linear model at the typical point (%) |
+| loop.low_gain_fref_mhz | reference frequency of the second lock point (MHz) |
+| loop.low_gain_kvco_mhz_v | local Kvco of the fitted curve at the second point (MHz/V) |
+| loop.low_gain_fit_offset_mhz, loop.low_gain_calibrations, loop.low_gain_vctrl_v, loop.low_gain_drift_ps, loop.low_gain_correction | the figures above for the second point |
+| loop.low_gain_stepped_error_pct, loop.low_gain_linear_error_pct | agreement of both models at the second point (%) |
+| loop.step_error_pct | worst of the four agreements (%) |
+| loop.divide_ratio | oscillator cycles in each pump-on fb period of the typical point, one figure a cycle |
+| loop.power_mw | supply power over the pump-on judged cycles of the typical point (mW) |
+
+The settling run starts from the fitted lock voltage with the 250 ps preset and lasts 2 µs. Over the last 20 cycles
+the error has settled to within about 2 ps of where a 3 µs run leaves it (note Run time of the loop bench). Its longest
+time step is 200 ps. A longer step barely reduces the time points,
+because the pump and PFD edges set most of them, and a looser reltol than 1e-4 moves the trajectory by more than the
+static error it measures (note Run time of the loop bench).
 
 The bench also leaves loop_run.json in its run folder, with the settling errors, the pump-on, pump-off and model
-errors, the corner, commit and date, from which `loop.plot` draws the lock transient.
+errors of both lock points, the corner, commit and date, from which `loop.plot` draws the lock transient.
