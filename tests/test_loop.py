@@ -175,10 +175,25 @@ def test_step_error_passes_a_stepped_model_with_the_right_gain():
     assert loop.step_error(model, transistor, drift) < 0.05
 
 
-@pytest.mark.parametrize("gain, low, high", [(0.4, 0.5, 0.7), (1.0, 0.05, 0.15), (1.7, 0.4, 0.6), (1e-6, 0.9, 1.0)])
-def test_step_error_of_the_linear_model_against_the_sampled_loop(gain, low, high):
+@pytest.mark.parametrize("gain", [0.4, 1.7, 1e-6])
+def test_step_error_fails_a_linear_model_with_the_wrong_gain(gain):
     transistor, drift = transistor_stand_in()
-    assert low < loop.step_error(linear_model(gain).phase_step(250e-12, loop.JUDGED + 1), transistor, drift) < high
+    assert loop.step_error(linear_model(gain).sampled_phase_step(250e-12, loop.JUDGED + 1), transistor, drift) > 0.5
+
+
+def test_step_error_of_the_linear_model_with_the_right_gain():
+    transistor, drift = transistor_stand_in()
+    model = linear_model(1.0)
+    assert loop.step_error(model.sampled_phase_step(250e-12, loop.JUDGED + 1), transistor, drift) < 0.05
+    # the averaged PFD lags the sampled loop by about a cycle, which costs about 10% here
+    assert 0.07 < loop.step_error(model.phase_step(250e-12, loop.JUDGED + 1), transistor, drift) < 0.13
+
+
+def test_sampled_linear_model_follows_the_time_stepped_model_of_the_same_values():
+    # equal pump currents against vcp and a straight tuning curve leave the time-stepped model linear
+    model = stepped.phase_step(linear_blocks(1.0), 4, 13, 32, 250e-12, loop.JUDGED + 1)
+    linear = linear_model(1.0).sampled_phase_step(250e-12, loop.JUDGED + 1)
+    assert np.max(np.abs(linear - model)) < 0.005 * (model[0] - model[-1])
 
 
 def test_step_error_refuses_a_loop_that_corrects_nothing():

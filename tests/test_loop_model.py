@@ -390,3 +390,37 @@ def test_phase_step_refuses_bad_input(step, cycles, substeps):
     loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
     with pytest.raises(loop_model.ModelError):
         loop.phase_step(step, cycles, substeps)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 0.707])
+def test_sampled_phase_step_of_a_second_order_loop_follows_the_closed_form(zeta):
+    # with the reference far above the loop, sampling and averaging give the same loop
+    errors, closed = second_order_step(zeta, 20000)
+    wn, r1, n, icp = 2 * math.pi * 1e6, 10e3, 32, 100e-6
+    c1 = 2 * zeta / wn / r1
+    loop = loop_model.LinearLoop(icp, wn ** 2 * n * c1 / icp, n, {"r1": r1, "c1": c1, "c2": 1e-15, "r3": 1.0,
+                                                                  "c3": 1e-15}, 0.0, fref=1e10)
+    sampled = loop.sampled_phase_step(1e-9, 20000, 8)
+    assert np.max(np.abs(sampled - closed)) < 2e-12
+
+
+def test_sampled_phase_step_leads_the_averaged_one_by_about_a_cycle():
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12, tdiv=0.8e-9)
+    sampled, averaged = loop.sampled_phase_step(250e-12, 12), loop.phase_step(250e-12, 12)
+    assert sampled[0] == averaged[0] == 250e-12
+    assert np.all(sampled[1:] < averaged[1:])
+    assert np.all(np.abs(sampled[1:11] - averaged[2:12]) < 0.05 * (250e-12 - sampled[-1]))
+
+
+def test_sampled_phase_step_waits_for_the_divider_delay():
+    early = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    late = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12, tdiv=2e-9)
+    assert np.all(late.sampled_phase_step(250e-12, 11)[1:] > early.sampled_phase_step(250e-12, 11)[1:])
+    assert np.allclose(early.sampled_phase_step(-125e-12, 11), -early.sampled_phase_step(250e-12, 11) / 2, atol=1e-18)
+
+
+@pytest.mark.parametrize("step, cycles, substeps", [(math.inf, 11, 200), (250e-12, 0, 200), (250e-12, 11, 7.5)])
+def test_sampled_phase_step_refuses_bad_input(step, cycles, substeps):
+    loop = loop_model.LinearLoop(140e-6, 200e6, 32, PLAN_FILTER, 0.4e-12)
+    with pytest.raises(loop_model.ModelError):
+        loop.sampled_phase_step(step, cycles, substeps)

@@ -241,6 +241,19 @@ class LinearLoop:
         phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
         return float(180 + np.degrees(phase[-1]))
 
+    def _state_matrix(self):
+        """Rows for C1, vcp, vctrl and the phase error (s); the last column takes the pump current's error input."""
+        period = 1 / self.fref
+        r1, c1, c2, r3 = (self.filter[key] for key in ("r1", "c1", "c2", "r3"))
+        c3 = self.filter["c3"] + self.gate_load
+        system = np.zeros((4, 5))
+        system[0, :2] = np.array([-1, 1]) / (r1 * c1)
+        system[1, :3] = np.array([1 / r1, -1 / r1 - 1 / r3, 1 / r3]) / c2
+        system[2, 1:3] = np.array([1, -1]) / (r3 * c3)
+        system[3, 2] = -self.kvco * period / self.n
+        system[1, 4] = self.icp / (period * c2)
+        return system
+
     def phase_step(self, step, cycles, substeps=STEP_SUBSTEPS):
         """Phase errors (s, fb late when positive) at the first cycles reference edges after a phase step of step
         seconds at the first of them, from the same open loop as the bandwidth and margin.
@@ -256,19 +269,9 @@ class LinearLoop:
             raise ModelError(f"cycles must be a whole number from 1 and substeps from 8, not {cycles!r} and {substeps!r}")
         cycles, substeps = int(cycles), int(substeps)
         period = 1 / self.fref
-        r1, c1, c2, r3 = (self.filter[key] for key in ("r1", "c1", "c2", "r3"))
-        c3 = self.filter["c3"] + self.gate_load
-
-        # states: C1, vcp, vctrl and the error; the input is the delayed error
-        system = np.zeros((4, 5))
-        system[0, :2] = np.array([-1, 1]) / (r1 * c1)
-        system[1, :3] = np.array([1 / r1, -1 / r1 - 1 / r3, 1 / r3]) / c2
-        system[2, 1:3] = np.array([1, -1]) / (r3 * c3)
-        system[3, 2] = -self.kvco * period / self.n
-        system[1, 4] = self.icp / (period * c2)
         tick = period / substeps
         augmented = np.zeros((5, 5))
-        augmented[:4] = system * tick
+        augmented[:4] = self._state_matrix() * tick
         exact = linalg.expm(augmented)
         advance, drive = exact[:4, :4], exact[:4, 4]
 
@@ -291,6 +294,46 @@ class LinearLoop:
         if not np.all(np.isfinite(history)):
             raise ModelError("the step response is not finite")
         return history[::substeps][:cycles].copy()
+
+    def sampled_phase_step(self, step, cycles, substeps=STEP_SUBSTEPS):
+        """Phase errors (s) at the first cycles reference edges after a phase step, with the PFD as the sampler it is.
+
+        Each reference edge puts Icp times the error onto vcp at once, where the error is the oscillator's phase tdiv
+        before the edge. Between edges the filter nodes and the error advance exactly. These are the elements of G(s),
+        whose half-period delay stands in for this sampling; phase_step() keeps that delay and lags this response by
+        about a cycle in the first cycles.
+        """
+        step = float(step)
+        if not math.isfinite(step):
+            raise ModelError(f"the phase step must be finite, not {step!r}")
+        if int(cycles) != cycles or cycles < 1 or int(substeps) != substeps or substeps < 8:
+            raise ModelError(f"cycles must be a whole number from 1 and substeps from 8, not {cycles!r} and {substeps!r}")
+        cycles, substeps = int(cycles), int(substeps)
+        period = 1 / self.fref
+        tick = period / substeps
+        advance = linalg.expm(self._state_matrix()[:, :4] * tick)
+
+        history = np.empty(cycles * substeps + 1)
+        history[0] = step
+        state = np.array([0.0, 0.0, 0.0, step])
+        lag = self.tdiv / tick
+        errors = []
+        for edge in range(cycles):
+            at = edge * substeps - lag
+            if at <= 0:
+                sampled = step
+            else:
+                low = int(at)
+                sampled = history[low] + (at - low) * (history[min(low + 1, edge * substeps)] - history[low])
+            errors.append(sampled)
+            state[1] += self.icp * sampled / self.filter["c2"]
+            for index in range(edge * substeps, (edge + 1) * substeps):
+                state = advance @ state
+                history[index + 1] = state[3]
+        errors = np.array(errors)
+        if not np.all(np.isfinite(errors)):
+            raise ModelError("the step response is not finite")
+        return errors
 
     def phase_noise(self, f, reference_dbc, divider_dbc, pump_psd, vco_dbc, temperature):
         """Output phase noise (dBc/Hz) by source. pump_psd is the pump's cycle-averaged output current noise (A^2/Hz),

@@ -380,7 +380,8 @@ def plot(folder, target):
     for axes, (name, point) in zip(panels[1:], points):
         for key, style, label in (("pump_on_ps", "-o", "transistors, pump on"),
                                   ("pump_off_ps", "--s", "transistors, pump off"),
-                                  ("model_ps", ":^", "time-stepped model"), ("linear_ps", "-.v", "linear model")):
+                                  ("model_ps", ":^", "time-stepped model"), ("linear_ps", "-.v", "linear model"),
+                                  ("averaged_ps", ":", "linear model, averaged PFD")):
             if point.get(key):
                 axes.plot(point[key], style, label=label)
         axes.set_xlabel("reference cycle")
@@ -415,14 +416,22 @@ def lock_run(fitted, vlock, preset, kvco, label, fref=REFERENCE):
 
 def compared(fitted, point, gate_load):
     """Phase errors of the time-stepped and linear models for the pump-on cycles of one lock point, and their
-    agreement with the transistor loop."""
+    agreement with the transistor loop.
+
+    The linear model is judged with its PFD sampling at the reference edges. Its averaged response, with the half
+    period of delay that G(s) holds for the sampling, is compared too but only printed, because it lags a sampled loop
+    by about a cycle over the first cycles whatever the loop's values.
+    """
     on, fref, vlock = point["on"], point["fref"], point["vlock"]
     stepped_errors = stepped.phase_step(model_blocks(fitted, vlock, point["tdiv"], fref, gate_load), fitted["band"],
                                         fitted["code"], N, float(on[0]), JUDGED + 1)
-    linear_errors = linear_loop(fitted, vlock, point["tdiv"], fref, gate_load).phase_step(float(on[0]), JUDGED + 1)
-    return {"stepped": stepped_errors, "linear": linear_errors,
+    linear = linear_loop(fitted, vlock, point["tdiv"], fref, gate_load)
+    linear_errors = linear.sampled_phase_step(float(on[0]), JUDGED + 1)
+    averaged_errors = linear.phase_step(float(on[0]), JUDGED + 1)
+    return {"stepped": stepped_errors, "linear": linear_errors, "averaged": averaged_errors,
             "stepped_error": step_error(stepped_errors, on, point["drift"]),
-            "linear_error": step_error(linear_errors, on, point["drift"])}
+            "linear_error": step_error(linear_errors, on, point["drift"]),
+            "averaged_error": step_error(averaged_errors, on, point["drift"])}
 
 
 def low_gain_reference(fitted, vlock):
@@ -471,7 +480,9 @@ def main():
         models = compared(fitted, typical, fitted["cgate"])
         spice.say("stepped_error_pct", models["stepped_error"] * 100)
         spice.say("linear_error_pct", models["linear_error"] * 100)
-        summary.update(model_ps=list(models["stepped"] * 1e12), linear_ps=list(models["linear"] * 1e12))
+        spice.say("linear_averaged_error_pct", models["averaged_error"] * 100)
+        summary.update(model_ps=list(models["stepped"] * 1e12), linear_ps=list(models["linear"] * 1e12),
+                       averaged_ps=list(models["averaged"] * 1e12))
 
         vlow = fitted["low_gain_vctrl"]
         fref = low_gain_reference(fitted, typical["vlock"])
@@ -487,12 +498,14 @@ def main():
         low_models = compared(fitted, low, fitted["low_gain_cgate"])
         spice.say("low_gain_stepped_error_pct", low_models["stepped_error"] * 100)
         spice.say("low_gain_linear_error_pct", low_models["linear_error"] * 100)
+        spice.say("low_gain_linear_averaged_error_pct", low_models["averaged_error"] * 100)
         worst = max(models["stepped_error"], models["linear_error"], low_models["stepped_error"],
                     low_models["linear_error"])
         spice.say("step_error_pct", worst * 100)
         summary["low_gain"] = {"fref_mhz": fref / 1e6, "vctrl": low["vlock"], "pump_on_ps": list(low["on"] * 1e12),
                                "pump_off_ps": list(low["off"] * 1e12), "model_ps": list(low_models["stepped"] * 1e12),
-                               "linear_ps": list(low_models["linear"] * 1e12)}
+                               "linear_ps": list(low_models["linear"] * 1e12),
+                               "averaged_ps": list(low_models["averaged"] * 1e12)}
 
     for count in measure.cycle_counts(run["oscillator"], judged_feedback(run, reference)):
         spice.say("divide_ratio", count)
