@@ -267,10 +267,18 @@ brought within 5 ps in the same way.
 
 Each model is placed in lock at the calibrated vctrl with the transistor loop's first pump-on error and run for the
 same eleven judged edges. The time-stepped model takes the fitted curve, the pump currents of the code against vctrl,
-the filter, the gate load at the lock point and the divider delay. The linear model is the open loop of the bandwidth
-and margin rows, with the mean pump current and the local Kvco at the lock point. Its phase-step response is computed
-with the averaged PFD, so it lags the sampled loop in the first cycles. On the synthetic loop of the tests the linear
-model scores about 10% against a time-stepped model of the same values.
+the filter, the gate load at the lock point and the divider delay. The linear model has the elements of the open loop
+of the bandwidth and margin rows, with the mean pump current and the local Kvco at the lock point. Its phase-step
+response puts Icp times the error onto vcp at each reference edge, the error being the oscillator's phase tdiv before
+the edge, and advances the filter and the phase exactly between edges. It follows a time-stepped model of the same
+values to 0.2% of the correction on the synthetic loop of the tests.
+
+The step response of G(s) itself, whose half period of delay stands for that sampling, is computed as well and printed
+as linear_averaged_error_pct, but it is not part of the agreement. Its averaged PFD spreads each edge's charge over the
+period after the delay, so over the first cycles it lags a sampled loop by about a cycle whatever the loop's values. It
+scored 12 to 19% at the typical points and up to 30% at the second points (note Model agreement at the second lock
+point). In the frequency domain the same delay is the usual approximation of
+the sampling for a bandwidth far below fref, as here (about fref/80).
 
 The agreement of one model at one lock point is the largest difference between its phase errors and the pump-on
 cycles' over the eleven judged edges, divided by the loop's correction at the last of them. That correction is the
@@ -281,6 +289,7 @@ the bench. step_error_pct is the worst of the four comparisons.
 Ten cycles remove about 40% of the step, so a model whose gain is 20% off scores about 20%. On the synthetic loop of
 the tests (Kvco 200 MHz/V, 140 µA, the plan's filter, 3 ps of drift), time-stepped models with 0.4 and 1.7 times the
 loop gain score 54% and 59%, and one with no gain 97%, where the same models scored 21%, 23% and 37% of the whole step.
+The linear model with those gains scores within a point of the time-stepped one.
 A longer judged span would make the row less sensitive to the gain, because the correction grows faster than the
 difference. On the same loop, 0.8 and 1.25 times the gain score 15% and 24% over ten cycles but 11% and 18% over
 twenty.
@@ -299,10 +308,11 @@ twenty.
 | loop.preset_error_ps, loop.final_error_ps | pump-on phase error at the first and last judged edge (ps) |
 | loop.correction | share of the first error removed by the last judged edge, net of the pump-off drift |
 | loop.stepped_error_pct, loop.linear_error_pct | agreement of the time-stepped and the linear model at the typical point (%) |
+| loop.linear_averaged_error_pct | agreement of the step response of G(s) with its averaged PFD, printed only (%) |
 | loop.low_gain_fref_mhz | reference frequency of the second lock point (MHz) |
 | loop.low_gain_kvco_mhz_v | local Kvco of the fitted curve at the second point (MHz/V) |
 | loop.low_gain_fit_offset_mhz, loop.low_gain_calibrations, loop.low_gain_vctrl_v, loop.low_gain_drift_ps, loop.low_gain_correction | the figures above for the second point |
-| loop.low_gain_stepped_error_pct, loop.low_gain_linear_error_pct | agreement of both models at the second point (%) |
+| loop.low_gain_stepped_error_pct, loop.low_gain_linear_error_pct, loop.low_gain_linear_averaged_error_pct | the three agreements at the second point (%) |
 | loop.step_error_pct | worst of the four agreements (%) |
 | loop.divide_ratio | oscillator cycles in each pump-on fb period of the typical point, one figure a cycle |
 | loop.power_mw | supply power over the pump-on judged cycles of the typical point (mW) |

@@ -86,10 +86,84 @@ periods since the reference was placed. The loop removes 1 point more of the ste
 falls from 11.1 to 9.1 ps, so step_error_pct falls from 19.6% to 15.3%. The model's margin at tt was thin before this
 change and is still the matter of the model repair. The trial's step_error_pct was not computed.
 
+## Five corners and the second lock point
+
+Issue 14 sets the loop bench a budget of 15 minutes a corner and adds a second whole-loop lock point. The stages of the
+CI run of commit d0e9078 (2026-12-24, eight benches sharing 8 cores) were read from the times of its run folders:
+
+| Stage | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| band search | 4.5 min, two runs | 2.4 min | 5.4 min, two runs | 5.2 min, two runs | 2.2 min |
+| settled oscillator run | 1.6 min | 1.9 min | 1.6 min | 1.6 min | 1.6 min |
+| pump sweep and gate load | 0.2 min | 0.2 min | 0.3 min | 0.2 min | 0.2 min |
+| divider delay and filter values | 1.5 min | 1.7 min | 2.4 min | 2.0 min | 2.1 min |
+| settling run, 3 µs | 5.2 min | 4.6 min | 4.8 min | 5.4 min | 4.1 min |
+| whole-loop runs | 5.4 min, one | 11.1 min, two | 11.5 min, two | 5.8 min, one | 11.2 min, two |
+| whole bench | 18.4 min | 21.9 min | 26.0 min | 20.2 min | 21.3 min |
+
+A whole-loop run at the second point costs 5.4 to 5.9 minutes at that load, and each recalibration as much again. With
+the second point and nothing else changed, the projection was 23.8 to 31.7 minutes a corner without a recalibration
+there and 34.6 to 43.2 minutes with two.
+
+Three stages were cut, each checked against the figures it feeds:
+
+- The band search starts at the band that the corner's block set puts nearest 5.0 GHz at the middle tuning point. On
+  the block sets of the third resize this is the band that the CI run's search ended on at all five corners (5, 6, 3,
+  2 and 6), so the second search run of tt, ff_cold and ss_cold (2.2 to 2.5 minutes) is gone. Every run below took
+  one search run.
+- The divider delay is read from the whole-loop run, by the divider bench's own rule, instead of a sine-fed divider
+  run (1.5 to 2.4 minutes). It read 388.60 ps at tt, 473.19 ps at ss_hot and 372.19 ps at ff_hot, against 388.67,
+  474.26 and 373.43 ps from the sine-fed runs of the CI run. Only the two models use it, since it cancels out of the
+  settling run.
+- The settling run is cut from 3 to 2 µs, which saves a third of its time. The CI run's settling records, cut at
+  2 µs, give the figures below. The error is still creeping toward the static error at 3 µs, so the shorter run reads
+  up to 2.3 ps less, against the 30 ps limit.
+
+| Corner | settle_error_ps, 3 µs | 2.5 µs | 2 µs |
+|---|---|---|---|
+| tt | 3.54 | 3.11 | 2.00 |
+| ss_hot | 7.10 | 6.37 | 5.05 |
+| ff_cold | 9.51 | 9.34 | 8.58 |
+| ss_cold | 7.17 | 7.11 | 6.40 |
+| ff_hot | 1.26 | 0.34 | 1.77 |
+
+At tt with the trimmed code 11, the 3 µs run of the first trial read 2.94 ps and the 2 µs run 0.62 ps.
+
+The settled oscillator run became a staircase of the same deck that holds the typical point for the same 164 ns and
+then the second point for 64 ns, which costs about a third more. Its read at the second point, moved by what the typical
+point needed beyond the fitted curve, placed the second point 0.76 MHz slow at tt, where the fitted curve moved by the
+typical point's calibration alone had placed it 1.51 MHz slow. Reads of the oscillator bench at one vctrl differ by 2
+to 4 MHz with the history of the run, so the second point still took a recalibration at every corner run.
+
+The runs below were made with `signoff sim` at one corner each, two at a time, while other helpers' simulations kept
+the load average at 8 to 11. The three runs are of the tree of commit 2e7ead4 (2026-12-24). A first ff_hot run, which
+placed the second point on the typical point's calibrated curve as the tt trial did, took 30.5 minutes with the same
+five whole-loop runs, its second point 4.5 MHz off at the first run against 3.5 MHz here.
+
+| Stage | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| band search | 2.3 min, one run | 2.8 min, one run | 2.3 min, one run |
+| settled staircase, both points | 2.4 min | 2.1 min | 2.1 min |
+| typical point, whole-loop runs | 6.5 min, one | 9.9 min, two | 8.8 min, two |
+| settling run, 2 µs | 2.8 min | 2.3 min | 1.9 min |
+| second point, whole-loop runs | 8.1 min, two | 6.8 min, two | 11.2 min, three |
+| whole bench | 22.3 min | 24.1 min | 26.5 min |
+
+A run of the unchanged bench (commit c291d26) at tt under the same load took 14.0 minutes up to the end of its
+settling run (two search runs 4.7 minutes, settled run 2.2, divider 2.4, settling run 4.5) and then stopped, because
+its whole-loop deck was edited while it ran. The CI run above stands for the bench before the changes. Commit 350a2d2
+changed only how the linear model's response is computed, which takes well under a second. Its run at tt took 18.2
+minutes with the same three whole-loop runs, at a lighter load.
+
+Projected from the CI stage times, with the cuts and the staircase and the typical point's recalibrations as in that
+run, the bench takes 24.4 to 31.5 minutes a corner with one recalibration at the second point and 29.8 to 37.2 minutes
+with two, which is 1.6 to 2.5 times the budget. Without a recalibration there it would take 18.9 to 25.7 minutes. The
+bench stays over its budget.
+
 ## What is left
 
-The bench still takes 13.8 to 14.7 minutes at tt here against the 12 minutes aimed at. The settling run and the whole-loop
-run take about 4 minutes each, and the oscillator and divider runs of the fit about 6. The settled oscillator run stays.
-It moved the curve by 0.62 MHz at tt, which over the judged cycles is a drift of about 8 ps, more than the 5 ps above
-which the whole-loop run is repeated. The divider delay comes from the divider bench's own run. At ss_cold the bench now
-fails in its first band search run (2.4 to 2.7 minutes at 04fb4e7 and f60843f), so its time there is not known.
+The whole-loop runs are 60 to 75% of the bench, and every recalibration costs a whole run, because the run cannot be
+resumed with another vctrl. The pump-off cycles at the second point could end the first run early (about a quarter of
+it) where a recalibration is all but certain, and a preset of the oscillator's slow nodes from the settled staircase
+(the plan's VCO-only run) could shorten the 100 ns start. Neither was tried. The settled oscillator run stays, because
+it moved the typical point's curve by 0.62 MHz at tt in f60843f, which over the judged cycles is about 8 ps of drift.
