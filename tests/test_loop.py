@@ -481,3 +481,15 @@ def test_divider_delay_refuses_a_spread_or_missing_edges():
     run, reference = divided_run(400e-12)
     with pytest.raises(measure.MeasureError):
         loop.divider_delay(run, reference[-1:] + 1e-6)
+
+
+def test_agreement_takes_the_worst_model_at_either_point_in_both_orders():
+    typical = {"stepped_error": 0.02, "linear_error": 0.09, "averaged_error": 0.5}
+    low = {"stepped_error": 0.16, "linear_error": 0.08, "averaged_error": 0.3}
+    assert loop.agreement([typical, low]) == 0.16
+    assert loop.agreement([low, typical]) == 0.16
+    assert loop.agreement([{**typical, "linear_error": 0.2}, low]) == 0.2
+    with pytest.raises(measure.MeasureError):
+        loop.agreement([])
+    with pytest.raises(KeyError):
+        loop.agreement([{"stepped_error": 0.1}])

@@ -434,6 +434,13 @@ def compared(fitted, point, gate_load):
             "averaged_error": step_error(averaged_errors, on, point["drift"])}
 
 
+def agreement(comparisons):
+    """The worst agreement of the time-stepped and the sampled linear model over the lock points' comparisons."""
+    if not comparisons:
+        raise measure.MeasureError("no model comparison to judge")
+    return float(max(max(found["stepped_error"], found["linear_error"]) for found in comparisons))
+
+
 def low_gain_reference(fitted, vlock):
     """Reference frequency that locks the loop at the second lock point.
 
@@ -484,6 +491,7 @@ def main():
         summary.update(model_ps=list(models["stepped"] * 1e12), linear_ps=list(models["linear"] * 1e12),
                        averaged_ps=list(models["averaged"] * 1e12))
 
+        # second lock point
         vlow = fitted["low_gain_vctrl"]
         fref = low_gain_reference(fitted, typical["vlock"])
         kvco = bandplan.slope(fitted["vctrl"], fitted["frequencies"], vlow)
@@ -499,9 +507,7 @@ def main():
         spice.say("low_gain_stepped_error_pct", low_models["stepped_error"] * 100)
         spice.say("low_gain_linear_error_pct", low_models["linear_error"] * 100)
         spice.say("low_gain_linear_averaged_error_pct", low_models["averaged_error"] * 100)
-        worst = max(models["stepped_error"], models["linear_error"], low_models["stepped_error"],
-                    low_models["linear_error"])
-        spice.say("step_error_pct", worst * 100)
+        spice.say("step_error_pct", agreement([models, low_models]) * 100)
         summary["low_gain"] = {"fref_mhz": fref / 1e6, "vctrl": low["vlock"], "pump_on_ps": list(low["on"] * 1e12),
                                "pump_off_ps": list(low["off"] * 1e12), "model_ps": list(low_models["stepped"] * 1e12),
                                "linear_ps": list(low_models["linear"] * 1e12),
