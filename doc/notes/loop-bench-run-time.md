@@ -152,8 +152,8 @@ five whole-loop runs, its second point 4.5 MHz off at the first run against 3.5 
 A run of the unchanged bench (commit c291d26) at tt under the same load took 14.0 minutes up to the end of its
 settling run (two search runs 4.7 minutes, settled run 2.2, divider 2.4, settling run 4.5) and then stopped, because
 its whole-loop deck was edited while it ran. The CI run above stands for the bench before the changes. Commit 350a2d2
-changed only how the linear model's response is computed, which takes well under a second. Its run at tt took 18.2
-minutes with the same three whole-loop runs, at a lighter load.
+changed only how the linear model's response is computed, which takes well under a second. Its runs took 18.2 minutes at tt,
+22.1 at ss_hot and 26.6 at ff_hot, with the same whole-loop runs as above.
 
 Projected from the CI stage times, with the cuts and the staircase and the typical point's recalibrations as in that
 run, the bench takes 24.4 to 31.5 minutes a corner with one recalibration at the second point and 29.8 to 37.2 minutes

@@ -11,10 +11,10 @@ which changed nothing else the runs compute. The local Kvco of the fitted curve 
 |---|---|---|---|---|---|---|
 | tt | typical | 0.749 | 0.387 | 1.9% | 9.2% | 19.2% |
 | tt | second | 0.668 | 0.335 | 16.4% | 8.2% | 18.5% |
-| ss_hot | typical | 0.792 | 0.372 | 8.8% | SS_TYP | 17.4% |
-| ss_hot | second | 0.555 | 0.234 | 8.2% | SS_LOW | 30.4% |
-| ff_hot | typical | 0.980 | 0.322 | 2.1% | | 12.4% |
-| ff_hot | second | 0.481 | 0.193 | 9.5% | | 14.3% |
+| ss_hot | typical | 0.792 | 0.372 | 8.8% | 6.7% | 17.4% |
+| ss_hot | second | 0.555 | 0.234 | 8.2% | 18.8% | 30.4% |
+| ff_hot | typical | 0.980 | 0.322 | 2.1% | 2.3% | 12.4% |
+| ff_hot | second | 0.481 | 0.193 | 9.5% | 2.8% | 14.3% |
 
 ## The averaged linear response
 
@@ -27,7 +27,8 @@ the averaged response scores about 10% against a time-stepped model of the same 
 
 The linear model is now judged with its PFD sampling at the reference edges (loop_model.sampled_phase_step), which
 follows a time-stepped model of equal values to 0.2% of the correction. The averaged response is still printed as
-linear_averaged_error_pct.
+linear_averaged_error_pct. model_agreement then read 16.4% at tt (the time-stepped model at the second point),
+18.8% at ss_hot (the linear model at the second point) and 9.5% at ff_hot, against its limit of 20%. The margin is thin at both.
 
 ## Kvco from seven reads
 
