@@ -433,8 +433,9 @@ def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsy
     monkeypatch.setattr(model.spe, "run", unavailable)
     failures = model.figures()
     assert asked[0][0] == 4 and 4 in asked[0][1] and asked[0][2] == pytest.approx(vctrl)
-    assert ("relock_us = " in capsys.readouterr().out) == printed, failures
-    relock = [failure for failure in failures if failure.startswith("relock")]
-    assert bool(relock) != printed
-    if relock:
-        assert "parts from the tuning curves' difference" in relock[0]
+    out, err = capsys.readouterr()
+    assert ("relock_us = " in out) == printed, failures
+    # a step that parts from the curves leaves relock_us unprinted, so its row fails as not measured
+    assert not [failure for failure in failures if failure.startswith("relock")]
+    assert ("relock_us not measured: the measured mode step" in err) != printed
+    assert "bw_low_mhz = " in out and "pm_deg = " in out

@@ -15,6 +15,10 @@ class StepError(ValueError):
     pass
 
 
+class ModeStepError(StepError):
+    pass
+
+
 def _finite(values, name):
     values = np.asarray(values, float)
     if values.ndim != 1 or values.size < 2:
@@ -386,7 +390,7 @@ def check_mode_step(coupled, direct, steps, vctrl, limit=STEP_AGREEMENT):
     found = step_disagreement(coupled, direct, steps, vctrl)
     wrong = [f"{key} by {value / 1e6:+.2f} MHz" for key, value in found.items() if not abs(value) <= limit]
     if wrong:
-        raise StepError(f"the measured mode step at {vctrl:.3f} V parts from the tuning curves' difference "
+        raise ModeStepError(f"the measured mode step at {vctrl:.3f} V parts from the tuning curves' difference "
                         f"({', '.join(wrong)}), beyond {limit / 1e6:g} MHz")
     return found
 

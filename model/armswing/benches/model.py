@@ -601,6 +601,9 @@ def figures():
         try:
             with stage(f"{section.__name__} section"):
                 section()
+        except stepped.ModeStepError as error:
+            # the other figures stand; relock_us stays unprinted, so its row fails as not measured
+            print(f"model: relock_us not measured: {error}", file=sys.stderr)
         except ERRORS as error:
             failures.append(f"{section.__name__}: {error}")
     return failures
