@@ -6,8 +6,10 @@ and a second reading later added the cases R1 to R5. No simulation was part of e
 transistors was then read from its netlists, benches, measurement code and a clean-clone sign-off run, which gave the
 cases L1 to L11, and the work plan after it gave P1 to P5. Figures in the rows of L1 to P5 are from the clean-clone
 sign-off run of commit 08b0a27 (2026-12-22), on the schematic, unless the row names another source. The review of the
-drawn core and the loop at corners gave thirteen more cases, listed here as R1 to R13 (drawn core). R5 to R7, R9 and
-R10 are open and belong to the loop repairs that follow. The table keeps each failing
+drawn core and the loop at corners gave thirteen more cases, listed here as R1 to R13 (drawn core). The loop repairs
+closed R5, R6 and R10 and built the parts of R4, R7, R8 and R9, whose rows that are still missed stay open. The figures
+of these rows are from the helper runs of 2026-12-24 on the schematic named in each note, until the clean-clone run of
+the loop repairs replaces them. The table keeps each failing
 case, its severity, the fix taken into the design and the test or run that covers it. A part that is not built yet is named
 as such, and its case stays on the list of open items (signoff/pending).
 
@@ -275,48 +277,62 @@ as such, and its case stays on the list of open items (signoff/pending).
    * - R4 (drawn core)
      - The trim table put every band at code 15 and the trim exited without a word.
      - serious
-     - One table is chosen over the block sets of the five corners, and a band held at code 15 is printed with the
-       current it would need. The wider DAC and the refusal of a rail code follow in the next issue.
-     - tests/test_trim.py; make blocks and make trim; the open item of the bands at code 15 in signoff/pending.
+     - One table is chosen over the block sets of the five corners. The DAC has a fifth bit at the same 10 uA step
+       (codes 0 to 31, 320 uA), and the trim refuses a table with code 0 or the top code, naming the band, corner and
+       limit it could not meet. icp, the ICP register and the table (one register a band) are five bits wide.
+     - tests/test_trim.py; make blocks and make trim; pump_match over the table's codes, code 0 and code 31.
    * - R5 (drawn core)
      - preset ties vcp to vmid through the pump's pass gate, so vmid carries C1 and falls toward 0.26 V at a cold
        preset, which lowers iref, ipk and the amp_sel 1 threshold at the sequencer's amplitude reads.
      - serious
-     - Open: a preset source of its own and a preset bench come with the loop repairs.
-     - not built yet; no bench sees it, because every transistor bench holds preset low.
+     - A unity-gain buffer of vmid inside cp drives vcp through a W 48 pass gate, so vmid drives only a gate. It stays
+       biased and senses its own output while preset is low, because a buffer gated by preset started too slowly at
+       ss_cold. Before the fix vmid fell by 50 to 61% at a cold preset; after it, vmid moves by 0.68% at most and vcp
+       is within 1.9 mV of vmid at the search's first count at the five corners.
+     - the preset bench (rows preset_vmid_hold and preset_vcp_settled); the notes "vmid pulled by C1 during preset" and
+       "Gated vmid buffer too slow to start"; the time-stepped model presets through the measured path resistance.
    * - R6 (drawn core)
      - The dummy-node follower sources or sinks about 60 to 120 uA against the full pump current while one switch
        conducts alone, and pulls nsrc and psrc off vcp during acquisition and relock.
      - serious
-     - Open: a class-AB stage or a one-sided boost, with a pump bench of one-sided pulse trains, comes with the loop
-       repairs.
-     - not built yet.
+     - A boost of ten units a mirror on the dummy follower conducts only while up or dn conducts alone, rated for code
+       25, with the 60 uA tails kept. Without it one-sided up pulses at code 25 came out 17.8% short at tt. The static
+       phase error rose by 4 to 8 ps at every corner with the fifth DAC leg, and the dummy offset at ff_hot's low end
+       is 1.3 mV worse; both stay open in the pump mismatch note.
+     - the cp bench's one-sided pulse run (row pump_pulse_charge); the spe bench at five corners.
    * - R7 (drawn core)
      - The spe bench takes the PFD and pump gain from 0 and 400 ps of skew only, so a dead zone near the lock skew
        would pass.
      - serious
-     - Open: a skew sweep of 5 to 50 ps either way at three vctrl points comes with the loop repairs.
-     - not built yet.
+     - The spe bench sweeps fb skew by 5, 10, 20 and 50 ps either way at the range ends and vmid at the lock band's
+       trimmed code, and prints the least incremental gain over the DC pump current. The gain at vctrl 0.35 V is low
+       on both sides of zero (0.58 to 0.81 before the pump boost), a shortfall rather than a dead zone, and stays open.
+     - row pfd_gain_near_zero; the note "PFD and pump gain near zero skew".
    * - R8 (drawn core)
      - The phase-step comparison was a share of the whole step, so a model with 0.4 or 1.7 times the loop gain scored
        under 20%.
      - serious
      - loop.step_error_pct is the model's difference from the transistor loop as a share of that loop's own correction
-       over the judged cycles, net of the pump-off drift. The trimmed code and the low-Kvco lock point follow in the
-       next issue.
+       over the judged cycles, net of the pump-off drift. The loop runs at the lock band's trimmed code, at a second
+       lock point at the window's lowest local Kvco as well, and both the time-stepped model and the linear model
+       (with its PFD sampled at the reference edges) are judged; the row takes the worst.
      - tests/test_loop.py (models with 0.4 and 1.7 times the gain fail, a loop with no gain fails); row model_agreement.
    * - R9 (drawn core)
      - The relock model interpolates the direct-mode tuning from three points and misplaces the switch trajectory by
        up to about 9 MHz.
      - serious
-     - Open: direct curves on the coupled grid with a continuous switch come with the loop repairs.
-     - row mode_switch_relock, open in signoff/pending.
+     - The direct curves are read on the coupled grid, the stepped model keeps the frequency continuous at a switch,
+       and the block set and the model bench stop the relock figure when the measured step and the curves'
+       difference part by more than 3 MHz. The model bench's own reads part by about 5 MHz at ss_hot and ff_hot, so
+       relock_us is not measured there; ff_cold still does not relock, because its direct curve ends below the target.
+     - row mode_switch_relock, open in signoff/pending; the note on relock direct reach.
    * - R10 (drawn core)
      - recal_same is never cleared while lock holds, so a slip hours later with auto_recal on ends in S_FAIL.
      - serious
-     - Open: a clear after 256 windows of lock, with cocotb cases of two slips and of a band that keeps slipping,
-       comes with the loop repairs.
-     - not built yet.
+     - recal_same clears after 256 windows of held lock (about 0.84 ms), so a band that slips again within that time
+       still ends in cal_fail, as D7 requires.
+     - the logic bench's cases two_slips_far_apart and slips_again_within_256_windows; the logic fault is still
+       caught; the Icarus reset test reads no unknowns.
    * - R11 (drawn core)
      - The oscillator's term inside the loop rose toward low offsets, where a 1/f^3 oscillator behind a type-II loop falls.
      - serious

@@ -188,14 +188,14 @@ def test_block_sets_with_different_dacs_are_refused():
         trim.table(block_sets, points=3)
 
 
-@pytest.mark.parametrize("scale, limit, end", [(0.4, "bandwidth_low", "top"), (30.0, "bandwidth_high", "bottom")])
-def test_the_present_16_code_set_refuses_an_end_code(scale, limit, end):
+@pytest.mark.parametrize("scale, limit, end", [(0.2, "bandwidth_low", "top"), (30.0, "bandwidth_high", "bottom")])
+def test_the_shipped_block_set_refuses_an_end_code(scale, limit, end):
     blocks = blockset.load(blockset.TYPICAL)
-    assert trim.top_code(blocks.pump) == 15
+    assert trim.top_code(blocks.pump) == 31
     for side in ("up", "dn"):
         blocks.pump[side] = {code: [scale * value for value in current] for code, current in blocks.pump[side].items()}
     row = trim.best_code(prepared([blocks]), 4)
-    assert row["code"] == (15 if end == "top" else 0)
+    assert row["code"] == (31 if end == "top" else 0)
     problem = trim.end_code_problem(row)
     assert problem.startswith(f"band 4: code {row['code']} is the {end} of the DAC")
     assert f"limit {limit}," in problem and " at tt against " in problem

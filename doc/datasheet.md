@@ -70,7 +70,7 @@ table and reports lock. Its ports, sequence and registers are in doc/pll_ctrl.md
 | n_sel | in | 1 for N = 32, 0 for N = 31 |
 | icp4 to icp0 | in | pump current code, Icp = iref x (code + 1) |
 | cp_en | in | 0 three-states the pump |
-| preset | in | 1 ties the pump output to vmid |
+| preset | in | 1 drives the pump output to vmid through the pump's own vmid buffer, so vmid itself carries no load |
 | bias_en | in | 1 runs the bias block |
 | amp_sel | in | amp_ok threshold select |
 | pk_clr | in | 1 clears the peak detector |
@@ -133,7 +133,7 @@ floor of -155 dBc/Hz at fb, because ngspice devices are silent in transient. Eve
 |---|---|
 | band2..band0 | 0 is the lowest band; the bank capacitor of bit i is in when the bit is 0 |
 | mode | 1 coupled, 0 direct |
-| icp4..icp0 | Icp = iref x (code + 1), codes 0 to 31, iref = vmid/Rref (10.2 uA at tt); the trim table sets codes 13 to 9 from band 0 to band 7 |
+| icp4..icp0 | Icp = iref x (code + 1), codes 0 to 31, iref = vmid/Rref (10.2 uA at tt); the trim table sets the codes by band; the dummy follower's boost is rated for code 25 (208 to 334 uA over the corners), so codes 26 to 31 are for overrides and their one-sided pulses are not judged |
 | n_sel | 1: N = 32 (5.000 GHz), 0: N = 31 (4.84375 GHz) |
 | amp_sel | 0: amp_ok asserts at 55% of the 0.84 V nominal coupled amplitude, 1: at 65% |
 
