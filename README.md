@@ -156,6 +156,27 @@ benches sharing the cores, against the budget of each bench a corner. Each bench
 The loop bench at tt, which `make lock` runs, took 18.4 minutes within that run. The benches that exceed their
 budgets are listed in `signoff/pending`.
 
+The loop repairs set tighter budgets a corner (loop 15, model 8, vco 8, isf 4, divider 4, spe 0.5 a mismatch sample,
+every other bench 1 minute) and add the second lock point, the direct curves on the coupled grid, the skew sweep, the
+one-sided pulse run and the preset bench. Their times, measured bench by bench at tt and some corners on 2026-12-24
+with other runs on the machine (load average 8 to 13), and projected to five corners:
+
+| Bench | Measured | Projected at five corners | Budget a corner |
+|---|---|---|---|
+| loop, with the second lock point | 18.2 to 26.6 min | 24 to 37 min a corner | 15 min |
+| model, with the direct curves on the coupled grid | 15.1 to 17.3 processor min | 17.1 to 17.9 min a corner | 8 min |
+| divider, KLU and sources altered in place | 384 to 471 s | 5.7 to 6.7 min a corner | 4 min |
+| isf, KLU transients | 308 to 349 s | 4.5 to 5.0 min a corner | 4 min |
+| spe, each mismatch sample | 14 s of ngspice time | up to 0.45 min | 0.5 min |
+| spe, run without mismatch with the skew sweep | about 64 s of ngspice time | about 2.1 min | 1 min |
+| cp, with the pulse run | 48 to 65 s | 0.8 to 1.1 min | 1 min |
+| preset | 25 to 40 s | under 1 min | 1 min |
+| logic, with the two slip cases | 104 to 115 s, no corner | | 1 min |
+
+The 30-minute aim for the whole CI run is missed: the loop and model benches alone project to about 200 bench-minutes
+at five corners, about 25 minutes on 8 cores before the rest. The clean-clone run of commit 7d341a0 measures them
+together.
+
 ## Layout
 
 | Folder | Holds |
@@ -186,6 +207,7 @@ of it (`make pex`), Magic's capacitance-only netlist with parallel fingers merge
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints before the sign-off. It holds
 the rows missed with their best figures (the band overlap at ff_hot, coupled acceptance at the hot corners and the Kvco
-of band 7 on the third resize of the core, the bandwidth window of the five-corner trim table, the relock at ff_cold
-and the static phase error), the aims of the resize not met yet, the controller's flow, the two circuit faults, the
-crossings, the schematic still to be drawn, and the benches over their time budgets.
+of band 7 on the third resize of the core, the bandwidth window of the five-corner trim table, the relock after a mode
+switch, the static phase error and the pump's gain near zero skew at the bottom of the vctrl range), the aims of the
+resize not met yet, the controller's flow, the two circuit faults, the crossings, the schematic still to be drawn, and
+the benches over their time budgets.

@@ -91,7 +91,7 @@ oscillator before their switch, and at tt a start of 45 ns instead of 100 ns mov
 most. A read whose differential peak is under 20 mV is a tank ringing out, not an oscillator, so it stops the bench
 with its band, vctrl and mode.
 
-A 17 ns hold leaves about 1 MHz of settling after a 0.3 V step. With four bands to a run, on the core before both
+A 17 ns hold was taken to leave about 1 MHz of settling after a 0.3 V step, but on the third resize plain 17 ns reads lie 1.6 to 8.9 MHz from 45 ns reads at tt (note on the model bench's time), so the reads sweep each band in one direction. With four bands to a run, on the core before both
 resizes, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
 1.8 MHz. The block set's seven-point curves are used by the trim and the controller's bench. With the five reads taken
 from a monotone interpolation of the tt block set's curves, the local Kvco over every window falls between 0.94 and
