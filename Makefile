@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/armswing.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all netlists test lock null-run plots results blocks trim spread logic crossings layout pex layout-plot clean
+.PHONY: all netlists test lock null-run plots results blocks isf-direct trim spread logic crossings layout pex layout-plot clean
 
 all: netlists pex
 
@@ -50,6 +50,11 @@ blocks-%: netlists pex
 	-ARMSWING_BLOCKS=build/blocks_$*.json signoff sim $(CONFIG) model --corner $* --out build/blocks/$*
 	$(PYTHON) -c "from armswing import blocks; blocks.load('build/blocks_$*.json')"
 	cp build/blocks_$*.json data/blocks_$*.json
+
+# the isf bench with direct mode as well, outside CI, one corner after another. Every corner runs even when one
+# fails, and the target fails after them
+isf-direct: netlists pex build/requirements.stamp
+	status=0; for corner in $(BLOCK_CORNERS); do ARMSWING_ISF_DIRECT=1 signoff sim $(CONFIG) isf --corner $$corner --out build/isf_direct/$$corner || status=1; done; exit $$status
 
 # one table for every corner, from the block sets in TRIM_SETS
 trim:

@@ -86,7 +86,26 @@ print moved enable
 alter @vref[pulse] = [ 0 {high} $&moved 40p 40p {width} $&period ]
 alter @vcpen[pwl] = [ 0 0 $&enable 0 $&enabled {high} ]
 delete all
-resume
+
+* a run that may be made again stops half a period after the fb edge of the last pump-off edge, between it and the
+* next reference edge, and ends there if its phase has drifted by more than the cut since the reference was placed
+if {judge}
+  let judged = tfb + {judged} * period
+  stop when time > $&judged
+  resume
+  meas tran tfbend when v(fb)={level} rise=last
+  meas tran trefend when v(xpll.refb_out)={level} rise=last
+  let drifted = tfbend - trefend - {preset}
+  print drifted
+  if abs(drifted) > {cut}
+    echo cut = 1
+  else
+    delete all
+    resume
+  end
+else
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(xpll.tank_p) v(xpll.tank_n) v(fb) v(xpll.refb_out) v(vctrl) i(vdd) v(xpll.xprescaler.q2p) v(xpll.xprescaler.q2n)

@@ -49,6 +49,9 @@ rpkclr pkclrsource pk_clr 1k
 ikick 0 tank_p pulse(0 0.5m 100p 20p 20p 200p 1)
 ioffset 0 tank_p dc 0
 
+* transient only, so the faster KLU solver is safe here (it breaks .noise)
+.options klu
+
 .control
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds

@@ -8,8 +8,8 @@ cases L1 to L11, and the work plan after it gave P1 to P5. Figures in the rows o
 sign-off run of commit 08b0a27 (2026-12-22), on the schematic, unless the row names another source. The review of the
 drawn core and the loop at corners gave thirteen more cases, listed here as R1 to R13 (drawn core). The loop repairs
 closed R5, R6 and R10 and built the parts of R4, R7, R8 and R9, whose rows that are still missed stay open. The figures
-of these rows are from the helper runs of 2026-12-24 on the schematic named in each note, until the clean-clone run of
-the loop repairs replaces them. The table keeps each failing
+of these rows are from the bench runs named in their notes and from the clean-clone run of commit 7d341a0
+(2026-12-24), on the schematic with the extracted core. The table keeps each failing
 case, its severity, the fix taken into the design and the test or run that covers it. A part that is not built yet is named
 as such, and its case stays on the list of open items (signoff/pending).
 
@@ -356,3 +356,8 @@ as such, and its case stays on the list of open items (signoff/pending).
      - The results block of doc/isf.md is generated from a named run by the isf bench's table command, and the plots
        carry the netlist and run in their titles.
      - doc/isf.md, make plots.
+   * - R14
+     - Band ends read 17 ns after a full-range vctrl step gave 24.4% overlap at ff_hot, against the core's 33%.
+     - serious
+     - The sweep reads every band end after a band change or a vctrl step alone, held until settled.
+     - vco bench, rows band_overlap and band_overlap_settled.

@@ -301,3 +301,12 @@ def test_sine_deck_alters_the_sources_in_place(decks, before, after):
     assert control(deck).count("alter @vsn[sin] = [ 0.9 -$half $frequency 0 0 0 ]") == 2
     assert "alter @vnsel[pwl] = [ 0 $first $switch $first $turn $second ]" in deck
     assert re.search(r"(?m)^\.options method=trap klu$", deck)
+
+
+def test_delay_run_is_shorter_than_a_divide_run(decks):
+    for call in (lambda: divider.sine_runs([5e9], 0.8, prefix="sine"), lambda: divider.delay(5e9)):
+        with pytest.raises(Captured):
+            call()
+    assert f"let stop = 2 * {divider.SETTLE} * 32 / $frequency" in decks["sine"]
+    assert f"let stop = 2 * {divider.DELAY_SETTLE} * 32 / $frequency" in decks["divider_delay1"]
+    assert divider.DELAY_SETTLE < divider.SETTLE

@@ -477,6 +477,92 @@ def test_garbled_or_missing_results_fail(tmp_path):
         bench.table(mixed)
 
 
+def copied_results(folder, change):
+    for corner in ("tt", "ss_hot"):
+        (folder / corner).mkdir(parents=True)
+        data = json.loads((RESULTS / corner / bench.RECORD).read_text())
+        change(corner, data)
+        (folder / corner / bench.RECORD).write_text(json.dumps(data))
+    return folder
+
+
+def test_results_without_direct_mode_leave_out_its_rows(tmp_path):
+    def drop(corner, data):
+        del data["direct"]
+
+    def drop_at_tt(corner, data):
+        if corner == "tt":
+            del data["direct"]
+
+    full = bench.table(RESULTS).splitlines()
+    for change in (drop, drop_at_tt):
+        text = bench.table(copied_results(tmp_path / change.__name__, change))
+        assert "direct" not in text
+        assert text.splitlines() == [line for line in full if "direct" not in line]
+
+
+GARBLES = {"power": lambda data: data["direct"].update(power_mw="high"),
+           "curve": lambda data: data["direct"].update(l_dbc_hz=data["direct"]["l_dbc_hz"][:-1]),
+           "groups": lambda data: data["direct"].pop("by_source"),
+           "empty": lambda data: data.update(direct=None)}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLES))
+def test_garbled_direct_mode_fails(tmp_path, garble):
+    def change(corner, data):
+        if corner == "ss_hot":
+            GARBLES[garble](data)
+
+    with pytest.raises(bench.ResultsError):
+        bench.table(copied_results(tmp_path, change))
+
+
+COUPLED_FIGURES = {"lock_band", "lock_vctrl_v", "frequency_ghz", "amplitude_v", "isf_rms", "isf_c0", "pushing_mhz_ma",
+                   "pn_1mhz_dbc", "pn_100khz_dbc", "pn_10khz_dbc", "pn_tank_dbc", "pn_tail_dbc", "power_mw"}
+DIRECT_FIGURES = {"frequency_direct_ghz", "pn_direct_1mhz_dbc", "pn_direct_tank_dbc", "pn_direct_tail_dbc",
+                  "power_direct_mw"}
+
+
+def flat_estimate(mode, offsets):
+    level = np.full(offsets.size, -100.0 - 10 * (1 - mode))
+    return {"offset_hz": offsets, "l_dbc_hz": level, "by_source": {"tank": level - 3, "tail": level - 6},
+            "frequency_hz": 5e9, "amplitude_v": 0.9, "power_w": (6 + mode) * 1e-3, "pushing_hz_a": -5e10,
+            "isf_rms": 0.8, "isf_c0": 0.5}
+
+
+@pytest.mark.parametrize("direct", [False, True])
+def test_direct_mode_runs_only_when_asked_for(monkeypatch, tmp_path, capsys, direct):
+    if direct:
+        monkeypatch.setenv("ARMSWING_ISF_DIRECT", "1")
+    else:
+        monkeypatch.delenv("ARMSWING_ISF_DIRECT", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    modes = []
+
+    def phase_noise(band, vctrl, mode, offsets):
+        modes.append(mode)
+        return flat_estimate(mode, offsets)
+
+    monkeypatch.setattr(bench, "lock_point", lambda: (4, 0.9))
+    monkeypatch.setattr(bench, "phase_noise", phase_noise)
+    monkeypatch.setattr(bench, "commit", lambda: ("0123456789", False))
+    monkeypatch.setattr(spice, "netlist", lambda: "* vco_core, extracted by the project\n.subckt vco_core a b\n")
+    assert bench.bench() == 0
+
+    figures = spice.figures(capsys.readouterr().out)
+    assert modes == ([1, 0] if direct else [1])
+    assert set(figures) == (COUPLED_FIGURES | DIRECT_FIGURES if direct else COUPLED_FIGURES)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(-100.0)
+    assert figures["power_mw"] == pytest.approx(7.0)
+    if direct:
+        assert figures["pn_direct_1mhz_dbc"] == pytest.approx(-110.0)
+        assert figures["power_direct_mw"] == pytest.approx(6.0)
+    data = json.loads((tmp_path / bench.RECORD).read_text())
+    assert ("direct" in data) == direct
+    assert data["coupled"]["power_mw"] == pytest.approx(7.0)
+
+
 def test_core_netlist_is_named_or_fails():
     assert bench.core_netlist("* The cells\n* vco_core, extracted by the project\n.subckt vco_core a b\n") \
         == "extracted core"

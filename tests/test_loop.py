@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -419,10 +420,155 @@ def test_pump_bits_fill_the_deck_inputs_and_refuse_a_wider_code(deck):
 
 @pytest.mark.parametrize("beyond", [1.5e6, -2.0e6])
 def test_low_gain_reference_adds_what_the_typical_point_needed_to_the_settled_read(beyond):
-    # the whole loop runs beyond the fitted curve by beyond, so the typical point calibrates below 0.9 V when positive
+    # the whole loop runs beyond the fitted curve by beyond, which the first typical run shows as its offset at 0.9 V
     fitted = {"vctrl": VCTRL, "frequencies": 5.0e9 + 200e6 * (VCTRL - 0.9), "low_gain_settled": 4.93e9}
-    vlock = 0.9 - beyond / 200e6
-    assert loop.low_gain_reference(fitted, vlock) * 32 == pytest.approx(4.93e9 + beyond, abs=1.0)
+    assert loop.low_gain_reference(fitted, 0.9, beyond) * 32 == pytest.approx(4.93e9 + beyond, abs=1.0)
+    assert loop.low_gain_reference(fitted, 0.95, beyond) * 32 == pytest.approx(4.93e9 + beyond - 10e6, abs=1.0)
+
+
+@pytest.mark.parametrize("offset", [3.2e6, -4.8e6])
+def test_reference_for_moves_the_reference_with_the_offset(offset):
+    assert loop.reference_for(150e6, offset) == pytest.approx(150e6 + offset / 32)
+    assert loop.reference_for(150e6, offset, ratio=31) == pytest.approx(150e6 + offset / 31)
+
+
+@pytest.mark.parametrize("fref, offset", [(150e6, np.nan), (np.nan, 1e6), (0.0, 1e6), (150e6, 0.4e9), (150e6, -0.4e9)])
+def test_reference_for_refuses_bad_or_far_moves(fref, offset):
+    with pytest.raises(measure.MeasureError):
+        loop.reference_for(fref, offset)
+
+
+@pytest.mark.parametrize("oscillator", [4.9312e9, 4.9231e9])
+def test_reference_run_probes_then_moves_the_reference_onto_the_oscillator(monkeypatch, oscillator):
+    calls = []
+
+    def measured(fitted, vlock, preset, name, fref=loop.REFERENCE, probe=False, cut=None):
+        calls.append((name, fref, probe))
+        offset = oscillator - 32 * fref
+        return {"run": {"cut": False}, "off": None, "offset": offset, "drift": offset / oscillator * 10 / fref}
+
+    monkeypatch.setattr(loop, "measured", measured)
+    monkeypatch.setattr(loop, "held", lambda last, fref, vlock, first_offset, calibrations:
+                        {"fref": fref, "vlock": vlock, "offset": first_offset, "calibrations": calibrations,
+                         "drift": last["drift"]})
+    point = loop.reference_run({}, 0.66, loop.PRESET, "low_gain", 154e6)
+    assert [(name, probe) for name, _, probe in calls] == [("low_gain_probe", True), ("low_gain_1", False)]
+    assert point["fref"] == pytest.approx(oscillator / 32) and calls[1][1] == pytest.approx(oscillator / 32)
+    assert point["offset"] == pytest.approx(oscillator - 32 * 154e6)
+    assert point["vlock"] == 0.66 and point["calibrations"] == 1 and abs(point["drift"]) < 1e-15
+
+
+@pytest.mark.parametrize("fallback", [True, False])
+def test_reference_run_probes_again_at_the_fallback_reference(monkeypatch, fallback):
+    calls = []
+
+    def measured(fitted, vlock, preset, name, fref=loop.REFERENCE, probe=False, cut=None):
+        calls.append((name, fref))
+        if name == "low_gain_probe":
+            raise measure.MeasureError("the first judged error is 290.0 ps against a preset of 250.0 ps")
+        offset = 4.93e9 - 32 * fref
+        return {"run": {"cut": False}, "off": None, "offset": offset, "drift": offset / 4.93e9 * 10 / fref}
+
+    monkeypatch.setattr(loop, "measured", measured)
+    monkeypatch.setattr(loop, "held", lambda last, fref, vlock, first_offset, calibrations: {"fref": fref})
+    if not fallback:
+        with pytest.raises(measure.MeasureError):
+            loop.reference_run({}, 0.66, loop.PRESET, "low_gain", 150e6)
+        return
+    point = loop.reference_run({}, 0.66, loop.PRESET, "low_gain", 150e6, fallback=lambda: 154e6)
+    assert [name for name, _ in calls] == ["low_gain_probe", "low_gain_probe_again", "low_gain_1"]
+    assert calls[1][1] == 154e6 and point["fref"] == pytest.approx(4.93e9 / 32)
+
+
+@pytest.mark.parametrize("first_drift", [40e-12, -40e-12])
+def test_lock_run_makes_a_cut_run_again_and_never_cuts_the_last(monkeypatch, first_drift):
+    calls = []
+
+    def measured(fitted, vlock, preset, name, fref=loop.REFERENCE, probe=False, cut=None):
+        calls.append((name, vlock, cut))
+        drift = first_drift / (1, 5, 20)[len(calls) - 1]
+        offset = drift / (10 * loop.PERIOD) * 5e9
+        return {"run": {"cut": len(calls) == 1}, "off": None, "offset": offset, "drift": drift}
+
+    monkeypatch.setattr(loop, "measured", measured)
+    monkeypatch.setattr(loop, "held", lambda last, fref, vlock, first_offset, calibrations:
+                        {"vlock": vlock, "calibrations": calibrations, "drift": last["drift"]})
+    fitted = {"vctrl": VCTRL}
+    point = loop.lock_run(fitted, 0.9, loop.PRESET, 200e6, "whole_loop")
+    assert [(name, cut) for name, _, cut in calls] == [("whole_loop_0", loop.CUT), ("whole_loop_1", loop.CUT),
+                                                      ("whole_loop_2", None)]
+    # the first run's offset moves vctrl against its sign
+    assert (calls[1][1] - 0.9) * first_drift < 0
+    assert point["calibrations"] == 2
+
+
+def test_lock_run_keeps_an_uncut_run_within_the_target(monkeypatch):
+    calls = []
+
+    def measured(fitted, vlock, preset, name, fref=loop.REFERENCE, probe=False, cut=None):
+        calls.append(name)
+        return {"run": {"cut": False}, "off": None, "offset": 1e5, "drift": 3e-12}
+
+    monkeypatch.setattr(loop, "measured", measured)
+    monkeypatch.setattr(loop, "held", lambda last, fref, vlock, first_offset, calibrations:
+                        {"calibrations": calibrations})
+    assert loop.lock_run({"vctrl": VCTRL}, 0.9, loop.PRESET, 200e6, "whole_loop")["calibrations"] == 0
+    assert calls == ["whole_loop_0"]
+
+
+def test_delay_edges_of_a_cut_run_are_the_pump_off_edges():
+    period = loop.PERIOD
+    reference = 20e-9 + period * np.arange(40)
+    run = {"reference": reference, "feedback": reference + 250e-12, "period": period, "enable": reference[25] - period / 2,
+           "cut": True}
+    assert loop.delay_edges(run) == pytest.approx(loop.pump_off(run)[0])
+    run["cut"] = False
+    assert loop.delay_edges(run) == pytest.approx(loop.split(run)[1][0])
+    assert loop.delay_edges(run)[0] > loop.pump_off(run)[0][-1]
+
+
+@pytest.fixture
+def whole_loop_decks(tmp_path, monkeypatch):
+    """Stands in for ngspice on the whole-loop deck: the decks given, and the log that each run prints."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    decks, log = [], {"text": ""}
+
+    def run(title, body, name, minutes=30):
+        decks.append(body)
+        return log["text"]
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    return decks, log
+
+
+def test_transistor_run_probe_stops_after_the_pump_off_cycles(whole_loop_decks):
+    decks, log = whole_loop_decks
+    log["text"] = "moved = 1.2e-08\nenable = 3.0e-07\n"
+    for probe in (True, False):
+        with pytest.raises((spice.SimulationError, OSError)) as failure:
+            loop.transistor_run({"band": 6, "code": 10}, 0.54, loop.PRESET, "low_gain_probe", probe=probe)
+        assert ("enable" in str(failure.value)) is not probe
+    stops = [float(re.search(r"tstop=(\S+)", deck).group(1)) for deck in decks]
+    capture = loop.START - loop.PERIOD
+    assert stops[0] == pytest.approx(capture + 12.5 * loop.PERIOD, rel=1e-6)
+    assert stops[1] == pytest.approx(capture + 23.25 * loop.PERIOD, rel=1e-6)
+
+
+def test_transistor_run_gives_the_deck_its_cut_and_refuses_a_cut_it_did_not_ask_for(whole_loop_decks):
+    decks, log = whole_loop_decks
+    log["text"] = "moved = 1.2e-08\nenable = 1.8e-07\ncut = 1\n"
+    for probe, cut in ((True, None), (False, None)):
+        with pytest.raises(spice.SimulationError, match="cut a run"):
+            loop.transistor_run({"band": 6, "code": 10}, 0.54, loop.PRESET, "whole_loop_0", probe=probe, cut=cut)
+    with pytest.raises((spice.SimulationError, OSError)) as failure:
+        loop.transistor_run({"band": 6, "code": 10}, 0.54, loop.PRESET, "whole_loop_0", cut=loop.CUT)
+    assert "cut a run" not in str(failure.value)
+    cuts = [float(re.search(r"if abs\(drifted\) > (\S+)", deck).group(1)) for deck in decks]
+    assert cuts == pytest.approx([1.0, 1.0, loop.CUT])
+    assert [re.search(r"(?m)^if (\d)\n  let judged = tfb \+ (\S+) \* period$", deck).groups() for deck in decks] == \
+        [("0", "12.5"), ("0", "12.5"), ("1", "12.5")]
 
 
 def test_linear_loop_takes_the_pump_mean_and_local_gain_at_the_lock_point():
@@ -437,17 +583,8 @@ def test_linear_loop_takes_the_pump_mean_and_local_gain_at_the_lock_point():
     assert loop.linear_loop(fitted, 0.9, 0.4e-9).gate_load == 0.4e-12
 
 
-def test_transistor_run_puts_the_reference_frequency_in_the_deck(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    decks = []
-
-    def run(title, body, name, minutes=30):
-        decks.append(body)
-        return ""
-
-    monkeypatch.setattr(loop.spice, "run", run)
+def test_transistor_run_puts_the_reference_frequency_in_the_deck(whole_loop_decks):
+    decks, _ = whole_loop_decks
     with pytest.raises(spice.SimulationError):
         loop.transistor_run({"band": 6, "code": 10}, 0.54, loop.PRESET, "low_gain_0", fref=152.8e6)
     deck = decks[0]

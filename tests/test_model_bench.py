@@ -207,6 +207,30 @@ def test_staircase_runs_every_band_in_gray_order(monkeypatch):
     assert [name for name, _ in runs] == ["direct"] and all(mode == 0 for _, _, mode in runs[0][1])
 
 
+def test_staircase_with_a_pool_runs_the_two_halves_of_the_order_side_by_side(monkeypatch):
+    import concurrent.futures
+
+    runs = []
+
+    def stepped_reads(points, name, holds):
+        runs.append((name, points))
+        return [5e9 + 100e6 * band + 200e6 * vctrl for band, vctrl, _ in points]
+
+    monkeypatch.setattr(model, "stepped_reads", stepped_reads)
+    whole = model.staircase(range(8), [0.35, 0.9, 1.45], 1, "curves")
+    whole_points = runs[0][1]
+    runs.clear()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = model.staircase(range(8), [0.35, 0.9, 1.45], 1, "curves", pool)
+    named = dict(runs)
+    assert sorted(named) == ["curves_0", "curves_1"]
+    assert [band for band, _, _ in named["curves_0"][::3]] == [0, 1, 3, 2]
+    assert [band for band, _, _ in named["curves_1"][::3]] == [6, 7, 5, 4]
+    # each band keeps the sweep direction of the whole run
+    assert named["curves_0"] + named["curves_1"] == whole_points
+    assert list(found) == [0, 1, 3, 2, 6, 7, 5, 4] and found == whole
+
+
 def test_schedule_holds_each_kind_of_change():
     points = [(0, 0.5, 0), (0, 0.5, 1), (0, 0.9, 1), (1, 0.9, 1), (0, 0.9, 1), (0, 0.9, 0)]
     spans = vco.schedule(points, **model.HOLDS)
@@ -313,6 +337,41 @@ def test_switch_run_gives_both_trajectories_and_the_direct_curves(oscillator):
     assert band0[1] == 0 and 1.8 in band0[1::2]
 
 
+class Serial:
+    """A pool that runs each task at once, in the caller's thread."""
+
+    def submit(self, function, *arguments):
+        import concurrent.futures
+
+        future = concurrent.futures.Future()
+        future.set_result(function(*arguments))
+        return future
+
+
+def test_switch_run_with_a_pool_reads_the_other_bands_beside_it(oscillator, monkeypatch):
+    decks, waves = oscillator
+    held = [(6, 0.35, 0)] + [(6, v, 0) for v in (0.35, 0.9, 1.45)]
+    others = [(7, v, 0) for v in (1.45, 0.9, 0.35)] + [(5, v, 0) for v in (0.35, 0.9, 1.45)]
+    # coupled mode runs 20 MHz above direct; the held band's sweep follows the switch back with a lead-in
+    waves([(6, 0.5, 0), (6, 0.5, 1), (6, 0.5, 0)] + held,
+          [5e9, 5.02e9, 5e9, direct_frequency(6, 0.35, True)] + [direct_frequency(b, v) for b, v, _ in held[1:]])
+    switching = dict(spice.table(None))
+    waves(others, [direct_frequency(b, v) for b, v, _ in others])
+    direct = dict(spice.table(None))
+    monkeypatch.setattr(spice, "table", lambda path: switching if "mode_switch" in str(path) else direct)
+    steps, curves = model.switch_run(6, 0.5, [5, 6, 7], [1.45, 0.35, 0.9], Serial())
+    assert steps["to_coupled"][1][-1] == pytest.approx(20e6, abs=1e6)
+    assert steps["to_direct"][1][-1] == pytest.approx(-20e6, abs=1e6)
+    for band in (5, 6, 7):
+        assert curves[band][0] == [0.35, 0.9, 1.45]
+        assert curves[band][1] == [pytest.approx(direct_frequency(band, v), abs=1e6) for v in (0.35, 0.9, 1.45)]
+    switch_deck = next(deck for deck in decks if "mode_switch.dat" in deck)
+    assert pwl(switch_deck, "vctrl")[1::2][::2] == pytest.approx([0.5, 0.5, 0.5] + [v for _, v, _ in held])
+    direct_deck = next(deck for deck in decks if "direct_reads.dat" in deck)
+    assert pwl(direct_deck, "vmode")[1::2] == [0] * (2 * len(others) - 1)
+    assert pwl(direct_deck, "vctrl")[1::2][::2] == pytest.approx([v for _, v, _ in others])
+
+
 def test_switch_run_sweeps_each_band_the_way_the_coupled_reads_do(oscillator):
     decks, waves = oscillator
     # bands 5 and 0 both rise in the coupled staircase, so the sweep of band 0 starts with a jump and a lead-in
@@ -336,7 +395,8 @@ def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsy
     monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
     monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
     monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
-    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name: coupled)
+    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: coupled)
     monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
     monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
     monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
@@ -412,7 +472,7 @@ def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsy
                                                                                  [0.0, 5e6, 8e6]]}
     asked = []
 
-    def switch_run(band, at, bands, values):
+    def switch_run(band, at, bands, values, pool=None):
         asked.append((band, bands, list(values)))
         return steps, {read: [vctrl, [f + gap for f in coupled[read][1]]] for read in bands}
 
@@ -423,7 +483,8 @@ def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsy
     monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
     monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
     monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
-    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name: coupled)
+    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: coupled)
     monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
     monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
     monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
@@ -439,3 +500,15 @@ def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsy
     assert not [failure for failure in failures if failure.startswith("relock")]
     assert ("relock_us not measured: the measured mode step" in err) != printed
     assert "bw_low_mhz = " in out and "pm_deg = " in out
+
+
+def test_bench_refuses_a_pump_sweep_whose_vmid_departs_from_the_one_read_alone(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.95))
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: {})
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    with pytest.raises(measure.MeasureError, match="vmid reads 0.9000 V alone and 0.9500 V"):
+        model.figures()

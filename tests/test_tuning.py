@@ -154,6 +154,12 @@ def test_schedule_holds_a_switch_back_to_direct_mode_apart():
         [100, 25, 20, 25, 40, 25, 25, 40]
 
 
+def test_schedule_holds_a_band_change_by_its_highest_bit():
+    points = [(4, 0.35, 1), (5, 0.35, 1), (7, 0.35, 1), (6, 0.35, 1), (2, 0.35, 1), (6, 0.35, 1), (6, 1.45, 1)]
+    holds = {"first": 100, "change": 25, "hold": 20, "bank_on": 40, "bits": (30, 45, 90)}
+    assert [stop - start for start, stop in vco.schedule(points, **holds)] == [100, 30, 45, 30, 90, 90, 20]
+
+
 def test_pwl_steps_at_the_span_starts():
     text = vco._pwl([0.0, 1.8, 1.8, 0.0], [(0, 5e-8), (5e-8, 7e-8), (7e-8, 9e-8), (9e-8, 1e-7)], 1e-10)
     values = [float(x) for x in text.strip("[] ").split()]
@@ -165,7 +171,7 @@ def test_sweep_starts_in_direct_mode_and_keeps_vctrl_across_band_changes():
     coupled = [p for p in points if p[2] == 1]
     direct = [p for p in points if p[2] == 0]
     assert points[:len(direct)] == direct
-    assert [p[0] for p in direct] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert sorted(p[0] for p in direct) == list(range(vco.BANDS))
     assert all(p[1] == VCTRL[0] for p in direct)
     assert coupled[0] == (direct[-1][0], direct[-1][1], 1)
     for before, after in zip(points, points[1:]):
@@ -178,10 +184,44 @@ def test_sweep_starts_in_direct_mode_and_keeps_vctrl_across_band_changes():
     assert len(coupled) == 2 * len(VCTRL) + 2 * (vco.BANDS - 2)
 
 
-def test_sweep_reads_every_vctrl_value_in_the_bands_asked_for():
-    coupled = [p for p in vco.sweep_points(VCTRL, full=(3,)) if p[2] == 1]
-    assert sorted(p[1] for p in coupled if p[0] == 3) == VCTRL
-    assert sorted(p[1] for p in coupled if p[0] == 0) == [VCTRL[0], VCTRL[-1]]
+def test_sweep_never_lets_bit_2_fall_in_direct_mode():
+    direct = [p[0] for p in vco.sweep_points(VCTRL) if p[2] == 0]
+    assert all(not (before & 4 and not after & 4) for before, after in zip(direct, direct[1:]))
+
+
+def test_sweep_switches_bit_2_once_in_coupled_mode():
+    coupled = [p for p in vco.sweep_points(VCTRL) if p[2] == 1]
+    assert sum((before[0] ^ after[0]) & 4 != 0 for before, after in zip(coupled, coupled[1:])) == 1
+
+
+def test_sweep_holds_every_band_end_to_settle():
+    points = vco.sweep_points(VCTRL)
+    spans = vco.schedule(points, **vco.SWEEP_HOLDS)
+    ends = [(point, stop - start) for point, (start, stop) in zip(points, spans)
+            if point[2] == 1 and point[1] in (VCTRL[0], VCTRL[-1])]
+    assert len({point[:2] for point, _ in ends}) == 2 * vco.BANDS
+    assert all(hold > 0.99 * min(vco.SWEEP_BITS) for _, hold in ends)
+    # the top of band 7 and the bottom of band 0 follow a vctrl step
+    assert [hold for point, hold in ends if point in ((7, VCTRL[-1], 1), (0, VCTRL[0], 1))] == \
+        pytest.approx([vco.SWEEP_SETTLE] * 2)
+
+
+def test_schedule_holds_a_step_onto_a_range_end_to_settle():
+    points = [(0, 0.35, 1), (0, 0.9, 1), (0, 1.45, 1), (1, 1.45, 1), (1, 0.9, 1), (1, 0.35, 1)]
+    holds = {"first": 100, "change": 25, "hold": 20, "bank_on": 40, "settle": 120}
+    assert [stop - start for start, stop in vco.schedule(points, **holds)] == [100, 20, 120, 25, 20, 120]
+    del holds["settle"]
+    assert [stop - start for start, stop in vco.schedule(points, **holds)] == [100, 20, 20, 25, 20, 20]
+
+
+def test_sweep_reads_the_inner_bands_after_band_changes_alone():
+    points = vco.sweep_points(VCTRL)
+    for before, after in zip(points, points[1:]):
+        if after[2] == 1 and after[0] not in (0, vco.BANDS - 1):
+            assert before[1] == after[1] and (before[0] != after[0] or before[2] == 0)
+    swept = [p for p in points if p[2] == 1 and p[0] in (0, vco.BANDS - 1)]
+    assert [p[1] for p in swept if p[0] == vco.BANDS - 1] == VCTRL
+    assert [p[1] for p in swept if p[0] == 0] == VCTRL[::-1]
 
 
 def edges(enable_at, assert_at, stop=2e-7):

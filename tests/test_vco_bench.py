@@ -175,8 +175,8 @@ def sweep(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     amplitudes = {}
 
-    def staircase(points, name, probe=False, holds=None):
-        assert holds == vco.SWEEP_HOLDS and probe
+    def staircase(points, name, probe=False, holds=None, minutes=20):
+        assert holds == vco.SWEEP_HOLDS and probe and minutes == vco.SWEEP_MINUTES
         reads = [synthetic(p, amplitudes.get(p, 1.0 if p[2] == 0 else 0.8)) for p in points]
         return reads, 0.72
 

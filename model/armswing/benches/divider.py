@@ -15,6 +15,8 @@ DELAY_POINTS = 40
 VCO_START = 10e-9
 VCO_GUESS = 5.5e9
 DELAY_AMPLITUDE = 0.8
+# fb periods held before the n_sel switch in the delay run, which has no switch: ten periods in all
+DELAY_SETTLE = 5
 DELAY_SPREAD = 5e-12
 
 # search steps, as ratios to the oscillator top
@@ -202,20 +204,21 @@ def oscillator_runs(modes=(1, 0)):
     return found
 
 
-def sine_runs(frequencies, amplitude, before=1, after=0, prefix="divider_sine", state=None, points=POINTS):
+def sine_runs(frequencies, amplitude, before=1, after=0, prefix="divider_sine", state=None, points=POINTS,
+              settle=SETTLE):
     """Sine-fed runs at each frequency, amplitude in V differential peak at the tank; waves and currents by frequency.
 
-    points is the number of time steps in an input cycle.
+    points is the number of time steps in an input cycle, and settle the fb periods before and after the n_sel switch.
     """
     labels = [f"{frequency:.5e}" for frequency in frequencies]
-    parameters = {"frequencies": " ".join(labels), "amplitude": f"{amplitude:.4f}", "settle": SETTLE, "points": points,
+    parameters = {"frequencies": " ".join(labels), "amplitude": f"{amplitude:.4f}", "settle": settle, "points": points,
                   "before": before, "after": after, "prefix": prefix, "start": start_line(state),
                   "supply": f"{spice.vdd():g}", "middle": f"{spice.vdd() / 2:g}"}
     text = spice.run("divider fed by a sine source", _deck("divider", parameters), prefix, minutes=20)
     found = {}
     for frequency, label in zip(frequencies, labels):
         waves = _waves(spice.folder() / f"{prefix}_{label}")
-        waves["switch"] = SETTLE * 32 / frequency
+        waves["switch"] = settle * 32 / frequency
         waves["stop"] = 2 * waves["switch"]
         waves["currents"] = _log_values(text, f"run_{label}")
         found[frequency] = waves
@@ -226,7 +229,8 @@ def delay(frequency, n_sel=1, amplitude=DELAY_AMPLITUDE):
     """Delay (s) from a rising differential tank crossing to the fb rising edge that ends the count, sine-fed."""
     if n_sel not in (0, 1):
         raise ValueError(f"n_sel is 0 or 1, not {n_sel!r}")
-    waves = sine_runs([frequency], amplitude, n_sel, n_sel, prefix=f"divider_delay{n_sel}", points=DELAY_POINTS)[frequency]
+    waves = sine_runs([frequency], amplitude, n_sel, n_sel, prefix=f"divider_delay{n_sel}", points=DELAY_POINTS,
+                      settle=DELAY_SETTLE)[frequency]
     ratio = 32 if n_sel else 31
     fb = waves["fb"][(waves["fb"] > waves["clock"][0]) & (waves["fb"] <= waves["clock"][-1])]
     counts = measure.cycle_counts(waves["clock"], fb)[SKIP:]

@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import json
+import os
 import re
 import subprocess
 import sys
@@ -437,7 +438,9 @@ def record(path, band, vctrl, coupled, direct, started, tree):
     data = {"corner": spice.corner(), "commit": name, "changed": changed, "netlist": core_netlist(spice.netlist()),
             "written": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
             "minutes": (time.monotonic() - started) / 60, "lock_band": band, "lock_vctrl_v": vctrl,
-            "coupled": _mode(coupled), "direct": _mode(direct)}
+            "coupled": _mode(coupled)}
+    if direct is not None:
+        data["direct"] = _mode(direct)
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -449,11 +452,12 @@ def _load(path):
     try:
         for key in ("corner", "commit", "netlist", "written", "minutes", "lock_band", "lock_vctrl_v"):
             data[key]
+        modes = ("coupled", "direct") if "direct" in data else ("coupled",)
         curves = {mode: (np.asarray(data[mode]["offset_hz"], float), np.asarray(data[mode]["l_dbc_hz"], float),
                          [float(data[mode][key]) for key in ("frequency_ghz", "amplitude_v", "power_mw",
                                                              "pushing_mhz_ma", "isf_rms", "isf_c0")],
                          [len(curve) for curve in data[mode]["by_source"].values()])
-                  for mode in ("coupled", "direct")}
+                  for mode in modes}
     except (KeyError, TypeError, ValueError) as error:
         raise ResultsError(f"{path} lacks a field or holds a garbled one ({error!r})") from None
     for mode, (offsets, values, scalars, lengths) in curves.items():
@@ -494,7 +498,7 @@ def table(folder):
     span = dates[0] if dates[0] == dates[-1] else f"{dates[0]} to {dates[-1]}"
 
     coupled = {name: _curve(runs[name]["coupled"]) for name in corners}
-    direct = {name: _curve(runs[name]["direct"]) for name in corners}
+    direct = {name: _curve(runs[name]["direct"]) for name in corners if "direct" in runs[name]}
 
     def row(title, cell):
         return f"| {title} | " + " | ".join(cell(name) for name in corners) + " |"
@@ -518,10 +522,11 @@ def table(folder):
         lines.append(row(f"{group} group at 10 kHz, 1 MHz",
                          lambda name: f"{at_offset(coupled[name], 1e4, group):.1f}, "
                                       f"{at_offset(coupled[name], OFFSET, group):.1f}"))
-    lines += [row("coupled-mode power (mW)", lambda name: mode(name, "power_mw", "{:.2f}")),
-              row("direct mode at 1 MHz", lambda name: f"{at_offset(direct[name], OFFSET):.1f}"),
-              row("direct-mode power (mW)", lambda name: mode(name, "power_mw", "{:.2f}", "direct")),
-              row("bench time (min)", lambda name: f"{runs[name]['minutes']:.1f}")]
+    lines.append(row("coupled-mode power (mW)", lambda name: mode(name, "power_mw", "{:.2f}")))
+    if len(direct) == len(corners):
+        lines += [row("direct mode at 1 MHz", lambda name: f"{at_offset(direct[name], OFFSET):.1f}"),
+                  row("direct-mode power (mW)", lambda name: mode(name, "power_mw", "{:.2f}", "direct"))]
+    lines.append(row("bench time (min)", lambda name: f"{runs[name]['minutes']:.1f}"))
     return "\n".join(lines)
 
 
@@ -539,10 +544,12 @@ def write_results(document, text):
 def bench():
     started, tree = time.monotonic(), commit()
     offsets = np.union1d(OFFSETS, REPORTED)
+    # direct mode only when asked for (make isf-direct), because no row of the specification reads it
+    with_direct = os.environ.get("ARMSWING_ISF_DIRECT") == "1"
     try:
         band, vctrl = lock_point()
         coupled = phase_noise(band, vctrl, 1, offsets)
-        direct = phase_noise(band, vctrl, 0, offsets)
+        direct = phase_noise(band, vctrl, 0, offsets) if with_direct else None
         record(spice.folder() / RECORD, band, vctrl, coupled, direct, started, tree)
     except (spice.SimulationError, measure.MeasureError, theory.IsfError) as error:
         print(error, file=sys.stderr)
@@ -561,6 +568,9 @@ def bench():
     for name in coupled["by_source"]:
         spice.say(f"pn_{name}_dbc", at_offset(coupled, key=name))
     spice.say("power_mw", coupled["power_w"] * 1e3)
+    if direct is None:
+        return 0
+
     spice.say("frequency_direct_ghz", direct["frequency_hz"] / 1e9)
     spice.say("pn_direct_1mhz_dbc", at_offset(direct))
     for name in direct["by_source"]:

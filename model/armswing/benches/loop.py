@@ -2,6 +2,7 @@
 lock points, and the time-stepped and linear models of the same phase step."""
 
 import argparse
+import concurrent.futures
 import datetime
 import json
 import os
@@ -34,7 +35,11 @@ OFF_CYCLES = 2
 ON_CYCLES = OFF_CYCLES + JUDGED + 1
 PLACEMENT = 25e-12
 DRIFT_TARGET = 5e-12
+# drift from the placed edge to the last pump-off edge, twelve periods, past which a run stops there
+CUT = 2.4 * DRIFT_TARGET
 CALIBRATIONS = 2
+# the second lock point's reference has moved by 2.2% at most
+REFERENCE_MOVE = 0.05
 STEP = "2p"
 LONGEST = "4p"
 PUMP_STEP = 0.025
@@ -209,26 +214,33 @@ def settle(fitted, tdiv):
     return measure.phase_errors(window(reference, feedback), feedback)
 
 
-def transistor_run(fitted, vlock, preset, name, fref=REFERENCE):
+def transistor_run(fitted, vlock, preset, name, fref=REFERENCE, probe=False, cut=None):
     """The whole loop from its operating point with the filter at vlock, ten judged cycles with the pump three-stated
     and then ten with it enabled, with the reference at fref.
 
     One period before START the deck moves the reference to lead the last fb edge by preset, and enables the pump half
-    a period before the first pump-on edge, ON_CYCLES periods after that fb edge.
+    a period before the first pump-on edge, ON_CYCLES periods after that fb edge. A probe stops half a period after
+    the last pump-off edge, so it holds no pump-on cycle. Given cut, a run whose phase error has moved by more than cut
+    from the preset by the last pump-off edge stops half a period after that edge's fb edge, and is marked cut.
     """
     period = 1 / fref
     capture = START - period
-    stop = capture + (ON_CYCLES + JUDGED + 0.25) * period
+    stop = capture + ((OFF_CYCLES + JUDGED + 0.5) if probe else (ON_CYCLES + JUDGED + 0.25)) * period
     parameters = {"fref": f"{fref:.9e}", "tref": f"{QUIET:.6e}", "vlock": f"{vlock:.5f}", "tstop": f"{stop:.6e}",
                   "tsave": f"{START - 3 * period:.6e}", "tcapture": f"{capture:.6e}", "preset": f"{preset:.6e}",
+                  "judge": int(cut is not None and not probe), "judged": OFF_CYCLES + JUDGED + 0.5,
+                  "cut": f"{1.0 if cut is None else cut:.4e}",
                   "on_cycles": ON_CYCLES, "level": f"{spice.vdd() / 2:.6g}", "high": f"{spice.vdd():.6g}",
                   "width": f"{period / 2 - 40e-12:.6e}", "step": STEP, "longest": LONGEST, "data": f"{name}.dat",
                   **bits(fitted["band"], 3, "band"), **pump_bits(fitted["code"], "loop")}
     body = "\n".join([spice.level("coil"), spice.level("vco"), spice.level("pll"), spice.deck("loop", parameters)])
     text = spice.run(f"whole transistor loop, {name}", body, name, minutes=40)
     found = spice.figures(text)
-    if not np.isfinite(found.get("enable", np.nan)) or not capture < found["enable"] < stop:
+    enable = found.get("enable", np.nan)
+    if not np.isfinite(enable) or not capture < enable or not (probe or enable < stop):
         raise spice.SimulationError(f"{name}: the pump enable time was not printed or falls outside the run")
+    if found.get("cut", 0) == 1 and (cut is None or probe):
+        raise spice.SimulationError(f"{name}: the deck cut a run that was to run whole")
     data = spice.table(spice.folder() / f"{name}.dat")
     level = spice.vdd() / 2
     time = data["time"]
@@ -241,14 +253,20 @@ def transistor_run(fitted, vlock, preset, name, fref=REFERENCE):
         "oscillator": measure.crossings(time, data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"], 0.0),
         "state": measure.crossings(time, data["v(xpll.xprescaler.q2p)"] - data["v(xpll.xprescaler.q2n)"], 0.0, "fall"),
         "supply": data["i(vdd)"],
+        "cut": found.get("cut", 0) == 1,
     }
 
 
 def split(run):
     """Reference and phase errors of the pump-off and of the pump-on judged cycles of one whole-loop run."""
     on = run["enable"] + run["period"] / 2
-    off = on - (ON_CYCLES - OFF_CYCLES) * run["period"]
-    return judged_edges(run, off), judged_edges(run, on)
+    return pump_off(run), judged_edges(run, on)
+
+
+def pump_off(run):
+    """Reference and phase errors of the pump-off judged cycles, which a probe holds as well."""
+    off = run["enable"] + run["period"] / 2 - (ON_CYCLES - OFF_CYCLES) * run["period"]
+    return judged_edges(run, off)
 
 
 def placed(errors, preset, tolerance=PLACEMENT):
@@ -272,6 +290,11 @@ def judged_feedback(run, reference):
     return run["feedback"][(run["feedback"] > reference[0] - half) & (run["feedback"] < reference[-1] + half)]
 
 
+def delay_edges(run):
+    """Reference edges to read the divider delay over: the pump-on judged edges, or the pump-off ones of a cut run."""
+    return pump_off(run)[0] if run["cut"] else split(run)[1][0]
+
+
 def divider_delay(run, reference):
     """Mean delay from the tank crossing that ends each count to its fb edge, over the fb edges of the reference edges
     given, by the divider bench's rule for which crossing clocked an edge."""
@@ -293,6 +316,16 @@ def frequency_offset(errors, period=PERIOD, ratio=N):
         raise measure.MeasureError("a frequency offset needs three finite phase errors or more")
     slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
     return float(ratio / (period + slope) - ratio / period)
+
+
+def reference_for(fref, offset, ratio=N):
+    """Reference frequency at which an oscillator running offset (Hz) above ratio times fref holds its phase."""
+    if not (np.isfinite(fref) and np.isfinite(offset)) or fref <= 0:
+        raise measure.MeasureError(f"cannot move the reference {fref!r} Hz by an offset of {offset!r} Hz")
+    moved = fref + offset / ratio
+    if not abs(moved / fref - 1) <= REFERENCE_MOVE:
+        raise measure.MeasureError(f"the offset of {offset / 1e6:.1f} MHz moves the reference to {moved / 1e6:.3f} MHz")
+    return float(moved)
 
 
 def recalibrated(vlock, offset, kvco, vctrl_range):
@@ -396,22 +429,66 @@ def plot(folder, target):
     plt.close(figure)
 
 
-def lock_run(fitted, vlock, preset, kvco, label, fref=REFERENCE):
-    """Whole-loop runs at one lock point, vlock moved after each run whose pump-off drift exceeds DRIFT_TARGET."""
+def measured(fitted, vlock, preset, name, fref=REFERENCE, probe=False, cut=None):
+    """One whole-loop run with its pump-off errors, their drift and the frequency offset that they show."""
+    run = transistor_run(fitted, vlock, preset, name, fref, probe, cut)
+    _, off_errors = pump_off(run)
+    placed(off_errors, preset)
+    return {"run": run, "off": off_errors, "drift": off_errors[-1] - off_errors[0],
+            "offset": frequency_offset(off_errors, run["period"])}
+
+
+def held(last, fref, vlock, first_offset, calibrations):
+    """A lock point's figures from its last whole-loop run."""
+    run = last["run"]
+    _, (reference, on_errors) = split(run)
+    return {"run": run, "fref": fref, "vlock": vlock, "offset": first_offset, "calibrations": calibrations,
+            "drift": last["drift"], "reference": reference, "on": on_errors, "off": last["off"],
+            "tdiv": divider_delay(run, reference)}
+
+
+def in_lock(last):
+    return abs(last["drift"]) <= DRIFT_TARGET and not last["run"]["cut"]
+
+
+def lock_run(fitted, vlock, preset, kvco, label, first=None):
+    """Whole-loop runs at the typical lock point, vlock moved after each run whose pump-off drift exceeds
+    DRIFT_TARGET. first is the first run when it has been made already. Every run but the last may be cut."""
     low, high = fitted["vctrl"][0], fitted["vctrl"][-1]
+    last = first or measured(fitted, vlock, preset, f"{label}_0", cut=CUT)
+    first_offset = last["offset"]
     for attempt in range(CALIBRATIONS + 1):
-        run = transistor_run(fitted, vlock, preset, f"{label}_{attempt}", fref)
-        (_, off_errors), (reference, on_errors) = split(run)
-        placed(off_errors, preset)
-        drift = off_errors[-1] - off_errors[0]
-        offset = frequency_offset(off_errors, run["period"])
-        if attempt == 0:
-            first_offset = offset
-        if abs(drift) <= DRIFT_TARGET or attempt == CALIBRATIONS:
+        if attempt:
+            last = measured(fitted, vlock, preset, f"{label}_{attempt}", cut=None if attempt == CALIBRATIONS else CUT)
+        if in_lock(last) or attempt == CALIBRATIONS:
             break
-        vlock = recalibrated(vlock, offset, kvco, (low, high))
-    return {"run": run, "fref": fref, "vlock": vlock, "offset": first_offset, "calibrations": attempt, "drift": drift,
-            "reference": reference, "on": on_errors, "off": off_errors, "tdiv": divider_delay(run, reference)}
+        vlock = recalibrated(vlock, last["offset"], kvco, (low, high))
+    return held(last, REFERENCE, vlock, first_offset, attempt)
+
+
+def reference_run(fitted, vlock, preset, label, fref, fallback=None):
+    """Whole-loop runs at a lock point that the reference holds: a probe reads the pump-off offset at fref, and each
+    run after it moves the reference by the offset of the run before.
+
+    The pump is three-stated until after the pump-off cycles, so a moved reference leaves the oscillator's run up to
+    them as it was, and one move normally brings the drift within DRIFT_TARGET. A probe that cannot be read, as when
+    fref lies so far off that its first error misses the preset, is made again at the reference that fallback() gives.
+    """
+    try:
+        last = measured(fitted, vlock, preset, f"{label}_probe", fref, probe=True)
+    except measure.MeasureError as error:
+        if fallback is None:
+            raise
+        print(f"loop: {label} probe at {fref / 1e6:.3f} MHz not read ({error}), made again", file=sys.stderr)
+        fref = fallback()
+        last = measured(fitted, vlock, preset, f"{label}_probe_again", fref, probe=True)
+    first_offset = last["offset"]
+    for attempt in range(1, CALIBRATIONS + 1):
+        fref = reference_for(fref, last["offset"])
+        last = measured(fitted, vlock, preset, f"{label}_{attempt}", fref, cut=None if attempt == CALIBRATIONS else CUT)
+        if in_lock(last):
+            break
+    return held(last, fref, vlock, first_offset, attempt)
 
 
 def compared(fitted, point, gate_load):
@@ -441,13 +518,13 @@ def agreement(comparisons):
     return float(max(max(found["stepped_error"], found["linear_error"]) for found in comparisons))
 
 
-def low_gain_reference(fitted, vlock):
-    """Reference frequency that locks the loop at the second lock point.
+def low_gain_reference(fitted, vlock, offset):
+    """Reference frequency of the second lock point's probe when the one at the settled read over N cannot be read.
 
-    The oscillator bench's settled read there is moved by what the whole loop at the typical point needed beyond the
-    fitted curve, which is the target less the curve at its calibrated vctrl.
+    The oscillator bench's settled read there is moved by what a whole-loop run at the typical point ran beyond the
+    fitted curve: the target and that run's pump-off offset, less the curve at its vctrl.
     """
-    beyond = N * REFERENCE - float(np.interp(vlock, fitted["vctrl"], fitted["frequencies"]))
+    beyond = N * REFERENCE + offset - float(np.interp(vlock, fitted["vctrl"], fitted["frequencies"]))
     return (fitted["low_gain_settled"] + beyond) / N
 
 
@@ -464,12 +541,26 @@ def main():
     spice.say("lock_band", fitted["band"])
     spice.say("pump_code", fitted["code"])
 
-    # the fitted vctrl is moved until the pump-off loop holds its phase, so that the judged cycles start in lock
-    typical = lock_run(fitted, fitted["vlock"], preset, fitted["kvco"], "whole_loop")
+    # the second point starts from the oscillator bench's settled read beside the first typical run, which then places
+    # the settling run; both run beside the typical point's recalibrations, and the divider delay cancels out of the
+    # settling run
+    vlow = fitted["low_gain_vctrl"]
+    kvco = bandplan.slope(fitted["vctrl"], fitted["frequencies"], vlow)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        starting = pool.submit(measured, fitted, fitted["vlock"], preset, "whole_loop_0", cut=CUT)
+        second = None
+        if not null:
+            second = pool.submit(reference_run, fitted, vlow, preset, "low_gain", fitted["low_gain_settled"] / N,
+                                 lambda: low_gain_reference(fitted, fitted["vlock"], starting.result()["offset"]))
+        first = starting.result()
+        settling = pool.submit(settle, fitted, divider_delay(first["run"], delay_edges(first["run"])))
+        # the fitted vctrl is moved until the pump-off loop holds its phase, so that the judged cycles start in lock
+        typical = lock_run(fitted, fitted["vlock"], preset, fitted["kvco"], "whole_loop", first=first)
+        errors = settling.result()
+        low = second.result() if second else None
+
     run, reference, on_errors = typical["run"], typical["reference"], typical["on"]
     spice.say("divider_delay_ps", typical["tdiv"] * 1e12)
-
-    errors = settle(fitted, typical["tdiv"])
     spice.say("settle_error_ps", measure.settle_error(errors) * 1e12)
     spice.say("settle_final_ps", errors[-1] * 1e12)
     spice.say("fit_offset_mhz", typical["offset"] / 1e6)
@@ -482,7 +573,7 @@ def main():
     summary = {"corner": spice.corner(), "revision": started_from, "date": datetime.date.today().isoformat(),
                "preset_ps": preset * 1e12, "settle_ps": list(errors * 1e12), "pump_on_ps": list(on_errors * 1e12),
                "pump_off_ps": list(typical["off"] * 1e12)}
-    if not null:
+    if low:
         spice.say("correction", measure.correction(on_errors, typical["drift"]))
         models = compared(fitted, typical, fitted["cgate"])
         spice.say("stepped_error_pct", models["stepped_error"] * 100)
@@ -492,11 +583,7 @@ def main():
                        averaged_ps=list(models["averaged"] * 1e12))
 
         # second lock point
-        vlow = fitted["low_gain_vctrl"]
-        fref = low_gain_reference(fitted, typical["vlock"])
-        kvco = bandplan.slope(fitted["vctrl"], fitted["frequencies"], vlow)
-        low = lock_run(fitted, vlow, preset, kvco, "low_gain", fref)
-        spice.say("low_gain_fref_mhz", fref / 1e6)
+        spice.say("low_gain_fref_mhz", low["fref"] / 1e6)
         spice.say("low_gain_kvco_mhz_v", kvco / 1e6)
         spice.say("low_gain_fit_offset_mhz", low["offset"] / 1e6)
         spice.say("low_gain_calibrations", low["calibrations"])
@@ -508,8 +595,9 @@ def main():
         spice.say("low_gain_linear_error_pct", low_models["linear_error"] * 100)
         spice.say("low_gain_linear_averaged_error_pct", low_models["averaged_error"] * 100)
         spice.say("step_error_pct", agreement([models, low_models]) * 100)
-        summary["low_gain"] = {"fref_mhz": fref / 1e6, "vctrl": low["vlock"], "pump_on_ps": list(low["on"] * 1e12),
-                               "pump_off_ps": list(low["off"] * 1e12), "model_ps": list(low_models["stepped"] * 1e12),
+        summary["low_gain"] = {"fref_mhz": low["fref"] / 1e6, "vctrl": low["vlock"],
+                               "pump_on_ps": list(low["on"] * 1e12), "pump_off_ps": list(low["off"] * 1e12),
+                               "model_ps": list(low_models["stepped"] * 1e12),
                                "linear_ps": list(low_models["linear"] * 1e12),
                                "averaged_ps": list(low_models["averaged"] * 1e12)}
 

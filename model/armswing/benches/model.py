@@ -1,5 +1,6 @@
 """Model bench: block parameters measured at this corner, then the linear and time-stepped loop models."""
 
+import concurrent.futures
 import dataclasses
 import json
 import math
@@ -42,6 +43,9 @@ HOLDS = {"first": START_HOLD, "switch": COUPLED_HOLD, "switch_back": DIRECT_HOLD
 # 55 ns shorter moved the 40 coupled reads by 0.06 MHz at most
 CURVE_HOLDS = {**HOLDS, "first": 45e-9}
 STAIRCASE_MINUTES = 30
+# ngspice runs at a time: the divider delay and the pump sweep beside the two halves of the tuning reads, and then
+# the mode switch, the other bands' direct reads, the ripple and the noise runs
+SIMULATIONS = 4
 
 # the mode switch run starts in direct mode, goes to coupled at FIRST_SWITCH and back at SECOND_SWITCH
 FIRST_SWITCH = START_HOLD
@@ -147,6 +151,11 @@ def pump_table(codes=tuple(range(cp.TOP + 1))):
     return table, found["vmid"]
 
 
+def pump_vmid(code):
+    """vmid from the pump deck's idle run, with one code over the two ends of the range so that it is short."""
+    return cp.sweep((code,), vctrl=[cp.EDGE, spice.vdd() - cp.EDGE], enable=False)["vmid"]
+
+
 # mode switch
 
 def switch_trajectory(time, plus, minus, switch, end):
@@ -177,35 +186,54 @@ def gray_order(bands):
     return [(band, index % 2 == 0) for index, band in enumerate(order)]
 
 
-def switch_run(band, vctrl, bands, values):
-    """The mode switch trajectories at a held vctrl and the direct tuning curves of the given bands, in one run.
+def switch_run(band, vctrl, bands, values, pool=None):
+    """The mode switch trajectories at a held vctrl and the direct tuning curves of the given bands.
 
     The run starts in direct mode, because at ss_hot and ss_cold the low bands do not start in coupled mode. It goes to
     coupled at FIRST_SWITCH, back to direct at SECOND_SWITCH, and then steps through the direct reads, the held band
-    first.
+    first. Given a pool, the other bands' direct reads run beside it from their own start in direct mode, while the held
+    band's stay after the switch back, where the mode step is judged against them.
     """
     rising = dict(gray_order(range(BANDS)))
     order = [read for read, _ in gray_order(bands)]
     if band in order:
         order = order[order.index(band):] + order[:order.index(band)]
     values = sorted(float(value) for value in values)
-    points, leads = [(band, vctrl, 1), (band, vctrl, 0)], set()
-    for read in order:
-        sweep = [(read, value, 0) for value in (values if rising[read] else values[::-1])]
-        # each band is swept the way the coupled reads sweep it, because a 17 ns hold leaves a few MHz of settling
-        # that follows the sweep; a jump to the start of a sweep is held twice and its first read dropped
-        if sweep[0][1] != points[-1][1]:
-            leads.add(len(points))
-            points.append(sweep[0])
-        points += sweep
-    reads, spans, data = vco.staircase_run(points, "mode_switch", HOLDS, STAIRCASE_MINUTES)
+
+    def sweeps(reads, points):
+        leads = set()
+        for read in reads:
+            sweep = [(read, value, 0) for value in (values if rising[read] else values[::-1])]
+            # each band is swept the way the coupled reads sweep it, because a 17 ns hold leaves a few MHz of
+            # settling that follows the sweep; a jump to the start of a sweep is held twice and its first read dropped
+            if points and sweep[0][1] != points[-1][1]:
+                leads.add(len(points))
+                points.append(sweep[0])
+            points += sweep
+        return points, leads
+
+    switching = [(band, vctrl, 1), (band, vctrl, 0)]
+    others = [read for read in order if read != band]
+    if pool and others:
+        points, leads = sweeps([read for read in order if read == band], list(switching))
+        rest, rest_leads = sweeps(others, [])
+        directing = pool.submit(vco.staircase_run, rest, "direct_reads", HOLDS, STAIRCASE_MINUTES)
+        reads, spans, data = vco.staircase_run(points, "mode_switch", HOLDS, STAIRCASE_MINUTES)
+        more = directing.result()[0]
+        vco.oscillating(more)
+    else:
+        points, leads = sweeps(order, list(switching))
+        reads, spans, data = vco.staircase_run(points, "mode_switch", HOLDS, STAIRCASE_MINUTES)
+        more, rest_leads = [], set()
     vco.oscillating(reads)
     if abs(spans[0][0] - FIRST_SWITCH) > 1e-15 or abs(spans[1][0] - SECOND_SWITCH) > 1e-15:
         raise spice.SimulationError("the mode switch run does not switch at FIRST_SWITCH and SECOND_SWITCH")
     time, plus, minus = data["time"], data["v(tank_p)"], data["v(tank_n)"]
     trajectories = {"to_coupled": switch_trajectory(time, plus, minus, FIRST_SWITCH, SECOND_SWITCH),
                     "to_direct": switch_trajectory(time, plus, minus, SECOND_SWITCH, SWITCH_STOP)}
+    # the two switch points are no direct reads
     kept = [read for index, read in enumerate(reads) if index >= 2 and index not in leads]
+    kept += [read for index, read in enumerate(more) if index not in rest_leads]
     curves = {}
     for direct_band in order:
         rows = sorted((read["point"][1], read["frequency"]) for read in kept if read["point"][0] == direct_band)
@@ -236,21 +264,32 @@ def curve_vctrl(vmid):
     return [low] + [value for value in inner if low + CLEARANCE <= value <= high - CLEARANCE] + [high]
 
 
-def staircase(bands, values, mode, name):
-    """Tuning curves of the given bands at the given vctrl values in one run, keyed by band.
+def staircase(bands, values, mode, name, pool=None):
+    """Tuning curves of the given bands at the given vctrl values, keyed by band.
 
     The bands go in Gray order, each swept up or down in turn so that a band change keeps vctrl. Over all eight bands no
-    change switches two band bits at once.
+    change switches two band bits at once. Given a pool, the first and the second half of that order run side by side,
+    each from its own start.
     """
-    points = []
-    for band, rising in gray_order(bands):
-        points += [(band, float(value), mode) for value in (values if rising else values[::-1])]
-    frequencies = stepped_reads(points, name, CURVE_HOLDS)
-    found = {}
-    for band, _ in gray_order(bands):
-        rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
-        found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
-    return found
+    order = gray_order(bands)
+    middle = (len(order) + 1) // 2
+
+    def curves(part, run):
+        points = []
+        for band, rising in part:
+            points += [(band, float(value), mode) for value in (values if rising else values[::-1])]
+        frequencies = stepped_reads(points, run, CURVE_HOLDS)
+        found = {}
+        for band, _ in part:
+            rows = sorted((point[1], frequency) for point, frequency in zip(points, frequencies) if point[0] == band)
+            found[band] = [[row[0] for row in rows], [row[1] for row in rows]]
+        return found
+
+    if not pool or len(order) < 2:
+        return curves(order, name)
+    parts = (order[:middle], order[middle:])
+    halves = [pool.submit(curves, part, f"{name}_{index}") for index, part in enumerate(parts)]
+    return {band: curve for half in halves for band, curve in half.result().items()}
 
 
 def gate_loads(band):
@@ -511,15 +550,31 @@ ERRORS = (spice.SimulationError, measure.MeasureError, loop_model.ModelError, st
 
 def figures():
     """Print every figure; the sections after the loop figures run even if one of them fails. Returns the failures."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+        return _figures(pool)
+
+
+def _noise_inputs(code, lock_band, lock):
+    pulses, _ = spe.run()
+    return pulses, cp.noise(code, lock), oscillator_noise(lock_band, lock)
+
+
+def _figures(pool):
     codes = trim_codes()
-    with stage("pump sweep"):
-        pump, vmid = pump_table(set(codes.values()))
+    target = SETTINGS[-1] * REFERENCE
+    # the tuning reads need vmid alone, so the divider delay and then the pump sweep run beside them
+    with stage("vmid"):
+        vmid = pump_vmid(min(codes.values()))
+    beside = pool.submit(lambda: (divider.delay(target, 1), pump_table(set(codes.values()))))
     with stage("coupled reads"):
-        coupled = staircase(range(BANDS), curve_vctrl(vmid), 1, "model_coupled")
+        coupled = staircase(range(BANDS), curve_vctrl(vmid), 1, "model_coupled", pool)
+    with stage("divider delay and pump sweep"):
+        tdiv, (pump, swept) = beside.result()
+    if abs(swept - vmid) > 1e-3:
+        raise measure.MeasureError(f"vmid reads {vmid:.4f} V alone and {swept:.4f} V in the pump sweep")
     windows = loop_model.band_windows(coupled, vmid, working_range())
     centres = [windows[band]["centre"] for band in range(BANDS)]
     picks = {n: loop_model.chosen_bands(centres, n * REFERENCE) for n in SETTINGS}
-    target = SETTINGS[-1] * REFERENCE
     lock_band = int(np.argmin(np.abs(np.subtract(centres, target))))
     # the loop figures need no lock point, so a band plan that misses the target still gets them
     try:
@@ -529,8 +584,6 @@ def figures():
     code = codes[lock_band]
     with stage("filter values"):
         values = filter_values()
-    with stage("divider delay"):
-        tdiv = divider.delay(target, 1)
     with stage("gate loads"):
         gate_load = gate_loads(lock_band)
 
@@ -549,13 +602,21 @@ def figures():
             print(f"model: band {case['band']} cannot hold {case['target'] / 1e9:.4f} GHz, because its tuning curve "
                   f"{reason} (vctrl {case['vctrl']:.3f} V)", file=sys.stderr)
 
+    if unreached:
+        return [f"relock, spur and noise not run: {unreached}"]
+
+    # the three sections' simulations run side by side, and each section takes its results in turn
+    bands = sorted({lock_band} | {band for found in picks.values() for band in found})
+    switching = pool.submit(switch_run, lock_band, lock, bands, curve_vctrl(vmid), pool)
+    rippling = pool.submit(spe.ripple, code, lock)
+    noising = pool.submit(_noise_inputs, code, lock_band, lock)
+
     def relock():
         for n, found in picks.items():
             if not found:
                 raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
-        bands = sorted({lock_band} | {band for found in picks.values() for band in found})
         with stage("mode switch and direct reads"):
-            switch, direct = switch_run(lock_band, lock, bands, curve_vctrl(vmid))
+            switch, direct = switching.result()
         agreement(coupled[lock_band], direct.get(lock_band), switch, lock_band, lock)
         stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
                                   gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
@@ -573,7 +634,7 @@ def figures():
             print(f"model: the loop did not regain lock within {RELOCK_SPAN * 1e6:.0f} us", file=sys.stderr)
 
     def spur():
-        ripple = spe.ripple(code, lock)
+        ripple = rippling.result()
         steepest = max(loop["cases"], key=lambda case: case["kvco"])
         spice.say("ref_spur_dbc", loop_model.spur_dbc(ripple["amplitude_v"], REFERENCE, steepest["kvco"]))
         print(f"model: ref_spur_dbc with the ripple at band {lock_band}, vctrl {lock:.3f} V, code {code}, and the "
@@ -581,21 +642,17 @@ def figures():
 
     def noise():
         # the pump's noise reaches the loop only while both switches conduct, for the pfd's shortest pulse
-        pulses, _ = spe.run()
+        with stage("pulses, pump noise and ISF estimate"):
+            pulses, (frequency, density), vco_noise = noising.result()
         on_time = min(min(point["up"], point["dn"]) for point in pulses.values())
-        frequency, density = cp.noise(code, lock)
         offsets = loop_model.offsets()
         pump_psd = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(density))) * on_time * REFERENCE
-        with stage("ISF estimate"):
-            vco_noise = oscillator_noise(lock_band, lock)
         value, case, by_source = jitter(loop["cases"], values, gate_load, tdiv, vco_noise, pump_psd)
         loop_model.write_noise(spice.folder() / "model_noise.csv", offsets, by_source)
         spice.say("jitter_ps", value * 1e12)
         print(f"model: jitter at N {case['n']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, pump on "
               f"{on_time * 1e12:.0f} ps a cycle", file=sys.stderr)
 
-    if unreached:
-        return [f"relock, spur and noise not run: {unreached}"]
     failures = []
     for section in (relock, spur, noise):
         try:

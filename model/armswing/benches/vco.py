@@ -29,9 +29,21 @@ VCTRL_EDGE = 1e-9
 START = 30e-9
 SWITCH = 100e-9
 
-# the sweep reads only the amplitude in direct mode, which settles to 1% within 15 ns of a band change
+# the sweep reads only the amplitude in direct mode, which settles to 1% within 15 ns of a band change. After the
+# switch to coupled mode the frequency was still 2.7 MHz low after 140 ns at ff_hot and 1.1 MHz after 190 ns. A band
+# change settles the slower the higher the bit that switches, so each change is held by its highest bit, to within
+# 0.5 MHz at ff_hot. A step of vctrl onto an end of the range is held 120 ns, since a step across the whole range still
+# left 0.4 MHz after 100 ns
 DIRECT = 15e-9
-SWEEP_HOLDS = {"first": START, "direct": DIRECT}
+SWEEP_SWITCH = 200e-9
+SWEEP_BITS = (32e-9, 40e-9, 120e-9)
+SWEEP_SETTLE = 120e-9
+# every band once, one bit a step, ending in band 6; bit 2 never falls, because a bank switched in by it left band 0's
+# direct amplitude still falling by 18% over its read 15 ns later
+DIRECT_ORDER = (2, 3, 1, 0, 4, 5, 7, 6)
+SWEEP_HOLDS = {"first": START, "direct": DIRECT, "switch": SWEEP_SWITCH, "bits": SWEEP_BITS, "settle": SWEEP_SETTLE}
+# the sweep of 1229 ns takes about 15 minutes alone and up to 2.5 times that with every core busy
+SWEEP_MINUTES = 50
 
 # a read below FLOOR, or whose second half keeps less than DECAY of the first half's amplitude, does not count as
 # oscillating, because the crossings of a silent tank give a frequency of noise; a tank still settling 12 ns after
@@ -63,14 +75,16 @@ def vctrl_points(count=POINTS):
 
 
 def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON, switch=None, switch_back=None,
-             direct=None):
+             direct=None, bits=None, settle=None):
     """(start, stop) of each (band, vctrl, mode) point when they are stepped through in one transient.
 
-    A band bit that falls switches its bank capacitor in, and the bank nodes then discharge through their bias
-    resistors for about 20 ns, so such a change is held longer than one that only switches capacitance out. When
-    given, switch is the hold after a change from direct to coupled mode, switch_back the hold after a change from
-    coupled to direct mode, and direct the hold of every step within direct mode.
+    A band change that lets a bit fall is held for bank_on and any other for change. When given, switch is the hold
+    after a change from direct to coupled mode, switch_back the hold after a change from coupled to direct mode,
+    direct the hold of every step within direct mode, bits the hold of a band change by the highest bit that
+    switches, in place of change and bank_on, and settle the hold of a vctrl step onto the lowest or highest vctrl of
+    the points, in place of hold.
     """
+    ends = {min(point[1] for point in points), max(point[1] for point in points)} if points else set()
     spans, now, previous = [], 0.0, None
     for point in points:
         if previous is None:
@@ -81,10 +95,14 @@ def schedule(points, first=FIRST, change=CHANGE, hold=HOLD, bank_on=BANK_ON, swi
             length = switch_back
         elif direct is not None and previous[2] == 0 and point[2] == 0:
             length = direct
+        elif bits is not None and point[0] != previous[0]:
+            length = bits[(point[0] ^ previous[0]).bit_length() - 1]
         elif previous[0] & ~point[0]:
             length = bank_on
         elif point[0] != previous[0] or point[2] != previous[2]:
             length = change
+        elif settle is not None and point[1] in ends:
+            length = settle
         else:
             length = hold
         spans.append((now, now + length))
@@ -195,13 +213,13 @@ def staircase_run(points, name, holds=None, minutes=20):
     return [_read(data, span, point) for span, point in zip(spans, points)], spans, data
 
 
-def _staircase(points, name, probe=False, holds=None):
+def _staircase(points, name, probe=False, holds=None, minutes=20):
     """The reads of staircase_run(), and the pair threshold if asked.
 
     The probe sits at the pair's mean gate and drain voltages over the first oscillating read in coupled mode, and
     gives None without one.
     """
-    reads, spans, data = staircase_run(points, name, holds)
+    reads, spans, data = staircase_run(points, name, holds, minutes)
     if not probe:
         return reads, None
     running = [stop for (_, stop), read in zip(spans, reads) if read["point"][2] == 1 and read["oscillating"]]
@@ -299,19 +317,23 @@ def gate_load(band, vctrl):
                                 + "; ".join(failed))
 
 
-def sweep_points(vctrl, full=(0, BANDS - 1)):
+def sweep_points(vctrl):
     """Direct mode at the bottom of the range, where the direct amplitude is least, through every band, then coupled
-    mode back through every band, up and down in turn so that a band change keeps vctrl.
+    mode through every band with both ends of the range, and every vctrl value in bands 0 and 7.
 
-    The bands go in Gray order, because two band bits switching at once stopped a run on a too small time step, and
-    the coupled bands retrace the direct ones, so the switch to coupled mode keeps band and vctrl. The bands in full
-    are read at every vctrl value, the others at the ends of the range only, which give their span.
+    No change switches two band bits at once, because that stopped a run on a too small time step, and coupled mode
+    starts in the last direct band, so the switch keeps band and vctrl. The direct bands end in band 6, so that the
+    coupled bottoms of bands 6, 4, 5 and 7 lead to band 7's upward sweep, the tops come back down to band 0, band 0 is
+    swept downward and the bottoms of bands 1, 3 and 2 follow. Bit 2 then switches once in coupled mode. Every band end
+    is read after a band change alone or after a vctrl step onto it.
     """
-    order = [band ^ (band >> 1) for band in range(BANDS)]
-    points = [(band, float(vctrl[0]), 0) for band in order]
-    for index, band in enumerate(order[::-1]):
-        values = [float(v) for v in (vctrl if band in full else (vctrl[0], vctrl[-1]))]
-        points += [(band, v, 1) for v in (values if index % 2 == 0 else values[::-1])]
+    low, high = float(vctrl[0]), float(vctrl[-1])
+    points = [(band, low, 0) for band in DIRECT_ORDER]
+    points += [(band, low, 1) for band in (6, 4, 5)]
+    points += [(BANDS - 1, float(v), 1) for v in vctrl]
+    points += [(band, high, 1) for band in (5, 4, 6, 2, 3, 1)]
+    points += [(0, float(v), 1) for v in vctrl[::-1]]
+    points += [(band, low, 1) for band in (1, 3, 2)]
     return points
 
 
@@ -409,7 +431,8 @@ def curve_figures(coupled, vmid):
 def main():
     vmid = spice.vdd() / 2
     try:
-        reads, vt = _staircase(sweep_points(vctrl_points()), "vco_sweep", probe=True, holds=SWEEP_HOLDS)
+        reads, vt = _staircase(sweep_points(vctrl_points()), "vco_sweep", probe=True, holds=SWEEP_HOLDS,
+                               minutes=SWEEP_MINUTES)
         found = thresholds()
     except (spice.SimulationError, measure.MeasureError, bandplan.TuningError) as error:
         print(error, file=sys.stderr)

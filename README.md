@@ -86,6 +86,24 @@ table chosen over the block sets of the five corners of this core.
 The vco_core configuration (`signoff/vco_core.toml`) ended SIGNOFF PASS in the same run: DRC in both decks, LVS, the
 extraction, the layout fault and core_out_of_triode at the five corners of the extracted core.
 
+The oscillator sweep reads every band end after a band change or a vctrl step alone, held until it has settled, so
+band_overlap and the project's row band_overlap_settled judge the same reads (note on band ends read after a vctrl
+step). The figures below are `signoff sim` runs of the vco bench at each corner on the tree of commit 5f850e3 with
+this sweep (2026-12-25), transistor-level simulations of the extracted core with every other cell
+from its schematic. The settled reads of the former band_ends bench (`signoff sim` on commits 973a22c and 10fd42e)
+agree with every band end of the sweep within 1.8 MHz, and give the least overlap within 0.14 points.
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| band_overlap, band_overlap_settled | at least 30 % | 50.75 % | 44.66 % | 53.52 % | 63.09 % | 33.37 % |
+| coverage_low | at most 4.81 GHz | 4.498 GHz | 4.331 GHz | 4.654 GHz | 4.737 GHz | 4.303 GHz |
+| coverage_high | at least 5.03 GHz | 5.412 GHz | 5.270 GHz | 5.511 GHz | 5.669 GHz | 5.194 GHz |
+| coupled_mode_accepted | at least 1 | 1.446 | 0.930 | 1.690 | 1.506 | 0.865 |
+| kvco_vmid_highest_band | at most 250 MHz/V | 305.3 MHz/V | | | | |
+
+Coupled acceptance at the hot corners and the Kvco of band 7 at tt are still missed, as before, and the other
+oscillator rows are met.
+
 ## Tools
 
 The project needs, on the machine that runs it:
@@ -124,6 +142,7 @@ run` on each configuration in `signoff/` and prints the results table.
 | `make null-run` | the loop bench at tt with a zero preset, for the drift check; it exits 1, because a null run prints no correction |
 | `make logic` | the controller's bench at tt |
 | `make -j5 blocks` | the block sets `data/blocks_<corner>.json` of the five corners from the model bench, side by side (about 36 minutes on a loaded machine) |
+| `make isf-direct` | the isf bench in coupled and direct mode at the five corners, one after another, into `build/isf_direct/<corner>`, outside CI |
 | `make trim` | one trim table `data/trim_table.csv` and `rtl/pll_ctrl_trim.svh` chosen over the five block sets |
 | `make spread` | the core's vmid spread against tt, local Kvco across each selection window and coupled-to-direct step, from the five block sets |
 | `make crossings` | the bias and vco benches at the six crossings that the five corners leave out (`crossings/oscillator.toml`), outside CI |
@@ -156,26 +175,45 @@ benches sharing the cores, against the budget of each bench a corner. Each bench
 The loop bench at tt, which `make lock` runs, took 18.4 minutes within that run. The benches that exceed their
 budgets are listed in `signoff/pending`.
 
-The loop repairs set tighter budgets a corner (loop 15, model 8, vco 8, isf 4, divider 4, spe 0.5 a mismatch sample,
-every other bench 1 minute) and add the second lock point, the direct curves on the coupled grid, the skew sweep, the
-one-sided pulse run and the preset bench. Their times, measured bench by bench at tt and some corners on 2026-12-24
-with other runs on the machine (load average 8 to 13), and projected to five corners:
+The clean-clone run of commit 7d341a0 (2026-12-24, 10:33 to 11:47 UTC, empty HOME) took 74 minutes on 8 cores, so the
+30-minute aim is missed. Its sign-offs ended SIGNOFF OPEN for armswing and SIGNOFF PASS for vco_core, and its last
+step, the results table, stopped on a row description holding a bar, which commit 94c7bd7 rewords. The CI run that
+landed commit 94c7bd7 passed in 68 minutes. In the run of commit 7d341a0 the benches took, at tt, ss_hot, ff_cold,
+ss_cold and ff_hot: loop 26.1, 30.4, 30.1, 23.4 and 36.2 minutes, model 16.5, 16.1, 16.9, 15.7 and 15.1, vco 6.9 to
+7.5, isf 4.1 to 4.6, divider 6.6 to 8.9, cp 1.1 to 1.5, preset 0.5 to 0.6 and bias 0.1.
 
-| Bench | Measured | Projected at five corners | Budget a corner |
-|---|---|---|---|
-| loop, with the second lock point | 18.2 to 26.6 min | 24 to 37 min a corner | 15 min |
-| model, with the direct curves on the coupled grid | 15.1 to 17.3 processor min | 17.1 to 17.9 min a corner | 8 min |
-| divider, KLU and sources altered in place | 384 to 471 s | 5.7 to 6.7 min a corner | 4 min |
-| isf, KLU transients | 308 to 349 s | 4.5 to 5.0 min a corner | 4 min |
-| spe, each mismatch sample | 14 s of ngspice time | up to 0.45 min | 0.5 min |
-| spe, run without mismatch with the skew sweep | about 64 s of ngspice time | about 2.1 min | 1 min |
-| cp, with the pulse run | 48 to 65 s | 0.8 to 1.1 min | 1 min |
-| preset | 25 to 40 s | under 1 min | 1 min |
-| logic, with the two slip cases | 104 to 115 s, no corner | | 1 min |
+On 2026-12-25 the machine ran two to three times slower. The vco bench of commit 7d341a0 took 14.4 minutes at tt with
+one to three other runs beside it, against 6.9 to 7.5 minutes a corner with every core busy in that commit's
+clean-clone run. The CI run of commit 9a8dce9 did not finish within its 7200 s, and three clean-clone runs here were
+stopped without a verdict, with the vco sweeps and the model bench at or over their limits (note CI run past its time limit).
+Since then the oscillator sweep reads the band ends settled in place of the band_ends bench, the isf bench leaves
+direct mode to `make isf-direct`, a whole-loop run far from lock stops after its pump-off cycles, and the model bench
+runs its pump sweep and the other bands' direct reads beside its longer runs. `signoff sim` on the tree of commit
+5f850e3 with these changes (2026-12-25), with 2 to 10 other ngspice runs on the machine:
 
-The 30-minute aim for the whole CI run is missed: the loop and model benches alone project to about 200 bench-minutes
-at five corners, about 25 minutes on 8 cores before the rest. The clean-clone run of commit 7d341a0 measures them
-together.
+| Bench | Time | Limit |
+|---|---|---|
+| vco | 27.7 to 30.2 min a corner, the five corners side by side | 60 min |
+| model | 18.9 min at tt, 42.0 processor-minutes | 30 min |
+| loop | 33.2 min at tt | 60 min |
+| isf, with direct mode (`make isf-direct`) | 8.8 to 12.4 min a corner, direct mode 3.5 to 5.9 of them | 15 min |
+
+The clean-clone run of `.ci/run` of commit d39d785 (2026-12-25, 14:13 to 16:05 UTC, empty HOME, nothing else on the
+machine) took 112 minutes and ended SIGNOFF FAIL for armswing on bench time-outs alone, and SIGNOFF PASS for vco_core.
+The divider bench ran over its 18 minutes at four corners, and the cp bench and the spe run without mismatch over their
+3 minutes at all five, while the five loop benches ran side by side with three ngspice processes each. Every other
+bench finished within its time-out, and every row that was measured is met or listed in `signoff/pending`:
+
+| Bench | tt | ss_hot | ff_cold | ss_cold | ff_hot | Time-out |
+|---|---|---|---|---|---|---|
+| vco | 37.4 min | 37.1 min | 38.4 min | 40.0 min | 37.0 min | 60 min |
+| model | 27.1 min | 26.3 min | 29.2 min | 21.3 min | 19.8 min | 30 min |
+| loop | 41.6 min | 40.3 min | 47.6 min | 40.9 min | 39.7 min | 60 min |
+| isf | 4.9 min | 4.7 min | 6.5 min | 6.3 min | 6.4 min | 15 min |
+| divider | 16.1 min | over 18 | over 18 | over 18 | over 18 | 18 min |
+| cp, spe without mismatch | over 3 | over 3 | over 3 | over 3 | over 3 | 3 min |
+
+The bench_times row of `signoff/pending` holds the time-outs and the 90-minute bound.
 
 ## Layout
 
@@ -205,9 +243,9 @@ of it (`make pex`), Magic's capacitance-only netlist with parallel fingers merge
 
 ## Open items
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints before the sign-off. It holds
-the rows missed with their best figures (the band overlap at ff_hot, coupled acceptance at the hot corners and the Kvco
-of band 7 on the third resize of the core, the bandwidth window of the five-corner trim table, the relock after a mode
-switch, the static phase error and the pump's gain near zero skew at the bottom of the vctrl range), the aims of the
-resize not met yet, the controller's flow, the two circuit faults, the crossings, the schematic still to be drawn, and
-the benches over their time budgets.
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints before the sign-off. It
+holds the rows missed with their best figures (coupled acceptance at the hot corners and the Kvco of band 7 on the
+third resize of the core, the bandwidth window of the five-corner trim table, the relock after a mode switch, the
+static phase error and the pump's gain near zero skew at the bottom of the vctrl range), the aims of the resize not met
+yet, the controller's flow, the two circuit faults, the crossings, the schematic still to be drawn, and the benches
+over their time budgets.

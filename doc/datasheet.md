@@ -79,34 +79,38 @@ table and reports lock. Its ports, sequence and registers are in doc/pll_ctrl.md
 ## Performance
 
 The limits are those of the specification. Figures are the worst over the five corners (tt, ss_hot, ff_cold, ss_cold,
-ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with their causes.
+ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with their causes. The vco bench figures come
+from `signoff sim` at each corner on the tree of commit 5f850e3 with the sweep that reads every band end settled
+(2026-12-25). The model, loop, isf and static phase error figures come from the clean-clone run of commit d39d785
+(2026-12-25). The divider, pump and PFD pulse figures, which that run did not give because those benches ran past
+their time-outs, come from the clean-clone run of commit d0e9078 (2026-12-24).
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
-| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.740 (ss_cold) to 5.192 GHz (ff_hot), worst ends | extracted core, vco bench |
-| Band overlap, adjacent bands | at least 30% | 24.4% (ff_hot), missed; 38.4% (ss_hot) and more elsewhere | extracted core, vco bench |
-| Kvco at vmid, tt | band 0 at least 150, band 7 at most 250 MHz/V | 205.4 and 302.2 MHz/V, band 7 missed | extracted core, vco bench |
-| Least local Kvco, bands 0 and 7 | | 79.9 MHz/V (ff_cold) | extracted core, vco bench |
-| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.52 (ff_hot) | extracted core, vco bench |
-| Coupled mode accepted by amp_sel 1 | at least 1 | 0.73 (ss_hot), 0.83 (ff_hot), missed; 1.42 (tt), 1.70 (ff_cold), 1.49 (ss_cold) | extracted core, vco bench |
+| Oscillator coverage, coupled mode | 4.81 to 5.03 GHz | 4.737 (ss_cold) to 5.194 GHz (ff_hot), worst ends | extracted core, vco bench |
+| Band overlap, adjacent bands | at least 30% | 33.4% (ff_hot), 44.7% (ss_hot) and more elsewhere, from band ends read settled | extracted core, vco bench |
+| Kvco at vmid, tt | band 0 at least 150, band 7 at most 250 MHz/V | 207.2 and 305.3 MHz/V, band 7 missed | extracted core, vco bench |
+| Least local Kvco, bands 0 and 7 | | 78.0 MHz/V (ff_cold) | extracted core, vco bench |
+| Direct-start margin over the amp_sel 0 threshold | at least 1.2 | 1.50 (ff_hot) | extracted core, vco bench |
+| Coupled mode accepted by amp_sel 1 | at least 1 | 0.93 (ss_hot), 0.87 (ff_hot), missed; 1.45 (tt), 1.69 (ff_cold), 1.51 (ss_cold) | extracted core, vco bench |
 | Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ff_hot) | extracted core, vco bench |
-| NMOS pair margin from triode, coupled mode | at least 0 V | 0.066 V (ff_cold) | extracted core, vco bench |
+| NMOS pair margin from triode, coupled mode | at least 0 V | 0.072 V (ff_cold) | extracted core, vco bench |
 | Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.05 (ss_cold), 1.65 to 1.95 elsewhere | extracted core, divider bench |
-| Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% | schematic, cp bench |
+| Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% at codes 0 to 15 (run of commit d0e9078) | schematic, cp bench |
 | PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
-| Static phase error, 10 mismatch samples | at most 30 ps | 39.3 ps (ff_hot), missed; met at tt and ff_cold | schematic, spe bench |
+| Static phase error, 10 mismatch samples | at most 30 ps | 44.2 ps (ff_hot), missed at every corner | schematic, spe bench |
 | VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -101.9 dBc/Hz (ss_cold), -106.2 to -110.2 elsewhere | ISF estimate, extracted core, isf bench |
-| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.90 (ff_hot) to 3.45 MHz (ss_cold), missed at both ends | model |
+| Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.89 (ff_hot) to 3.45 MHz (ss_cold), missed at both ends | model |
 | Phase margin after trim | at least 55 deg | 67.1 deg (ss_cold) | model |
-| Reference spur | at most -42 dBc | -63.1 dBc (ss_cold) | model with the transistor ripple |
+| Reference spur | at most -42 dBc | -63.7 dBc (ss_cold) | model with the transistor ripple |
 | Integrated jitter, 10 kHz to 40 MHz | at most 1.5 ps (1.1 ps stretch) | 0.93 ps (ss_cold), 0.63 to 0.76 ps elsewhere | model with the ISF estimate |
-| Relock after a locked mode switch | at most 5 us | no relock within the 20 us run (ff_cold), missed; 1.9 to 3.3 us elsewhere | model |
-| Settling run, last 20 cycles | at most 30 ps | 9.5 ps (ff_cold) | mixed, loop bench |
+| Relock after a locked mode switch | at most 5 us | no relock within the 20 us run (ff_cold), missed; 1.4 to 2.8 us elsewhere | model |
+| Settling run, last 20 cycles | at most 30 ps | 12.8 ps (ff_cold) | mixed, loop bench |
 | Transistor loop, VCO cycles per fb cycle | exactly 32 | 32 | transistors with the extracted core, loop bench |
-| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.399 (ff_hot) | transistors with the extracted core, loop bench |
-| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | 4.07 ps (tt) | transistors with the extracted core, loop bench |
-| Model against transistors, share of the loop's correction | at most 20% | 8.3% (ss_hot) | model and transistors, loop bench |
-| Supply power, locked loop, coupled mode, tt | at most 36 mW | 27.9 mW | transistors with the extracted core, loop bench |
+| Transistor loop, correction of a 250 ps step in 10 cycles | at least 0.1 | 0.312 (ff_hot) | transistors with the extracted core, loop bench |
+| Transistor loop, pump-off drift over the 10 cycles | within 12.5 ps | -3.81 ps (tt) | transistors with the extracted core, loop bench |
+| Model against transistors, share of the loop's correction | at most 20% | 18.3% (ff_cold) | model and transistors, loop bench |
+| Supply power, locked loop, coupled mode, tt | at most 36 mW | 28.0 mW | transistors with the extracted core, loop bench |
 
 ### Crossings of the supply and temperature range
 
@@ -118,9 +122,18 @@ oscillator row. This is open.
 
 ### Direct mode
 
-Direct mode is the start-up mode and the fallback. At the 5.000 GHz lock point its phase noise at 1 MHz is -110.8 to
--112.2 dBc/Hz over the five corners, and the core draws 5.4 to 7.4 mW, against 5.1 to 7.6 mW in coupled mode (ISF
-estimate on the extracted core, isf bench of the clean-clone run of commit d0e9078, doc/isf.md).
+Direct mode is the start-up mode and the fallback. At the band and vctrl of the 5.000 GHz coupled-mode lock its phase
+noise at 1 MHz is -110.8 to -112.2 dBc/Hz over the five corners, and the core draws 5.4 to 7.4 mW, against 5.1 to
+7.6 mW in coupled mode. The figures are ISF estimates on the extracted core from `make isf-direct` on the tree of
+commit 5f850e3, 2026-12-25 (doc/isf.md).
+
+| Corner | Band, vctrl (V) | Direct-mode carrier (GHz) | Phase noise at 1 MHz (dBc/Hz) | Core power, direct (mW) | Core power, coupled (mW) |
+|---|---|---|---|---|---|
+| tt | 4, 0.986 | 4.976 | -111.6 | 6.66 | 6.66 |
+| ss_hot | 6, 0.766 | 5.013 | -112.2 | 6.27 | 5.96 |
+| ff_cold | 3, 0.893 | 4.953 | -111.6 | 7.43 | 7.56 |
+| ss_cold | 2, 0.854 | 5.041 | -110.8 | 5.42 | 5.07 |
+| ff_hot | 6, 0.917 | 4.992 | -110.8 | 6.27 | 6.00 |
 
 ### Noise assumptions
 

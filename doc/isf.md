@@ -115,15 +115,17 @@ split by device.
 
 ## Figures
 
-The bench prints, under isf:
+The sign-off runs the bench in coupled mode only, because no row of the specification reads direct mode.
+`make isf-direct` adds direct mode at the same band and vctrl by setting ARMSWING_ISF_DIRECT=1, and runs the five
+corners one after another into `build/isf_direct/CORNER`. The bench prints, under isf:
 
 | Figure | Meaning |
 |---|---|
 | pn_1mhz_dbc | coupled-mode phase noise at 1 MHz (the specification's vco_phase_noise row) |
 | pn_10khz_dbc, pn_100khz_dbc | coupled-mode phase noise at 10 and 100 kHz |
 | pn_tank_dbc, pn_gate_dbc, pn_vb_dbc, pn_tail_dbc | the groups at 1 MHz |
-| pn_direct_1mhz_dbc, pn_direct_*_dbc | direct mode at the same band and vctrl |
-| power_mw, power_direct_mw | core supply power over the settled window |
+| power_mw | core supply power over the settled window |
+| pn_direct_1mhz_dbc, pn_direct_*_dbc, power_direct_mw, frequency_direct_ghz | direct mode, with ARMSWING_ISF_DIRECT=1 only |
 | isf_rms, isf_c0 | rms value and c0 of the coupled-mode ISF |
 | pushing_mhz_ma | df/dI into the tail node |
 | lock_band, lock_vctrl_v, frequency_ghz, amplitude_v | operating point |
@@ -133,8 +135,9 @@ The bench prints, under isf:
 the simulated densities, refuses any offset outside it, and keeps the curve as `oscillator_noise.csv` in its run
 folder, where the phase-noise plot draws it.
 
-Each run also leaves `isf_estimate.json` in its folder: both modes over offset, by group, with the operating point,
-the commit and netlist it ran on, the time it finished and the bench's own run time.
+Each run also leaves `isf_estimate.json` in its folder. It holds coupled mode over offset and by group, and direct mode
+likewise where it was run, with the operating point, the commit and netlist it ran on, the time it finished and the
+bench's own run time.
 
 ## Results
 
@@ -146,8 +149,9 @@ PYTHONPATH=model python3 -m armswing.benches.isf table build/signoff/armswing/sp
 ```
 
 and after `signoff sim signoff/armswing.toml isf --corner CORNER --out RUN` with `RUN/spec/isf` in place of the
-folder. The generator refuses a folder whose corners come from different commits or netlists, or a record that is
-garbled or names no commit.
+folder. The direct-mode rows are printed only when the record of every corner holds direct mode. The generator
+refuses a folder whose corners come from different commits or netlists, or a record that is garbled or names no
+commit, and a garbled direct-mode part fails it as well.
 
 <!-- isf results begin -->
 Run: isf bench of commit d0e9078ad4, extracted core, finished 2026-12-24 04:51 UTC to 2026-12-24 04:53 UTC. Phase noise in dBc/Hz (ISF estimate), slopes in dB a decade, power of the core's own supply.

@@ -21,7 +21,7 @@ period and the divider delay from a tank crossing to the fb edge.
 | Z(s) | R1, C1, C2, R3 and C3 of the lf netlist, each device simulated alone at the corner, with the varactor gate load at the lock vctrl added to C3 |
 | Kvco | slope at the lock vctrl of the parabola through the three nearest reads of the band's coupled tuning curve |
 | N | 31 or 32 |
-| tdiv | divider bench, sine-fed at 5.0 GHz with N = 32 |
+| tdiv | divider bench, sine-fed at 5.0 GHz with N = 32, mean over the fb edges of a 10-period run |
 
 Z(s) is the transimpedance from the pump current into vcp to vctrl. With Y1 = s·C1 / (1 + s·R1·C1) the admittance of
 the R1 branch, Ya = Y1 + s·C2 at vcp, Yb = s·(C3 + Cgate) at vctrl and G3 = 1/R3,
@@ -66,14 +66,18 @@ Kvco and Icp) and every target that a band cannot hold.
 
 The bench reads each band's coupled curve at five vctrl values: both ends of the working range, vmid, vmid − 0.3 V
 and vmid + 0.2 V, the last two dropped if they come within 50 mV of a range end. The reads at vmid give the vmid
-frequencies. All eight bands are read in one transient on the oscillator bench's deck, which holds the oscillator with
-its bias block, output buffer, prescaler, peak detector and loop filter. The counters stand as their measured input of
+frequencies. The eight bands are read in two transients side by side, the first four bands of the Gray order below
+in one and the last four in the other, on the oscillator bench's deck, which holds the oscillator with its bias block,
+output buffer, prescaler, peak detector and loop filter. The counters stand as their measured input of
 68 fF on pout, with mc held low. The model bench steps the deck through the oscillator bench's own staircase routine
 with holds of its own.
 
-The run starts from the kick in direct mode at the first band and vctrl, as the controller starts the core, and
+Each run starts from the kick in direct mode at its first band and vctrl, as the controller starts the core, and
 switches to coupled mode with band and vctrl kept. The bands are then stepped in Gray order, each swept up or down in
-turn, so that a band change keeps vctrl and never switches two band bits at once. The holds are:
+turn, so that a band change keeps vctrl and never switches two band bits at once. The reads need only vmid, which a
+short run of the pump deck gives first, so the divider delay and the pump sweep run beside them. Later the mode switch
+run, the direct reads of the bands other than the lock band, the ripple run and the noise runs run side by side, so
+the bench runs up to four ngspice processes at a time. The holds are:
 
 | Step | Hold |
 |---|---|
@@ -91,7 +95,9 @@ oscillator before their switch, and at tt a start of 45 ns instead of 100 ns mov
 most. A read whose differential peak is under 20 mV is a tank ringing out, not an oscillator, so it stops the bench
 with its band, vctrl and mode.
 
-A 17 ns hold was taken to leave about 1 MHz of settling after a 0.3 V step, but on the third resize plain 17 ns reads lie 1.6 to 8.9 MHz from 45 ns reads at tt (note on the model bench's time), so the reads sweep each band in one direction. With four bands to a run, on the core before both
+A 17 ns hold was taken to leave about 1 MHz of settling after a 0.3 V step, but on the third resize plain 17 ns reads
+lie 1.6 to 8.9 MHz from 45 ns reads at tt (note on the model bench's time), so the reads sweep each band in one
+direction. With four bands to a run, on the core before both
 resizes, reads on a downward sweep lay 4.6 to 7.0 MHz above the upward reads of the tt block set, and upward ones within
 1.8 MHz. The block set's seven-point curves are used by the trim and the controller's bench. With the five reads taken
 from a monotone interpolation of the tt block set's curves, the local Kvco over every window falls between 0.94 and
@@ -174,12 +180,13 @@ and pump code. The relock time runs from the switch to the first of 20 consecuti
 error is within 30 ps. relock_us is the worst case, both ways, and the bench prints the case that sets it. A case in
 which the loop cannot lock in its starting mode is reported and left out, because the switch into that mode is the
 case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the lock band and of
-the bands that the two settings can choose are known only after the coupled reads, so they are read in the mode switch
-run after 370 ns, at the same five vctrl values as the coupled curves. Both curves are therefore interpolated alike
-between the reads. The lock band is read first, which saves a second start, and the other bands follow in Gray order
-from it with the holds of the coupled reads. Each band is swept in the same direction as in the coupled reads, because
-a 17 ns hold leaves a settling error of a few MHz that follows the direction of the sweep. Where the start of a sweep
-is not the vctrl of the read before it, that first point is held twice and only its second read is kept.
+the bands that the two settings can choose are known only after the coupled reads, so they are read at the same five
+vctrl values as the coupled curves. Both curves are therefore interpolated alike between the reads. The lock band is
+read in the mode switch run after 370 ns, where the mode step is judged against its curve, and the other bands follow
+in Gray order from it in a run of their own beside it, from their own start in direct mode, with the holds of the
+coupled reads. Each band is swept in the same direction as in the coupled reads, because a 17 ns hold leaves a
+settling error of a few MHz that follows the direction of the sweep. Where the start of a sweep is not the vctrl of
+the read before it, that first point is held twice and only its second read is kept.
 
 The new mode's curve less the measured step does not meet the old curve exactly, so the model keeps the frequency
 continuous at the switch. The transient is added as measured, and the difference that is left at the switch fades out
@@ -247,12 +254,21 @@ The whole-loop run starts with the pump three-stated. One reference period befor
 reference to lead the last fb edge by the 250 ps preset, sets the pump enable and resumes. The ten pump-off judged
 cycles start two periods after that fb edge, and the ten pump-on judged cycles follow at once, with the pump enabled
 half a period before the first of them. A run whose first pump-off error misses the preset by more than 25 ps is
-refused. When the pump-off cycles drift by more than 5 ps, the lock voltage is moved by the measured frequency offset
-over the local tuning gain and the whole-loop run is repeated, at most twice.
+refused. When the pump-off cycles drift by more than 5 ps at the typical point, the lock voltage is moved by the
+measured frequency offset over the local tuning gain and the whole-loop run is repeated, at most twice. Every run that
+may be repeated stops again half a period after the fb edge of the last pump-off edge, and ends there when its phase
+error has moved by more than 12 ps from the preset since the reference was placed, which is twice the drift target
+over those twelve periods. Such a cut run gives its offset as a probe does, and the last run allowed is never cut.
+
+The second point's runs start beside the first whole-loop run of the typical point, and the settling run starts
+when that run has ended, because it places the settling run's reference. Both then run beside the typical point's
+recalibrations, each in its own ngspice process, so the bench runs up to three at a time.
 
 The divider delay is read from the last whole-loop run of each lock point, over the fb edges of its judged cycles, as
 the delay from the tank crossing that clocked the last prescaler state change ahead of each fb edge, which is the
-divider bench's rule. Edges that spread by more than 5 ps stop the bench. Both models take this delay.
+divider bench's rule. Edges that spread by more than 5 ps stop the bench. Both models take this delay. The settling
+run is placed with the delay of the first typical run, over its pump-off cycles when that run was cut, because the
+delay cancels out of it.
 
 ### Lock points
 
@@ -269,10 +285,13 @@ and the top at ss_cold:
 | ss_cold | 2 | 0.786 | 383 | 0.997 | 314 |
 | ff_hot | 6 | 1.017 | 245 | 0.460 | 139 |
 
-The loop is held at the second point by moving the reference instead of the band: the reference runs at the frequency
-of the fitted curve at that vctrl over N, after the curve has been moved by the calibration of the typical point. The
-reference moves by 2.2% or less. The gate load is measured again at the second vctrl, and its pump-off drift is
-brought within 5 ps in the same way.
+The loop is held at the second point by moving the reference instead of the band, and vctrl stays at the second
+point. The first reference is the oscillator bench's settled read there over N. A probe, a whole-loop run that stops
+half a period after the pump-off cycles, reads the frequency offset at that reference. A probe that cannot be read is
+made again with the reference moved by what the first typical run ran beyond the fitted curve. Each run after the
+probe moves the reference by the offset of the run before, at most twice. The pump is three-stated up to the end of the pump-off cycles, so a moved reference leaves the oscillator's run
+up to there as it was, and one move normally brings the drift within 5 ps. The reference moves by 2.2% or less. The
+gate load is measured again at the second vctrl.
 
 ### Model agreement
 
@@ -320,9 +339,10 @@ twenty.
 | loop.correction | share of the first error removed by the last judged edge, net of the pump-off drift |
 | loop.stepped_error_pct, loop.linear_error_pct | agreement of the time-stepped and the linear model at the typical point (%) |
 | loop.linear_averaged_error_pct | agreement of the step response of G(s) with its averaged PFD, printed only (%) |
-| loop.low_gain_fref_mhz | reference frequency of the second lock point (MHz) |
+| loop.low_gain_fref_mhz | reference frequency of the last whole-loop run at the second lock point (MHz) |
 | loop.low_gain_kvco_mhz_v | local Kvco of the fitted curve at the second point (MHz/V) |
-| loop.low_gain_fit_offset_mhz, loop.low_gain_calibrations, loop.low_gain_vctrl_v, loop.low_gain_drift_ps, loop.low_gain_correction | the figures above for the second point |
+| loop.low_gain_fit_offset_mhz, loop.low_gain_vctrl_v, loop.low_gain_drift_ps, loop.low_gain_correction | the figures above for the second point, the offset from its probe |
+| loop.low_gain_calibrations | whole-loop runs after the probe at the second point, each with the reference moved (1 or 2) |
 | loop.low_gain_stepped_error_pct, loop.low_gain_linear_error_pct, loop.low_gain_linear_averaged_error_pct | the three agreements at the second point (%) |
 | loop.step_error_pct | worst of the four agreements (%) |
 | loop.divide_ratio | oscillator cycles in each pump-on fb period of the typical point, one figure a cycle |

@@ -5,9 +5,10 @@ runs on clk, the reference divided by 2 (78.125 MHz, 12.8 ns). It starts the bia
 amplitude in direct and then coupled mode, searches the band, sets the pump current from the trim table, and reports
 lock from a frequency count of fb.
 
-Every output is a flip-flop output, so no decode glitch reaches the analog blocks. rst_n is asserted asynchronously
-and released through a two-flop synchroniser in each clock domain. Register writes are accepted from the third clk
-edge after rst_n rises. amp_ok passes through a two-flop synchroniser.
+Every output except state[2:0], which is decoded from the state register, is a flip-flop output, so no decode glitch
+reaches the analog blocks. rst_n is asserted asynchronously and released through a two-flop synchroniser in each
+clock domain. Register writes are accepted from the third clk edge after rst_n rises. amp_ok passes through a
+two-flop synchroniser.
 
 fb clocks a free-running 12-bit counter whose Gray-coded value is registered in the fb domain and crosses into clk
 through two flops a bit. Because one bit changes per fb edge, every sample reads either the old or the new count. The

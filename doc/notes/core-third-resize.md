@@ -54,8 +54,11 @@ gate area and junctions hold about 420 fF, 23%, under the aim of a quarter.
 
 ## Results at five corners
 
-From the clean-clone CI run of commit d0e9078 (2026-12-24, extracted core, every other cell a schematic). Coverage,
-overlap, acceptance, triode margin and start come from the oscillator bench, phase noise from the isf bench (ISF
+From the clean-clone CI run of commit d0e9078 (2026-12-24, extracted core, every other cell a schematic), but for the
+least band overlap. That run's sweep read one end of each middle band 17 ns after a step across the vctrl range and
+gave 47.7%, 38.4%, 51.4%, 62.1% and 24.4%. The overlap row here is that of the sweep that reads every band end
+settled, from `signoff sim` at each corner on the tree of commit 5f850e3 with that sweep (2026-12-25, note on band
+ends read after a vctrl step). Coverage, overlap, acceptance, triode margin and start come from the oscillator bench, phase noise from the isf bench (ISF
 estimate at the 5.000 GHz lock point, coupled mode) and core_out_of_triode from the core bench of the vco_core sign-off,
 which passed.
 
@@ -63,7 +66,7 @@ which passed.
 |---|---|---|---|---|---|---|
 | f_low (GHz) | at most 4.81 | 4.501 | 4.335 | 4.657 | 4.740 | 4.308 |
 | f_high (GHz) | at least 5.03 | 5.410 | 5.266 | 5.511 | 5.668 | 5.192 |
-| least band overlap | at least 30% | 47.7% | 38.4% | 51.4% | 62.1% | 24.4%, missed |
+| least band overlap | at least 30% | 50.7% | 44.7% | 53.5% | 63.1% | 33.4% |
 | coupled mode accepted | at least 1 | 1.42 | 0.73, missed | 1.70 | 1.49 | 0.83, missed |
 | coupled pair out of triode (V) | at least 0 | 0.153 | 0.222 | 0.066 | 0.168 | 0.342 |
 | direct-start margin | at least 1.2 | 2.24 | 1.88 | 2.48 | 2.54 | 1.52 |
@@ -72,8 +75,7 @@ which passed.
 
 Kvco at vmid at tt is 205.4 MHz/V in band 0 and 302.2 MHz/V in band 7 (at most 250, missed). Coupled mode now holds in
 every band at ss_cold, and coverage and the triode margin are met at all five corners. The vb group still sets the
-phase noise at ss_cold, now 1.9 dB inside the row. The overlap at ff_hot, coupled acceptance at the hot corners and the
-Kvco of band 7 at tt stay open. The phase-noise groups of every corner are in the results table of doc/isf.md.
+phase noise at ss_cold, now 1.9 dB inside the row. The band overlap is met at every corner, 33.4% at ff_hot. Coupled acceptance at the hot corners and the Kvco of band 7 at tt stay open. The phase-noise groups of every corner are in the results table of doc/isf.md.
 
 ## Spread, local Kvco and mode step
 

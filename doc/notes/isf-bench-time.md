@@ -101,3 +101,17 @@ corners against a budget of 20.
 |---|---|---|---|---|---|
 | CI, commit d0e9078 | 5.2 min | 4.9 min | 5.5 min | 5.1 min | 5.0 min |
 | projected with KLU | 4.8 min | 4.5 min | 5.0 min | 4.7 min | 4.6 min |
+
+## Direct mode outside the sign-off
+
+The sign-off no longer runs the direct-mode estimate, which saves its unkicked and pushing runs, its kicked run and its
+noise run at every corner. `make isf-direct` runs it beside the coupled estimate at the five corners, one after
+another. Its run on the tree of commit 5f850e3 on 2026-12-25, with a load average of about 8 to 9, took the following
+wall-clock times, of which the direct-mode part is 40 to 50%. That part is read from the file times of the ngspice
+logs, from the end of the coupled-mode noise run to the end of the direct-mode noise run, and the whole bench is the
+`minutes` of its record.
+
+| Corner | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| direct-mode part | 5.9 min | 5.0 min | 5.5 min | 4.9 min | 3.5 min |
+| whole bench with direct mode | 11.9 min | 11.4 min | 12.4 min | 11.9 min | 8.8 min |

@@ -167,3 +167,6 @@ resumed with another vctrl. The pump-off cycles at the second point could end th
 it) where a recalibration is all but certain, and a preset of the oscillator's slow nodes from the settled staircase
 (the plan's VCO-only run) could shorten the 100 ns start. Neither was tried. The settled oscillator run stays, because
 it moved the typical point's curve by 0.62 MHz at tt in f60843f, which over the judged cycles is about 8 ps of drift.
+
+The second point is now held by the reference after a probe, and it runs beside the typical point with the settling
+run (note CI run past its time limit).

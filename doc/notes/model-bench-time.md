@@ -198,3 +198,6 @@ the same bands in the bench's coupled run, where they come 500 ns later.
 The prescaler costs about 40% of the staircase's processor time. A staircase deck with the prescaler replaced by its
 measured input load, checked against the full deck as the counters' 68 fF was, would take about 4.5 minutes a corner off
 the coupled reads and the mode switch run. That deck belongs to the oscillator bench and was not changed here.
+
+The coupled reads now run in two halves side by side, beside the divider delay, and the last three sections' runs
+side by side (note CI run past its time limit).

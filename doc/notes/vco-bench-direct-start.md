@@ -44,6 +44,10 @@ coupled mode 200 ns. Each figure is the distance from the step's last value.
 | Switch to coupled mode | 100 ns | frequency 3.2 MHz low at 40 ns, 1.0 MHz at 100 ns, 0.2 MHz at 150 ns; amplitude 5% high at 40 ns, 0.5% at 100 ns |
 | Band change and vctrl step in coupled mode | 20, 32 and 17 ns | as before |
 
+The coupled order and its holds were later replaced (note Oscillator bench band ends read after a vctrl step): the
+switch to coupled mode is held 200 ns, band changes by the highest bit that switches, and no band end of bands 1 to 6
+is read after a step across the vctrl range.
+
 The direct reads of the sweep need the amplitude only, so their holds are shorter than those of a frequency read,
 which keeps 45 ns for a first point in direct mode. The bench prints the largest amplitude change between the halves
 of a direct read as direct_settle_pct, beside settle_drift_mhz for the coupled reads.
