@@ -60,6 +60,9 @@ hnoise inoise 0 vcp 1
 set num_threads=1
 * the transient fallback of the operating point is cut to 50 steps, and spice.py refuses what it finds
 optran 1 1 1 1p 10p 0
+* the cp bench's own runs go straight to gmin stepping by factors of 2, because under ngbehavior=hsa every dc point
+* starts afresh and plain newton fails at every point of this bench
+{stepping}
 set wr_singlescale
 set wr_vecnames
 
@@ -157,15 +160,20 @@ end
 
 * three-stated through the first pulse, enabled half a period before the next ref edge
 if {enable_run}
-  alterparam b4 = 0
-  alterparam b3 = 1
-  alterparam b2 = 1
-  alterparam b1 = 0
-  alterparam b0 = 1
-  alterparam pumpup = 0
-  alterparam pumpdn = 0
-  reset
+  * back to code 13 with both switches off, without a reset
+  alter vicp4 dc = 0
+  alter vicp3 dc = {supply}
+  alter vicp2 dc = {supply}
+  alter vicp1 dc = 0
+  alter vicp0 dc = {supply}
+  alter vupin dc = {supply}
+  alter vupbin dc = 0
+  alter vdnin dc = {supply}
+  alter vdnbin dc = 0
   alter vcp dc = {middle}
+  * enable_error_pct needs each cycle's charge to about 0.01%, which a truncation tolerance of 0.1 and a charge floor
+  * of 0.1 fC hold with an 80 ps step limit
+  option trtol=0.1 chgtol=1e-16
   tran {tstep} {tstop} 0 {tmax}
   wrdata enable.dat i(vcp) v(cp_en)
   destroy all
@@ -174,23 +182,29 @@ end
 * one-sided up and dn trains at each end of the range
 if {pulse_run}
   let bit = floor({pulse_code} / 16)
-  alterparam b4 = $&bit
+  let level = bit * {supply}
+  alter vicp4 dc = $&level
   let bit = floor({pulse_code} / 8) - 2 * floor({pulse_code} / 16)
-  alterparam b3 = $&bit
+  let level = bit * {supply}
+  alter vicp3 dc = $&level
   let bit = floor({pulse_code} / 4) - 2 * floor({pulse_code} / 8)
-  alterparam b2 = $&bit
+  let level = bit * {supply}
+  alter vicp2 dc = $&level
   let bit = floor({pulse_code} / 2) - 2 * floor({pulse_code} / 4)
-  alterparam b1 = $&bit
+  let level = bit * {supply}
+  alter vicp1 dc = $&level
   let bit = {pulse_code} - 2 * floor({pulse_code} / 2)
-  alterparam b0 = $&bit
-  alterparam pumpup = 0
-  alterparam pumpdn = 0
-  reset
+  let level = bit * {supply}
+  alter vicp0 dc = $&level
+
+  * a truncation tolerance of 0.3 and a charge floor of 1 fC keep the steps short on the switch edges, where the
+  * charge is made, so the step limit can be 80 ps
+  option trtol=0.3 chgtol=1e-15
   alter vcp dc = {pulse_low}
   tran {tstep} {pulse_stop} 0 {tmax}
   wrdata pulse_low.dat i(vcp) v(upb) v(dn) v(xcp.vdum)
   destroy all
-  reset
+
   alter vcp dc = {pulse_high}
   tran {tstep} {pulse_stop} 0 {tmax}
   wrdata pulse_high.dat i(vcp) v(upb) v(dn) v(xcp.vdum)

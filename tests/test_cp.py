@@ -209,3 +209,21 @@ def test_added_charge_error_rejects_too_few_or_too_close_pulses():
         cp.added_charge_error([260e-15, 270e-15], [1e-9, 1.1e-9], 260e-6)
     with pytest.raises(measure.MeasureError):
         cp.added_charge_error([260e-15, float("nan")], [1e-9, 3e-9], 260e-6)
+
+
+def test_sweep_keeps_the_default_stepping_unless_asked(monkeypatch):
+    bodies = []
+
+    def run(title, body, name, minutes=30):
+        bodies.append(body)
+        raise spice.SimulationError("not run")
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(cp.spice, "run", run)
+    for stepping in ("", cp.STEPPING):
+        with pytest.raises(spice.SimulationError):
+            cp.sweep((13,), vctrl=[0.35, 1.45], enable=False, stepping=stepping)
+    assert "gminfactor" not in bodies[0]
+    assert "optran 1 1 1 1p 10p 0" in bodies[0] and "optran 0" not in bodies[0]
+    assert cp.STEPPING in bodies[1]

@@ -310,3 +310,12 @@ def test_delay_run_is_shorter_than_a_divide_run(decks):
     assert f"let stop = 2 * {divider.SETTLE} * 32 / $frequency" in decks["sine"]
     assert f"let stop = 2 * {divider.DELAY_SETTLE} * 32 / $frequency" in decks["divider_delay1"]
     assert divider.DELAY_SETTLE < divider.SETTLE
+
+
+def test_delay_run_keeps_its_own_step(decks):
+    for call in (lambda: divider.sine_runs([5e9], 0.8, prefix="sine"), lambda: divider.delay(5e9)):
+        with pytest.raises(Captured):
+            call()
+    assert f"let step = 1 / ({divider.POINTS} * $frequency)" in decks["sine"]
+    # the model bench takes its divider delay from this run
+    assert "let step = 1 / (40 * $frequency)" in decks["divider_delay1"]

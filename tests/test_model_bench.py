@@ -401,6 +401,7 @@ def test_loop_figures_printed_when_no_band_reaches_the_target(monkeypatch, capsy
     monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
     monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
     monkeypatch.setattr(model, "switch_run", lambda *arguments: ran.append("switch"))
+    monkeypatch.setattr(model, "expected_plan", lambda target, vmid: None)
     monkeypatch.setattr(model.spe, "ripple", lambda *arguments: ran.append("ripple"))
     failures = model.figures()
     printed = capsys.readouterr().out
@@ -489,6 +490,7 @@ def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsy
     monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
     monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
     monkeypatch.setattr(model, "switch_run", switch_run)
+    monkeypatch.setattr(model, "expected_plan", lambda target, vmid: None)
     monkeypatch.setattr(model, "relock_time", lambda *arguments: 1e-6)
     monkeypatch.setattr(model.spe, "ripple", unavailable)
     monkeypatch.setattr(model.spe, "run", unavailable)
@@ -512,3 +514,141 @@ def test_bench_refuses_a_pump_sweep_whose_vmid_departs_from_the_one_read_alone(m
     monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
     with pytest.raises(measure.MeasureError, match="vmid reads 0.9000 V alone and 0.9500 V"):
         model.figures()
+
+
+def plan_of(band=4, lock=0.93, bands=(3, 4, 5)):
+    return {"lock_band": band, "lock": lock, "bands": list(bands)}
+
+
+@pytest.mark.parametrize("moved", [-0.004, 0.0, 0.004])
+def test_the_block_set_lock_point_stands_within_the_tolerance(moved):
+    assert model.held_early(plan_of(), plan_of(lock=0.93 + moved))
+
+
+def test_the_block_set_plan_stands_for_fewer_bands():
+    assert model.held_early(plan_of(), plan_of(bands=(4, 5)))
+
+
+@pytest.mark.parametrize("expected, measured", [
+    (plan_of(), plan_of(lock=0.93 + 2 * model.HELD_TOLERANCE)),
+    (plan_of(lock=0.93 + 2 * model.HELD_TOLERANCE), plan_of()),
+    (plan_of(), plan_of(band=5)),
+    (plan_of(bands=(4, 5)), plan_of()),
+    (plan_of(bands=(3, 4)), plan_of()),
+    (None, plan_of()),
+    (plan_of(), plan_of(lock=None)),
+])
+def test_a_different_plan_runs_the_mode_switch_again(expected, measured):
+    assert not model.held_early(expected, measured)
+
+
+@pytest.mark.parametrize("offset, runs", [(0.003, 1), (0.03, 2)])
+def test_bench_holds_the_mode_switch_at_the_block_set_lock_point(monkeypatch, capsys, offset, runs):
+    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
+    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                 [0.0, 5e6, 8e6]]}
+    asked = []
+
+    def switch_run(band, at, bands, values, pool=None):
+        asked.append((band, at, list(bands)))
+        return steps, {read: [vctrl, [f - 9e6 for f in coupled[read][1]]] for read in bands}
+
+    def unavailable(*arguments):
+        raise spice.SimulationError("not run here")
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
+    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: coupled)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model, "switch_run", switch_run)
+    measured = model.band_plan(coupled, 0.9, 5e9)
+    monkeypatch.setattr(model, "expected_plan",
+                        lambda target, vmid: {**measured, "lock": measured["lock"] + offset})
+    monkeypatch.setattr(model, "relock_time", lambda *arguments: 1e-6)
+    monkeypatch.setattr(model.spe, "ripple", unavailable)
+    noise_at = []
+    monkeypatch.setattr(model, "_noise_inputs", lambda code, band, at: noise_at.append((band, at)) or unavailable())
+    model.figures()
+    err = capsys.readouterr().err
+    assert [at for _, at in noise_at] == [pytest.approx(asked[0][1]), pytest.approx(asked[-1][1])][:runs]
+    # band 4 sits 6 MHz below 5.0 GHz at vmid, so the lock point lies 30 mV above it
+    assert measured["lock_band"] == 4 and measured["lock"] == pytest.approx(0.93)
+    assert len(asked) == runs and asked[0][1] == pytest.approx(0.93 + offset)
+    assert asked[-1][1] == pytest.approx(0.93 + (offset if runs == 1 else 0.0))
+    held = asked[-1][1]
+    assert f"mode step at band 4, {held:.3f} V" in err
+    assert ("so the mode switch and noise runs run again" in err) == (runs == 2)
+
+
+def test_no_block_set_plan_without_a_block_set(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "unlisted")
+    assert model.expected_plan(5e9, 0.9) is None
+
+
+def test_block_set_plan_of_a_shipped_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    found = model.expected_plan(5e9, 0.897)
+    # the plan that the bench's reads gave at tt, band 5 at 0.755 V with bands 3, 4 and 5 (2026-12-25)
+    assert found["lock_band"] == 5 and found["lock"] == pytest.approx(0.755, abs=model.HELD_TOLERANCE)
+    assert {3, 4, 5} <= set(found["bands"])
+
+
+def test_block_set_plan_takes_in_a_band_just_short_of_a_target(monkeypatch):
+    # bands 70 MHz apart; 5.0 GHz lies 1 MHz past the upper edge of band 3's selection range
+    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
+    centres = [4.714e9 + 70e6 * band for band in range(8)]
+    edge = (centres[3] + centres[4]) / 2 + centres[3] / loop_model.WINDOW_COUNT
+    shift = 5e9 - 1e6 - edge
+    curves = {band: [vctrl, [centre + shift + 200e6 * (v - 0.9) for v in vctrl]] for band, centre in enumerate(centres)}
+
+    class Blocks:
+        tuning = {"coupled": curves}
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model.blockset, "load", lambda path: Blocks())
+    assert 3 not in model.band_plan(curves, 0.9, 5e9)["bands"]
+    assert 3 in model.expected_plan(5e9, 0.9)["bands"]
+
+
+def test_bench_keeps_the_direct_curves_of_the_measured_bands_only(monkeypatch):
+    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
+    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
+    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                 [0.0, 5e6, 8e6]]}
+    seen = []
+
+    def switch_run(band, at, bands, values, pool=None):
+        return steps, {read: [vctrl, [f - 9e6 for f in coupled[read][1]]] for read in bands}
+
+    def relock_cases(blocks, windows, table):
+        seen.append(sorted(blocks.tuning["direct"]))
+        return [{"n": 32, "band": 4, "residual": 0.0, "from": "direct", "time": 1e-6}]
+
+    def unavailable(*arguments):
+        raise spice.SimulationError("not run here")
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
+    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
+    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
+    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
+    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: coupled)
+    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
+    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
+    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
+    monkeypatch.setattr(model, "switch_run", switch_run)
+    measured = model.band_plan(coupled, 0.9, 5e9)
+    monkeypatch.setattr(model, "expected_plan", lambda target, vmid: {**measured, "bands": list(range(8))})
+    monkeypatch.setattr(model, "relock_cases", relock_cases)
+    monkeypatch.setattr(model.spe, "ripple", unavailable)
+    monkeypatch.setattr(model.spe, "run", unavailable)
+    model.figures()
+    assert seen == [measured["bands"]] and len(measured["bands"]) < 8

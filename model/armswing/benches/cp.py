@@ -30,6 +30,9 @@ RATED = 25
 WIDTHS = (1e-9, 2e-9, 3e-9)
 REPEATS = 1
 PULSE_EDGE = 50e-12
+# gmin stepping alone, by factors of 2, for the bench's own runs (see benches/cp.sp)
+STEPPING = "optran 0 1 1 1p 10p 0\noption gminfactor=2"
+STEP_LIMIT = "80p"
 
 
 def codes():
@@ -151,12 +154,13 @@ def sweep_grid(values, finest=FINEST):
     return float(values[0]), span / (count - 1), count
 
 
-def sweep(codes=(REFERENCE,), vctrl=None, enable=True, noise_at=None, offsets=()):
+def sweep(codes=(REFERENCE,), vctrl=None, enable=True, noise_at=None, offsets=(), stepping=""):
     """vcp grid, up and dn currents (A, both positive) for each code, pump supply current and vmid.
 
     vctrl, when given, sets the sweep grid (see sweep_grid); by default it runs over the working range. enable adds the
     three-state recovery run, noise_at = (code, vcp) the noise run with both switches on, and offsets the codes at
-    which vdum - vcp (V) is read with both switches off at the two ends of the range.
+    which vdum - vcp (V) is read with both switches off at the two ends of the range. stepping, when given, holds deck
+    lines that replace ngspice's operating point stepping for the whole run (STEPPING for the cp bench's own runs).
     """
     vdd = spice.vdd()
     if vctrl is None:
@@ -170,7 +174,7 @@ def sweep(codes=(REFERENCE,), vctrl=None, enable=True, noise_at=None, offsets=()
                   "start": f"{start:.9g}", "stop": f"{start + step * (count - 1) + step / 10:.9g}",
                   "step": f"{step:.9g}", "period": f"{PERIOD:.6e}", "first": f"{FIRST:.4e}", "skew": f"{SKEW:.4e}",
                   "edge": "50p", "overlap": f"{OVERLAP:.4e}", "enable": f"{enable_time:.6e}", "tstep": "2p",
-                  "tstop": f"{enable_time + CYCLES * PERIOD + 20e-12:.6e}", "tmax": "4p",
+                  "tstop": f"{enable_time + CYCLES * PERIOD + 20e-12:.6e}", "tmax": STEP_LIMIT,
                   "enable_run": int(bool(enable)), "noise": int(noise_at is not None), "noise_code": int(code),
                   "noise_vcp": f"{point:.4f}", "decade": NOISE_POINTS, "fstart": f"{NOISE_SPAN[0]:g}",
                   "fstop": f"{NOISE_SPAN[1]:g}", "sweeps": 1, "pulse_run": 0, "pulse_code": RATED,
@@ -178,7 +182,7 @@ def sweep(codes=(REFERENCE,), vctrl=None, enable=True, noise_at=None, offsets=()
                   "span": f"{vdd - 2 * EDGE:.4f}", "offsets": int(bool(offsets)),
                   "offset_codes": " ".join(str(int(code)) for code in offsets) or str(REFERENCE),
                   "pulse_low": f"{EDGE:.4f}", "pulse_high": f"{vdd - EDGE:.4f}", "pulse_stop": "1n",
-                  **clocked_waves()}
+                  "stepping": stepping, **clocked_waves()}
     body = spice.deck("cp", parameters)
     spice.run("charge pump currents against vcp", body, "cp", minutes=15)
 
@@ -228,19 +232,20 @@ def pulses(code=RATED, currents=None):
     vdd = spice.vdd()
     ends = {"low": EDGE, "high": vdd - EDGE}
     if currents is None:
-        vcp, up, dn = sweep((code,), vctrl=np.array(list(ends.values())), enable=False)["codes"][code]
+        vcp, up, dn = sweep((code,), vctrl=np.array(list(ends.values())), enable=False,
+                            stepping=STEPPING)["codes"][code]
         currents = {end: (float(np.interp(value, vcp, up)), float(np.interp(value, vcp, dn))) for end, value in ends.items()}
     schedule = pulse_schedule(first=FIRST + PERIOD)
     stop = schedule[-1][0] + PERIOD
     parameters = {"middle": f"{vdd / 2:.4f}", "codes": str(int(code)), "start": "0", "stop": "0", "step": "1",
                   "period": f"{PERIOD:.6e}", "first": f"{FIRST:.4e}", "skew": f"{SKEW:.4e}", "edge": "50p",
-                  "overlap": f"{OVERLAP:.4e}", "enable": "0", "tstep": "5p", "tstop": "1n", "tmax": "10p",
+                  "overlap": f"{OVERLAP:.4e}", "enable": "0", "tstep": "5p", "tstop": "1n", "tmax": STEP_LIMIT,
                   "enable_run": 0, "noise": 0, "noise_code": code, "noise_vcp": f"{vdd / 2:.4f}", "decade": 1,
                   "fstart": "1e3", "fstop": "1e4", "sweeps": 0, "pulse_run": 1, "pulse_code": int(code),
                   "supply": f"{vdd:.4f}", "low": "0", "high": "0", "span": "1", "offsets": 0,
                   "offset_codes": str(int(code)),
                   "pulse_low": f"{ends['low']:.4f}", "pulse_high": f"{ends['high']:.4f}", "pulse_stop": f"{stop:.6e}",
-                  **pulse_waves(schedule, vdd)}
+                  "stepping": STEPPING, **pulse_waves(schedule, vdd)}
     spice.run("charge pump one-sided pulses", spice.deck("cp", parameters), "cp_pulse", minutes=10)
 
     place = spice.folder()
@@ -320,7 +325,7 @@ def worst(values):
 def main():
     try:
         swept = codes()
-        found = sweep(swept, offsets=(REFERENCE, RATED))
+        found = sweep(swept, offsets=(REFERENCE, RATED), stepping=STEPPING)
         vcp, up, dn = found["codes"][REFERENCE]
         spice.say("icp_up_ua", float(np.interp(found["vmid"], vcp, up)) * 1e6)
         spice.say("icp_dn_ua", float(np.interp(found["vmid"], vcp, dn)) * 1e6)

@@ -10,7 +10,8 @@ SETTLE = 8
 VCO_SETTLE = 9
 SKIP = 2
 JUDGED = 5
-POINTS = 32
+# the trims share this step, so the search runs see the swing they were trimmed to
+POINTS = 16
 DELAY_POINTS = 40
 VCO_START = 10e-9
 VCO_GUESS = 5.5e9

@@ -43,9 +43,12 @@ HOLDS = {"first": START_HOLD, "switch": COUPLED_HOLD, "switch_back": DIRECT_HOLD
 # 55 ns shorter moved the 40 coupled reads by 0.06 MHz at most
 CURVE_HOLDS = {**HOLDS, "first": 45e-9}
 STAIRCASE_MINUTES = 30
-# ngspice runs at a time: the divider delay and the pump sweep beside the two halves of the tuning reads, and then
-# the mode switch, the other bands' direct reads, the ripple and the noise runs
-SIMULATIONS = 4
+# ngspice runs at a time: the divider delay and the pump sweep, the two halves of the tuning reads, the mode switch,
+# the other bands' direct reads and the noise runs, and then the ripple run
+SIMULATIONS = 6
+# the mode step changes by under a MHz over this much vctrl, and it is judged against the curves where it was held
+HELD_TOLERANCE = 0.01
+PLAN_SLACK = 10e6
 
 # the mode switch run starts in direct mode, goes to coupled at FIRST_SWITCH and back at SECOND_SWITCH
 FIRST_SWITCH = START_HOLD
@@ -554,9 +557,59 @@ def figures():
         return _figures(pool)
 
 
+def held_early(expected, plan):
+    """Whether the mode switch run at the block set's lock point stands for the measured plan."""
+    return (expected is not None and plan["lock"] is not None and expected["lock_band"] == plan["lock_band"]
+            and set(plan["bands"]) <= set(expected["bands"]) and abs(expected["lock"] - plan["lock"]) <= HELD_TOLERANCE)
+
+
 def _noise_inputs(code, lock_band, lock):
     pulses, _ = spe.run()
     return pulses, cp.noise(code, lock), oscillator_noise(lock_band, lock)
+
+
+def band_plan(coupled, vmid, target):
+    """Selection windows, the bands that each setting can choose, the lock band and its lock vctrl (None where the
+    band cannot reach target, with the reason) from coupled tuning curves."""
+    windows = loop_model.band_windows(coupled, vmid, working_range())
+    centres = [windows[band]["centre"] for band in range(BANDS)]
+    picks = {n: loop_model.chosen_bands(centres, n * REFERENCE) for n in SETTINGS}
+    lock_band = int(np.argmin(np.abs(np.subtract(centres, target))))
+    try:
+        lock, unreached = loop_model.vctrl_at(*coupled[lock_band], target), None
+    except loop_model.ModelError as error:
+        lock, unreached = None, f"band {lock_band}, the nearest at vmid, cannot reach {target / 1e9:.4f} GHz ({error})"
+    bands = sorted({lock_band} | {band for found in picks.values() for band in found})
+    return {"windows": windows, "picks": picks, "lock_band": lock_band, "lock": lock, "unreached": unreached,
+            "bands": bands}
+
+
+def expected_plan(target, vmid):
+    """The band plan of the corner's block set, or None where it has none.
+
+    Its coupled curves hold more points than the bench reads, so they are taken at the bench's own vctrl values first,
+    which puts the lock point within a few mV of the one that the reads give. Its bands are every band that a setting
+    could choose with the selection ranges PLAN_SLACK wider, because a target near the middle of two bands' vmid
+    frequencies falls to either with a few MHz of difference between the curves.
+    """
+    try:
+        blocks = blockset.load(spice.ROOT / "data" / f"blocks_{spice.corner()}.json")
+        values = curve_vctrl(vmid)
+        coupled = {band: [values, list(np.interp(values, *curve))] for band, curve in blocks.tuning["coupled"].items()}
+        found = band_plan(coupled, vmid, target)
+    except (blockset.BlocksError, loop_model.ModelError, spice.SimulationError, KeyError):
+        return None
+    if found["lock"] is None:
+        return None
+    centres = [found["windows"][band]["centre"] for band in range(BANDS)]
+    near = set()
+    for n in SETTINGS:
+        for band in range(BANDS):
+            low, high = loop_model.selection_range(centres, band)
+            if low - PLAN_SLACK <= n * REFERENCE <= high + PLAN_SLACK:
+                near.add(band)
+    found["bands"] = sorted(set(found["bands"]) | near)
+    return found
 
 
 def _figures(pool):
@@ -566,21 +619,26 @@ def _figures(pool):
     with stage("vmid"):
         vmid = pump_vmid(min(codes.values()))
     beside = pool.submit(lambda: (divider.delay(target, 1), pump_table(set(codes.values()))))
+
+    # the mode switch and noise runs hold the block set's lock point beside the tuning reads, and run again after them
+    # only where the reads move the lock band or the lock point by more than HELD_TOLERANCE, or choose a band that
+    # the switch run left out
+    expected = expected_plan(target, vmid)
+    early = {}
+    if expected:
+        band, held = expected["lock_band"], expected["lock"]
+        early["switch"] = pool.submit(switch_run, band, held, expected["bands"], curve_vctrl(vmid), pool)
+        early["noise"] = pool.submit(_noise_inputs, codes[band], band, held)
     with stage("coupled reads"):
         coupled = staircase(range(BANDS), curve_vctrl(vmid), 1, "model_coupled", pool)
     with stage("divider delay and pump sweep"):
         tdiv, (pump, swept) = beside.result()
     if abs(swept - vmid) > 1e-3:
         raise measure.MeasureError(f"vmid reads {vmid:.4f} V alone and {swept:.4f} V in the pump sweep")
-    windows = loop_model.band_windows(coupled, vmid, working_range())
-    centres = [windows[band]["centre"] for band in range(BANDS)]
-    picks = {n: loop_model.chosen_bands(centres, n * REFERENCE) for n in SETTINGS}
-    lock_band = int(np.argmin(np.abs(np.subtract(centres, target))))
+    plan = band_plan(coupled, vmid, target)
+    windows, picks, lock_band, lock = plan["windows"], plan["picks"], plan["lock_band"], plan["lock"]
     # the loop figures need no lock point, so a band plan that misses the target still gets them
-    try:
-        lock, unreached = loop_model.vctrl_at(*coupled[lock_band], target), None
-    except loop_model.ModelError as error:
-        lock, unreached = None, f"band {lock_band}, the nearest at vmid, cannot reach {target / 1e9:.4f} GHz ({error})"
+    unreached = plan["unreached"]
     code = codes[lock_band]
     with stage("filter values"):
         values = filter_values()
@@ -606,10 +664,18 @@ def _figures(pool):
         return [f"relock, spur and noise not run: {unreached}"]
 
     # the three sections' simulations run side by side, and each section takes its results in turn
-    bands = sorted({lock_band} | {band for found in picks.values() for band in found})
-    switching = pool.submit(switch_run, lock_band, lock, bands, curve_vctrl(vmid), pool)
+    bands = plan["bands"]
+    if held_early(expected, plan):
+        switching, noising, held = early["switch"], early["noise"], expected["lock"]
+    else:
+        if expected:
+            print(f"model: the block set's plan (band {expected['lock_band']} at {expected['lock']:.3f} V, direct reads "
+                  f"of bands {expected['bands']}) does not hold the reads' plan (band {lock_band} at {lock:.3f} V, "
+                  f"bands {bands}), so the mode switch and noise runs run again", file=sys.stderr)
+        switching = pool.submit(switch_run, lock_band, lock, bands, curve_vctrl(vmid), pool)
+        noising = pool.submit(_noise_inputs, code, lock_band, lock)
+        held = lock
     rippling = pool.submit(spe.ripple, code, lock)
-    noising = pool.submit(_noise_inputs, code, lock_band, lock)
 
     def relock():
         for n, found in picks.items():
@@ -617,7 +683,8 @@ def _figures(pool):
                 raise loop_model.ModelError(f"the search rejects {n * REFERENCE / 1e9:.5f} GHz with cal_fail")
         with stage("mode switch and direct reads"):
             switch, direct = switching.result()
-        agreement(coupled[lock_band], direct.get(lock_band), switch, lock_band, lock)
+        direct = {band: curve for band, curve in direct.items() if band in bands}
+        agreement(coupled[lock_band], direct.get(lock_band), switch, lock_band, held)
         stepped_blocks = Measured(vdd=spice.vdd(), vmid=vmid, tuning={"coupled": coupled, "direct": direct},
                                   gate_load=gate_load(lock_band, lock), filter=values, pump=pump, tdiv=tdiv,
                                   mode_step=switch)

@@ -1,7 +1,7 @@
 """Static phase error bench: pfd, pump and filter with vctrl held at three points of its range, fb driven as the
-counters drive it."""
+counters drive it. With --sweep it reads the pfd and pump gain near zero skew instead."""
 
-import os
+import argparse
 import re
 import sys
 
@@ -333,39 +333,49 @@ def write_sweep(found, path):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sweep", action="store_true", help="the skew sweep near zero skew alone, for pfd_gain")
+    arguments = parser.parse_args()
     try:
-        found, pump = run()
-        for key, point in found.items():
-            spice.say(f"spe_{key}_ps", point["error"] * 1e12)
-        spice.say("spe_ps", abs(worst([point["error"] for point in found.values()])) * 1e12)
-        spice.say("icp_ua", pump * 1e6)
-        spice.say("input_skew_ps", found["mid"]["skew"] * 1e12)
-        spice.say("up_pulse_ps", min(point["up"] for point in found.values()) * 1e12)
-        spice.say("dn_pulse_ps", min(point["dn"] for point in found.values()) * 1e12)
-        spice.say("upb_pulse_ps", min(point["upb"] for point in found.values()) * 1e12)
-        spice.say("dnb_pulse_ps", min(point["dnb"] for point in found.values()) * 1e12)
-        spice.say("min_pulse_ps", min(min(point["up"], point["dn"]) for point in found.values()) * 1e12)
-        for block, current in found["mid"]["supply"].items():
-            spice.say(f"idd_{block}_ua", current * 1e6)
-
-        # the skew sweep runs without mismatch only, since its row takes no samples
-        if not os.environ.get("SIGNOFF_SEED"):
-            band, code = trimmed_code(spice.corner())
-            swept = sweep(code)
-            write_sweep(swept, spice.folder() / "small_skew_gain.csv")
-            for key, point in swept.items():
-                spice.say(f"small_skew_gain_{key}", point["gains"].min())
-                print(f"spe: gains at vctrl {point['vctrl']:.3f} V, {point['current'] * 1e6:.1f} uA, between "
-                      f"{', '.join(f'{skew * 1e12:g}' for skew in SWEEP)} ps: "
-                      f"{' '.join(f'{gain:.3f}' for gain in point['gains'])}", file=sys.stderr)
-            spice.say("small_skew_gain", least_gain({key: point["gains"] for key, point in swept.items()})[0])
-            spice.say("small_skew_band", band)
-            spice.say("small_skew_code", code)
+        if arguments.sweep:
+            gains()
+        else:
+            static_error()
     except (spice.SimulationError, measure.MeasureError, trim.TrimError, blockset.BlocksError,
             loop_model.ModelError) as error:
         print(f"spe: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def static_error():
+    found, pump = run()
+    for key, point in found.items():
+        spice.say(f"spe_{key}_ps", point["error"] * 1e12)
+    spice.say("spe_ps", abs(worst([point["error"] for point in found.values()])) * 1e12)
+    spice.say("icp_ua", pump * 1e6)
+    spice.say("input_skew_ps", found["mid"]["skew"] * 1e12)
+    spice.say("up_pulse_ps", min(point["up"] for point in found.values()) * 1e12)
+    spice.say("dn_pulse_ps", min(point["dn"] for point in found.values()) * 1e12)
+    spice.say("upb_pulse_ps", min(point["upb"] for point in found.values()) * 1e12)
+    spice.say("dnb_pulse_ps", min(point["dnb"] for point in found.values()) * 1e12)
+    spice.say("min_pulse_ps", min(min(point["up"], point["dn"]) for point in found.values()) * 1e12)
+    for block, current in found["mid"]["supply"].items():
+        spice.say(f"idd_{block}_ua", current * 1e6)
+
+
+def gains():
+    band, code = trimmed_code(spice.corner())
+    swept = sweep(code)
+    write_sweep(swept, spice.folder() / "small_skew_gain.csv")
+    for key, point in swept.items():
+        spice.say(f"small_skew_gain_{key}", point["gains"].min())
+        print(f"spe: gains at vctrl {point['vctrl']:.3f} V, {point['current'] * 1e6:.1f} uA, between "
+              f"{', '.join(f'{skew * 1e12:g}' for skew in SWEEP)} ps: "
+              f"{' '.join(f'{gain:.3f}' for gain in point['gains'])}", file=sys.stderr)
+    spice.say("small_skew_gain", least_gain({key: point["gains"] for key, point in swept.items()})[0])
+    spice.say("small_skew_band", band)
+    spice.say("small_skew_code", code)
 
 
 if __name__ == "__main__":

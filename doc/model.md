@@ -75,9 +75,10 @@ with holds of its own.
 Each run starts from the kick in direct mode at its first band and vctrl, as the controller starts the core, and
 switches to coupled mode with band and vctrl kept. The bands are then stepped in Gray order, each swept up or down in
 turn, so that a band change keeps vctrl and never switches two band bits at once. The reads need only vmid, which a
-short run of the pump deck gives first, so the divider delay and the pump sweep run beside them. Later the mode switch
-run, the direct reads of the bands other than the lock band, the ripple run and the noise runs run side by side, so
-the bench runs up to four ngspice processes at a time. The holds are:
+short run of the pump deck gives first, so the divider delay and the pump sweep run beside them. The mode switch run,
+the direct reads of the bands other than the lock band and the noise runs run beside them too, at the lock point that
+the corner's block set gives (below), and the ripple run follows, so the bench runs up to six ngspice processes at a
+time. The holds are:
 
 | Step | Hold |
 |---|---|
@@ -180,8 +181,17 @@ and pump code. The relock time runs from the switch to the first of 20 consecuti
 error is within 30 ps. relock_us is the worst case, both ways, and the bench prints the case that sets it. A case in
 which the loop cannot lock in its starting mode is reported and left out, because the switch into that mode is the
 case that fails. A loop that does not relock within 20 µs is printed as 20. The direct curves of the lock band and of
-the bands that the two settings can choose are known only after the coupled reads, so they are read at the same five
-vctrl values as the coupled curves. Both curves are therefore interpolated alike between the reads. The lock band is
+the bands that the two settings can choose are read at the same five vctrl values as the coupled curves, so both
+curves are interpolated alike between the reads.
+
+Those bands and the lock point are known only after the coupled reads, so the mode switch and noise runs start from
+the corner's block set. Its coupled curves are taken at the bench's five vctrl values, and its list of bands holds
+every band whose selection range, widened by 10 MHz, holds a target of either setting. After the coupled reads the
+bench compares their plan with it. Where the lock band differs, the lock points part by more than 10 mV or the reads
+choose a band outside the list, the mode switch and noise runs are made again at the reads' plan. Only the direct
+curves of the reads' bands are kept, and the mode step is judged against the curves at the vctrl where it was held.
+Over 10 mV the curves' difference in the lock band changes by 0.1 to 0.8 MHz on the five block sets. At tt the block
+set puts the lock at 0.753 V and the reads at 0.755 V, with bands 3, 4 and 5 in both. The lock band is
 read in the mode switch run after 370 ns, where the mode step is judged against its curve, and the other bands follow
 in Gray order from it in a run of their own beside it, from their own start in direct mode, with the holds of the
 coupled reads. Each band is swept in the same direction as in the coupled reads, because a 17 ns hold leaves a

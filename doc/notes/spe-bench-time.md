@@ -65,3 +65,16 @@ That is 20.4 bench-minutes at five corners, or about 0.26 to 0.35 minute a sampl
 taken out. The CI run of commit d0e9078 recorded up to 0.8 minute a sample for a deck that takes 23 to 27 s of
 ngspice time at tt here. At the same ratio a sample would take up to about 0.45 minute there, and the run without
 mismatch up to about 2.1 minutes, within the 3 minutes that the bench's minutes allow a run but with little margin.
+
+## Skew sweep as a bench of its own
+
+In the clean-clone CI run of commit d39d785 (2026-12-25) the run without mismatch went over its 3 minutes at all five
+corners, while the loop benches held three ngspice processes each. One `minutes` key covers every run of a bench, and
+the run without mismatch carried the skew sweep, about four times a sample's work. The sweep is now the pfd_gain bench
+(`armswing.benches.spe --sweep`), which prints small_skew_gain and its parts, and the spe bench runs the four
+transients alone with or without mismatch. Its minutes are 5, three times the sweep's time at the load of the
+sign-off on the faster machine of 2026-12-24 (about 1.5 minutes).
+
+`signoff sim` at tt on the tree of commit 9ad0d95 with this change (schematic, 2026-12-25, two to four other
+benches on the machine): the pfd_gain bench took 64 s and printed small_skew_gain 0.72597, with 0.72597, 1.0449 and
+0.99546 at the three vctrl points, the figures of the spe bench before the split to every digit.
