@@ -33,7 +33,55 @@ Where the figures come from:
   loop_started_in_lock and model_agreement come from the whole loop on transistors.
 - The logic rows come from pll_ctrl in Icarus around the time-stepped model with the typical block set.
 
-Run: commit d0e9078ad4, report written 2026-12-24 05:24 UTC, signoff 1.6c, verdict SIGNOFF OPEN.
+Run: commit 4cf28ab081, report written 2026-12-25 20:47 UTC, signoff 1.6c, verdict SIGNOFF OPEN.
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Netlist | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| coverage_low | at most 4.81 GHz | 4.498 GHz | 4.331 GHz | 4.654 GHz | 4.737 GHz | 4.303 GHz | schematic | met on the schematic |
+| coverage_high | at least 5.03 GHz | 5.412 GHz | 5.27 GHz | 5.511 GHz | 5.669 GHz | 5.194 GHz | schematic | met on the schematic |
+| band_overlap | at least 30 % | 50.75 % | 44.66 % | 53.52 % | 63.09 % | 33.37 % | schematic | met on the schematic |
+| bandwidth_low | at least 1.2 MHz | 1.362 MHz | 0.9851 MHz | 1.535 MHz | 2.223 MHz | 0.8914 MHz | schematic | missed on the schematic, open: missed in the model at ss_hot (0.99 MHz) and ff_hot (0.89 MHz), met at tt (1.36), ff_cold (1.54) and ss_cold (2.22), with one trim table over the five block sets (the same codes 13 13 13 12 12 11 10 9 on the five-bit pump), because the local Kvco across the selection windows spreads from about 110 MHz/V at ff_hot to 477 MHz/V at ss_cold (doc/model.md, Trim table); model bench of the clean-clone CI run of commit d39d785, 2026-12-25 |
+| bandwidth_high | at most 3 MHz | 2.949 MHz | 2.576 MHz | 2.975 MHz | 3.451 MHz | 1.874 MHz | schematic | missed on the schematic, open: missed in the model at ss_cold (3.45 MHz), where the local Kvco is largest, met at the other corners (1.87 to 2.98 MHz), with the same five-corner trim table; model bench of the clean-clone CI run of commit d39d785, 2026-12-25 |
+| phase_margin | at least 55 deg | 68.25 deg | 67.79 deg | 68 deg | 67.09 deg | 69.58 deg | schematic | met on the schematic |
+| reference_spur | at most -42 dBc | -74.04 dBc | -70.21 dBc | -65.46 dBc | -63.71 dBc | -75.77 dBc | schematic | met on the schematic |
+| static_phase_error | at most 30 ps | 17.09 to 36.81 ps (10 samples) | 13.57 to 38.76 ps (10 samples) | 15.2 to 32.59 ps (10 samples) | 12.34 to 40.45 ps (10 samples) | 8.02 to 44.2 ps (10 samples) | schematic | missed on the schematic, open: missed with mismatch on the schematic at every corner once the fifth DAC leg and the follower boost are in: worst samples 36.8 ps at tt, 38.8 at ss_hot, 32.6 at ff_cold, 40.4 at ss_cold and 44.2 at ff_hot (spe bench of the clean-clone CI run of commit 7d341a0, 2026-12-24), against 26.3 to 39.3 ps before; the fifth leg moved the nominal error at the high end from -9.0 to -15.6 ps at tt, likely through its capacitance on nsrc against the -15 to -22 mV dummy offset, not separated, and the dummy offset at ff_hot's low end is 1.3 mV worse (10.8 against 9.5 mV); four attempts recorded in doc/notes/pump-spe-mismatch.md |
+| vco_phase_noise | at most -100 dBc/Hz | -106.4 dBc/Hz | -107.5 dBc/Hz | -110.2 dBc/Hz | -101.9 dBc/Hz | -106.2 dBc/Hz | schematic | met on the schematic |
+| jitter | at most 1.5 ps | 0.6898 ps | 0.758 ps | 0.6262 ps | 0.9302 ps | 0.723 ps | schematic | met on the schematic |
+| jitter_stretch | at most 1.1 ps | 0.6898 ps | 0.758 ps | 0.6262 ps | 0.9302 ps | 0.723 ps | schematic | met on the schematic (stretch) |
+| mode_switch_relock | at most 5 us | 2.349 us | 2.79 us | 20 us | 1.446 us | 2.81 us | schematic | missed on the schematic, open: missed at ff_cold, where the loop does not regain lock within the 20 us run from coupled mode in band 1, 54.4 MHz above its vmid frequency, because the direct curve tops out below the target; met at tt (2.35 us), ss_hot (2.79), ss_cold (1.45) and ff_hot (2.81), where the measured mode step and the curves' difference now part by 2.9 MHz at most against the 3 MHz at which the relock model stops, since the bands other than the lock band are read in a run of their own; model bench of the clean-clone CI run of commit d39d785, 2026-12-25; three attempts on the mode capacitor recorded in doc/notes/vco-mode-step-lvt-switches.md and the relock reach in doc/notes/model-relock-direct-reach.md |
+| divider_margin | at least 1.05 | 1.95 | 1.65 | 1.95 | 1.05 | 1.95 | schematic | met on the schematic |
+| direct_start_margin | at least 1.2 | 2.224 | 1.856 | 2.472 | 2.521 | 1.504 | schematic | met on the schematic |
+| power | at most 36 mW | 28.04 mW |  |  |  |  | schematic | met on the schematic |
+| lock_typical_settle | at most 30 ps | 3.427 ps |  |  |  |  | schematic | met on the schematic |
+| lock_typical_ratio | exactly 32 | 32 |  |  |  |  | schematic | met on the schematic |
+| lock_typical_correction | at least 0.1 | 0.3687 |  |  |  |  | schematic | met on the schematic |
+| lock_settle | at most 30 ps | 3.427 ps | 7.998 ps | 12.83 ps | 10.25 ps | 2.394 ps | schematic | met on the schematic |
+| lock_ratio | exactly 32 | 32 | 32 | 32 | 32 | 32 | schematic | met on the schematic |
+| lock_correction | at least 0.1 | 0.3687 | 0.3562 | 0.4435 | 0.6304 | 0.3116 | schematic | met on the schematic |
+| model_agreement | at most 20 % | 10.24 % | 7.967 % | 18.29 % | 10.54 % | 11.43 % | schematic | met on the schematic |
+| logic_bench | at most 0 | 0 |  |  |  |  | configured | met |
+| logic_cases | at least 8 | 20 |  |  |  |  | configured | met |
+| logic_reset | at most 0 | 0 |  |  |  |  | configured | met |
+| flow_setup_slack | at least 0 ns | none |  |  |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
+| flow_hold_slack | at least 0 ns | none |  |  |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
+| flow_violations | at most 0 | none |  |  |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
+| loop_started_in_lock | at least -12.5 ps, at most 12.5 ps | -3.811 ps | 1.031 ps | -0.3612 ps | 1.943 ps | 0.8406 ps | schematic | met on the schematic |
+| kvco_vmid_lowest_band | at least 150 MHz/V | 207.2 MHz/V |  |  |  |  | schematic | met on the schematic |
+| kvco_vmid_highest_band | at most 250 MHz/V | 305.3 MHz/V |  |  |  |  | schematic | missed on the schematic, open: missed at tt on the third resize: 305.3 MHz/V at vmid in band 7 (at most 250), because the varactor was widened by half for the band overlap at the hot corners; the lowest band meets its row (207.2 MHz/V) |
+| band_overlap_settled | at least 30 % | 50.75 % | 44.66 % | 53.52 % | 63.09 % | 33.37 % | schematic | met on the schematic |
+| coupled_mode_accepted | at least 1 | 1.446 | 0.9303 | 1.69 | 1.506 | 0.8651 | schematic | missed on the schematic, open: missed at ss_hot (0.93) and ff_hot (0.87) on the third resize: the coupled amplitude at the hot corners stays under the amp_sel 1 threshold, and a fixed tail or level shift that gives it costs the triode margin at ff_cold (notes on the second and third resizes); met at tt (1.45), ff_cold (1.69) and ss_cold (1.51) |
+| coupled_pair_out_of_triode | at least 0 V | 0.1624 V | 0.2339 V | 0.07168 V | 0.1758 V | 0.3482 V | schematic | met on the schematic |
+| mc_settle | at most 1 | 0.1961 | 0.2455 | 0.1425 | 0.2575 | 0.1895 | schematic | met on the schematic |
+| counters_start | at most 2 | 2 | 2 | 2 | 1 | 2 | schematic | met on the schematic |
+| pfd_min_pulse | at least 150 ps | 255.4 ps | 315.6 ps | 193.7 ps | 339.3 ps | 256.3 ps | schematic | met on the schematic |
+| pump_match | at most 2 % | 0.8748 % | 1.046 % | 1.007 % | 0.8843 % | 0.5088 % | schematic | met on the schematic |
+| pump_enable | at most 5 % | 1.23 % | 3.633 % | 0.3205 % | 1.402 % | 1.238 % | schematic | met on the schematic |
+| bias_startup | at most 3 % | 0.4254 % | 0.456 % | 0.4247 % | 0.4297 % | 0.4385 % | schematic | met on the schematic |
+| direct_start_time | at most 820 ns | 207.9 ns | 212.5 ns | 205.8 ns | 205.3 ns | 214.1 ns | schematic | met on the schematic |
+| pfd_gain_near_zero | at least 0.9 | 0.726 | 0.7989 | 0.5968 | 0.7593 | 0.7932 | schematic | missed on the schematic, open: missed at vctrl 0.35 V at every corner: least incremental gain 0.73 at tt, 0.80 at ss_hot, 0.60 at ff_cold, 0.76 at ss_cold and 0.79 at ff_hot with the pump boost (spe bench of the clean-clone CI run of commit 7d341a0, 2026-12-24), against 1.00 to 1.06 at vmid and 0.95 to 1.02 at the top before the boost; the gain is low on both sides of zero and in the outer steps, a shortfall and not a dead zone, while the DC up and dn currents agree there; the cause is not found yet (note PFD and pump gain near zero skew), one attempt recorded |
+| pump_pulse_charge | at most 3 % | 0.1575 % | 0.357 % | 0.2024 % | 1.941 % | 0.5613 % | schematic | met on the schematic |
+| preset_vmid_hold | at most 2 % | 0.6061 % | 0.5445 % | 0.6761 % | 0.6592 % | 0.5414 % | schematic | met on the schematic |
+| preset_vcp_settled | at most 10 mV | 0.5983 mV | 0.4542 mV | 0.6707 mV | 1.747 mV | 1.89 mV | schematic | met on the schematic |
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -154,66 +202,34 @@ run` on each configuration in `signoff/` and prints the results table.
 
 ## Run times
 
-The clean-clone run of `.ci/run` of commit d0e9078, with an empty HOME, took 55 minutes on 8 cores on 2026-12-24
-(04:30 to 05:25 UTC), with every bench at the five corners: within the 90-minute bound, and short of the 30-minute aim.
-Nothing else ran on the machine. The bench times are wall-clock times from `build/signoff/armswing/spec/`, with the
-benches sharing the cores, against the budget of each bench a corner. Each bench's `minutes` in
-`signoff/armswing.toml` is three times its budget, because machines of one kind differ by two to three times.
-
-| Bench | tt | ss_hot | ff_cold | ss_cold | ff_hot | Budget |
-|---|---|---|---|---|---|---|
-| loop | 18.4 min | 21.9 min | 26.0 min | 20.2 min | 21.4 min | 20 min |
-| model | 16.9 min | 16.5 min | 17.7 min | 17.5 min | 15.8 min | 10 min |
-| vco | 7.6 min | 7.3 min | 7.9 min | 7.4 min | 7.3 min | 10 min |
-| divider | 7.1 min | 7.4 min | 8.3 min | 8.3 min | 7.5 min | 6 min |
-| isf | 5.2 min | 4.9 min | 5.5 min | 5.1 min | 5.0 min | 5 min |
-| spe, each of 10 mismatch samples | at most 0.8 min | | | | | 1 min |
-| cp | 0.9 min | 0.8 min | 1.2 min | 1.4 min | 0.9 min | 1 min |
-| bias | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 1 min |
-| logic | 1.6 min, no corner | | | | | 5 min |
-
-The loop bench at tt, which `make lock` runs, took 18.4 minutes within that run. The benches that exceed their
-budgets are listed in `signoff/pending`.
-
-The clean-clone run of commit 7d341a0 (2026-12-24, 10:33 to 11:47 UTC, empty HOME) took 74 minutes on 8 cores, so the
-30-minute aim is missed. Its sign-offs ended SIGNOFF OPEN for armswing and SIGNOFF PASS for vco_core, and its last
-step, the results table, stopped on a row description holding a bar, which commit 94c7bd7 rewords. The CI run that
-landed commit 94c7bd7 passed in 68 minutes. In the run of commit 7d341a0 the benches took, at tt, ss_hot, ff_cold,
-ss_cold and ff_hot: loop 26.1, 30.4, 30.1, 23.4 and 36.2 minutes, model 16.5, 16.1, 16.9, 15.7 and 15.1, vco 6.9 to
-7.5, isf 4.1 to 4.6, divider 6.6 to 8.9, cp 1.1 to 1.5, preset 0.5 to 0.6 and bias 0.1.
-
-On 2026-12-25 the machine ran two to three times slower. The vco bench of commit 7d341a0 took 14.4 minutes at tt with
-one to three other runs beside it, against 6.9 to 7.5 minutes a corner with every core busy in that commit's
-clean-clone run. The CI run of commit 9a8dce9 did not finish within its 7200 s, and three clean-clone runs here were
-stopped without a verdict, with the vco sweeps and the model bench at or over their limits (note CI run past its time limit).
-Since then the oscillator sweep reads the band ends settled in place of the band_ends bench, the isf bench leaves
-direct mode to `make isf-direct`, a whole-loop run far from lock stops after its pump-off cycles, and the model bench
-runs its pump sweep and the other bands' direct reads beside its longer runs. `signoff sim` on the tree of commit
-5f850e3 with these changes (2026-12-25), with 2 to 10 other ngspice runs on the machine:
-
-| Bench | Time | Limit |
-|---|---|---|
-| vco | 27.7 to 30.2 min a corner, the five corners side by side | 60 min |
-| model | 18.9 min at tt, 42.0 processor-minutes | 30 min |
-| loop | 33.2 min at tt | 60 min |
-| isf, with direct mode (`make isf-direct`) | 8.8 to 12.4 min a corner, direct mode 3.5 to 5.9 of them | 15 min |
-
-The clean-clone run of `.ci/run` of commit d39d785 (2026-12-25, 14:13 to 16:05 UTC, empty HOME, nothing else on the
-machine) took 112 minutes and ended SIGNOFF FAIL for armswing on bench time-outs alone, and SIGNOFF PASS for vco_core.
-The divider bench ran over its 18 minutes at four corners, and the cp bench and the spe run without mismatch over their
-3 minutes at all five, while the five loop benches ran side by side with three ngspice processes each. Every other
-bench finished within its time-out, and every row that was measured is met or listed in `signoff/pending`:
+The clean-clone run of `.ci/run` of commit 4cf28ab, with an empty HOME and nothing else on the machine, took 53
+minutes on 8 cores on 2026-12-25 (19:55 to 20:48 UTC): within the 90-minute bound, and short of the 30-minute aim. It
+ended SIGNOFF OPEN for armswing and SIGNOFF PASS for vco_core. The bench times are wall-clock times from
+`build/signoff/armswing/spec/`, with the benches sharing the cores. Each bench's `minutes` in `signoff/armswing.toml`
+is three times its budget a corner, because machines of one kind differ by two to three times.
 
 | Bench | tt | ss_hot | ff_cold | ss_cold | ff_hot | Time-out |
 |---|---|---|---|---|---|---|
-| vco | 37.4 min | 37.1 min | 38.4 min | 40.0 min | 37.0 min | 60 min |
-| model | 27.1 min | 26.3 min | 29.2 min | 21.3 min | 19.8 min | 30 min |
-| loop | 41.6 min | 40.3 min | 47.6 min | 40.9 min | 39.7 min | 60 min |
-| isf | 4.9 min | 4.7 min | 6.5 min | 6.3 min | 6.4 min | 15 min |
-| divider | 16.1 min | over 18 | over 18 | over 18 | over 18 | 18 min |
-| cp, spe without mismatch | over 3 | over 3 | over 3 | over 3 | over 3 | 3 min |
+| vco | 21.0 min | 20.8 min | 21.3 min | 21.4 min | 20.7 min | 60 min |
+| model | 11.1 min | 10.9 min | 12.1 min | 10.9 min | 7.3 min | 30 min |
+| loop | 21.8 min | 20.8 min | 23.1 min | 21.0 min | 20.9 min | 60 min |
+| isf | 2.6 min | 2.5 min | 2.7 min | 2.5 min | 2.5 min | 15 min |
+| divider | 5.1 min | 4.8 min | 6.2 min | 6.0 min | 5.8 min | 18 min |
+| spe, run without mismatch | 0.6 min | 0.5 min | 0.6 min | 0.6 min | 0.5 min | 3 min |
+| spe, each of 10 mismatch samples | 0.3 to 0.9 min | | | | | 3 min |
+| pfd_gain | 2.3 min | 2.0 min | 2.2 min | 2.3 min | 1.7 min | 5 min |
+| cp | 1.0 min | 0.9 min | 1.4 min | 1.3 min | 1.0 min | 3 min |
+| preset | 0.9 min | 1.1 min | 1.0 min | 1.0 min | 0.9 min | 3 min |
+| bias | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 0.2 min | 3 min |
+| logic | 2.8 min, no corner | | | | | 15 min |
 
-The bench_times row of `signoff/pending` holds the time-outs and the 90-minute bound.
+The vco and model benches start first, and the loop benches, whose first row follows theirs, start 25 to 28 minutes
+in, so the loop bench sets the end of the run. At ss_cold the model bench made its mode switch and noise runs again,
+because the block set puts the lock point 24 mV from the reads' (doc/model.md). The faults section took 2 minutes.
+
+The same kind of machine ran slower earlier on 2026-12-25: the vco bench took 37 to 40 minutes a corner in the
+clean-clone run of commit d39d785, against 21 here, and that run took 112 minutes. At that speed this run would take
+about 95 minutes, which the bench_times row of `signoff/pending` records.
 
 ## Layout
 

@@ -79,11 +79,8 @@ table and reports lock. Its ports, sequence and registers are in doc/pll_ctrl.md
 ## Performance
 
 The limits are those of the specification. Figures are the worst over the five corners (tt, ss_hot, ff_cold, ss_cold,
-ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with their causes. The vco bench figures come
-from `signoff sim` at each corner on the tree of commit 5f850e3 with the sweep that reads every band end settled
-(2026-12-25). The model, loop, isf and static phase error figures come from the clean-clone run of commit d39d785
-(2026-12-25). The divider, pump and PFD pulse figures, which that run did not give because those benches ran past
-their time-outs, come from the clean-clone run of commit d0e9078 (2026-12-24).
+ff_hot) unless a corner is named. Misses are listed in `signoff/pending` with their causes. The figures come from the
+clean-clone run of commit 4cf28ab (2026-12-25).
 
 | Parameter | Limit | Value | Source |
 |---|---|---|---|
@@ -96,8 +93,8 @@ their time-outs, come from the clean-clone run of commit d0e9078 (2026-12-24).
 | Start time, vco_en to amp_ok, direct mode | at most 820 ns | 214 ns (ff_hot) | extracted core, vco bench |
 | NMOS pair margin from triode, coupled mode | at least 0 V | 0.072 V (ff_cold) | extracted core, vco bench |
 | Divider margin over the highest VCO frequency, N = 31 and 32 | at least 1.05 | 1.05 (ss_cold), 1.65 to 1.95 elsewhere | extracted core, divider bench |
-| Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 0.28% at codes 0 to 15 (run of commit d0e9078) | schematic, cp bench |
-| PFD shortest up or dn pulse | at least 150 ps | 197 ps (ff_cold) | schematic, spe bench |
+| Pump up and dn match, 0.35 V to vdd - 0.35 V | at most 2% | 1.05% (ss_hot) over codes 0, 9 to 13, 25 and 31, the most at code 31 | schematic, cp bench |
+| PFD shortest up or dn pulse | at least 150 ps | 194 ps (ff_cold) | schematic, spe bench |
 | Static phase error, 10 mismatch samples | at most 30 ps | 44.2 ps (ff_hot), missed at every corner | schematic, spe bench |
 | VCO phase noise at 1 MHz, coupled mode | at most -100 dBc/Hz | -101.9 dBc/Hz (ss_cold), -106.2 to -110.2 elsewhere | ISF estimate, extracted core, isf bench |
 | Closed-loop bandwidth after trim | 1.2 to 3.0 MHz | 0.89 (ff_hot) to 3.45 MHz (ss_cold), missed at both ends | model |

@@ -191,10 +191,11 @@ bench compares their plan with it. Where the lock band differs, the lock points 
 choose a band outside the list, the mode switch and noise runs are made again at the reads' plan. Only the direct
 curves of the reads' bands are kept, and the mode step is judged against the curves at the vctrl where it was held.
 Over 10 mV the curves' difference in the lock band changes by 0.1 to 0.8 MHz on the five block sets. At tt the block
-set puts the lock at 0.753 V and the reads at 0.755 V, with bands 3, 4 and 5 in both. The lock band is
-read in the mode switch run after 370 ns, where the mode step is judged against its curve, and the other bands follow
-in Gray order from it in a run of their own beside it, from their own start in direct mode, with the holds of the
-coupled reads. Each band is swept in the same direction as in the coupled reads, because a 17 ns hold leaves a
+set puts the lock at 0.753 V and the reads at 0.755 V, with bands 3, 4 and 5 in both. At ss_cold they part by 24 mV
+(0.776 and 0.752 V), so the runs are made again there (clean-clone CI run of commit 4cf28ab, 2026-12-25). The lock
+band is read in the mode switch run after 370 ns, where the mode step is judged against its curve, and the other bands
+follow in Gray order from it in a run of their own beside it, from their own start in direct mode, with the holds of
+the coupled reads. Each band is swept in the same direction as in the coupled reads, because a 17 ns hold leaves a
 settling error of a few MHz that follows the direction of the sweep. Where the start of a sweep is not the vctrl of
 the read before it, that first point is held twice and only its second read is kept.
 

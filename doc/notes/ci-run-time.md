@@ -157,16 +157,44 @@ the skew sweep, over their 3 minutes at all five. On 2026-12-24 the same three b
 about 2 minutes. Every row that was measured is met or in `signoff/pending`. model_agreement reads 18.3% at ff_cold,
 against its 20%, set by the time-stepped model at the second lock point (12.8% at the typical point).
 
+## Third changes
+
+- The model bench starts its mode switch run, the other bands' direct reads and its noise runs beside the coupled
+  reads, at the lock point and bands that the corner's block set gives, and makes them again only where the reads'
+  plan departs from it (doc/model.md). At tt it took 4.3 minutes alone against 6.4, and printed every figure as before
+  but jitter_ps, 0.6898 against 0.6903 ps, from the ISF estimate at 0.753 instead of 0.755 V.
+- The skew sweep left the spe bench for a bench of its own, pfd_gain (note on the spe bench time), because one
+  `minutes` key covers every mismatch sample and the run without mismatch carried about four samples' work.
+- The cp bench's own DC sweeps go straight to gmin stepping, and its enable and pulse runs take an 80 ps step limit
+  with tight tolerances (note on the cp bench time). About half the Newton iterations at tt.
+- The divider search's sine runs take 16 steps an input cycle instead of 32, a quarter of the bench (note on the
+  divider bench time).
+
+A first version read the block set's lock point off its seven-point curves, 16 mV from the reads' five-point lock at
+tt, and its list of bands left out band 4, which 5.0 GHz reaches only at the edge of its selection range. Both made
+the runs again at tt. The block set's curves are now taken at the bench's own vctrl values, and its list takes in
+every band within 10 MHz of a selection range.
+
+## Runs of the third changes
+
+The clean-clone run of `.ci/run` of commit 4cf28ab (2026-12-25, 19:55 to 20:48 UTC, empty HOME, nothing else on the
+machine) took 53 minutes and ended SIGNOFF OPEN for armswing and SIGNOFF PASS for vco_core. Every bench finished
+inside its time-out (README, Run times). With the model bench's six processes the load average reached 23 while the
+vco and model runs shared the machine, and the model runs at tt, ss_hot and ff_cold still took 10.8 to 12.1 minutes.
+The loop benches started 25 to 28 minutes in, against 51 to 65 in the run of commit d39d785, and took 21 to 23
+minutes. At ss_cold the block set put the lock point at 0.776 V and the reads at 0.752 V, so that corner made its
+mode switch and noise runs again.
+
+The machine ran faster than in the run of commit d39d785: the vco bench, whose work did not change, took 21 minutes a
+corner against 37 to 40. At that ratio the run of commit 4cf28ab would take about 95 minutes on the slower machine,
+over the 90-minute bound, with the model bench near 22 of its 30 minutes and the cp bench near 2.6 of its 3.
+
 ## What is left
 
-Runs side by side inside a bench only move the machine's time from one bench to another once the sign-off's eight
-workers fill it. The second changes take about 700 ns of oscillator transient a corner from the vco and band_ends
-benches, the direct-mode runs of the isf bench, 68 of the 242 ns of each whole-loop run that is cut and 6 fb periods
-of the model's divider delay run, roughly an eighth of the sign-off's simulation work. That is short of the half that
-the 90-minute bound needs on a machine this slow. The whole-loop runs (about 8 minutes each alone, three or four a
-corner) and the model bench's oscillator runs are the largest parts left.
-
-The benches that ran past their time-outs ran beside the loop benches' three ngspice processes each. On the idle
-machine after that run, two at a time, the cp bench took 1.7 minutes at tt and the spe run without mismatch 1.9
-minutes, so at the sign-off's load they need to run about 40% faster, or to share the machine with fewer processes, to
-stay inside their 3 minutes.
+Runs side by side inside a bench move the machine's time from one bench to another once the sign-off's eight workers
+fill it, and they shorten the run only where they let a long bench start or end sooner. The loop benches set the end
+of the run, so the way to the 30-minute aim is less simulation in the whole-loop runs (about 8 minutes each alone on
+the slower machine, three or four a corner) and in the oscillator staircases of the vco, model and loop benches. The
+prescaler costs about 40% of a staircase's processor time (note on the model bench time), so a staircase deck with the
+prescaler replaced by its measured input load, checked against the full deck at every corner, is the largest single
+cut left.

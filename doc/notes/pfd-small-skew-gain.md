@@ -1,11 +1,12 @@
 # PFD and pump gain near zero skew
 
-The spe bench took the pump's gain from 0 and 400 ps of skew only, while the loop sits at 8 to 35 ps in lock. It now
-also sweeps the fb edge by -50, -20, -10, -5, 0, 5, 10, 20 and 50 ps against refb_out at the low end, the middle and
-the high end of the vctrl range. The gain of each step is the change of net charge per cycle over the change of the
-measured input skew, divided by the DC pump current at that vctrl (the mean of the up and dn currents that the cp
-bench's sweep gives at the same code). small_skew_gain is the least of the 24 steps, and the row pfd_gain_near_zero
-asks for 0.9 or more at every corner, so that a dead zone or a gain step near zero fails.
+The spe bench took the pump's gain from 0 and 400 ps of skew only, while the loop sits at 8 to 35 ps in lock. The
+pfd_gain bench (`armswing.benches.spe --sweep`) sweeps the fb edge by -50, -20, -10, -5, 0, 5, 10, 20 and 50 ps
+against refb_out at the low end, the middle and the high end of the vctrl range. The gain of each step is the change
+of net charge per cycle over the change of the measured input skew, divided by the DC pump current at that vctrl (the
+mean of the up and dn currents that the cp bench's sweep gives at the same code). small_skew_gain is the least of the
+24 steps, and the row pfd_gain_near_zero asks for 0.9 or more at every corner, so that a dead zone or a gain step near
+zero fails.
 
 The sweep runs at the pump code that the shipped trim table gives the lock band. The lock band is the band whose
 coupled frequency at vmid, in the corner's block set, lies nearest 5.0 GHz, as the model bench picks it. The figure
