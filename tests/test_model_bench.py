@@ -465,21 +465,21 @@ def test_block_set_reads_direct_mode_on_the_coupled_grid(monkeypatch):
     assert counts == [(0, model.COUPLED_POINTS), (1, model.COUPLED_POINTS)]
 
 
-@pytest.mark.parametrize("gap, printed", [(-9e6, True), (-3e6, False), (-15e6, False)])
-def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsys, gap, printed):
-    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
-    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
-    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
-                                                                                 [0.0, 5e6, 8e6]]}
-    asked = []
+STUB_VCTRL = [0.35, 0.6, 0.9, 1.1, 1.45]
+STUB_STEPS = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
+                                                                                [0.0, 5e6, 8e6]]}
 
-    def switch_run(band, at, bands, values, pool=None):
-        asked.append((band, bands, list(values)))
-        return steps, {read: [vctrl, [f + gap for f in coupled[read][1]]] for read in bands}
 
-    def unavailable(*arguments):
-        raise spice.SimulationError("not run here")
+def unavailable(*arguments):
+    raise spice.SimulationError("not run here")
 
+
+@pytest.fixture
+def bench_stubs(monkeypatch):
+    """The model bench around stubbed runs: bands 70 MHz apart at 200 MHz/V, no ripple or pulse runs; the coupled
+    curves. Each test stubs switch_run and expected_plan itself."""
+    coupled = {band: [STUB_VCTRL, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in STUB_VCTRL]]
+               for band in range(8)}
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
     monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
@@ -489,13 +489,25 @@ def test_bench_relock_needs_a_mode_step_that_meets_the_curves(monkeypatch, capsy
     monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
     monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
     monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
-    monkeypatch.setattr(model, "switch_run", switch_run)
-    monkeypatch.setattr(model, "expected_plan", lambda target, vmid: None)
     monkeypatch.setattr(model, "relock_time", lambda *arguments: 1e-6)
     monkeypatch.setattr(model.spe, "ripple", unavailable)
     monkeypatch.setattr(model.spe, "run", unavailable)
+    return coupled
+
+
+@pytest.mark.parametrize("gap, printed", [(-9e6, True), (-3e6, False), (-15e6, False)])
+def test_bench_relock_needs_a_mode_step_that_meets_the_curves(bench_stubs, monkeypatch, capsys, gap, printed):
+    coupled = bench_stubs
+    asked = []
+
+    def switch_run(band, at, bands, values, pool=None):
+        asked.append((band, bands, list(values)))
+        return STUB_STEPS, {read: [STUB_VCTRL, [f + gap for f in coupled[read][1]]] for read in bands}
+
+    monkeypatch.setattr(model, "switch_run", switch_run)
+    monkeypatch.setattr(model, "expected_plan", lambda target, vmid: None)
     failures = model.figures()
-    assert asked[0][0] == 4 and 4 in asked[0][1] and asked[0][2] == pytest.approx(vctrl)
+    assert asked[0][0] == 4 and 4 in asked[0][1] and asked[0][2] == pytest.approx(STUB_VCTRL)
     out, err = capsys.readouterr()
     assert ("relock_us = " in out) == printed, failures
     # a step that parts from the curves leaves relock_us unprinted, so its row fails as not measured
@@ -543,35 +555,18 @@ def test_a_different_plan_runs_the_mode_switch_again(expected, measured):
 
 
 @pytest.mark.parametrize("offset, runs", [(0.003, 1), (0.03, 2)])
-def test_bench_holds_the_mode_switch_at_the_block_set_lock_point(monkeypatch, capsys, offset, runs):
-    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
-    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
-    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
-                                                                                 [0.0, 5e6, 8e6]]}
+def test_bench_holds_the_mode_switch_at_the_block_set_lock_point(bench_stubs, monkeypatch, capsys, offset, runs):
+    coupled = bench_stubs
     asked = []
 
     def switch_run(band, at, bands, values, pool=None):
         asked.append((band, at, list(bands)))
-        return steps, {read: [vctrl, [f - 9e6 for f in coupled[read][1]]] for read in bands}
+        return STUB_STEPS, {read: [STUB_VCTRL, [f - 9e6 for f in coupled[read][1]]] for read in bands}
 
-    def unavailable(*arguments):
-        raise spice.SimulationError("not run here")
-
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
-    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
-    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
-    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
-    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: coupled)
-    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
-    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
-    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
     monkeypatch.setattr(model, "switch_run", switch_run)
     measured = model.band_plan(coupled, 0.9, 5e9)
     monkeypatch.setattr(model, "expected_plan",
                         lambda target, vmid: {**measured, "lock": measured["lock"] + offset})
-    monkeypatch.setattr(model, "relock_time", lambda *arguments: 1e-6)
-    monkeypatch.setattr(model.spe, "ripple", unavailable)
     noise_at = []
     monkeypatch.setattr(model, "_noise_inputs", lambda code, band, at: noise_at.append((band, at)) or unavailable())
     model.figures()
@@ -618,37 +613,20 @@ def test_block_set_plan_takes_in_a_band_just_short_of_a_target(monkeypatch):
     assert 3 in model.expected_plan(5e9, 0.9)["bands"]
 
 
-def test_bench_keeps_the_direct_curves_of_the_measured_bands_only(monkeypatch):
-    vctrl = [0.35, 0.6, 0.9, 1.1, 1.45]
-    coupled = {band: [vctrl, [4.714e9 + 70e6 * band + 200e6 * (v - 0.9) for v in vctrl]] for band in range(8)}
-    steps = {"to_direct": [[0.0, 2e-9, 100e-9], [0.0, -6e6, -8e6]], "to_coupled": [[0.0, 2e-9, 100e-9],
-                                                                                 [0.0, 5e6, 8e6]]}
+def test_bench_keeps_the_direct_curves_of_the_measured_bands_only(bench_stubs, monkeypatch):
+    coupled = bench_stubs
     seen = []
 
     def switch_run(band, at, bands, values, pool=None):
-        return steps, {read: [vctrl, [f - 9e6 for f in coupled[read][1]]] for read in bands}
+        return STUB_STEPS, {read: [STUB_VCTRL, [f - 9e6 for f in coupled[read][1]]] for read in bands}
 
     def relock_cases(blocks, windows, table):
         seen.append(sorted(blocks.tuning["direct"]))
         return [{"n": 32, "band": 4, "residual": 0.0, "from": "direct", "time": 1e-6}]
 
-    def unavailable(*arguments):
-        raise spice.SimulationError("not run here")
-
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(model, "working_range", lambda: (0.35, 1.45))
-    monkeypatch.setattr(model, "trim_codes", lambda: {band: 13 for band in range(8)})
-    monkeypatch.setattr(model, "pump_table", lambda codes: (pump(), 0.9))
-    monkeypatch.setattr(model, "pump_vmid", lambda code: 0.9)
-    monkeypatch.setattr(model, "staircase", lambda bands, values, mode, name, pool=None: coupled)
-    monkeypatch.setattr(model, "filter_values", lambda: PLAN_FILTER)
-    monkeypatch.setattr(model.divider, "delay", lambda frequency, n_sel: 0.0)
-    monkeypatch.setattr(model, "gate_loads", lambda band: lambda band, vctrl: 0.4e-12)
     monkeypatch.setattr(model, "switch_run", switch_run)
     measured = model.band_plan(coupled, 0.9, 5e9)
     monkeypatch.setattr(model, "expected_plan", lambda target, vmid: {**measured, "bands": list(range(8))})
     monkeypatch.setattr(model, "relock_cases", relock_cases)
-    monkeypatch.setattr(model.spe, "ripple", unavailable)
-    monkeypatch.setattr(model.spe, "run", unavailable)
     model.figures()
     assert seen == [measured["bands"]] and len(measured["bands"]) < 8
