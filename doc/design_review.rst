@@ -361,3 +361,8 @@ as such, and its case stays on the list of open items (signoff/pending).
      - serious
      - The sweep reads every band end after a band change or a vctrl step alone, held until settled.
      - vco bench, rows band_overlap and band_overlap_settled.
+   * - R15
+     - The README's Results section kept an earlier run's table under the named run's, contradicting it on binding rows.
+     - minor
+     - The section holds one table, from the run it names.
+     - README, Results.

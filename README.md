@@ -83,49 +83,6 @@ Run: commit 4cf28ab081, report written 2026-12-25 20:47 UTC, signoff 1.6c, verdi
 | preset_vmid_hold | at most 2 % | 0.6061 % | 0.5445 % | 0.6761 % | 0.6592 % | 0.5414 % | schematic | met on the schematic |
 | preset_vcp_settled | at most 10 mV | 0.5983 mV | 0.4542 mV | 0.6707 mV | 1.747 mV | 1.89 mV | schematic | met on the schematic |
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Netlist | Verdict |
-|---|---|---|---|---|---|---|---|---|
-| coverage_low | at most 4.81 GHz | 4.501 GHz | 4.335 GHz | 4.657 GHz | 4.74 GHz | 4.308 GHz | schematic | met on the schematic |
-| coverage_high | at least 5.03 GHz | 5.41 GHz | 5.266 GHz | 5.511 GHz | 5.668 GHz | 5.192 GHz | schematic | met on the schematic |
-| band_overlap | at least 30 % | 47.72 % | 38.4 % | 51.45 % | 62.06 % | 24.4 % | schematic | missed on the schematic, open: missed at ff_hot on the third resize (24.4%, at least 30), where bank bits 1 and 2 weigh more than twice and four times bit 0; 38.4 to 62.1% at the other corners; three resizes recorded in the layout notes and the notes on the second and third resizes |
-| bandwidth_low | at least 1.2 MHz | 1.36 MHz | 1.03 MHz | 1.536 MHz | 2.222 MHz | 0.9028 MHz | schematic | missed on the schematic, open: missed in the model at the hot corners with one trim table over the five block sets of the third resize (make trim, 0.94 to 3.96 MHz over every lock point of every corner), because the local Kvco across the selection windows spreads from about 110 MHz/V at ff_hot to 477 MHz/V at ss_cold (doc/model.md, Trim table) |
-| bandwidth_high | at most 3 MHz | 2.947 MHz | 2.579 MHz | 2.968 MHz | 3.446 MHz | 1.868 MHz | schematic | missed on the schematic, open: missed in the model at ss_cold, where the local Kvco is largest, with the same five-corner trim table of the third resize (doc/model.md, Trim table) |
-| phase_margin | at least 55 deg | 68.26 deg | 67.77 deg | 68 deg | 67.1 deg | 69.76 deg | schematic | met on the schematic |
-| reference_spur | at most -42 dBc | -75.75 dBc | -72.34 dBc | -68.52 dBc | -63.13 dBc | -78.39 dBc | schematic | met on the schematic |
-| static_phase_error | at most 30 ps | 8.575 to 29.8 ps (10 samples) | 8.487 to 34.96 ps (10 samples) | 8.073 to 26.28 ps (10 samples) | 4.906 to 34.31 ps (10 samples) | 6.476 to 39.25 ps (10 samples) | schematic | missed on the schematic, open: missed with mismatch on the schematic at three of the five corners: worst sample 39.3 ps at ff_hot (sample 2), 35.0 ps at ss_hot and 34.3 ps at ss_cold, met at tt (29.8 ps) and ff_cold (26.3 ps), spe bench of commit 9578912; three attempts recorded in doc/notes/pump-spe-mismatch.md |
-| vco_phase_noise | at most -100 dBc/Hz | -106.4 dBc/Hz | -107.5 dBc/Hz | -110.2 dBc/Hz | -101.9 dBc/Hz | -106.2 dBc/Hz | schematic | met on the schematic |
-| jitter | at most 1.5 ps | 0.6931 ps | 0.7609 ps | 0.6296 ps | 0.9335 ps | 0.7266 ps | schematic | met on the schematic |
-| jitter_stretch | at most 1.1 ps | 0.6931 ps | 0.7609 ps | 0.6296 ps | 0.9335 ps | 0.7266 ps | schematic | met on the schematic (stretch) |
-| mode_switch_relock | at most 5 us | 2.528 us | 3.347 us | 20 us | 1.869 us | 2.97 us | schematic | missed on the schematic, open: missed at ff_cold in the model of the third resize: the loop does not regain lock within 20 us from coupled mode at band 1, 54.4 MHz above its vmid frequency, and at band 3, 67.1 MHz above, because the direct-mode curve there lies 0.14 to 0.15 of a band span below the coupled one (note on the third resize); model bench of commit 6af5352 at ff_cold, 2026-12-24; three attempts on the mode capacitor recorded in doc/notes/vco-mode-step-lvt-switches.md |
-| divider_margin | at least 1.05 | 1.95 | 1.65 | 1.95 | 1.05 | 1.95 | schematic | met on the schematic |
-| direct_start_margin | at least 1.2 | 2.238 | 1.881 | 2.483 | 2.535 | 1.524 | schematic | met on the schematic |
-| power | at most 36 mW | 27.85 mW |  |  |  |  | schematic | met on the schematic |
-| lock_typical_settle | at most 30 ps | 3.542 ps |  |  |  |  | schematic | met on the schematic |
-| lock_typical_ratio | exactly 32 | 32 |  |  |  |  | schematic | met on the schematic |
-| lock_typical_correction | at least 0.1 | 0.4413 |  |  |  |  | schematic | met on the schematic |
-| lock_settle | at most 30 ps | 3.542 ps | 7.098 ps | 9.514 ps | 7.166 ps | 1.255 ps | schematic | met on the schematic |
-| lock_ratio | exactly 32 | 32 | 32 | 32 | 32 | 32 | schematic | met on the schematic |
-| lock_correction | at least 0.1 | 0.4413 | 0.458 | 0.4933 | 0.6496 | 0.3985 | schematic | met on the schematic |
-| model_agreement | at most 20 % | 2.4 % | 8.301 % | 7.649 % | 1.969 % | 2.2 % | schematic | met on the schematic |
-| logic_bench | at most 0 | 0 |  |  |  |  | configured | met |
-| logic_cases | at least 8 | 18 |  |  |  |  | configured | met |
-| logic_reset | at most 0 | 0 |  |  |  |  | configured | met |
-| flow_setup_slack | at least 0 ns | none |  |  |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
-| flow_hold_slack | at least 0 ns | none |  |  |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
-| flow_violations | at most 0 | none |  |  |  |  | none | not measured, open: the OpenROAD flow of pll_ctrl is not built yet |
-| loop_started_in_lock | at least -12.5 ps, at most 12.5 ps | -4.069 ps | 1.093 ps | -0.3672 ps | 1.833 ps | 0.8805 ps | schematic | met on the schematic |
-| kvco_vmid_lowest_band | at least 150 MHz/V | 205.4 MHz/V |  |  |  |  | schematic | met on the schematic |
-| kvco_vmid_highest_band | at most 250 MHz/V | 302.2 MHz/V |  |  |  |  | schematic | missed on the schematic, open: missed at tt on the third resize: 302.2 MHz/V at vmid in band 7 (at most 250), because the varactor was widened by half for the band overlap at the hot corners; the lowest band meets its row (205.4 MHz/V) |
-| coupled_mode_accepted | at least 1 | 1.42 | 0.7348 | 1.699 | 1.491 | 0.8269 | schematic | missed on the schematic, open: missed at ss_hot (0.73) and ff_hot (0.83) on the third resize: the coupled amplitude at the hot corners stays under the amp_sel 1 threshold, and a fixed tail that gives it costs the triode margin at ff_cold (notes on the second and third resizes); met at tt (1.42), ff_cold (1.70) and ss_cold (1.49) |
-| coupled_pair_out_of_triode | at least 0 V | 0.153 V | 0.2217 V | 0.06609 V | 0.1682 V | 0.3417 V | schematic | met on the schematic |
-| mc_settle | at most 1 | 0.1961 | 0.2455 | 0.1425 | 0.2575 | 0.1895 | schematic | met on the schematic |
-| counters_start | at most 2 | 2 | 2 | 2 | 1 | 2 | schematic | met on the schematic |
-| pfd_min_pulse | at least 150 ps | 257.9 ps | 317.7 ps | 196.6 ps | 342.5 ps | 258.2 ps | schematic | met on the schematic |
-| pump_match | at most 2 % | 0.2321 % | 0.2768 % | 0.239 % | 0.1895 % | 0.2759 % | schematic | met on the schematic |
-| pump_enable | at most 5 % | 1.431 % | 2.757 % | 0.5296 % | 1.123 % | 2.695 % | schematic | met on the schematic |
-| bias_startup | at most 3 % | 0.4254 % | 0.456 % | 0.4247 % | 0.4297 % | 0.4385 % | schematic | met on the schematic |
-| direct_start_time | at most 820 ns | 207.9 ns | 212.5 ns | 205.8 ns | 205.3 ns | 214.1 ns | schematic | met on the schematic |
-
 The run ended SIGNOFF OPEN: every failing row is in `signoff/pending`. The datasheet, the plots and doc/isf.md quote
 this run. signoff calls the rows of the vco, divider, isf, model and loop benches "schematic" because every cell but
 vco_core is its schematic netlist; in those benches the core is its extraction. The model rows come from the trim
