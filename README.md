@@ -83,10 +83,11 @@ Run: commit 4cf28ab081, report written 2026-12-25 20:47 UTC, signoff 1.6c, verdi
 | preset_vmid_hold | at most 2 % | 0.6061 % | 0.5445 % | 0.6761 % | 0.6592 % | 0.5414 % | schematic | met on the schematic |
 | preset_vcp_settled | at most 10 mV | 0.5983 mV | 0.4542 mV | 0.6707 mV | 1.747 mV | 1.89 mV | schematic | met on the schematic |
 
-The run ended SIGNOFF OPEN: every failing row is in `signoff/pending`. The datasheet, the plots and doc/isf.md quote
-this run. signoff calls the rows of the vco, divider, isf, model and loop benches "schematic" because every cell but
-vco_core is its schematic netlist; in those benches the core is its extraction. The model rows come from the trim
-table chosen over the block sets of the five corners of this core.
+The run ended SIGNOFF OPEN: every failing row is in `signoff/pending`. The datasheet's Performance table quotes this
+run. The rest of the datasheet, the plots and the results block of doc/isf.md quote the earlier clean-clone run of
+commit d0e9078 (2026-12-24), or the run they name. signoff calls the rows of the vco, divider, isf, model and loop
+benches "schematic" because every cell but vco_core is its schematic netlist; in those benches the core is its
+extraction. The model rows come from the trim table chosen over the block sets of the five corners of this core.
 
 The vco_core configuration (`signoff/vco_core.toml`) ended SIGNOFF PASS in the same run: DRC in both decks, LVS, the
 extraction, the layout fault and core_out_of_triode at the five corners of the extracted core.
